@@ -1,0 +1,63 @@
+# hp12t: `make` builds every cell and view into build/, `make check` runs the whole suite.
+SHELL := /bin/bash
+.SUFFIXES:
+.DELETE_ON_ERROR:
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
+MAKEFLAGS += --no-print-directory
+
+ALL_CELLS := $(sort $(basename $(notdir $(wildcard cells/hp12t__*.tcl))))
+CELLS ?= $(ALL_CELLS)
+B := build
+
+# ---- bad input stops here, one line each -------------------------------------------
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
+$(error PDK_ROOT=$(PDK_ROOT) has no sky130A)
+endif
+$(foreach t,magic netgen klayout ngspice iverilog,$(if $(shell command -v $(t)),,$(error $(t) not found on PATH)))
+$(foreach c,$(CELLS),$(if $(filter $(c),$(ALL_CELLS)),,$(error no such cell: $(c) (no cells/$(c).tcl))))
+
+SRC_DEPS := tcl/hp12t.tcl tcl/build_cell.tcl tcl/build_cell.sh tech/template.tcl
+GDS := $(CELLS:%=$(B)/gds/%.gds)
+
+.PHONY: all check views clean
+all: $(GDS)
+
+$(B)/gds/%.gds: cells/%.tcl $(SRC_DEPS)
+	@tcl/build_cell.sh $*
+	@echo "built $*"
+
+# ---- the suite ---------------------------------------------------------------------
+R := $(B)/res
+CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef)
+
+check: all
+	@rm -rf $(R); mkdir -p $(R)
+	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/kitxor $(R)/static_tt $(R)/static_ss $(R)/faults; \
+	 tests/summary.sh $(R) $$(( $$(date +%s) - start ))
+
+$(R)/%.drc_magic: $(B)/gds/%.gds $(B)/gds/hp12t__tap_1.gds
+	@tests/drc_magic.sh $* > $@
+$(R)/%.drc_klayout: $(B)/gds/%.gds $(B)/gds/hp12t__tap_1.gds
+	@tests/drc_klayout.sh $* > $@
+$(R)/%.lvs: $(B)/gds/%.gds cells/%.cdl
+	@tests/lvs.sh $* > $@
+$(R)/%.lef: $(B)/gds/%.gds
+	@tests/lef_compare.sh views/lef/$*.lef $(B)/lef/$*.lef > $@
+$(R)/kitxor: $(GDS)
+	@tests/kitxor.sh $(CELLS) > $@
+$(R)/static_%: $(GDS)
+	@bench/static.sh $* > $@
+$(R)/faults: $(GDS)
+	@tests/faults.sh > $@
+
+# Copy the regenerated LEF abstracts into views/ (run after a deliberate layout change).
+views: all
+	@mkdir -p views/lef; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/
+
+clean:
+	rm -rf $(B)

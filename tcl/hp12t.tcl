@@ -1,0 +1,364 @@
+# hp12t layout procedures (Magic Tcl). A cell source describes devices by slot and
+# terminal nets; these procedures place the gencell devices, route every net on li1
+# lanes (x = 0.23 + 0.46k) and met1 tracks (y = 0.17 + 0.34k), label the pins and
+# frame the cell from tech/template.tcl. Nothing here reads any kit cell.
+#
+# Units: all geometry is kept in Magic internal units (1 = 5 nm, integers).
+
+source [file join [file dirname [info script]] .. tech template.tcl]
+
+namespace eval hp12t {
+    variable C   ;# state of the cell being built (array)
+}
+
+# microns -> internal units (5 nm)
+proc hp12t::u {um} { return [expr {int(round($um * 200.0))}] }
+# template value in internal units
+proc hp12t::T {name} { return [u [set hp12t::tpl::$name]] }
+
+proc hp12t::paint_box {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Lane k centre x, track k centre y.
+proc hp12t::lane_x {k} { return [expr {[T pin_x0] + $k * [T site_w]}] }
+proc hp12t::track_y {k} { return [expr {[T track_y0] + $k * [T track]}] }
+
+# Start a cell `name` that is `sites` sites wide.
+proc hp12t::cell_begin {name sites} {
+    variable C
+    array unset C
+    set C(name) $name
+    set C(w) [expr {$sites * [T site_w]}]
+    set C(nlanes) $sites
+    set C(nets) {}
+    set C(occ) {}      ;# li1 lane occupancy: {lane lo hi net}
+    set C(pads) {}     ;# mcon pads: {lane track net}
+    set C(segs) {}     ;# met1 track segments: {track lane_lo lane_hi net}
+    set C(pins) {}
+    set C(class) CORE
+    scalegrid 1 2
+    units internal
+    snap internal
+    cellname create $name
+    load $name
+    # keep device names repeatable between builds
+    random seed 12345
+}
+
+proc hp12t::add_term {net lane lo hi kind} {
+    variable C
+    if {$net ni $C(nets)} { lappend C(nets) $net }
+    lappend C(term,$net) [list $lane $lo $hi $kind]
+    lappend C(occ) [list $lane $lo $hi $net]
+}
+
+# Place one transistor from Magic's gencell generator.
+#   type: nfet | pfet | pfet_lvt ; row is implied by type (nfet bottom, pfet top)
+#   slot: device column; the device uses lanes 3*slot (S), 3*slot+1 (G), 3*slot+2 (D)
+#   terms: {S G D} net names
+proc hp12t::device {name type w l slot terms} {
+    variable C
+    set model [dict get {nfet nfet_01v8 pfet pfet_01v8 pfet_lvt pfet_01v8_lvt} $type]
+    if {$type eq "pfet_lvt" && $l < 0.35} { error "$C(name) $name: pfet_01v8_lvt needs L >= 0.35 um" }
+    set isn [expr {$type eq "nfet"}]
+    set child [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 \
+        guard 0 topc $isn botc [expr {!$isn}] viasrc 0 viadrn 0 viagate 0 full_metal 0]
+    load $C(name)
+    set sl [expr {$C(nlanes) / [set hp12t::tpl::slot_sites]}]
+    if {$slot < 0 || $slot >= $sl} { error "$C(name) $name: slot $slot outside the cell" }
+    set gl [expr {3 * $slot + 1}]
+    set xc [lane_x $gl]
+    set wu [u $w]
+    set endcap [u 0.13]
+    if {$isn} {
+        set dlo [T ndiff_y]; set dhi [expr {$dlo + $wu}]
+    } else {
+        set dhi [T pdiff_y]; set dlo [expr {$dhi - $wu}]
+    }
+    # place at the origin, measure the diffusion, move it onto the template's diffusion edge
+    box values 0 0 0 0
+    getcell $child child 0 0 parent 0 0
+    identify $name
+    set dtypes [expr {$isn ? "ndiff,ndiffc,nfet" : "pdiff,pdiffc,pfet,pfetlvt"}]
+    load $child
+    select top cell
+    select area $dtypes
+    lassign [select bbox] bx1 by1 bx2 by2
+    select clear
+    load $C(name)
+    set dx [expr {$xc - ($bx1 + $bx2) / 2}]
+    set dy [expr {$isn ? ($dlo - $by1) : ($dhi - $by2)}]
+    select cell $name
+    move e $dx
+    move n $dy
+    select clear
+    flatten -doinplace $name
+    # S/D contact strips sit at xc -/+ (L/2 + 0.145); jog each on li1 to its lane
+    set cx [expr {[u [expr {$l / 2.0}]] + [u 0.145]}]
+    set hw [u 0.085]
+    set ylo [expr {$dlo - [u 0.02]}]; set yhi [expr {$dhi + [u 0.02]}]
+    foreach side {-1 1} net [list [lindex $terms 0] [lindex $terms 2]] lane [list [expr {$gl - 1}] [expr {$gl + 1}]] {
+        set lx [lane_x $lane]
+        set cc [expr {$xc + $side * $cx}]
+        paint_box li [expr {min($lx, $cc) - $hw}] $ylo [expr {max($lx, $cc) + $hw}] $yhi
+        add_term $net $lane $ylo $yhi sd
+    }
+    # the gate lane is blocked across the diffusion; the gate pad is past it
+    lappend C(occ) [list $gl $ylo $yhi "#body"]
+    if {$isn} {
+        add_term [lindex $terms 1] $gl [expr {$dhi + [u 0.25]}] [expr {$dhi + [u 0.36]}] gate
+    } else {
+        add_term [lindex $terms 1] $gl [expr {$dlo - [u 0.36]}] [expr {$dlo - [u 0.25]}] gate
+    }
+    lappend C(devs) [list $name $type $w $l]
+}
+
+# Would li1 interval [lo,hi] of `net` on `lane` clash with anything placed?
+proc hp12t::li_free {lane lo hi net} {
+    variable C
+    set sp [u 0.17]
+    foreach o $C(occ) {
+        lassign $o ol olo ohi on
+        if {$ol != $lane || $on eq $net} continue
+        if {$lo < $ohi + $sp && $hi > $olo - $sp} { return 0 }
+    }
+    return 1
+}
+
+# Is a met1 pad of `net` at (lane, track) clear of other nets' pads and segments?
+proc hp12t::pad_free {lane trk net} {
+    variable C
+    foreach p $C(pads) {
+        lassign $p pl pt pn
+        if {$pn ne $net && $pl == $lane && abs($pt - $trk) <= 1} { return 0 }
+    }
+    return 1
+}
+
+proc hp12t::seg_free {trk l1 l2 net} {
+    variable C
+    foreach s $C(segs) {
+        lassign $s st sl1 sl2 sn
+        if {$st == $trk && $sn ne $net && $l1 <= $sl2 && $l2 >= $sl1} { return 0 }
+    }
+    return 1
+}
+
+# li1 spans that connect each of the net's lanes to track trk (or to a rail at y).
+proc hp12t::lane_spans {net y} {
+    variable C
+    set hw [u 0.085]
+    set spans {}
+    foreach lane [lsort -integer -unique [lmap t $C(term,$net) {lindex $t 0}]] {
+        set lo [expr {$y - $hw}]; set hi [expr {$y + $hw}]
+        foreach t $C(term,$net) {
+            lassign $t tl tlo thi
+            if {$tl == $lane} { set lo [expr {min($lo, $tlo)}]; set hi [expr {max($hi, $thi)}] }
+        }
+        lappend spans [list $lane $lo $hi]
+    }
+    return $spans
+}
+
+proc hp12t::commit_spans {net spans} {
+    variable C
+    set hw [u 0.085]
+    foreach s $spans {
+        lassign $s lane lo hi
+        set x [lane_x $lane]
+        paint_box li [expr {$x - $hw}] $lo [expr {$x + $hw}] $hi
+        lappend C(occ) [list $lane $lo $hi $net]
+    }
+}
+
+# Route every net: rails for VGND/VPWR, a single li1 lane where all terminals share
+# one, otherwise one met1 track chosen nearest the terminals that clears all rules.
+proc hp12t::route {{forced {}}} {
+    variable C
+    set order [dict keys $forced]
+    foreach n $C(nets) { if {$n ni $order} { lappend order $n } }
+    foreach net $order {
+        if {$net in {VGND VPWR}} {
+            set y [expr {$net eq "VGND" ? 0 : [T cell_h]}]
+            set spans [lane_spans $net $y]
+            foreach s $spans { if {![li_free {*}$s $net]} { error "$C(name): $net lane [lindex $s 0] to rail blocked" } }
+            commit_spans $net $spans
+            continue
+        }
+        set lanes [lsort -integer -unique [lmap t $C(term,$net) {lindex $t 0}]]
+        if {[llength $lanes] == 1 && ![dict exists $forced $net]} {
+            set lo 1e9; set hi -1e9
+            foreach t $C(term,$net) { set lo [expr {min($lo,[lindex $t 1])}]; set hi [expr {max($hi,[lindex $t 2])}] }
+            set spans [list [list [lindex $lanes 0] $lo $hi]]
+            if {![li_free {*}[lindex $spans 0] $net]} { error "$C(name): net $net lane blocked" }
+            commit_spans $net $spans
+            continue
+        }
+        # candidate tracks, nearest the mean terminal height first
+        set ym 0.0
+        foreach t $C(term,$net) { set ym [expr {$ym + ([lindex $t 1] + [lindex $t 2]) / 2.0}] }
+        set ym [expr {$ym / [llength $C(term,$net)]}]
+        if {[dict exists $forced $net]} {
+            set cands [list [dict get $forced $net]]
+        } else {
+            set keyed {}
+            for {set k $hp12t::tpl::first_track} {$k <= $hp12t::tpl::last_track} {incr k} {
+                lappend keyed [list $k [expr {abs([track_y $k] - $ym)}]]
+            }
+            set cands [lmap kd [lsort -real -index 1 $keyed] {lindex $kd 0}]
+        }
+        set done 0
+        foreach trk $cands {
+            set y [track_y $trk]
+            set spans [lane_spans $net $y]
+            set ok [seg_free $trk [lindex $lanes 0] [lindex $lanes end] $net]
+            foreach s $spans {
+                if {!$ok} break
+                set ok [expr {[li_free {*}$s $net] && [pad_free [lindex $s 0] $trk $net]}]
+            }
+            if {!$ok} continue
+            commit_spans $net $spans
+            foreach lane $lanes { track_pad $lane $trk $net }
+            track_line $trk [lindex $lanes 0] [lindex $lanes end] $net
+            set done 1
+            break
+        }
+        if {!$done} { error "$C(name): no free track for net $net" }
+    }
+}
+
+proc hp12t::track_pad {lane trk net} {
+    variable C
+    set x [lane_x $lane]; set y [track_y $trk]
+    paint_box mcon [expr {$x - [u 0.085]}] [expr {$y - [u 0.085]}] [expr {$x + [u 0.085]}] [expr {$y + [u 0.085]}]
+    paint_box m1 [expr {$x - [u 0.145]}] [expr {$y - [u 0.115]}] [expr {$x + [u 0.145]}] [expr {$y + [u 0.115]}]
+    lappend C(pads) [list $lane $trk $net]
+}
+
+proc hp12t::track_line {trk l1 l2 net} {
+    variable C
+    set y [track_y $trk]
+    paint_box m1 [expr {[lane_x $l1] - [u 0.145]}] [expr {$y - [u 0.07]}] [expr {[lane_x $l2] + [u 0.145]}] [expr {$y + [u 0.07]}]
+    lappend C(segs) [list $trk $l1 $l2 $net]
+}
+
+# Pin `net` of direction dir: labelled on li1 at its lane, on the longest span.
+proc hp12t::pin {net dir} {
+    variable C
+    set best {}
+    foreach o $C(occ) {
+        lassign $o l lo hi n
+        if {$n ne $net} continue
+        if {$best eq {} || $hi - $lo > [lindex $best 2] - [lindex $best 1]} { set best $o }
+    }
+    if {$best eq {}} { error "$C(name): pin $net has no li1 shape" }
+    lassign $best l lo hi
+    set x [lane_x $l]; set y [expr {($lo + $hi) / 2}]
+    box values [expr {$x - [u 0.085]}] $y [expr {$x + [u 0.085]}] $y
+    label $net c li
+    lappend C(pins) [list $net $dir li]
+}
+
+# Rails, well, implants, areaid.sc, boundary, power/body pins and LEF properties.
+#   taps=1: p+ island for the substrate tie under VGND, n+ above it for the well tie
+proc hp12t::frame {{taps 0}} {
+    variable C
+    set w $C(w); set h [T cell_h]
+    set rw [expr {[T rail_w] / 2}]; set lw [expr {[T rail_li_w] / 2}]
+    foreach {net y} [list VGND 0 VPWR $h] {
+        paint_box m1 0 [expr {$y - $rw}] $w [expr {$y + $rw}]
+        paint_box li 0 [expr {$y - $lw}] $w [expr {$y + $lw}]
+        for {set k 0} {$k < $C(nlanes)} {incr k} {
+            set x [lane_x $k]
+            paint_box mcon [expr {$x - $lw}] [expr {$y - $lw}] [expr {$x + $lw}] [expr {$y + $lw}]
+        }
+        box values 0 [expr {$y - $rw}] $w [expr {$y + $rw}]
+        label $net c m1
+        lappend C(pins) [list $net inout m1]
+    }
+    set ny [T nwell_y]; set iy [T implant_y]
+    # device nwell may reach past the side edges; the band alone defines the well
+    foreach x [list [expr {-[u 2]}] $w] { box values $x -[u 1] [expr {$x + [u 2]}] [expr {$h + [u 1]}]; erase nwell }
+    paint_box nwell 0 $ny $w $h
+    paint_box pwell 0 0 $w $ny
+    # a tap cell ties the wells to the rails, so its wells are VPWR and VGND
+    if {!$taps} {
+        box values 0 [expr {$ny + [u 0.2]}] [u 0.2] [expr {$ny + [u 0.4]}]
+        label VPB c nwell
+        box values 0 [u 0.6] [u 0.2] [u 0.8]
+        label VNB c pwell
+        lappend C(pins) {VPB inout nwell} {VNB inout pwell}
+    }
+    if {$taps} {
+        # p+ island for the substrate tie at VGND; n+ everywhere above it
+        set t [T tap_implant_h]
+        property MASKHINTS_NSDM "0 $t $w $h"
+        property MASKHINTS_PSDM "0 0 $w $t"
+    } else {
+        property MASKHINTS_NSDM "0 0 $w $iy"
+        property MASKHINTS_PSDM "0 $iy $w $h"
+    }
+    property MASKHINTS_STDCELL "0 0 $w $h"
+    property FIXED_BBOX "0 0 $w $h"
+    property LEFclass $C(class)
+    property LEFsite $hp12t::tpl::site
+    property LEFsymmetry "X Y"
+}
+
+# Well ties of the tap cell: p+ tie on VGND at the bottom, n+ tie on VPWR at the top,
+# each a single contact centred at x between lanes 0 and 1 and joined to its rail on li1.
+proc hp12t::well_ties {} {
+    variable C
+    set x [expr {([lane_x 0] + [lane_x 1]) / 2}]
+    set h [T cell_h]
+    foreach {diff cont y0 dir} [list psubdiff psubdiffcont 0 1 nsubdiff nsubdiffcont $h -1] {
+        # contact centre 0.385 um inside the edge: diffusion 0.12 past the contact, nwell 0.18 past that
+        set yc [expr {$y0 + $dir * [u 0.385]}]
+        paint_box $diff [expr {$x - [u 0.145]}] [expr {$yc - [u 0.205]}] [expr {$x + [u 0.145]}] [expr {$yc + [u 0.205]}]
+        paint_box $cont [expr {$x - [u 0.085]}] [expr {$yc - [u 0.085]}] [expr {$x + [u 0.085]}] [expr {$yc + [u 0.085]}]
+        # li1 runs past the contact by 0.08 on both sides along y (li.5) and on into the rail
+        paint_box li [expr {$x - [u 0.085]}] [expr {min($y0, $yc - [u 0.165])}] [expr {$x + [u 0.085]}] [expr {max($y0, $yc + [u 0.165])}]
+    }
+}
+
+# Turn labels into ports in a fixed order (signal pins first, then power and body).
+proc hp12t::make_ports {} {
+    variable C
+    set i 0
+    set use {VGND GROUND VPWR POWER VPB POWER VNB GROUND}
+    foreach p $C(pins) {
+        lassign $p net dir layer
+        incr i
+        select clear
+        findlabel $net
+        port make $i
+        port class [dict get {input input output output inout bidirectional} $dir]
+        if {[dict exists $use $net]} { port use [string tolower [dict get $use $net]] } else { port use signal }
+    }
+    select clear
+}
+
+# Save the cell and write its GDS, LVS netlist, parasitic netlist and LEF into build/.
+proc hp12t::cell_end {outdir} {
+    variable C
+    make_ports
+    select top cell
+    set here [pwd]
+    cd [file join $outdir mag]
+    save $C(name)
+    gds write [file join $outdir gds $C(name).gds]
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice -o [file join $outdir ext $C(name).lvs.spice]
+    ext2spice default
+    ext2spice format ngspice
+    ext2spice scale off
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice -o [file join $outdir ext $C(name).pex.spice]
+    lef write [file join $outdir lef $C(name).lef] -hide
+    cd $here
+}

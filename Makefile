@@ -25,11 +25,14 @@ SRC_DEPS := tcl/hp12t.tcl tcl/build_cell.tcl tcl/build_cell.sh tech/template.tcl
 GDS := $(CELLS:%=$(B)/gds/%.gds)
 
 .PHONY: all check views clean
-all: $(GDS)
+all: $(GDS) $(B)/lef/hp12t_site.lef
 
 $(B)/gds/%.gds: cells/%.tcl $(SRC_DEPS)
 	@tcl/build_cell.sh $*
 	@echo "built $*"
+
+$(B)/lef/hp12t_site.lef: tcl/site_lef.tcl tech/template.tcl
+	@mkdir -p $(B)/lef; tclsh tcl/site_lef.tcl $@
 
 # ---- the suite ---------------------------------------------------------------------
 R := $(B)/res
@@ -37,7 +40,7 @@ CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(
 
 check: all
 	@rm -rf $(R); mkdir -p $(R)
-	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/kitxor $(R)/static_tt $(R)/static_ss $(R)/faults; \
+	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/faults; \
 	 tests/summary.sh $(R) $$(( $$(date +%s) - start ))
 
 $(R)/%.drc_magic: $(B)/gds/%.gds $(B)/gds/hp12t__tap_1.gds
@@ -48,6 +51,10 @@ $(R)/%.lvs: $(B)/gds/%.gds cells/%.cdl
 	@tests/lvs.sh $* > $@
 $(R)/%.lef: $(B)/gds/%.gds
 	@tests/lef_compare.sh views/lef/$*.lef $(B)/lef/$*.lef > $@
+$(R)/site.lef: $(B)/lef/hp12t_site.lef
+	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
+$(R)/tap: $(GDS)
+	@tests/tap_continuity.sh > $@
 $(R)/kitxor: $(GDS)
 	@tests/kitxor.sh $(CELLS) > $@
 $(R)/static_%: $(GDS)
@@ -57,7 +64,7 @@ $(R)/faults: $(GDS)
 
 # Copy the regenerated LEF abstracts into views/ (run after a deliberate layout change).
 views: all
-	@mkdir -p views/lef; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/
+	@mkdir -p views/lef; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/; cp $(B)/lef/hp12t_site.lef views/
 
 clean:
 	rm -rf $(B)

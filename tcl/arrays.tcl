@@ -1,0 +1,42 @@
+# Test arrays of hp12t cells in Magic (sourced by tcl/drc_arrays.tcl, tests/tap_continuity.tcl).
+source [file join [file dirname [info script]] hp12t.tcl]
+
+proc place {cell x y flipx flipy} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    if {$flipx} { sideways }
+    if {$flipy} { upsidedown }
+    select clear
+}
+
+proc cell_width {cell} {
+    lassign [cellname property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+# row: list of {cell flipx}; rows start at y with optional Y flip
+proc build_array {name rows} {
+    cellname create $name
+    load $name
+    set y 0
+    foreach row $rows {
+        lassign $row flipy items
+        set x 0
+        foreach it $items {
+            lassign $it cell flipx
+            place $cell $x $y $flipx $flipy
+            set x [expr {$x + [cell_width $cell]}]
+        }
+        set y [expr {$y + [hp12t::T cell_h]}]
+    }
+}
+
+# tb_<cell>: tap | cell | tap.  ab_<cell>: tap | cell | cell mirrored in X | tap, and the
+# same row flipped in Y above it, sharing the VPWR rail.
+proc build_test_arrays {cell} {
+    set tap hp12t__tap_1
+    load $cell
+    set row [list [list $tap 0] [list $cell 0] [list $cell 1] [list $tap 0]]
+    build_array tb_$cell [list [list 0 [list [list $tap 0] [list $cell 0] [list $tap 0]]]]
+    build_array ab_$cell [list [list 0 $row] [list 1 $row]]
+}

@@ -1,0 +1,29 @@
+#!/bin/bash
+# Planted faults: each damaged copy (built here, under build/faults) must be caught by the
+# check that owns it. A fault that no check catches is a FAIL of the suite.
+f=$PWD/build/faults; rm -rf $f; mkdir -p $f/{spacing,contact,lef,kit}
+for d in spacing contact; do cp build/mag/hp12t__{inv_1,tap_1}.mag $f/$d/; cp build/gds/hp12t__tap_1.gds $f/$d/; done
+OUT=$f magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+    $PWD/tests/faults.tcl > $f/magic.log 2>&1
+
+# caught when every owning check printed a line and every line is a FAIL
+caught() {
+    local name=$1; shift; local lines="$*" by=
+    while read -r l; do [[ $l == FAIL* ]] && by+="$(cut -d' ' -f2 <<< "$l") "; done <<< "$lines"
+    local n=$(grep -c . <<< "$lines")
+    if [ "$n" -gt 0 ] && [ "$(grep -c '^FAIL' <<< "$lines")" = "$n" ]; then
+        echo "PASS fault $name caught by: $by"
+    else
+        echo "FAIL fault $name not caught: $(tr '\n' ';' <<< "$lines")"
+    fi
+}
+caught drc_spacing_cut "$(tests/drc_magic.sh hp12t__inv_1 $f/spacing)
+$(tests/drc_klayout.sh hp12t__inv_1 $f/spacing)"
+caught only_contact_removed "$(tests/lvs.sh hp12t__inv_1 $f/contact/hp12t__inv_1.lvs.spice)"
+# LEF: pin A of the committed abstract moved one site to the right, off its li1 shape
+awk '/PIN A$/{p=1} p && /RECT/{$2+=0.46; $4+=0.46; $0="        "$0; p=0} {print}' views/lef/hp12t__inv_1.lef > $f/lef/hp12t__inv_1.lef
+caught lef_pin_moved "$(tests/lef_compare.sh $f/lef/hp12t__inv_1.lef build/lef/hp12t__inv_1.lef)"
+# kit XOR: a copy of the kit's own inverter under a library name must be found
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+klayout -b -r tests/kitcopy.py -rd kit=$kit -rd out=$f/kit/hp12t__kitcopy.gds > $f/kitcopy.log 2>&1
+caught kit_cell_copy "$(klayout -b -r tests/kitxor.py -rd kit=$kit -rd gds=$f/kit -rd cells=hp12t__kitcopy | grep -E '^(PASS|FAIL)')"

@@ -115,6 +115,28 @@ proc hp12t::device {name type w l slot terms} {
     lappend C(devs) [list $name $type $w $l]
 }
 
+# 2N-2N2P gates. The latch pfet flavour follows the cell name: "_lvt_" selects
+# pfet_01v8_lvt at L = 0.35 um, otherwise pfet_01v8 at L = 0.15 um.
+proc hp12t::latch_pfet {name w slot terms} {
+    variable C
+    if {[string match *_lvt_* $C(name)]} {
+        device $name pfet_lvt $w 0.35 $slot $terms
+        set C(lvtn) 1
+    } else {
+        device $name pfet $w 0.15 $slot $terms
+    }
+}
+
+# Route a 2N-2N2P gate (PC on its own template track), label its pins, frame it.
+proc hp12t::ad_finish {inputs} {
+    route [list PC $hp12t::tpl::pc_track]
+    foreach p $inputs { pin $p input }
+    pin PC input
+    pin X output
+    pin X_N output
+    frame
+}
+
 # Would li1 interval [lo,hi] of `net` on `lane` clash with anything placed?
 proc hp12t::li_free {lane lo hi net} {
     variable C
@@ -300,6 +322,8 @@ proc hp12t::frame {{taps 0}} {
         property MASKHINTS_NSDM "0 0 $w $iy"
         property MASKHINTS_PSDM "0 $iy $w $h"
     }
+    # lvt cells: LVTN over the whole well band, so that flipped rows merge across VPWR
+    if {[info exists C(lvtn)]} { property MASKHINTS_LVTN "0 $ny $w $h" }
     property MASKHINTS_STDCELL "0 0 $w $h"
     property FIXED_BBOX "0 0 $w $h"
     property LEFclass $C(class)

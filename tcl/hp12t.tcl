@@ -108,9 +108,14 @@ proc hp12t::device {name type w l slot terms} {
     # the gate lane is blocked across the diffusion; the gate pad is past it
     lappend C(occ) [list $gl $ylo $yhi "#body"]
     if {$isn} {
-        add_term [lindex $terms 1] $gl [expr {$dhi + [u 0.25]}] [expr {$dhi + [u 0.36]}] gate
+        set plo [expr {$dhi + [u 0.19]}]; set phi [expr {$dhi + [u 0.36]}]
     } else {
-        add_term [lindex $terms 1] $gl [expr {$dlo - [u 0.36]}] [expr {$dlo - [u 0.25]}] gate
+        set plo [expr {$dlo - [u 0.405]}]; set phi [expr {$dlo - [u 0.235]}]
+    }
+    add_term [lindex $terms 1] $gl [expr {$plo + [u 0.06]}] [expr {$phi - [u 0.06]}] gate
+    # a gate pad wider than 0.41 um (L > 0.41) leaves no li1 space for the S/D lanes beside it
+    if {$l > 0.41} {
+        foreach lane [list [expr {$gl - 1}] [expr {$gl + 1}]] { lappend C(occ) [list $lane $plo $phi "#pad"] }
     }
     lappend C(devs) [list $name $type $w $l]
 }

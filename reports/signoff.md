@@ -1,6 +1,6 @@
 # hp12t sign-off
 
-Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 32 s.
+Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 41 s.
 One line per check, as printed; counts are measured, none is typed in.
 
 ```
@@ -8,6 +8,26 @@ PASS fault drc_spacing_cut caught by: drc_magic drc_klayout
 PASS fault only_contact_removed caught by: lvs
 PASS fault lef_pin_moved caught by: lef
 PASS fault kit_cell_copy caught by: kitxor
+PASS drc_klayout hp12t__adand2_1 tb=0 ab=0
+PASS drc_magic hp12t__adand2_1 tb=0 ab=0
+PASS lef hp12t__adand2_1
+PASS lvs hp12t__adand2_1
+PASS drc_klayout hp12t__adand2_lvt_1 tb=0 ab=0
+PASS drc_magic hp12t__adand2_lvt_1 tb=0 ab=0
+PASS lef hp12t__adand2_lvt_1
+PASS lvs hp12t__adand2_lvt_1
+PASS drc_klayout hp12t__adbuf_1 tb=0 ab=0
+PASS drc_magic hp12t__adbuf_1 tb=0 ab=0
+PASS lef hp12t__adbuf_1
+PASS lvs hp12t__adbuf_1
+PASS drc_klayout hp12t__adbuf_lvt_1 tb=0 ab=0
+PASS drc_magic hp12t__adbuf_lvt_1 tb=0 ab=0
+PASS lef hp12t__adbuf_lvt_1
+PASS lvs hp12t__adbuf_lvt_1
+PASS drc_klayout hp12t__ador2_1 tb=0 ab=0
+PASS drc_magic hp12t__ador2_1 tb=0 ab=0
+PASS lef hp12t__ador2_1
+PASS lvs hp12t__ador2_1
 PASS drc_klayout hp12t__buf_1 tb=0 ab=0
 PASS drc_magic hp12t__buf_1 tb=0 ab=0
 PASS lef hp12t__buf_1
@@ -16,6 +36,10 @@ PASS drc_klayout hp12t__conb_1 tb=0 ab=0
 PASS drc_magic hp12t__conb_1 tb=0 ab=0
 PASS lef hp12t__conb_1
 PASS lvs hp12t__conb_1
+PASS drc_klayout hp12t__d2s_1 tb=0 ab=0
+PASS drc_magic hp12t__d2s_1 tb=0 ab=0
+PASS lef hp12t__d2s_1
+PASS lvs hp12t__d2s_1
 PASS drc_klayout hp12t__decap_6 tb=0 ab=0
 PASS drc_magic hp12t__decap_6 tb=0 ab=0
 PASS lef hp12t__decap_6
@@ -36,17 +60,28 @@ PASS drc_klayout hp12t__inv_1 tb=0 ab=0
 PASS drc_magic hp12t__inv_1 tb=0 ab=0
 PASS lef hp12t__inv_1
 PASS lvs hp12t__inv_1
+PASS drc_klayout hp12t__s2d_1 tb=0 ab=0
+PASS drc_magic hp12t__s2d_1 tb=0 ab=0
+PASS lef hp12t__s2d_1
+PASS lvs hp12t__s2d_1
 PASS drc_klayout hp12t__tap_1 tb=0 ab=0
 PASS drc_magic hp12t__tap_1 tb=0 ab=0
 PASS lef hp12t__tap_1
 PASS lvs hp12t__tap_1 (no devices; ports VGND VPWR)
+PASS kitxor hp12t__adand2_1 min_ratio=0.798 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__adand2_lvt_1 min_ratio=0.800 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__adbuf_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__adbuf_lvt_1 min_ratio=0.791 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__ador2_1 min_ratio=0.798 nearest=sky130_fd_sc_hd__fa_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__buf_1 min_ratio=0.783 nearest=sky130_fd_sc_hd__decap_6 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__conb_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__lpflow_bleeder_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__d2s_1 min_ratio=0.788 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__decap_6 min_ratio=0.774 nearest=sky130_fd_sc_hd__or3_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_1 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_2 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_4 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_4 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__inv_1 min_ratio=0.768 nearest=sky130_fd_sc_hd__decap_3 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__s2d_1 min_ratio=0.788 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__tap_1 min_ratio=0.694 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
 PASS lef hp12t_site
 PASS static_ss inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 8.997561e-11 s, A->X 1.454620e-10 s

@@ -40,9 +40,13 @@ CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(
 
 check: all
 	@rm -rf $(R); mkdir -p $(R)
-	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/faults; \
+	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/faults; \
 	 tests/summary.sh $(R) $$(( $$(date +%s) - start ))
 
+$(R)/mix.drc_magic: $(GDS)
+	@tests/drc_magic.sh mix "$(CELLS)" > $@
+$(R)/mix.drc_klayout: $(GDS)
+	@tests/drc_klayout.sh mix "$(CELLS)" > $@
 $(R)/%.drc_magic: $(B)/gds/%.gds $(B)/gds/hp12t__tap_1.gds
 	@tests/drc_magic.sh $* > $@
 $(R)/%.drc_klayout: $(B)/gds/%.gds $(B)/gds/hp12t__tap_1.gds

@@ -3,7 +3,7 @@
 hp12t::cell_begin hp12t__decap_6 6
 hp12t::device MN0 nfet 0.42 0.15 0 {VGND HI LO}
 hp12t::device MP0 pfet 0.42 0.15 0 {HI LO VPWR}
-hp12t::device MN1 nfet 0.80 0.50 1 {VGND HI VGND}
-hp12t::device MP1 pfet 0.80 0.50 1 {VPWR LO VPWR}
+hp12t::device MN1 nfet 0.76 0.50 1 {VGND HI VGND}
+hp12t::device MP1 pfet 0.76 0.50 1 {VPWR LO VPWR}
 hp12t::route
 hp12t::frame

@@ -40,3 +40,22 @@ proc build_test_arrays {cell} {
     build_array tb_$cell [list [list 0 [list [list $tap 0] [list $cell 0] [list $tap 0]]]]
     build_array ab_$cell [list [list 0 $row] [list 1 $row]]
 }
+
+# mix: every cell of `cells` in pairs that abut (the second mirrored in X) between taps; the
+# flipped row above holds the same pairs in swapped order, so the taps stay in columns.
+proc build_mix_array {cells} {
+    set tap hp12t__tap_1
+    foreach c $cells { load $c }
+    set rows {}
+    foreach flipy {0 1} {
+        set items [list [list $tap 0]]
+        foreach {a b} $cells {
+            set pair [expr {$b eq "" ? [list $a] : ($flipy ? [list $b $a] : [list $a $b])}]
+            lappend items [list [lindex $pair 0] 0]
+            if {[llength $pair] == 2} { lappend items [list [lindex $pair 1] 1] }
+            lappend items [list $tap 0]
+        }
+        lappend rows [list $flipy $items]
+    }
+    build_array mix $rows
+}

@@ -1,5 +1,6 @@
 # Magic batch: for each cell in $CELLS (found in $OUT) build the test arrays of
-# tcl/arrays.tcl and count drc(full) errors, printing "magic_drc <array> <n>".
+# tcl/arrays.tcl and count drc(full) errors, printing "magic_drc <array> <n>";
+# with $MIX set, the one array "mix" of all the cells it lists instead.
 # (tests/klayout_arrays.py builds the same arrays from the GDS for the KLayout deck: the
 # .mag files do not keep the implant mask hints.)
 source [file join [file dirname [info script]] arrays.tcl]
@@ -19,10 +20,15 @@ scalegrid 1 2
 units internal
 snap internal
 cd $::env(OUT)
-foreach cell $::env(CELLS) {
-    build_test_arrays $cell
-    foreach a [list tb_$cell ab_$cell] {
-        puts "magic_drc $a [count_drc $a]"
+if {[info exists ::env(MIX)]} {
+    build_mix_array $::env(MIX)
+    puts "magic_drc mix [count_drc mix]"
+} else {
+    foreach cell $::env(CELLS) {
+        build_test_arrays $cell
+        foreach a [list tb_$cell ab_$cell] {
+            puts "magic_drc $a [count_drc $a]"
+        }
     }
 }
 quit -noprompt

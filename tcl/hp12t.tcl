@@ -327,8 +327,9 @@ proc hp12t::frame {{taps 0}} {
         property MASKHINTS_NSDM "0 0 $w $iy"
         property MASKHINTS_PSDM "0 $iy $w $h"
     }
-    # lvt cells: LVTN over the whole well band, so that flipped rows merge across VPWR
-    if {[info exists C(lvtn)]} { property MASKHINTS_LVTN "0 $ny $w $h" }
+    # lvt cells: one LVTN band across the cell, its top edge kept 0.19 um below VPWR so
+    # that rows flipped across VPWR stay 0.38 um apart and never touch at a corner
+    if {[info exists C(lvtn)]} { property MASKHINTS_LVTN "0 $ny $w [T lvtn_top]" }
     property MASKHINTS_STDCELL "0 0 $w $h"
     property FIXED_BBOX "0 0 $w $h"
     property LEFclass $C(class)

@@ -15,7 +15,8 @@ namespace eval hp12t::tpl {
     variable pin_x0     0.23     ;# pins and lanes on x = pin_x0 + k*site_w
     variable track_y0   0.17     ;# met1 tracks on y = track_y0 + k*track
     variable ndiff_y    0.36     ;# bottom edge of every nfet diffusion
-    variable pdiff_y    3.72     ;# top edge of every pfet diffusion
+    variable pdiff_y    3.70     ;# top edge of every pfet diffusion
+    variable lvtn_top   3.89     ;# lvt cells: LVTN band from nwell_y to here (0.38 across VPWR)
     variable slot_sites 3        ;# one device per slot: source lane, gate lane, drain lane
     variable pc_track   6        ;# met1 track index (y = 0.17 + 6*0.34 = 2.21) of the PC net
     variable first_track 1       ;# signal tracks 1..10; 0 and 11 are under the rails

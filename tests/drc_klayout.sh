@@ -1,11 +1,13 @@
 #!/bin/bash
 # Kit KLayout deck (sky130A_mr.drc, feol+beol+offgrid) on the two test arrays of one cell.
 # Usage: tests/drc_klayout.sh CELL [GDSDIR] -> one PASS/FAIL line with the count per array.
-cell=$1; gds=${2:-$PWD/build/gds}; b=$PWD/build/drc/$cell
+#        tests/drc_klayout.sh mix "CELL..."  -> the mixed array of all those cells.
+cell=$1; gds=$PWD/build/gds; b=$PWD/build/drc/$cell; tops="tb_$cell ab_$cell"
+if [ "$cell" = mix ]; then mix=$2; tops=mix; else gds=${2:-$gds}; mix=; fi
 mkdir -p "$b"
-klayout -b -r tests/klayout_arrays.py -rd gds="$gds" -rd cell="$cell" -rd out="$b" || { echo "FAIL drc_klayout $cell: arrays not built"; exit 0; }
+klayout -b -r tests/klayout_arrays.py -rd gds="$gds" -rd cell="$cell" -rd mix="$mix" -rd out="$b" || { echo "FAIL drc_klayout $cell: arrays not built"; exit 0; }
 res=PASS; counts=
-for top in tb_$cell ab_$cell; do
+for top in $tops; do
     rm -f "$b/$top.lyrdb"
     klayout -b -r "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" -rd input="$b/$top.gds" \
         -rd topcell="$top" -rd report="$b/$top.lyrdb" -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \

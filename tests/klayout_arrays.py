@@ -1,12 +1,14 @@
-# KLayout (pya) batch: build the two DRC test arrays of one cell from its GDS, the same
-# arrays as tcl/drc_arrays.tcl builds in Magic (the GDS keeps the implant bands).
+# KLayout (pya) batch: build the DRC test arrays of one cell from its GDS, the same arrays
+# as tcl/arrays.tcl builds in Magic (the GDS keeps the implant bands).
 #   klayout -b -r tests/klayout_arrays.py -rd gds=build/gds -rd cell=NAME -rd out=build/drc
+# With cell=mix and -rd mix="a b ...": the one array "mix" of tcl/arrays.tcl build_mix_array.
 import pya, os
 
 H = 4.08
 lay = pya.Layout()
 lay.dbu = 0.001
-for name in ("hp12t__tap_1", cell):
+names = mix.split() if cell == "mix" else [cell]
+for name in ["hp12t__tap_1"] + names:
     lay.read(os.path.join(gds, name + ".gds"))
 
 def width(name):
@@ -27,9 +29,22 @@ def build(top, rows):
     return t
 
 tap = "hp12t__tap_1"
-row = [(tap, 0), (cell, 0), (cell, 1), (tap, 0)]
-for top, rows in (("tb_" + cell, [(0, [(tap, 0), (cell, 0), (tap, 0)])]),
-                  ("ab_" + cell, [(0, row), (1, row)])):
+def mix_row(names, swap):
+    items = [(tap, 0)]
+    for i in range(0, len(names), 2):
+        pair = names[i:i + 2]
+        if swap:
+            pair.reverse()
+        items += [(pair[0], 0)] + ([(pair[1], 1)] if len(pair) == 2 else []) + [(tap, 0)]
+    return items
+
+if cell == "mix":
+    arrays = [("mix", [(0, mix_row(names, False)), (1, mix_row(names, True))])]
+else:
+    row = [(tap, 0), (cell, 0), (cell, 1), (tap, 0)]
+    arrays = [("tb_" + cell, [(0, [(tap, 0), (cell, 0), (tap, 0)])]),
+              ("ab_" + cell, [(0, row), (1, row)])]
+for top, rows in arrays:
     t = build(top, rows)
     opt = pya.SaveLayoutOptions()
     opt.select_cell(t.cell_index())

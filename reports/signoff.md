@@ -1,6 +1,6 @@
 # hp12t sign-off
 
-Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 41 s.
+Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 47 s.
 One line per check, as printed; counts are measured, none is typed in.
 
 ```
@@ -76,21 +76,23 @@ PASS kitxor hp12t__ador2_1 min_ratio=0.798 nearest=sky130_fd_sc_hd__fa_2 (limit 
 PASS kitxor hp12t__buf_1 min_ratio=0.783 nearest=sky130_fd_sc_hd__decap_6 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__conb_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__lpflow_bleeder_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__d2s_1 min_ratio=0.788 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__decap_6 min_ratio=0.774 nearest=sky130_fd_sc_hd__or3_2 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__decap_6 min_ratio=0.772 nearest=sky130_fd_sc_hd__or3_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_1 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_2 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_4 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__inv_1 min_ratio=0.768 nearest=sky130_fd_sc_hd__decap_3 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__inv_1 min_ratio=0.767 nearest=sky130_fd_sc_hd__decap_3 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__s2d_1 min_ratio=0.788 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__tap_1 min_ratio=0.694 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
+PASS drc_klayout mix mix=0
+PASS drc_magic mix mix=0
 PASS lef hp12t_site
-PASS static_ss inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 8.997561e-11 s, A->X 1.454620e-10 s
+PASS static_ss inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 8.992418e-11 s, A->X 1.453034e-10 s
 PASS static_ss conb_1 HI=1.580514e+00 V LO=6.227113e-03 V under 1 Mohm loads (>=95%/<=5% of 1.6 V)
-PASS static_ss decap_6 C=10.14 fF (>= 3 fF)
-PASS static_tt inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 6.060601e-11 s, A->X 1.024194e-10 s
-PASS static_tt specify inv_1 A->Y 61 ps vs simulated 6.060601e-11 s (within 10%)
-PASS static_tt specify buf_1 A->X 102 ps vs simulated 1.024194e-10 s (within 10%)
+PASS static_ss decap_6 C=9.81 fF (>= 3 fF)
+PASS static_tt inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 6.057531e-11 s, A->X 1.023203e-10 s
+PASS static_tt specify inv_1 A->Y 61 ps vs simulated 6.057531e-11 s (within 10%)
+PASS static_tt specify buf_1 A->X 102 ps vs simulated 1.023203e-10 s (within 10%)
 PASS static_tt conb_1 HI=1.783665e+00 V LO=4.136182e-03 V under 1 Mohm loads (>=95%/<=5% of 1.8 V)
-PASS static_tt decap_6 C=10.26 fF (>= 3 fF)
+PASS static_tt decap_6 C=9.92 fF (>= 3 fF)
 PASS tap_continuity tap_1 ties VPB=hp12t__inv_1_0/VPB to VPWR and VNB=VSUBS to VGND
 ```

@@ -68,7 +68,7 @@ echo ".endc"
 echo ".end"
 } > static.cir
 ngspice -b static.cir > ngspice.log 2>&1
-m() { awk -v k="$1" '$1==k && $2=="=" {print $3; exit}' ngspice.log; }
+source $top/bench/meas.sh
 [ -n "$(m hi)" ] || { echo "FAIL static_$corner: ngspice produced no measurements (build/bench/static_$corner/ngspice.log)"; exit 0; }
 bad=
 for ((k=0;k<n;k++)); do

@@ -23,3 +23,58 @@ module hp12t__fill_1 (); endmodule
 module hp12t__fill_2 (); endmodule
 module hp12t__fill_4 (); endmodule
 module hp12t__decap_6 (); endmodule
+
+// ---- 2N-2N2P gates: one-phase registers on the power clock PC --------------------------
+// PC rise (evaluate): X takes the function of the true rails, X_N that of the complement
+// rails. PC fall (reset): both rails return to 0. Delays (PC => X) = (rise, fall) in ps at
+// tt, 5 fF load, from bench/phase.sh (reports/phase_tt.md).
+
+module hp12t__adbuf_1 (input A, A_N, PC, output reg X, X_N);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A; X_N <= A_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+endmodule
+
+module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A; X_N <= A_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+endmodule
+
+module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+endmodule
+
+module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+endmodule
+
+module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A | B; X_N <= A_N & B_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+endmodule
+
+// Entry: static A sampled on PC rise into a dual-rail pair.
+module hp12t__s2d_1 (input A, PC, output reg X, X_N);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A; X_N <= !A; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+endmodule
+
+// Exit: A sets, A_N resets, neither (reset and wait phases) holds.
+module hp12t__d2s_1 (input A, A_N, output reg X);
+  initial X = 0;
+  always @(A or A_N) if (A && !A_N) X = 1; else if (A_N && !A) X = 0;
+  specify (A => X) = (300, 300); (A_N => X) = (300, 300); endspecify
+endmodule

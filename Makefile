@@ -40,7 +40,7 @@ CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(
 
 check: all
 	@rm -rf $(R); mkdir -p $(R)
-	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/phase_tt $(R)/phase_ss $(R)/faults; \
+	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline $(R)/faults; \
 	 tests/summary.sh $(R) $$(( $$(date +%s) - start ))
 
 $(R)/mix.drc_magic: $(GDS)
@@ -65,6 +65,10 @@ $(R)/static_%: $(GDS)
 	@bench/static.sh $* > $@
 $(R)/phase_%: $(GDS)
 	@bench/phase.sh $* > $@
+$(R)/devcount: $(GDS)
+	@tclsh tests/devcount.tcl $(filter hp12t__ad%,$(CELLS)) > $@
+$(R)/pipeline: views/hp12t.v tests/pipeline.v
+	@tests/pipeline.sh > $@
 $(R)/faults: $(GDS)
 	@tests/faults.sh > $@
 

@@ -147,9 +147,17 @@ for g in $exits; do
 done
 echo ".control"
 echo "tran 20p $((ncyc * T))n"
+# exit cell: first set (first rise of a) and first reset (the rise of an that follows it)
+# (code k of the sequence reaches the driver outputs in cycle k+1)
+first1=$(expr index "$bits_a" 1); reset_cyc=$(awk -v b=$bits_a -v f=$first1 'BEGIN{for(i=f+1;i<=length(b);i++) if(substr(b,i,1)=="0"){print i; exit}}')
+for g in $exits; do
+    echo "meas tran s_$g trig v(a) val=$(awk -v v=$vpc 'BEGIN{print v/2}') rise=1 targ v(x_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') rise=1"
+    echo "meas tran z_$g trig v(an) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=$((reset_cyc * T))n rise=1 targ v(x_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=$((reset_cyc * T))n fall=1"
+done
 for ((c = 1; c <= n; c++)); do
     th=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + 5*T/8}')
     tl=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + 3*T/4 - 0.1}')
+    tf=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + 3*T/4}')
     tr=$(awk -v c=$c -v T=$T 'BEGIN{print (c+1)*T + T/4 - T/20}')
     te0=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + T/4}')
     te1=$(awk -v c=$c -v T=$T 'BEGIN{print (c+1)*T + T/4}')
@@ -158,6 +166,7 @@ for ((c = 1; c <= n; c++)); do
             echo "meas tran h_${g}_${r}_$c find v(${r}_$g) at=${th}n"
             echo "meas tran l_${g}_${r}_$c find v(${r}_$g) at=${tl}n"
             echo "meas tran r_${g}_${r}_$c find v(${r}_$g) at=${tr}n"
+            echo "meas tran f_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1 targ v(${r}_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1"
             echo "meas tran t_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1 targ v(${r}_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1"
         done
         echo "let p_$g = v(pc1) * (-i(Vm_$g))"
@@ -187,14 +196,15 @@ echo "Made by \`bench/phase.sh $corner\` (run by \`make check\`) on extracted ne
 echo "ngspice session ${secs} s. Loads: seeded random 0..10 fF per rail (seed $SEED, values in"
 echo "build/bench/phase_$corner/phase.cir). Swing = lowest high rail at mid-hold over all cycles;"
 echo "low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end"
-echo "of the wait phase; t_rise = PC1 50% to the rising rail's 50%, mean over cycles; energy from"
+echo "of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
+that rail's falling 50%, means over cycles; energy from"
 echo "PC1 over one period per input code (mean over the cycles of that code)."
 echo
-echo "| cell | swing (V, % PC) | low in hold (V) | residual (V) | t_rise (ns) | energy per code (fJ) |"
-echo "|---|---|---|---|---|---|"
+echo "| cell | swing (V, % PC) | low in hold (V) | residual (V) | t_rise (ns) | t_fall (ns) | energy per code (fJ) |"
+echo "|---|---|---|---|---|---|---|"
 } > $rep
 for g in $gates; do
-    bad=; swing=9; low=0; res=0; tsum=0; tn=0
+    bad=; swing=9; low=0; res=0; tsum=0; tn=0; fsum=0; fn=0
     declare -A esum=() ecnt=()
     for ((c = 1; c <= n; c++)); do
         exp_h=$(awk -v c=$c -v g=$g '$1=="hold" && $2==c {for(i=3;i<=NF;i++){split($i,p,"="); if(p[1]==g) print p[2]}}' exp.txt)
@@ -214,14 +224,24 @@ for g in $gates; do
         res=$(awk -v a=$res -v x=$rx -v y=$rxn 'BEGIN{m=(x>y?x:y); print (m>a?m:a)}')
         rr=$([ "${got:0:1}" = 1 ] && echo x || echo xn); tr=$(m t_${g}_${rr}_$c)
         [ -n "$tr" ] && { tsum=$(awk -v a=$tsum -v b=$tr 'BEGIN{print a+b}'); tn=$((tn+1)); }
+        tf=$(m f_${g}_${rr}_$c)
+        [ -n "$tf" ] && { fsum=$(awk -v a=$fsum -v b=$tf 'BEGIN{print a+b}'); fn=$((fn+1)); }
         code=$(( seq[c-1] )); [ $(ninputs $g) = 1 ] && code=$((code & 1))
         esum[$code]=$(awk -v a=${esum[$code]:-0} -v b=$(m e_${g}_$c) 'BEGIN{print a+b}'); ecnt[$code]=$(( ${ecnt[$code]:-0} + 1 ))
     done
     en=; for code in $(echo "${!esum[@]}" | tr ' ' '\n' | sort -n); do
         en+="$code: $(awk -v s=${esum[$code]} -v k=${ecnt[$code]} 'BEGIN{printf "%.2f", s/k*1e15}') "; done
     trise=$(awk -v s=$tsum -v k=$tn 'BEGIN{printf "%.3f", k ? s/k*1e9 : -1}')
-    printf '| %s | %.3f (%.1f%%) | %.3f | %.3f | %s | %s|\n' hp12t__$g $swing $(awk -v s=$swing -v v=$vpc 'BEGIN{print 100*s/v}') $low $res $trise "$en" >> $rep
-    if [ -z "$bad" ]; then echo "PASS phase_$corner hp12t__$g $n cycles: swing $swing V, low $low V, residual $res V, t_rise $trise ns"
+    tfall=$(awk -v s=$fsum -v k=$fn 'BEGIN{printf "%.3f", k ? s/k*1e9 : -1}')
+    # typical corner: the Verilog specify (PC => X) = (rise, fall) must be within 10% of these
+    if [ $corner = tt ] && [ -z "$only" ]; then
+        spec=$(grep -A6 "module hp12t__$g " $top/views/hp12t.v | sed -n 's/.*(PC => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
+        awk -v s="$spec" -v r=$trise -v f=$tfall 'BEGIN{split(s,a," "); exit !(a[1]>0 && a[2]>0 &&
+            a[1]/1000 <= 1.1*r && a[1]/1000 >= 0.9*r && a[2]/1000 <= 1.1*f && a[2]/1000 >= 0.9*f)}' \
+            || bad+=" Verilog specify (PC => X) = ($spec) ps, simulated rise $trise ns fall $tfall ns (over 10%);"
+    fi
+    printf '| %s | %.3f (%.1f%%) | %.3f | %.3f | %s | %s | %s|\n' hp12t__$g $swing $(awk -v s=$swing -v v=$vpc 'BEGIN{print 100*s/v}') $low $res $trise $tfall "$en" >> $rep
+    if [ -z "$bad" ]; then echo "PASS phase_$corner hp12t__$g $n cycles: swing $swing V, low $low V, residual $res V, t_rise $trise ns, t_fall $tfall ns"
     else echo "FAIL phase_$corner hp12t__$g:${bad:0:400}"; fi
     unset esum ecnt
 done
@@ -231,7 +251,14 @@ for g in $exits; do
         e=${rest#*=}; v=$(m q_${g}_${c}_$k)
         awk -v v=$v -v e=$e -v d=$vpc 'BEGIN{exit !(v != "" && (e==1 ? v>=0.9*d : v<=0.1*d))}' || bad+=" cycle $c point $k: X=$v model $e;"
     done < <(grep '^exit' exp.txt)
-    echo "| hp12t__$g (exit, static X held through all four phases) | | | | | |" >> $rep
-    [ -z "$bad" ] && echo "PASS phase_$corner hp12t__$g holds X = model at 4 points of $n cycles" \
+    ts=$(awk -v x=$(m s_$g) 'BEGIN{printf "%.3f", x*1e9}'); tz=$(awk -v x=$(m z_$g) 'BEGIN{printf "%.3f", x*1e9}')
+    if [ $corner = tt ] && [ -z "$only" ]; then
+        spec=$(grep -A6 "module hp12t__$g " $top/views/hp12t.v | sed -n 's/.*(A => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
+        awk -v s="$spec" -v r=$ts -v f=$tz 'BEGIN{split(s,a," "); exit !(a[1]>0 && a[2]>0 &&
+            a[1]/1000 <= 1.1*r && a[1]/1000 >= 0.9*r && a[2]/1000 <= 1.1*f && a[2]/1000 >= 0.9*f)}' \
+            || bad+=" Verilog specify (A => X) = ($spec) ps, simulated set $ts ns reset $tz ns (over 10%);"
+    fi
+    echo "| hp12t__$g (exit: static X held through all four phases; A to X set $ts ns, A_N to X reset $tz ns) | | | | | | |" >> $rep
+    [ -z "$bad" ] && echo "PASS phase_$corner hp12t__$g holds X = model at 4 points of $n cycles; set $ts ns, reset $tz ns" \
                   || echo "FAIL phase_$corner hp12t__$g:${bad:0:400}"
 done

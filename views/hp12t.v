@@ -26,42 +26,43 @@ module hp12t__decap_6 (); endmodule
 
 // ---- 2N-2N2P gates: one-phase registers on the power clock PC --------------------------
 // PC rise (evaluate): X takes the function of the true rails, X_N that of the complement
-// rails. PC fall (reset): both rails return to 0. Delays (PC => X) = (rise, fall) in ps at
-// tt, 5 fF load, from bench/phase.sh (reports/phase_tt.md).
+// rails. PC fall (reset): both rails return to 0. Delays (PC => X) = (rise, fall) in ps are
+// the mean t_rise / t_fall at tt with 0..10 fF loads from bench/phase.sh
+// (reports/phase_tt.md), which fails when they differ by more than 10% from this file.
 
 module hp12t__adbuf_1 (input A, A_N, PC, output reg X, X_N);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+  specify (PC => X) = (893, 505); (PC => X_N) = (893, 505); endspecify
 endmodule
 
 module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+  specify (PC => X) = (110, 99); (PC => X_N) = (110, 99); endspecify
 endmodule
 
 module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+  specify (PC => X) = (883, 530); (PC => X_N) = (883, 530); endspecify
 endmodule
 
 module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+  specify (PC => X) = (229, 169); (PC => X_N) = (229, 169); endspecify
 endmodule
 
 module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A | B; X_N <= A_N & B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+  specify (PC => X) = (793, 419); (PC => X_N) = (793, 419); endspecify
 endmodule
 
 // Entry: static A sampled on PC rise into a dual-rail pair.
@@ -69,12 +70,13 @@ module hp12t__s2d_1 (input A, PC, output reg X, X_N);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= !A; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (300, 300); (PC => X_N) = (300, 300); endspecify
+  specify (PC => X) = (700, 335); (PC => X_N) = (700, 335); endspecify
 endmodule
 
-// Exit: A sets, A_N resets, neither (reset and wait phases) holds.
+// Exit: A sets, A_N resets, neither (reset and wait phases) holds. Delays: A rise to X
+// rise and A_N rise to X fall at tt, from bench/phase.sh, checked the same way.
 module hp12t__d2s_1 (input A, A_N, output reg X);
   initial X = 0;
   always @(A or A_N) if (A && !A_N) X = 1; else if (A_N && !A) X = 0;
-  specify (A => X) = (300, 300); (A_N => X) = (300, 300); endspecify
+  specify (A => X) = (389, 538); (A_N => X) = (389, 538); endspecify
 endmodule

@@ -1,0 +1,48 @@
+# Proof, part 2: count nfets and pfets in every netlist of each 2N-2N2P gate (hand-written
+# CDL, extracted LVS and parasitic netlists) and compare with the transistor cost recomputed
+# from the gate's function, as in the paper: the nfet series-parallel network of the function
+# plus that of its complement (one nfet per literal each, by De Morgan), two cross-coupled
+# nfets and two latch pfets. The function is read from the Verilog model (X <= ...).
+# Usage: tclsh tests/devcount.tcl CELL... -> one PASS/FAIL line per cell.
+
+proc model_function {cell} {
+    set f [open views/hp12t.v]; set v [read $f]; close $f
+    if {![regexp "module $cell \\(.*?endmodule" $v body]} { error "no Verilog model for $cell" }
+    if {![regexp {posedge PC\) begin X <= ([^;]+);} $body -> expr]} { error "no X <= ... in $cell" }
+    return $expr
+}
+
+proc cost {expr} {
+    set lits [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expr]
+    return [list [expr {2 * [llength $lits] + 2}] 2]
+}
+
+proc count {file} {
+    set n 0; set p 0
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        if {![string match -nocase x* $line]} continue
+        if {[regexp {sky130_fd_pr__nfet_01v8} $line]} { incr n }
+        if {[regexp {sky130_fd_pr__pfet_01v8} $line]} { incr p }
+    }
+    close $f
+    return [list $n $p]
+}
+
+foreach cell $argv {
+    if {[catch {
+        set expr [model_function $cell]
+        lassign [cost $expr] wn wp
+        set bad {}; set seen {}
+        foreach file [list cells/$cell.cdl build/ext/$cell.lvs.spice build/ext/$cell.pex.spice] {
+            lassign [count $file] n p
+            lappend seen "[file tail $file] ${n}N+${p}P"
+            if {$n != $wn || $p != $wp} { lappend bad "[file tail $file] has ${n}N+${p}P" }
+        }
+        if {$bad eq {}} {
+            puts "PASS devcount $cell X = $expr: cost ${wn}N+${wp}P equals [join $seen {, }]"
+        } else {
+            puts "FAIL devcount $cell X = $expr: cost ${wn}N+${wp}P but [join $bad {, }]"
+        }
+    } err]} { puts "FAIL devcount $cell: $err" }
+}

@@ -4,6 +4,8 @@
 # ramp-up / hold / ramp-down / wait). Ideal dual-rail inputs on PC3 feed real hp12t__adbuf_1
 # driver stages on PC0, whose outputs drive each gate under test on PC1 (s2d_1 gets a static
 # input; d2s_1 reads a driver directly). X and X_N carry seeded random loads of 0..10 fF.
+# Each gate is there twice: one copy takes the hold disturbance below, the other (e_) gives
+# the PC-to-output times and the energy.
 # The input codes follow a de Bruijn sequence: every code and every pair of consecutive codes.
 # Checked in every cycle, against the Verilog model (views/hp12t.v, run in iverilog):
 #   evaluate+hold: the logic value at mid-hold;
@@ -127,16 +129,15 @@ echo "Bst st 0 V = v(st0) * $vpc"
 i=0
 for g in $gates; do
     i=$((i+1))
-    echo "Vm_$g pc1 pc1_$g 0"
-    case $g in
-        s2d*) echo "X_$g st pc1_$g x_$g xn_$g 0 vpwr vpwr 0 $(sub $g)" ;;
-        adbuf*) echo "X_$g a an pc1_$g x_$g xn_$g 0 vpwr vpwr 0 $(sub $g)" ;;
-        *) echo "X_$g a an b bn pc1_$g x_$g xn_$g 0 vpwr vpwr 0 $(sub $g)" ;;
-    esac
     cx=$(cap $((SEED + 2*i))); cxn=$(cap $((SEED + 2*i + 1)))
-    echo "C_x_$g x_$g 0 ${cx}f"
-    echo "C_xn_$g xn_$g 0 ${cxn}f"
-    echo "* $g loads X ${cx} fF, X_N ${cxn} fF (seed $SEED)"
+    echo "* $g loads X ${cx} fF, X_N ${cxn} fF (seed $SEED); copy e_ has no disturbance"
+    for copy in "" e_; do
+        ins="a an b bn"; case $g in s2d*) ins=st;; adbuf*) ins="a an";; esac
+        echo "Vm_$copy$g pc1 pc1_$copy$g 0"
+        echo "X_$copy$g $ins pc1_$copy$g x_$copy$g xn_$copy$g 0 vpwr vpwr 0 $(sub $g)"
+        echo "C_x_$copy$g x_$copy$g 0 ${cx}f"
+        echo "C_xn_$copy$g xn_$copy$g 0 ${cxn}f"
+    done
     # 10 uA into each rail in the last sixteenth of every hold, when the inputs have fallen
     echo "I_x_$g 0 x_$g PULSE(0 ${IDIST}u {11*T/16} 10p 10p {T/16 - 20p} {T})"
     echo "I_xn_$g 0 xn_$g PULSE(0 ${IDIST}u {11*T/16} 10p 10p {T/16 - 20p} {T})"
@@ -166,10 +167,10 @@ for ((c = 1; c <= n; c++)); do
             echo "meas tran h_${g}_${r}_$c find v(${r}_$g) at=${th}n"
             echo "meas tran l_${g}_${r}_$c find v(${r}_$g) at=${tl}n"
             echo "meas tran r_${g}_${r}_$c find v(${r}_$g) at=${tr}n"
-            echo "meas tran f_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1 targ v(${r}_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1"
-            echo "meas tran t_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1 targ v(${r}_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1"
+            echo "meas tran f_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1 targ v(${r}_e_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1"
+            echo "meas tran t_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1 targ v(${r}_e_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1"
         done
-        echo "let p_$g = v(pc1) * (-i(Vm_$g))"
+        echo "let p_$g = v(pc1) * i(Vm_e_$g)"
         echo "meas tran e_${g}_$c integ p_$g from=${te0}n to=${te1}n"
     done
     for g in $exits; do

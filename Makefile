@@ -23,9 +23,11 @@ $(foreach c,$(CELLS),$(if $(filter $(c),$(ALL_CELLS)),,$(error no such cell: $(c
 
 SRC_DEPS := tcl/hp12t.tcl tcl/build_cell.tcl tcl/build_cell.sh tech/template.tcl
 GDS := $(CELLS:%=$(B)/gds/%.gds)
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBS := $(CORNERS:%=$(B)/lib/hp12t_%.lib)
 
 .PHONY: all check views clean
-all: $(GDS) $(B)/lef/hp12t_site.lef
+all: $(GDS) $(B)/lef/hp12t_site.lef $(LIBS)
 
 $(B)/gds/%.gds: cells/%.tcl $(SRC_DEPS)
 	@tcl/build_cell.sh $*
@@ -34,13 +36,19 @@ $(B)/gds/%.gds: cells/%.tcl $(SRC_DEPS)
 $(B)/lef/hp12t_site.lef: tcl/site_lef.tcl tech/template.tcl
 	@mkdir -p $(B)/lef; tclsh tcl/site_lef.tcl $@
 
+# Liberty: one ngspice session per corner over the extracted netlists of the whole library
+$(B)/lib/hp12t_%.lib: bench/char.tcl $(GDS)
+	@mkdir -p $(B)/lib; tclsh bench/char.tcl $(firstword $(subst _, ,$*)) $@
+	@echo "characterised $*"
+
 # ---- the suite ---------------------------------------------------------------------
 R := $(B)/res
 CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef)
 
 check: all
 	@rm -rf $(R); mkdir -p $(R)
-	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline $(R)/faults; \
+	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline \
+	   $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) $(CORNERS:%=$(R)/sta_%) $(R)/faults; \
 	 tests/summary.sh $(R) $$(( $$(date +%s) - start ))
 
 $(R)/mix.drc_magic: $(GDS)
@@ -69,12 +77,19 @@ $(R)/devcount: $(GDS)
 	@tclsh tests/devcount.tcl $(filter hp12t__ad%,$(CELLS)) > $@
 $(R)/pipeline: views/hp12t.v tests/pipeline.v
 	@tests/pipeline.sh > $@
-$(R)/faults: $(GDS)
+$(R)/lib_%: $(B)/lib/hp12t_%.lib
+	@tclsh tests/lib_compare.tcl views/lib/hp12t_$*.lib $< > $@
+$(R)/arc_%: $(B)/lib/hp12t_%.lib
+	@bench/arc.sh $(firstword $(subst _, ,$*)) views/lib/hp12t_$*.lib > $@
+$(R)/sta_%: $(B)/lib/hp12t_%.lib
+	@tests/sta.sh views/lib/hp12t_$*.lib > $@
+$(R)/faults: $(GDS) $(LIBS)
 	@tests/faults.sh > $@
 
-# Copy the regenerated LEF abstracts into views/ (run after a deliberate layout change).
+# Copy the regenerated LEF and Liberty into views/ (after a deliberate change).
 views: all
-	@mkdir -p views/lef; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/; cp $(B)/lef/hp12t_site.lef views/
+	@mkdir -p views/lef views/lib; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/; cp $(B)/lef/hp12t_site.lef views/
+	@cp $(LIBS) views/lib/
 
 clean:
 	rm -rf $(B)

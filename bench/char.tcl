@@ -2,9 +2,10 @@
 # Drives one ngspice session per corner on the Magic-extracted netlists with parasitics
 # (build/ext/*.pex.spice) and writes the Liberty file of every row cell.
 #
-# 2N-2N2P gates and s2d_1 (a stage clocked by PC): one evaluation per transient. PC rises
-# over R (0-100%), holds R, falls over R. Ideal inputs (true or complement rail at the PC
-# amplitude) rise over R ending when PC starts to rise and fall over R after the hold.
+# 2N-2N2P gates and s2d_1 (a stage clocked by PC): PC is a trapezoid of period 4R (rise R,
+# hold R, fall R, wait R); the second evaluation is measured, the first having taken the
+# opposite code. Ideal inputs (true or complement rail at the PC amplitude) rise over R
+# ending when PC starts to rise and fall over R after the hold.
 #   rising_edge PC->X/X_N: cell_rise (PC 50% to output 50%), rise_transition (10-90%)
 #   falling_edge:          cell_fall (PC falling 50% to output 50%), fall_transition =
 #                          2 x (90% to 50%): the rail stops near |Vtp| and never reaches 10%
@@ -53,7 +54,12 @@ puts $f ".temp $temp\n.option gmin=1e-15\n.param V=$V R=5n TS=0.25n S=5n H=10n"
 puts $f "VPWR vpwr 0 {V}"
 # PC: rise 4R..5R, hold, fall 6R..7R. Input (true rail of code 1): rise ends at 4R - (S - R)
 # (S = lead of input 50% over PC 50%), falls with its 50% point at 4.5R + H.
-puts $f "VPC pc 0 PWL(0 0 {4*R} 0 {5*R} {V} {6*R} {V} {7*R} 0)"
+puts $f "VPC pc 0 PULSE(0 {V} 0 {R} {R} {R} {4*R})"
+# the first evaluation (PC rising 0..R) takes the opposite code from vinb, so that the
+# measured second evaluation starts from a reset rail as in steady operation
+puts $f "VINB vinb 0 PWL(0 {V} {1.5*R} {V} {2.5*R} 0)"
+# s2d_1's static input must hold through the first hold: it falls after PC does
+puts $f "VINS vins 0 PWL(0 {V} {3*R} {V} {3.5*R} 0)"
 proc vin {f name S H} { puts $f "V$name $name 0 PWL(0 0 {3.5*R - $S} 0 {4.5*R - $S} {V} {4*R + $H} {V} {5*R + $H} 0)" }
 vin $f vin R 2*R
 # static input: rises at 1 ns, falls at 4 ns, each over TS/0.8 (0-100%)
@@ -65,7 +71,7 @@ proc ad_instance {f g code c id src} {
     set pins {}
     foreach p [inputs $g] {
         # code 1: true rails follow the input source; code 0: complement rails do
-        set node [expr {(($code == 1) != [string match *_N $p]) ? $src : "0"}]
+        set node [expr {(($code == 1) != [string match *_N $p]) ? $src : ($g eq "s2d_1" ? "vins" : "vinb")}]
         if {$node ne "0" && $id eq "${g}_1_5" && $p eq "A"} { puts $f "Vq_$id $src q_$id 0"; set node q_$id }
         lappend pins $node
     }
@@ -124,13 +130,14 @@ foreach R $R_IDX TS $TS_IDX {
                 set id ${g}_${code}_$c
                 set o [expr {$code ? "x_$id" : "xn_$id"}]
                 set m "${run}_$id"
-                puts $f "meas tran cr_$m trig v(pc) val=$h rise=1 targ v($o) val=$h rise=1"
-                puts $f "meas tran rt_$m trig v($o) val=$lo rise=1 targ v($o) val=$hi rise=1"
-                puts $f "meas tran cf_$m trig v(pc) val=$h fall=1 targ v($o) val=$h fall=1"
-                puts $f "meas tran ft_$m trig v($o) val=$hi fall=1 targ v($o) val=$h fall=1"
+                set t2 td=[expr {3.9 * $R}]n
+                puts $f "meas tran cr_$m trig v(pc) val=$h $t2 rise=1 targ v($o) val=$h $t2 rise=1"
+                puts $f "meas tran rt_$m trig v($o) val=$lo $t2 rise=1 targ v($o) val=$hi $t2 rise=1"
+                puts $f "meas tran cf_$m trig v(pc) val=$h $t2 fall=1 targ v($o) val=$h $t2 fall=1"
+                puts $f "meas tran ft_$m trig v($o) val=$hi $t2 fall=1 targ v($o) val=$h $t2 fall=1"
                 if {$c == 5} {
                     puts $f "let p_$m = v(pc) * i(Vp_$id)"
-                    puts $f "meas tran e_$m integ p_$m from=0 to=[expr {8 * $R}]n"
+                    puts $f "meas tran e_$m integ p_$m from=[expr {4 * $R}]n to=[expr {8 * $R}]n"
                     puts $f "meas tran qpc_$m integ i(Vp_$id) from=[expr {4 * $R}]n to=[expr {5 * $R}]n"
                     if {$code == 1} { puts $f "meas tran q_$m integ i(Vq_$id) from=[expr {3 * $R}]n to=[expr {4.5 * $R}]n" }
                 }
@@ -186,10 +193,10 @@ proc val {key} {
 
 # ---- Liberty ------------------------------------------------------------------------------
 proc table {name tmpl rows} {
-    set s "        $name ($tmpl) {\n            values ("
+    set s "                $name ($tmpl) {\n                    values ("
     set r {}
     foreach row $rows { lappend r "\"[join [lmap x $row {fmt $x}] {, }]\"" }
-    append s "[join $r ", \\\n                    "]);\n        }\n"
+    append s "[join $r ", \\\n                            "]);\n                }\n"
     return $s
 }
 proc ns {x} { return [expr {$x * 1e9}] }
@@ -294,7 +301,7 @@ foreach g $GATES {
 # static cells
 foreach g $STATIC {
     set cin [expr {[val q_2_${g}_5] / $V * 1e12}]
-    set leak [expr {-([val l1_2_${g}_5] + [val l0_2_${g}_5]) / 2 * $V * 1e9}]
+    set leak [expr {([val l1_2_${g}_5] + [val l0_2_${g}_5]) / 2 * $V * 1e9}]
     append L "    cell (hp12t__$g) {\n        area : [cell_area hp12t__$g];\n        cell_leakage_power : [fmt $leak];\n"
     switch $g {
         inv_1 { set ins {A}; set fn "!A"; set out Y; set sense negative_unate }
@@ -306,7 +313,7 @@ foreach g $STATIC {
     if {$fn ne ""} { append L "            function : \"$fn\";\n" }
     # edge 1: input rises; edge 2: input falls (for d2s_1 edge 2 is A_N rising)
     set e1 [expr {$g eq "inv_1" ? "fall" : "rise"}]; set e2 [expr {$g eq "inv_1" ? "rise" : "fall"}]
-    set w1 [expr {-[val w1_2_${g}_5] * $V * 1e12}]; set w2 [expr {-[val w2_2_${g}_5] * $V * 1e12}]
+    set w1 [expr {[val w1_2_${g}_5] * $V * 1e12}]; set w2 [expr {[val w2_2_${g}_5] * $V * 1e12}]
     set cl [expr {5e-15 * $V * $V * 1e12}]
     set i1 [expr {$e1 eq "rise" ? $w1 - $cl : $w1}]; set i2 [expr {$e2 eq "rise" ? $w2 - $cl : $w2}]
     if {$g eq "d2s_1"} {

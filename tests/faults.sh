@@ -25,6 +25,15 @@ $(bench/phase.sh tt hp12t__adbuf_1 $f/float/hp12t__adbuf_1.pex.spice | sed 's/^\
 # LEF: pin A of the committed abstract moved one site to the right, off its li1 shape
 awk '/PIN A$/{p=1} p && /RECT/{$2+=0.46; $4+=0.46; $0="        "$0; p=0} {print}' views/lef/hp12t__inv_1.lef > $f/lef/hp12t__inv_1.lef
 caught lef_pin_moved "$(tests/lef_compare.sh $f/lef/hp12t__inv_1.lef build/lef/hp12t__inv_1.lef)"
+# Liberty: adand2_1 PC->X cell_rise at (4 ns, 5 fF) halved in a copy of the committed file
+mkdir -p $f/lib
+lib=views/lib/hp12t_tt_025C_1v80.lib
+v=$(tclsh tests/libval.tcl $lib hp12t__adand2_1 X PC cell_rise 1 1)
+half=$(awk -v v=$v 'BEGIN{printf "%.4g", v/2}')
+awk -v v="$v" -v h="$half" '/cell \(hp12t__adand2_1\)/{c=1} c && /pin \(X\)/{p=1} p && /cell_rise/{t=1} t && /values/{n++}
+     t && n==1 && index($0, "\"") && ++row==2 {sub(", " v ",", ", " h ","); t=0} {print}' $lib > $f/lib/hp12t_tt_025C_1v80.lib
+caught liberty_delay_halved "$(tclsh tests/lib_compare.tcl $f/lib/hp12t_tt_025C_1v80.lib build/lib/hp12t_tt_025C_1v80.lib)
+$(bench/arc.sh tt $f/lib/hp12t_tt_025C_1v80.lib | grep hp12t__adand2_1)"
 # kit XOR: a copy of the kit's own inverter under a library name must be found
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 klayout -b -r tests/kitcopy.py -rd kit=$kit -rd out=$f/kit/hp12t__kitcopy.gds > $f/kitcopy.log 2>&1

@@ -1,0 +1,69 @@
+#!/bin/bash
+# One arc of every timing cell re-simulated by a bench independent of bench/char.tcl, and
+# compared with the Liberty table entry at index (row 1, column 1): it must be within 10%.
+#   2N-2N2P gates: PC -> X cell_rise at 4 ns PC transition (R = 5 ns), 5 fF on X and X_N, in
+#     a periodic four-phase setting whose inputs come from real hp12t__adbuf_1 drivers on
+#     the previous phase (s2d_1: a static A). The code alternates every cycle, so X rises
+#     from a reset rail as in the table; the second rise of X is measured.
+#   inv_1 A -> Y cell_fall, buf_1 A -> X cell_rise, d2s_1 A_N -> X cell_fall: 0.2 ns input
+#     ramp (10-90%), 5 fF.
+# Usage: bench/arc.sh tt|ss LIBFILE -> one PASS/FAIL line per cell
+set -u
+corner=$1; lib=$(realpath $2)
+case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; *) echo "FAIL arc_$corner: no models for corner '$corner'"; exit 0;; esac
+top=$PWD; d=$top/build/bench/arc_$corner; rm -rf $d; mkdir -p $d; cd $d
+cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+source $top/bench/meas.sh
+h=$(awk -v v=$vdd 'BEGIN{print v/2}')
+gates="adbuf_1 adbuf_lvt_1 adand2_1 adand2_lvt_1 ador2_1 s2d_1"
+{
+echo "* independent arc check, corner $corner"
+echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+for c in $gates inv_1 buf_1 d2s_1; do echo ".include $top/build/ext/hp12t__$c.pex.spice"; done
+echo ".temp $temp"
+echo "VPWR vpwr 0 $vdd"
+# four phases, R = 5 ns quarters, period 20 ns; ideal inputs on PC3 alternate code 1 / 0
+for k in 0 1 2 3; do echo "VPC$k pc$k 0 PULSE(0 $vdd $((k*5))n 5n 5n 5n 20n)"; done
+echo "Vsq sq 0 PULSE(0 1 12n 0.1n 0.1n 19.9n 40n)"
+echo "Bi i 0 V = v(pc3) * v(sq)"
+echo "Bin in 0 V = v(pc3) * (1 - v(sq))"
+echo "Vst st 0 PULSE(0 $vdd 21n 0.1n 0.1n 19.9n 40n)"  # switches while PC1 waits
+echo "Xd i in pc0 a an 0 vpwr vpwr 0 hp12t__adbuf_1"
+echo "Xd2 i in pc0 b bn 0 vpwr vpwr 0 hp12t__adbuf_1"
+for g in $gates; do
+    case $g in s2d*) ins=st;; adbuf*) ins="a an";; *) ins="a an b bn";; esac
+    echo "X_$g $ins pc1 x_$g xn_$g 0 vpwr vpwr 0 hp12t__$g"
+    echo "Cx_$g x_$g 0 5f"
+    echo "Cxn_$g xn_$g 0 5f"
+done
+echo "Vs s 0 PWL(0 0 1n 0 1.25n $vdd)"
+echo "Vsb sb 0 PWL(0 $vdd 1n $vdd 1.25n 0)"
+echo "Xinv s y_inv_1 0 vpwr vpwr 0 hp12t__inv_1"
+echo "Xbuf s y_buf_1 0 vpwr vpwr 0 hp12t__buf_1"
+echo "Xset vpwr 0 set 0 vpwr vpwr 0 hp12t__d2s_1"
+echo "Xd2s sb s y_d2s_1 0 vpwr vpwr 0 hp12t__d2s_1"
+for c in y_inv_1 y_buf_1 y_d2s_1; do echo "C$c $c 0 5f"; done
+# d2s starts set (X = 1): A high, A_N low until 1 ns
+echo ".ic v(y_d2s_1)=$vdd"
+echo ".control"
+echo "tran 10p 75n"
+for g in $gates; do echo "meas tran a_$g trig v(pc1) val=$h td=64n rise=1 targ v(x_$g) val=$h td=64n rise=1"; done
+echo "meas tran a_inv_1 trig v(s) val=$h rise=1 targ v(y_inv_1) val=$h fall=1"
+echo "meas tran a_buf_1 trig v(s) val=$h rise=1 targ v(y_buf_1) val=$h rise=1"
+echo "meas tran a_d2s_1 trig v(s) val=$h rise=1 targ v(y_d2s_1) val=$h fall=1"
+echo "quit"
+echo ".endc"
+echo ".end"
+} > arc.cir
+ngspice -b arc.cir > ngspice.log 2>&1
+for spec in "adbuf_1 X PC cell_rise" "adbuf_lvt_1 X PC cell_rise" "adand2_1 X PC cell_rise" "adand2_lvt_1 X PC cell_rise" \
+            "ador2_1 X PC cell_rise" "s2d_1 X PC cell_rise" "inv_1 Y A cell_fall" "buf_1 X A cell_rise" "d2s_1 X A_N cell_fall"; do
+    set -- $spec
+    tab=$(tclsh $top/tests/libval.tcl $lib hp12t__$1 $2 $3 $4 1 1 2>&1)
+    sim=$(m a_$1)
+    if awk -v t="$tab" -v s="$sim" 'BEGIN{exit !(t+0 > 0 && s != "" && (s*1e9 - t) <= 0.1*t && (t - s*1e9) <= 0.1*t)}'; then
+        echo "PASS arc_$corner hp12t__$1 $3->$2 $4: simulated $(awk -v s=$sim 'BEGIN{printf "%.4g", s*1e9}') ns, table $tab ns ($(basename $lib))"
+    else
+        echo "FAIL arc_$corner hp12t__$1 $3->$2 $4: simulated '${sim}' s, table '$tab' ns ($(basename $lib)) differ by more than 10%"
+    fi
+done

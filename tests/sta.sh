@@ -1,0 +1,16 @@
+#!/bin/bash
+# OpenSTA on the four-phase pipeline for one Liberty corner; the full report goes to
+# reports/sta_<corner>.md. Usage: tests/sta.sh LIBFILE -> one PASS/FAIL line.
+lib=$1; c=$(basename $lib .lib); c=${c#hp12t_}; period=40
+out=$(LIB=$lib PERIOD=$period sta -no_init -exit tests/sta.tcl 2>&1)
+{
+    echo "# OpenSTA: four-phase pipeline, $c"
+    echo
+    echo "Made by \`tests/sta.sh $lib\` (run by \`make check\`): tests/cases/pipeline_sta.v, clocks PC0..PC3"
+    echo "with period $period ns shifted by 90 degrees, inputs 0 ns after PC2 rises, 5 fF on the output."
+    echo
+    echo '```'
+    echo "$out"
+    echo '```'
+} > reports/sta_$c.md
+grep -E '^(PASS|FAIL) sta' <<< "$out" || echo "FAIL sta $c: OpenSTA gave no verdict (reports/sta_$c.md)"

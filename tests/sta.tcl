@@ -1,0 +1,25 @@
+# OpenSTA: read one Liberty corner, time the four-phase pipeline (tests/cases/pipeline_sta.v)
+# with PC0..PC3 as four clocks shifted by 90 degrees at period $::env(PERIOD) ns, and print
+# the reports and one verdict line (positive setup and hold slack).
+read_liberty $::env(LIB)
+read_verilog tests/cases/pipeline_sta.v
+link_design pipeline
+set T $::env(PERIOD)
+for {set k 0} {$k < 4} {incr k} {
+    set r [expr {$k * $T / 4.0}]
+    create_clock -name PC$k -period $T -waveform [list $r [expr {$r + $T / 2.0}]] [get_ports PC$k]
+}
+# static inputs change half a period after PC0 rises (while PC0 holds, after its hold time)
+set_input_delay -clock PC2 0 [get_ports {a b c}]
+set_load 0.005 [all_outputs]
+report_clock_properties
+report_checks -path_delay max -format full_clock_expanded -fields {slew cap}
+report_checks -path_delay min -format full_clock_expanded -fields {slew cap}
+set ws [worst_slack -max]
+set wh [worst_slack -min]
+if {$ws > 0 && $wh > 0} {
+    puts [format "PASS sta %s four-phase pipeline at T = %s ns: worst setup slack %.3f ns, worst hold slack %.3f ns" [file tail $::env(LIB)] $T $ws $wh]
+} else {
+    puts [format "FAIL sta %s four-phase pipeline at T = %s ns: worst setup slack %.3f ns, worst hold slack %.3f ns" [file tail $::env(LIB)] $T $ws $wh]
+}
+exit

@@ -6,6 +6,9 @@ ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(shell nproc)
 endif
 MAKEFLAGS += --no-print-directory
+# one thread per ngspice session: parallel make jobs already fill the cores, and OpenMP
+# threads competing for them slow every session down
+export OMP_NUM_THREADS := 1
 
 ALL_CELLS := $(sort $(basename $(notdir $(wildcard cells/hp12t__*.tcl))))
 CELLS ?= $(ALL_CELLS)

@@ -12,8 +12,27 @@ sensor tag whose crypto core must leak little through its supply. Library `hp12t
 
 `make CELLS="hp12t__inv_1 hp12t__tap_1"` limits both to some cells; a name without a source in
 `cells/`, a missing `PDK_ROOT` or a missing tool stops at once with one line naming it.
-`make views` copies regenerated LEF into `views/` after a deliberate layout change.
+`make views` copies regenerated LEF and Liberty into `views/` after a deliberate change.
 `tests/runtime.sh` measures both commands at -j2 and -j$(nproc) into `reports/runtime.md`.
+
+## Cells
+
+| cell | what | transistors |
+|---|---|---|
+| `hp12t__inv_1`, `hp12t__buf_1` | static inverter, buffer (VPWR) | 1N+1P, 2N+2P |
+| `hp12t__conb_1` | tie: HI and LO | 1N+1P |
+| `hp12t__tap_1` | the only well/substrate ties (2 sites) | — |
+| `hp12t__fill_1/2/4`, `hp12t__decap_6` | filler, decoupling | —, 2N+2P |
+| `hp12t__adbuf_1` (`_lvt_1`) | 2N-2N2P buffer/inverter: X = A, X_N = !A on PC | 4N+2P |
+| `hp12t__adand2_1` (`_lvt_1`) | 2N-2N2P AND2/NAND2 | 6N+2P |
+| `hp12t__ador2_1` | 2N-2N2P OR2/NOR2 | 6N+2P |
+| `hp12t__s2d_1` | entry: static A -> dual rail on PC | 5N+3P |
+| `hp12t__d2s_1` | exit: dual rail -> static X held in all phases | 5N+3P |
+
+2N-2N2P gates: latch pfets (pfet_01v8, or pfet_01v8_lvt at L = 0.35 µm in `_lvt_` cells) from PC
+to X/X_N, cross-coupled nfets to VGND, the function's nfet network discharging X_N and its
+complement's discharging X. Pins A, A_N, B, B_N, PC, X, X_N, VGND, VPWR, VPB, VNB; PC is a pin
+on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 
 ## Where things are
 
@@ -22,10 +41,10 @@ sensor tag whose crypto core must leak little through its supply. Library `hp12t
 | template (grid, tracks, SITE, rails, well/implant edges, pin grid) | `tech/template.tcl` |
 | layout procedures: gencell devices, li1 lanes, met1 tracks, pins, frame | `tcl/hp12t.tcl` |
 | one cell: layout source and hand-written CDL side by side | `cells/hp12t__<cell>.tcl`, `.cdl` |
-| benches | `bench/` |
-| LEF (cells, SITE), Verilog | `views/lef/`, `views/hp12t_site.lef`, `views/hp12t.v` |
+| benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
+| LEF (cells, SITE), Liberty per corner, Verilog | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v` |
 | checks, planted faults | `tests/` (`tests/cases/` own inputs) |
-| reports (sign-off table, run time) | `reports/` |
+| reports: sign-off table, phase tables per corner, OpenSTA, run time | `reports/signoff.md`, `reports/phase_*.md`, `reports/sta_*.md`, `reports/runtime.md` |
 
 Layout scheme: each transistor comes from Magic's sky130 gencell generator and sits in a slot
 of three sites (source lane, gate lane, drain lane); nfets share one diffusion edge at the
@@ -44,8 +63,20 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
 - KLayout XOR of diff/poly/li1/met1 against every sky130_fd_sc_hd cell; smallest ratio reported.
 - static cells on Magic-extracted netlists with parasitics at tt and ss: inv/buf against the
   Verilog model, tie levels under load, decap capacitance; tap continuity in an extracted array.
+- 2N-2N2P phase proof (`bench/phase.sh`, tt and ss, one ngspice session each): real driver
+  stages on the previous phase, seeded random 0..10 fF loads, every code and every pair of
+  codes; logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
+  10 µA disturbance, residual <= 0.75 V after reset, t_rise/t_fall against the specify delays.
+- device count (`tests/devcount.tcl`): nfets/pfets in CDL, LVS and parasitic netlists equal
+  the cost recomputed from the Verilog function (2 per literal + 2N, 2P).
+- Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes.
+- Liberty (`bench/char.tcl`, one ngspice session per corner, tt_025C_1v80 and ss_100C_1v60):
+  committed files equal the regenerated ones within the printed precision; one arc per timing
+  cell re-simulated by `bench/arc.sh` within 10%; OpenSTA times a four-phase pipeline with
+  positive setup and hold slack at T = 40 ns.
 - planted faults (damaged copies built under `build/faults`): spacing cut, only contact removed,
-  LEF pin moved, a kit cell under a library name; each must be caught by its check.
+  cross-coupled nfet contact on X_N removed (floats in hold), LEF pin moved, a Liberty delay
+  halved, a kit cell under a library name; each must be caught by the checks that own it.
 
 ## Tools (versions this library was built and checked with)
 

@@ -53,9 +53,9 @@ Path Type: max
            0.00    0.00    0.00   clock PC0 (rise edge)
                    0.00    0.00   clock network delay (ideal)
            0.00    0.00    0.00 ^ sa/PC (hp12t__s2d_1)
-   0.00    0.00    0.22    0.22 ^ sa/X (hp12t__s2d_1)
-           0.00    0.00    0.22 ^ ba/A (hp12t__adbuf_1)
-                           0.22   data arrival time
+   0.00    0.00    0.23    0.23 ^ sa/X_N (hp12t__s2d_1)
+           0.00    0.00    0.23 ^ ba/A_N (hp12t__adbuf_1)
+                           0.23   data arrival time
 
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
@@ -65,13 +65,13 @@ Path Type: max
                           12.50   data required time
 -----------------------------------------------------------------------
                           12.50   data required time
-                          -0.22   data arrival time
+                          -0.23   data arrival time
 -----------------------------------------------------------------------
-                          12.28   slack (MET)
+                          12.27   slack (MET)
 
 
-Startpoint: bc (rising edge-triggered flip-flop clocked by PC1)
-Endpoint: bc2 (rising edge-triggered flip-flop clocked by PC2)
+Startpoint: ba (rising edge-triggered flip-flop clocked by PC1)
+Endpoint: g1 (rising edge-triggered flip-flop clocked by PC2)
 Path Group: PC2
 Path Type: max
 
@@ -79,22 +79,22 @@ Path Type: max
 -----------------------------------------------------------------------
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
-           0.00    0.00   10.00 ^ bc/PC (hp12t__adbuf_1)
-   0.00    0.00    0.21   10.21 ^ bc/X (hp12t__adbuf_1)
-           0.00    0.00   10.21 ^ bc2/A (hp12t__adbuf_lvt_1)
-                          10.21   data arrival time
+           0.00    0.00   10.00 ^ ba/PC (hp12t__adbuf_1)
+   0.00    0.00    0.23   10.23 ^ ba/X (hp12t__adbuf_1)
+           0.00    0.00   10.23 ^ g1/A (hp12t__adand2_1)
+                          10.23   data arrival time
 
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
                    0.00   20.00   clock reconvergence pessimism
-                          20.00 ^ bc2/PC (hp12t__adbuf_lvt_1)
+                          20.00 ^ g1/PC (hp12t__adand2_1)
                    2.50   22.50   library setup time
                           22.50   data required time
 -----------------------------------------------------------------------
                           22.50   data required time
-                         -10.21   data arrival time
+                         -10.23   data arrival time
 -----------------------------------------------------------------------
-                          12.29   slack (MET)
+                          12.27   slack (MET)
 
 
 Startpoint: g1 (rising edge-triggered flip-flop clocked by PC2)
@@ -107,9 +107,9 @@ Path Type: max
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 ^ g1/PC (hp12t__adand2_1)
-   0.00    0.00    0.23   20.23 ^ g1/X (hp12t__adand2_1)
-           0.00    0.00   20.23 ^ g2/A (hp12t__ador2_1)
-                          20.23   data arrival time
+   0.00    0.00    0.25   20.25 ^ g1/X (hp12t__adand2_1)
+           0.00    0.00   20.25 ^ g2/A (hp12t__ador2_1)
+                          20.25   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
@@ -119,9 +119,9 @@ Path Type: max
                           32.50   data required time
 -----------------------------------------------------------------------
                           32.50   data required time
-                         -20.23   data arrival time
+                         -20.25   data arrival time
 -----------------------------------------------------------------------
-                          12.27   slack (MET)
+                          12.25   slack (MET)
 
 
 Startpoint: a (input port clocked by PC2)
@@ -188,21 +188,21 @@ Path Type: min
            0.00   30.00   30.00   clock PC1 (fall edge)
                    0.00   30.00   clock network delay (ideal)
            0.00    0.00   30.00 v ba/PC (hp12t__adbuf_1)
-   0.00    0.30    0.17   30.17 v ba/X_N (hp12t__adbuf_1)
-           0.30    0.00   30.17 v g1/A_N (hp12t__adand2_1)
-                          30.17   data arrival time
+   0.00    0.31    0.18   30.18 v ba/X_N (hp12t__adbuf_1)
+           0.31    0.00   30.18 v g1/A_N (hp12t__adand2_1)
+                          30.18   data arrival time
 
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
                    0.00   20.00   clock reconvergence pessimism
                           20.00 ^ g1/PC (hp12t__adand2_1)
-                   0.00   20.00   library hold time
-                          20.00   data required time
+                   1.25   21.25   library hold time
+                          21.25   data required time
 -----------------------------------------------------------------------
-                          20.00   data required time
-                         -30.17   data arrival time
+                          21.25   data required time
+                         -30.18   data arrival time
 -----------------------------------------------------------------------
-                          10.17   slack (MET)
+                           8.93   slack (MET)
 
 
 Startpoint: bc2 (falling edge-triggered flip-flop clocked by PC2)
@@ -223,14 +223,14 @@ Path Type: min
                    0.00   30.00   clock network delay (ideal)
                    0.00   30.00   clock reconvergence pessimism
                           30.00 ^ g2/PC (hp12t__ador2_1)
-                   0.00   30.00   library hold time
-                          30.00   data required time
+                   1.25   31.25   library hold time
+                          31.25   data required time
 -----------------------------------------------------------------------
-                          30.00   data required time
+                          31.25   data required time
                          -40.08   data arrival time
 -----------------------------------------------------------------------
-                          10.08   slack (MET)
+                           8.83   slack (MET)
 
 
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 12.274 ns, worst hold slack 10.081 ns
+PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 12.246 ns, worst hold slack 8.831 ns
 ```

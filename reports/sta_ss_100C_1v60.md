@@ -1,0 +1,236 @@
+# OpenSTA: four-phase pipeline, ss_100C_1v60
+
+Made by `tests/sta.sh views/lib/hp12t_ss_100C_1v60.lib` (run by `make check`): tests/cases/pipeline_sta.v, clocks PC0..PC3
+with period 40 ns shifted by 90 degrees, inputs 0 ns after PC2 rises, 5 fF on the output.
+
+```
+OpenSTA 3.1.0 GITDIR-NOT Copyright (c) 2026, Parallax Software, Inc.
+License GPLv3: GNU GPL version 3 <http://gnu.org/licenses/gpl.html>
+
+This is free software, and you are free to change and redistribute it
+under certain conditions; type `show_copying' for details. 
+This program comes with ABSOLUTELY NO WARRANTY; for details type `show_warranty'.
+Clock                   Period          Waveform
+----------------------------------------------------
+PC0                      40.00        0.00     20.00
+PC1                      40.00       10.00     30.00
+PC2                      40.00       20.00     40.00
+PC3                      40.00       30.00     50.00
+Startpoint: a (input port clocked by PC2)
+Endpoint: sa (rising edge-triggered flip-flop clocked by PC0)
+Path Group: PC0
+Path Type: max
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00   20.00   20.00   clock PC2 (rise edge)
+                   0.00   20.00   clock network delay (ideal)
+                   0.00   20.00 ^ input external delay
+   0.00    0.00    0.00   20.00 ^ a (in)
+           0.00    0.00   20.00 ^ sa/A (hp12t__s2d_1)
+                          20.00   data arrival time
+
+           0.00   40.00   40.00   clock PC0 (rise edge)
+                   0.00   40.00   clock network delay (ideal)
+                   0.00   40.00   clock reconvergence pessimism
+                          40.00 ^ sa/PC (hp12t__s2d_1)
+                   2.50   42.50   library setup time
+                          42.50   data required time
+-----------------------------------------------------------------------
+                          42.50   data required time
+                         -20.00   data arrival time
+-----------------------------------------------------------------------
+                          22.50   slack (MET)
+
+
+Startpoint: sa (rising edge-triggered flip-flop clocked by PC0)
+Endpoint: ba (rising edge-triggered flip-flop clocked by PC1)
+Path Group: PC1
+Path Type: max
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00    0.00    0.00   clock PC0 (rise edge)
+                   0.00    0.00   clock network delay (ideal)
+           0.00    0.00    0.00 ^ sa/PC (hp12t__s2d_1)
+   0.00    0.00    0.28    0.28 ^ sa/X (hp12t__s2d_1)
+           0.00    0.00    0.28 ^ ba/A (hp12t__adbuf_1)
+                           0.28   data arrival time
+
+           0.00   10.00   10.00   clock PC1 (rise edge)
+                   0.00   10.00   clock network delay (ideal)
+                   0.00   10.00   clock reconvergence pessimism
+                          10.00 ^ ba/PC (hp12t__adbuf_1)
+                   2.50   12.50   library setup time
+                          12.50   data required time
+-----------------------------------------------------------------------
+                          12.50   data required time
+                          -0.28   data arrival time
+-----------------------------------------------------------------------
+                          12.22   slack (MET)
+
+
+Startpoint: ba (rising edge-triggered flip-flop clocked by PC1)
+Endpoint: g1 (rising edge-triggered flip-flop clocked by PC2)
+Path Group: PC2
+Path Type: max
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00   10.00   10.00   clock PC1 (rise edge)
+                   0.00   10.00   clock network delay (ideal)
+           0.00    0.00   10.00 ^ ba/PC (hp12t__adbuf_1)
+   0.00    0.00    0.28   10.28 ^ ba/X (hp12t__adbuf_1)
+           0.00    0.00   10.28 ^ g1/A (hp12t__adand2_1)
+                          10.28   data arrival time
+
+           0.00   20.00   20.00   clock PC2 (rise edge)
+                   0.00   20.00   clock network delay (ideal)
+                   0.00   20.00   clock reconvergence pessimism
+                          20.00 ^ g1/PC (hp12t__adand2_1)
+                   1.25   21.25   library setup time
+                          21.25   data required time
+-----------------------------------------------------------------------
+                          21.25   data required time
+                         -10.28   data arrival time
+-----------------------------------------------------------------------
+                          10.97   slack (MET)
+
+
+Startpoint: bc2 (rising edge-triggered flip-flop clocked by PC2)
+Endpoint: g2 (rising edge-triggered flip-flop clocked by PC3)
+Path Group: PC3
+Path Type: max
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00   20.00   20.00   clock PC2 (rise edge)
+                   0.00   20.00   clock network delay (ideal)
+           0.00    0.00   20.00 ^ bc2/PC (hp12t__adbuf_lvt_1)
+   0.00    0.00    0.33   20.33 ^ bc2/X (hp12t__adbuf_lvt_1)
+           0.00    0.00   20.33 ^ g2/B (hp12t__ador2_1)
+                          20.33   data arrival time
+
+           0.00   30.00   30.00   clock PC3 (rise edge)
+                   0.00   30.00   clock network delay (ideal)
+                   0.00   30.00   clock reconvergence pessimism
+                          30.00 ^ g2/PC (hp12t__ador2_1)
+                   1.25   31.25   library setup time
+                          31.25   data required time
+-----------------------------------------------------------------------
+                          31.25   data required time
+                         -20.33   data arrival time
+-----------------------------------------------------------------------
+                          10.92   slack (MET)
+
+
+Startpoint: a (input port clocked by PC2)
+Endpoint: sa (rising edge-triggered flip-flop clocked by PC0)
+Path Group: PC0
+Path Type: min
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00   20.00   20.00   clock PC2 (rise edge)
+                   0.00   20.00   clock network delay (ideal)
+                   0.00   20.00 ^ input external delay
+   0.00    0.00    0.00   20.00 ^ a (in)
+           0.00    0.00   20.00 ^ sa/A (hp12t__s2d_1)
+                          20.00   data arrival time
+
+           0.00    0.00    0.00   clock PC0 (rise edge)
+                   0.00    0.00   clock network delay (ideal)
+                   0.00    0.00   clock reconvergence pessimism
+                           0.00 ^ sa/PC (hp12t__s2d_1)
+                   7.50    7.50   library hold time
+                           7.50   data required time
+-----------------------------------------------------------------------
+                           7.50   data required time
+                         -20.00   data arrival time
+-----------------------------------------------------------------------
+                          12.50   slack (MET)
+
+
+Startpoint: sa (falling edge-triggered flip-flop clocked by PC0)
+Endpoint: ba (rising edge-triggered flip-flop clocked by PC1)
+Path Group: PC1
+Path Type: min
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00   20.00   20.00   clock PC0 (fall edge)
+                   0.00   20.00   clock network delay (ideal)
+           0.00    0.00   20.00 v sa/PC (hp12t__s2d_1)
+   0.00    0.40    0.23   20.23 v sa/X (hp12t__s2d_1)
+           0.40    0.00   20.23 v ba/A (hp12t__adbuf_1)
+                          20.23   data arrival time
+
+           0.00   10.00   10.00   clock PC1 (rise edge)
+                   0.00   10.00   clock network delay (ideal)
+                   0.00   10.00   clock reconvergence pessimism
+                          10.00 ^ ba/PC (hp12t__adbuf_1)
+                   1.25   11.25   library hold time
+                          11.25   data required time
+-----------------------------------------------------------------------
+                          11.25   data required time
+                         -20.23   data arrival time
+-----------------------------------------------------------------------
+                           8.98   slack (MET)
+
+
+Startpoint: ba (falling edge-triggered flip-flop clocked by PC1)
+Endpoint: g1 (rising edge-triggered flip-flop clocked by PC2)
+Path Group: PC2
+Path Type: min
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00   30.00   30.00   clock PC1 (fall edge)
+                   0.00   30.00   clock network delay (ideal)
+           0.00    0.00   30.00 v ba/PC (hp12t__adbuf_1)
+   0.00    0.31    0.19   30.19 v ba/X_N (hp12t__adbuf_1)
+           0.31    0.00   30.19 v g1/A_N (hp12t__adand2_1)
+                          30.19   data arrival time
+
+           0.00   20.00   20.00   clock PC2 (rise edge)
+                   0.00   20.00   clock network delay (ideal)
+                   0.00   20.00   clock reconvergence pessimism
+                          20.00 ^ g1/PC (hp12t__adand2_1)
+                   1.25   21.25   library hold time
+                          21.25   data required time
+-----------------------------------------------------------------------
+                          21.25   data required time
+                         -30.19   data arrival time
+-----------------------------------------------------------------------
+                           8.94   slack (MET)
+
+
+Startpoint: bc2 (falling edge-triggered flip-flop clocked by PC2)
+Endpoint: g2 (rising edge-triggered flip-flop clocked by PC3)
+Path Group: PC3
+Path Type: min
+
+    Cap    Slew   Delay    Time   Description
+-----------------------------------------------------------------------
+           0.00   40.00   40.00   clock PC2 (fall edge)
+                   0.00   40.00   clock network delay (ideal)
+           0.00    0.00   40.00 v bc2/PC (hp12t__adbuf_lvt_1)
+   0.00    0.14    0.12   40.12 v bc2/X_N (hp12t__adbuf_lvt_1)
+           0.14    0.00   40.12 v g2/B_N (hp12t__ador2_1)
+                          40.12   data arrival time
+
+           0.00   30.00   30.00   clock PC3 (rise edge)
+                   0.00   30.00   clock network delay (ideal)
+                   0.00   30.00   clock reconvergence pessimism
+                          30.00 ^ g2/PC (hp12t__ador2_1)
+                   1.25   31.25   library hold time
+                          31.25   data required time
+-----------------------------------------------------------------------
+                          31.25   data required time
+                         -40.12   data arrival time
+-----------------------------------------------------------------------
+                           8.87   slack (MET)
+
+
+PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.922 ns, worst hold slack 8.867 ns
+```

@@ -6,6 +6,6 @@ session per corner), `make check` everything else.
 
 | jobs | make (s) | make check (s) | suite result |
 |---|---|---|---|
-| -j2 on 2 cores | 123 | 1248 | 135 passed, 0 failed (exit 0) |
-| -j8 | 57 | 54 | 135 passed, 0 failed (exit 0) |
+| -j2 on 2 cores | 157 | 987 | 135 passed, 0 failed (exit 0) |
+| -j8 | 48 | 42 | 135 passed, 0 failed (exit 0) |
 

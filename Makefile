@@ -78,7 +78,7 @@ $(R)/phase_%: $(GDS)
 	@bench/phase.sh $* > $@
 $(R)/devcount: $(GDS)
 	@tclsh tests/devcount.tcl $(filter hp12t__ad%,$(CELLS)) > $@
-$(R)/pipeline: views/hp12t.v tests/pipeline.v
+$(R)/pipeline: views/hp12t.v tests/pipeline.v tests/cases/pipeline_sta.v
 	@tests/pipeline.sh > $@
 $(R)/lib_%: $(B)/lib/hp12t_%.lib
 	@tclsh tests/lib_compare.tcl views/lib/hp12t_$*.lib $< > $@

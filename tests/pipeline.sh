@@ -1,7 +1,7 @@
 #!/bin/bash
 # Four-phase pipeline test of the Verilog models (tests/pipeline.v) in iverilog -gspecify.
 d=build/pipeline; mkdir -p $d
-if iverilog -gspecify -o $d/pipeline.vvp tests/pipeline.v views/hp12t.v > $d/iverilog.log 2>&1; then
+if iverilog -gspecify -o $d/pipeline.vvp tests/pipeline.v tests/cases/pipeline_sta.v views/hp12t.v > $d/iverilog.log 2>&1; then
     vvp -n $d/pipeline.vvp | grep -E '^(PASS|FAIL)' || echo "FAIL pipeline: no verdict"
 else
     echo "FAIL pipeline: iverilog -gspecify did not compile views/hp12t.v (build/pipeline/iverilog.log)"

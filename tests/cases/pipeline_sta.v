@@ -1,4 +1,4 @@
-// Four-phase pipeline for OpenSTA (the same structure as tests/pipeline.v):
+// Four-phase pipeline, timed by OpenSTA (tests/sta.tcl) and simulated by tests/pipeline.v:
 // out = (a & b) | c through s2d (PC0), adbuf (PC1), adand2 + adbuf (PC2), ador2 (PC3), d2s.
 module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out);
   wire a0, a0n, b0, b0n, c0, c0n, a1, a1n, b1, b1n, c1, c1n, ab, abn, c2, c2n, o, on;

@@ -1,6 +1,6 @@
 # hp12t sign-off
 
-Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 42 s.
+Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 78 s.
 One line per check, as printed; counts are measured, none is typed in.
 
 ```

@@ -10,8 +10,8 @@ hp12t::device MP2 pfet 0.42 0.15 2 {QN Q VPWR}
 hp12t::device MN3 nfet 0.84 0.15 3 {VGND A_N Q}
 hp12t::device MN4 nfet 0.42 0.15 4 {VGND QN X}
 hp12t::device MP4 pfet 0.84 0.15 4 {VPWR QN X}
-hp12t::route
 hp12t::pin A input
 hp12t::pin A_N input
 hp12t::pin X output
+hp12t::route
 hp12t::frame

@@ -2,7 +2,7 @@
 hp12t::cell_begin hp12t__inv_1 3
 hp12t::device MN0 nfet 0.42 0.15 0 {VGND A Y}
 hp12t::device MP0 pfet 0.84 0.15 0 {VPWR A Y}
-hp12t::route
 hp12t::pin A input
 hp12t::pin Y output
+hp12t::route
 hp12t::frame

@@ -132,13 +132,13 @@ proc hp12t::latch_pfet {name w slot terms} {
     }
 }
 
-# Route a 2N-2N2P gate (PC on its own template track), label its pins, frame it.
+# Route a 2N-2N2P gate (PC on its own template track), declare its pins, route, frame.
 proc hp12t::ad_finish {inputs} {
-    route [list PC $hp12t::tpl::pc_track]
     foreach p $inputs { pin $p input }
     pin PC input
     pin X output
     pin X_N output
+    route [list PC $hp12t::tpl::pc_track]
     frame
 }
 
@@ -202,10 +202,15 @@ proc hp12t::commit_spans {net spans} {
 
 # Route every net: rails for VGND/VPWR, a single li1 lane where all terminals share
 # one, otherwise one met1 track chosen nearest the terminals that clears all rules.
+# A pin on a single lane is run on li1 to a track as well, and that track's mcon landing
+# is reserved (no met1 of another net over it or beside it), so a router can always drop
+# a via onto the pin. Forced nets are routed first, then pins, then the rest.
 proc hp12t::route {{forced {}}} {
     variable C
     set order [dict keys $forced]
+    foreach p $C(pins) { set n [lindex $p 0]; if {$n ni $order && $n in $C(nets)} { lappend order $n } }
     foreach n $C(nets) { if {$n ni $order} { lappend order $n } }
+    set pins [lmap p $C(pins) {lindex $p 0}]
     foreach net $order {
         if {$net in {VGND VPWR}} {
             set y [expr {$net eq "VGND" ? 0 : [T cell_h]}]
@@ -215,7 +220,8 @@ proc hp12t::route {{forced {}}} {
             continue
         }
         set lanes [lsort -integer -unique [lmap t $C(term,$net) {lindex $t 0}]]
-        if {[llength $lanes] == 1 && ![dict exists $forced $net]} {
+        set metal [expr {[llength $lanes] > 1 || [dict exists $forced $net]}]
+        if {!$metal && $net ni $pins} {
             set lo 1e9; set hi -1e9
             foreach t $C(term,$net) { set lo [expr {min($lo,[lindex $t 1])}]; set hi [expr {max($hi,[lindex $t 2])}] }
             set spans [list [list [lindex $lanes 0] $lo $hi]]
@@ -247,8 +253,8 @@ proc hp12t::route {{forced {}}} {
             }
             if {!$ok} continue
             commit_spans $net $spans
-            foreach lane $lanes { track_pad $lane $trk $net }
-            track_line $trk [lindex $lanes 0] [lindex $lanes end] $net
+            foreach lane $lanes { track_pad $lane $trk $net $metal }
+            if {$metal} { track_line $trk [lindex $lanes 0] [lindex $lanes end] $net }
             set done 1
             break
         }
@@ -256,11 +262,17 @@ proc hp12t::route {{forced {}}} {
     }
 }
 
-proc hp12t::track_pad {lane trk net} {
+# mcon and met1 pad of `net` at (lane, track); with paint 0 only reserve the place
+# (as a pad and a one-lane segment) for a router's via onto an li1 pin.
+proc hp12t::track_pad {lane trk net {paint 1}} {
     variable C
     set x [lane_x $lane]; set y [track_y $trk]
-    paint_box mcon [expr {$x - [u 0.085]}] [expr {$y - [u 0.085]}] [expr {$x + [u 0.085]}] [expr {$y + [u 0.085]}]
-    paint_box m1 [expr {$x - [u 0.145]}] [expr {$y - [u 0.115]}] [expr {$x + [u 0.145]}] [expr {$y + [u 0.115]}]
+    if {$paint} {
+        paint_box mcon [expr {$x - [u 0.085]}] [expr {$y - [u 0.085]}] [expr {$x + [u 0.085]}] [expr {$y + [u 0.085]}]
+        paint_box m1 [expr {$x - [u 0.145]}] [expr {$y - [u 0.115]}] [expr {$x + [u 0.145]}] [expr {$y + [u 0.115]}]
+    } else {
+        lappend C(segs) [list $trk $lane $lane $net]
+    }
     lappend C(pads) [list $lane $trk $net]
 }
 
@@ -271,21 +283,31 @@ proc hp12t::track_line {trk l1 l2 net} {
     lappend C(segs) [list $trk $l1 $l2 $net]
 }
 
-# Pin `net` of direction dir: labelled on li1 at its lane, on the longest span.
+# Declare pin `net` of direction dir (before route, which keeps its landing free).
 proc hp12t::pin {net dir} {
     variable C
-    set best {}
-    foreach o $C(occ) {
-        lassign $o l lo hi n
-        if {$n ne $net} continue
-        if {$best eq {} || $hi - $lo > [lindex $best 2] - [lindex $best 1]} { set best $o }
-    }
-    if {$best eq {}} { error "$C(name): pin $net has no li1 shape" }
-    lassign $best l lo hi
-    set x [lane_x $l]; set y [expr {($lo + $hi) / 2}]
-    box values [expr {$x - [u 0.085]}] $y [expr {$x + [u 0.085]}] $y
-    label $net c li
     lappend C(pins) [list $net $dir li]
+}
+
+# Label each declared li1 pin with a rectangle over its longest li1 span, so the
+# abstract's pin is the whole lane a via may land on, not a sliver under a point label.
+proc hp12t::label_pins {} {
+    variable C
+    foreach p $C(pins) {
+        lassign $p net dir layer
+        if {$layer ne "li"} continue
+        set best {}
+        foreach o $C(occ) {
+            lassign $o l lo hi n
+            if {$n ne $net} continue
+            if {$best eq {} || $hi - $lo > [lindex $best 2] - [lindex $best 1]} { set best $o }
+        }
+        if {$best eq {}} { error "$C(name): pin $net has no li1 shape" }
+        lassign $best l lo hi
+        set x [lane_x $l]
+        box values [expr {$x - [u 0.085]}] $lo [expr {$x + [u 0.085]}] $hi
+        label $net c li
+    }
 }
 
 # Rails, well, implants, areaid.sc, boundary, power/body pins and LEF properties.
@@ -356,6 +378,7 @@ proc hp12t::well_ties {} {
 # Turn labels into ports in a fixed order (signal pins first, then power and body).
 proc hp12t::make_ports {} {
     variable C
+    label_pins
     set i 0
     set use {VGND GROUND VPWR POWER VPB POWER VNB GROUND}
     foreach p $C(pins) {
@@ -389,6 +412,6 @@ proc hp12t::cell_end {outdir} {
     ext2spice cthresh 0
     ext2spice rthresh 0
     ext2spice -o [file join $outdir ext $C(name).pex.spice]
-    lef write [file join $outdir lef $C(name).lef] -hide
+    lef write [file join $outdir lef $C(name).lef]
     cd $here
 }

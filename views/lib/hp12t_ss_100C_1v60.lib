@@ -54,13 +54,13 @@ library (hp12t_ss_100C_1v60) {
             capacitance : 0.01248;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.009477"); }
+                rise_power (scalar) { values ("0.009479"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.000452;
+            capacitance : 0.0004617;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -76,7 +76,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.000452;
+            capacitance : 0.0004617;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -97,12 +97,12 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4992, 0.6317, 0.9372", \
-                            "0.7126, 0.9232, 1.391", \
-                            "0.9773, 1.32, 2.056");
+                    values ("0.4993, 0.6317, 0.9372", \
+                            "0.7128, 0.9233, 1.391", \
+                            "0.9776, 1.32, 2.056");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.7917, 0.7542, 0.824", \
+                    values ("0.7917, 0.7542, 0.8241", \
                             "1.76, 1.671, 1.542", \
                             "3.843, 3.665, 3.321");
                 }
@@ -111,13 +111,13 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.246, 0.456, 1.173", \
+                    values ("0.246, 0.4558, 1.173", \
                             "0.2744, 0.4903, 1.321", \
-                            "0.3035, 0.5276, 1.386");
+                            "0.3036, 0.5276, 1.386");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.421, 2.789, 4.05", \
-                            "4.477, 4.856, 6.326", \
+                    values ("2.421, 2.789, 4.049", \
+                            "4.477, 4.856, 6.325", \
                             "8.535, 8.93, 10.45");
                 }
             }
@@ -129,12 +129,12 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4976, 0.63, 0.9353", \
-                            "0.7123, 0.9222, 1.389", \
-                            "0.9792, 1.32, 2.055");
+                    values ("0.4977, 0.63, 0.9353", \
+                            "0.7124, 0.9223, 1.39", \
+                            "0.9795, 1.32, 2.055");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.7997, 0.761, 0.8284", \
+                    values ("0.7997, 0.761, 0.8285", \
                             "1.772, 1.68, 1.548", \
                             "3.857, 3.676, 3.33");
                 }
@@ -143,13 +143,13 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2431, 0.4516, 1.167", \
-                            "0.2718, 0.4867, 1.315", \
-                            "0.3011, 0.5247, 1.381");
+                    values ("0.243, 0.4514, 1.167", \
+                            "0.2719, 0.4866, 1.315", \
+                            "0.3012, 0.5247, 1.381");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.416, 2.781, 4.038", \
-                            "4.472, 4.849, 6.314", \
+                    values ("2.415, 2.78, 4.038", \
+                            "4.473, 4.849, 6.313", \
                             "8.531, 8.924, 10.44");
                 }
             }
@@ -165,13 +165,13 @@ library (hp12t_ss_100C_1v60) {
             capacitance : 0.01439;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.008298"); }
+                rise_power (scalar) { values ("0.0083"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004348;
+            capacitance : 0.0004435;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -187,7 +187,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004348;
+            capacitance : 0.0004435;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -208,9 +208,9 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.3382, 0.4934, 0.8506", \
-                            "0.3378, 0.5704, 1.118", \
-                            "0.2449, 0.5424, 1.36");
+                    values ("0.3383, 0.4935, 0.8506", \
+                            "0.338, 0.5706, 1.119", \
+                            "0.2451, 0.5425, 1.361");
                 }
                 rise_transition (pc_tbl) {
                     values ("1.028, 0.9902, 1.053", \
@@ -222,9 +222,9 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.1409, 0.2342, 0.5761", \
+                    values ("0.141, 0.2342, 0.5761", \
                             "0.1529, 0.2537, 0.6074", \
-                            "0.1621, 0.2699, 0.6478");
+                            "0.1621, 0.27, 0.6479");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.175, 2.297, 2.774", \
@@ -240,9 +240,9 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.3393, 0.4936, 0.8497", \
-                            "0.3409, 0.5722, 1.119", \
-                            "0.2479, 0.5457, 1.362");
+                    values ("0.3394, 0.4937, 0.8497", \
+                            "0.3411, 0.5723, 1.119", \
+                            "0.2481, 0.5459, 1.362");
                 }
                 rise_transition (pc_tbl) {
                     values ("1.03, 0.9922, 1.056", \
@@ -254,9 +254,9 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.1404, 0.2335, 0.5752", \
+                    values ("0.1404, 0.2335, 0.5751", \
                             "0.1523, 0.253, 0.6066", \
-                            "0.1614, 0.2692, 0.6471");
+                            "0.1615, 0.2693, 0.6471");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.174, 2.296, 2.773", \
@@ -273,16 +273,16 @@ library (hp12t_ss_100C_1v60) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.01287;
+            capacitance : 0.01288;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.009969"); }
+                rise_power (scalar) { values ("0.009978"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004583;
+            capacitance : 0.0004666;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -298,7 +298,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004583;
+            capacitance : 0.0004666;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -314,7 +314,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (B) {
             direction : input;
-            capacitance : 0.0004583;
+            capacitance : 0.0004666;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -330,7 +330,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (B_N) {
             direction : input;
-            capacitance : 0.0004583;
+            capacitance : 0.0004666;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -351,28 +351,28 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.5501, 0.6792, 0.9971", \
-                            "0.7781, 0.9785, 1.455", \
-                            "1.069, 1.391, 2.121");
+                    values ("0.5505, 0.6796, 0.9974", \
+                            "0.7788, 0.979, 1.455", \
+                            "1.071, 1.392, 2.121");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.7596, 0.731, 0.8445", \
-                            "1.716, 1.632, 1.515", \
-                            "3.778, 3.611, 3.27");
+                    values ("0.7595, 0.731, 0.8447", \
+                            "1.715, 1.632, 1.515", \
+                            "3.777, 3.611, 3.27");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2711, 0.4803, 1.193", \
-                            "0.3022, 0.5163, 1.344", \
-                            "0.3351, 0.5561, 1.412");
+                    values ("0.2715, 0.4806, 1.193", \
+                            "0.3028, 0.5168, 1.345", \
+                            "0.3357, 0.5567, 1.412");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.463, 2.83, 4.084", \
-                            "4.525, 4.9, 6.365", \
-                            "8.59, 8.979, 10.49");
+                    values ("2.464, 2.831, 4.084", \
+                            "4.526, 4.901, 6.365", \
+                            "8.591, 8.98, 10.49");
                 }
             }
         }
@@ -383,27 +383,27 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4877, 0.6187, 0.9129", \
-                            "0.7027, 0.9118, 1.37", \
-                            "0.9688, 1.31, 2.039");
+                    values ("0.4878, 0.6188, 0.913", \
+                            "0.7028, 0.9119, 1.37", \
+                            "0.9691, 1.311, 2.039");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8099, 0.7709, 0.8291", \
+                    values ("0.81, 0.7709, 0.8292", \
                             "1.783, 1.691, 1.563", \
-                            "3.867, 3.688, 3.35");
+                            "3.867, 3.687, 3.35");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2436, 0.4485, 1.157", \
-                            "0.2737, 0.4873, 1.308", \
-                            "0.3032, 0.5267, 1.38");
+                    values ("0.2434, 0.4481, 1.156", \
+                            "0.2737, 0.4871, 1.308", \
+                            "0.3033, 0.5267, 1.379");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.416, 2.775, 4.019", \
-                            "4.476, 4.85, 6.3", \
+                    values ("2.416, 2.774, 4.017", \
+                            "4.476, 4.85, 6.298", \
                             "8.535, 8.928, 10.44");
                 }
             }
@@ -416,16 +416,16 @@ library (hp12t_ss_100C_1v60) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.0148;
+            capacitance : 0.01481;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.008758"); }
+                rise_power (scalar) { values ("0.008766"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004355;
+            capacitance : 0.0004429;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -441,7 +441,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004355;
+            capacitance : 0.0004429;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -457,7 +457,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (B) {
             direction : input;
-            capacitance : 0.0004355;
+            capacitance : 0.0004429;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -473,7 +473,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (B_N) {
             direction : input;
-            capacitance : 0.0004355;
+            capacitance : 0.0004429;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -494,28 +494,28 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.3986, 0.5491, 0.9141", \
-                            "0.4078, 0.6336, 1.189", \
-                            "0.3107, 0.613, 1.432");
+                    values ("0.3992, 0.5495, 0.9143", \
+                            "0.4087, 0.6342, 1.19", \
+                            "0.3117, 0.6139, 1.433");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.9895, 0.9615, 1.074", \
+                    values ("0.9893, 0.9614, 1.074", \
                             "2.212, 2.128, 1.998", \
-                            "4.844, 4.674, 4.32");
+                            "4.844, 4.673, 4.32");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.1539, 0.2463, 0.5876", \
-                            "0.1672, 0.2669, 0.6191", \
-                            "0.1779, 0.2848, 0.6608");
+                    values ("0.1542, 0.2466, 0.5879", \
+                            "0.1675, 0.2672, 0.6193", \
+                            "0.1783, 0.2851, 0.661");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.191, 2.312, 2.79", \
                             "4.216, 4.348, 4.814", \
-                            "8.237, 8.382, 8.881");
+                            "8.237, 8.383, 8.882");
                 }
             }
         }
@@ -526,13 +526,13 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.3274, 0.4795, 0.8255", \
-                            "0.3304, 0.5604, 1.096", \
-                            "0.2431, 0.5372, 1.344");
+                    values ("0.3275, 0.4796, 0.8256", \
+                            "0.3305, 0.5605, 1.096", \
+                            "0.2433, 0.5374, 1.344");
                 }
                 rise_transition (pc_tbl) {
                     values ("1.045, 1.005, 1.057", \
-                            "2.288, 2.193, 2.052", \
+                            "2.288, 2.194, 2.052", \
                             "4.945, 4.757, 4.403");
                 }
             }
@@ -540,9 +540,9 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.1419, 0.2346, 0.5749", \
+                    values ("0.1419, 0.2346, 0.5748", \
                             "0.154, 0.2546, 0.6075", \
-                            "0.1629, 0.2708, 0.6486");
+                            "0.163, 0.2709, 0.6486");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.177, 2.298, 2.772", \
@@ -559,16 +559,16 @@ library (hp12t_ss_100C_1v60) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.01288;
+            capacitance : 0.01287;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.01004"); }
+                rise_power (scalar) { values ("0.009958"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004457;
+            capacitance : 0.0004528;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -584,7 +584,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004457;
+            capacitance : 0.0004528;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -600,7 +600,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (B) {
             direction : input;
-            capacitance : 0.0004457;
+            capacitance : 0.0004528;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -616,7 +616,7 @@ library (hp12t_ss_100C_1v60) {
         }
         pin (B_N) {
             direction : input;
-            capacitance : 0.0004457;
+            capacitance : 0.0004528;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -637,28 +637,28 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4878, 0.619, 0.9134", \
-                            "0.7019, 0.9117, 1.37", \
-                            "0.9662, 1.309, 2.039");
+                    values ("0.4886, 0.6197, 0.9141", \
+                            "0.7025, 0.9123, 1.371", \
+                            "0.9665, 1.31, 2.039");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8054, 0.7673, 0.8263", \
-                            "1.776, 1.686, 1.559", \
-                            "3.859, 3.681, 3.345");
+                    values ("0.8028, 0.7652, 0.8251", \
+                            "1.773, 1.683, 1.558", \
+                            "3.854, 3.677, 3.343");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2462, 0.4532, 1.165", \
-                            "0.2756, 0.4905, 1.315", \
-                            "0.3047, 0.5288, 1.385");
+                    values ("0.2467, 0.4529, 1.163", \
+                            "0.2767, 0.4912, 1.314", \
+                            "0.306, 0.5299, 1.385");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.422, 2.784, 4.035", \
-                            "4.48, 4.857, 6.314", \
-                            "8.538, 8.932, 10.45");
+                    values ("2.422, 2.783, 4.029", \
+                            "4.482, 4.858, 6.311", \
+                            "8.54, 8.934, 10.45");
                 }
             }
         }
@@ -669,28 +669,28 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.5508, 0.6797, 0.9974", \
-                            "0.779, 0.9792, 1.455", \
-                            "1.071, 1.392, 2.121");
+                    values ("0.5468, 0.676, 0.9937", \
+                            "0.7767, 0.9765, 1.452", \
+                            "1.071, 1.391, 2.119");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.7583, 0.7301, 0.8441", \
-                            "1.714, 1.631, 1.514", \
-                            "3.775, 3.609, 3.269");
+                    values ("0.7705, 0.7396, 0.8492", \
+                            "1.73, 1.642, 1.523", \
+                            "3.793, 3.624, 3.28");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2741, 0.4848, 1.2", \
-                            "0.3044, 0.5195, 1.351", \
-                            "0.3369, 0.5584, 1.416");
+                    values ("0.2691, 0.4768, 1.187", \
+                            "0.3007, 0.5139, 1.339", \
+                            "0.3339, 0.5543, 1.408");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.469, 2.839, 4.098", \
-                            "4.529, 4.906, 6.377", \
-                            "8.593, 8.983, 10.5");
+                    values ("2.459, 2.823, 4.073", \
+                            "4.522, 4.895, 6.354", \
+                            "8.588, 8.975, 10.48");
                 }
             }
         }
@@ -702,16 +702,16 @@ library (hp12t_ss_100C_1v60) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.01231;
+            capacitance : 0.01245;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.009558"); }
+                rise_power (scalar) { values ("0.009824"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.002011;
+            capacitance : 0.001992;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -732,28 +732,28 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4964, 0.637, 0.9451", \
-                            "0.706, 0.9281, 1.401", \
-                            "0.9623, 1.322, 2.067");
+                    values ("0.5024, 0.6428, 0.9499", \
+                            "0.7122, 0.9344, 1.406", \
+                            "0.9691, 1.328, 2.073");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8158, 0.7521, 0.8158", \
-                            "1.817, 1.678, 1.526", \
-                            "3.973, 3.703, 3.304");
+                    values ("0.8, 0.7394, 0.8092", \
+                            "1.795, 1.66, 1.514", \
+                            "3.939, 3.677, 3.287");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2136, 0.241, 0.3165", \
-                            "0.1937, 0.2307, 0.3185", \
-                            "0.1022, 0.1512, 0.2541");
+                    values ("0.2069, 0.2358, 0.3111", \
+                            "0.1876, 0.2255, 0.3108", \
+                            "0.09487, 0.1411, 0.2459");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.355, 2.358, 2.336", \
-                            "4.314, 4.335, 4.319", \
-                            "8.131, 8.175, 8.183");
+                    values ("2.34, 2.346, 2.324", \
+                            "4.301, 4.324, 4.302", \
+                            "8.115, 8.154, 8.165");
                 }
             }
         }
@@ -764,28 +764,28 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4853, 0.6211, 0.9302", \
-                            "0.6963, 0.9106, 1.382", \
-                            "0.9485, 1.303, 2.045");
+                    values ("0.4893, 0.6235, 0.931", \
+                            "0.7007, 0.9142, 1.384", \
+                            "0.9492, 1.306, 2.048");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8401, 0.7897, 0.8409", \
-                            "1.835, 1.725, 1.572", \
-                            "3.99, 3.756, 3.37");
+                    values ("0.8326, 0.785, 0.8402", \
+                            "1.83, 1.719, 1.569", \
+                            "4.01, 3.757, 3.366");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2931, 0.5213, 1.256", \
-                            "0.3076, 0.5377, 1.399", \
-                            "0.328, 0.5586, 1.446");
+                    values ("0.2804, 0.5033, 1.232", \
+                            "0.2983, 0.5244, 1.377", \
+                            "0.3202, 0.5491, 1.43");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.513, 2.918, 4.214", \
-                            "4.542, 4.949, 6.48", \
-                            "8.582, 8.99, 10.57");
+                    values ("2.489, 2.883, 4.167", \
+                            "4.524, 4.923, 6.437", \
+                            "8.568, 8.972, 10.53");
                 }
             }
         }
@@ -821,7 +821,7 @@ library (hp12t_ss_100C_1v60) {
                 rise_transition (st_tbl) {
                     values ("0.05477, 0.1216, 0.3973", \
                             "0.1053, 0.1478, 0.4023", \
-                            "0.2491, 0.3297, 0.5388");
+                            "0.2491, 0.3297, 0.5391");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
@@ -876,14 +876,14 @@ library (hp12t_ss_100C_1v60) {
     }
     cell (hp12t__d2s_1) {
         area : 28.1520;
-        cell_leakage_power : 1.414;
+        cell_leakage_power : 1.41;
         pin (A) {
             direction : input;
-            capacitance : 0.00145;
+            capacitance : 0.001458;
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.00145;
+            capacitance : 0.001458;
         }
         pin (X) {
             direction : output;
@@ -891,35 +891,35 @@ library (hp12t_ss_100C_1v60) {
                 related_pin : "A";
                 timing_sense : positive_unate;
                 cell_rise (st_tbl) {
-                    values ("0.09414, 0.1359, 0.2695", \
-                            "0.1441, 0.1862, 0.32", \
-                            "0.2973, 0.3516, 0.488");
+                    values ("0.09431, 0.1362, 0.27", \
+                            "0.1443, 0.1864, 0.3205", \
+                            "0.2977, 0.3524, 0.4888");
                 }
                 rise_transition (st_tbl) {
-                    values ("0.06511, 0.1384, 0.41", \
-                            "0.07781, 0.1458, 0.4121", \
-                            "0.1784, 0.1913, 0.4363");
+                    values ("0.06523, 0.1387, 0.4103", \
+                            "0.07782, 0.1461, 0.4125", \
+                            "0.1784, 0.1915, 0.4364");
                 }
             }
             timing () {
                 related_pin : "A_N";
                 timing_sense : negative_unate;
                 cell_fall (st_tbl) {
-                    values ("0.3257, 0.3821, 0.5299", \
-                            "0.3672, 0.4231, 0.5711", \
-                            "0.5131, 0.5705, 0.7192");
+                    values ("0.3278, 0.3844, 0.5324", \
+                            "0.3691, 0.4255, 0.5737", \
+                            "0.5163, 0.5743, 0.7225");
                 }
                 fall_transition (st_tbl) {
-                    values ("0.09002, 0.1568, 0.3854", \
-                            "0.1082, 0.163, 0.389", \
-                            "0.1087, 0.1831, 0.396");
+                    values ("0.09061, 0.1569, 0.3855", \
+                            "0.1092, 0.1641, 0.3887", \
+                            "0.1082, 0.1848, 0.396");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.03061"); }
-                fall_power (scalar) { values ("0.0307"); }
+                rise_power (scalar) { values ("0.03025"); }
+                fall_power (scalar) { values ("0.03168"); }
             }
         }
     }

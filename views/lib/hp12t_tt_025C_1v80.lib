@@ -60,7 +60,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004522;
+            capacitance : 0.0004611;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -76,7 +76,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004522;
+            capacitance : 0.0004611;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -97,13 +97,13 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4112, 0.5294, 0.7983", \
-                            "0.5842, 0.7696, 1.181", \
-                            "0.7998, 1.095, 1.736");
+                    values ("0.4113, 0.5295, 0.7984", \
+                            "0.5843, 0.7697, 1.181", \
+                            "0.8, 1.095, 1.736");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8541, 0.8135, 0.8078", \
-                            "1.853, 1.771, 1.623", \
+                    values ("0.8541, 0.8134, 0.8078", \
+                            "1.852, 1.771, 1.623", \
                             "3.96, 3.807, 3.507");
                 }
             }
@@ -111,13 +111,13 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2244, 0.399, 0.9415", \
-                            "0.246, 0.4331, 1.097", \
-                            "0.2676, 0.4623, 1.187");
+                    values ("0.2244, 0.399, 0.9413", \
+                            "0.2461, 0.4331, 1.097", \
+                            "0.2678, 0.4624, 1.187");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.396, 2.705, 3.651", \
-                            "4.439, 4.773, 5.953", \
+                            "4.439, 4.773, 5.952", \
                             "8.482, 8.831, 10.13");
                 }
             }
@@ -129,23 +129,23 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4105, 0.5283, 0.797", \
-                            "0.5845, 0.7692, 1.18", \
-                            "0.8021, 1.096, 1.735");
+                    values ("0.4106, 0.5284, 0.797", \
+                            "0.5847, 0.7693, 1.18", \
+                            "0.8024, 1.096, 1.735");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8613, 0.8198, 0.8122", \
+                    values ("0.8613, 0.8197, 0.8122", \
                             "1.863, 1.78, 1.629", \
-                            "3.974, 3.819, 3.515");
+                            "3.974, 3.819, 3.514");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2201, 0.3931, 0.9348", \
-                            "0.2425, 0.4282, 1.09", \
-                            "0.2648, 0.4586, 1.181");
+                    values ("0.2202, 0.3931, 0.9347", \
+                            "0.2426, 0.4282, 1.09", \
+                            "0.2649, 0.4587, 1.181");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.388, 2.694, 3.638", \
@@ -165,13 +165,13 @@ library (hp12t_tt_025C_1v80) {
             capacitance : 0.01372;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.007983"); }
+                rise_power (scalar) { values ("0.007985"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004362;
+            capacitance : 0.0004442;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -187,7 +187,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004362;
+            capacitance : 0.0004442;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -208,9 +208,9 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.2032, 0.3337, 0.6422", \
-                            "0.1606, 0.3349, 0.7944", \
-                            "0.114, 0.2464, 0.865");
+                    values ("0.2033, 0.3338, 0.6423", \
+                            "0.1608, 0.335, 0.7945", \
+                            "0.114, 0.2465, 0.8651");
                 }
                 rise_transition (pc_tbl) {
                     values ("1.133, 1.088, 1.045", \
@@ -222,9 +222,9 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.09517, 0.1563, 0.3746", \
-                            "0.1004, 0.1657, 0.3958", \
-                            "0.1038, 0.1726, 0.4172");
+                    values ("0.09521, 0.1564, 0.3746", \
+                            "0.1004, 0.1658, 0.3959", \
+                            "0.1039, 0.1726, 0.4172");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.118, 2.194, 2.474", \
@@ -240,13 +240,13 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.2043, 0.3342, 0.6417", \
-                            "0.1624, 0.3366, 0.7946", \
-                            "0.1139, 0.2479, 0.8663");
+                    values ("0.2044, 0.3343, 0.6418", \
+                            "0.1625, 0.3367, 0.7947", \
+                            "0.114, 0.2481, 0.8664");
                 }
                 rise_transition (pc_tbl) {
                     values ("1.135, 1.09, 1.047", \
-                            "2.453, 2.361, 2.187", \
+                            "2.453, 2.36, 2.187", \
                             "5.232, 5.058, 4.707");
                 }
             }
@@ -254,9 +254,9 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.09469, 0.1558, 0.3739", \
-                            "0.09989, 0.1652, 0.3952", \
-                            "0.1033, 0.1721, 0.4166");
+                    values ("0.09473, 0.1558, 0.3739", \
+                            "0.09994, 0.1653, 0.3953", \
+                            "0.1034, 0.1721, 0.4167");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.117, 2.193, 2.473", \
@@ -273,16 +273,16 @@ library (hp12t_tt_025C_1v80) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.01237;
+            capacitance : 0.01238;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.01113"); }
+                rise_power (scalar) { values ("0.01114"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004701;
+            capacitance : 0.0004782;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -298,7 +298,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004701;
+            capacitance : 0.0004782;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -314,7 +314,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (B) {
             direction : input;
-            capacitance : 0.0004701;
+            capacitance : 0.0004782;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -330,7 +330,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (B_N) {
             direction : input;
-            capacitance : 0.0004701;
+            capacitance : 0.0004782;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -351,28 +351,28 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4465, 0.5597, 0.8349", \
-                            "0.6321, 0.8076, 1.218", \
-                            "0.868, 1.145, 1.776");
+                    values ("0.4469, 0.56, 0.8351", \
+                            "0.6328, 0.8081, 1.218", \
+                            "0.8692, 1.146, 1.776");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.832, 0.7942, 0.8031", \
+                    values ("0.8319, 0.7941, 0.8032", \
                             "1.822, 1.745, 1.597", \
-                            "3.916, 3.772, 3.47");
+                            "3.915, 3.771, 3.47");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2467, 0.4192, 0.9568", \
-                            "0.2708, 0.4569, 1.116", \
-                            "0.2962, 0.489, 1.21");
+                    values ("0.2472, 0.4196, 0.957", \
+                            "0.2713, 0.4574, 1.116", \
+                            "0.2968, 0.4896, 1.21");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.435, 2.74, 3.677", \
-                            "4.482, 4.815, 5.984", \
-                            "8.533, 8.878, 10.17");
+                    values ("2.435, 2.741, 3.677", \
+                            "4.483, 4.815, 5.985", \
+                            "8.534, 8.879, 10.17");
                 }
             }
         }
@@ -383,9 +383,9 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4055, 0.5227, 0.7855", \
-                            "0.5791, 0.7639, 1.17", \
-                            "0.7971, 1.091, 1.727");
+                    values ("0.4056, 0.5227, 0.7855", \
+                            "0.5793, 0.764, 1.171", \
+                            "0.7974, 1.091, 1.727");
                 }
                 rise_transition (pc_tbl) {
                     values ("0.8659, 0.8253, 0.8177", \
@@ -397,12 +397,12 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2204, 0.3915, 0.9304", \
-                            "0.2435, 0.4287, 1.087", \
-                            "0.2657, 0.4597, 1.181");
+                    values ("0.2204, 0.3913, 0.9299", \
+                            "0.2436, 0.4287, 1.087", \
+                            "0.2658, 0.4598, 1.181");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.388, 2.691, 3.629", \
+                    values ("2.388, 2.69, 3.628", \
                             "4.434, 4.764, 5.932", \
                             "8.478, 8.826, 10.12");
                 }
@@ -416,16 +416,16 @@ library (hp12t_tt_025C_1v80) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.01408;
+            capacitance : 0.01409;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.008368"); }
+                rise_power (scalar) { values ("0.008375"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004499;
+            capacitance : 0.000457;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -441,7 +441,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004499;
+            capacitance : 0.000457;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -457,7 +457,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (B) {
             direction : input;
-            capacitance : 0.0004499;
+            capacitance : 0.000457;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -473,7 +473,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (B_N) {
             direction : input;
-            capacitance : 0.0004499;
+            capacitance : 0.000457;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -494,28 +494,28 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.2407, 0.368, 0.6813", \
-                            "0.199, 0.3731, 0.8351", \
-                            "0.1308, 0.2814, 0.9069");
+                    values ("0.2412, 0.3684, 0.6815", \
+                            "0.1996, 0.3736, 0.8354", \
+                            "0.1312, 0.282, 0.9074");
                 }
                 rise_transition (pc_tbl) {
                     values ("1.105, 1.065, 1.034", \
                             "2.411, 2.326, 2.156", \
-                            "5.173, 5.011, 4.667");
+                            "5.173, 5.01, 4.666");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.1037, 0.1642, 0.3817", \
-                            "0.1098, 0.1745, 0.4036", \
-                            "0.114, 0.1824, 0.4258");
+                    values ("0.1038, 0.1644, 0.3819", \
+                            "0.11, 0.1747, 0.4037", \
+                            "0.1142, 0.1826, 0.426");
                 }
                 fall_transition (pc_tbl) {
                     values ("2.128, 2.203, 2.483", \
                             "4.14, 4.223, 4.51", \
-                            "8.148, 8.238, 8.55");
+                            "8.149, 8.238, 8.55");
                 }
             }
         }
@@ -526,12 +526,12 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.1986, 0.3273, 0.6288", \
-                            "0.1589, 0.3308, 0.7837", \
-                            "0.1135, 0.2455, 0.8579");
+                    values ("0.1987, 0.3274, 0.6288", \
+                            "0.159, 0.3309, 0.7838", \
+                            "0.1136, 0.2456, 0.858");
                 }
                 rise_transition (pc_tbl) {
-                    values ("1.143, 1.098, 1.054", \
+                    values ("1.143, 1.098, 1.055", \
                             "2.463, 2.371, 2.2", \
                             "5.245, 5.07, 4.722");
                 }
@@ -540,8 +540,8 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.09543, 0.1565, 0.3743", \
-                            "0.1005, 0.1659, 0.3959", \
+                    values ("0.09546, 0.1565, 0.3743", \
+                            "0.1005, 0.1659, 0.396", \
                             "0.1038, 0.1726, 0.4173");
                 }
                 fall_transition (pc_tbl) {
@@ -559,16 +559,16 @@ library (hp12t_tt_025C_1v80) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.01239;
+            capacitance : 0.01237;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.01124"); }
+                rise_power (scalar) { values ("0.01112"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.0004331;
+            capacitance : 0.0004395;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -584,7 +584,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.0004331;
+            capacitance : 0.0004395;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -600,7 +600,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (B) {
             direction : input;
-            capacitance : 0.0004331;
+            capacitance : 0.0004395;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -616,7 +616,7 @@ library (hp12t_tt_025C_1v80) {
         }
         pin (B_N) {
             direction : input;
-            capacitance : 0.0004331;
+            capacitance : 0.0004395;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -637,28 +637,28 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4054, 0.5228, 0.7859", \
-                            "0.5781, 0.7636, 1.171", \
-                            "0.7947, 1.09, 1.727");
+                    values ("0.4058, 0.5233, 0.7864", \
+                            "0.5783, 0.764, 1.171", \
+                            "0.7945, 1.09, 1.728");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8619, 0.822, 0.8153", \
-                            "1.862, 1.781, 1.637", \
-                            "3.969, 3.817, 3.522");
+                    values ("0.8599, 0.8201, 0.8141", \
+                            "1.859, 1.778, 1.635", \
+                            "3.965, 3.814, 3.519");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2232, 0.3958, 0.9361", \
-                            "0.2455, 0.4319, 1.092", \
-                            "0.2671, 0.4618, 1.185");
+                    values ("0.2248, 0.3974, 0.9366", \
+                            "0.2472, 0.4339, 1.094", \
+                            "0.2688, 0.4636, 1.187");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.394, 2.699, 3.64", \
-                            "4.438, 4.771, 5.943", \
-                            "8.481, 8.83, 10.13");
+                    values ("2.397, 2.702, 3.641", \
+                            "4.441, 4.774, 5.946", \
+                            "8.484, 8.834, 10.13");
                 }
             }
         }
@@ -669,28 +669,28 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4473, 0.5603, 0.8352", \
-                            "0.6332, 0.8083, 1.219", \
-                            "0.8695, 1.146, 1.776");
+                    values ("0.4447, 0.5577, 0.8327", \
+                            "0.6319, 0.8066, 1.216", \
+                            "0.8707, 1.146, 1.775");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8304, 0.793, 0.8026", \
-                            "1.82, 1.743, 1.596", \
-                            "3.912, 3.769, 3.468");
+                    values ("0.8414, 0.8023, 0.8083", \
+                            "1.834, 1.755, 1.604", \
+                            "3.931, 3.784, 3.479");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2488, 0.422, 0.9604", \
-                            "0.2723, 0.459, 1.119", \
-                            "0.2976, 0.4906, 1.212");
+                    values ("0.2432, 0.414, 0.9507", \
+                            "0.2683, 0.453, 1.109", \
+                            "0.2944, 0.4864, 1.205");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.439, 2.745, 3.684", \
-                            "4.485, 4.819, 5.991", \
-                            "8.536, 8.881, 10.17");
+                    values ("2.428, 2.73, 3.665", \
+                            "4.478, 4.807, 5.972", \
+                            "8.53, 8.873, 10.16");
                 }
             }
         }
@@ -702,16 +702,16 @@ library (hp12t_tt_025C_1v80) {
             direction : input;
             clock : true;
             /* charge drawn during the PC ramp / amplitude, 5 fF loads */
-            capacitance : 0.01187;
+            capacitance : 0.01195;
             /* mean energy per PC cycle over codes 0 and 1 at R = 5 ns, 5 fF (pJ) */
             internal_power () {
-                rise_power (scalar) { values ("0.01068"); }
+                rise_power (scalar) { values ("0.01089"); }
                 fall_power (scalar) { values ("0"); }
             }
         }
         pin (A) {
             direction : input;
-            capacitance : 0.001913;
+            capacitance : 0.001896;
             timing () {
                 related_pin : "PC";
                 timing_type : setup_rising;
@@ -732,28 +732,28 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.409, 0.5337, 0.8054", \
-                            "0.5788, 0.7724, 1.189", \
-                            "0.7953, 1.094, 1.744");
+                    values ("0.4125, 0.5374, 0.8086", \
+                            "0.5823, 0.7761, 1.193", \
+                            "0.7981, 1.097, 1.747");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8802, 0.8127, 0.7978", \
-                            "1.913, 1.785, 1.608", \
-                            "4.068, 3.863, 3.497");
+                    values ("0.868, 0.8031, 0.7917", \
+                            "1.896, 1.771, 1.599", \
+                            "4.043, 3.844, 3.483");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.1809, 0.2003, 0.2548", \
-                            "0.211, 0.2366, 0.3024", \
-                            "0.2398, 0.267, 0.3593");
+                    values ("0.1769, 0.197, 0.2512", \
+                            "0.2057, 0.2335, 0.2982", \
+                            "0.2306, 0.2639, 0.3558");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.308, 2.307, 2.277", \
-                            "4.368, 4.379, 4.362", \
-                            "8.425, 8.439, 8.473");
+                    values ("2.299, 2.3, 2.269", \
+                            "4.356, 4.372, 4.353", \
+                            "8.406, 8.432, 8.466");
                 }
             }
         }
@@ -764,28 +764,28 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "PC";
                 timing_type : rising_edge;
                 cell_rise (pc_tbl) {
-                    values ("0.4071, 0.5257, 0.7954", \
-                            "0.5743, 0.7647, 1.178", \
-                            "0.78, 1.083, 1.731");
+                    values ("0.4087, 0.5273, 0.796", \
+                            "0.5744, 0.7659, 1.179", \
+                            "0.7792, 1.083, 1.732");
                 }
                 rise_transition (pc_tbl) {
-                    values ("0.8779, 0.832, 0.819", \
-                            "1.911, 1.804, 1.641", \
-                            "4.109, 3.888, 3.536");
+                    values ("0.8772, 0.8297, 0.8184", \
+                            "1.923, 1.805, 1.639", \
+                            "4.144, 3.902, 3.537");
                 }
             }
             timing () {
                 related_pin : "PC";
                 timing_type : falling_edge;
                 cell_fall (pc_tbl) {
-                    values ("0.2467, 0.4284, 0.9762", \
-                            "0.2622, 0.4554, 1.13", \
-                            "0.281, 0.4784, 1.214");
+                    values ("0.2357, 0.4142, 0.9602", \
+                            "0.2539, 0.4441, 1.114", \
+                            "0.2739, 0.4698, 1.2");
                 }
                 fall_transition (pc_tbl) {
-                    values ("2.439, 2.763, 3.719", \
-                            "4.47, 4.816, 6.017", \
-                            "8.507, 8.861, 10.18");
+                    values ("2.418, 2.735, 3.688", \
+                            "4.454, 4.794, 5.986", \
+                            "8.494, 8.845, 10.15");
                 }
             }
         }
@@ -809,7 +809,7 @@ library (hp12t_tt_025C_1v80) {
                             "0.0789, 0.1526, 0.3075");
                 }
                 fall_transition (st_tbl) {
-                    values ("0.03338, 0.06896, 0.2075", \
+                    values ("0.03338, 0.06896, 0.2074", \
                             "0.08483, 0.1062, 0.2264", \
                             "0.1737, 0.2351, 0.3768");
                 }
@@ -821,7 +821,7 @@ library (hp12t_tt_025C_1v80) {
                 rise_transition (st_tbl) {
                     values ("0.04719, 0.09517, 0.3054", \
                             "0.09821, 0.1355, 0.3194", \
-                            "0.2262, 0.2855, 0.4689");
+                            "0.2262, 0.2855, 0.469");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
@@ -863,7 +863,7 @@ library (hp12t_tt_025C_1v80) {
                 fall_transition (st_tbl) {
                     values ("0.03749, 0.07189, 0.211", \
                             "0.06291, 0.0903, 0.2168", \
-                            "0.1504, 0.1474, 0.2592");
+                            "0.1504, 0.1474, 0.2593");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
@@ -876,14 +876,14 @@ library (hp12t_tt_025C_1v80) {
     }
     cell (hp12t__d2s_1) {
         area : 28.1520;
-        cell_leakage_power : -0.008545;
+        cell_leakage_power : -0.01161;
         pin (A) {
             direction : input;
-            capacitance : 0.001506;
+            capacitance : 0.001514;
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.001506;
+            capacitance : 0.001514;
         }
         pin (X) {
             direction : output;
@@ -891,35 +891,35 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "A";
                 timing_sense : positive_unate;
                 cell_rise (st_tbl) {
-                    values ("0.06647, 0.09654, 0.1969", \
-                            "0.1067, 0.1369, 0.2375", \
-                            "0.2077, 0.2492, 0.3527");
+                    values ("0.06656, 0.0967, 0.1972", \
+                            "0.1068, 0.1371, 0.2378", \
+                            "0.208, 0.2497, 0.3533");
                 }
                 rise_transition (st_tbl) {
-                    values ("0.04367, 0.1033, 0.3116", \
-                            "0.07258, 0.1151, 0.3143", \
-                            "0.1315, 0.1716, 0.3467");
+                    values ("0.04369, 0.1034, 0.3117", \
+                            "0.07263, 0.1151, 0.3144", \
+                            "0.1316, 0.1717, 0.3469");
                 }
             }
             timing () {
                 related_pin : "A_N";
                 timing_sense : negative_unate;
                 cell_fall (st_tbl) {
-                    values ("0.208, 0.2453, 0.3378", \
-                            "0.2415, 0.2783, 0.372", \
-                            "0.3494, 0.3796, 0.4778");
+                    values ("0.2093, 0.2467, 0.3394", \
+                            "0.2432, 0.2796, 0.3735", \
+                            "0.3515, 0.3812, 0.4798");
                 }
                 fall_transition (st_tbl) {
-                    values ("0.06328, 0.09861, 0.2356", \
-                            "0.08077, 0.1167, 0.2381", \
-                            "0.1302, 0.1462, 0.2529");
+                    values ("0.06329, 0.09898, 0.2358", \
+                            "0.08101, 0.1167, 0.2384", \
+                            "0.1299, 0.1453, 0.2532");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.03526"); }
-                fall_power (scalar) { values ("0.03827"); }
+                rise_power (scalar) { values ("0.03479"); }
+                fall_power (scalar) { values ("0.03944"); }
             }
         }
     }

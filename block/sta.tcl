@@ -1,0 +1,17 @@
+# OpenSTA on the routed block: parasitics extracted from the routed wires (sky130hd RCX rules),
+# PC0..PC3 as four clocks of period PERIOD ns shifted by a quarter period each.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+set T $::env(PERIOD)
+for {set k 0} {$k < 4} {incr k} {
+    set r [expr {$k * $T / 4.0}]
+    create_clock -name PC$k -period $T -waveform [list $r [expr {$r + $T / 2.0}]] [get_ports PC$k]
+}
+# static inputs change while PC0 holds (half a period after it rises), as in tests/sta.tcl
+set_input_delay -clock PC2 0 [get_ports -quiet {a b c}]
+set_load 0.005 [all_outputs]
+report_checks -path_delay max -format full_clock_expanded
+report_checks -path_delay min -format full_clock_expanded
+set ::setup_slack [worst_slack -max]
+set ::hold_slack [worst_slack -min]
+puts [format "sta worst setup slack %.3f ns, worst hold slack %.3f ns at T = %s ns" $::setup_slack $::hold_slack $T]

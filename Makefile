@@ -21,7 +21,7 @@ endif
 ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
 $(error PDK_ROOT=$(PDK_ROOT) has no sky130A)
 endif
-$(foreach t,magic netgen klayout ngspice iverilog,$(if $(shell command -v $(t)),,$(error $(t) not found on PATH)))
+$(foreach t,magic netgen klayout ngspice iverilog openroad sta,$(if $(shell command -v $(t)),,$(error $(t) not found on PATH)))
 $(foreach c,$(CELLS),$(if $(filter $(c),$(ALL_CELLS)),,$(error no such cell: $(c) (no cells/$(c).tcl))))
 
 SRC_DEPS := tcl/hp12t.tcl tcl/build_cell.tcl tcl/build_cell.sh tech/template.tcl
@@ -29,8 +29,12 @@ GDS := $(CELLS:%=$(B)/gds/%.gds)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(CORNERS:%=$(B)/lib/hp12t_%.lib)
 
-.PHONY: all check views clean
-all: $(GDS) $(B)/lef/hp12t_site.lef $(LIBS)
+# Library-wide views and checks (Liberty, pipeline, block, faults) need every cell; with a
+# subset of CELLS only the per-cell builds and checks run, and `make check` says so.
+FULL := $(if $(filter-out $(CELLS),$(ALL_CELLS)),,1)
+
+.PHONY: all check views reports clean
+all: $(GDS) $(B)/lef/hp12t_site.lef $(if $(FULL),$(LIBS))
 
 $(B)/gds/%.gds: cells/%.tcl $(SRC_DEPS)
 	@tcl/build_cell.sh $*
@@ -46,12 +50,15 @@ $(B)/lib/hp12t_%.lib: bench/char.tcl $(GDS)
 
 # ---- the suite ---------------------------------------------------------------------
 R := $(B)/res
-CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef)
+CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor
+LIB_CHECKS := $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
+   $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
+   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults
 
 check: all
 	@rm -rf $(R); mkdir -p $(R)
-	@start=$$(date +%s); $(MAKE) $(CHECKS) $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/kitxor $(R)/tap $(R)/static_tt $(R)/static_ss $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline \
-	   $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) $(CORNERS:%=$(R)/sta_%) $(R)/faults; \
+	@$(if $(FULL),,echo "CELLS is a subset: only per-cell checks run (Liberty, STA, phase, pipeline, block and fault checks need the whole library)")
+	@start=$$(date +%s); $(MAKE) $(CHECKS) $(if $(FULL),$(LIB_CHECKS)); \
 	 tests/summary.sh $(R) $$(( $$(date +%s) - start ))
 
 $(R)/mix.drc_magic: $(GDS)
@@ -66,6 +73,10 @@ $(R)/%.lvs: $(B)/gds/%.gds cells/%.cdl
 	@tests/lvs.sh $* > $@
 $(R)/%.lef: $(B)/gds/%.gds
 	@tests/lef_compare.sh views/lef/$*.lef $(B)/lef/$*.lef > $@
+$(R)/%.pin_access: $(B)/gds/%.gds
+	@tests/pin_access.sh $* > $@
+$(R)/block: $(GDS) tests/cases/ci_block.v
+	@tests/block.sh > $@
 $(R)/site.lef: $(B)/lef/hp12t_site.lef
 	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
 $(R)/tap: $(GDS)
@@ -86,13 +97,18 @@ $(R)/arc_%: $(B)/lib/hp12t_%.lib
 	@bench/arc.sh $(firstword $(subst _, ,$*)) views/lib/hp12t_$*.lib > $@
 $(R)/sta_%: $(B)/lib/hp12t_%.lib
 	@tests/sta.sh views/lib/hp12t_$*.lib > $@
-$(R)/faults: $(GDS) $(LIBS)
+$(R)/faults: $(GDS) $(LIBS) $(R)/block
 	@tests/faults.sh > $@
 
 # Copy the regenerated LEF and Liberty into views/ (after a deliberate change).
 views: all
 	@mkdir -p views/lef views/lib; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/; cp $(B)/lef/hp12t_site.lef views/
-	@cp $(LIBS) views/lib/
+	@$(if $(FULL),cp $(LIBS) views/lib/)
+
+# Copy the reports that `make check` wrote under build/reports into reports/.
+reports:
+	@ls $(B)/reports/*.md > /dev/null 2>&1 || { echo "no reports in $(B)/reports: run make check first"; exit 1; }
+	@cp $(B)/reports/*.md reports/; ls $(B)/reports/*.md | sed 's#.*/#copied reports/#'
 
 clean:
 	rm -rf $(B)

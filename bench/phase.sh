@@ -15,7 +15,7 @@
 #   reset: what is left on each rail at the end of the wait phase <= RESIDUAL (0.75 V: the
 #          rail that was high follows PC down only to about the pfet threshold).
 #   d2s_1: X against the model at four points of every cycle, within 10% of a rail.
-# Writes reports/phase_<corner>.md (swing, residual, PC-rise-to-output time, energy per code).
+# Writes build/reports/phase_<corner>.md (make reports copies it to reports/) (swing, residual, PC-rise-to-output time, energy per code).
 # Usage: bench/phase.sh tt|ss [CELL PEX_NETLIST]  (the second form benches a damaged copy)
 set -u
 corner=$1; only=${2:-}; only_pex=${3:+$(realpath $3)}
@@ -188,7 +188,7 @@ source $top/bench/meas.sh
 [ -n "$(grep -m1 -i '^h_' ngspice.log)" ] || { echo "FAIL phase_$corner: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
 
 # ---- judge every cycle and write the table ---------------------------------------------------
-rep=$top/reports/phase_${corner}.md
+mkdir -p $top/build/reports; rep=$top/build/reports/phase_${corner}.md
 [ -n "$only" ] && rep=$d/phase.md
 {
 echo "# 2N-2N2P phase proof, corner $corner (PC amplitude $vpc V, $temp C, T = $T ns)"

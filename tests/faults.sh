@@ -38,3 +38,18 @@ $(bench/arc.sh tt $f/lib/hp12t_tt_025C_1v80.lib | grep hp12t__adand2_1)"
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 klayout -b -r tests/kitcopy.py -rd kit=$kit -rd out=$f/kit/hp12t__kitcopy.gds > $f/kitcopy.log 2>&1
 caught kit_cell_copy "$(klayout -b -r tests/kitxor.py -rd kit=$kit -rd gds=$f/kit -rd cells=hp12t__kitcopy | grep -E '^(PASS|FAIL)')"
+# pin access: the committed adand2_1 abstract with a met1 obstruction over its input pin A
+mkdir -p $f/obs
+awk '/^  PIN A$/{p=1} p && /RECT/ {if(!b){x1=$2;y1=$3;x2=$4;y2=$5;b=1} if($2<x1)x1=$2; if($3<y1)y1=$3; if($4>x2)x2=$4; if($5>y2)y2=$5}
+     /^  END A$/{p=0} {print} /^  OBS$/{printf "      LAYER met1 ;\n        RECT %.3f %.3f %.3f %.3f ;\n", x1-0.2, y1-0.2, x2+0.2, y2+0.2}' \
+    views/lef/hp12t__adand2_1.lef > $f/obs/hp12t__adand2_1.lef
+caught lef_obs_over_input "$(tests/pin_access.sh hp12t__adand2_1 $f/obs)"
+# the routed CI block (tests/block.sh): a routed met2 wire cut, and a met1 bar at half the
+# spacing rule, each in a copy of the merged GDS
+blk=build/block/ci
+for m in cut spacing; do
+    mkdir -p $f/block_$m
+    klayout -b -r tests/block_fault.py -rd gds=$blk/ci_block.gds -rd top=ci_block -rd mode=$m -rd out=$f/block_$m/ci_block.gds > $f/block_$m/fault.log 2>&1
+done
+caught block_wire_cut "$(tests/block_lvs.sh $f/block_cut/ci_block.gds ci_block $blk/ci_block.pwr.v)"
+caught block_met1_spacing "$(tests/block_drc.sh $f/block_spacing/ci_block.gds ci_block)"

@@ -1,7 +1,7 @@
 #!/bin/bash
-# Print every check's line, write reports/signoff.md, end with "N passed, N failed".
+# Print every check's line, write build/reports/signoff.md (make reports copies it to reports/), end with "N passed, N failed".
 # Usage: tests/summary.sh RESULTS_DIR SECONDS ; exits 1 on any failure or empty result.
-r=$1; secs=$2
+r=$1; secs=$2; mkdir -p build/reports
 pass=0; fail=0
 for f in $(ls $r | sort); do
     if ! grep -qE '^(PASS|FAIL) ' $r/$f; then echo "FAIL $f: the check printed no result"; ((fail++)); continue; fi
@@ -20,7 +20,7 @@ cat $r/../summary.txt
     echo '```'
     cat $r/../summary.txt
     echo '```'
-} > reports/signoff.md
+} > build/reports/signoff.md
 echo "suite wall time: ${secs} s"
 echo "$pass passed, $fail failed"
 [ $fail = 0 ]

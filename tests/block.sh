@@ -1,0 +1,65 @@
+#!/bin/bash
+# The CI block (tests/cases/ci_block.v, every row cell of the library): OpenROAD block flow
+# (block/run.tcl), merge with the cells' GDS, DRC in both decks and LVS of the merge.
+# Writes build/reports/block.md (copied to reports/ by `make reports`).
+# Usage: tests/block.sh -> PASS/FAIL lines block_route, block_sta, block_drc_*, block_lvs.
+top=ci_block; d=build/block/ci; util=70; period=40; minutil=65
+rm -rf $d; mkdir -p $d build/reports
+t() { date +%s.%N; }
+t0=$(t)
+NETLIST=tests/cases/$top.v TOP=$top OUT=$d UTIL=$util PERIOD=$period openroad -exit -no_init block/run.tcl > $d/flow.log 2>&1
+t1=$(t)
+blk=$(grep '^block ' $d/flow.log)
+if [ -z "$blk" ]; then
+    echo "FAIL block_route $top: the flow stopped: $(grep -m1 -E 'ERROR|Error' $d/flow.log)"; exit 0
+fi
+read -r u rv av <<< "$(sed -E 's/.*utilisation ([0-9.]+)%, route violations ([0-9]+), antenna violations ([0-9]+).*/\1 \2 \3/' <<< "$blk")"
+if [ "$rv" = 0 ] && [ "$av" = 0 ] && awk -v u=$u -v m=$minutil 'BEGIN{exit !(u >= m)}'; then
+    echo "PASS block_route $top: utilisation $u% (>= $minutil%), 0 route violations, 0 antenna violations"
+else
+    echo "FAIL block_route $top: utilisation $u% (want >= $minutil%), $rv route violations, $av antenna violations"
+fi
+read -r ws wh <<< "$(sed -nE 's/^sta worst setup slack ([-0-9.]+) ns, worst hold slack ([-0-9.]+) ns.*/\1 \2/p' $d/flow.log)"
+if awk -v s="$ws" -v h="$wh" 'BEGIN{exit !(s > 0 && h > 0)}'; then
+    echo "PASS block_sta $top: PC0..PC3 at T = $period ns, worst setup slack $ws ns, worst hold slack $wh ns"
+else
+    echo "FAIL block_sta $top: worst setup slack ${ws:-none} ns, worst hold slack ${wh:-none} ns"
+fi
+klayout -b -r block/merge.py -rd def=$d/$top.def -rd top=$top -rd gdsdir=build/gds -rd out=$d/$top.gds > $d/merge.log 2>&1 \
+    || { echo "FAIL block_drc_magic $top: merge failed: $(tail -1 $d/merge.log)"; exit 0; }
+t2=$(t)
+drc=$(tests/block_drc.sh $d/$top.gds $top); echo "$drc"
+t3=$(t)
+lvs=$(tests/block_lvs.sh $d/$top.gds $top $d/$top.pwr.v); echo "$lvs"
+t4=$(t)
+s() { awk -v a=$1 -v b=$2 'BEGIN{printf "%.1f", b - a}'; }
+{
+    echo "# CI block: $top"
+    echo
+    echo "Made by \`tests/block.sh\` (run by \`make check\`; \`make reports\` copies it here) on $(date -u +%F),"
+    echo "$(nproc) cores. Netlist \`tests/cases/$top.v\`, flow \`block/run.tcl\` at UTIL = $util%, PC period $period ns."
+    echo
+    echo "| figure | value |"
+    echo "|---|---|"
+    echo "| cells (netlist + taps, fillers not counted) | $(sed -E 's/.*: ([0-9]+) cells.*/\1/' <<< "$blk") |"
+    echo "| fillers and decaps placed by the flow | $(grep -c 'FILLER_' $d/$top.def) |"
+    echo "| row utilisation | $u% |"
+    echo "| core area | $(sed -nE 's/.*Core area: *([0-9.]+).*/\1/p' $d/flow.log | head -1) um² |"
+    echo "| routed wire length | $(grep -m1 -o 'Total wire length = [0-9.]* um' $d/flow.log | tail -1 | grep -o '[0-9.]* um') |"
+    echo "| detailed-route violations | $rv |"
+    echo "| antenna violations | $av |"
+    echo "| OpenSTA worst setup / hold slack | $ws ns / $wh ns |"
+    echo
+    echo '```'
+    echo "$drc"
+    echo "$lvs"
+    echo '```'
+    echo
+    echo "| step | s |"
+    echo "|---|---|"
+    grep '^step ' $d/flow.log | awk '{printf "| openroad %s | %s |\n", $2, $3}'
+    echo "| merge (KLayout) | $(s $t1 $t2) |"
+    echo "| DRC, Magic and KLayout | $(s $t2 $t3) |"
+    echo "| extraction and LVS | $(s $t3 $t4) |"
+    echo "| total | $(s $t0 $t4) |"
+} > build/reports/block.md

@@ -21,6 +21,9 @@ endif
 ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
 $(error PDK_ROOT=$(PDK_ROOT) has no sky130A)
 endif
+ifeq ($(wildcard $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef),)
+$(error FLOW_HOME=$(FLOW_HOME) has no platforms/sky130hd (the block flow reads its tech LEF))
+endif
 $(foreach t,magic netgen klayout ngspice iverilog openroad sta,$(if $(shell command -v $(t)),,$(error $(t) not found on PATH)))
 $(foreach c,$(CELLS),$(if $(filter $(c),$(ALL_CELLS)),,$(error no such cell: $(c) (no cells/$(c).tcl))))
 

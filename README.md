@@ -12,7 +12,10 @@ sensor tag whose crypto core must leak little through its supply. Library `hp12t
 
 `make CELLS="hp12t__inv_1 hp12t__tap_1"` limits both to some cells; a name without a source in
 `cells/`, a missing `PDK_ROOT` or a missing tool stops at once with one line naming it.
-`make views` copies regenerated LEF and Liberty into `views/` after a deliberate change.
+`make views` copies regenerated LEF and Liberty into `views/` after a deliberate change;
+`make reports` copies the reports that `make check` wrote under `build/reports/` into
+`reports/` (`make check` itself never writes a committed file). With a subset of `CELLS`,
+only the per-cell checks run, and `make check` says so in one line.
 `tests/runtime.sh` measures both commands at -j2 and -j$(nproc) into `reports/runtime.md`.
 
 ## Cells
@@ -43,14 +46,20 @@ on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 | one cell: layout source and hand-written CDL side by side | `cells/hp12t__<cell>.tcl`, `.cdl` |
 | benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
 | LEF (cells, SITE), Liberty per corner, Verilog | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v` |
-| checks, planted faults | `tests/` (`tests/cases/` own inputs) |
-| reports: sign-off table, phase tables per corner, OpenSTA, run time | `reports/signoff.md`, `reports/phase_*.md`, `reports/sta_*.md`, `reports/runtime.md` |
+| block flow (OpenROAD, one Tcl file a step), merge, block DRC/LVS scripts | `block/run.tcl` → `floorplan`, `tapcell`, `pdn`, `place`, `route`, `sta`, `write`; `block/merge.py`, `block/drc_magic.tcl`, `block/extract.tcl`, `block/lvs.tcl` |
+| checks, planted faults | `tests/` (`tests/cases/` own inputs, e.g. the CI block `tests/cases/ci_block.v`) |
+| reports: sign-off table, phase tables per corner, OpenSTA, CI block, run time | `reports/signoff.md`, `reports/phase_*.md`, `reports/sta_*.md`, `reports/block.md`, `reports/runtime.md` |
 
 Layout scheme: each transistor comes from Magic's sky130 gencell generator and sits in a slot
 of three sites (source lane, gate lane, drain lane); nfets share one diffusion edge at the
 bottom, pfets one at the top. Every terminal is jogged on li1 to its lane (x = 0.23 + 0.46k);
 nets join on met1 tracks (y = 0.17 + 0.34k) chosen by `hp12t::route`, which refuses any
-placement that would break li1 or met1 spacing. Implants and areaid.sc are written from the
+placement that would break li1 or met1 spacing. Pins are declared before routing: a pin whose
+terminals share one lane is still run on li1 to a track, and that track's mcon landing is
+reserved (no other net's met1 pad or wire over it or beside it), so a router can always drop a
+via onto it; each pin is labelled with a rectangle over its longest li1 span. The LEF is
+Magic's plain `lef write`: every pin is its whole net on li1 (and met1 where it has a track),
+the OBS is the real li1 and met1 of the other nets. Implants and areaid.sc are written from the
 template as Magic mask hints; the tap cell alone holds well and substrate ties.
 
 ## What `make check` runs, per cell
@@ -74,12 +83,28 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   committed files equal the regenerated ones within the printed precision; one arc per timing
   cell re-simulated by `bench/arc.sh` within 10%; OpenSTA times a four-phase pipeline with
   positive setup and hold slack at T = 40 ns.
+- pin access (`tests/pin_access.sh`): OpenROAD's detailed-router pin access on each committed
+  cell LEF placed R0 and MY in an N row and MX and R180 in an FS row; a pin without an access
+  point fails by cell, orientation and pin name.
+- the CI block (`tests/block.sh`): `tests/cases/ci_block.v` uses every row cell in a
+  four-phase arrangement; `block/run.tcl` floorplans it at 70% (>= 65% required), places taps
+  (`hp12t__tap_1` every 14 µm: the kit's latch-up rules LU.2/LU.3 want every diffusion within
+  15 µm of a tap), met1 followpins and met4 straps, places, fills rows with decap and fill cells,
+  routes PC0..PC3 as ordinary nets (no clock tree) with 0 detailed-route and 0 antenna
+  violations, and OpenSTA times it with the four PC clocks on extracted wire parasitics. The DEF
+  is merged with the cells' GDS (KLayout); Magic `drc(full)` and the kit KLayout deck must report
+  0; Magic's extraction must match OpenROAD's power-aware Verilog with the hand-written CDL
+  (netgen: top and every cell class unique).
 - planted faults (damaged copies built under `build/faults`): spacing cut, only contact removed,
   cross-coupled nfet contact on X_N removed (floats in hold), LEF pin moved, a Liberty delay
-  halved, a kit cell under a library name; each must be caught by the checks that own it.
+  halved, a kit cell under a library name, a met1 OBS over an input pin (pin access), a routed
+  met2 wire of the CI block cut (block LVS), a met1 bar at half the spacing rule in the CI block
+  (block DRC, both decks); each must be caught by the checks that own it, and the suite names
+  which caught it.
 
 ## Tools (versions this library was built and checked with)
 
 Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, Icarus Verilog 13.0,
-OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69; sky130A from `$PDK_ROOT`. Nothing else is installed;
+OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69; sky130A from `$PDK_ROOT`; the sky130hd tech LEF,
+routing tracks, RCX rules and KLayout technology from `$FLOW_HOME/platforms/sky130hd`. Nothing else is installed;
 no package substitution was needed.

@@ -8,7 +8,9 @@ for {set k 0} {$k < 4} {incr k} {
     create_clock -name PC$k -period $T -waveform [list $r [expr {$r + $T / 2.0}]] [get_ports PC$k]
 }
 # static inputs change while PC0 holds (half a period after it rises), as in tests/sta.tcl
-set_input_delay -clock PC2 0 [get_ports -quiet {a b c}]
+foreach p [all_inputs] {
+    if {![string match PC* [get_full_name $p]]} { set_input_delay -clock PC2 0 $p }
+}
 set_load 0.005 [all_outputs]
 report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded

@@ -31,14 +31,19 @@ proc build_array {name rows} {
     }
 }
 
-# tb_<cell>: tap | cell | tap.  ab_<cell>: tap | cell | cell mirrored in X | tap, and the
-# same row flipped in Y above it, sharing the VPWR rail.
+# tb_<cell>: tap | cell | tap.  ab_<cell>: cell | tap | cell | cell mirrored in X | tap | cell,
+# the two abutting, and one at each end of the row as at the end of a block's row; in the
+# row flipped in Y above it (sharing the VPWR rail) the end cells are mirrored, so each of the
+# cell's side edges sits once at a row end with nothing beyond it.
 proc build_test_arrays {cell} {
     set tap hp12t__tap_1
     load $cell
-    set row [list [list $tap 0] [list $cell 0] [list $cell 1] [list $tap 0]]
     build_array tb_$cell [list [list 0 [list [list $tap 0] [list $cell 0] [list $tap 0]]]]
-    build_array ab_$cell [list [list 0 $row] [list 1 $row]]
+    set rows {}
+    foreach flipy {0 1} {
+        lappend rows [list $flipy [list [list $cell $flipy] [list $tap 0] [list $cell 0] [list $cell 1] [list $tap 0] [list $cell [expr {!$flipy}]]]]
+    }
+    build_array ab_$cell $rows
 }
 
 # mix: every cell of `cells` in pairs that abut (the second mirrored in X) between taps; the

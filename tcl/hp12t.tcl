@@ -330,7 +330,7 @@ proc hp12t::frame {{taps 0}} {
     set ny [T nwell_y]; set iy [T implant_y]
     # device nwell may reach past the side edges; the band alone defines the well
     foreach x [list [expr {-[u 2]}] $w] { box values $x -[u 1] [expr {$x + [u 2]}] [expr {$h + [u 1]}]; erase nwell }
-    paint_box nwell 0 $ny $w $h
+    paint_box nwell [expr {-[T nwell_ext]}] $ny [expr {$w + [T nwell_ext]}] $h
     paint_box pwell 0 0 $w $ny
     # a tap cell ties the wells to the rails, so its wells are VPWR and VGND
     if {!$taps} {

@@ -10,6 +10,8 @@ namespace eval hp12t::tpl {
     variable rail_w     0.48     ;# met1 VGND/VPWR, centred on the bottom/top cell edge
     variable rail_li_w  0.17     ;# li1 under each rail, centred on the edge
     variable nwell_y    2.04     ;# nwell from here to the top edge, in every cell
+    variable nwell_ext  0.19     ;# nwell runs this far past the left and right edges, so a pfet at
+                                 ;# the end of a row keeps its 0.18 um nwell enclosure (diff/tap.8)
     variable implant_y  2.04     ;# nsdm below, psdm above, in every cell
     variable tap_implant_h 0.90  ;# tap cell only: psdm island at VGND, nsdm above it
     variable pin_x0     0.23     ;# pins and lanes on x = pin_x0 + k*site_w

@@ -1,13 +1,16 @@
 #!/bin/bash
 # The CI block (tests/cases/ci_block.v, every row cell of the library): OpenROAD block flow
 # (block/run.tcl), merge with the cells' GDS, DRC in both decks and LVS of the merge.
-# Writes build/reports/block.md (copied to reports/ by `make reports`).
-# Usage: tests/block.sh -> PASS/FAIL lines block_route, block_sta, block_drc_*, block_lvs.
-top=ci_block; d=build/block/ci; util=70; period=40; minutil=65
+# Writes the report under build/reports/ (copied to reports/ by `make reports`).
+# Usage: tests/block.sh [TOP NETLIST] -> PASS/FAIL lines block_route, block_sta, block_drc_*,
+# block_lvs for TOP (default: the CI block); the report is build/reports/block.md for the CI
+# block and build/reports/TOP_block.md for any other.
+top=${1:-ci_block}; netlist=${2:-tests/cases/ci_block.v}; d=build/block/$top; util=70; period=40; minutil=65
+rep=build/reports/block.md; [ $top = ci_block ] || rep=build/reports/${top}_block.md
 rm -rf $d; mkdir -p $d build/reports
 t() { date +%s.%N; }
 t0=$(t)
-NETLIST=tests/cases/$top.v TOP=$top OUT=$d UTIL=$util PERIOD=$period openroad -exit -no_init block/run.tcl > $d/flow.log 2>&1
+NETLIST=$netlist TOP=$top OUT=$d UTIL=$util PERIOD=$period openroad -exit -no_init block/run.tcl > $d/flow.log 2>&1
 t1=$(t)
 blk=$(grep '^block ' $d/flow.log)
 if [ -z "$blk" ]; then
@@ -37,7 +40,7 @@ s() { awk -v a=$1 -v b=$2 'BEGIN{printf "%.1f", b - a}'; }
     echo "# CI block: $top"
     echo
     echo "Made by \`tests/block.sh\` (run by \`make check\`; \`make reports\` copies it here) on $(date -u +%F),"
-    echo "$(nproc) cores. Netlist \`tests/cases/$top.v\`, flow \`block/run.tcl\` at UTIL = $util%, PC period $period ns."
+    echo "$(nproc) cores. Netlist \`$netlist\`, flow \`block/run.tcl\` at UTIL = $util%, PC period $period ns."
     echo
     echo "| figure | value |"
     echo "|---|---|"
@@ -62,4 +65,4 @@ s() { awk -v a=$1 -v b=$2 'BEGIN{printf "%.1f", b - a}'; }
     echo "| DRC, Magic and KLayout | $(s $t2 $t3) |"
     echo "| extraction and LVS | $(s $t3 $t4) |"
     echo "| total | $(s $t0 $t4) |"
-} > build/reports/block.md
+} > $rep

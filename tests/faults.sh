@@ -46,7 +46,7 @@ awk '/^  PIN A$/{p=1} p && /RECT/ {if(!b){x1=$2;y1=$3;x2=$4;y2=$5;b=1} if($2<x1)
 caught lef_obs_over_input "$(tests/pin_access.sh hp12t__adand2_1 $f/obs)"
 # the routed CI block (tests/block.sh): a routed met2 wire cut, and a met1 bar at half the
 # spacing rule, each in a copy of the merged GDS
-blk=build/block/ci
+blk=build/block/ci_block
 for m in cut spacing; do
     mkdir -p $f/block_$m
     klayout -b -r tests/block_fault.py -rd gds=$blk/ci_block.gds -rd top=ci_block -rd mode=$m -rd out=$f/block_$m/ci_block.gds > $f/block_$m/fault.log 2>&1

@@ -41,9 +41,9 @@ def mix_row(names, swap):
 if cell == "mix":
     arrays = [("mix", [(0, mix_row(names, False)), (1, mix_row(names, True))])]
 else:
-    row = [(tap, 0), (cell, 0), (cell, 1), (tap, 0)]
+    row = lambda f: [(cell, f), (tap, 0), (cell, 0), (cell, 1), (tap, 0), (cell, 1 - f)]
     arrays = [("tb_" + cell, [(0, [(tap, 0), (cell, 0), (tap, 0)])]),
-              ("ab_" + cell, [(0, row), (1, row)])]
+              ("ab_" + cell, [(0, row(0)), (1, row(1))])]
 for top, rows in arrays:
     t = build(top, rows)
     opt = pya.SaveLayoutOptions()

@@ -827,8 +827,8 @@ library (hp12t_ss_100C_1v60) {
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                fall_power (scalar) { values ("-0.0007129"); }
-                rise_power (scalar) { values ("0.004894"); }
+                fall_power (scalar) { values ("-0.0007168"); }
+                rise_power (scalar) { values ("0.004898"); }
             }
         }
     }
@@ -869,8 +869,8 @@ library (hp12t_ss_100C_1v60) {
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.004294"); }
-                fall_power (scalar) { values ("0.01017"); }
+                rise_power (scalar) { values ("0.004276"); }
+                fall_power (scalar) { values ("0.01018"); }
             }
         }
     }
@@ -918,7 +918,7 @@ library (hp12t_ss_100C_1v60) {
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.03025"); }
+                rise_power (scalar) { values ("0.03024"); }
                 fall_power (scalar) { values ("0.03168"); }
             }
         }

@@ -809,7 +809,7 @@ library (hp12t_tt_025C_1v80) {
                             "0.0789, 0.1526, 0.3075");
                 }
                 fall_transition (st_tbl) {
-                    values ("0.03338, 0.06896, 0.2074", \
+                    values ("0.03338, 0.06896, 0.2075", \
                             "0.08483, 0.1062, 0.2264", \
                             "0.1737, 0.2351, 0.3768");
                 }
@@ -827,14 +827,14 @@ library (hp12t_tt_025C_1v80) {
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                fall_power (scalar) { values ("-0.0009348"); }
-                rise_power (scalar) { values ("0.006382"); }
+                fall_power (scalar) { values ("-0.0009393"); }
+                rise_power (scalar) { values ("0.006387"); }
             }
         }
     }
     cell (hp12t__buf_1) {
         area : 11.2608;
-        cell_leakage_power : 0.2963;
+        cell_leakage_power : 0.2964;
         pin (A) {
             direction : input;
             capacitance : 0.002274;
@@ -869,14 +869,14 @@ library (hp12t_tt_025C_1v80) {
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.004587"); }
-                fall_power (scalar) { values ("0.01277"); }
+                rise_power (scalar) { values ("0.004565"); }
+                fall_power (scalar) { values ("0.01279"); }
             }
         }
     }
     cell (hp12t__d2s_1) {
         area : 28.1520;
-        cell_leakage_power : -0.01161;
+        cell_leakage_power : -0.01141;
         pin (A) {
             direction : input;
             capacitance : 0.001514;
@@ -919,7 +919,7 @@ library (hp12t_tt_025C_1v80) {
             internal_power () {
                 related_pin : "A";
                 rise_power (scalar) { values ("0.03479"); }
-                fall_power (scalar) { values ("0.03944"); }
+                fall_power (scalar) { values ("0.03945"); }
             }
         }
     }

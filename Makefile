@@ -56,7 +56,7 @@ R := $(B)/res
 CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor
 LIB_CHECKS := $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
    $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
-   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults
+   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block
 
 check: all
 	@rm -rf $(R); mkdir -p $(R)
@@ -80,6 +80,10 @@ $(R)/%.pin_access: $(B)/gds/%.gds
 	@tests/pin_access.sh $* > $@
 $(R)/block: $(GDS) tests/cases/ci_block.v
 	@tests/block.sh > $@
+$(R)/sbox: block/sbox/present_sbox.v tests/cases/present_sbox.txt views/hp12t.v
+	@tests/sbox.sh > $@
+$(R)/sbox_block: $(GDS) block/sbox/present_sbox.v
+	@tests/block.sh present_sbox block/sbox/present_sbox.v > $@
 $(R)/site.lef: $(B)/lef/hp12t_site.lef
 	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
 $(R)/tap: $(GDS)

@@ -2,11 +2,17 @@
 # PC0..PC3 as four clocks of period PERIOD ns shifted by a quarter period each.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+write_spef $::env(OUT)/$::env(TOP).spef
+read_spef $::env(OUT)/$::env(TOP).spef
 set T $::env(PERIOD)
 for {set k 0} {$k < 4} {incr k} {
     set r [expr {$k * $T / 4.0}]
     create_clock -name PC$k -period $T -waveform [list $r [expr {$r + $T / 2.0}]] [get_ports PC$k]
 }
+# the PC nets are routed wires from the pins: propagate the clocks through their extracted RC,
+# and print each PC net's load
+set_propagated_clock [all_clocks]
+for {set k 0} {$k < 4} {incr k} { report_net -digits 4 PC$k }
 # static inputs change while PC0 holds (half a period after it rises), as in tests/sta.tcl
 foreach p [all_inputs] {
     if {![string match PC* [get_full_name $p]]} { set_input_delay -clock PC2 0 $p }

@@ -51,7 +51,8 @@ s() { awk -v a=$1 -v b=$2 'BEGIN{printf "%.1f", b - a}'; }
     echo "| routed wire length | $(grep -m1 -o 'Total wire length = [0-9.]* um' $d/flow.log | tail -1 | grep -o '[0-9.]* um') |"
     echo "| detailed-route violations | $rv |"
     echo "| antenna violations | $av |"
-    echo "| OpenSTA worst setup / hold slack | $ws ns / $wh ns |"
+    echo "| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | $ws ns / $wh ns |"
+    echo "| PC0..PC3 load, pins + extracted wire (pF) | $(awk '/^Net PC[0-3]$/{n=$2} /Total capacitance/ && n {printf "%s %s ", n, $3; n=""}' $d/flow.log) |"
     echo
     echo '```'
     echo "$drc"

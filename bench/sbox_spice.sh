@@ -1,0 +1,203 @@
+#!/bin/bash
+# ngspice proof of the placed-and-routed PRESENT S-box (build/block/present_sbox/present_sbox.gds),
+# one ngspice session per corner, on Magic's flat extraction of the merged GDS: devices as
+# extracted, wiring as routed, parasitic capacitance only (no wire resistance).
+# Four-phase trapezoidal PC0..PC3 as bench/phase.sh (period T, PCk delayed k*T/4; each quarter
+# ramp-up / hold / ramp-down / wait). Evaluation j: x is stable across PC0's rise at j*T (x
+# changes at j*T - T/8, mid-way through PC0's wait, when no s2d output is held: a change during
+# PC0's hold would fight the held s2d latch while L1 evaluates); entry PC0, L1..L3 on PC1..PC3 of
+# the same period, L4 PC0 and L5 PC1 of the next; the d2s cells set y during PC1's rise at
+# (j+1)*T + T/4..T/2 and hold it until the next evaluation's PC1 rise. y is read at
+# (j+1)*T + 3T/4 and (j+2)*T + T/8, decided against VPWR/2 and required within 10% of a rail.
+# Sequence: warm-up 9, then 0..F, then stride 7 (0,7,E,...,9): 32 judged evaluations, each input
+# after two different predecessors. Energy per evaluation: sum over PCk of v*(-i) over one period
+# from PCk's own rise (so PC2, PC3 and the entry/L1 parts of PC0, PC1 are this input's; L4/L5 are
+# its predecessor's), first pass, at T = 40 ns and 1000 ns. At tt, a sweep of
+# T to find the fastest PC at which all 32 evaluations pass (reported, not gated).
+# Writes build/reports/sbox_spice_<corner>.md.
+# Usage: bench/sbox_spice.sh tt|ss [TABLEFILE]   (TABLEFILE: a truth table to judge against,
+# default tests/cases/present_sbox.txt; a damaged copy shows the check can fail)
+set -u
+corner=${1:-}; table=$(realpath ${2:-tests/cases/present_sbox.txt})
+case $corner in
+    tt) vpc=1.8; temp=25; sweep="20 10 5 2.5" ;;
+    ss) vpc=1.6; temp=100; sweep="" ;;
+    *) echo "FAIL sbox_spice_$corner: no models for corner '$corner' (tt, ss)"; exit 0 ;;
+esac
+t_start=$(date +%s)
+top=$PWD; blk=$top/build/block/present_sbox
+d=$top/build/bench/sbox_$corner; rm -rf $d; mkdir -p $d; cd $d
+[ -f $blk/present_sbox.gds ] && [ -f $blk/present_sbox.def ] || {
+    echo "FAIL sbox_spice_$corner: no routed S-box (make -j6 && tests/block.sh present_sbox block/sbox/present_sbox.v)"; exit 0; }
+cp $blk/present_sbox.gds $blk/present_sbox.def .     # a snapshot: the block may be rebuilt meanwhile
+cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+
+# ---- truth table and sequence -------------------------------------------------------------
+declare -A tbl
+while read -r i o; do tbl[$((16#$i))]=$((16#$o)); done < <(grep -v '^#' $table | awk 'NF == 2')
+[ ${#tbl[@]} = 16 ] || { echo "FAIL sbox_spice_$corner: $table has ${#tbl[@]} distinct rows, want 16"; exit 0; }
+seq=(9); for ((k = 0; k < 16; k++)); do seq+=($k); done; for ((k = 0; k < 16; k++)); do seq+=($((7 * k % 16))); done
+n=${#seq[@]}                  # 33: seq[0] is the warm-up, not judged
+
+# ---- extraction: label the row-0 followpin rails (lowest VGND and VPWR met1 FOLLOWPIN) --------
+rail() {   # rail NET -> "x y" in um: 0.5 um in from the left end of its lowest met1 followpin
+    awk -v net=$1 '/^UNITS DISTANCE MICRONS/{u=$4} /^SPECIALNETS/{s=1} /^END SPECIALNETS/{s=0}
+        s && /^ *- /{nm=$2} s && nm==net && /met1/ && /FOLLOWPIN/ {
+            gsub(/[()]/, ""); for (i = 1; i <= NF; i++) if ($i == "FOLLOWPIN") {x=$(i+1); y=$(i+2)}
+            if (best == "" || y < best) {best=y; bx=x} }
+        END {if (best != "") printf "%.3f %.3f", bx/u + 0.5, best/u}' present_sbox.def
+}
+vgnd_xy=$(rail VGND); vpwr_xy=$(rail VPWR)
+[ -n "$vgnd_xy" ] && [ -n "$vpwr_xy" ] || { echo "FAIL sbox_spice_$corner: no met1 followpins in the DEF"; exit 0; }
+GDS=$d/present_sbox.gds TOP=present_sbox OUT=$d/sbox.pex.spice VGND_XY="$vgnd_xy" VPWR_XY="$vpwr_xy" \
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $top/bench/sbox_extract.tcl > extract.log 2>&1
+[ -s sbox.pex.spice ] || { echo "FAIL sbox_spice_$corner: extraction failed (${d#$top/}/extract.log)"; exit 0; }
+# every device body must sit on one of the two labelled rails, and every pin must be a net
+bodies=$(awk '/^X/ {print $5}' sbox.pex.spice | sort -u | tr '\n' ' ')
+[ "$bodies" = "VGND VPWR " ] || { echo "FAIL sbox_spice_$corner: device bodies on '$bodies', want VGND VPWR"; exit 0; }
+for p in x0 x1 x2 x3 y0 y1 y2 y3 PC0 PC1 PC2 PC3; do
+    grep -qw $p sbox.pex.spice || { echo "FAIL sbox_spice_$corner: no net $p in the extraction"; exit 0; }
+done
+ndev=$(grep -c '^X' sbox.pex.spice); ncap=$(grep -c '^C' sbox.pex.spice)
+
+# ---- the deck -----------------------------------------------------------------------------
+pwl() {   # pwl BIT: level of x bit across the sequence, changing at j*T - T/8 (edge T/100)
+    local b=$1 s v p j
+    p=$(( seq[0] >> b & 1 )); s="0 {$p*VPC}"
+    for ((j = 1; j < n; j++)); do
+        v=$(( seq[j] >> b & 1 ))
+        s+=" {$j*T-T/8} {$p*VPC} {$j*T-T/8+T/100} {$v*VPC}"; p=$v
+    done
+    echo "$s"
+}
+meas_logic() {   # meas_logic TAG T_NS: y at two points of every evaluation
+    local tag=$1 T=$2 j b
+    for ((j = 1; j < n; j++)); do for b in 0 1 2 3; do
+        echo "meas tran ${tag}a_${j}_$b find v(y$b) at=$(awk -v j=$j -v T=$T 'BEGIN{print (j+1)*T + 3*T/4}')n"
+        echo "meas tran ${tag}b_${j}_$b find v(y$b) at=$(awk -v j=$j -v T=$T 'BEGIN{print (j+2)*T + T/8}')n"
+    done; done
+}
+meas_energy() {   # meas_energy TAG T_NS: first pass, one period from each PC's rise
+    local tag=$1 T=$2 j k
+    for k in 0 1 2 3; do echo "let p$k = v(pc$k) * (-i(vpc$k))"; done
+    for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do
+        echo "meas tran ${tag}_${j}_$k integ p$k from=$(awk -v j=$j -v k=$k -v T=$T 'BEGIN{print j*T + k*T/4}')n to=$(awk -v j=$j -v k=$k -v T=$T 'BEGIN{print (j+1)*T + k*T/4}')n"
+    done; done
+}
+run() {   # run T_NS NEVAL: transient through the read-out of evaluation NEVAL (tmax T/200)
+    echo "alterparam T=$1n"; echo "reset"
+    echo "tran $(awk -v T=$1 'BEGIN{print T/400}')n $(awk -v T=$1 -v e=$2 'BEGIN{print (e+2)*T + T/4}')n 0 $(awk -v T=$1 'BEGIN{print T/200}')n"
+}
+half=$(awk -v v=$vpc 'BEGIN{print v/2}')
+{
+echo "* PRESENT S-box, routed and extracted (C only), corner $corner"
+echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+echo ".include $d/sbox.pex.spice"
+echo ".temp $temp"
+echo ".option gmin=1e-15"     # the default 1e-12 adds leakage that the 1 MHz floor would count
+echo ".param VPC=$vpc T=40n"
+for k in 0 1 2 3; do echo "VPC$k PC$k 0 PULSE(0 {VPC} {$k*T/4} {T/4} {T/4} {T/4} {T})"; done
+echo "VPWR VPWR 0 {VPC}"
+echo "VGND VGND 0 0"
+for b in 0 1 2 3; do echo "Vx$b x$b 0 PWL($(pwl $b))"; done
+echo ".control"
+run 40 $((n - 1))
+meas_logic L40_ 40
+meas_energy E40 40
+# latency, seen once: 0 -> 1 (y 0xC -> 0x5) sets y0; PC0 50% at j*T + T/8 with j = 2
+echo "meas tran lat_y0 when v(y0)=$half rise=1 td=$(awk 'BEGIN{print 2*40 + 40/8}')n"
+echo "let pv = v(vpwr) * (-i(vpwr))"
+echo "meas tran EV40 integ pv from=40n to=680n"
+run 1000 17
+meas_energy E1000 1000
+echo "meas tran EV1000 integ pv from=1000n to=17000n"
+for T in $sweep; do run $T $((n - 1)); meas_logic "S${T/./p}_" $T; done
+echo "quit"
+echo ".endc"
+echo ".end"
+} > sbox.cir
+t0=$(date +%s); ngspice -b sbox.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
+# all measurements into one table: name value
+declare -A M
+while read -r k v; do M[$k]=$v; done < <(awk '{ i = index($0, "="); if (!i) next; nm = substr($0, 1, i - 1); gsub(/ /, "", nm)
+    if (nm !~ /^[a-z0-9_]+$/) next; split(substr($0, i + 1), q, " "); print tolower(nm), q[1] }' ngspice.log)
+[ -n "${M[l40_a_1_0]:-}" ] || { echo "FAIL sbox_spice_$corner: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
+
+# ---- judge: judge TAG -> number of wrong evaluations; FAIL lines in $fails --------------------
+judge() {
+    local tag=${1,,} j b x v pt seen ok bad=0 margin; fails=""
+    for ((j = 1; j < n; j++)); do
+        seen=""; ok=1; margin=""
+        for pt in a b; do
+            v=0
+            for b in 3 2 1 0; do
+                x=${M[${tag}${pt}_${j}_$b]:-}
+                [ -z "$x" ] && { ok=0; margin=" (no measurement)"; continue; }
+                awk -v x=$x -v h=$half 'BEGIN{exit !(x > h)}' && v=$((v | 1 << b))
+                awk -v x=$x -v d=$vpc 'BEGIN{exit !(x <= 0.1*d || x >= 0.9*d)}' || { ok=0; margin=" (y$b = $x V, not within 10% of a rail)"; }
+            done
+            [ $v = ${tbl[${seq[j]}]} ] || ok=0
+            seen+="$(printf '0x%X' $v)/"
+        done
+        [ $ok = 1 ] && continue
+        bad=$((bad + 1))
+        [ $bad -le 5 ] && fails+="FAIL sbox_spice_$corner: input $(printf '0x%X after 0x%X: expected 0x%X' ${seq[j]} ${seq[j-1]} ${tbl[${seq[j]}]}), seen ${seen%/} (at 3T/4 / at T/8 of the next period)$margin"$'\n'
+    done
+    echo $bad > bad.txt
+}
+judge L40_; bad40=$(cat bad.txt); fails40=$fails
+# energy statistics over the 16 first-pass inputs
+estats() {   # estats TAG -> "min max mean ned nsd" in fJ, plus per-input list in $elist
+    local tag=${1,,} j k e vals=""
+    elist=""
+    for ((j = 1; j <= 16; j++)); do
+        e=0; for k in 0 1 2 3; do e=$(awk -v a=$e -v b=${M[${tag}_${j}_$k]:-nan} 'BEGIN{print a+b}'); done
+        vals+="$e "; elist+="$(awk -v e=$e 'BEGIN{printf "%.1f", e*1e15}') "
+    done
+    echo $vals | awk '{mn=$1; mx=$1; s=0; for(i=1;i<=NF;i++){if($i<mn)mn=$i; if($i>mx)mx=$i; s+=$i} m=s/NF
+        for(i=1;i<=NF;i++) q+=($i-m)^2; sd=sqrt(q/NF)
+        printf "%.1f %.1f %.1f %.4f %.4f", mn*1e15, mx*1e15, m*1e15, (mx-mn)/mx, sd/m}'
+}
+read -r mn40 mx40 me40 ned40 nsd40 <<< "$(estats E40)"; el40=$elist
+read -r mn1k mx1k me1k ned1k nsd1k <<< "$(estats E1000)"; el1k=$elist
+lat=$(awk -v t=${M[lat_y0]:-nan} 'BEGIN{printf "%.2f", (t*1e9 - 2*40 - 40/8)}')
+# frequency sweep (tt)
+fmax=40; sweeptxt=""; stop=0
+for T in $sweep; do      # fastest T of an unbroken run of passes from 40 ns down
+    judge "S${T/./p}_"; b=$(cat bad.txt); sweeptxt+="T = $T ns: $b of 32 wrong; "
+    if [ $b = 0 ] && [ $stop = 0 ]; then fmax=$T; else stop=1; fi
+done
+[ $bad40 = 0 ] || fmax="-"
+
+# ---- report -------------------------------------------------------------------------------
+mkdir -p $top/build/reports; rep=$top/build/reports/sbox_spice_${corner}.md
+total=$(( $(date +%s) - t_start ))
+{
+echo "# PRESENT S-box on the routed layout, ngspice, corner $corner ($vpc V, $temp C)"
+echo
+echo "Made by \`bench/sbox_spice.sh $corner${2:+ $2}\` on Magic's flat extraction of"
+echo "build/block/present_sbox/present_sbox.gds ($ndev devices, $ncap capacitors, C only: no wire R)."
+echo "ngspice session $secs s, whole script $total s. Logic at T = 40 ns: $((32 - bad40)) of 32 evaluations right"
+echo "(16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail)."
+echo "Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 $lat ns after it at T = 40 ns,"
+echo "i.e. in PC1's rise of the next period."
+[ -n "$sweep" ] && echo "Frequency sweep (same session): ${sweeptxt}fastest passing T = $fmax ns."
+echo
+echo "Energy per evaluation, PC0..PC3 together, one period from each PC's own rise (entry..L3 of the input,"
+echo "L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9):"
+echo
+echo "| T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |"
+echo "|---|---|---|---|---|---|---|"
+echo "| 40 ns | $mn40 | $mx40 | $me40 | $ned40 | $nsd40 | $(awk -v e=${M[ev40]:-nan} 'BEGIN{printf "%.1f", e/16*1e15}') |"
+echo "| 1000 ns (1 MHz) | $mn1k | $mx1k | $me1k | $ned1k | $nsd1k | $(awk -v e=${M[ev1000]:-nan} 'BEGIN{printf "%.1f", e/16*1e15}') |"
+echo
+echo "Per input 0..F (fJ), T = 40 ns: $el40"
+echo
+echo "Per input 0..F (fJ), T = 1000 ns: $el1k"
+} > $rep
+printf '%s' "$fails40"
+if [ $bad40 = 0 ]; then
+    echo "PASS sbox_spice_$corner: 32 evaluations (16 inputs, two orders) match ${table#$top/}, T = 40 ns, $vpc V, $temp C, outputs within 10% of a rail; E/eval mean $me40 fJ (NED $ned40) at 40 ns, $me1k fJ (NED $ned1k) at 1 MHz$([ -n "$sweep" ] && echo "; fastest passing T = $fmax ns"); ngspice $secs s, total $total s"
+else
+    echo "FAIL sbox_spice_$corner: $bad40 of 32 evaluations wrong at T = 40 ns (${d#$top/}/ngspice.log); ngspice $secs s, total $total s"
+fi

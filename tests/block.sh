@@ -45,7 +45,7 @@ s() { awk -v a=$1 -v b=$2 'BEGIN{printf "%.1f", b - a}'; }
     echo "| figure | value |"
     echo "|---|---|"
     echo "| cells (netlist + taps, fillers not counted) | $(sed -E 's/.*: ([0-9]+) cells.*/\1/' <<< "$blk") |"
-    echo "| fillers and decaps placed by the flow | $(grep -c 'FILLER_' $d/$top.def) |"
+    echo "| fillers and decaps placed by the flow | $(awk '$1 == "fillers" {print $2}' $d/flow.log) |"
     echo "| row utilisation | $u% |"
     echo "| core area | $(sed -nE 's/.*Core area: *([0-9.]+).*/\1/p' $d/flow.log | head -1) um² |"
     echo "| routed wire length | $(grep -m1 -o 'Total wire length = [0-9.]* um' $d/flow.log | tail -1 | grep -o '[0-9.]* um') |"

@@ -56,7 +56,8 @@ R := $(B)/res
 CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor
 LIB_CHECKS := $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
    $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
-   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block
+   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block \
+   $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/kit_sbox
 
 check: all
 	@rm -rf $(R); mkdir -p $(R)
@@ -84,6 +85,11 @@ $(R)/sbox: block/sbox/present_sbox.v tests/cases/present_sbox.txt views/hp12t.v
 	@tests/sbox.sh > $@
 $(R)/sbox_block: $(GDS) block/sbox/present_sbox.v
 	@tests/block.sh present_sbox block/sbox/present_sbox.v > $@
+# ngspice on the extracted routed S-box, one session per corner; the kit's S-box beside it
+$(R)/sbox_spice_%: $(R)/sbox_block tests/cases/present_sbox.txt
+	@bench/sbox_spice.sh $* > $@
+$(R)/kit_sbox: tests/cases/present_sbox.txt
+	@bench/kit_sbox.sh | grep -E '^(PASS|FAIL)' > $@
 $(R)/site.lef: $(B)/lef/hp12t_site.lef
 	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
 $(R)/tap: $(GDS)
@@ -112,10 +118,12 @@ views: all
 	@mkdir -p views/lef views/lib; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/; cp $(B)/lef/hp12t_site.lef views/
 	@$(if $(FULL),cp $(LIBS) views/lib/)
 
-# Copy the reports that `make check` wrote under build/reports into reports/.
+# Copy the reports that `make check` wrote under build/reports into reports/ (the S-box's
+# pieces are assembled into one reports/sbox.md first).
+REPORTS := signoff block sbox $(CORNERS:%=sta_%) phase_tt phase_ss
 reports:
-	@ls $(B)/reports/*.md > /dev/null 2>&1 || { echo "no reports in $(B)/reports: run make check first"; exit 1; }
-	@cp $(B)/reports/*.md reports/; ls $(B)/reports/*.md | sed 's#.*/#copied reports/#'
+	@tests/sbox_report.sh
+	@for r in $(REPORTS); do cp $(B)/reports/$$r.md reports/ || exit 1; echo "copied reports/$$r.md"; done
 
 clean:
 	rm -rf $(B)

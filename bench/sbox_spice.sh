@@ -5,7 +5,8 @@
 # Four-phase trapezoidal PC0..PC3 as bench/phase.sh (period T, PCk delayed k*T/4; each quarter
 # ramp-up / hold / ramp-down / wait). Evaluation j: x is stable across PC0's rise at j*T (x
 # changes at j*T - T/8, mid-way through PC0's wait, when no s2d output is held: a change during
-# PC0's hold would fight the held s2d latch while L1 evaluates); entry PC0, L1..L3 on PC1..PC3 of
+# PC0's hold passes straight through the s2d, which follows A while PC0 is high, so the value
+# reaches L1 one period early: seen in a trial with changes at 3T/8); entry PC0, L1..L3 on PC1..PC3 of
 # the same period, L4 PC0 and L5 PC1 of the next; the d2s cells set y during PC1's rise at
 # (j+1)*T + T/4..T/2 and hold it until the next evaluation's PC1 rise. y is read at
 # (j+1)*T + 3T/4 and (j+2)*T + T/8, decided against VPWR/2 and required within 10% of a rail.
@@ -14,19 +15,19 @@
 # from PCk's own rise (so PC2, PC3 and the entry/L1 parts of PC0, PC1 are this input's; L4/L5 are
 # its predecessor's), first pass, at T = 40 ns and 1000 ns. At tt, a sweep of
 # T to find the fastest PC at which all 32 evaluations pass (reported, not gated).
-# Writes build/reports/sbox_spice_<corner>.md.
+# Writes build/reports/sbox_spice_<corner>.md (with TABLEFILE: build/bench/sbox_<corner>_table/sbox_spice.md).
 # Usage: bench/sbox_spice.sh tt|ss [TABLEFILE]   (TABLEFILE: a truth table to judge against,
 # default tests/cases/present_sbox.txt; a damaged copy shows the check can fail)
 set -u
 corner=${1:-}; table=$(realpath ${2:-tests/cases/present_sbox.txt})
 case $corner in
-    tt) vpc=1.8; temp=25; sweep="20 10 5 2.5" ;;
+    tt) vpc=1.8; temp=25; sweep="20 10 5 2.5 1.25" ;;
     ss) vpc=1.6; temp=100; sweep="" ;;
     *) echo "FAIL sbox_spice_$corner: no models for corner '$corner' (tt, ss)"; exit 0 ;;
 esac
 t_start=$(date +%s)
 top=$PWD; blk=$top/build/block/present_sbox
-d=$top/build/bench/sbox_$corner; rm -rf $d; mkdir -p $d; cd $d
+d=$top/build/bench/sbox_$corner${2:+_table}; rm -rf $d; mkdir -p $d; cd $d
 [ -f $blk/present_sbox.gds ] && [ -f $blk/present_sbox.def ] || {
     echo "FAIL sbox_spice_$corner: no routed S-box (make -j6 && tests/block.sh present_sbox block/sbox/present_sbox.v)"; exit 0; }
 cp $blk/present_sbox.gds $blk/present_sbox.def .     # a snapshot: the block may be rebuilt meanwhile
@@ -58,7 +59,9 @@ bodies=$(awk '/^X/ {print $5}' sbox.pex.spice | sort -u | tr '\n' ' ')
 for p in x0 x1 x2 x3 y0 y1 y2 y3 PC0 PC1 PC2 PC3; do
     grep -qw $p sbox.pex.spice || { echo "FAIL sbox_spice_$corner: no net $p in the extraction"; exit 0; }
 done
-ndev=$(grep -c '^X' sbox.pex.spice); ncap=$(grep -c '^C' sbox.pex.spice)
+# zero-valued coupling capacitors (about 40% of them) only cost solver time
+awk '/^C/ && $4 ~ /^0f?$/ {next} {print}' sbox.pex.spice > sbox.nz.spice
+ndev=$(grep -c '^X' sbox.pex.spice); ncap=$(grep -c '^C' sbox.nz.spice)
 
 # ---- the deck -----------------------------------------------------------------------------
 pwl() {   # pwl BIT: level of x bit across the sequence, changing at j*T - T/8 (edge T/100)
@@ -80,38 +83,41 @@ meas_logic() {   # meas_logic TAG T_NS: y at two points of every evaluation
 meas_energy() {   # meas_energy TAG T_NS: first pass, one period from each PC's rise
     local tag=$1 T=$2 j k
     for k in 0 1 2 3; do echo "let p$k = v(pc$k) * (-i(vpc$k))"; done
+    echo "let pv = v(vpwr) * (-i(vpwr))"
     for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do
         echo "meas tran ${tag}_${j}_$k integ p$k from=$(awk -v j=$j -v k=$k -v T=$T 'BEGIN{print j*T + k*T/4}')n to=$(awk -v j=$j -v k=$k -v T=$T 'BEGIN{print (j+1)*T + k*T/4}')n"
     done; done
 }
-run() {   # run T_NS NEVAL: transient through the read-out of evaluation NEVAL (tmax T/200)
-    echo "alterparam T=$1n"; echo "reset"
-    echo "tran $(awk -v T=$1 'BEGIN{print T/400}')n $(awk -v T=$1 -v e=$2 'BEGIN{print (e+2)*T + T/4}')n 0 $(awk -v T=$1 'BEGIN{print T/200}')n"
+run() {   # run T_NS NEVAL DIV RELTOL: transient through the read-out of evaluation NEVAL, tmax T/DIV
+    # energy is a small difference of charge sent and recovered: at the default reltol 1e-3 the
+    # per-input figures moved by 10-20% with tmax; 1e-4 (40 ns) and 1e-5 (1 MHz) settle them
+    echo "alterparam T=$1n"; echo "reset"; echo "option reltol=$4"     # after reset, or reset undoes it
+    echo "tran $(awk -v T=$1 'BEGIN{print T/400}')n $(awk -v T=$1 -v e=$2 'BEGIN{print (e+2)*T + T/4}')n 0 $(awk -v T=$1 -v q=$3 'BEGIN{print T/q}')n"
 }
 half=$(awk -v v=$vpc 'BEGIN{print v/2}')
 {
 echo "* PRESENT S-box, routed and extracted (C only), corner $corner"
 echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-echo ".include $d/sbox.pex.spice"
+echo ".include $d/sbox.nz.spice"
 echo ".temp $temp"
-echo ".option gmin=1e-15"     # the default 1e-12 adds leakage that the 1 MHz floor would count
+# KLU: about 2.5x faster on this deck; gmin 1e-15: the default 1e-12 adds leakage to the 1 MHz floor
+echo ".option gmin=1e-15 klu"
 echo ".param VPC=$vpc T=40n"
 for k in 0 1 2 3; do echo "VPC$k PC$k 0 PULSE(0 {VPC} {$k*T/4} {T/4} {T/4} {T/4} {T})"; done
 echo "VPWR VPWR 0 {VPC}"
 echo "VGND VGND 0 0"
 for b in 0 1 2 3; do echo "Vx$b x$b 0 PWL($(pwl $b))"; done
 echo ".control"
-run 40 $((n - 1))
+run 40 $((n - 1)) 200 1e-4
 meas_logic L40_ 40
 meas_energy E40 40
 # latency, seen once: 0 -> 1 (y 0xC -> 0x5) sets y0; PC0 50% at j*T + T/8 with j = 2
 echo "meas tran lat_y0 when v(y0)=$half rise=1 td=$(awk 'BEGIN{print 2*40 + 40/8}')n"
-echo "let pv = v(vpwr) * (-i(vpwr))"
 echo "meas tran EV40 integ pv from=40n to=680n"
-run 1000 17
+run 1000 17 200 1e-5
 meas_energy E1000 1000
 echo "meas tran EV1000 integ pv from=1000n to=17000n"
-for T in $sweep; do run $T $((n - 1)); meas_logic "S${T/./p}_" $T; done
+for T in $sweep; do run $T $((n - 1)) 100 1e-3; meas_logic "S${T/./p}_" $T; done
 echo "quit"
 echo ".endc"
 echo ".end"
@@ -147,19 +153,20 @@ judge() {
 }
 judge L40_; bad40=$(cat bad.txt); fails40=$fails
 # energy statistics over the 16 first-pass inputs
-estats() {   # estats TAG -> "min max mean ned nsd" in fJ, plus per-input list in $elist
+estats() {   # estats TAG -> "min max mean ned nsd" in fJ; per-input list in elist_TAG.txt
     local tag=${1,,} j k e vals=""
     elist=""
     for ((j = 1; j <= 16; j++)); do
         e=0; for k in 0 1 2 3; do e=$(awk -v a=$e -v b=${M[${tag}_${j}_$k]:-nan} 'BEGIN{print a+b}'); done
         vals+="$e "; elist+="$(awk -v e=$e 'BEGIN{printf "%.1f", e*1e15}') "
     done
+    echo "$elist" > elist_$tag.txt
     echo $vals | awk '{mn=$1; mx=$1; s=0; for(i=1;i<=NF;i++){if($i<mn)mn=$i; if($i>mx)mx=$i; s+=$i} m=s/NF
         for(i=1;i<=NF;i++) q+=($i-m)^2; sd=sqrt(q/NF)
         printf "%.1f %.1f %.1f %.4f %.4f", mn*1e15, mx*1e15, m*1e15, (mx-mn)/mx, sd/m}'
 }
-read -r mn40 mx40 me40 ned40 nsd40 <<< "$(estats E40)"; el40=$elist
-read -r mn1k mx1k me1k ned1k nsd1k <<< "$(estats E1000)"; el1k=$elist
+read -r mn40 mx40 me40 ned40 nsd40 <<< "$(estats E40)"; el40=$(cat elist_e40.txt)
+read -r mn1k mx1k me1k ned1k nsd1k <<< "$(estats E1000)"; el1k=$(cat elist_e1000.txt)
 lat=$(awk -v t=${M[lat_y0]:-nan} 'BEGIN{printf "%.2f", (t*1e9 - 2*40 - 40/8)}')
 # frequency sweep (tt)
 fmax=40; sweeptxt=""; stop=0
@@ -171,6 +178,7 @@ done
 
 # ---- report -------------------------------------------------------------------------------
 mkdir -p $top/build/reports; rep=$top/build/reports/sbox_spice_${corner}.md
+[ -n "${2:-}" ] && rep=$d/sbox_spice.md      # a run against another table leaves the report alone
 total=$(( $(date +%s) - t_start ))
 {
 echo "# PRESENT S-box on the routed layout, ngspice, corner $corner ($vpc V, $temp C)"

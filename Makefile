@@ -89,7 +89,7 @@ $(R)/sbox_block: $(GDS) block/sbox/present_sbox.v
 $(R)/sbox_spice_%: $(R)/sbox_block tests/cases/present_sbox.txt
 	@bench/sbox_spice.sh $* > $@
 $(R)/kit_sbox: tests/cases/present_sbox.txt
-	@bench/kit_sbox.sh | grep -E '^(PASS|FAIL)' > $@
+	@bench/kit_sbox.sh > $@
 $(R)/site.lef: $(B)/lef/hp12t_site.lef
 	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
 $(R)/tap: $(GDS)

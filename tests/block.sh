@@ -37,10 +37,10 @@ lvs=$(tests/block_lvs.sh $d/$top.gds $top $d/$top.pwr.v); echo "$lvs"
 t4=$(t)
 s() { awk -v a=$1 -v b=$2 'BEGIN{printf "%.1f", b - a}'; }
 {
-    echo "# CI block: $top"
+    echo "# Block $top: OpenROAD flow and merged sign-off"
     echo
     echo "Made by \`tests/block.sh\` (run by \`make check\`; \`make reports\` copies it here) on $(date -u +%F),"
-    echo "$(nproc) cores. Netlist \`$netlist\`, flow \`block/run.tcl\` at UTIL = $util%, PC period $period ns."
+    echo "$(getconf _NPROCESSORS_ONLN) cores. Netlist \`$netlist\`, flow \`block/run.tcl\` at UTIL = $util%, PC period $period ns."
     echo
     echo "| figure | value |"
     echo "|---|---|"

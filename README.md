@@ -46,6 +46,7 @@ on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 | one cell: layout source and hand-written CDL side by side | `cells/hp12t__<cell>.tcl`, `.cdl` |
 | benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
 | LEF (cells, SITE), Liberty per corner, Verilog | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v` |
+| S-box netlist, truth table, its benches and report | `block/sbox/present_sbox.v`, `tests/cases/present_sbox.txt`, `bench/sbox_spice.sh`, `bench/kit_sbox.sh`, `reports/sbox.md` |
 | block flow (OpenROAD, one Tcl file a step), merge, block DRC/LVS scripts | `block/run.tcl` → `floorplan`, `tapcell`, `pdn`, `place`, `route`, `sta`, `write`; `block/merge.py`, `block/drc_magic.tcl`, `block/extract.tcl`, `block/lvs.tcl` |
 | checks, planted faults | `tests/` (`tests/cases/` own inputs, e.g. the CI block `tests/cases/ci_block.v`) |
 | reports: sign-off table, phase tables per corner, OpenSTA, CI block, run time | `reports/signoff.md`, `reports/phase_*.md`, `reports/sta_*.md`, `reports/block.md`, `reports/runtime.md` |
@@ -95,6 +96,18 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   is merged with the cells' GDS (KLayout); Magic `drc(full)` and the kit KLayout deck must report
   0; Magic's extraction must match OpenROAD's power-aware Verilog with the hand-written CDL
   (netgen: top and every cell class unique).
+- the PRESENT S-box (`block/sbox/present_sbox.v`, hand-written: 4 entry cells on PC0, 48
+  2N-2N2P gates on five levels PC1, PC2, PC3, PC0, PC1, 4 exit cells; truth table written into
+  `tests/cases/present_sbox.txt`): `tests/sbox.sh` proves the levelling from the netlist (every
+  gate's inputs come from one depth, one PC earlier) and runs the netlist on the cells' Verilog
+  models in iverilog for all 16 inputs in two orders; `tests/block.sh present_sbox …` places and
+  routes it with the block flow and signs off the merged GDS as for the CI block;
+  `bench/sbox_spice.sh tt|ss` (one ngspice session per corner) runs the Magic extraction of the
+  routed S-box with parasitic C, four trapezoidal PC sources on the pins, all 16 inputs each after
+  two different predecessors, outputs read at the exit cells against the truth table, energy per
+  evaluation at 40 ns and 1 µs; `bench/kit_sbox.sh` gives the same S-box synthesised by Yosys into
+  sky130_fd_sc_hd cells (extracted from the kit GDS for measurement only) from a 1.8 V supply.
+  `make reports` assembles `reports/sbox.md`.
 - planted faults (damaged copies built under `build/faults`): spacing cut, only contact removed,
   cross-coupled nfet contact on X_N removed (floats in hold), LEF pin moved, a Liberty delay
   halved, a kit cell under a library name, a met1 OBS over an input pin (pin access), a routed

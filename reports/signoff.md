@@ -1,27 +1,32 @@
 # hp12t sign-off
 
-Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 78 s.
+Written by `make check` (tests/summary.sh) on 2026-12-16; suite wall time 258 s.
 One line per check, as printed; counts are measured, none is typed in.
 
 ```
-PASS arc_ss hp12t__adbuf_1 PC->X cell_rise: simulated 0.9171 ns, table 0.9232 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.5708 ns, table 0.5704 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adand2_1 PC->X cell_rise: simulated 0.9721 ns, table 0.9785 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adand2_lvt_1 PC->X cell_rise: simulated 0.6363 ns, table 0.6336 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ador2_1 PC->X cell_rise: simulated 0.9054 ns, table 0.9117 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__s2d_1 PC->X cell_rise: simulated 0.9514 ns, table 0.9281 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__adbuf_1 PC->X cell_rise: simulated 0.9173 ns, table 0.9233 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.571 ns, table 0.5706 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__adand2_1 PC->X cell_rise: simulated 0.9726 ns, table 0.979 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__adand2_lvt_1 PC->X cell_rise: simulated 0.6372 ns, table 0.6342 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__ador2_1 PC->X cell_rise: simulated 0.9064 ns, table 0.9123 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__s2d_1 PC->X cell_rise: simulated 0.9583 ns, table 0.9344 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__inv_1 A->Y cell_fall: simulated 0.1288 ns, table 0.1276 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__buf_1 A->X cell_rise: simulated 0.1827 ns, table 0.1827 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__d2s_1 A_N->X cell_fall: simulated 0.4257 ns, table 0.4231 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_tt hp12t__adbuf_1 PC->X cell_rise: simulated 0.7654 ns, table 0.7696 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.3338 ns, table 0.3349 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adand2_1 PC->X cell_rise: simulated 0.8032 ns, table 0.8076 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adand2_lvt_1 PC->X cell_rise: simulated 0.3724 ns, table 0.3731 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ador2_1 PC->X cell_rise: simulated 0.7592 ns, table 0.7636 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__s2d_1 PC->X cell_rise: simulated 0.7927 ns, table 0.7724 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_ss hp12t__d2s_1 A_N->X cell_fall: simulated 0.428 ns, table 0.4255 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_tt hp12t__adbuf_1 PC->X cell_rise: simulated 0.7656 ns, table 0.7697 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.3339 ns, table 0.335 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__adand2_1 PC->X cell_rise: simulated 0.8037 ns, table 0.8081 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__adand2_lvt_1 PC->X cell_rise: simulated 0.373 ns, table 0.3736 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__ador2_1 PC->X cell_rise: simulated 0.7599 ns, table 0.764 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__s2d_1 PC->X cell_rise: simulated 0.7972 ns, table 0.7761 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_tt hp12t__inv_1 A->Y cell_fall: simulated 0.08924 ns, table 0.08626 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_tt hp12t__buf_1 A->X cell_rise: simulated 0.1277 ns, table 0.1298 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__d2s_1 A_N->X cell_fall: simulated 0.2783 ns, table 0.2783 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__d2s_1 A_N->X cell_fall: simulated 0.2798 ns, table 0.2796 ns (hp12t_tt_025C_1v80.lib)
+PASS block_route ci_block: utilisation 71.1% (>= 65%), 0 route violations, 0 antenna violations
+PASS block_sta ci_block: PC0..PC3 at T = 40 ns, worst setup slack 12.200 ns, worst hold slack 8.861 ns
+PASS block_drc_magic ci_block: 0 errors
+PASS block_drc_klayout ci_block: 0 errors
+PASS block_lvs ci_block: top and 11 cell classes match uniquely
 PASS devcount hp12t__adand2_1 X = A & B: cost 6N+2P equals hp12t__adand2_1.cdl 6N+2P, hp12t__adand2_1.lvs.spice 6N+2P, hp12t__adand2_1.pex.spice 6N+2P
 PASS devcount hp12t__adand2_lvt_1 X = A & B: cost 6N+2P equals hp12t__adand2_lvt_1.cdl 6N+2P, hp12t__adand2_lvt_1.lvs.spice 6N+2P, hp12t__adand2_lvt_1.pex.spice 6N+2P
 PASS devcount hp12t__adbuf_1 X = A: cost 4N+2P equals hp12t__adbuf_1.cdl 4N+2P, hp12t__adbuf_1.lvs.spice 4N+2P, hp12t__adbuf_1.pex.spice 4N+2P
@@ -33,110 +38,138 @@ PASS fault out_b_floats_in_hold caught by: lvs phase_bench
 PASS fault lef_pin_moved caught by: lef
 PASS fault liberty_delay_halved caught by: lib arc_tt
 PASS fault kit_cell_copy caught by: kitxor
+PASS fault lef_obs_over_input caught by: pin_access
+PASS fault block_wire_cut caught by: block_lvs
+PASS fault block_met1_spacing caught by: block_drc_magic block_drc_klayout
 PASS drc_klayout hp12t__adand2_1 tb=0 ab=0
 PASS drc_magic hp12t__adand2_1 tb=0 ab=0
 PASS lef hp12t__adand2_1
 PASS lvs hp12t__adand2_1
+PASS pin_access hp12t__adand2_1: all 7 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__adand2_lvt_1 tb=0 ab=0
 PASS drc_magic hp12t__adand2_lvt_1 tb=0 ab=0
 PASS lef hp12t__adand2_lvt_1
 PASS lvs hp12t__adand2_lvt_1
+PASS pin_access hp12t__adand2_lvt_1: all 7 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__adbuf_1 tb=0 ab=0
 PASS drc_magic hp12t__adbuf_1 tb=0 ab=0
 PASS lef hp12t__adbuf_1
 PASS lvs hp12t__adbuf_1
+PASS pin_access hp12t__adbuf_1: all 5 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__adbuf_lvt_1 tb=0 ab=0
 PASS drc_magic hp12t__adbuf_lvt_1 tb=0 ab=0
 PASS lef hp12t__adbuf_lvt_1
 PASS lvs hp12t__adbuf_lvt_1
+PASS pin_access hp12t__adbuf_lvt_1: all 5 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__ador2_1 tb=0 ab=0
 PASS drc_magic hp12t__ador2_1 tb=0 ab=0
 PASS lef hp12t__ador2_1
 PASS lvs hp12t__ador2_1
+PASS pin_access hp12t__ador2_1: all 7 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__buf_1 tb=0 ab=0
 PASS drc_magic hp12t__buf_1 tb=0 ab=0
 PASS lef hp12t__buf_1
 PASS lvs hp12t__buf_1
+PASS pin_access hp12t__buf_1: all 2 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__conb_1 tb=0 ab=0
 PASS drc_magic hp12t__conb_1 tb=0 ab=0
 PASS lef hp12t__conb_1
 PASS lvs hp12t__conb_1
+PASS pin_access hp12t__conb_1: all 2 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__d2s_1 tb=0 ab=0
 PASS drc_magic hp12t__d2s_1 tb=0 ab=0
 PASS lef hp12t__d2s_1
 PASS lvs hp12t__d2s_1
+PASS pin_access hp12t__d2s_1: all 3 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__decap_6 tb=0 ab=0
 PASS drc_magic hp12t__decap_6 tb=0 ab=0
 PASS lef hp12t__decap_6
 PASS lvs hp12t__decap_6
+PASS pin_access hp12t__decap_6: all 0 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__fill_1 tb=0 ab=0
 PASS drc_magic hp12t__fill_1 tb=0 ab=0
 PASS lef hp12t__fill_1
 PASS lvs hp12t__fill_1 (no devices; ports VGND VNB VPB VPWR)
+PASS pin_access hp12t__fill_1: all 0 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__fill_2 tb=0 ab=0
 PASS drc_magic hp12t__fill_2 tb=0 ab=0
 PASS lef hp12t__fill_2
 PASS lvs hp12t__fill_2 (no devices; ports VGND VNB VPB VPWR)
+PASS pin_access hp12t__fill_2: all 0 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__fill_4 tb=0 ab=0
 PASS drc_magic hp12t__fill_4 tb=0 ab=0
 PASS lef hp12t__fill_4
 PASS lvs hp12t__fill_4 (no devices; ports VGND VNB VPB VPWR)
+PASS pin_access hp12t__fill_4: all 0 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__inv_1 tb=0 ab=0
 PASS drc_magic hp12t__inv_1 tb=0 ab=0
 PASS lef hp12t__inv_1
 PASS lvs hp12t__inv_1
+PASS pin_access hp12t__inv_1: all 2 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__s2d_1 tb=0 ab=0
 PASS drc_magic hp12t__s2d_1 tb=0 ab=0
 PASS lef hp12t__s2d_1
 PASS lvs hp12t__s2d_1
+PASS pin_access hp12t__s2d_1: all 4 signal pins have access points in R0 MY MX R180
 PASS drc_klayout hp12t__tap_1 tb=0 ab=0
 PASS drc_magic hp12t__tap_1 tb=0 ab=0
 PASS lef hp12t__tap_1
 PASS lvs hp12t__tap_1 (no devices; ports VGND VPWR)
+PASS pin_access hp12t__tap_1: all 0 signal pins have access points in R0 MY MX R180
+PASS kit_sbox: 17 kit cells, 107.603200 um^2, all 16 outputs correct at 40 and 1000 ns; mean gate energy 146.2 fJ (T=40 ns), 147.6 fJ (T=1000 ns); gate+drivers 193.2 / 194.7 fJ; NED 0.7434/0.7410, NSD 0.3640/0.3627
 PASS kitxor hp12t__adand2_1 min_ratio=0.798 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__adand2_lvt_1 min_ratio=0.800 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_lvt_1 min_ratio=0.791 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ador2_1 min_ratio=0.798 nearest=sky130_fd_sc_hd__fa_2 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__adbuf_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__adbuf_lvt_1 min_ratio=0.790 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__ador2_1 min_ratio=0.796 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__buf_1 min_ratio=0.783 nearest=sky130_fd_sc_hd__decap_6 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__conb_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__lpflow_bleeder_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__d2s_1 min_ratio=0.788 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__d2s_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__decap_6 min_ratio=0.772 nearest=sky130_fd_sc_hd__or3_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_1 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_2 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_4 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_4 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__inv_1 min_ratio=0.767 nearest=sky130_fd_sc_hd__decap_3 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__s2d_1 min_ratio=0.788 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__s2d_1 min_ratio=0.790 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__tap_1 min_ratio=0.694 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
 PASS lib hp12t_ss_100C_1v60.lib equals the regenerated one (5833 tokens)
 PASS lib hp12t_tt_025C_1v80.lib equals the regenerated one (5833 tokens)
 PASS drc_klayout mix mix=0
 PASS drc_magic mix mix=0
-PASS phase_ss hp12t__adbuf_1 17 cycles: swing 1.599999e+00 V, low 3.817121e-02 V, residual 5.777119e-01 V, t_rise 1.068 ns, t_fall 0.576 ns
-PASS phase_ss hp12t__adbuf_lvt_1 17 cycles: swing 1.599999e+00 V, low 3.769924e-02 V, residual 3.299052e-01 V, t_rise 0.212 ns, t_fall 0.154 ns
-PASS phase_ss hp12t__adand2_1 17 cycles: swing 1.599914e+00 V, low 3.834746e-02 V, residual 5.748395e-01 V, t_rise 1.054 ns, t_fall 0.606 ns
-PASS phase_ss hp12t__adand2_lvt_1 17 cycles: swing 1.599885e+00 V, low 3.787116e-02 V, residual 4.135975e-01 V, t_rise 0.449 ns, t_fall 0.265 ns
-PASS phase_ss hp12t__ador2_1 17 cycles: swing 1.599915e+00 V, low 3.835191e-02 V, residual 5.662383e-01 V, t_rise 0.949 ns, t_fall 0.481 ns
-PASS phase_ss hp12t__s2d_1 17 cycles: swing 1.600000e+00 V, low 1.936162e-02 V, residual 5.504168e-01 V, t_rise 0.839 ns, t_fall 0.392 ns
-PASS phase_ss hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.606 ns, reset 0.861 ns
-PASS phase_tt hp12t__adbuf_1 17 cycles: swing 1.800000e+00 V, low 2.193526e-02 V, residual 6.774237e-01 V, t_rise 0.893 ns, t_fall 0.505 ns
-PASS phase_tt hp12t__adbuf_lvt_1 17 cycles: swing 1.800000e+00 V, low 2.185425e-02 V, residual 3.814481e-01 V, t_rise 0.110 ns, t_fall 0.099 ns
-PASS phase_tt hp12t__adand2_1 17 cycles: swing 1.799925e+00 V, low 2.242389e-02 V, residual 6.793125e-01 V, t_rise 0.883 ns, t_fall 0.529 ns
-PASS phase_tt hp12t__adand2_lvt_1 17 cycles: swing 1.799908e+00 V, low 2.233883e-02 V, residual 4.728553e-01 V, t_rise 0.229 ns, t_fall 0.169 ns
-PASS phase_tt hp12t__ador2_1 17 cycles: swing 1.799925e+00 V, low 2.243853e-02 V, residual 6.684034e-01 V, t_rise 0.793 ns, t_fall 0.418 ns
-PASS phase_tt hp12t__s2d_1 17 cycles: swing 1.800000e+00 V, low 1.146484e-02 V, residual 6.507542e-01 V, t_rise 0.700 ns, t_fall 0.335 ns
-PASS phase_tt hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.390 ns, reset 0.543 ns
+PASS phase_ss hp12t__adbuf_1 17 cycles: swing 1.599999e+00 V, low 3.816549e-02 V, residual 5.777340e-01 V, t_rise 1.068 ns, t_fall 0.576 ns
+PASS phase_ss hp12t__adbuf_lvt_1 17 cycles: swing 1.599999e+00 V, low 3.769365e-02 V, residual 3.299134e-01 V, t_rise 0.212 ns, t_fall 0.154 ns
+PASS phase_ss hp12t__adand2_1 17 cycles: swing 1.599910e+00 V, low 3.834534e-02 V, residual 5.752599e-01 V, t_rise 1.054 ns, t_fall 0.606 ns
+PASS phase_ss hp12t__adand2_lvt_1 17 cycles: swing 1.599879e+00 V, low 3.786909e-02 V, residual 4.138928e-01 V, t_rise 0.450 ns, t_fall 0.265 ns
+PASS phase_ss hp12t__ador2_1 17 cycles: swing 1.599911e+00 V, low 3.834948e-02 V, residual 5.658460e-01 V, t_rise 0.951 ns, t_fall 0.480 ns
+PASS phase_ss hp12t__s2d_1 17 cycles: swing 1.600000e+00 V, low 1.936162e-02 V, residual 5.486395e-01 V, t_rise 0.842 ns, t_fall 0.390 ns
+PASS phase_ss hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.606 ns, reset 0.863 ns
+PASS phase_tt hp12t__adbuf_1 17 cycles: swing 1.800000e+00 V, low 2.192713e-02 V, residual 6.774395e-01 V, t_rise 0.894 ns, t_fall 0.505 ns
+PASS phase_tt hp12t__adbuf_lvt_1 17 cycles: swing 1.800000e+00 V, low 2.184619e-02 V, residual 3.814869e-01 V, t_rise 0.110 ns, t_fall 0.099 ns
+PASS phase_tt hp12t__adand2_1 17 cycles: swing 1.799921e+00 V, low 2.242115e-02 V, residual 6.797094e-01 V, t_rise 0.883 ns, t_fall 0.529 ns
+PASS phase_tt hp12t__adand2_lvt_1 17 cycles: swing 1.799904e+00 V, low 2.233611e-02 V, residual 4.733255e-01 V, t_rise 0.230 ns, t_fall 0.169 ns
+PASS phase_tt hp12t__ador2_1 17 cycles: swing 1.799922e+00 V, low 2.243510e-02 V, residual 6.678780e-01 V, t_rise 0.794 ns, t_fall 0.417 ns
+PASS phase_tt hp12t__s2d_1 17 cycles: swing 1.800000e+00 V, low 1.146484e-02 V, residual 6.492134e-01 V, t_rise 0.701 ns, t_fall 0.333 ns
+PASS phase_tt hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.391 ns, reset 0.545 ns
 PASS pipeline four-phase s2d-adbuf-adand2/adbuf-ador2-d2s, 64 vectors
+PASS sbox_levels present_sbox: 48 2N-2N2P gates, every path crosses 5 phases after entry, each gate one PC after its inputs
+PASS sbox_model: the netlist on the cells' Verilog models gives tests/cases/present_sbox.txt for 32 inputs (16 in order, 16 in stride-7 order)
+PASS block_route present_sbox: utilisation 73.1% (>= 65%), 0 route violations, 0 antenna violations
+PASS block_sta present_sbox: PC0..PC3 at T = 40 ns, worst setup slack 12.089 ns, worst hold slack 8.871 ns
+PASS block_drc_magic present_sbox: 0 errors
+PASS block_drc_klayout present_sbox: 0 errors
+PASS block_lvs present_sbox: top and 8 cell classes match uniquely
+PASS sbox_spice_ss: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns, 1.6 V, 100 C, outputs within 10% of a rail; E/eval mean 257.4 fJ (NED 0.4225) at 40 ns, 191.1 fJ (NED 0.4378) at 1 MHz; ngspice 68 s, total 81 s
+PASS sbox_spice_tt: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns, 1.8 V, 25 C, outputs within 10% of a rail; E/eval mean 271.8 fJ (NED 0.4413) at 40 ns, 184.8 fJ (NED 0.5674) at 1 MHz; fastest passing T = 2.5 ns; ngspice 155 s, total 171 s
 PASS lef hp12t_site
 PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.922 ns, worst hold slack 8.867 ns
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 12.246 ns, worst hold slack 8.831 ns
-PASS static_ss inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 8.992418e-11 s, A->X 1.453034e-10 s
+PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 12.246 ns, worst hold slack 8.832 ns
+PASS static_ss inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 8.992427e-11 s, A->X 1.453035e-10 s
 PASS static_ss conb_1 HI=1.580514e+00 V LO=6.227113e-03 V under 1 Mohm loads (>=95%/<=5% of 1.6 V)
-PASS static_ss decap_6 C=9.81 fF (>= 3 fF)
-PASS static_tt inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 6.057531e-11 s, A->X 1.023203e-10 s
-PASS static_tt specify inv_1 A->Y 61 ps vs simulated 6.057531e-11 s (within 10%)
-PASS static_tt specify buf_1 A->X 102 ps vs simulated 1.023203e-10 s (within 10%)
+PASS static_ss decap_6 C=9.90 fF (>= 3 fF)
+PASS static_tt inv_1,buf_1 match the Verilog model on 8 vectors; tpd A->Y 6.057537e-11 s, A->X 1.023204e-10 s
+PASS static_tt specify inv_1 A->Y 61 ps vs simulated 6.057537e-11 s (within 10%)
+PASS static_tt specify buf_1 A->X 102 ps vs simulated 1.023204e-10 s (within 10%)
 PASS static_tt conb_1 HI=1.783665e+00 V LO=4.136182e-03 V under 1 Mohm loads (>=95%/<=5% of 1.8 V)
-PASS static_tt decap_6 C=9.92 fF (>= 3 fF)
+PASS static_tt decap_6 C=10.02 fF (>= 3 fF)
 PASS tap_continuity tap_1 ties VPB=hp12t__inv_1_0/VPB to VPWR and VNB=VSUBS to VGND
 ```

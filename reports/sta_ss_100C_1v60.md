@@ -161,9 +161,9 @@ Path Type: min
            0.00   20.00   20.00   clock PC0 (fall edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 v sa/PC (hp12t__s2d_1)
-   0.00    0.40    0.23   20.23 v sa/X (hp12t__s2d_1)
-           0.40    0.00   20.23 v ba/A (hp12t__adbuf_1)
-                          20.23   data arrival time
+   0.00    0.38    0.22   20.22 v sa/X (hp12t__s2d_1)
+           0.38    0.00   20.22 v ba/A (hp12t__adbuf_1)
+                          20.22   data arrival time
 
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
@@ -173,9 +173,9 @@ Path Type: min
                           11.25   data required time
 -----------------------------------------------------------------------
                           11.25   data required time
-                         -20.23   data arrival time
+                         -20.22   data arrival time
 -----------------------------------------------------------------------
-                           8.98   slack (MET)
+                           8.97   slack (MET)
 
 
 Startpoint: ba (falling edge-triggered flip-flop clocked by PC1)

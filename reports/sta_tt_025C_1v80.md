@@ -53,9 +53,9 @@ Path Type: max
            0.00    0.00    0.00   clock PC0 (rise edge)
                    0.00    0.00   clock network delay (ideal)
            0.00    0.00    0.00 ^ sa/PC (hp12t__s2d_1)
-   0.00    0.00    0.23    0.23 ^ sa/X_N (hp12t__s2d_1)
-           0.00    0.00    0.23 ^ ba/A_N (hp12t__adbuf_1)
-                           0.23   data arrival time
+   0.00    0.00    0.24    0.24 ^ sa/X_N (hp12t__s2d_1)
+           0.00    0.00    0.24 ^ ba/A_N (hp12t__adbuf_1)
+                           0.24   data arrival time
 
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
@@ -65,9 +65,9 @@ Path Type: max
                           12.50   data required time
 -----------------------------------------------------------------------
                           12.50   data required time
-                          -0.23   data arrival time
+                          -0.24   data arrival time
 -----------------------------------------------------------------------
-                          12.27   slack (MET)
+                          12.26   slack (MET)
 
 
 Startpoint: ba (rising edge-triggered flip-flop clocked by PC1)
@@ -161,8 +161,8 @@ Path Type: min
            0.00   20.00   20.00   clock PC0 (fall edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 v sa/PC (hp12t__s2d_1)
-   0.00    0.25    0.15   20.15 v sa/X (hp12t__s2d_1)
-           0.25    0.00   20.15 v ba/A (hp12t__adbuf_1)
+   0.00    0.24    0.15   20.15 v sa/X (hp12t__s2d_1)
+           0.24    0.00   20.15 v ba/A (hp12t__adbuf_1)
                           20.15   data arrival time
 
            0.00   10.00   10.00   clock PC1 (rise edge)
@@ -232,5 +232,5 @@ Path Type: min
                            8.83   slack (MET)
 
 
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 12.246 ns, worst hold slack 8.831 ns
+PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 12.246 ns, worst hold slack 8.832 ns
 ```

@@ -13,9 +13,10 @@ for {set k 0} {$k < 4} {incr k} {
 # and print each PC net's load
 set_propagated_clock [all_clocks]
 for {set k 0} {$k < 4} {incr k} { report_net -digits 4 PC$k }
-# static inputs change while PC0 holds (half a period after it rises), as in tests/sta.tcl
+# static inputs change at PC3's rise, in PC0's wait (the entry cell is transparent while PC0
+# is high), as in tests/sta.tcl
 foreach p [all_inputs] {
-    if {![string match PC* [get_full_name $p]]} { set_input_delay -clock PC2 0 $p }
+    if {![string match PC* [get_full_name $p]]} { set_input_delay -clock PC3 0 $p }
 }
 set_load 0.005 [all_outputs]
 report_checks -path_delay max -format full_clock_expanded

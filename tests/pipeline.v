@@ -1,6 +1,7 @@
 // Four-phase pipeline on the Verilog models (with specify delays): the netlist that OpenSTA
 // times (tests/cases/pipeline_sta.v): out = (a & b) | c through s2d, adbuf, adand2/adbuf_lvt,
-// ador2 and d2s, valid 1.9 cycles after the inputs change. 64 seeded random vectors.
+// ador2 and d2s. Inputs change at 7T/8, in PC0's wait (the entry cell is transparent while
+// PC0 is high), and are read two periods later. 64 seeded random vectors.
 `timescale 1ps/1ps
 module pipeline_tb;
   localparam T = 40000;
@@ -16,7 +17,7 @@ module pipeline_tb;
   initial begin #(7*T/8);     forever begin pc3 = 1; #(T/2); pc3 = 0; #(T/2); end end
   initial begin
     for (k = 0; k < 66; k = k + 1) begin
-      #(k*T + T/2 - $time);
+      #(k*T + 7*T/8 - $time);
       if (k >= 2 && out !== ((hist[1][2] & hist[1][1]) | hist[1][0])) begin
         errors = errors + 1;
         $display("cycle %0d: out=%b for a,b,c=%b", k, out, hist[1]);

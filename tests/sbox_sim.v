@@ -2,8 +2,9 @@
 // clocks as in tests/pipeline.v: all 16 inputs in order, then again in stride-7 order so each
 // is also seen after a different predecessor, each checked against the truth table
 // (build/sbox/table.memh, written from tests/cases/present_sbox.txt by tests/sbox.sh).
-// An input applied at k*T + T/2 is sampled at PC0's rise and leaves the exit cells after
-// the fifth level (PC1 of the cycle after next): it is read at (k+2)*T + T/2.
+// An input applied at k*T + 7T/8 (in PC0's wait: the entry cell is transparent while PC0 is
+// high) is sampled at PC0's next rise and leaves the exit cells after
+// the fifth level (PC1 of the cycle after next): it is read at (k+2)*T + 7T/8, just before the next input is applied.
 `timescale 1ps/1ps
 module sbox_tb;
   localparam T = 40000, N = 32;
@@ -21,7 +22,7 @@ module sbox_tb;
     $readmemh("build/sbox/table.memh", tbl);
     for (k = 0; k < 16; k = k + 1) begin seq[k] = k; seq[16 + k] = (7 * k) % 16; end
     for (k = 0; k < N + 2; k = k + 1) begin
-      #(k*T + T/2 - $time);
+      #(k*T + 7*T/8 - $time);
       if (k >= 2 && y !== tbl[seq[k-2]]) begin
         errors = errors + 1;
         $display("FAIL sbox_model input %h after %h: expected %h, seen %h", seq[k-2], k >= 3 ? seq[k-3] : 4'h0, tbl[seq[k-2]], y);

@@ -9,8 +9,9 @@ for {set k 0} {$k < 4} {incr k} {
     set r [expr {$k * $T / 4.0}]
     create_clock -name PC$k -period $T -waveform [list $r [expr {$r + $T / 2.0}]] [get_ports PC$k]
 }
-# static inputs change half a period after PC0 rises (while PC0 holds, after its hold time)
-set_input_delay -clock PC2 0 [get_ports {a b c}]
+# static inputs change at PC3's rise (7T/8), in PC0's wait: the entry cell is transparent
+# while PC0 is high, so its input may only move while PC0 is low
+set_input_delay -clock PC3 0 [get_ports {a b c}]
 set_load 0.005 [all_outputs]
 report_clock_properties
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap}

@@ -65,10 +65,17 @@ module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
   specify (PC => X) = (793, 419); (PC => X_N) = (793, 419); endspecify
 endmodule
 
-// Entry: static A sampled on PC rise into a dual-rail pair.
+// Entry: static A sampled on PC rise into a dual-rail pair. A drives the function nfets
+// directly, so the cell is transparent while PC is high (seen in bench/sbox_spice.sh): A must
+// be stable from PC's rise to its fall; change it in PC's wait. A change while PC is high
+// makes both rails unknown here and prints an ERROR line, so a simulation shows the misuse.
 module hp12t__s2d_1 (input A, PC, output reg X, X_N);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= !A; end
+  always @(A) if (PC !== 1'b0) begin
+    X <= 1'bx; X_N <= 1'bx;
+    $display("ERROR %m: A changed at %0t ps while PC is high (the cell is transparent then)", $time);
+  end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
   specify (PC => X) = (700, 335); (PC => X_N) = (700, 335); endspecify
 endmodule

@@ -29,7 +29,7 @@ only the per-cell checks run, and `make check` says so in one line.
 | `hp12t__adbuf_1` (`_lvt_1`) | 2N-2N2P buffer/inverter: X = A, X_N = !A on PC | 4N+2P |
 | `hp12t__adand2_1` (`_lvt_1`) | 2N-2N2P AND2/NAND2 | 6N+2P |
 | `hp12t__ador2_1` | 2N-2N2P OR2/NOR2 | 6N+2P |
-| `hp12t__s2d_1` | entry: static A -> dual rail on PC | 5N+3P |
+| `hp12t__s2d_1` | entry: static A -> dual rail on PC; transparent while PC is high, so A may change only in PC's wait | 5N+3P |
 | `hp12t__d2s_1` | exit: dual rail -> static X held in all phases | 5N+3P |
 
 2N-2N2P gates: latch pfets (pfet_01v8, or pfet_01v8_lvt at L = 0.35 µm in `_lvt_` cells) from PC

@@ -110,7 +110,8 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   `make reports` assembles `reports/sbox.md`.
 - planted faults (damaged copies built under `build/faults`): spacing cut, only contact removed,
   cross-coupled nfet contact on X_N removed (floats in hold), LEF pin moved, a Liberty delay
-  halved, a kit cell under a library name, a met1 OBS over an input pin (pin access), a routed
+  halved, a kit cell under a library name, pin labels A and B of adand2_1 swapped (the series
+  stack makes the cell asymmetric: LVS), a met1 OBS over an input pin (pin access), a routed
   met2 wire of the CI block cut (block LVS), a met1 bar at half the spacing rule in the CI block
   (block DRC, both decks); each must be caught by the checks that own it, and the suite names
   which caught it.

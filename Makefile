@@ -37,7 +37,11 @@ LIBS := $(CORNERS:%=$(B)/lib/hp12t_%.lib)
 FULL := $(if $(filter-out $(CELLS),$(ALL_CELLS)),,1)
 
 .PHONY: all check views reports clean
-all: $(GDS) $(B)/lef/hp12t_site.lef $(if $(FULL),$(LIBS))
+all: $(GDS) $(B)/lef/hp12t_site.lef $(if $(FULL),$(LIBS) $(B)/views/hp12t.cdl)
+
+# library CDL: every cell's hand-written CDL in one file (block LVS reads the committed copy)
+$(B)/views/hp12t.cdl: $(ALL_CELLS:%=cells/%.cdl)
+	@mkdir -p $(B)/views; { echo "* hp12t library CDL: cells/<cell>.cdl of every cell, joined by make"; cat $^; } > $@
 
 $(B)/gds/%.gds: cells/%.tcl $(SRC_DEPS)
 	@tcl/build_cell.sh $*
@@ -54,9 +58,9 @@ $(B)/lib/hp12t_%.lib: bench/char.tcl $(GDS)
 # ---- the suite ---------------------------------------------------------------------
 R := $(B)/res
 CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor
-LIB_CHECKS := $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
-   $(R)/phase_tt $(R)/phase_ss $(R)/devcount $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
-   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block \
+LIB_CHECKS := $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
+   $(R)/phase_tt $(R)/phase_ss $(R)/phase_fs $(R)/devcount $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
+   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block $(R)/sbox_routed \
    $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/kit_sbox
 
 check: all
@@ -83,6 +87,8 @@ $(R)/block: $(GDS) tests/cases/ci_block.v
 	@tests/block.sh > $@
 $(R)/sbox: block/sbox/present_sbox.v tests/cases/present_sbox.txt views/hp12t.v
 	@tests/sbox.sh > $@
+$(R)/sbox_routed: $(R)/sbox_block views/hp12t.v
+	@tests/sbox.sh routed > $@
 $(R)/sbox_block: $(GDS) block/sbox/present_sbox.v
 	@tests/block.sh present_sbox block/sbox/present_sbox.v > $@
 # ngspice on the extracted routed S-box, one session per corner; the kit's S-box beside it
@@ -90,6 +96,8 @@ $(R)/sbox_spice_%: $(R)/sbox_block tests/cases/present_sbox.txt
 	@bench/sbox_spice.sh $* > $@
 $(R)/kit_sbox: tests/cases/present_sbox.txt
 	@bench/kit_sbox.sh > $@
+$(R)/cdl: $(B)/views/hp12t.cdl
+	@cmp -s views/hp12t.cdl $< && echo "PASS cdl views/hp12t.cdl equals the cells' CDL joined" || echo "FAIL cdl views/hp12t.cdl differs from the cells' CDL joined (make views)"
 $(R)/site.lef: $(B)/lef/hp12t_site.lef
 	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
 $(R)/tap: $(GDS)
@@ -116,11 +124,11 @@ $(R)/faults: $(GDS) $(LIBS) $(R)/block
 # Copy the regenerated LEF and Liberty into views/ (after a deliberate change).
 views: all
 	@mkdir -p views/lef views/lib; cp $(CELLS:%=$(B)/lef/%.lef) views/lef/; cp $(B)/lef/hp12t_site.lef views/
-	@$(if $(FULL),cp $(LIBS) views/lib/)
+	@$(if $(FULL),cp $(LIBS) views/lib/; cp $(B)/views/hp12t.cdl views/)
 
 # Copy the reports that `make check` wrote under build/reports into reports/ (the S-box's
 # pieces are assembled into one reports/sbox.md first).
-REPORTS := signoff block sbox $(CORNERS:%=sta_%) phase_tt phase_ss
+REPORTS := signoff block sbox $(CORNERS:%=sta_%) phase_tt phase_ss phase_fs
 reports:
 	@tests/sbox_report.sh
 	@for r in $(REPORTS); do cp $(B)/reports/$$r.md reports/ || exit 1; echo "copied reports/$$r.md"; done

@@ -10,7 +10,7 @@
 # Usage: bench/arc.sh tt|ss LIBFILE -> one PASS/FAIL line per cell
 set -u
 corner=$1; lib=$(realpath $2)
-case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; *) echo "FAIL arc_$corner: no models for corner '$corner'"; exit 0;; esac
+case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; ff) vdd=1.95; temp=-40;; *) echo "FAIL arc_$corner: no models for corner '$corner'"; exit 0;; esac
 top=$PWD; d=$top/build/bench/arc_$corner; rm -rf $d; mkdir -p $d; cd $d
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 source $top/bench/meas.sh

@@ -22,7 +22,9 @@ corner=$1; only=${2:-}; only_pex=${3:+$(realpath $3)}
 case $corner in
     tt) vpc=1.8; temp=25 ;;
     ss) vpc=1.6; temp=100 ;;
-    *) echo "FAIL phase_$corner: no models for corner '$corner' (tt, ss)"; exit 0 ;;
+    ff) vpc=1.95; temp=-40 ;;
+    sf|fs) vpc=1.8; temp=25 ;;
+    *) echo "FAIL phase_$corner: no models for corner '$corner' (tt, ss, ff, sf, fs)"; exit 0 ;;
 esac
 top=$PWD
 d=$top/build/bench/phase_${corner}${only:+_$only}; rm -rf $d; mkdir -p $d; cd $d

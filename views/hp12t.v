@@ -1,28 +1,62 @@
 // hp12t behavioural models. `timescale 1ps/1ps; integer specify delays (ps), typical corner
 // tt_025C_1v80, A->out at 50% with 5 fF load, from bench/static.sh (reports/static.md).
 `timescale 1ps/1ps
+`default_nettype none
+`celldefine
 
-module hp12t__inv_1 (input A, output Y);
+module hp12t__inv_1 (input A, output Y
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   assign Y = !A;
   specify (A => Y) = (61, 61); endspecify
 endmodule
 
-module hp12t__buf_1 (input A, output X);
+module hp12t__buf_1 (input A, output X
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   assign X = A;
   specify (A => X) = (102, 102); endspecify
 endmodule
 
-module hp12t__conb_1 (output HI, output LO);
+module hp12t__conb_1 (output HI, output LO
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   assign HI = 1'b1;
   assign LO = 1'b0;
 endmodule
 
 // Physical-only cells: no logic.
-module hp12t__tap_1 (); endmodule
-module hp12t__fill_1 (); endmodule
-module hp12t__fill_2 (); endmodule
-module hp12t__fill_4 (); endmodule
-module hp12t__decap_6 (); endmodule
+module hp12t__tap_1 (
+`ifdef USE_POWER_PINS
+  inout VGND, VPWR
+`endif
+); endmodule
+module hp12t__fill_1 (
+`ifdef USE_POWER_PINS
+  inout VGND, VPWR, VPB, VNB
+`endif
+); endmodule
+module hp12t__fill_2 (
+`ifdef USE_POWER_PINS
+  inout VGND, VPWR, VPB, VNB
+`endif
+); endmodule
+module hp12t__fill_4 (
+`ifdef USE_POWER_PINS
+  inout VGND, VPWR, VPB, VNB
+`endif
+); endmodule
+module hp12t__decap_6 (
+`ifdef USE_POWER_PINS
+  inout VGND, VPWR, VPB, VNB
+`endif
+); endmodule
 
 // ---- 2N-2N2P gates: one-phase registers on the power clock PC --------------------------
 // PC rise (evaluate): X takes the function of the true rails, X_N that of the complement
@@ -30,35 +64,55 @@ module hp12t__decap_6 (); endmodule
 // the mean t_rise / t_fall at tt with 0..10 fF loads from bench/phase.sh
 // (reports/phase_tt.md), which fails when they differ by more than 10% from this file.
 
-module hp12t__adbuf_1 (input A, A_N, PC, output reg X, X_N);
+module hp12t__adbuf_1 (input A, A_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
   specify (PC => X) = (893, 505); (PC => X_N) = (893, 505); endspecify
 endmodule
 
-module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N);
+module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
   specify (PC => X) = (110, 99); (PC => X_N) = (110, 99); endspecify
 endmodule
 
-module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
+module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
   specify (PC => X) = (883, 530); (PC => X_N) = (883, 530); endspecify
 endmodule
 
-module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
+module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
   specify (PC => X) = (229, 169); (PC => X_N) = (229, 169); endspecify
 endmodule
 
-module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N);
+module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A | B; X_N <= A_N & B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
@@ -69,7 +123,11 @@ endmodule
 // directly, so the cell is transparent while PC is high (seen in bench/sbox_spice.sh): A must
 // be stable from PC's rise to its fall; change it in PC's wait. A change while PC is high
 // makes both rails unknown here and prints an ERROR line, so a simulation shows the misuse.
-module hp12t__s2d_1 (input A, PC, output reg X, X_N);
+module hp12t__s2d_1 (input A, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= !A; end
   always @(A) if (PC !== 1'b0) begin
@@ -82,8 +140,14 @@ endmodule
 
 // Exit: A sets, A_N resets, neither (reset and wait phases) holds. Delays: A rise to X
 // rise and A_N rise to X fall at tt, from bench/phase.sh, checked the same way.
-module hp12t__d2s_1 (input A, A_N, output reg X);
+module hp12t__d2s_1 (input A, A_N, output reg X
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
   initial X = 0;
   always @(A or A_N) if (A && !A_N) X = 1; else if (A_N && !A) X = 0;
   specify (A => X) = (389, 538); (A_N => X) = (389, 538); endspecify
 endmodule
+`endcelldefine
+`default_nettype wire

@@ -1,0 +1,128 @@
+* hp12t library CDL: cells/<cell>.cdl of every cell, joined by make
+* hp12t__adand2_1: 2N-2N2P AND2/NAND2, X = A&B, X_N = !(A&B) on power clock PC
+.subckt hp12t__adand2_1 A A_N B B_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN2 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN3 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A.B: series A (top), B (bottom) discharges X_N
+XMN1 X_N A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN0 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = A_N + B_N: parallel, discharges X
+XMN4 X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN5 X B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__adand2_lvt_1: 2N-2N2P AND2/NAND2 with lvt latch pfets, X = A&B, X_N = !(A&B) on power clock PC
+.subckt hp12t__adand2_lvt_1 A A_N B B_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XMN2 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN3 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A.B: series A (top), B (bottom) discharges X_N
+XMN1 X_N A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN0 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = A_N + B_N: parallel, discharges X
+XMN4 X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN5 X B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__adbuf_1: 2N-2N2P buffer/inverter, X = A, X_N = !A on power clock PC
+.subckt hp12t__adbuf_1 A A_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN1 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN2 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* function blocks: F = A discharges X_N, !F = A_N discharges X
+XMN0 X_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN3 X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__adbuf_lvt_1: 2N-2N2P buffer/inverter with lvt latch pfets, X = A, X_N = !A on power clock PC
+.subckt hp12t__adbuf_lvt_1 A A_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XMN1 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN2 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* function blocks: F = A discharges X_N, !F = A_N discharges X
+XMN0 X_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN3 X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__ador2_1: 2N-2N2P OR2/NOR2, X = A|B, X_N = !(A|B) on power clock PC
+.subckt hp12t__ador2_1 A A_N B B_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN2 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN3 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A + B: parallel, discharges X_N
+XMN0 X_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = A_N.B_N: series A_N (top), B_N (bottom) discharges X
+XMN4 X A_N n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN5 n1 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__buf_1: X = A, two inverters through inner node n1 (hand-written schematic)
+.subckt hp12t__buf_1 A X VGND VPWR VPB VNB
+XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+.ends
+* hp12t__conb_1: HI = 1 (pfet, gate on VGND), LO = 0 (nfet, gate on VPWR)
+.subckt hp12t__conb_1 HI LO VGND VPWR VPB VNB
+XMN0 LO VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP1 HI VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__d2s_1: exit cell, dual-rail A/A_N -> static X = A on VPWR, held in all phases
+.subckt hp12t__d2s_1 A A_N X VGND VPWR VPB VNB
+* set (A) and reset (A_N) pull-downs
+XMN0 QN A VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1
+XMN3 Q A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1
+* holding latch of two minimum inverters: Q = !QN, QN = !Q
+XMN1 Q QN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP1 Q QN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
+XMN2 QN Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP2 QN Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
+* output inverter X = !QN
+XMN4 X QN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP4 X QN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+.ends
+* hp12t__decap_6: tie pair (hi, lo) holding the gates of two MOS capacitors
+.subckt hp12t__decap_6 VGND VPWR VPB VNB
+XMN0 lo hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 hi lo VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
+XMN1 VGND hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.5 m=1
+XMP1 VPWR lo VPWR VPB sky130_fd_pr__pfet_01v8 w=0.76 l=0.5 m=1
+.ends
+* hp12t__fill_1: no devices; rails and wells only
+.subckt hp12t__fill_1 VGND VPWR VPB VNB
+.ends
+* hp12t__fill_2: no devices; rails and wells only
+.subckt hp12t__fill_2 VGND VPWR VPB VNB
+.ends
+* hp12t__fill_4: no devices; rails and wells only
+.subckt hp12t__fill_4 VGND VPWR VPB VNB
+.ends
+* hp12t__inv_1: Y = !A (hand-written schematic)
+.subckt hp12t__inv_1 A Y VGND VPWR VPB VNB
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+.ends
+* hp12t__s2d_1: entry cell, static A -> 2N-2N2P X = A, X_N = !A on power clock PC
+.subckt hp12t__s2d_1 A PC X X_N VGND VPWR VPB VNB
+* static inverter on VPWR: nA = !A
+XMN0 nA A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 nA A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+* 2N-2N2P stage
+XMP1 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP2 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN2 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN3 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN4 X nA VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__tap_1: well and substrate ties only; the wells are the rails' nets
+.subckt hp12t__tap_1 VGND VPWR
+.ends

@@ -77,6 +77,10 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   stages on the previous phase, seeded random 0..10 fF loads, every code and every pair of
   codes; logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
   10 µA disturbance, residual <= 0.75 V after reset, t_rise/t_fall against the specify delays.
+- the same phase proof at the fs corner (1.8 V, 25 C). At ff (1.95 V, -40 C) and sf (1.8 V,
+  25 C) `bench/phase.sh ff|sf` runs but the standard-Vt latch cells fail the 0.75 V residual
+  bound (0.75-0.77 V: the rail that was high keeps about |Vtp|, larger there); the lvt
+  variants pass. Those two corners are not in the suite until the residual is removed.
 - device count (`tests/devcount.tcl`): nfets/pfets in CDL, LVS and parasitic netlists equal
   the cost recomputed from the Verilog function (2 per literal + 2N, 2P).
 - Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes.

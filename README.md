@@ -45,7 +45,7 @@ on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 | layout procedures: gencell devices, li1 lanes, met1 tracks, pins, frame | `tcl/hp12t.tcl` |
 | one cell: layout source and hand-written CDL side by side | `cells/hp12t__<cell>.tcl`, `.cdl` |
 | benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
-| LEF (cells, SITE), Liberty per corner, Verilog | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v` |
+| LEF (cells, SITE), Liberty per corner, Verilog (power pins under `USE_POWER_PINS`), library CDL | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v`, `views/hp12t.cdl` |
 | S-box netlist, truth table, its benches and report | `block/sbox/present_sbox.v`, `tests/cases/present_sbox.txt`, `bench/sbox_spice.sh`, `bench/kit_sbox.sh`, `reports/sbox.md` |
 | block flow (OpenROAD, one Tcl file a step), merge, block DRC/LVS scripts | `block/run.tcl` → `floorplan`, `tapcell`, `pdn`, `place`, `route`, `sta`, `write`; `block/merge.py`, `block/drc_magic.tcl`, `block/extract.tcl`, `block/lvs.tcl` |
 | checks, planted faults | `tests/` (`tests/cases/` own inputs, e.g. the CI block `tests/cases/ci_block.v`) |
@@ -69,7 +69,8 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   cell between taps and on an abutment array (mirrored in X, two rows flipped to share a rail).
 - netgen LVS of the extracted netlist against the hand-written CDL (unique match); cells without
   devices must extract with no devices and the CDL's ports.
-- committed LEF (and the SITE LEF) equal the regenerated ones.
+- committed LEF (and the SITE LEF) equal the regenerated ones; `views/hp12t.cdl` equals the
+  cells' CDL joined.
 - KLayout XOR of diff/poly/li1/met1 against every sky130_fd_sc_hd cell; smallest ratio reported.
 - static cells on Magic-extracted netlists with parasitics at tt and ss: inv/buf against the
   Verilog model, tie levels under load, decap capacitance; tap continuity in an extracted array.
@@ -105,7 +106,9 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   `tests/cases/present_sbox.txt`): `tests/sbox.sh` proves the levelling from the netlist (every
   gate's inputs come from one depth, one PC earlier) and runs the netlist on the cells' Verilog
   models in iverilog for all 16 inputs in two orders; `tests/block.sh present_sbox …` places and
-  routes it with the block flow and signs off the merged GDS as for the CI block;
+  routes it with the block flow and signs off the merged GDS as for the CI block, and
+  `tests/sbox.sh routed` runs OpenROAD's power-aware netlist of the routed S-box on the models'
+  `USE_POWER_PINS` variant;
   `bench/sbox_spice.sh tt|ss` (one ngspice session per corner) runs the Magic extraction of the
   routed S-box with parasitic C, four trapezoidal PC sources on the pins, all 16 inputs each after
   two different predecessors, outputs read at the exit cells against the truth table, energy per

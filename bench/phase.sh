@@ -238,7 +238,7 @@ for g in $gates; do
     tfall=$(awk -v s=$fsum -v k=$fn 'BEGIN{printf "%.3f", k ? s/k*1e9 : -1}')
     # typical corner: the Verilog specify (PC => X) = (rise, fall) must be within 10% of these
     if [ $corner = tt ] && [ -z "$only" ]; then
-        spec=$(grep -A6 "module hp12t__$g " $top/views/hp12t.v | sed -n 's/.*(PC => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
+        spec=$(awk -v m="hp12t__$g" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n 's/.*(PC => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
         awk -v s="$spec" -v r=$trise -v f=$tfall 'BEGIN{split(s,a," "); exit !(a[1]>0 && a[2]>0 &&
             a[1]/1000 <= 1.1*r && a[1]/1000 >= 0.9*r && a[2]/1000 <= 1.1*f && a[2]/1000 >= 0.9*f)}' \
             || bad+=" Verilog specify (PC => X) = ($spec) ps, simulated rise $trise ns fall $tfall ns (over 10%);"
@@ -256,7 +256,7 @@ for g in $exits; do
     done < <(grep '^exit' exp.txt)
     ts=$(awk -v x=$(m s_$g) 'BEGIN{printf "%.3f", x*1e9}'); tz=$(awk -v x=$(m z_$g) 'BEGIN{printf "%.3f", x*1e9}')
     if [ $corner = tt ] && [ -z "$only" ]; then
-        spec=$(grep -A6 "module hp12t__$g " $top/views/hp12t.v | sed -n 's/.*(A => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
+        spec=$(awk -v m="hp12t__$g" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n 's/.*(A => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
         awk -v s="$spec" -v r=$ts -v f=$tz 'BEGIN{split(s,a," "); exit !(a[1]>0 && a[2]>0 &&
             a[1]/1000 <= 1.1*r && a[1]/1000 >= 0.9*r && a[2]/1000 <= 1.1*f && a[2]/1000 >= 0.9*f)}' \
             || bad+=" Verilog specify (A => X) = ($spec) ps, simulated set $ts ns reset $tz ns (over 10%);"

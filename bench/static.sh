@@ -85,7 +85,7 @@ done
 if [ $corner = tt ]; then
     for arc in "inv_1 A Y tpd_inv" "buf_1 A X tpd_buf"; do
         set -- $arc
-        spec=$(grep -A3 "module hp12t__$1 " $top/views/hp12t.v | sed -n "s/.*($2 => $3) = (\([0-9]*\),.*/\1/p")
+        spec=$(awk -v m="hp12t__$1" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n "s/.*($2 => $3) = (\([0-9]*\),.*/\1/p")
         sim=$(m $4)
         awk -v s="$spec" -v m="$sim" 'BEGIN{exit !(s>0 && m>0 && (s*1e-12-m)/m <= 0.1 && (m-s*1e-12)/m <= 0.1)}' \
             && echo "PASS static_tt specify $1 $2->$3 ${spec} ps vs simulated $sim s (within 10%)" \

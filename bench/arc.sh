@@ -5,7 +5,7 @@
 #     a periodic four-phase setting whose inputs come from real hp12t__adbuf_1 drivers on
 #     the previous phase (s2d_1: a static A). The code alternates every cycle, so X rises
 #     from a reset rail as in the table; the second rise of X is measured.
-#   inv_1 A -> Y cell_fall, buf_1 A -> X cell_rise, d2s_1 A_N -> X cell_fall: 0.2 ns input
+#   inv_1/2/4 A -> Y cell_fall, buf_1/2/4 A -> X cell_rise, d2s_1 A_N -> X cell_fall: 0.2 ns input
 #     ramp (10-90%), 5 fF.
 # Usage: bench/arc.sh tt|ss LIBFILE -> one PASS/FAIL line per cell
 set -u
@@ -19,7 +19,8 @@ gates="adbuf_1 adbuf_lvt_1 adand2_1 adand2_lvt_1 ador2_1 s2d_1"
 {
 echo "* independent arc check, corner $corner"
 echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-for c in $gates inv_1 buf_1 d2s_1; do echo ".include $top/build/ext/hp12t__$c.pex.spice"; done
+statics="inv_1 inv_2 inv_4 buf_1 buf_2 buf_4"
+for c in $gates $statics d2s_1; do echo ".include $top/build/ext/hp12t__$c.pex.spice"; done
 echo ".temp $temp"
 echo "VPWR vpwr 0 $vdd"
 # four phases, R = 5 ns quarters, period 20 ns; ideal inputs on PC3 alternate code 1 / 0
@@ -38,18 +39,16 @@ for g in $gates; do
 done
 echo "Vs s 0 PWL(0 0 1n 0 1.25n $vdd)"
 echo "Vsb sb 0 PWL(0 $vdd 1n $vdd 1.25n 0)"
-echo "Xinv s y_inv_1 0 vpwr vpwr 0 hp12t__inv_1"
-echo "Xbuf s y_buf_1 0 vpwr vpwr 0 hp12t__buf_1"
+for c in $statics; do echo "X$c s y_$c 0 vpwr vpwr 0 hp12t__$c"; echo "Cy_$c y_$c 0 5f"; done
 echo "Xset vpwr 0 set 0 vpwr vpwr 0 hp12t__d2s_1"
 echo "Xd2s sb s y_d2s_1 0 vpwr vpwr 0 hp12t__d2s_1"
-for c in y_inv_1 y_buf_1 y_d2s_1; do echo "C$c $c 0 5f"; done
+echo "Cy_d2s_1 y_d2s_1 0 5f"
 # d2s starts set (X = 1): A high, A_N low until 1 ns
 echo ".ic v(y_d2s_1)=$vdd"
 echo ".control"
 echo "tran 10p 75n"
 for g in $gates; do echo "meas tran a_$g trig v(pc1) val=$h td=64n rise=1 targ v(x_$g) val=$h td=64n rise=1"; done
-echo "meas tran a_inv_1 trig v(s) val=$h rise=1 targ v(y_inv_1) val=$h fall=1"
-echo "meas tran a_buf_1 trig v(s) val=$h rise=1 targ v(y_buf_1) val=$h rise=1"
+for c in $statics; do echo "meas tran a_$c trig v(s) val=$h rise=1 targ v(y_$c) val=$h $(case $c in inv*) echo fall;; *) echo rise;; esac)=1"; done
 echo "meas tran a_d2s_1 trig v(s) val=$h rise=1 targ v(y_d2s_1) val=$h fall=1"
 echo "quit"
 echo ".endc"
@@ -57,7 +56,8 @@ echo ".end"
 } > arc.cir
 ngspice -b arc.cir > ngspice.log 2>&1
 for spec in "adbuf_1 X PC cell_rise" "adbuf_lvt_1 X PC cell_rise" "adand2_1 X PC cell_rise" "adand2_lvt_1 X PC cell_rise" \
-            "ador2_1 X PC cell_rise" "s2d_1 X PC cell_rise" "inv_1 Y A cell_fall" "buf_1 X A cell_rise" "d2s_1 X A_N cell_fall"; do
+            "ador2_1 X PC cell_rise" "s2d_1 X PC cell_rise" "inv_1 Y A cell_fall" "inv_2 Y A cell_fall" "inv_4 Y A cell_fall" \
+            "buf_1 X A cell_rise" "buf_2 X A cell_rise" "buf_4 X A cell_rise" "d2s_1 X A_N cell_fall"; do
     set -- $spec
     tab=$(tclsh $top/tests/libval.tcl $lib hp12t__$1 $2 $3 $4 1 1 2>&1)
     sim=$(m a_$1)

@@ -16,7 +16,7 @@
 #   hold_rising: smallest delay of the input's falling 50% point after PC's rising 50% point
 #   for which they still do (outputs judged at the end of hold, 5.9 R). Energy per PC cycle
 #   from PC's source; input (and PC) capacitance from the charge drawn while it rises.
-# Static cells (inv_1, buf_1) and d2s_1: input ramps (10-90% = index_1), loads = index_2;
+# Static cells (inv_*, buf_*) and d2s_1: input ramps (10-90% = index_1), loads = index_2;
 #   delay 50%-50%, transitions 10-90%, input capacitance from input charge, internal
 #   energy = supply energy - C_load V^2 (rising output) or supply energy (falling output),
 #   leakage averaged over the input states.
@@ -35,7 +35,7 @@ set R_IDX   {2.5 5 10}          ;# PC ramps 0-100%, ns (index_1 = 0.8 R)
 set TS_IDX  {0.05 0.2 0.8}      ;# static input transitions 10-90%, ns
 set C_IDX   {1 5 20}            ;# loads, fF (index_2 in pF)
 set GATES   {adbuf_1 adbuf_lvt_1 adand2_1 adand2_lvt_1 ador2_1 s2d_1}
-set STATIC  {inv_1 buf_1 d2s_1}
+set STATIC  {inv_1 inv_2 inv_4 buf_1 buf_2 buf_4 d2s_1}
 set SWEEP_S {4 3 2 1 0 -1 -2}  ;# setup: input 50% leads PC 50% by k*R/4 (R = 5 ns run)
 set SWEEP_H {8 6 4 3 2 1 0}    ;# hold: input falls k*R/4 after PC 50%
 proc kname {k} { return [string map {- m} $k] }
@@ -147,8 +147,8 @@ foreach R $R_IDX TS $TS_IDX {
     foreach g $STATIC {
         foreach c $C_IDX {
             set id ${g}_$c; set m "${run}_$id"
-            set first [expr {$g eq "inv_1" ? "fall" : "rise"}]
-            set second [expr {$g eq "inv_1" ? "rise" : "fall"}]
+            set first [expr {[string match inv_* $g] ? "fall" : "rise"}]
+            set second [expr {[string match inv_* $g] ? "rise" : "fall"}]
             # edge 1 at 1 ns (input rises), edge 2 at 4 ns (input falls)
             foreach {edge in_dir out_dir t0 t1} [list 1 rise $first 0.5 3.5 2 fall $second 3.5 7] {
                 puts $f "meas tran d${edge}_$m trig v(sin) val=$h $in_dir=1 targ v(y_$id) val=$h td=${t0}n $out_dir=1"
@@ -303,16 +303,16 @@ foreach g $STATIC {
     set cin [expr {[val q_2_${g}_5] / $V * 1e12}]
     set leak [expr {([val l1_2_${g}_5] + [val l0_2_${g}_5]) / 2 * $V * 1e9}]
     append L "    cell (hp12t__$g) {\n        area : [cell_area hp12t__$g];\n        cell_leakage_power : [fmt $leak];\n"
-    switch $g {
-        inv_1 { set ins {A}; set fn "!A"; set out Y; set sense negative_unate }
-        buf_1 { set ins {A}; set fn "A"; set out X; set sense positive_unate }
+    switch -glob $g {
+        inv_* { set ins {A}; set fn "!A"; set out Y; set sense negative_unate }
+        buf_* { set ins {A}; set fn "A"; set out X; set sense positive_unate }
         d2s_1 { set ins {A A_N}; set fn ""; set out X; set sense positive_unate }
     }
     foreach p $ins { append L "        pin ($p) {\n            direction : input;\n            capacitance : [fmt $cin];\n        }\n" }
     append L "        pin ($out) {\n            direction : output;\n"
     if {$fn ne ""} { append L "            function : \"$fn\";\n" }
     # edge 1: input rises; edge 2: input falls (for d2s_1 edge 2 is A_N rising)
-    set e1 [expr {$g eq "inv_1" ? "fall" : "rise"}]; set e2 [expr {$g eq "inv_1" ? "rise" : "fall"}]
+    set e1 [expr {[string match inv_* $g] ? "fall" : "rise"}]; set e2 [expr {[string match inv_* $g] ? "rise" : "fall"}]
     set w1 [expr {[val w1_2_${g}_5] * $V * 1e12}]; set w2 [expr {[val w2_2_${g}_5] * $V * 1e12}]
     set cl [expr {5e-15 * $V * $V * 1e12}]
     set i1 [expr {$e1 eq "rise" ? $w1 - $cl : $w1}]; set i2 [expr {$e2 eq "rise" ? $w2 - $cl : $w2}]

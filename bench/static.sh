@@ -1,6 +1,6 @@
 #!/bin/bash
 # Static cells on Magic-extracted netlists with parasitics, one ngspice session per corner.
-#  - inv_1, buf_1: outputs sampled at the end of every period of tests/cases/static_vectors.txt
+#  - inv_1/2/4, buf_1/2/4 (5 fF each): outputs sampled at the end of every period of tests/cases/static_vectors.txt
 #    must equal the Verilog model (views/hp12t.v, run in iverilog) and sit within 10% of a rail;
 #    the A->Y/X delay is printed for the datasheet.
 #  - conb_1 (tie): HI >= 95% of VDD and LO <= 5% of VDD, each loaded by 1 Mohm to the other rail.
@@ -20,16 +20,20 @@ top=$OLDPWD
 vec=($(grep -v '^#' $top/tests/cases/static_vectors.txt))
 n=${#vec[@]}; T=10
 
+# the inverters and buffers, each with its output pin and 5 fF
+SIGS="inv_1 inv_2 inv_4 buf_1 buf_2 buf_4"
+opin() { case $1 in inv*) echo Y;; *) echo X;; esac; }
 # expected values from the Verilog model
-cat > tb.v <<V
-\`timescale 1ps/1ps
-module tb; reg A; wire Y, X, HI, LO; integer k; reg [0:$((n-1))] v;
-hp12t__inv_1 i0 (.A(A), .Y(Y)); hp12t__buf_1 b0 (.A(A), .X(X)); hp12t__conb_1 t0 (.HI(HI), .LO(LO));
-initial begin v = $n'b$(tr -d ' ' <<< "${vec[*]}");
-  for (k = 0; k < $n; k = k + 1) begin A = v[k]; #${T}000; \$display("exp %0d %b %b", k, Y, X); end
-  \$display("tie %b %b", HI, LO); end
-endmodule
-V
+{
+echo '`timescale 1ps/1ps'
+echo "module tb; reg A; wire HI, LO; integer k; reg [0:$((n-1))] v;"
+for c in $SIGS; do echo "wire o_$c; hp12t__$c u_$c (.A(A), .$(opin $c)(o_$c));"; done
+echo "hp12t__conb_1 t0 (.HI(HI), .LO(LO));"
+echo "initial begin v = $n'b$(tr -d ' ' <<< "${vec[*]}");"
+echo "  for (k = 0; k < $n; k = k + 1) begin A = v[k]; #${T}000; \$display(\"exp %0d$(for c in $SIGS; do printf ' %%b'; done)\", k$(for c in $SIGS; do printf ', o_%s' $c; done)); end"
+echo "  \$display(\"tie %b %b\", HI, LO); end"
+echo "endmodule"
+} > tb.v
 iverilog -gspecify -o tb.vvp tb.v $top/views/hp12t.v > iverilog.log 2>&1 && vvp -n tb.vvp > exp.txt 2>>iverilog.log \
     || { echo "FAIL static_$corner: Verilog model did not run (build/bench/static_$corner/iverilog.log)"; exit 0; }
 
@@ -39,16 +43,13 @@ for ((k=1;k<n;k++)); do pwl+=" $((k*T))n {${vec[k-1]}*VDD} $((k*T)).1n {${vec[k]
 {
 echo "* static cells, corner $corner"
 echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-for c in inv_1 buf_1 conb_1 decap_6; do echo ".include $top/build/ext/hp12t__$c.pex.spice"; done
+for c in $SIGS conb_1 decap_6; do echo ".include $top/build/ext/hp12t__$c.pex.spice"; done
 echo ".param VDD=$vdd"
 echo ".temp $temp"
 echo ".option gmin=1e-15"
 echo "VPWR vpwr 0 {VDD}"
 echo "VA a 0 PWL($pwl)"
-echo "Xinv a y 0 vpwr vpwr 0 hp12t__inv_1"
-echo "Xbuf a x 0 vpwr vpwr 0 hp12t__buf_1"
-echo "Cy y 0 5f"
-echo "Cx x 0 5f"
+for c in $SIGS; do echo "X$c a o_$c 0 vpwr vpwr 0 hp12t__$c"; echo "C$c o_$c 0 5f"; done
 echo "Xtie hi lo 0 vpwr vpwr 0 hp12t__conb_1"
 echo "Rhi hi 0 1meg"
 echo "Rlo lo vpwr 1meg"
@@ -56,13 +57,12 @@ echo "VDC vdc 0 PWL(0 {VDD} 20n {VDD} 28n {VDD+0.1})"
 echo "Xdc 0 vdc vdc 0 hp12t__decap_6"
 echo ".control"
 echo "tran 10p $((n*T))n"
-for ((k=0;k<n;k++)); do t=$(( (k+1)*T - 1 )); echo "meas tran y_$k find v(y) at=${t}n"; echo "meas tran x_$k find v(x) at=${t}n"; done
+for ((k=0;k<n;k++)); do t=$(( (k+1)*T - 1 )); for c in $SIGS; do echo "meas tran o_${c}_$k find v(o_$c) at=${t}n"; done; done
 echo "meas tran hi find v(hi) at=$((n*T-1))n"
 echo "meas tran lo find v(lo) at=$((n*T-1))n"
 echo "meas tran ileak avg i(VDC) from=15n to=19.9n"
 echo "meas tran iramp avg i(VDC) from=22n to=27.9n"
-echo "meas tran tpd_inv trig v(a) val=$half rise=1 targ v(y) val=$half fall=1"
-echo "meas tran tpd_buf trig v(a) val=$half rise=1 targ v(x) val=$half rise=1"
+for c in $SIGS; do echo "meas tran tpd_$c trig v(a) val=$half rise=1 targ v(o_$c) val=$half $(case $c in inv*) echo fall;; *) echo rise;; esac)=1"; done
 echo "quit"
 echo ".endc"
 echo ".end"
@@ -72,19 +72,19 @@ source $top/bench/meas.sh
 [ -n "$(m hi)" ] || { echo "FAIL static_$corner: ngspice produced no measurements (build/bench/static_$corner/ngspice.log)"; exit 0; }
 bad=
 for ((k=0;k<n;k++)); do
-    read -r _ _ ey ex <<< "$(grep "^exp $k " exp.txt)"
-    for pair in "y $ey" "x $ex"; do
-        set -- $pair; v=$(m ${1}_$k)
-        ok=$(awk -v v=$v -v e=$2 -v d=$vdd 'BEGIN{print (e==1 ? v>=0.9*d : v<=0.1*d)}')
-        [ "$ok" = 1 ] || bad+=" $1[$k]=$v(want $2)"
+    exp=($(grep "^exp $k " exp.txt)); i=2
+    for c in $SIGS; do
+        e=${exp[$i]}; i=$((i + 1)); v=$(m o_${c}_$k)
+        ok=$(awk -v v=$v -v e=$e -v d=$vdd 'BEGIN{print (e==1 ? v>=0.9*d : v<=0.1*d)}')
+        [ "$ok" = 1 ] || bad+=" $c[$k]=$v(want $e)"
     done
 done
-[ -z "$bad" ] && echo "PASS static_$corner inv_1,buf_1 match the Verilog model on $n vectors; tpd A->Y $(m tpd_inv) s, A->X $(m tpd_buf) s" \
-              || echo "FAIL static_$corner inv_1/buf_1 differ from the Verilog model:$bad"
+[ -z "$bad" ] && echo "PASS static_$corner ${SIGS// /,} match the Verilog model on $n vectors (5 fF each); tpd$(for c in $SIGS; do printf ' %s %s s' $c $(m tpd_$c); done)" \
+              || echo "FAIL static_$corner inverters/buffers differ from the Verilog model:$bad"
 # at tt the Verilog specify delays must be within 10% of the re-simulated ones
 if [ $corner = tt ]; then
-    for arc in "inv_1 A Y tpd_inv" "buf_1 A X tpd_buf"; do
-        set -- $arc
+    for c in $SIGS; do
+        set -- $c A $(opin $c) tpd_$c
         spec=$(awk -v m="hp12t__$1" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n "s/.*($2 => $3) = (\([0-9]*\),.*/\1/p")
         sim=$(m $4)
         awk -v s="$spec" -v m="$sim" 'BEGIN{exit !(s>0 && m>0 && (s*1e-12-m)/m <= 0.1 && (m-s*1e-12)/m <= 0.1)}' \

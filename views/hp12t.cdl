@@ -70,6 +70,28 @@ XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 XMN1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 .ends
+* hp12t__buf_2: X = A, an inv_1-sized stage into n1, then 2 parallel output pairs (hand-written schematic)
+.subckt hp12t__buf_2 A X VGND VPWR VPB VNB
+XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+.ends
+* hp12t__buf_4: X = A, an inv_1-sized stage into n1, then 4 parallel output pairs (hand-written schematic)
+.subckt hp12t__buf_4 A X VGND VPWR VPB VNB
+XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN4 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP4 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+.ends
 * hp12t__conb_1: HI = 1 (pfet, gate on VGND), LO = 0 (nfet, gate on VPWR)
 .subckt hp12t__conb_1 HI LO VGND VPWR VPB VNB
 XMN0 LO VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
@@ -109,6 +131,24 @@ XMP1 VPWR lo VPWR VPB sky130_fd_pr__pfet_01v8 w=0.76 l=0.5 m=1
 .subckt hp12t__inv_1 A Y VGND VPWR VPB VNB
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+.ends
+* hp12t__inv_2: Y = !A, 2 parallel nfet/pfet pairs of inv_1's size (hand-written schematic)
+.subckt hp12t__inv_2 A Y VGND VPWR VPB VNB
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+.ends
+* hp12t__inv_4: Y = !A, 4 parallel nfet/pfet pairs of inv_1's size (hand-written schematic)
+.subckt hp12t__inv_4 A Y VGND VPWR VPB VNB
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 .ends
 * hp12t__s2d_1: entry cell, static A -> 2N-2N2P X = A, X_N = !A on power clock PC
 .subckt hp12t__s2d_1 A PC X X_N VGND VPWR VPB VNB

@@ -22,6 +22,42 @@ module hp12t__buf_1 (input A, output X
   specify (A => X) = (102, 102); endspecify
 endmodule
 
+module hp12t__inv_2 (input A, output Y
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  assign Y = !A;
+  specify (A => Y) = (49, 49); endspecify
+endmodule
+
+module hp12t__inv_4 (input A, output Y
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  assign Y = !A;
+  specify (A => Y) = (41, 41); endspecify
+endmodule
+
+module hp12t__buf_2 (input A, output X
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  assign X = A;
+  specify (A => X) = (106, 106); endspecify
+endmodule
+
+module hp12t__buf_4 (input A, output X
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  assign X = A;
+  specify (A => X) = (131, 131); endspecify
+endmodule
+
 module hp12t__conb_1 (output HI, output LO
 `ifdef USE_POWER_PINS
   , inout VGND, VPWR, VPB, VNB

@@ -2,12 +2,12 @@
 // placed by the flow). Static inputs a, b, c enter through static cells and s2d (PC0),
 // are buffered on PC1, combined on PC2 and PC3, and leave through d2s as static y, z.
 //   y = (!a & b) & (b | c)   (a through inv_1, b through buf_1)
-//   z = !y
+//   z = !y;  q2n = !y and q2 = y through inv_2/buf_2;  a4n = !a (inv_4), c4 = c (buf_4)
 // conb_1 ties the one constant output (hi); decap_6 sits in the netlist as the user's
 // explicit decoupling (more are placed as fillers).
 `timescale 1ps/1ps
 `default_nettype none
-module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi);
+module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi, q2n, q2, a4n, c4);
   wire an, bq, lo;
   wire a0, a0n, b0, b0n, c0, c0n;
   wire a1, a1n, b1, b1n, c1, c1n;
@@ -29,4 +29,9 @@ module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi);
   hp12t__conb_1       tie (.HI(hi), .LO(lo));
   hp12t__decap_6      dc0 ();
   hp12t__decap_6      dc1 ();
+  // the stronger static drives, each on an output of its own
+  hp12t__inv_2        d0  (.A(q), .Y(q2n));
+  hp12t__buf_2        d1  (.A(q), .X(q2));
+  hp12t__inv_4        d2  (.A(a), .Y(a4n));
+  hp12t__buf_4        d3  (.A(c), .X(c4));
 endmodule

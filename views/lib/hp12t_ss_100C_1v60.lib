@@ -795,7 +795,7 @@ library (hp12t_ss_100C_1v60) {
         cell_leakage_power : 1.081;
         pin (A) {
             direction : input;
-            capacitance : 0.002212;
+            capacitance : 0.002218;
         }
         pin (Y) {
             direction : output;
@@ -805,13 +805,13 @@ library (hp12t_ss_100C_1v60) {
                 timing_sense : negative_unate;
                 cell_fall (st_tbl) {
                     values ("0.0441, 0.07974, 0.2084", \
-                            "0.08086, 0.1276, 0.2569", \
-                            "0.1703, 0.2623, 0.4535");
+                            "0.08086, 0.1276, 0.257", \
+                            "0.1703, 0.2623, 0.4528");
                 }
                 fall_transition (st_tbl) {
                     values ("0.04542, 0.1059, 0.3505", \
-                            "0.08448, 0.1311, 0.3549", \
-                            "0.1899, 0.2893, 0.4603");
+                            "0.08448, 0.1311, 0.3555", \
+                            "0.1899, 0.2852, 0.4659");
                 }
                 cell_rise (st_tbl) {
                     values ("0.04167, 0.07611, 0.2019", \
@@ -821,23 +821,107 @@ library (hp12t_ss_100C_1v60) {
                 rise_transition (st_tbl) {
                     values ("0.05477, 0.1216, 0.3973", \
                             "0.1053, 0.1478, 0.4023", \
-                            "0.2491, 0.3297, 0.5391");
+                            "0.2491, 0.3297, 0.5331");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                fall_power (scalar) { values ("-0.0007168"); }
-                rise_power (scalar) { values ("0.004898"); }
+                fall_power (scalar) { values ("-0.000702"); }
+                rise_power (scalar) { values ("0.004896"); }
+            }
+        }
+    }
+    cell (hp12t__inv_2) {
+        area : 11.2608;
+        cell_leakage_power : 2.184;
+        pin (A) {
+            direction : input;
+            capacitance : 0.0049;
+        }
+        pin (Y) {
+            direction : output;
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                cell_fall (st_tbl) {
+                    values ("0.04204, 0.06048, 0.1257", \
+                            "0.07734, 0.1057, 0.1738", \
+                            "0.1611, 0.2102, 0.3435");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.04152, 0.06983, 0.1901", \
+                            "0.08226, 0.09612, 0.2055", \
+                            "0.1855, 0.248, 0.3347");
+                }
+                cell_rise (st_tbl) {
+                    values ("0.03963, 0.05754, 0.1206", \
+                            "0.07166, 0.09929, 0.167", \
+                            "0.103, 0.1708, 0.3124");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.04798, 0.08099, 0.2159", \
+                            "0.1024, 0.1206, 0.2345", \
+                            "0.2405, 0.2943, 0.4067");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                fall_power (scalar) { values ("-0.001574"); }
+                rise_power (scalar) { values ("0.01095"); }
+            }
+        }
+    }
+    cell (hp12t__inv_4) {
+        area : 22.5216;
+        cell_leakage_power : 4.419;
+        pin (A) {
+            direction : input;
+            capacitance : 0.01022;
+        }
+        pin (Y) {
+            direction : output;
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                cell_fall (st_tbl) {
+                    values ("0.04082, 0.05033, 0.08388", \
+                            "0.07559, 0.08992, 0.1314", \
+                            "0.1546, 0.1827, 0.2676");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.0393, 0.05266, 0.1094", \
+                            "0.08115, 0.0819, 0.132", \
+                            "0.1832, 0.2166, 0.2863");
+                }
+                cell_rise (st_tbl) {
+                    values ("0.03841, 0.04728, 0.08014", \
+                            "0.06958, 0.08315, 0.1258", \
+                            "0.09681, 0.1341, 0.229");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.04578, 0.06191, 0.1253", \
+                            "0.1006, 0.1081, 0.1526", \
+                            "0.234, 0.2544, 0.3355");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                fall_power (scalar) { values ("-0.003496"); }
+                rise_power (scalar) { values ("0.02294"); }
             }
         }
     }
     cell (hp12t__buf_1) {
         area : 11.2608;
-        cell_leakage_power : 2.428;
+        cell_leakage_power : 2.388;
         pin (A) {
             direction : input;
-            capacitance : 0.002244;
+            capacitance : 0.002242;
         }
         pin (X) {
             direction : output;
@@ -847,13 +931,13 @@ library (hp12t_ss_100C_1v60) {
                 timing_sense : positive_unate;
                 cell_rise (st_tbl) {
                     values ("0.101, 0.1362, 0.2624", \
-                            "0.1457, 0.1827, 0.3079", \
-                            "0.2615, 0.3094, 0.4379");
+                            "0.1457, 0.1827, 0.3081", \
+                            "0.2615, 0.3094, 0.437");
                 }
                 rise_transition (st_tbl) {
                     values ("0.06182, 0.1279, 0.3997", \
-                            "0.07072, 0.1316, 0.401", \
-                            "0.1622, 0.2113, 0.4278");
+                            "0.07072, 0.1333, 0.4014", \
+                            "0.1622, 0.2055, 0.4269");
                 }
                 cell_fall (st_tbl) {
                     values ("0.1053, 0.1435, 0.2732", \
@@ -863,20 +947,104 @@ library (hp12t_ss_100C_1v60) {
                 fall_transition (st_tbl) {
                     values ("0.05732, 0.1151, 0.3549", \
                             "0.06638, 0.1202, 0.3581", \
-                            "0.1482, 0.1946, 0.375");
+                            "0.1482, 0.1946, 0.3719");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.004276"); }
-                fall_power (scalar) { values ("0.01018"); }
+                rise_power (scalar) { values ("0.004379"); }
+                fall_power (scalar) { values ("0.01019"); }
+            }
+        }
+    }
+    cell (hp12t__buf_2) {
+        area : 16.8912;
+        cell_leakage_power : 3.853;
+        pin (A) {
+            direction : input;
+            capacitance : 0.002246;
+        }
+        pin (X) {
+            direction : output;
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                cell_rise (st_tbl) {
+                    values ("0.125, 0.1465, 0.2131", \
+                            "0.1747, 0.1945, 0.2619", \
+                            "0.3131, 0.346, 0.4208");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.06589, 0.09854, 0.2276", \
+                            "0.07445, 0.1013, 0.2298", \
+                            "0.1401, 0.1623, 0.2708");
+                }
+                cell_fall (st_tbl) {
+                    values ("0.1315, 0.1556, 0.2263", \
+                            "0.1787, 0.2027, 0.273", \
+                            "0.2987, 0.3242, 0.4083");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.06179, 0.09215, 0.206", \
+                            "0.07235, 0.09678, 0.211", \
+                            "0.1442, 0.1648, 0.2473");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                rise_power (scalar) { values ("0.01029"); }
+                fall_power (scalar) { values ("0.0161"); }
+            }
+        }
+    }
+    cell (hp12t__buf_4) {
+        area : 28.1520;
+        cell_leakage_power : 4.814;
+        pin (A) {
+            direction : input;
+            capacitance : 0.002248;
+        }
+        pin (X) {
+            direction : output;
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                cell_rise (st_tbl) {
+                    values ("0.1731, 0.1879, 0.2308", \
+                            "0.2222, 0.2365, 0.28", \
+                            "0.3918, 0.4082, 0.4617");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.08451, 0.09981, 0.1622", \
+                            "0.09963, 0.1074, 0.1693", \
+                            "0.1678, 0.1683, 0.199");
+                }
+                cell_fall (st_tbl) {
+                    values ("0.1858, 0.202, 0.2481", \
+                            "0.2318, 0.2493, 0.2949", \
+                            "0.3933, 0.4061, 0.4621");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.07838, 0.09609, 0.1539", \
+                            "0.09362, 0.0984, 0.1637", \
+                            "0.1487, 0.1548, 0.189");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                rise_power (scalar) { values ("0.02162"); }
+                fall_power (scalar) { values ("0.0283"); }
             }
         }
     }
     cell (hp12t__d2s_1) {
         area : 28.1520;
-        cell_leakage_power : 1.41;
+        cell_leakage_power : 1.375;
         pin (A) {
             direction : input;
             capacitance : 0.001458;
@@ -892,33 +1060,33 @@ library (hp12t_ss_100C_1v60) {
                 timing_sense : positive_unate;
                 cell_rise (st_tbl) {
                     values ("0.09431, 0.1362, 0.27", \
-                            "0.1443, 0.1864, 0.3205", \
-                            "0.2977, 0.3524, 0.4888");
+                            "0.1443, 0.1864, 0.3204", \
+                            "0.2977, 0.3522, 0.488");
                 }
                 rise_transition (st_tbl) {
-                    values ("0.06523, 0.1387, 0.4103", \
-                            "0.07782, 0.1461, 0.4125", \
-                            "0.1784, 0.1915, 0.4364");
+                    values ("0.06523, 0.1388, 0.4103", \
+                            "0.07782, 0.1459, 0.4124", \
+                            "0.1747, 0.1929, 0.437");
                 }
             }
             timing () {
                 related_pin : "A_N";
                 timing_sense : negative_unate;
                 cell_fall (st_tbl) {
-                    values ("0.3278, 0.3844, 0.5324", \
+                    values ("0.3277, 0.3844, 0.5324", \
                             "0.3691, 0.4255, 0.5737", \
-                            "0.5163, 0.5743, 0.7225");
+                            "0.5163, 0.5741, 0.7222");
                 }
                 fall_transition (st_tbl) {
                     values ("0.09061, 0.1569, 0.3855", \
                             "0.1092, 0.1641, 0.3887", \
-                            "0.1082, 0.1848, 0.396");
+                            "0.1076, 0.1786, 0.4004");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.03024"); }
+                rise_power (scalar) { values ("0.03032"); }
                 fall_power (scalar) { values ("0.03168"); }
             }
         }

@@ -792,7 +792,7 @@ library (hp12t_tt_025C_1v80) {
     }
     cell (hp12t__inv_1) {
         area : 5.6304;
-        cell_leakage_power : 0.1853;
+        cell_leakage_power : 0.1951;
         pin (A) {
             direction : input;
             capacitance : 0.002246;
@@ -804,37 +804,163 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 cell_fall (st_tbl) {
-                    values ("0.03017, 0.05169, 0.129", \
-                            "0.05232, 0.08626, 0.1713", \
-                            "0.0789, 0.1526, 0.3075");
+                    values ("0.03017, 0.05165, 0.129", \
+                            "0.05232, 0.08626, 0.1712", \
+                            "0.0789, 0.1525, 0.3097");
                 }
                 fall_transition (st_tbl) {
-                    values ("0.03338, 0.06896, 0.2075", \
-                            "0.08483, 0.1062, 0.2264", \
-                            "0.1737, 0.2351, 0.3768");
+                    values ("0.03339, 0.06854, 0.2079", \
+                            "0.08483, 0.1062, 0.2267", \
+                            "0.1737, 0.2356, 0.3736");
                 }
                 cell_rise (st_tbl) {
-                    values ("0.03445, 0.0606, 0.1571", \
-                            "0.06425, 0.1033, 0.2015", \
-                            "0.09969, 0.1867, 0.3653");
+                    values ("0.03422, 0.06048, 0.1572", \
+                            "0.06425, 0.1033, 0.2017", \
+                            "0.09868, 0.1861, 0.3654");
                 }
                 rise_transition (st_tbl) {
-                    values ("0.04719, 0.09517, 0.3054", \
-                            "0.09821, 0.1355, 0.3194", \
-                            "0.2262, 0.2855, 0.469");
+                    values ("0.04616, 0.09446, 0.3055", \
+                            "0.09821, 0.1346, 0.3209", \
+                            "0.2287, 0.2797, 0.4625");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                fall_power (scalar) { values ("-0.0009393"); }
-                rise_power (scalar) { values ("0.006387"); }
+                fall_power (scalar) { values ("-0.0009412"); }
+                rise_power (scalar) { values ("0.0064"); }
+            }
+        }
+    }
+    cell (hp12t__inv_2) {
+        area : 11.2608;
+        cell_leakage_power : 0.3724;
+        pin (A) {
+            direction : input;
+            capacitance : 0.004962;
+        }
+        pin (Y) {
+            direction : output;
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                cell_fall (st_tbl) {
+                    values ("0.02811, 0.04012, 0.07935", \
+                            "0.04643, 0.06961, 0.121", \
+                            "0.07296, 0.1081, 0.2167");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.03045, 0.04765, 0.1127", \
+                            "0.08284, 0.094, 0.135", \
+                            "0.172, 0.218, 0.2835");
+                }
+                cell_rise (st_tbl) {
+                    values ("0.03272, 0.04577, 0.09482", \
+                            "0.06036, 0.08142, 0.1393", \
+                            "0.08979, 0.145, 0.2635");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.0416, 0.06568, 0.1657", \
+                            "0.09185, 0.1118, 0.1916", \
+                            "0.2196, 0.2523, 0.3589");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                fall_power (scalar) { values ("-0.001816"); }
+                rise_power (scalar) { values ("0.01421"); }
+            }
+        }
+    }
+    cell (hp12t__inv_4) {
+        area : 22.5216;
+        cell_leakage_power : 0.7562;
+        pin (A) {
+            direction : input;
+            capacitance : 0.01041;
+        }
+        pin (Y) {
+            direction : output;
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                cell_fall (st_tbl) {
+                    values ("0.02692, 0.03421, 0.05419", \
+                            "0.04303, 0.06016, 0.08941", \
+                            "0.06904, 0.08691, 0.1565");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.02808, 0.03733, 0.0685", \
+                            "0.08141, 0.08586, 0.1062", \
+                            "0.1712, 0.1882, 0.2376");
+                }
+                cell_rise (st_tbl) {
+                    values ("0.03189, 0.03832, 0.0632", \
+                            "0.05773, 0.07044, 0.1062", \
+                            "0.08521, 0.1127, 0.1907");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.03826, 0.04877, 0.09644", \
+                            "0.08966, 0.103, 0.136", \
+                            "0.2126, 0.2349, 0.279");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                fall_power (scalar) { values ("-0.003223"); }
+                rise_power (scalar) { values ("0.03017"); }
             }
         }
     }
     cell (hp12t__buf_1) {
         area : 11.2608;
-        cell_leakage_power : 0.2964;
+        cell_leakage_power : 0.3998;
+        pin (A) {
+            direction : input;
+            capacitance : 0.002273;
+        }
+        pin (X) {
+            direction : output;
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                cell_rise (st_tbl) {
+                    values ("0.06807, 0.09467, 0.1914", \
+                            "0.1018, 0.1298, 0.2267", \
+                            "0.1334, 0.1851, 0.2838");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.04037, 0.0967, 0.3064", \
+                            "0.06829, 0.1128, 0.3098", \
+                            "0.1448, 0.1834, 0.3286");
+                }
+                cell_fall (st_tbl) {
+                    values ("0.07538, 0.09849, 0.1764", \
+                            "0.1087, 0.1358, 0.2147", \
+                            "0.1874, 0.2112, 0.305");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.03955, 0.07067, 0.2113", \
+                            "0.06291, 0.08703, 0.2145", \
+                            "0.1202, 0.1447, 0.2571");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                rise_power (scalar) { values ("0.004759"); }
+                fall_power (scalar) { values ("0.01278"); }
+            }
+        }
+    }
+    cell (hp12t__buf_2) {
+        area : 16.8912;
+        cell_leakage_power : 0.6189;
         pin (A) {
             direction : input;
             capacitance : 0.002274;
@@ -846,44 +972,86 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "A";
                 timing_sense : positive_unate;
                 cell_rise (st_tbl) {
-                    values ("0.0679, 0.09454, 0.1915", \
-                            "0.1018, 0.1298, 0.2272", \
-                            "0.1334, 0.1879, 0.2889");
+                    values ("0.08295, 0.09907, 0.1485", \
+                            "0.1177, 0.1348, 0.1845", \
+                            "0.1956, 0.214, 0.2764");
                 }
                 rise_transition (st_tbl) {
-                    values ("0.04105, 0.09696, 0.3066", \
-                            "0.06829, 0.1145, 0.3102", \
-                            "0.1524, 0.1936, 0.3311");
+                    values ("0.04769, 0.06858, 0.1719", \
+                            "0.0719, 0.08227, 0.1774", \
+                            "0.1317, 0.133, 0.2147");
                 }
                 cell_fall (st_tbl) {
-                    values ("0.07566, 0.09862, 0.1765", \
-                            "0.1087, 0.1358, 0.215", \
-                            "0.1857, 0.2096, 0.3041");
+                    values ("0.09328, 0.1078, 0.1522", \
+                            "0.1353, 0.1507, 0.1953", \
+                            "0.215, 0.2514, 0.3012");
                 }
                 fall_transition (st_tbl) {
-                    values ("0.03749, 0.07189, 0.211", \
-                            "0.06291, 0.0903, 0.2168", \
-                            "0.1504, 0.1474, 0.2593");
+                    values ("0.04307, 0.06109, 0.1259", \
+                            "0.04863, 0.06663, 0.1288", \
+                            "0.1358, 0.1467, 0.1894");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.004565"); }
-                fall_power (scalar) { values ("0.01279"); }
+                rise_power (scalar) { values ("0.01221"); }
+                fall_power (scalar) { values ("0.02065"); }
+            }
+        }
+    }
+    cell (hp12t__buf_4) {
+        area : 28.1520;
+        cell_leakage_power : -0.9947;
+        pin (A) {
+            direction : input;
+            capacitance : 0.002272;
+        }
+        pin (X) {
+            direction : output;
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                cell_rise (st_tbl) {
+                    values ("0.1117, 0.1228, 0.1525", \
+                            "0.1533, 0.1644, 0.1943", \
+                            "0.2591, 0.2702, 0.3108");
+                }
+                rise_transition (st_tbl) {
+                    values ("0.0597, 0.06947, 0.1164", \
+                            "0.05692, 0.07316, 0.1183", \
+                            "0.1381, 0.1525, 0.1744");
+                }
+                cell_fall (st_tbl) {
+                    values ("0.1294, 0.1405, 0.1706", \
+                            "0.1744, 0.1852, 0.2154", \
+                            "0.303, 0.3217, 0.3553");
+                }
+                fall_transition (st_tbl) {
+                    values ("0.05881, 0.06796, 0.1004", \
+                            "0.06115, 0.0678, 0.1054", \
+                            "0.1258, 0.1325, 0.1596");
+                }
+            }
+            /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
+            internal_power () {
+                related_pin : "A";
+                rise_power (scalar) { values ("0.02787"); }
+                fall_power (scalar) { values ("0.03547"); }
             }
         }
     }
     cell (hp12t__d2s_1) {
         area : 28.1520;
-        cell_leakage_power : -0.01141;
+        cell_leakage_power : 0.3826;
         pin (A) {
             direction : input;
-            capacitance : 0.001514;
+            capacitance : 0.001512;
         }
         pin (A_N) {
             direction : input;
-            capacitance : 0.001514;
+            capacitance : 0.001512;
         }
         pin (X) {
             direction : output;
@@ -891,35 +1059,35 @@ library (hp12t_tt_025C_1v80) {
                 related_pin : "A";
                 timing_sense : positive_unate;
                 cell_rise (st_tbl) {
-                    values ("0.06656, 0.0967, 0.1972", \
-                            "0.1068, 0.1371, 0.2378", \
-                            "0.208, 0.2497, 0.3533");
+                    values ("0.06644, 0.09673, 0.1972", \
+                            "0.1068, 0.1371, 0.2375", \
+                            "0.2033, 0.2485, 0.3485");
                 }
                 rise_transition (st_tbl) {
-                    values ("0.04369, 0.1034, 0.3117", \
-                            "0.07263, 0.1151, 0.3144", \
-                            "0.1316, 0.1717, 0.3469");
+                    values ("0.04301, 0.1028, 0.3117", \
+                            "0.07263, 0.1178, 0.3144", \
+                            "0.1167, 0.1617, 0.3358");
                 }
             }
             timing () {
                 related_pin : "A_N";
                 timing_sense : negative_unate;
                 cell_fall (st_tbl) {
-                    values ("0.2093, 0.2467, 0.3394", \
-                            "0.2432, 0.2796, 0.3735", \
-                            "0.3515, 0.3812, 0.4798");
+                    values ("0.2088, 0.246, 0.3388", \
+                            "0.2424, 0.2801, 0.3732", \
+                            "0.3481, 0.3809, 0.4781");
                 }
                 fall_transition (st_tbl) {
-                    values ("0.06329, 0.09898, 0.2358", \
-                            "0.08101, 0.1167, 0.2384", \
-                            "0.1299, 0.1453, 0.2532");
+                    values ("0.06299, 0.1005, 0.2356", \
+                            "0.07334, 0.1063, 0.2401", \
+                            "0.1216, 0.1305, 0.2582");
                 }
             }
             /* internal energy per output transition at 0.2 ns, 5 fF (pJ) */
             internal_power () {
                 related_pin : "A";
-                rise_power (scalar) { values ("0.03479"); }
-                fall_power (scalar) { values ("0.03945"); }
+                rise_power (scalar) { values ("0.03502"); }
+                fall_power (scalar) { values ("0.03934"); }
             }
         }
     }

@@ -23,6 +23,8 @@ only the per-cell checks run, and `make check` says so in one line.
 | cell | what | transistors |
 |---|---|---|
 | `hp12t__inv_1`, `hp12t__buf_1` | static inverter, buffer (VPWR) | 1N+1P, 2N+2P |
+| `hp12t__inv_2`, `hp12t__inv_4` | static inverter, 2 and 4 inv_1 pairs in parallel | 2N+2P, 4N+4P |
+| `hp12t__buf_2`, `hp12t__buf_4` | static buffer: inv_1 stage, then 2 or 4 parallel output pairs | 3N+3P, 5N+5P |
 | `hp12t__conb_1` | tie: HI and LO | 1N+1P |
 | `hp12t__tap_1` | the only well/substrate ties (2 sites) | — |
 | `hp12t__fill_1/2/4`, `hp12t__decap_6` | filler, decoupling | —, 2N+2P |
@@ -72,7 +74,7 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
 - committed LEF (and the SITE LEF) equal the regenerated ones; `views/hp12t.cdl` equals the
   cells' CDL joined.
 - KLayout XOR of diff/poly/li1/met1 against every sky130_fd_sc_hd cell; smallest ratio reported.
-- static cells on Magic-extracted netlists with parasitics at tt and ss: inv/buf against the
+- static cells on Magic-extracted netlists with parasitics at tt and ss: inv_1/2/4 and buf_1/2/4 against the
   Verilog model, tie levels under load, decap capacitance; tap continuity in an extracted array.
 - 2N-2N2P phase proof (`bench/phase.sh`, tt and ss, one ngspice session each): real driver
   stages on the previous phase, seeded random 0..10 fF loads, every code and every pair of

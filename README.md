@@ -12,7 +12,9 @@ sensor tag whose crypto core must leak little through its supply. Library `hp12t
 
 `make CELLS="hp12t__inv_1 hp12t__tap_1"` limits both to some cells; a name without a source in
 `cells/`, a missing `PDK_ROOT` or a missing tool stops at once with one line naming it.
-`make views` copies regenerated LEF and Liberty into `views/` after a deliberate change;
+`make` also leaves each cell's Magic view in `build/mag/` (and GDS, extracted netlists, LEF
+beside it under `build/`). `make views` copies regenerated LEF, Liberty and the library CDL into
+`views/` after a deliberate change;
 `make reports` copies the reports that `make check` wrote under `build/reports/` into
 `reports/` (`make check` itself never writes a committed file). With a subset of `CELLS`,
 only the per-cell checks run, and `make check` says so in one line.

@@ -21,10 +21,10 @@ PASS sbox_model: the netlist on the cells' Verilog models gives tests/cases/pres
 | `hp12t__s2d_1` | 4 | 28.152 | 112.61 |
 | total | 56 | | 1700.38 |
 
-## CI block: present_sbox
+## Block present_sbox: OpenROAD flow and merged sign-off
 
 Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on 2026-12-16,
-1 cores. Netlist `block/sbox/present_sbox.v`, flow `block/run.tcl` at UTIL = 70%, PC period 40 ns.
+8 cores. Netlist `block/sbox/present_sbox.v`, flow `block/run.tcl` at UTIL = 70%, PC period 40 ns.
 
 | figure | value |
 |---|---|
@@ -50,19 +50,19 @@ PASS block_lvs present_sbox: top and 8 cell classes match uniquely
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
 | openroad place | 0.0 |
-| openroad route | 40.9 |
-| openroad sta | 0.0 |
+| openroad route | 62.3 |
+| openroad sta | 0.1 |
 | openroad write | 0.0 |
-| merge (KLayout) | 1.5 |
-| DRC, Magic and KLayout | 4.7 |
-| extraction and LVS | 11.1 |
-| total | 58.4 |
+| merge (KLayout) | 2.2 |
+| DRC, Magic and KLayout | 7.6 |
+| extraction and LVS | 10.7 |
+| total | 83.1 |
 
 ## PRESENT S-box on the routed layout, ngspice, corner tt (1.8 V, 25 C)
 
 Made by `bench/sbox_spice.sh tt` on Magic's flat extraction of
 build/block/present_sbox/present_sbox.gds (562 devices, 2886 capacitors, C only: no wire R).
-ngspice session 155 s, whole script 171 s. Logic at T = 40 ns: 32 of 32 evaluations right
+ngspice session 159 s, whole script 177 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
 Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.56 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
@@ -74,17 +74,17 @@ L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predece
 | T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |
 |---|---|---|---|---|---|---|
 | 40 ns | 210.1 | 376.1 | 271.8 | 0.4413 | 0.2061 | 174.3 |
-| 1000 ns (1 MHz) | 133.8 | 309.3 | 184.8 | 0.5674 | 0.2627 | 3461.8 |
+| 1000 ns (1 MHz) | 134.5 | 309.2 | 184.4 | 0.5651 | 0.2647 | 3420.2 |
 
 Per input 0..F (fJ), T = 40 ns: 376.1 233.6 248.3 249.9 359.3 217.3 259.3 249.5 374.3 248.5 258.1 223.1 352.9 210.1 245.4 242.6 
 
-Per input 0..F (fJ), T = 1000 ns: 309.3 155.9 160.2 170.5 253.8 148.1 164.5 164.5 234.8 160.4 166.5 152.3 258.7 133.8 159.9 163.2 
+Per input 0..F (fJ), T = 1000 ns: 309.2 152.7 160.3 170.8 253.4 144.4 165.4 164.9 234.9 160.2 166.8 151.6 258.9 134.5 160.0 162.2 
 
 ## PRESENT S-box on the routed layout, ngspice, corner ss (1.6 V, 100 C)
 
 Made by `bench/sbox_spice.sh ss` on Magic's flat extraction of
 build/block/present_sbox/present_sbox.gds (562 devices, 2886 capacitors, C only: no wire R).
-ngspice session 68 s, whole script 81 s. Logic at T = 40 ns: 32 of 32 evaluations right
+ngspice session 69 s, whole script 82 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
 Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 52.04 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
@@ -95,15 +95,15 @@ L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predece
 | T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |
 |---|---|---|---|---|---|---|
 | 40 ns | 207.2 | 358.8 | 257.4 | 0.4225 | 0.2040 | 132.3 |
-| 1000 ns (1 MHz) | 156.6 | 278.6 | 191.1 | 0.4378 | 0.1851 | 2527.5 |
+| 1000 ns (1 MHz) | 156.8 | 278.5 | 191.5 | 0.4368 | 0.1861 | 2451.1 |
 
-Per input 0..F (fJ), T = 40 ns: 358.8 222.3 232.0 236.1 338.9 208.1 243.7 235.6 347.4 238.4 244.1 210.6 338.9 207.2 227.2 228.4 
+Per input 0..F (fJ), T = 40 ns: 358.8 222.3 232.0 236.1 338.9 208.1 243.7 235.6 347.4 238.4 244.2 210.6 338.9 207.2 227.2 228.4 
 
-Per input 0..F (fJ), T = 1000 ns: 278.6 168.2 169.8 183.4 239.1 162.7 177.7 177.1 235.7 175.3 178.1 167.8 245.0 156.6 167.7 175.1 
+Per input 0..F (fJ), T = 1000 ns: 278.5 166.9 172.1 184.5 240.1 162.8 178.6 176.6 235.5 175.3 178.0 167.5 247.7 156.8 167.5 175.3 
 
 ## PRESENT S-box in sky130_fd_sc_hd (kit reference), tt, 25 C, 1.8 V DC
 
-Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 25.0 s).
+Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 72.5 s).
 Yosys `synth -flatten; abc -liberty sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*` (the low-power-flow cells left out) from the table in
 `tests/cases/present_sbox.txt`; kit cells Magic-extracted from the kit GDS with parasitic C
 (`ext2spice cthresh 0`), for measurement only. Inputs x3..x0 from ideal PWL sources (100 ps edges)

@@ -1,7 +1,7 @@
 # OpenSTA: four-phase pipeline, ss_100C_1v60
 
 Made by `tests/sta.sh views/lib/hp12t_ss_100C_1v60.lib` (run by `make check`): tests/cases/pipeline_sta.v, clocks PC0..PC3
-with period 40 ns shifted by 90 degrees, inputs 0 ns after PC2 rises, 5 fF on the output.
+with period 40 ns shifted by 90 degrees, inputs 0 ns after PC3 rises (in PC0's wait), 5 fF on the output.
 
 ```
 OpenSTA 3.1.0 GITDIR-NOT Copyright (c) 2026, Parallax Software, Inc.
@@ -16,19 +16,19 @@ PC0                      40.00        0.00     20.00
 PC1                      40.00       10.00     30.00
 PC2                      40.00       20.00     40.00
 PC3                      40.00       30.00     50.00
-Startpoint: a (input port clocked by PC2)
+Startpoint: a (input port clocked by PC3)
 Endpoint: sa (rising edge-triggered flip-flop clocked by PC0)
 Path Group: PC0
 Path Type: max
 
     Cap    Slew   Delay    Time   Description
 -----------------------------------------------------------------------
-           0.00   20.00   20.00   clock PC2 (rise edge)
-                   0.00   20.00   clock network delay (ideal)
-                   0.00   20.00 ^ input external delay
-   0.00    0.00    0.00   20.00 ^ a (in)
-           0.00    0.00   20.00 ^ sa/A (hp12t__s2d_1)
-                          20.00   data arrival time
+           0.00   30.00   30.00   clock PC3 (rise edge)
+                   0.00   30.00   clock network delay (ideal)
+                   0.00   30.00 ^ input external delay
+   0.00    0.00    0.00   30.00 ^ a (in)
+           0.00    0.00   30.00 ^ sa/A (hp12t__s2d_1)
+                          30.00   data arrival time
 
            0.00   40.00   40.00   clock PC0 (rise edge)
                    0.00   40.00   clock network delay (ideal)
@@ -38,9 +38,9 @@ Path Type: max
                           42.50   data required time
 -----------------------------------------------------------------------
                           42.50   data required time
-                         -20.00   data arrival time
+                         -30.00   data arrival time
 -----------------------------------------------------------------------
-                          22.50   slack (MET)
+                          12.50   slack (MET)
 
 
 Startpoint: sa (rising edge-triggered flip-flop clocked by PC0)
@@ -124,19 +124,19 @@ Path Type: max
                           10.92   slack (MET)
 
 
-Startpoint: a (input port clocked by PC2)
+Startpoint: a (input port clocked by PC3)
 Endpoint: sa (rising edge-triggered flip-flop clocked by PC0)
 Path Group: PC0
 Path Type: min
 
     Cap    Slew   Delay    Time   Description
 -----------------------------------------------------------------------
-           0.00   20.00   20.00   clock PC2 (rise edge)
-                   0.00   20.00   clock network delay (ideal)
-                   0.00   20.00 ^ input external delay
-   0.00    0.00    0.00   20.00 ^ a (in)
-           0.00    0.00   20.00 ^ sa/A (hp12t__s2d_1)
-                          20.00   data arrival time
+           0.00   30.00   30.00   clock PC3 (rise edge)
+                   0.00   30.00   clock network delay (ideal)
+                   0.00   30.00 ^ input external delay
+   0.00    0.00    0.00   30.00 ^ a (in)
+           0.00    0.00   30.00 ^ sa/A (hp12t__s2d_1)
+                          30.00   data arrival time
 
            0.00    0.00    0.00   clock PC0 (rise edge)
                    0.00    0.00   clock network delay (ideal)
@@ -146,9 +146,9 @@ Path Type: min
                            7.50   data required time
 -----------------------------------------------------------------------
                            7.50   data required time
-                         -20.00   data arrival time
+                         -30.00   data arrival time
 -----------------------------------------------------------------------
-                          12.50   slack (MET)
+                          22.50   slack (MET)
 
 
 Startpoint: sa (falling edge-triggered flip-flop clocked by PC0)

@@ -1,17 +1,2 @@
-# Static CMOS buffer, drive 4: X = A; an inv_1-sized first stage (inner node n1) drives
-# 4 parallel output pairs of inv_1's size (one slot each).
-hp12t::cell_begin hp12t__buf_4 15
-hp12t::device MN0 nfet 0.42 0.15 0 {VGND A n1}
-hp12t::device MP0 pfet 0.84 0.15 0 {VPWR A n1}
-hp12t::device MN1 nfet 0.42 0.15 1 {VGND n1 X}
-hp12t::device MP1 pfet 0.84 0.15 1 {VPWR n1 X}
-hp12t::device MN2 nfet 0.42 0.15 2 {VGND n1 X}
-hp12t::device MP2 pfet 0.84 0.15 2 {VPWR n1 X}
-hp12t::device MN3 nfet 0.42 0.15 3 {VGND n1 X}
-hp12t::device MP3 pfet 0.84 0.15 3 {VPWR n1 X}
-hp12t::device MN4 nfet 0.42 0.15 4 {VGND n1 X}
-hp12t::device MP4 pfet 0.84 0.15 4 {VPWR n1 X}
-hp12t::pin A input
-hp12t::pin X output
-hp12t::route
-hp12t::frame
+# Static CMOS buffer, drive 4: see hp12t__buf_2.tcl (the name sets the drive).
+source [file join [file dirname [info script]] hp12t__buf_2.tcl]

@@ -5,7 +5,7 @@ static cells OpenROAD needs (inverter, buffer, tie, tap, fill, decap), for a low
 sensor tag whose crypto core must leak little through its supply. Library `hp12t`, SITE `hp12t`
 (0.46 × 4.08 µm, 12 tracks of 0.34 µm), cells `hp12t__<function>_<drive>`.
 
-## Two commands (fresh chip machine, `$PDK_ROOT` set)
+## Two commands (fresh chip machine, `$PDK_ROOT` and `$FLOW_HOME` set)
 
     make          # builds every cell and view into build/
     make check    # the whole suite; ends with "N passed, N failed", non-zero on any failure
@@ -35,6 +35,11 @@ only the per-cell checks run, and `make check` says so in one line.
 | `hp12t__ador2_1` | 2N-2N2P OR2/NOR2 | 6N+2P |
 | `hp12t__s2d_1` | entry: static A -> dual rail on PC; transparent while PC is high, so A may change only in PC's wait | 5N+3P |
 | `hp12t__d2s_1` | exit: dual rail -> static X held in all phases | 5N+3P |
+
+Known limit: `hp12t__s2d_1`'s Liberty still times A as for an edge-triggered stage
+(`hold_rising`, measured at a 5 ns PC ramp); the real constraint is A stable until PC falls.
+The Verilog model flags a change of A while PC is high, and every bench, test and STA run here
+moves static inputs in PC0's wait.
 
 2N-2N2P gates: latch pfets (pfet_01v8, or pfet_01v8_lvt at L = 0.35 µm in `_lvt_` cells) from PC
 to X/X_N, cross-coupled nfets to VGND, the function's nfet network discharging X_N and its

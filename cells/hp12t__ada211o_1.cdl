@@ -1,0 +1,18 @@
+* hp12t__ada211o_1: 2N-2N2P AO211/AOI211, X = (A1&A2)|B1|C1, X_N = its complement on power clock PC
+.subckt hp12t__ada211o_1 A1 A1_N A2 A2_N B1 B1_N C1 C1_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A1.A2 + B1 + C1: series A1-A2, B1 and C1 in parallel, discharge X_N
+XMF0 X_N A1 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 f1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 X_N B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF3 X_N C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = (A1_N + A2_N).B1_N.C1_N: parallel A1_N, A2_N in series with B1_N and C1_N, discharge X
+XMG0 X A1_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 X A2_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 g1 B1_N g2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG3 g2 C1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends

@@ -23,7 +23,11 @@ else
     echo "FAIL block_route $top: utilisation $u% (want >= $minutil%), $rv route violations, $av antenna violations"
 fi
 read -r ws wh <<< "$(sed -nE 's/^sta worst setup slack ([-0-9.]+) ns, worst hold slack ([-0-9.]+) ns.*/\1 \2/p' $d/flow.log)"
-if awk -v s="$ws" -v h="$wh" 'BEGIN{exit !(s > 0 && h > 0)}'; then
+# a cell without a Liberty model is not timed at all: name it rather than pass on the rest
+untimed=$(sed -nE 's/.*LEF master (\S+) has no liberty cell.*/\1/p' $d/flow.log | xargs)
+if [ -n "$untimed" ]; then
+    echo "FAIL block_sta $top: no Liberty model for $untimed (views/lib)"
+elif awk -v s="$ws" -v h="$wh" 'BEGIN{exit !(s > 0 && h > 0)}'; then
     echo "PASS block_sta $top: PC0..PC3 at T = $period ns, worst setup slack $ws ns, worst hold slack $wh ns"
 else
     echo "FAIL block_sta $top: worst setup slack ${ws:-none} ns, worst hold slack ${wh:-none} ns"

@@ -1,10 +1,12 @@
 #!/bin/bash
 # Planted faults: each damaged copy (built here, under build/faults) must be caught by the
 # check that owns it. A fault that no check catches is a FAIL of the suite.
-f=$PWD/build/faults; rm -rf $f; mkdir -p $f/{spacing,contact,float,swap,lef,kit}
-for d in spacing contact float swap; do cp build/mag/hp12t__{inv_1,adbuf_1,adand2_1,tap_1}.mag $f/$d/; cp build/gds/hp12t__tap_1.gds $f/$d/; done
+f=$PWD/build/faults; rm -rf $f; mkdir -p $f/{spacing,contact,float,swap,swap_ao21,lef,kit}
+for d in spacing contact float swap swap_ao21; do cp build/mag/hp12t__{inv_1,adbuf_1,adand2_1,ada21o_1,tap_1}.mag $f/$d/; cp build/gds/hp12t__tap_1.gds $f/$d/; done
 # swap: the texts of pin labels A and B exchanged in the copy (each port stays where it was)
 sed -i -E 's/^(rlabel locali( -?[0-9]+){4} 0) A$/\1 B_SWAP/; s/^(rlabel locali( -?[0-9]+){4} 0) B$/\1 A/; s/ B_SWAP$/ B/' $f/swap/hp12t__adand2_1.mag
+# swap_ao21: the SPEC's "A1 and B1 swapped inside AOI21", the same way in ada21o_1's layout
+sed -i -E 's/^(rlabel locali( -?[0-9]+){4} 0) A1$/\1 B1_SWAP/; s/^(rlabel locali( -?[0-9]+){4} 0) B1$/\1 A1/; s/ B1_SWAP$/ B1/' $f/swap_ao21/hp12t__ada21o_1.mag
 OUT=$f magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
     $PWD/tests/faults.tcl > $f/magic.log 2>&1
 
@@ -25,6 +27,8 @@ caught only_contact_removed "$(tests/lvs.sh hp12t__inv_1 $f/contact/hp12t__inv_1
 caught out_b_floats_in_hold "$(tests/lvs.sh hp12t__adbuf_1 $f/float/hp12t__adbuf_1.lvs.spice)
 $(bench/phase.sh tt hp12t__adbuf_1 $f/float/hp12t__adbuf_1.pex.spice | sed 's/^\(....\) phase_tt/\1 phase_bench/')"
 caught inputs_swapped_asymmetric "$(tests/lvs.sh hp12t__adand2_1 $f/swap/hp12t__adand2_1.lvs.spice)"
+caught ao21_A1_B1_swapped "$(tests/lvs.sh hp12t__ada21o_1 $f/swap_ao21/hp12t__ada21o_1.lvs.spice)
+$(bench/phase.sh tt hp12t__ada21o_1 $f/swap_ao21/hp12t__ada21o_1.pex.spice | sed 's/^\(....\) phase_tt/\1 phase_bench/')"
 # LEF: pin A of the committed abstract moved one site to the right, off its li1 shape
 awk '/PIN A$/{p=1} p && /RECT/{$2+=0.46; $4+=0.46; $0="        "$0; p=0} {print}' views/lef/hp12t__inv_1.lef > $f/lef/hp12t__inv_1.lef
 caught lef_pin_moved "$(tests/lef_compare.sh $f/lef/hp12t__inv_1.lef build/lef/hp12t__inv_1.lef)"

@@ -5,6 +5,8 @@
 #   float:   adbuf_1, the only licon of cross-coupled MN2 on X_N removed, so X_N floats in hold
 #   swap:    adand2_1, the pin labels A and B swapped: A now drives the lower device of the
 #            series stack (an asymmetric cell: the function is the same, the circuit is not)
+#   swap_ao21: ada21o_1, the pin labels A1 and B1 swapped (tests/faults.sh edits the .mag):
+#            B1 now drives the series stack with A2, so the function changes
 source [file join [file dirname [info script]] .. tcl hp12t.tcl]
 scalegrid 1 2
 units internal
@@ -15,14 +17,14 @@ proc cut_ndiff_contact {x1 y1 x2 y2} {
     erase ndiffc
     paint ndiff
 }
-foreach {fault cell} {spacing hp12t__inv_1 contact hp12t__inv_1 float hp12t__adbuf_1 swap hp12t__adand2_1} {
+foreach {fault cell} {spacing hp12t__inv_1 contact hp12t__inv_1 float hp12t__adbuf_1 swap hp12t__adand2_1 swap_ao21 hp12t__ada21o_1} {
     cd $::env(OUT)/$fault
     load $cell
     switch $fault {
         spacing { hp12t::paint_box li [um 0.875] [um 1.5] [um 0.965] [um 1.8] }
         contact { cut_ndiff_contact 0.825 0.36 0.995 0.78 }
         float   { cut_ndiff_contact 3.145 0.36 3.315 0.78 }
-        swap    { # tests/faults.sh swapped the label texts in the .mag file
+        swap - swap_ao21 { # tests/faults.sh swapped the label texts in the .mag file
         }
     }
     save $cell

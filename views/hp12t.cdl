@@ -1,4 +1,56 @@
 * hp12t library CDL: cells/<cell>.cdl of every cell, joined by make
+* hp12t__ada211o_1: 2N-2N2P AO211/AOI211, X = (A1&A2)|B1|C1, X_N = its complement on power clock PC
+.subckt hp12t__ada211o_1 A1 A1_N A2 A2_N B1 B1_N C1 C1_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A1.A2 + B1 + C1: series A1-A2, B1 and C1 in parallel, discharge X_N
+XMF0 X_N A1 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 f1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 X_N B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF3 X_N C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = (A1_N + A2_N).B1_N.C1_N: parallel A1_N, A2_N in series with B1_N and C1_N, discharge X
+XMG0 X A1_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 X A2_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 g1 B1_N g2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG3 g2 C1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__ada21o_1: 2N-2N2P AO21/AOI21, X = (A1&A2)|B1, X_N = its complement on power clock PC
+.subckt hp12t__ada21o_1 A1 A1_N A2 A2_N B1 B1_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A1.A2 + B1: series A1-A2 in parallel with B1, discharges X_N
+XMF0 X_N A1 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 f1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 X_N B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = (A1_N + A2_N).B1_N: parallel A1_N, A2_N in series with B1_N, discharges X
+XMG0 X A1_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 X A2_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 g1 B1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__ada22o_1: 2N-2N2P AO22/AOI22, X = (A1&A2)|(B1&B2), X_N = its complement on power clock PC
+.subckt hp12t__ada22o_1 A1 A1_N A2 A2_N B1 B1_N B2 B2_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A1.A2 + B1.B2: two series pairs in parallel, discharge X_N
+XMF0 X_N A1 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 f1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 X_N B1 f2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF3 f2 B2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = (A1_N + A2_N).(B1_N + B2_N): two parallel pairs in series, discharge X
+XMG0 X A1_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 X A2_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 g1 B1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG3 g1 B2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
 * hp12t__adand2_1: 2N-2N2P AND2/NAND2, X = A&B, X_N = !(A&B) on power clock PC
 .subckt hp12t__adand2_1 A A_N B B_N PC X X_N VGND VPWR VPB VNB
 * latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
@@ -27,6 +79,22 @@ XMN0 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMN4 X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMN5 X B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 .ends
+* hp12t__adand3_1: 2N-2N2P AND3/NAND3, X = A&B&C, X_N = !(A&B&C) on power clock PC
+.subckt hp12t__adand3_1 A A_N B B_N C C_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A.B.C: series A, B, C discharges X_N
+XMF0 X_N A f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 f1 B f2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 f2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = A_N + B_N + C_N: parallel, discharges X
+XMG0 X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 X B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 X C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
 * hp12t__adbuf_1: 2N-2N2P buffer/inverter, X = A, X_N = !A on power clock PC
 .subckt hp12t__adbuf_1 A A_N PC X X_N VGND VPWR VPB VNB
 * latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
@@ -49,6 +117,40 @@ XMN2 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMN0 X_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMN3 X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 .ends
+* hp12t__ado21a_1: 2N-2N2P OA21/OAI21, X = (A1|A2)&B1, X_N = its complement on power clock PC
+.subckt hp12t__ado21a_1 A1 A1_N A2 A2_N B1 B1_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = (A1 + A2).B1: parallel A1, A2 in series with B1, discharges X_N
+XMF0 X_N A1 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 X_N A2 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 f1 B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = A1_N.A2_N + B1_N: series A1_N-A2_N in parallel with B1_N, discharges X
+XMG0 X A1_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 g1 A2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 X B1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__ado22a_1: 2N-2N2P OA22/OAI22, X = (A1|A2)&(B1|B2), X_N = its complement on power clock PC
+.subckt hp12t__ado22a_1 A1 A1_N A2 A2_N B1 B1_N B2 B2_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = (A1 + A2).(B1 + B2): two parallel pairs in series, discharge X_N
+XMF0 X_N A1 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 X_N A2 f1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 f1 B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF3 f1 B2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = A1_N.A2_N + B1_N.B2_N: two series pairs in parallel, discharge X
+XMG0 X A1_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 g1 A2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 X B1_N g2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG3 g2 B2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
 * hp12t__ador2_1: 2N-2N2P OR2/NOR2, X = A|B, X_N = !(A|B) on power clock PC
 .subckt hp12t__ador2_1 A A_N B B_N PC X X_N VGND VPWR VPB VNB
 * latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
@@ -62,6 +164,22 @@ XMN1 X_N B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 * !F = A_N.B_N: series A_N (top), B_N (bottom) discharges X
 XMN4 X A_N n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMN5 n1 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends
+* hp12t__ador3_1: 2N-2N2P OR3/NOR3, X = A|B|C, X_N = !(A|B|C) on power clock PC
+.subckt hp12t__ador3_1 A A_N B B_N C C_N PC X X_N VGND VPWR VPB VNB
+* latch: pfets from PC, cross-coupled; cross-coupled nfets to ground
+XMP0 X X_N PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMP1 X_N X PC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
+XMN0 X X_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMN1 X_N X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* F = A + B + C: parallel, discharges X_N
+XMF0 X_N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF1 X_N B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMF2 X_N C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+* !F = A_N.B_N.C_N: series, discharges X
+XMG0 X A_N g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG1 g1 B_N g2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMG2 g2 C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 .ends
 * hp12t__buf_1: X = A, two inverters through inner node n1 (hand-written schematic)
 .subckt hp12t__buf_1 A X VGND VPWR VPB VNB

@@ -155,6 +155,83 @@ module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   specify (PC => X) = (793, 419); (PC => X_N) = (793, 419); endspecify
 endmodule
 
+module hp12t__adand3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A & B & C; X_N <= A_N | B_N | C_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (800, 450); (PC => X_N) = (800, 450); endspecify
+endmodule
+
+module hp12t__ador3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A | B | C; X_N <= A_N & B_N & C_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (800, 450); (PC => X_N) = (800, 450); endspecify
+endmodule
+
+module hp12t__ada21o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= (A1 & A2) | B1; X_N <= (A1_N | A2_N) & B1_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (800, 450); (PC => X_N) = (800, 450); endspecify
+endmodule
+
+module hp12t__ado21a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= (A1 | A2) & B1; X_N <= (A1_N & A2_N) | B1_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (800, 450); (PC => X_N) = (800, 450); endspecify
+endmodule
+
+module hp12t__ada22o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= (A1 & A2) | (B1 & B2); X_N <= (A1_N | A2_N) & (B1_N | B2_N); end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (800, 450); (PC => X_N) = (800, 450); endspecify
+endmodule
+
+module hp12t__ado22a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= (A1 | A2) & (B1 | B2); X_N <= (A1_N & A2_N) | (B1_N & B2_N); end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (800, 450); (PC => X_N) = (800, 450); endspecify
+endmodule
+
+module hp12t__ada211o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, C1, C1_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= (A1 & A2) | B1 | C1; X_N <= (A1_N | A2_N) & B1_N & C1_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (800, 450); (PC => X_N) = (800, 450); endspecify
+endmodule
+
 // Entry: static A sampled on PC rise into a dual-rail pair. A drives the function nfets
 // directly, so the cell is transparent while PC is high (seen in bench/sbox_spice.sh): A must
 // be stable from PC's rise to its fall; change it in PC's wait. A change while PC is high

@@ -1,7 +1,11 @@
 // Four-phase pipeline, timed by OpenSTA (tests/sta.tcl) and simulated by tests/pipeline.v:
 // out = (a & b) | c through s2d (PC0), adbuf (PC1), adand2 + adbuf (PC2), ador2 (PC3), d2s.
-module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out);
+// The release-2 gates sit beside ador2 on PC3, each with its own exit (o3..o9, same latency):
+//   o3 = a&b&c  o4 = a|b|c  o5 = (a&b)|c  o6 = (a|b)&c  o7 = (a&c)|(b&!c)
+//   o8 = (a|b)&(c|(a&b))  o9 = (a&c)|!b|(a&b)
+module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out, o3, o4, o5, o6, o7, o8, o9);
   wire a0, a0n, b0, b0n, c0, c0n, a1, a1n, b1, b1n, c1, c1n, ab, abn, c2, c2n, o, on;
+  wire a2, a2n, b2, b2n, x3, x3n, x4, x4n, x5, x5n, x6, x6n, x7, x7n, x8, x8n, x9, x9n;
   hp12t__s2d_1 sa (.A(a), .PC(PC0), .X(a0), .X_N(a0n));
   hp12t__s2d_1 sb (.A(b), .PC(PC0), .X(b0), .X_N(b0n));
   hp12t__s2d_1 sc (.A(c), .PC(PC0), .X(c0), .X_N(c0n));
@@ -12,4 +16,20 @@ module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out);
   hp12t__adbuf_lvt_1 bc2 (.A(c1), .A_N(c1n), .PC(PC2), .X(c2), .X_N(c2n));
   hp12t__ador2_1 g2 (.A(ab), .A_N(abn), .B(c2), .B_N(c2n), .PC(PC3), .X(o), .X_N(on));
   hp12t__d2s_1 ex (.A(o), .A_N(on), .X(out));
+  hp12t__adbuf_1 ba2 (.A(a1), .A_N(a1n), .PC(PC2), .X(a2), .X_N(a2n));
+  hp12t__adbuf_1 bb2 (.A(b1), .A_N(b1n), .PC(PC2), .X(b2), .X_N(b2n));
+  hp12t__adand3_1  g3 (.A(a2), .A_N(a2n), .B(b2), .B_N(b2n), .C(c2), .C_N(c2n), .PC(PC3), .X(x3), .X_N(x3n));
+  hp12t__ador3_1   g4 (.A(a2), .A_N(a2n), .B(b2), .B_N(b2n), .C(c2), .C_N(c2n), .PC(PC3), .X(x4), .X_N(x4n));
+  hp12t__ada21o_1  g5 (.A1(a2), .A1_N(a2n), .A2(b2), .A2_N(b2n), .B1(c2), .B1_N(c2n), .PC(PC3), .X(x5), .X_N(x5n));
+  hp12t__ado21a_1  g6 (.A1(a2), .A1_N(a2n), .A2(b2), .A2_N(b2n), .B1(c2), .B1_N(c2n), .PC(PC3), .X(x6), .X_N(x6n));
+  hp12t__ada22o_1  g7 (.A1(a2), .A1_N(a2n), .A2(c2), .A2_N(c2n), .B1(b2), .B1_N(b2n), .B2(c2n), .B2_N(c2), .PC(PC3), .X(x7), .X_N(x7n));
+  hp12t__ado22a_1  g8 (.A1(a2), .A1_N(a2n), .A2(b2), .A2_N(b2n), .B1(c2), .B1_N(c2n), .B2(ab), .B2_N(abn), .PC(PC3), .X(x8), .X_N(x8n));
+  hp12t__ada211o_1 g9 (.A1(a2), .A1_N(a2n), .A2(c2), .A2_N(c2n), .B1(b2n), .B1_N(b2), .C1(ab), .C1_N(abn), .PC(PC3), .X(x9), .X_N(x9n));
+  hp12t__d2s_1 e3 (.A(x3), .A_N(x3n), .X(o3));
+  hp12t__d2s_1 e4 (.A(x4), .A_N(x4n), .X(o4));
+  hp12t__d2s_1 e5 (.A(x5), .A_N(x5n), .X(o5));
+  hp12t__d2s_1 e6 (.A(x6), .A_N(x6n), .X(o6));
+  hp12t__d2s_1 e7 (.A(x7), .A_N(x7n), .X(o7));
+  hp12t__d2s_1 e8 (.A(x8), .A_N(x8n), .X(o8));
+  hp12t__d2s_1 e9 (.A(x9), .A_N(x9n), .X(o9));
 endmodule

@@ -140,6 +140,7 @@ proc hp12t::ad_finish {inputs} {
     pin X_N output
     route [list PC $hp12t::tpl::pc_track]
     frame
+    set hp12t::C(balance) 1
 }
 
 # Would li1 interval [lo,hi] of `net` on `lane` clash with anything placed?
@@ -397,6 +398,7 @@ proc hp12t::make_ports {} {
 proc hp12t::cell_end {outdir} {
     variable C
     make_ports
+    if {[info exists C(balance)]} { balance_wiring [file join $outdir bal] }
     select top cell
     set here [pwd]
     cd [file join $outdir mag]
@@ -414,4 +416,95 @@ proc hp12t::cell_end {outdir} {
     ext2spice -o [file join $outdir ext $C(name).pex.spice]
     lef write [file join $outdir lef $C(name).lef]
     cd $here
+}
+
+# --- Capacitance balance of X and X_N (2N-2N2P gates; issue 9 item 2) ---------------------
+# C(net) = sum of the parasitic netlist's capacitors touching the net, as tests/balance.sh and
+# bench/energy.sh measure it. Extract the cell as cell_end does, into a scratch folder.
+proc hp12t::net_caps {dir} {
+    variable C
+    file mkdir $dir
+    set here [pwd]
+    cd $dir
+    select top cell
+    extract do local
+    extract all
+    ext2spice default
+    ext2spice format ngspice
+    ext2spice scale off
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice -o [file join $dir bal.spice]
+    cd $here
+    set f [open [file join $dir bal.spice]]; set txt [read $f]; close $f
+    set cx 0.0; set cxn 0.0
+    foreach line [split $txt \n] {
+        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]?)} $line -> a b v u]} continue
+        set m [dict get {f 1.0 F 1.0 p 1e3 P 1e3 a 1e-3 A 1e-3 n 1e6 N 1e6 {} 1e15} $u]
+        set v [expr {$v * $m}]
+        if {$a eq "X" || $b eq "X"} { set cx [expr {$cx + $v}] }
+        if {$a eq "X_N" || $b eq "X_N"} { set cxn [expr {$cxn + $v}] }
+    }
+    return [list $cx $cxn]
+}
+
+# Matched wiring: extend the met1 track line of the lighter of X and X_N along its own track
+# over the lanes that the router left free on that track (no other net's segment, pad or
+# pin-access reservation there, so the router's rules and reservations still hold: the
+# extension is what the router would have drawn had the net reached those lanes). The
+# length, not a whole number of lanes, is found by bisection on the extracted mismatch
+# until |C(X) - C(X_N)| / max <= tol. A shortfall (no free lanes left) is an error, so a cell
+# never builds silently unbalanced.
+proc hp12t::balance_wiring {dir {tol 0.01}} {
+    variable C
+    lassign [net_caps $dir] cx cxn
+    set mis [expr {abs($cx - $cxn) / max($cx, $cxn)}]
+    set C(bal_log) [format "C(X) %.4f C(X_N) %.4f" $cx $cxn]
+    if {$mis <= $tol} { puts "balance $C(name): $C(bal_log), no wiring"; return }
+    set net [expr {$cx < $cxn ? "X" : "X_N"}]
+    set seg {}
+    foreach s $C(segs) { if {[lindex $s 3] eq $net && [lindex $s 2] > [lindex $s 1]} { set seg $s } }
+    if {$seg eq {}} { error "$C(name): balance: $net has no met1 track line" }
+    lassign $seg trk l1 l2
+    set r $l2; while {$r + 1 < $C(nlanes) && [seg_free $trk [expr {$r + 1}] [expr {$r + 1}] $net]} { incr r }
+    set l $l1; while {$l - 1 >= 0 && [seg_free $trk [expr {$l - 1}] [expr {$l - 1}] $net]} { incr l -1 }
+    set y [track_y $trk]; set hw [u 0.07]; set e [u 0.145]
+    set rmax [expr {[lane_x $r] - [lane_x $l2]}]
+    set lmax [expr {[lane_x $l1] - [lane_x $l]}]
+    set emax [expr {$rmax + $lmax}]
+    # paint an extension of total length E (right first, then left); undo by erasing it
+    set x2 [expr {[lane_x $l2] + $e}]; set x1 [expr {[lane_x $l1] - $e}]
+    set paintE {{E} {
+        upvar x1 x1 x2 x2 rmax rmax y y hw hw
+        set er [expr {min($E, $rmax)}]; set el [expr {$E - $er}]
+        if {$er > 0} { hp12t::paint_box m1 $x2 [expr {$y - $hw}] [expr {$x2 + $er}] [expr {$y + $hw}] }
+        if {$el > 0} { hp12t::paint_box m1 [expr {$x1 - $el}] [expr {$y - $hw}] $x1 [expr {$y + $hw}] }
+    }}
+    set eraseE {{E} {
+        upvar x1 x1 x2 x2 rmax rmax y y hw hw
+        set er [expr {min($E, $rmax)}]; set el [expr {$E - $er}]
+        if {$er > 0} { box values $x2 [expr {$y - $hw}] [expr {$x2 + $er}] [expr {$y + $hw}]; erase m1 }
+        if {$el > 0} { box values [expr {$x1 - $el}] [expr {$y - $hw}] $x1 [expr {$y + $hw}]; erase m1 }
+    }}
+    # signed deficit of the light net at extension E (> 0: still lighter)
+    set lo 0; set hi $emax
+    apply $paintE $hi
+    lassign [net_caps $dir] cx cxn
+    set d [expr {$net eq "X" ? $cxn - $cx : $cx - $cxn}]
+    if {$d > $tol * max($cx, $cxn)} {
+        error "$C(name): balance: $net still [format %.3f $d] fF light with all [format %.2f [expr {$emax / 200.0}]] um of free track $trk"
+    }
+    set best $emax
+    for {set i 0} {$i < 14} {incr i} {
+        if {abs($d) <= $tol * max($cx, $cxn) / 2} break
+        apply $eraseE $best
+        if {$d > 0} { set lo $best } else { set hi $best }
+        set best [expr {($lo + $hi) / 2}]
+        apply $paintE $best
+        lassign [net_caps $dir] cx cxn
+        set d [expr {$net eq "X" ? $cxn - $cx : $cx - $cxn}]
+    }
+    set C(bal_log) [format "C(X) %.4f C(X_N) %.4f after %.3f um met1 on %s track %d" $cx $cxn [expr {$best / 200.0}] $net $trk]
+    puts "balance $C(name): $C(bal_log)"
+    if {abs($d) > $tol * max($cx, $cxn)} { error "$C(name): balance: $C(bal_log) not within [expr {$tol * 100}]%" }
 }

@@ -10,7 +10,9 @@
 # but at T = 40 ns and the 5 fF load only, so it runs in seconds.
 # FAIL if C mismatch > 3% or t_rise mismatch > 5% (never loosened).
 # Usage: tests/balance.sh [CELL...]  (default: every hp12t__ad* module of views/hp12t.v)
-#        JOBS=N ngspice sessions at once (default: nproc). RAW=1 adds "tX tXN" in ns to each line.
+#        JOBS=N ngspice sessions at once (default: nproc). RAW=1 adds the C and t_rise figures.
+#        SHORT=1 (for bench/size_balance.py's search only, never the gate): each code once
+#        (0, 1, ..., 2^n-1, 0) instead of every ordered pair, in build/balance_short/.
 set -u
 top=$PWD
 VPC=1.8 TEMP=25 T=40 L=5 STEPS=2000
@@ -27,7 +29,7 @@ for g in "$@"; do
     gates+=" $g"
 done
 [ -n "$gates" ] || gates=$(echo $known)
-d=$top/build/balance; mkdir -p $d
+d=$top/build/balance; [ -n "${SHORT:-}" ] && d=$top/build/balance_short; mkdir -p $d
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit $d/.spiceinit
 
 # --- the model and sequence helpers of bench/energy.sh
@@ -55,7 +57,7 @@ for g in $gates; do
     [ -s $top/build/ext/hp12t__adbuf_1.pex.spice ] || { MISS[$g]="no driver netlist build/ext/hp12t__adbuf_1.pex.spice"; continue; }
     ins=($(inputs $g)); n=${#ins[@]}
     ports=$(awk -v c=hp12t__$g '$1==".subckt" && $2==c {for(i=3;i<=NF;i++) printf "%s ", $i; exit}' $pex)
-    seq=($(debruijn $((1 << n)))); SEQ[$g]="${seq[*]}"; N=${#seq[@]}
+    if [ -n "${SHORT:-}" ]; then seq=($(seq 0 $(( (1 << n) - 1 ))) 0); else seq=($(debruijn $((1 << n)))); fi; SEQ[$g]="${seq[*]}"; N=${#seq[@]}
     w=$d/$g; rm -rf $w; mkdir -p $w; cp $d/.spiceinit $w/
     {
     echo "* balance bench hp12t__$g, tt, T = $T ns, $L fF on X and X_N"
@@ -112,7 +114,7 @@ for g in $gates; do
         END{for(c in dir){ if(!(c in t)){bad=1; continue} if(dir[c]==1){sx+=t[c]; nx++} else {sn+=t[c]; nn++} }
             if(!nx||!nn||bad){print "- - 0"; exit} printf "%.4f %.4f 1\n", sx/nx*1e9, sn/nn*1e9}' $d/$g/ngspice.log)
     cm=$(awk -v a=$cX -v b=$cXN 'BEGIN{m=(a>b?a:b); printf "%.4f", (m>0)?(a>b?a-b:b-a)/m:0}')
-    if [ "$ok" != 1 ]; then echo "FAIL balance hp12t__$g: no t_rise measurement (build/balance/$g/ngspice.log)"; rc=1; continue; fi
+    if [ "$ok" != 1 ]; then echo "FAIL balance hp12t__$g: no t_rise measurement (${d#$top/}/$g/ngspice.log)"; rc=1; continue; fi
     tm=$(awk -v a=$tx -v b=$txn 'BEGIN{m=(a>b?a:b); printf "%.4f", (a>b?a-b:b-a)/m}')
     v=$(awk -v c=$cm -v t=$tm -v ct=$CTOL -v tt=$TTOL 'BEGIN{print (c<=ct && t<=tt) ? "PASS" : "FAIL"}')
     [ $v = PASS ] || rc=1

@@ -18,6 +18,7 @@ import math, os, re, subprocess, sys
 from collections import defaultdict, deque
 
 TARGET = 0.02
+WMAX = 1.26   # widest nfet whose gate pad stays clear of the PC track (y = 2.21 um); wider fails to route
 ROOT = os.getcwd()
 
 def parse(src):
@@ -98,26 +99,32 @@ def size(cell):
     def at(r):
         ws, dep = widths(devs, r); write(cell, devs, ws, r); s = measure(cell)
         print(f'{cell}: r = {r:.4f} s = {s:+.4f} widths {ws}', flush=True); return s
-    lo, hi = math.log(1 / 2), math.log(2)
-    x0 = 0.0; s0 = at(1.0)
+    # r range: no width above WMAX on either network
+    dep = depths(devs)
+    dmax = {o: max([v for v, oo in dep.values() if oo == o] or [1]) for o in ('X', 'X_N')}
+    hi = math.log(max(1.0, WMAX / (0.42 * dmax['X_N']))); lo = -math.log(max(1.0, WMAX / (0.42 * dmax['X'])))
+    print(f'{cell}: depths {dep}; log r in [{lo:.3f}, {hi:.3f}]', flush=True)
+    last = [0.0]
+    def at2(x):
+        last[0] = x; return at(math.exp(x))
+    x0 = 0.0; s0 = at2(0.0)
     if abs(s0) <= TARGET: return cell, 1.0, s0
     # bracket: s falls with r
     a, sa = x0, s0
-    b = math.log(1.6) if s0 > 0 else -math.log(1.6)
-    sb = at(math.exp(b))
-    while sa * sb > 0 and abs(b) < hi:
-        a, sa = b, sb; b = max(lo, min(hi, 2 * b)); sb = at(math.exp(b))
+    b = hi if s0 > 0 else lo
+    if b == 0.0: return cell, 1.0, s0
+    sb = at2(b)
     if sa * sb > 0: return cell, math.exp(b), sb
     best = (abs(sa), a, sa) if abs(sa) < abs(sb) else (abs(sb), b, sb)
     for _ in range(8):
         if best[0] <= TARGET: break
         x = b - sb * (b - a) / (sb - sa)
         x = min(max(x, min(a, b) + 0.1 * abs(b - a)), max(a, b) - 0.1 * abs(b - a))
-        sx = at(math.exp(x))
+        sx = at2(x)
         if abs(sx) < best[0]: best = (abs(sx), x, sx)
         if sx * sa > 0: a, sa = x, sx
         else: b, sb = x, sx
-    if best[1] != x:
+    if best[1] != last[0]:
         ws, _ = widths(devs, math.exp(best[1])); write(cell, devs, ws, math.exp(best[1]))
         subprocess.run(['tcl/build_cell.sh', cell], check=True)
     return cell, math.exp(best[1]), best[2]

@@ -492,7 +492,10 @@ proc hp12t::balance_wiring {dir {tol 0.01}} {
     lassign [net_caps $dir] cx cxn
     set d [expr {$net eq "X" ? $cxn - $cx : $cx - $cxn}]
     if {$d > $tol * max($cx, $cxn)} {
-        error "$C(name): balance: $net still [format %.3f $d] fF light with all [format %.2f [expr {$emax / 200.0}]] um of free track $trk"
+        # keep the whole extension and build: tests/balance.sh then FAILs the cell with its figures
+        set C(bal_log) [format "C(X) %.4f C(X_N) %.4f: SHORT, %s still %.3f fF light with all %.3f um of free met1 track %d" $cx $cxn $net $d [expr {$emax / 200.0}] $trk]
+        puts "balance $C(name): $C(bal_log)"
+        return
     }
     set best $emax
     for {set i 0} {$i < 14} {incr i} {

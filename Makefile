@@ -51,7 +51,7 @@ $(B)/lef/hp12t_site.lef: tcl/site_lef.tcl tech/template.tcl
 	@mkdir -p $(B)/lef; tclsh tcl/site_lef.tcl $@
 
 # Liberty: one ngspice session per corner over the extracted netlists of the whole library
-$(B)/lib/hp12t_%.lib: bench/char.tcl $(GDS)
+$(B)/lib/hp12t_%.lib: bench/char.tcl views/hp12t.v $(GDS)
 	@mkdir -p $(B)/lib; tclsh bench/char.tcl $(firstword $(subst _, ,$*)) $@
 	@echo "characterised $*"
 

@@ -1,10 +1,12 @@
 #!/bin/bash
 # One arc of every timing cell re-simulated by a bench independent of bench/char.tcl, and
 # compared with the Liberty table entry at index (row 1, column 1): it must be within 10%.
-#   2N-2N2P gates: PC -> X cell_rise at 4 ns PC transition (R = 5 ns), 5 fF on X and X_N, in
-#     a periodic four-phase setting whose inputs come from real hp12t__adbuf_1 drivers on
-#     the previous phase (s2d_1: a static A). The code alternates every cycle, so X rises
-#     from a reset rail as in the table; the second rise of X is measured.
+#   2N-2N2P gates (every hp12t__ad* module of views/hp12t.v, and s2d_1; input pins from the
+#     module header): PC -> X cell_rise at 4 ns PC transition (R = 5 ns), 5 fF on X and X_N,
+#     in a periodic four-phase setting whose inputs come from real hp12t__adbuf_1 drivers on
+#     the previous phase, one per input pair and gate (s2d_1: a static A). The code (all true
+#     rails high / all complement rails high) alternates every cycle, so X rises from a reset
+#     rail as in the table; the second rise of X is measured.
 #   inv_1/2/4 A -> Y cell_fall, buf_1/2/4 A -> X cell_rise, d2s_1 A_N -> X cell_fall: 0.2 ns input
 #     ramp (10-90%), 5 fF.
 # Usage: bench/arc.sh tt|ss LIBFILE -> one PASS/FAIL line per cell
@@ -15,7 +17,10 @@ top=$PWD; d=$top/build/bench/arc_$corner; rm -rf $d; mkdir -p $d; cd $d
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 source $top/bench/meas.sh
 h=$(awk -v v=$vdd 'BEGIN{print v/2}')
-gates="adbuf_1 adbuf_lvt_1 adand2_1 adand2_lvt_1 ador2_1 s2d_1"
+# "gate:pin,pin,..." for every PC-clocked stage in the Verilog models
+specs=$(sed -nE 's/^module hp12t__((ad[a-z0-9_]+)|s2d_1) *\( *input +([A-Za-z0-9_, ]+), *PC *, *output.*/\1:\3/p' $top/views/hp12t.v | tr -d ' ')
+[ -n "$specs" ] || { echo "FAIL arc_$corner: no 2N-2N2P gates found in views/hp12t.v"; exit 0; }
+gates=$(for s in $specs; do echo ${s%%:*}; done)
 {
 echo "* independent arc check, corner $corner"
 echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
@@ -29,11 +34,16 @@ echo "Vsq sq 0 PULSE(0 1 12n 0.1n 0.1n 19.9n 40n)"
 echo "Bi i 0 V = v(pc3) * v(sq)"
 echo "Bin in 0 V = v(pc3) * (1 - v(sq))"
 echo "Vst st 0 PULSE(0 $vdd 21n 0.1n 0.1n 19.9n 40n)"  # switches while PC1 waits
-echo "Xd i in pc0 a an 0 vpwr vpwr 0 hp12t__adbuf_1"
-echo "Xd2 i in pc0 b bn 0 vpwr vpwr 0 hp12t__adbuf_1"
-for g in $gates; do
-    case $g in s2d*) ins=st;; adbuf*) ins="a an";; *) ins="a an b bn";; esac
-    echo "X_$g $ins pc1 x_$g xn_$g 0 vpwr vpwr 0 hp12t__$g"
+for s in $specs; do
+    g=${s%%:*}; ins=""
+    for p in $(tr , ' ' <<< "${s#*:}"); do
+        case $p in
+            *_N) ins="$ins ${g}_$p";;
+            *) if [ $g = s2d_1 ]; then ins="$ins st"
+               else echo "Xd_${g}_$p i in pc0 ${g}_$p ${g}_${p}_N 0 vpwr vpwr 0 hp12t__adbuf_1"; ins="$ins ${g}_$p"; fi;;
+        esac
+    done
+    echo "X_$g$ins pc1 x_$g xn_$g 0 vpwr vpwr 0 hp12t__$g"
     echo "Cx_$g x_$g 0 5f"
     echo "Cxn_$g xn_$g 0 5f"
 done
@@ -55,9 +65,11 @@ echo ".endc"
 echo ".end"
 } > arc.cir
 ngspice -b arc.cir > ngspice.log 2>&1
-for spec in "adbuf_1 X PC cell_rise" "adbuf_lvt_1 X PC cell_rise" "adand2_1 X PC cell_rise" "adand2_lvt_1 X PC cell_rise" \
-            "ador2_1 X PC cell_rise" "s2d_1 X PC cell_rise" "inv_1 Y A cell_fall" "inv_2 Y A cell_fall" "inv_4 Y A cell_fall" \
-            "buf_1 X A cell_rise" "buf_2 X A cell_rise" "buf_4 X A cell_rise" "d2s_1 X A_N cell_fall"; do
+arcs=()
+for g in $gates; do arcs+=("$g X PC cell_rise"); done
+arcs+=("inv_1 Y A cell_fall" "inv_2 Y A cell_fall" "inv_4 Y A cell_fall" \
+       "buf_1 X A cell_rise" "buf_2 X A cell_rise" "buf_4 X A cell_rise" "d2s_1 X A_N cell_fall")
+for spec in "${arcs[@]}"; do
     set -- $spec
     tab=$(tclsh $top/tests/libval.tcl $lib hp12t__$1 $2 $3 $4 1 1 2>&1)
     sim=$(m a_$1)

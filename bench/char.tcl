@@ -34,60 +34,96 @@ file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $
 set R_IDX   {2.5 5 10}          ;# PC ramps 0-100%, ns (index_1 = 0.8 R)
 set TS_IDX  {0.05 0.2 0.8}      ;# static input transitions 10-90%, ns
 set C_IDX   {1 5 20}            ;# loads, fF (index_2 in pF)
-set GATES   {adbuf_1 adbuf_lvt_1 adand2_1 adand2_lvt_1 ador2_1 s2d_1}
+# 2N-2N2P stages, their input pins and X function, from the Verilog models: every module
+# hp12t__ad* (and s2d_1) with `always @(posedge PC) ... X <= EXPR;`. Pins are the module's
+# inputs but PC, in port order; they must equal the extracted subckt's ports before PC.
+set fv [open [file join $top views hp12t.v]]; set vtext [read $fv]; close $fv
+set GATES {}
+foreach mod [split [string map {endmodule \x01} $vtext] \x01] {
+    if {![regexp {module hp12t__(ad[a-z0-9_]+|s2d_1)\s*\(} $mod -> g]} continue
+    if {![regexp {\(\s*input\s+([A-Za-z0-9_,\s]+?)\s*,\s*PC\s*,\s*output} $mod -> ins]} {
+        puts stderr "ERROR: views/hp12t.v: hp12t__$g: no 'input ..., PC, output' header"; exit 1
+    }
+    if {![regexp {posedge PC\)\s*begin\s+X\s*<=\s*([^;]+);} $mod -> fn]} {
+        puts stderr "ERROR: views/hp12t.v: hp12t__$g: no 'X <= ...;' in the posedge PC block"; exit 1
+    }
+    set pins [lmap p [split $ins ,] {string trim $p}]
+    set sub [file join $top build ext hp12t__$g.pex.spice]
+    if {![file exists $sub]} { puts stderr "ERROR: $sub missing (run make)"; exit 1 }
+    set fs [open $sub]; set st [read $fs]; close $fs
+    if {![regexp -line "^\\.subckt hp12t__$g (.*) PC X X_N VGND VPWR VPB VNB\\s*\$" $st -> sp] || [join $sp] ne [join $pins]} {
+        puts stderr "ERROR: hp12t__$g: subckt ports in $sub differ from views/hp12t.v inputs '$pins' PC X X_N VGND VPWR VPB VNB"; exit 1
+    }
+    # code 1 / code 0 below must make X / X_N rise: the function must be positive-monotone
+    if {[regexp {[!~^]} $fn]} { puts stderr "ERROR: hp12t__$g: X = $fn is not positive-monotone (code 1/0 would not set X/X_N)"; exit 1 }
+    lappend GATES $g
+    set PINS($g) $pins
+    set FUNC($g) [string trim $fn]
+}
+if {[llength $GATES] == 0} { puts stderr "ERROR: no 2N-2N2P gates found in views/hp12t.v"; exit 1 }
 set STATIC  {inv_1 inv_2 inv_4 buf_1 buf_2 buf_4 d2s_1}
 set SWEEP_S {4 3 2 1 0 -1 -2}  ;# setup: input 50% leads PC 50% by k*R/4 (R = 5 ns run)
 set SWEEP_H {8 6 4 3 2 1 0}    ;# hold: input falls k*R/4 after PC 50%
 proc kname {k} { return [string map {- m} $k] }
 
-proc inputs {g} {
-    switch -glob $g { adbuf* { return {A A_N} } s2d* { return {A} } default { return {A A_N B B_N} } }
-}
+proc inputs {g} { return $::PINS($g) }
 proc fmt {x} { return [format %.4g $x] }
 
-# ---- the deck ---------------------------------------------------------------------------
-set f [open [file join $dir char.cir] w]
-puts $f "* hp12t characterisation, corner $corner"
-puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $lib"
-foreach c [concat $GATES $STATIC] { puts $f ".include $top/build/ext/hp12t__$c.pex.spice" }
-puts $f ".temp $temp\n.option gmin=1e-15\n.param V=$V R=5n TS=0.25n S=5n H=10n"
-puts $f "VPWR vpwr 0 {V}"
-# PC: rise 4R..5R, hold, fall 6R..7R. Input (true rail of code 1): rise ends at 4R - (S - R)
-# (S = lead of input 50% over PC 50%), falls with its 50% point at 4.5R + H.
-puts $f "VPC pc 0 PULSE(0 {V} 0 {R} {R} {R} {4*R})"
-# the first evaluation (PC rising 0..R) takes the opposite code from vinb, so that the
-# measured second evaluation starts from a reset rail as in steady operation
-puts $f "VINB vinb 0 PWL(0 {V} {1.5*R} {V} {2.5*R} 0)"
-# s2d_1's static input must hold through the first hold: it falls after PC does
-puts $f "VINS vins 0 PWL(0 {V} {3*R} {V} {3.5*R} 0)"
+# ---- the decks --------------------------------------------------------------------------
+# char.cir: the table instances and static cells, run once per table index; sh.cir: the
+# setup/hold sweep instances, a second circuit that the same ngspice session loads (source)
+# after those runs and simulates once at R = 5 ns, so that the many sweep instances are not
+# carried through the other runs.
+proc deck_head {f cells} {
+    global corner lib top temp V
+    puts $f "* hp12t characterisation, corner $corner"
+    puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $lib"
+    foreach c $cells { puts $f ".include $top/build/ext/hp12t__$c.pex.spice" }
+    puts $f ".temp $temp\n.option gmin=1e-15\n.param V=$V R=5n TS=0.25n S=5n H=10n"
+    puts $f "VPWR vpwr 0 {V}"
+    # PC: rise 4R..5R, hold, fall 6R..7R. Input (true rail of code 1): rise ends at 4R - (S - R)
+    # (S = lead of input 50% over PC 50%), falls with its 50% point at 4.5R + H.
+    puts $f "VPC pc 0 PULSE(0 {V} 0 {R} {R} {R} {4*R})"
+    # the first evaluation (PC rising 0..R) takes the opposite code from vinb, so that the
+    # measured second evaluation starts from a reset rail as in steady operation
+    puts $f "VINB vinb 0 PWL(0 {V} {1.5*R} {V} {2.5*R} 0)"
+    # s2d_1's static input must hold through the first hold: it falls after PC does
+    puts $f "VINS vins 0 PWL(0 {V} {3*R} {V} {3.5*R} 0)"
+}
 proc vin {f name S H} { puts $f "V$name $name 0 PWL(0 0 {3.5*R - $S} 0 {4.5*R - $S} {V} {4*R + $H} {V} {5*R + $H} 0)" }
+set fs [open [file join $dir sh.cir] w]
+deck_head $fs $GATES
+set f [open [file join $dir char.cir] w]
+deck_head $f [concat $GATES $STATIC]
 vin $f vin R 2*R
 # static input: rises at 1 ns, falls at 4 ns, each over TS/0.8 (0-100%)
 puts $f "VS sin 0 PWL(0 0 1n 0 {1n + TS/0.8} {V} 4n {V} {4n + TS/0.8} 0)"
 puts $f "VSB sinb 0 PWL(0 {V} 1n {V} {1n + TS/0.8} 0 4n 0 {4n + TS/0.8} {V})"
-# one instance of gate g for a code, driven from node src; the A pin of table instance
+# one instance of gate g for a code, driven from node src; the first input pin of table instance
 # (code 1, 5 fF) goes through ammeter Vq_<id> for the input charge
 proc ad_instance {f g code c id src} {
     set pins {}
     foreach p [inputs $g] {
         # code 1: true rails follow the input source; code 0: complement rails do
         set node [expr {(($code == 1) != [string match *_N $p]) ? $src : ($g eq "s2d_1" ? "vins" : "vinb")}]
-        if {$node ne "0" && $id eq "${g}_1_5" && $p eq "A"} { puts $f "Vq_$id $src q_$id 0"; set node q_$id }
+        if {$id eq "${g}_1_5" && $p eq [lindex [inputs $g] 0]} { puts $f "Vq_$id $src q_$id 0"; set node q_$id }
         lappend pins $node
     }
     puts $f "Vp_$id pc pc_$id 0"
     puts $f "X_$id [join $pins] pc_$id x_$id xn_$id 0 vpwr vpwr 0 hp12t__$g"
     puts $f "Cx_$id x_$id 0 ${c}f\nCxn_$id xn_$id 0 ${c}f"
 }
-foreach k $SWEEP_S { vin $f vs[kname $k] "$k*R/4" 2*R }
-foreach k $SWEEP_H { vin $f vh[kname $k] R "$k*R/4" }
+foreach k $SWEEP_S { vin $fs vs[kname $k] "$k*R/4" 2*R }
+foreach k $SWEEP_H { vin $fs vh[kname $k] R "$k*R/4" }
 foreach g $GATES {
     foreach code {1 0} {
         foreach c $C_IDX { ad_instance $f $g $code $c ${g}_${code}_$c vin }
-        foreach k $SWEEP_S { ad_instance $f $g $code 5 s[kname $k]_${g}_$code vs[kname $k] }
-        foreach k $SWEEP_H { ad_instance $f $g $code 5 h[kname $k]_${g}_$code vh[kname $k] }
+        foreach k $SWEEP_S { ad_instance $fs $g $code 5 s[kname $k]_${g}_$code vs[kname $k] }
+        foreach k $SWEEP_H { ad_instance $fs $g $code 5 h[kname $k]_${g}_$code vh[kname $k] }
     }
 }
+puts $fs ".end"
+close $fs
 foreach g $STATIC {
     foreach c $C_IDX {
         set id ${g}_$c
@@ -106,24 +142,11 @@ foreach g $STATIC {
 set h [expr {$V / 2}]; set lo [expr {0.1 * $V}]; set hi [expr {0.9 * $V}]
 puts $f ".control"
 set run 0
-# one run per table index; the setup/hold instances are judged in the R = 5 ns run
+# one run per table index
 foreach R $R_IDX TS $TS_IDX {
     incr run
     puts $f "alterparam R=${R}n\nalterparam TS=${TS}n\nreset"
     puts $f "tran [expr {$R / 100.0}]n [expr {8 * $R}]n"
-    if {$R == 5} {
-        foreach g $GATES {
-            foreach code {1 0} {
-                foreach {kind ks} [list s $SWEEP_S h $SWEEP_H] {
-                    foreach k $ks {
-                        set id $kind[kname $k]_${g}_$code
-                        puts $f "meas tran ok_$id find v([expr {$code ? "x" : "xn"}]_$id) at=29.5n"
-                        puts $f "meas tran nk_$id find v([expr {$code ? "xn" : "x"}]_$id) at=29.5n"
-                    }
-                }
-            }
-        }
-    }
     foreach g $GATES {
         foreach code {1 0} {
             foreach c $C_IDX {
@@ -165,6 +188,20 @@ foreach R $R_IDX TS $TS_IDX {
                 puts $f "meas tran q_$m integ i(Vq_$id) from=0.5n to=3.5n"
                 puts $f "meas tran l1_$m avg i(Vd_$id) from=3n to=3.9n"
                 puts $f "meas tran l0_$m avg i(Vd_$id) from=7n to=[expr {8 * $R}]n"
+            }
+        }
+    }
+}
+# the setup/hold sweep (R = 5 ns, outputs judged at the end of hold, 5.9 R)
+puts $f "source sh.cir"
+puts $f "tran 0.05n 31n"
+foreach g $GATES {
+    foreach code {1 0} {
+        foreach {kind ks} [list s $SWEEP_S h $SWEEP_H] {
+            foreach k $ks {
+                set id $kind[kname $k]_${g}_$code
+                puts $f "meas tran ok_$id find v([expr {$code ? "x" : "xn"}]_$id) at=29.5n"
+                puts $f "meas tran nk_$id find v([expr {$code ? "xn" : "x"}]_$id) at=29.5n"
             }
         }
     }
@@ -266,7 +303,7 @@ append L "        index_1 (\"[join [lmap t $TS_IDX {fmt $t}] {, }]\");\n        
 
 # 2N-2N2P stages
 foreach g $GATES {
-    set fn [dict get {adbuf_1 A adbuf_lvt_1 A adand2_1 "A & B" adand2_lvt_1 "A & B" ador2_1 "A | B" s2d_1 A} $g]
+    set fn $FUNC($g)
     set cin [expr {[val q_2_${g}_1_5] / $V * 1e12}]
     set e [expr {([val e_2_${g}_1_5] + [val e_2_${g}_0_5]) / 2 * 1e12}]
     set cpc [expr {([val qpc_2_${g}_1_5] + [val qpc_2_${g}_0_5]) / 2 / $V * 1e12}]

@@ -2,11 +2,23 @@
 # Phase proof of the 2N-2N2P cells on Magic-extracted netlists with parasitics, one ngspice
 # session per corner. Four-phase trapezoidal power clock PC0..PC3 (period T, each quarter
 # ramp-up / hold / ramp-down / wait). Ideal dual-rail inputs on PC3 feed real hp12t__adbuf_1
-# driver stages on PC0, whose outputs drive each gate under test on PC1 (s2d_1 gets a static
-# input; d2s_1 reads a driver directly). X and X_N carry seeded random loads of 0..10 fF.
-# Each gate is there twice: one copy takes the hold disturbance below, the other (e_) gives
-# the PC-to-output times and the energy.
-# The input codes follow a de Bruijn sequence: every code and every pair of consecutive codes.
+# driver stages on PC0 (one per input), whose outputs drive each gate under test on PC1 (s2d_1
+# gets a static input; d2s_1 reads a driver directly). X and X_N carry seeded random loads of
+# 0..10 fF. Each gate is there twice: one copy takes the hold disturbance below, the other (e_)
+# gives the PC-to-output times and the energy.
+# Gates: every hp12t__ad* module of views/hp12t.v, plus s2d_1 and d2s_1. Their inputs and port
+# order come from the Verilog module header; a clean netlist's .subckt line must agree with it.
+# A damaged copy is wired by its own port names (its .subckt line is put in header order), so
+# labels swapped in its layout reach the devices they now name.
+# An n-input gate sees a de Bruijn sequence B(2^n, 2) plus wrap: every code and every pair of
+# consecutive codes (17 cycles for n = 2, 65 for 3, 257 for 4). Code bit i is input i of the
+# header (A or A1 = bit 0); 1-input gates, s2d_1 and d2s_1 ride on input 0 of the 2-input run.
+# Gates of one input count share one circuit and its drivers; the session sources the circuits
+# one after another, each with its own tran, so a 2-input gate is not simulated for 257 cycles
+# and no circuit carries the others' matrix. Time step: 20 ps in the 2-input circuit (s2d_1's
+# static input switches in 0.1 ns: at 100 ps its energy in a cycle moves by up to 14%); 100 ps
+# in the 3- and 4-input circuits, where every input follows a PC ramp (against 20 ps: energy
+# within 2%, times 1%, rails 0.3 mV), as at 20 ps the 4-input circuit alone takes minutes.
 # Checked in every cycle, against the Verilog model (views/hp12t.v, run in iverilog):
 #   evaluate+hold: the logic value at mid-hold;
 #   hold:  high rail >= 95% of the PC amplitude at mid-hold; low rail <= 10% at the end of
@@ -15,8 +27,9 @@
 #   reset: what is left on each rail at the end of the wait phase <= RESIDUAL (0.75 V: the
 #          rail that was high follows PC down only to about the pfet threshold).
 #   d2s_1: X against the model at four points of every cycle, within 10% of a rail.
-# Writes build/reports/phase_<corner>.md (make reports copies it to reports/) (swing, residual, PC-rise-to-output time, energy per code).
-# Usage: bench/phase.sh tt|ss [CELL PEX_NETLIST]  (the second form benches a damaged copy)
+# Writes build/reports/phase_<corner>.md (make reports copies it to reports/) (swing, residual,
+# PC-rise-to-output time, energy per code).
+# Usage: bench/phase.sh tt|ss|fs [CELL PEX_NETLIST]  (the second form benches a damaged copy)
 set -u
 corner=$1; only=${2:-}; only_pex=${3:+$(realpath $3)}
 case $corner in
@@ -30,164 +43,204 @@ top=$PWD
 d=$top/build/bench/phase_${corner}${only:+_$only}; rm -rf $d; mkdir -p $d; cd $d
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 T=40                      # PC period, ns
+Tp=$((T * 1000))          # the same in ps: every time in the deck is whole ps
 IDIST=10                 # uA of hold disturbance
 RESIDUAL=0.75            # V: the former high rail keeps about |Vtp| after PC falls
 SEED=20261216
-seq=(0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0)   # de Bruijn B(4,2) + wrap: all 16 code pairs
-n=${#seq[@]}; ncyc=$((n + 2))
-gates="adbuf_1 adbuf_lvt_1 adand2_1 adand2_lvt_1 ador2_1 s2d_1"
+gates="$(awk '$1 == "module" && $2 ~ /^hp12t__ad/ {print substr($2, 8)}' $top/views/hp12t.v) s2d_1"
 exits="d2s_1"
 if [ -n "$only" ]; then gates=; exits=; case $only in *d2s*) exits=${only#hp12t__};; *) gates=${only#hp12t__};; esac; fi
-ninputs() { case $1 in adbuf*|s2d*) echo 1;; *) echo 2;; esac; }
+# the ports of a cell in order, and its data inputs with their complements (its Verilog header)
+ports() { awk -v m=hp12t__$1 '$1 == "module" && $2 == m {sub(/^[^(]*\(/, ""); gsub(/,/, " "); gsub(/(input|output|reg) /, ""); $1 = $1; print $0, "VGND VPWR VPB VNB"}' $top/views/hp12t.v; }
+pins() { ports $1 | awk '{for (i = 1; i <= NF && $i != "PC" && $i != "X"; i++) printf "%s ", $i}'; }
+ninputs() { local n=0 p; for p in $(pins $1); do [[ $p == *_N ]] || n=$((n+1)); done; echo $n; }
+group() { local n=$(ninputs $1); echo $((n < 2 ? 2 : n)); }
 # a damaged copy is renamed <cell>_dut so that the clean drivers keep their own netlist
 sub() { if [ -n "$only_pex" ]; then echo hp12t__$1_dut; else echo hp12t__$1; fi; }
 pex() {
-    if [ -n "$only_pex" ]; then sed "s/\bhp12t__$1\b/hp12t__$1_dut/" $only_pex > dut.spice; echo $d/dut.spice
+    if [ -n "$only_pex" ]; then
+        local want=$(ports $1) got=$(grep -m1 -i "^\.subckt hp12t__$1 " $only_pex | cut -d' ' -f3-)
+        [ "$(tr ' ' '\n' <<< "$got" | sort | xargs)" = "$(tr ' ' '\n' <<< "$want" | sort | xargs)" ] \
+            || { echo "FAIL phase_$corner hp12t__$1: damaged copy's ports '$got', Verilog header '$want'" >&2; return 1; }
+        sed "s/^\.subckt hp12t__$1 .*/.subckt hp12t__$1_dut $want/I" $only_pex > dut.spice; echo $d/dut.spice
     else echo $top/build/ext/hp12t__$1.pex.spice; fi
 }
-
-# ---- expected values: the same pipeline on the Verilog models ------------------------------
-bits_a=""; bits_b=""; for c in "${seq[@]}"; do bits_a+=$((c & 1)); bits_b+=$((c >> 1 & 1)); done
-{
-echo '`timescale 1ps/1ps'
-echo "module tb; localparam T = ${T}000; reg [0:$((n-1))] va = $n'b$bits_a, vb = $n'b$bits_b;"
-echo "reg pc0 = 0, pc1 = 0, pc2 = 0, pc3 = 0, sa = 0, sb = 0, st = 0; integer ci, ch, cx, k;"
-echo "wire ia = sa & pc3, ia_n = !sa & pc3, ib = sb & pc3, ib_n = !sb & pc3;"
-echo "wire a, a_n, b, b_n;"
-echo "hp12t__adbuf_1 da (.A(ia), .A_N(ia_n), .PC(pc0), .X(a), .X_N(a_n));"
-echo "hp12t__adbuf_1 db (.A(ib), .A_N(ib_n), .PC(pc0), .X(b), .X_N(b_n));"
-for g in $gates; do
-    case $g in
-        s2d*) echo "wire x_$g, xn_$g; hp12t__$g u_$g (.A(st), .PC(pc1), .X(x_$g), .X_N(xn_$g));" ;;
-        adbuf*) echo "wire x_$g, xn_$g; hp12t__$g u_$g (.A(a), .A_N(a_n), .PC(pc1), .X(x_$g), .X_N(xn_$g));" ;;
-        *) echo "wire x_$g, xn_$g; hp12t__$g u_$g (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .PC(pc1), .X(x_$g), .X_N(xn_$g));" ;;
-    esac
-done
-for g in $exits; do echo "wire x_$g; hp12t__$g u_$g (.A(a), .A_N(a_n), .X(x_$g));"; done
-# PCk is 1 between the 50% points of its ramps: (k/4 + 1/8)T to (k/4 + 5/8)T
-for k in 0 1 2 3; do echo "initial begin #($k*T/4 + T/8); forever begin pc$k = 1; #(T/2); pc$k = 0; #(T/2); end end"; done
-echo "initial for (ci = 0; ci < $ncyc; ci = ci + 1) begin"
-echo "  #(ci*T + T/20 - \$time) if (ci >= 1 && ci <= $n) st = va[ci-1];"
-echo "  #(ci*T + T*6/10 - \$time) if (ci < $n) begin sa = va[ci]; sb = vb[ci]; end"
-echo "end"
-echo "initial begin"
-echo "  for (ch = 1; ch <= $n; ch = ch + 1) begin"
-echo "    #(ch*T + 5*T/8 - \$time);"
-printf '    $display("hold %%0d'; for g in $gates; do printf ' %s=%%b%%b' $g; done; printf '", ch'
-for g in $gates; do printf ', x_%s, xn_%s' $g $g; done; echo ');'
-echo "    #((ch+1)*T + T/4 - T/20 - \$time);"
-printf '    $display("resid %%0d'; for g in $gates; do printf ' %s=%%b%%b' $g; done; printf '", ch'
-for g in $gates; do printf ', x_%s, xn_%s' $g $g; done; echo ');'
-echo "  end"
-echo "end"
-echo "initial begin"
-echo "  for (cx = 1; cx <= $n; cx = cx + 1) for (k = 0; k < 4; k = k + 1) begin"
-echo "    #(cx*T + T/2 + k*T/4 + T/20 - \$time);"
-printf '    $display("exit %%0d %%0d'; for g in $exits; do printf ' %s=%%b' $g; done; printf '", cx, k'
-for g in $exits; do printf ', x_%s' $g; done; echo ');'
-echo "  end"
-echo "  #(T); \$finish;"
-echo "end"
-echo "endmodule"
-} > tb.v
-iverilog -gspecify -o tb.vvp tb.v $top/views/hp12t.v > iverilog.log 2>&1 && vvp -n tb.vvp > exp.txt 2>>iverilog.log \
-    || { echo "FAIL phase_$corner: Verilog pipeline did not run (${d#$top/}/iverilog.log)"; exit 0; }
-
-# ---- the ngspice deck ---------------------------------------------------------------------
-pwl() {   # pwl BITS SWITCH_FRACTION: 0/1 per cycle, switching at c*T + frac*T
-    local bits=$1 f=$2 s="0 0" v c
-    for ((c = 0; c < ${#bits}; c++)); do
-        v=${bits:c:1}; s+=" $(awk -v c=$c -v f=$f -v T=$T 'BEGIN{print (c+f)*T}')n $([ $c = 0 ] && echo 0 || echo ${bits:c-1:1})"
-        s+=" $(awk -v c=$c -v f=$f -v T=$T 'BEGIN{print (c+f)*T + 0.1}')n $v"
-    done
-    echo "$s"
-}
-static_a=0${bits_a}                     # s2d input: cycle c carries the code of cycle c-1
+declare -A gin=() grp=() ing=()
+for g in $gates; do gin[$g]=$(ninputs $g); grp[$g]=$(group $g); ing[${grp[$g]}]+="$g "; done
+[ -n "$exits" ] && ing[2]+=""    # d2s_1 alone still needs the 2-input circuit
+groups=$(printf '%s\n' "${!ing[@]}" | sort -n)
+# by input count, so the gates of release 1 keep their places and with them their loads
+gates=$(for k in $groups; do echo ${ing[$k]}; done)
+if [ -z "$only_pex" ]; then for g in $gates $exits; do
+    got=$(grep -m1 -i "^\.subckt hp12t__$g " $(pex $g) | cut -d' ' -f3-); want=$(ports $g)
+    [ "$got" = "$want" ] || { echo "FAIL phase_$corner hp12t__$g: netlist ports '$got', Verilog header '$want'"; exit 0; }
+done; fi
+# de Bruijn B(2^n, 2) plus wrap: the Lyndon words of length 1 and 2 in order, then code 0
+debruijn() { awk -v k=$((1 << $1)) 'BEGIN{for (a = 0; a < k; a++) {s = s a " "; for (b = a + 1; b < k; b++) s = s a " " b " "} print s 0}'; }
+# bits BITNO CODES...: input BITNO's value per cycle as a 0/1 string
+bits() { local i=$1 s= c; shift; for c; do s+=$((c >> i & 1)); done; echo $s; }
 cap() { awk -v s=$1 'BEGIN{srand(s); printf "%.2f", 10*rand()}'; }
+declare -A load=()
+i=0; for g in $gates; do i=$((i+1)); load[$g]="$(cap $((SEED + 2*i))) $(cap $((SEED + 2*i + 1)))"; done
+
+# ---- expected values: the same pipeline on the Verilog models, one testbench per input count --
+tb() {   # tb GROUP
+    local k=$1 n=${#seq[@]} g i p q
+    echo '`timescale 1ps/1ps'
+    echo "module tb; localparam T = $Tp; integer ci, ch, cx, k;"
+    echo "reg pc0 = 0, pc1 = 0, pc2 = 0, pc3 = 0, st = 0;"
+    for ((i = 0; i < k; i++)); do
+        echo "reg [0:$((n-1))] v$i = $n'b$(bits $i "${seq[@]}"); reg s$i = 0;"
+        echo "wire i$i = s$i & pc3, i${i}n = !s$i & pc3; wire d$i, d${i}n;"
+        echo "hp12t__adbuf_1 dr$i (.A(i$i), .A_N(i${i}n), .PC(pc0), .X(d$i), .X_N(d${i}n));"
+    done
+    for g in ${ing[$k]}; do
+        case $g in
+            s2d*) echo "wire x_$g, xn_$g; hp12t__$g u_$g (.A(st), .PC(pc1), .X(x_$g), .X_N(xn_$g));" ;;
+            *) i=0; q=; for p in $(pins $g); do [[ $p == *_N ]] && continue; q+=".$p(d$i), .${p}_N(d${i}n), "; i=$((i+1)); done
+               echo "wire x_$g, xn_$g; hp12t__$g u_$g ($q.PC(pc1), .X(x_$g), .X_N(xn_$g));" ;;
+        esac
+    done
+    [ $k = 2 ] && for g in $exits; do echo "wire x_$g; hp12t__$g u_$g (.A(d0), .A_N(d0n), .X(x_$g));"; done
+    # PCk is 1 between the 50% points of its ramps: (k/4 + 1/8)T to (k/4 + 5/8)T
+    for i in 0 1 2 3; do echo "initial begin #($i*T/4 + T/8); forever begin pc$i = 1; #(T/2); pc$i = 0; #(T/2); end end"; done
+    echo "initial for (ci = 0; ci < $((n + 2)); ci = ci + 1) begin"
+    [ $k = 2 ] && echo "  #(ci*T + T/20 - \$time) if (ci >= 1 && ci <= $n) st = v0[ci-1];"
+    printf '  #(ci*T + T*6/10 - $time) if (ci < %d) begin' $n; for ((i = 0; i < k; i++)); do printf ' s%d = v%d[ci];' $i $i; done; echo " end"
+    echo "end"
+    echo "initial begin"
+    echo "  for (ch = 1; ch <= $n; ch = ch + 1) begin"
+    echo "    #(ch*T + 5*T/8 - \$time);"
+    printf '    $display("hold %%0d'; for g in ${ing[$k]}; do printf ' %s=%%b%%b' $g; done; printf '", ch'
+    for g in ${ing[$k]}; do printf ', x_%s, xn_%s' $g $g; done; echo ');'
+    echo "    #((ch+1)*T + T/4 - T/20 - \$time);"
+    printf '    $display("resid %%0d'; for g in ${ing[$k]}; do printf ' %s=%%b%%b' $g; done; printf '", ch'
+    for g in ${ing[$k]}; do printf ', x_%s, xn_%s' $g $g; done; echo ');'
+    echo "  end"
+    echo "end"
+    echo "initial begin"
+    if [ $k = 2 ] && [ -n "$exits" ]; then
+        echo "  for (cx = 1; cx <= $n; cx = cx + 1) for (k = 0; k < 4; k = k + 1) begin"
+        echo "    #(cx*T + T/2 + k*T/4 + T/20 - \$time);"
+        printf '    $display("exit %%0d %%0d'; for g in $exits; do printf ' %s=%%b' $g; done; printf '", cx, k'
+        for g in $exits; do printf ', x_%s' $g; done; echo ');'
+        echo "  end"
+    fi
+    echo "  #($((n + 2))*T - \$time); \$finish;"
+    echo "end"
+    echo "endmodule"
+}
+for k in $groups; do
+    seq=($(debruijn $k))
+    tb $k > tb_$k.v
+    iverilog -gspecify -o tb_$k.vvp tb_$k.v $top/views/hp12t.v >> iverilog.log 2>&1 && vvp -n tb_$k.vvp > exp_$k.txt 2>>iverilog.log \
+        || { echo "FAIL phase_$corner: Verilog pipeline did not run (${d#$top/}/iverilog.log)"; exit 0; }
+done
+
+# ---- the ngspice deck: one circuit per input count, sourced in turn by phase.cir ------------
+pwl() {   # pwl BITS SWITCH_PS: 0/1 per cycle, switching at c*T + SWITCH_PS, one line a cycle
+    awk -v b=$1 -v f=$2 -v T=$Tp 'BEGIN{printf "PWL(0 0"; for (c = 0; c < length(b); c++)
+        printf "\n+ %dp %s %dp %s", c*T + f, (c ? substr(b, c, 1) : 0), c*T + f + 100, substr(b, c + 1, 1); print ")"}'
+}
+circuit() {   # circuit GROUP
+    local k=$1 g i ins
+    echo "* 2N-2N2P phase bench, corner $corner, $k-input gates"
+    echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+    echo ".include $top/build/ext/hp12t__adbuf_1.pex.spice"
+    for g in ${ing[$k]} $([ $k = 2 ] && echo $exits); do [ "$g" = adbuf_1 ] && [ -z "$only_pex" ] || echo ".include $(pex $g)"; done
+    echo ".temp $temp"
+    echo ".option gmin=1e-15"
+    echo ".param VPC=$vpc T=${T}n"
+    for i in 0 1 2 3; do echo "VPC$i pc$i 0 PULSE(0 {VPC} {$i*T/4} {T/4} {T/4} {T/4} {T})"; done
+    echo "VPWR vpwr 0 {VPC}"
+    for ((i = 0; i < k; i++)); do
+        echo "Vs$i s$i 0 $(pwl $(bits $i "${seq[@]}") $((Tp * 6 / 10)))"
+        echo "Bi$i i$i 0 V = v(s$i) * v(pc3)"
+        echo "Bi${i}n i${i}n 0 V = (1 - v(s$i)) * v(pc3)"
+        echo "Xd$i i$i i${i}n pc0 d$i d${i}n 0 vpwr vpwr 0 hp12t__adbuf_1"
+        echo "Cd$i d$i 0 3f"
+        echo "Cd${i}n d${i}n 0 3f"
+    done
+    if [ $k = 2 ]; then   # s2d input: cycle c carries the code of cycle c-1
+        echo "Vst st0 0 $(pwl 0$(bits 0 "${seq[@]}") $((Tp / 20)))"
+        echo "Bst st 0 V = v(st0) * $vpc"
+    fi
+    for g in ${ing[$k]}; do
+        read cx cxn <<< "${load[$g]}"
+        echo "* $g loads X ${cx} fF, X_N ${cxn} fF (seed $SEED); copy e_ has no disturbance"
+        ins=st; [ $g = s2d_1 ] || { ins=; for ((i = 0; i < ${gin[$g]}; i++)); do ins+="d$i d${i}n "; done; }
+        for copy in "" e_; do
+            echo "Vm_$copy$g pc1 pc1_$copy$g 0"
+            echo "X_$copy$g $ins pc1_$copy$g x_$copy$g xn_$copy$g 0 vpwr vpwr 0 $(sub $g)"
+            echo "C_x_$copy$g x_$copy$g 0 ${cx}f"
+            echo "C_xn_$copy$g xn_$copy$g 0 ${cxn}f"
+        done
+        # 10 uA into each rail in the last sixteenth of every hold, when the inputs have fallen
+        echo "I_x_$g 0 x_$g PULSE(0 ${IDIST}u {11*T/16} 10p 10p {T/16 - 20p} {T})"
+        echo "I_xn_$g 0 xn_$g PULSE(0 ${IDIST}u {11*T/16} 10p 10p {T/16 - 20p} {T})"
+    done
+    [ $k = 2 ] && for g in $exits; do
+        echo "X_$g d0 d0n x_$g 0 vpwr vpwr 0 $(sub $g)"
+        echo "C_x_$g x_$g 0 $(cap $SEED)f"
+    done
+    echo ".end"
+}
+half=$(awk -v v=$vpc 'BEGIN{print v/2}')
+measures() {   # measures GROUP: tran and every measurement of that circuit
+    local k=$1 n=${#seq[@]} c g r th tl tf tr te0 te1 first1 reset_cyc bits_a
+    echo "tran $([ $k = 2 ] && echo 20p || echo 100p) $(((n + 2) * T))n"
+    if [ $k = 2 ]; then
+        # exit cell: first set (first rise of d0) and first reset (the rise of d0n that follows it)
+        # (code k of the sequence reaches the driver outputs in cycle k+1)
+        bits_a=$(bits 0 "${seq[@]}")
+        first1=$(expr index "$bits_a" 1); reset_cyc=$(awk -v b=$bits_a -v f=$first1 'BEGIN{for(i=f+1;i<=length(b);i++) if(substr(b,i,1)=="0"){print i; exit}}')
+        for g in $exits; do
+            echo "meas tran s_$g trig v(d0) val=$half rise=1 targ v(x_$g) val=$half rise=1"
+            echo "meas tran z_$g trig v(d0n) val=$half td=$((reset_cyc * T))n rise=1 targ v(x_$g) val=$half td=$((reset_cyc * T))n fall=1"
+        done
+    fi
+    for g in ${ing[$k]}; do echo "let p_$g = v(pc1) * i(Vm_e_$g)"; done
+    for ((c = 1; c <= n; c++)); do
+        th=$((c*Tp + 5*Tp/8)); tl=$((c*Tp + 3*Tp/4 - 100)); tf=$((c*Tp + 3*Tp/4))
+        tr=$(((c+1)*Tp + Tp/4 - Tp/20)); te0=$((c*Tp + Tp/4)); te1=$(((c+1)*Tp + Tp/4))
+        for g in ${ing[$k]}; do
+            for r in x xn; do
+                echo "meas tran h_${g}_${r}_$c find v(${r}_$g) at=${th}p"
+                echo "meas tran l_${g}_${r}_$c find v(${r}_$g) at=${tl}p"
+                echo "meas tran r_${g}_${r}_$c find v(${r}_$g) at=${tr}p"
+            done
+            # times on the rail that the model raises in this cycle
+            r=$(awk -v c=$c -v g=$g '$1 == "hold" && $2 == c {for (i = 3; i <= NF; i++) if (index($i, g "=") == 1) print (substr($i, length(g) + 2, 1) == 1 ? "x" : "xn")}' exp_$k.txt)
+            echo "meas tran f_${g}_$c trig v(pc1) val=$half td=${tf}p fall=1 targ v(${r}_e_$g) val=$half td=${tf}p fall=1"
+            echo "meas tran t_${g}_$c trig v(pc1) val=$half td=${te0}p rise=1 targ v(${r}_e_$g) val=$half td=${te0}p rise=1"
+            echo "meas tran e_${g}_$c integ p_$g from=${te0}p to=${te1}p"
+        done
+        [ $k = 2 ] && for g in $exits; do
+            for i in 0 1 2 3; do echo "meas tran q_${g}_${c}_$i find v(x_$g) at=$((c*Tp + Tp/2 + i*Tp/4 + Tp/20))p"; done
+        done
+    done
+    echo "destroy all"
+    echo "remcirc"
+}
 {
-echo "* 2N-2N2P phase bench, corner $corner"
-echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-echo ".include $top/build/ext/hp12t__adbuf_1.pex.spice"
-for g in $gates $exits; do [ "$g" = adbuf_1 ] && [ -z "$only_pex" ] || echo ".include $(pex $g)"; done
-echo ".temp $temp"
-echo ".option gmin=1e-15"
-echo ".param VPC=$vpc T=${T}n"
-for k in 0 1 2 3; do echo "VPC$k pc$k 0 PULSE(0 {VPC} {$k*T/4} {T/4} {T/4} {T/4} {T})"; done
-echo "VPWR vpwr 0 {VPC}"
-echo "Vsa sa 0 PWL($(pwl $bits_a 0.6))"
-echo "Vsb sb 0 PWL($(pwl $bits_b 0.6))"
-echo "Bia ia 0 V = v(sa) * v(pc3)"
-echo "Bian ian 0 V = (1 - v(sa)) * v(pc3)"
-echo "Bib ib 0 V = v(sb) * v(pc3)"
-echo "Bibn ibn 0 V = (1 - v(sb)) * v(pc3)"
-echo "Xda ia ian pc0 a an 0 vpwr vpwr 0 hp12t__adbuf_1"
-echo "Xdb ib ibn pc0 b bn 0 vpwr vpwr 0 hp12t__adbuf_1"
-echo "Cda a 0 3f"
-echo "Cdan an 0 3f"
-echo "Cdb b 0 3f"
-echo "Cdbn bn 0 3f"
-echo "Vst st0 0 PWL($(pwl $static_a 0.05))"
-echo "Bst st 0 V = v(st0) * $vpc"
-i=0
-for g in $gates; do
-    i=$((i+1))
-    cx=$(cap $((SEED + 2*i))); cxn=$(cap $((SEED + 2*i + 1)))
-    echo "* $g loads X ${cx} fF, X_N ${cxn} fF (seed $SEED); copy e_ has no disturbance"
-    for copy in "" e_; do
-        ins="a an b bn"; case $g in s2d*) ins=st;; adbuf*) ins="a an";; esac
-        echo "Vm_$copy$g pc1 pc1_$copy$g 0"
-        echo "X_$copy$g $ins pc1_$copy$g x_$copy$g xn_$copy$g 0 vpwr vpwr 0 $(sub $g)"
-        echo "C_x_$copy$g x_$copy$g 0 ${cx}f"
-        echo "C_xn_$copy$g xn_$copy$g 0 ${cxn}f"
-    done
-    # 10 uA into each rail in the last sixteenth of every hold, when the inputs have fallen
-    echo "I_x_$g 0 x_$g PULSE(0 ${IDIST}u {11*T/16} 10p 10p {T/16 - 20p} {T})"
-    echo "I_xn_$g 0 xn_$g PULSE(0 ${IDIST}u {11*T/16} 10p 10p {T/16 - 20p} {T})"
-done
-for g in $exits; do
-    echo "X_$g a an x_$g 0 vpwr vpwr 0 $(sub $g)"
-    echo "C_x_$g x_$g 0 $(cap $SEED)f"
-done
+echo "* 2N-2N2P phase bench, corner $corner: the circuits g<inputs>.cir one after another"
 echo ".control"
-echo "tran 20p $((ncyc * T))n"
-# exit cell: first set (first rise of a) and first reset (the rise of an that follows it)
-# (code k of the sequence reaches the driver outputs in cycle k+1)
-first1=$(expr index "$bits_a" 1); reset_cyc=$(awk -v b=$bits_a -v f=$first1 'BEGIN{for(i=f+1;i<=length(b);i++) if(substr(b,i,1)=="0"){print i; exit}}')
-for g in $exits; do
-    echo "meas tran s_$g trig v(a) val=$(awk -v v=$vpc 'BEGIN{print v/2}') rise=1 targ v(x_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') rise=1"
-    echo "meas tran z_$g trig v(an) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=$((reset_cyc * T))n rise=1 targ v(x_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=$((reset_cyc * T))n fall=1"
-done
-for ((c = 1; c <= n; c++)); do
-    th=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + 5*T/8}')
-    tl=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + 3*T/4 - 0.1}')
-    tf=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + 3*T/4}')
-    tr=$(awk -v c=$c -v T=$T 'BEGIN{print (c+1)*T + T/4 - T/20}')
-    te0=$(awk -v c=$c -v T=$T 'BEGIN{print c*T + T/4}')
-    te1=$(awk -v c=$c -v T=$T 'BEGIN{print (c+1)*T + T/4}')
-    for g in $gates; do
-        for r in x xn; do
-            echo "meas tran h_${g}_${r}_$c find v(${r}_$g) at=${th}n"
-            echo "meas tran l_${g}_${r}_$c find v(${r}_$g) at=${tl}n"
-            echo "meas tran r_${g}_${r}_$c find v(${r}_$g) at=${tr}n"
-            echo "meas tran f_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1 targ v(${r}_e_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${tf}n fall=1"
-            echo "meas tran t_${g}_${r}_$c trig v(pc1) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1 targ v(${r}_e_$g) val=$(awk -v v=$vpc 'BEGIN{print v/2}') td=${te0}n rise=1"
-        done
-        echo "let p_$g = v(pc1) * i(Vm_e_$g)"
-        echo "meas tran e_${g}_$c integ p_$g from=${te0}n to=${te1}n"
-    done
-    for g in $exits; do
-        for k in 0 1 2 3; do
-            echo "meas tran q_${g}_${c}_$k find v(x_$g) at=$(awk -v c=$c -v k=$k -v T=$T 'BEGIN{print c*T + T/2 + k*T/4 + T/20}')n"
-        done
-    done
+for k in $groups; do
+    seq=($(debruijn $k))
+    circuit $k > g$k.cir
+    echo "source g$k.cir"
+    measures $k
 done
 echo "quit"
 echo ".endc"
 echo ".end"
 } > phase.cir
 t0=$(date +%s); ngspice -b phase.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
-source $top/bench/meas.sh
-[ -n "$(grep -m1 -i '^h_' ngspice.log)" ] || { echo "FAIL phase_$corner: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
+# every "name = value" once, for the judges below
+awk '{i = index($0, "="); if (!i) next; n = substr($0, 1, i - 1); gsub(/ /, "", n); split(substr($0, i + 1), q, " ")
+      n = tolower(n); if (n ~ /^[a-z][a-z0-9_]*$/) print n, q[1]}' ngspice.log > meas.txt
+m() { awk -v k="$1" '$1 == k {print $2; exit}' meas.txt; }
+grep -q -E '^[hq]_' meas.txt || { echo "FAIL phase_$corner: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
 
 # ---- judge every cycle and write the table ---------------------------------------------------
 mkdir -p $top/build/reports; rep=$top/build/reports/phase_${corner}.md
@@ -197,45 +250,46 @@ echo "# 2N-2N2P phase proof, corner $corner (PC amplitude $vpc V, $temp C, T = $
 echo
 echo "Made by \`bench/phase.sh $corner\` (run by \`make check\`) on extracted netlists with parasitics;"
 echo "ngspice session ${secs} s. Loads: seeded random 0..10 fF per rail (seed $SEED, values in"
-echo "build/bench/phase_$corner/phase.cir). Swing = lowest high rail at mid-hold over all cycles;"
+echo "build/bench/phase_$corner/g*.cir). Swing = lowest high rail at mid-hold over all cycles;"
 echo "low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end"
 echo "of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
 that rail's falling 50%, means over cycles; energy from"
-echo "PC1 over one period per input code (mean over the cycles of that code)."
+echo "PC1 over one period per input code (mean over the cycles of that code; the code is an integer"
+echo "whose bit i is input i in port order, A or A1 = bit 0)."
 echo
 echo "| cell | swing (V, % PC) | low in hold (V) | residual (V) | t_rise (ns) | t_fall (ns) | energy per code (fJ) |"
 echo "|---|---|---|---|---|---|---|"
 } > $rep
 for g in $gates; do
-    bad=; swing=9; low=0; res=0; tsum=0; tn=0; fsum=0; fn=0
-    declare -A esum=() ecnt=()
-    for ((c = 1; c <= n; c++)); do
-        exp_h=$(awk -v c=$c -v g=$g '$1=="hold" && $2==c {for(i=3;i<=NF;i++){split($i,p,"="); if(p[1]==g) print p[2]}}' exp.txt)
-        exp_r=$(awk -v c=$c -v g=$g '$1=="resid" && $2==c {for(i=3;i<=NF;i++){split($i,p,"="); if(p[1]==g) print p[2]}}' exp.txt)
-        hx=$(m h_${g}_x_$c); hxn=$(m h_${g}_xn_$c); rx=$(m r_${g}_x_$c); rxn=$(m r_${g}_xn_$c)
-        lx=$(m l_${g}_x_$c); lxn=$(m l_${g}_xn_$c)
-        [ -n "$hx" ] && [ -n "$hxn" ] && [ -n "$rx" ] && [ -n "$rxn" ] && [ -n "$lx" ] && [ -n "$lxn" ] \
-            || { bad+=" cycle $c: no measurement;"; continue; }
-        got=$(awk -v a=$hx -v b=$hxn -v v=$vpc 'BEGIN{printf "%d%d", (a>v/2), (b>v/2)}')
-        [ "$got" = "$exp_h" ] || bad+=" cycle $c: hold X/X_N=$got model $exp_h;"
-        [ "$exp_r" = 00 ] || bad+=" cycle $c: model not reset ($exp_r);"
-        read hi lo <<< "$(awk -v a=$hx -v b=$hxn -v la=$lx -v lb=$lxn 'BEGIN{print (a>b?a:b), (a>b?lb:la)}')"
-        awk -v h=$hi -v v=$vpc 'BEGIN{exit !(h >= 0.95*v)}' || bad+=" cycle $c: high rail $hi V < 95%;"
-        awk -v l=$lo -v v=$vpc 'BEGIN{exit !(l <= 0.10*v)}' || bad+=" cycle $c: low rail $lo V > 10% (floats in hold?);"
-        for r in $rx $rxn; do awk -v r=$r -v b=$RESIDUAL 'BEGIN{exit !(r <= b)}' || bad+=" cycle $c: residual $r V > $RESIDUAL V;"; done
-        swing=$(awk -v a=$swing -v h=$hi 'BEGIN{print (h<a?h:a)}'); low=$(awk -v a=$low -v l=$lo 'BEGIN{print (l>a?l:a)}')
-        res=$(awk -v a=$res -v x=$rx -v y=$rxn 'BEGIN{m=(x>y?x:y); print (m>a?m:a)}')
-        rr=$([ "${got:0:1}" = 1 ] && echo x || echo xn); tr=$(m t_${g}_${rr}_$c)
-        [ -n "$tr" ] && { tsum=$(awk -v a=$tsum -v b=$tr 'BEGIN{print a+b}'); tn=$((tn+1)); }
-        tf=$(m f_${g}_${rr}_$c)
-        [ -n "$tf" ] && { fsum=$(awk -v a=$fsum -v b=$tf 'BEGIN{print a+b}'); fn=$((fn+1)); }
-        code=$(( seq[c-1] )); [ $(ninputs $g) = 1 ] && code=$((code & 1))
-        esum[$code]=$(awk -v a=${esum[$code]:-0} -v b=$(m e_${g}_$c) 'BEGIN{print a+b}'); ecnt[$code]=$(( ${ecnt[$code]:-0} + 1 ))
-    done
-    en=; for code in $(echo "${!esum[@]}" | tr ' ' '\n' | sort -n); do
-        en+="$code: $(awk -v s=${esum[$code]} -v k=${ecnt[$code]} 'BEGIN{printf "%.2f", s/k*1e15}') "; done
-    trise=$(awk -v s=$tsum -v k=$tn 'BEGIN{printf "%.3f", k ? s/k*1e9 : -1}')
-    tfall=$(awk -v s=$fsum -v k=$fn 'BEGIN{printf "%.3f", k ? s/k*1e9 : -1}')
+    k=${grp[$g]}; seq=($(debruijn $k)); n=${#seq[@]}
+    # one awk judges all cycles: SWING LOW RES T_RISE T_FALL ENERGY|BAD
+    IFS='|' read -r vals bad <<< "$(awk -v g=$g -v n=$n -v v=$vpc -v b=$RESIDUAL -v seq="${seq[*]}" -v ni=${gin[$g]} '
+        FILENAME == "meas.txt" {M[$1] = $2; next}
+        $1 == "hold" || $1 == "resid" {for (i = 3; i <= NF; i++) if (index($i, g "=") == 1) E[$1, $2] = substr($i, length(g) + 2)}
+        function has(k) {return (k in M)}
+        END {
+            split(seq, s, " "); swing = 9; low = 0; res = 0
+            for (c = 1; c <= n; c++) {
+                p = g "_x_" c; q = g "_xn_" c
+                if (!(has("h_" p) && has("h_" q) && has("l_" p) && has("l_" q) && has("r_" p) && has("r_" q))) {bad = bad " cycle " c ": no measurement;"; continue}
+                hx = M["h_" p]; hxn = M["h_" q]; rx = M["r_" p]; rxn = M["r_" q]
+                got = (hx > v/2) "" (hxn > v/2)
+                if (got != E["hold", c]) bad = bad " cycle " c ": hold X/X_N=" got " model " E["hold", c] ";"
+                if (E["resid", c] != "00") bad = bad " cycle " c ": model not reset (" E["resid", c] ");"
+                hi = hx > hxn ? hx : hxn; lo = hx > hxn ? M["l_" q] : M["l_" p]
+                if (hi < 0.95*v) bad = bad " cycle " c ": high rail " hi " V < 95%;"
+                if (lo > 0.10*v) bad = bad " cycle " c ": low rail " lo " V > 10% (floats in hold?);"
+                if (rx > b) bad = bad " cycle " c ": residual " rx " V > " b " V;"
+                if (rxn > b) bad = bad " cycle " c ": residual " rxn " V > " b " V;"
+                if (hi < swing) swing = hi; if (lo > low) low = lo; if (rx > res) res = rx; if (rxn > res) res = rxn
+                if (has("t_" g "_" c)) {ts += M["t_" g "_" c]; tn++}
+                if (has("f_" g "_" c)) {fs += M["f_" g "_" c]; fn++}
+                code = ni == 1 ? s[c] % 2 : s[c]; es[code] += M["e_" g "_" c]; ec[code]++
+            }
+            for (code = 0; code < 16; code++) if (code in ec) en = en sprintf("%d: %.2f ", code, es[code]/ec[code]*1e15)
+            printf "%.3f %.3f %.3f %.3f %.3f %s|%s\n", swing, low, res, tn ? ts/tn*1e9 : -1, fn ? fs/fn*1e9 : -1, en, bad
+        }' meas.txt exp_$k.txt)"
+    read swing low res trise tfall en <<< "$vals"
     # typical corner: the Verilog specify (PC => X) = (rise, fall) must be within 10% of these
     if [ $corner = tt ] && [ -z "$only" ]; then
         spec=$(awk -v m="hp12t__$g" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n 's/.*(PC => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
@@ -243,17 +297,17 @@ for g in $gates; do
             a[1]/1000 <= 1.1*r && a[1]/1000 >= 0.9*r && a[2]/1000 <= 1.1*f && a[2]/1000 >= 0.9*f)}' \
             || bad+=" Verilog specify (PC => X) = ($spec) ps, simulated rise $trise ns fall $tfall ns (over 10%);"
     fi
-    printf '| %s | %.3f (%.1f%%) | %.3f | %.3f | %s | %s | %s|\n' hp12t__$g $swing $(awk -v s=$swing -v v=$vpc 'BEGIN{print 100*s/v}') $low $res $trise $tfall "$en" >> $rep
+    printf '| %s | %.3f (%.1f%%) | %.3f | %.3f | %s | %s | %s |\n' hp12t__$g $swing $(awk -v s=$swing -v v=$vpc 'BEGIN{print 100*s/v}') $low $res $trise $tfall "$en" >> $rep
     if [ -z "$bad" ]; then echo "PASS phase_$corner hp12t__$g $n cycles: swing $swing V, low $low V, residual $res V, t_rise $trise ns, t_fall $tfall ns"
     else echo "FAIL phase_$corner hp12t__$g:${bad:0:400}"; fi
-    unset esum ecnt
 done
+seq=($(debruijn 2)); n=${#seq[@]}
 for g in $exits; do
     bad=
     while read -r _ c k rest; do
         e=${rest#*=}; v=$(m q_${g}_${c}_$k)
         awk -v v=$v -v e=$e -v d=$vpc 'BEGIN{exit !(v != "" && (e==1 ? v>=0.9*d : v<=0.1*d))}' || bad+=" cycle $c point $k: X=$v model $e;"
-    done < <(grep '^exit' exp.txt)
+    done < <(grep '^exit' exp_2.txt)
     ts=$(awk -v x=$(m s_$g) 'BEGIN{printf "%.3f", x*1e9}'); tz=$(awk -v x=$(m z_$g) 'BEGIN{printf "%.3f", x*1e9}')
     if [ $corner = tt ] && [ -z "$only" ]; then
         spec=$(awk -v m="hp12t__$g" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n 's/.*(A => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')

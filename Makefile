@@ -129,9 +129,14 @@ views: all
 # Copy the reports that `make check` wrote under build/reports into reports/ (the S-box's
 # pieces are assembled into one reports/sbox.md first).
 REPORTS := signoff block sbox $(CORNERS:%=sta_%) phase_tt phase_ss phase_fs
+# Then the reported-only benches (energy per code and code pair, the kit beside it) and the
+# datasheets, which read them and the committed views.
 reports:
 	@tests/sbox_report.sh
 	@for r in $(REPORTS); do cp $(B)/reports/$$r.md reports/ || exit 1; echo "copied reports/$$r.md"; done
+	@JOBS=$(shell nproc) bench/energy.sh && bench/kit_energy.sh
+	@cp $(B)/reports/energy.md $(B)/reports/kit_energy.md reports/
+	@tclsh bench/datasheets.tcl reports/datasheets
 
 clean:
 	rm -rf $(B)

@@ -1,7 +1,8 @@
 # Print one Liberty table entry:
-#   tclsh tests/libval.tcl LIB CELL PIN RELATED_PIN TABLE ROW COL   (ROW, COL from 0)
-# The first timing group of PIN with related_pin RELATED_PIN that has TABLE is used.
-lassign $argv lib cell pin rel table row col
+#   tclsh tests/libval.tcl LIB CELL PIN RELATED_PIN TABLE ROW COL [TIMING_TYPE]  (ROW, COL from 0)
+# The first timing group of PIN with related_pin RELATED_PIN (and timing_type TIMING_TYPE,
+# if given) that has TABLE is used.
+lassign $argv lib cell pin rel table row col ttype
 set f [open $lib]; set t [read $f]; close $f
 set ob "\{"; set cb "\}"
 set re_cell "cell \\($cell\\) \\$ob\(.*?\)\n    \\$cb"
@@ -12,6 +13,7 @@ if {![regexp $re_cell $t -> body]} { puts stderr "no cell $cell in $lib"; exit 1
 if {![regexp $re_pin $body -> pbody]} { puts stderr "no pin $pin in $cell"; exit 1 }
 foreach tg [regexp -all -inline $re_timing $pbody] {
     if {![string match "*related_pin : \"$rel\"*" $tg]} continue
+    if {$ttype ne "" && ![string match "*timing_type : $ttype;*" $tg]} continue
     if {![regexp $re_table $tg -> vals]} continue
     set rows [regexp -all -inline {"[^"]*"} $vals]
     puts [string trim [lindex [split [string trim [lindex $rows $row] \"] ,] $col]]

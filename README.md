@@ -16,7 +16,8 @@ sensor tag whose crypto core must leak little through its supply. Library `hp12t
 beside it under `build/`). `make views` copies regenerated LEF, Liberty and the library CDL into
 `views/` after a deliberate change;
 `make reports` copies the reports that `make check` wrote under `build/reports/` into
-`reports/` (`make check` itself never writes a committed file). With a subset of `CELLS`,
+`reports/`, and runs the reported-only benches (energy per code, the kit beside it) and the
+datasheet generator into `reports/` (`make check` itself never writes a committed file). With a subset of `CELLS`,
 only the per-cell checks run, and `make check` says so in one line.
 `tests/runtime.sh` measures both commands at -j2 and -j$(nproc) into `reports/runtime.md`.
 
@@ -33,6 +34,10 @@ only the per-cell checks run, and `make check` says so in one line.
 | `hp12t__adbuf_1` (`_lvt_1`) | 2N-2N2P buffer/inverter: X = A, X_N = !A on PC | 4N+2P |
 | `hp12t__adand2_1` (`_lvt_1`) | 2N-2N2P AND2/NAND2 | 6N+2P |
 | `hp12t__ador2_1` | 2N-2N2P OR2/NOR2 | 6N+2P |
+| `hp12t__adand3_1`, `hp12t__ador3_1` | 2N-2N2P AND3/NAND3, OR3/NOR3 | 8N+2P |
+| `hp12t__ada21o_1`, `hp12t__ado21a_1` | 2N-2N2P AO21/AOI21: X = (A1&A2)\|B1; OA21/OAI21: X = (A1\|A2)&B1 | 8N+2P |
+| `hp12t__ada22o_1`, `hp12t__ado22a_1` | 2N-2N2P AO22/AOI22, OA22/OAI22 (inputs A1, A2, B1, B2) | 10N+2P |
+| `hp12t__ada211o_1` | 2N-2N2P AO211/AOI211: X = (A1&A2)\|B1\|C1 | 10N+2P |
 | `hp12t__s2d_1` | entry: static A -> dual rail on PC; transparent while PC is high, so A may change only in PC's wait | 5N+3P |
 | `hp12t__d2s_1` | exit: dual rail -> static X held in all phases | 5N+3P |
 
@@ -43,7 +48,9 @@ moves static inputs in PC0's wait.
 
 2N-2N2P gates: latch pfets (pfet_01v8, or pfet_01v8_lvt at L = 0.35 µm in `_lvt_` cells) from PC
 to X/X_N, cross-coupled nfets to VGND, the function's nfet network discharging X_N and its
-complement's discharging X. Pins A, A_N, B, B_N, PC, X, X_N, VGND, VPWR, VPB, VNB; PC is a pin
+complement's discharging X. Every gate gives the function on X and its complement on X_N, so it
+is both the AND-type and the inverting gate. Pins: the inputs (A, B, C or A1, A2, B1, B2, C1),
+each with its complement rail `_N`, then PC, X, X_N, VGND, VPWR, VPB, VNB; PC is a pin
 on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 
 ## Where things are
@@ -54,6 +61,8 @@ on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 | layout procedures: gencell devices, li1 lanes, met1 tracks, pins, frame | `tcl/hp12t.tcl` |
 | one cell: layout source and hand-written CDL side by side | `cells/hp12t__<cell>.tcl`, `.cdl` |
 | benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
+| energy per code and code pair, X/X_N balance; the kit gates beside them (`make reports`) | `bench/energy.sh`, `bench/kit_energy.sh` → `reports/energy.md`, `reports/kit_energy.md` |
+| datasheet of every 2N-2N2P gate (function, pins, area, layout picture, Liberty timing, balance, energy, kit rows) | `bench/datasheets.tcl` → `reports/datasheets/` (index `README.md`) |
 | LEF (cells, SITE), Liberty per corner, Verilog (power pins under `USE_POWER_PINS`), library CDL | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v`, `views/hp12t.cdl` |
 | S-box netlist, truth table, its benches and report | `block/sbox/present_sbox.v`, `tests/cases/present_sbox.txt`, `bench/sbox_spice.sh`, `bench/kit_sbox.sh`, `reports/sbox.md` |
 | block flow (OpenROAD, one Tcl file a step), merge, block DRC/LVS scripts | `block/run.tcl` → `floorplan`, `tapcell`, `pdn`, `place`, `route`, `sta`, `write`; `block/merge.py`, `block/drc_magic.tcl`, `block/extract.tcl`, `block/lvs.tcl` |
@@ -83,9 +92,10 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
 - KLayout XOR of diff/poly/li1/met1 against every sky130_fd_sc_hd cell; smallest ratio reported.
 - static cells on Magic-extracted netlists with parasitics at tt and ss: inv_1/2/4 and buf_1/2/4 against the
   Verilog model, tie levels under load, decap capacitance; tap continuity in an extracted array.
-- 2N-2N2P phase proof (`bench/phase.sh`, tt and ss, one ngspice session each): real driver
-  stages on the previous phase, seeded random 0..10 fF loads, every code and every pair of
-  codes; logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
+- 2N-2N2P phase proof (`bench/phase.sh`, tt and ss, one ngspice session each): every
+  `hp12t__ad*` gate of the Verilog models, real driver stages on the previous phase, seeded
+  random 0..10 fF loads, every code and every pair of codes (de Bruijn B(2^n,2): 17 cycles for
+  two inputs, 65 for three, 257 for four); logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
   10 µA disturbance, residual <= 0.75 V after reset, t_rise/t_fall against the specify delays.
 - the same phase proof at the fs corner (1.8 V, 25 C). At ff (1.95 V, -40 C) and sf (1.8 V,
   25 C) `bench/phase.sh ff|sf` runs but the standard-Vt latch cells fail the 0.75 V residual
@@ -127,7 +137,8 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
 - planted faults (damaged copies built under `build/faults`): spacing cut, only contact removed,
   cross-coupled nfet contact on X_N removed (floats in hold), LEF pin moved, a Liberty delay
   halved, a kit cell under a library name, pin labels A and B of adand2_1 swapped (the series
-  stack makes the cell asymmetric: LVS), a met1 OBS over an input pin (pin access), a routed
+  stack makes the cell asymmetric: LVS), A1 and B1 swapped inside ada21o_1's layout (LVS and the
+  phase bench's logic check, which wires a damaged copy by its own port names), a met1 OBS over an input pin (pin access), a routed
   met2 wire of the CI block cut (block LVS), a met1 bar at half the spacing rule in the CI block
   (block DRC, both decks); each must be caught by the checks that own it, and the suite names
   which caught it.

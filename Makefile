@@ -59,7 +59,7 @@ $(B)/lib/hp12t_%.lib: bench/char.tcl views/hp12t.v $(GDS)
 R := $(B)/res
 CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor
 LIB_CHECKS := $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
-   $(R)/phase_tt $(R)/phase_ss $(R)/phase_fs $(R)/devcount $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
+   $(R)/phase_tt $(R)/phase_ss $(R)/phase_fs $(R)/devcount $(R)/balance $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
    $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block $(R)/sbox_routed \
    $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/kit_sbox
 
@@ -110,6 +110,8 @@ $(R)/phase_%: $(GDS)
 	@bench/phase.sh $* > $@
 $(R)/devcount: $(GDS)
 	@tclsh tests/devcount.tcl $(filter hp12t__ad%,$(CELLS)) > $@
+$(R)/balance: $(GDS)
+	@tclsh tests/balance.tcl $(filter hp12t__ad%,$(CELLS)) > $@
 $(R)/pipeline: views/hp12t.v tests/pipeline.v tests/cases/pipeline_sta.v
 	@tests/pipeline.sh > $@
 $(R)/lib_%: $(B)/lib/hp12t_%.lib

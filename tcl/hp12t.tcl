@@ -453,8 +453,8 @@ proc hp12t::net_caps {dir} {
 # pin-access reservation there, so the router's rules and reservations still hold: the
 # extension is what the router would have drawn had the net reached those lanes). The
 # length, not a whole number of lanes, is found by bisection on the extracted mismatch
-# until |C(X) - C(X_N)| / max <= tol. A shortfall (no free lanes left) is an error, so a cell
-# never builds silently unbalanced.
+# until |C(X) - C(X_N)| / max <= tol. A shortfall (no free lanes left) keeps the whole
+# extension and builds; tests/balance.tcl then FAILs the cell with its figures.
 proc hp12t::balance_wiring {dir {tol 0.01}} {
     variable C
     lassign [net_caps $dir] cx cxn

@@ -101,6 +101,17 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   25 C) `bench/phase.sh ff|sf` runs but the standard-Vt latch cells fail the 0.75 V residual
   bound (0.75-0.77 V: the rail that was high keeps about |Vtp|, larger there); the lvt
   variants pass. Those two corners are not in the suite until the residual is removed.
+- capacitance balance (`tests/balance.tcl`): for every 2N-2N2P gate the extracted capacitance
+  of X and X_N (sum of the parasitic netlist's capacitors on each node) within 3%. Every gate's
+  build matches them (`hp12t::balance_wiring`: the cell extracts itself and extends the lighter
+  rail's own met1 track line over lanes the router left free, by bisection to 1%). The
+  PC-to-output rise mismatch of issue 9 is reported by `bench/energy.sh` (`reports/energy.md`),
+  not gated: measured as the issue states it (mean over codes, X rising against X_N rising) it is
+  7-36% on the AND/OR-type gates, and it follows the rail's history more than its drive: a
+  rail that rises again starts from the residual charge left by the last reset (about |Vtp|)
+  and rises in about 0.67 ns, a rail that flips takes about 1.1 ns (adand2_1), so the mean
+  weights each rail by how often the function flips it. Widening the series nfets (0.84 to
+  1.68 µm on adand2_1) moved it only from 26% to 24%. Removing the residual is issue 11.
 - device count (`tests/devcount.tcl`): nfets/pfets in CDL, LVS and parasitic netlists equal
   the cost recomputed from the Verilog function (2 per literal + 2N, 2P).
 - Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes.

@@ -106,12 +106,12 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   build matches them (`hp12t::balance_wiring`: the cell extracts itself and extends the lighter
   rail's own met1 track line over lanes the router left free, by bisection to 1%). The
   PC-to-output rise mismatch of issue 9 is reported by `bench/energy.sh` (`reports/energy.md`),
-  not gated: measured as the issue states it (mean over codes, X rising against X_N rising) it is
-  7-36% on the AND/OR-type gates, and it follows the rail's history more than its drive: a
-  rail that rises again starts from the residual charge left by the last reset (about |Vtp|)
-  and rises in about 0.67 ns, a rail that flips takes about 1.1 ns (adand2_1), so the mean
-  weights each rail by how often the function flips it. Widening the series nfets (0.84 to
-  1.68 µm on adand2_1) moved it only from 26% to 24%. Removing the residual is issue 11.
+  not gated: measured as the issue states it (mean over all cycles, X rising against X_N
+  rising) it is far above 5% on the AND/OR-type gates, because it follows the rail's history
+  more than its drive: a rail that rises again starts from the residual charge of the last reset
+  (about |Vtp|) and rises much sooner than one that flips, and the mean weights each rail by how
+  often the function flips it. The report splits the figure by history (flip against flip,
+  repeat against repeat), which compares the two rails' drive. Removing the residual is issue 11.
 - device count (`tests/devcount.tcl`): nfets/pfets in CDL, LVS and parasitic netlists equal
   the cost recomputed from the Verilog function (2 per literal + 2N, 2P).
 - Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes.

@@ -29,14 +29,14 @@ Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on
 | figure | value |
 |---|---|
 | cells (netlist + taps, fillers not counted) | 77 |
-| fillers and decaps placed by the flow | 92 |
+| fillers and decaps placed by the flow | 86 |
 | row utilisation | 73.1% |
 | core area | 2432.333 um² |
-| routed wire length | 2952 um |
+| routed wire length | 3547 um |
 | detailed-route violations | 0 |
 | antenna violations | 0 |
-| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 12.089 ns / 8.871 ns |
-| PC0..PC3 load, pins + extracted wire (pF) | PC0 0.1680 PC1 0.1953 PC2 0.1548 PC3 0.2070  |
+| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 12.066 ns / 8.865 ns |
+| PC0..PC3 load, pins + extracted wire (pF) | PC0 0.1742 PC1 0.1989 PC2 0.1549 PC3 0.2185  |
 
 ```
 PASS block_drc_magic present_sbox: 0 errors
@@ -50,43 +50,43 @@ PASS block_lvs present_sbox: top and 8 cell classes match uniquely
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
 | openroad place | 0.0 |
-| openroad route | 62.3 |
+| openroad route | 125.7 |
 | openroad sta | 0.1 |
 | openroad write | 0.0 |
-| merge (KLayout) | 2.2 |
-| DRC, Magic and KLayout | 7.6 |
-| extraction and LVS | 10.7 |
-| total | 83.1 |
+| merge (KLayout) | 4.9 |
+| DRC, Magic and KLayout | 14.3 |
+| extraction and LVS | 31.6 |
+| total | 176.9 |
 
 ## PRESENT S-box on the routed layout, ngspice, corner tt (1.8 V, 25 C)
 
 Made by `bench/sbox_spice.sh tt` on Magic's flat extraction of
-build/block/present_sbox/present_sbox.gds (562 devices, 2886 capacitors, C only: no wire R).
-ngspice session 159 s, whole script 177 s. Logic at T = 40 ns: 32 of 32 evaluations right
+build/block/present_sbox/present_sbox.gds (578 devices, 3418 capacitors, C only: no wire R).
+ngspice session 708 s, whole script 740 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
-Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.56 ns after it at T = 40 ns,
+Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.68 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
-Frequency sweep (same session): T = 20 ns: 0 of 32 wrong; T = 10 ns: 0 of 32 wrong; T = 5 ns: 0 of 32 wrong; T = 2.5 ns: 0 of 32 wrong; T = 1.25 ns: 22 of 32 wrong; fastest passing T = 2.5 ns.
+Frequency sweep (same session): T = 20 ns: 0 of 32 wrong; T = 10 ns: 0 of 32 wrong; T = 5 ns: 0 of 32 wrong; T = 2.5 ns: 0 of 32 wrong; T = 1.25 ns: 29 of 32 wrong; fastest passing T = 2.5 ns.
 
 Energy per evaluation, PC0..PC3 together, one period from each PC's own rise (entry..L3 of the input,
 L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9):
 
 | T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |
 |---|---|---|---|---|---|---|
-| 40 ns | 210.1 | 376.1 | 271.8 | 0.4413 | 0.2061 | 174.3 |
-| 1000 ns (1 MHz) | 134.5 | 309.2 | 184.4 | 0.5651 | 0.2647 | 3420.2 |
+| 40 ns | 264.9 | 497.2 | 337.7 | 0.4671 | 0.2163 | 167.8 |
+| 1000 ns (1 MHz) | 173.7 | 376.8 | 221.6 | 0.5391 | 0.2601 | 3192.1 |
 
-Per input 0..F (fJ), T = 40 ns: 376.1 233.6 248.3 249.9 359.3 217.3 259.3 249.5 374.3 248.5 258.1 223.1 352.9 210.1 245.4 242.6 
+Per input 0..F (fJ), T = 40 ns: 468.7 315.9 303.2 295.9 403.8 264.9 300.1 277.5 459.0 326.6 332.9 275.4 497.2 284.2 299.2 298.5 
 
-Per input 0..F (fJ), T = 1000 ns: 309.2 152.7 160.3 170.8 253.4 144.4 165.4 164.9 234.9 160.2 166.8 151.6 258.9 134.5 160.0 162.2 
+Per input 0..F (fJ), T = 1000 ns: 336.8 204.1 196.4 186.7 248.7 181.7 183.3 180.9 273.4 211.0 222.8 182.3 376.8 173.7 195.1 192.4 
 
 ## PRESENT S-box on the routed layout, ngspice, corner ss (1.6 V, 100 C)
 
 Made by `bench/sbox_spice.sh ss` on Magic's flat extraction of
-build/block/present_sbox/present_sbox.gds (562 devices, 2886 capacitors, C only: no wire R).
-ngspice session 69 s, whole script 82 s. Logic at T = 40 ns: 32 of 32 evaluations right
+build/block/present_sbox/present_sbox.gds (578 devices, 3418 capacitors, C only: no wire R).
+ngspice session 431 s, whole script 460 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
-Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 52.04 ns after it at T = 40 ns,
+Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 52.16 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
 
 Energy per evaluation, PC0..PC3 together, one period from each PC's own rise (entry..L3 of the input,
@@ -94,16 +94,16 @@ L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predece
 
 | T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |
 |---|---|---|---|---|---|---|
-| 40 ns | 207.2 | 358.8 | 257.4 | 0.4225 | 0.2040 | 132.3 |
-| 1000 ns (1 MHz) | 156.8 | 278.5 | 191.5 | 0.4368 | 0.1861 | 2451.1 |
+| 40 ns | 255.7 | 453.1 | 313.8 | 0.4357 | 0.2035 | 131.8 |
+| 1000 ns (1 MHz) | 187.3 | 298.9 | 218.0 | 0.3735 | 0.1591 | 2461.4 |
 
-Per input 0..F (fJ), T = 40 ns: 358.8 222.3 232.0 236.1 338.9 208.1 243.7 235.6 347.4 238.4 244.2 210.6 338.9 207.2 227.2 228.4 
+Per input 0..F (fJ), T = 40 ns: 428.4 302.4 281.8 273.2 371.9 262.8 281.4 260.0 421.1 305.3 301.3 255.7 453.1 269.3 277.5 274.6 
 
-Per input 0..F (fJ), T = 1000 ns: 278.5 166.9 172.1 184.5 240.1 162.8 178.6 176.6 235.5 175.3 178.0 167.5 247.7 156.8 167.5 175.3 
+Per input 0..F (fJ), T = 1000 ns: 287.4 216.6 199.0 193.3 243.1 202.3 195.7 188.9 265.9 211.5 202.4 192.2 298.9 187.3 202.1 201.7 
 
 ## PRESENT S-box in sky130_fd_sc_hd (kit reference), tt, 25 C, 1.8 V DC
 
-Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 72.5 s).
+Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 155.4 s).
 Yosys `synth -flatten; abc -liberty sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*` (the low-power-flow cells left out) from the table in
 `tests/cases/present_sbox.txt`; kit cells Magic-extracted from the kit GDS with parasitic C
 (`ext2spice cthresh 0`), for measurement only. Inputs x3..x0 from ideal PWL sources (100 ps edges)

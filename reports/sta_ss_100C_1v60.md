@@ -80,9 +80,9 @@ Path Type: max
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
            0.00    0.00   10.00 ^ ba/PC (hp12t__adbuf_1)
-   0.00    0.00    0.28   10.28 ^ ba/X (hp12t__adbuf_1)
-           0.00    0.00   10.28 ^ g1/A (hp12t__adand2_1)
-                          10.28   data arrival time
+   0.00    0.00    0.29   10.29 ^ ba/X (hp12t__adbuf_1)
+           0.00    0.00   10.29 ^ g1/A (hp12t__adand2_1)
+                          10.29   data arrival time
 
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
@@ -92,9 +92,9 @@ Path Type: max
                           21.25   data required time
 -----------------------------------------------------------------------
                           21.25   data required time
-                         -10.28   data arrival time
+                         -10.29   data arrival time
 -----------------------------------------------------------------------
-                          10.97   slack (MET)
+                          10.96   slack (MET)
 
 
 Startpoint: bc2 (rising edge-triggered flip-flop clocked by PC2)
@@ -107,9 +107,9 @@ Path Type: max
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 ^ bc2/PC (hp12t__adbuf_lvt_1)
-   0.00    0.00    0.33   20.33 ^ bc2/X (hp12t__adbuf_lvt_1)
-           0.00    0.00   20.33 ^ g2/B (hp12t__ador2_1)
-                          20.33   data arrival time
+   0.00    0.00    0.40   20.40 ^ bc2/X (hp12t__adbuf_lvt_1)
+           0.00    0.00   20.40 ^ g2/B (hp12t__ador2_1)
+                          20.40   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
@@ -119,9 +119,9 @@ Path Type: max
                           31.25   data required time
 -----------------------------------------------------------------------
                           31.25   data required time
-                         -20.33   data arrival time
+                         -20.40   data arrival time
 -----------------------------------------------------------------------
-                          10.92   slack (MET)
+                          10.85   slack (MET)
 
 
 Startpoint: a (input port clocked by PC3)
@@ -179,7 +179,7 @@ Path Type: min
 
 
 Startpoint: ba (falling edge-triggered flip-flop clocked by PC1)
-Endpoint: g1 (rising edge-triggered flip-flop clocked by PC2)
+Endpoint: ba2 (rising edge-triggered flip-flop clocked by PC2)
 Path Group: PC2
 Path Type: min
 
@@ -188,21 +188,21 @@ Path Type: min
            0.00   30.00   30.00   clock PC1 (fall edge)
                    0.00   30.00   clock network delay (ideal)
            0.00    0.00   30.00 v ba/PC (hp12t__adbuf_1)
-   0.00    0.31    0.19   30.19 v ba/X_N (hp12t__adbuf_1)
-           0.31    0.00   30.19 v g1/A_N (hp12t__adand2_1)
-                          30.19   data arrival time
+   0.00    0.35    0.21   30.21 v ba/X_N (hp12t__adbuf_1)
+           0.35    0.00   30.21 v ba2/A_N (hp12t__adbuf_1)
+                          30.21   data arrival time
 
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
                    0.00   20.00   clock reconvergence pessimism
-                          20.00 ^ g1/PC (hp12t__adand2_1)
+                          20.00 ^ ba2/PC (hp12t__adbuf_1)
                    1.25   21.25   library hold time
                           21.25   data required time
 -----------------------------------------------------------------------
                           21.25   data required time
-                         -30.19   data arrival time
+                         -30.21   data arrival time
 -----------------------------------------------------------------------
-                           8.94   slack (MET)
+                           8.96   slack (MET)
 
 
 Startpoint: bc2 (falling edge-triggered flip-flop clocked by PC2)
@@ -215,9 +215,9 @@ Path Type: min
            0.00   40.00   40.00   clock PC2 (fall edge)
                    0.00   40.00   clock network delay (ideal)
            0.00    0.00   40.00 v bc2/PC (hp12t__adbuf_lvt_1)
-   0.00    0.14    0.12   40.12 v bc2/X_N (hp12t__adbuf_lvt_1)
-           0.14    0.00   40.12 v g2/B_N (hp12t__ador2_1)
-                          40.12   data arrival time
+   0.00    0.24    0.20   40.20 v bc2/X_N (hp12t__adbuf_lvt_1)
+           0.24    0.00   40.20 v g2/B_N (hp12t__ador2_1)
+                          40.20   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
@@ -227,10 +227,10 @@ Path Type: min
                           31.25   data required time
 -----------------------------------------------------------------------
                           31.25   data required time
-                         -40.12   data arrival time
+                         -40.20   data arrival time
 -----------------------------------------------------------------------
-                           8.87   slack (MET)
+                           8.95   slack (MET)
 
 
-PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.922 ns, worst hold slack 8.867 ns
+PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.847 ns, worst hold slack 8.947 ns
 ```

@@ -71,7 +71,7 @@ Path Type: max
 
 
 Startpoint: ba (rising edge-triggered flip-flop clocked by PC1)
-Endpoint: g1 (rising edge-triggered flip-flop clocked by PC2)
+Endpoint: ba2 (rising edge-triggered flip-flop clocked by PC2)
 Path Group: PC2
 Path Type: max
 
@@ -80,25 +80,25 @@ Path Type: max
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
            0.00    0.00   10.00 ^ ba/PC (hp12t__adbuf_1)
-   0.00    0.00    0.23   10.23 ^ ba/X (hp12t__adbuf_1)
-           0.00    0.00   10.23 ^ g1/A (hp12t__adand2_1)
-                          10.23   data arrival time
+   0.00    0.00    0.24   10.24 ^ ba/X (hp12t__adbuf_1)
+           0.00    0.00   10.24 ^ ba2/A (hp12t__adbuf_1)
+                          10.24   data arrival time
 
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
                    0.00   20.00   clock reconvergence pessimism
-                          20.00 ^ g1/PC (hp12t__adand2_1)
+                          20.00 ^ ba2/PC (hp12t__adbuf_1)
                    2.50   22.50   library setup time
                           22.50   data required time
 -----------------------------------------------------------------------
                           22.50   data required time
-                         -10.23   data arrival time
+                         -10.24   data arrival time
 -----------------------------------------------------------------------
-                          12.27   slack (MET)
+                          12.26   slack (MET)
 
 
-Startpoint: g1 (rising edge-triggered flip-flop clocked by PC2)
-Endpoint: g2 (rising edge-triggered flip-flop clocked by PC3)
+Startpoint: bc2 (rising edge-triggered flip-flop clocked by PC2)
+Endpoint: g3 (rising edge-triggered flip-flop clocked by PC3)
 Path Group: PC3
 Path Type: max
 
@@ -106,22 +106,22 @@ Path Type: max
 -----------------------------------------------------------------------
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
-           0.00    0.00   20.00 ^ g1/PC (hp12t__adand2_1)
-   0.00    0.00    0.25   20.25 ^ g1/X (hp12t__adand2_1)
-           0.00    0.00   20.25 ^ g2/A (hp12t__ador2_1)
-                          20.25   data arrival time
+           0.00    0.00   20.00 ^ bc2/PC (hp12t__adbuf_lvt_1)
+   0.00    0.00    0.32   20.32 ^ bc2/X (hp12t__adbuf_lvt_1)
+           0.00    0.00   20.32 ^ g3/C (hp12t__adand3_1)
+                          20.32   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
                    0.00   30.00   clock reconvergence pessimism
-                          30.00 ^ g2/PC (hp12t__ador2_1)
-                   2.50   32.50   library setup time
-                          32.50   data required time
+                          30.00 ^ g3/PC (hp12t__adand3_1)
+                   1.25   31.25   library setup time
+                          31.25   data required time
 -----------------------------------------------------------------------
-                          32.50   data required time
-                         -20.25   data arrival time
+                          31.25   data required time
+                         -20.32   data arrival time
 -----------------------------------------------------------------------
-                          12.25   slack (MET)
+                          10.93   slack (MET)
 
 
 Startpoint: a (input port clocked by PC3)
@@ -188,9 +188,9 @@ Path Type: min
            0.00   30.00   30.00   clock PC1 (fall edge)
                    0.00   30.00   clock network delay (ideal)
            0.00    0.00   30.00 v ba/PC (hp12t__adbuf_1)
-   0.00    0.31    0.18   30.18 v ba/X_N (hp12t__adbuf_1)
-           0.31    0.00   30.18 v g1/A_N (hp12t__adand2_1)
-                          30.18   data arrival time
+   0.00    0.34    0.20   30.20 v ba/X_N (hp12t__adbuf_1)
+           0.34    0.00   30.20 v g1/A_N (hp12t__adand2_1)
+                          30.20   data arrival time
 
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
@@ -200,9 +200,9 @@ Path Type: min
                           21.25   data required time
 -----------------------------------------------------------------------
                           21.25   data required time
-                         -30.18   data arrival time
+                         -30.20   data arrival time
 -----------------------------------------------------------------------
-                           8.93   slack (MET)
+                           8.95   slack (MET)
 
 
 Startpoint: bc2 (falling edge-triggered flip-flop clocked by PC2)
@@ -215,9 +215,9 @@ Path Type: min
            0.00   40.00   40.00   clock PC2 (fall edge)
                    0.00   40.00   clock network delay (ideal)
            0.00    0.00   40.00 v bc2/PC (hp12t__adbuf_lvt_1)
-   0.00    0.10    0.08   40.08 v bc2/X_N (hp12t__adbuf_lvt_1)
-           0.10    0.00   40.08 v g2/B_N (hp12t__ador2_1)
-                          40.08   data arrival time
+   0.00    0.16    0.13   40.13 v bc2/X_N (hp12t__adbuf_lvt_1)
+           0.16    0.00   40.13 v g2/B_N (hp12t__ador2_1)
+                          40.13   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
@@ -227,10 +227,10 @@ Path Type: min
                           31.25   data required time
 -----------------------------------------------------------------------
                           31.25   data required time
-                         -40.08   data arrival time
+                         -40.13   data arrival time
 -----------------------------------------------------------------------
-                           8.83   slack (MET)
+                           8.88   slack (MET)
 
 
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 12.246 ns, worst hold slack 8.832 ns
+PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 10.934 ns, worst hold slack 8.884 ns
 ```

@@ -1,0 +1,19 @@
+# hp12t datasheets
+
+One page per 2N-2N2P gate, written by `tclsh bench/datasheets.tcl reports/datasheets` (`make reports`).
+Mismatches: extracted capacitance and t_rise (5 fF) of X against X_N; NED over ordered code pairs at 10 fF, 1 MHz.
+
+| cell | function | width (µm) | area (µm²) | C mismatch | t_rise mismatch | energy NED (pairs) |
+|---|---|---|---|---|---|---|
+| [hp12t__adbuf_1](hp12t__adbuf_1.md) | X = A | 5.520 | 22.52 | 0.0% | 1.2% | 0.7852 |
+| [hp12t__adbuf_lvt_1](hp12t__adbuf_lvt_1.md) | X = A | 5.520 | 22.52 | 0.1% | 1.1% | 0.5782 |
+| [hp12t__adand2_1](hp12t__adand2_1.md) | X = A & B | 8.280 | 33.78 | 0.1% | 25.2% | 0.8053 |
+| [hp12t__adand2_lvt_1](hp12t__adand2_lvt_1.md) | X = A & B | 8.280 | 33.78 | 0.1% | 15.4% | 0.6306 |
+| [hp12t__ador2_1](hp12t__ador2_1.md) | X = A \| B | 8.280 | 33.78 | 0.1% | 22.3% | 0.7988 |
+| [hp12t__adand3_1](hp12t__adand3_1.md) | X = A & B & C | 11.040 | 45.04 | 0.4% | 36.4% | 0.8185 |
+| [hp12t__ador3_1](hp12t__ador3_1.md) | X = A \| B \| C | 11.040 | 45.04 | 0.1% | 34.2% | 0.8088 |
+| [hp12t__ada21o_1](hp12t__ada21o_1.md) | X = (A1 & A2) \| B1 | 11.040 | 45.04 | 0.3% | 10.0% | 0.8129 |
+| [hp12t__ado21a_1](hp12t__ado21a_1.md) | X = (A1 \| A2) & B1 | 11.040 | 45.04 | 0.3% | 11.5% | 0.8154 |
+| [hp12t__ada22o_1](hp12t__ada22o_1.md) | X = (A1 & A2) \| (B1 & B2) | 13.800 | 56.30 | 0.4% | 8.6% | 0.8255 |
+| [hp12t__ado22a_1](hp12t__ado22a_1.md) | X = (A1 \| A2) & (B1 \| B2) | 13.800 | 56.30 | 0.3% | 7.2% | 0.8264 |
+| [hp12t__ada211o_1](hp12t__ada211o_1.md) | X = (A1 & A2) \| B1 \| C1 | 13.800 | 56.30 | 0.1% | 27.6% | 0.8169 |

@@ -1,0 +1,68 @@
+# hp12t__ada22o_1
+
+2N-2N2P dual-rail gate on the power clock PC (evaluate on PC's rise, hold, reset on its fall).
+
+Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) from the files named in each section.
+
+| | |
+|---|---|
+| function | X = (A1 & A2) \| (B1 & B2); X_N = (A1_N \| A2_N) & (B1_N \| B2_N) |
+| inputs | A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N (each input with its complement rail `_N`) |
+| outputs | X, X_N |
+| power clock | PC (its own pin; a phase of PC0..PC3) |
+| supplies | VGND, VPWR (DC bias for the wells only), VPB, VNB |
+| width × height | 13.800 × 4.080 µm (30 sites), area 56.30 µm² (views/lef/hp12t__ada22o_1.lef) |
+| layout, model, schematic | cells/hp12t__ada22o_1.tcl, views/hp12t.v, cells/hp12t__ada22o_1.cdl |
+
+![layout of hp12t__ada22o_1](hp12t__ada22o_1.png)
+
+## Timing (Liberty, PC transition 4 ns, 5 fF on each rail)
+
+| corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.801 | 0.7972 | 0.462 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
+| ss_100C_1v60 | 0.9602 | 0.9552 | 0.5199 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25; B2 -2.5 / 1.25 |
+
+## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
+
+| figure | X | X_N | mismatch |
+|---|---|---|---|
+| extracted capacitance, sum of parasitic caps on the node (fF) | 2.1446 | 2.1370 | 0.4% |
+| t_rise PC→rail, mean over codes, 5 fF (ns) | 0.9887 | 0.9034 | 8.6% |
+| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.1868 | 1.0936 | 7.8% |
+
+## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+
+Codes: bit i is input i of A1, A2, B1, B2 (left to right).
+
+| load, f | 0000 | 1000 | 0100 | 1100 | 0010 | 1010 | 0110 | 1110 | 0001 | 1001 | 0101 | 1101 | 0011 | 1011 | 0111 | 1111 | NED codes | NSD codes | NED pairs | NSD pairs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 5 fF, 1 MHz | 3.2275 | 4.0292 | 3.2319 | 3.9576 | 4.1022 | 4.9264 | 3.9854 | 3.9558 | 3.2564 | 4.1168 | 3.2619 | 3.9568 | 5.9280 | 5.7129 | 5.7453 | 3.9241 | 0.4555 | 0.2074 | 0.8454 | 0.5729 |
+| 5 fF, 25 MHz | 5.1343 | 5.7783 | 5.1508 | 6.4220 | 5.9020 | 6.5559 | 5.7278 | 6.4192 | 5.1634 | 5.8995 | 5.1814 | 6.4169 | 8.0864 | 8.0857 | 8.1020 | 6.3408 | 0.3663 | 0.1587 | 0.8575 | 0.6497 |
+| 10 fF, 1 MHz | 5.1322 | 5.8964 | 5.1373 | 6.1961 | 5.9842 | 6.7458 | 5.8503 | 6.1942 | 5.1618 | 5.9907 | 5.1681 | 6.1954 | 8.0934 | 7.9277 | 7.9586 | 6.1608 | 0.3659 | 0.1535 | 0.8255 | 0.5903 |
+| 10 fF, 25 MHz | 8.4928 | 9.1183 | 8.5249 | 10.4171 | 9.2594 | 9.8458 | 9.0717 | 10.4102 | 8.5327 | 9.2518 | 8.5667 | 10.4117 | 11.9979 | 12.1105 | 12.1267 | 10.2973 | 0.2997 | 0.1258 | 0.8338 | 0.6480 |
+
+## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
+
+Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
+max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
+Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+
+| cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
+|---|---|---|---|---|---|---|---|---|---|
+| hp12t__ada22o_1 (per PC cycle) | 5 fF, 1 MHz | 4.207 | 1.237 | 7.998 | 0.8454 | 0.5729 | | | |
+| hp12t__ada22o_1 (per PC cycle) | 5 fF, 25 MHz | 6.273 | 1.711 | 12.011 | 0.8575 | 0.6497 | | | |
+| hp12t__ada22o_1 (per PC cycle) | 10 fF, 1 MHz | 6.237 | 1.990 | 11.404 | 0.8255 | 0.5903 | | | |
+| hp12t__ada22o_1 (per PC cycle) | 10 fF, 25 MHz | 9.902 | 3.019 | 18.167 | 0.8338 | 0.6480 | | | |
+| sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
+| sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
+| sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |
+| sky130_fd_sc_hd__a21oi_1 | 10 fF, 25 MHz | 10.4672 | -6.6536 | 49.7342 | 1.1338 | 1.7744 | 20.3343 | 1.0000 | 0.8014 |
+| sky130_fd_sc_hd__nand2_1 | 5 fF, 1 MHz | 5.0273 | -3.6769 | 28.8804 | 1.1273 | 2.1129 | 11.5141 | 0.9999 | 0.8278 |
+| sky130_fd_sc_hd__nand2_1 | 5 fF, 25 MHz | 4.9752 | -3.6857 | 28.5639 | 1.1290 | 2.1222 | 11.4295 | 1.0000 | 0.8284 |
+| sky130_fd_sc_hd__nand2_1 | 10 fF, 1 MHz | 8.1149 | -3.6804 | 45.1563 | 1.0815 | 2.0793 | 14.6011 | 0.9999 | 0.9979 |
+| sky130_fd_sc_hd__nand2_1 | 10 fF, 25 MHz | 8.0717 | -3.6857 | 44.9423 | 1.0820 | 2.0847 | 14.5264 | 1.0000 | 0.9998 |
+| sky130_fd_sc_hd__o22ai_1 | 5 fF, 1 MHz | 8.4592 | -7.4370 | 41.5960 | 1.1788 | 1.6229 | 21.4746 | 0.9998 | 0.5796 |
+| sky130_fd_sc_hd__o22ai_1 | 5 fF, 25 MHz | 8.3515 | -7.3930 | 41.2680 | 1.1791 | 1.6385 | 21.3233 | 1.0000 | 0.5811 |
+| sky130_fd_sc_hd__o22ai_1 | 10 fF, 1 MHz | 12.5192 | -7.4385 | 58.0840 | 1.1281 | 1.6474 | 25.5358 | 0.9999 | 0.6824 |
+| sky130_fd_sc_hd__o22ai_1 | 10 fF, 25 MHz | 12.4083 | -7.3930 | 57.8170 | 1.1279 | 1.6586 | 25.3819 | 1.0000 | 0.6844 |

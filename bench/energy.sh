@@ -151,16 +151,10 @@ for g in $gates; do [ -n "${MISS[$g]:-}" ] && continue; for T in $PERIODS; do ec
     | xargs -r -P $JOBS -I{} bash -c "cd {} && source $top/bench/spice_retry.sh && spice_retry energy.cir"
 
 # --- measurements, tables
-# every measurement of ngspice.log at once ("name = value" or "name= value"), as bench/meas.sh reads them
-mload() { unset M; declare -gA M; local k v
-    while read -r k v; do M[$k]=$v; done < <(awk '{ i = index($0, "="); if (!i) next; n = substr($0, 1, i - 1); gsub(/ /, "", n)
-        split(substr($0, i + 1), q, " "); if (q[1] != "" && !(tolower(n) in s)) { s[tolower(n)] = 1; print tolower(n), q[1] } }' ngspice.log); }
-m() { echo "${M[${1,,}]:-}"; }
+source $top/bench/meas.sh   # m, mload, stats
 tsv=$top/build/reports/energy.tsv; md=$top/build/reports/energy.md
 [ $# -gt 0 ] && { tsv=$d/energy.tsv; md=$d/energy.md; }
 printf 'gate\tload_fF\tfreq_MHz\tkind\tcode\tenergy_fJ\n' > $tsv
-stats() { awk '{s+=$1; q+=$1*$1; if(NR==1||$1<mn)mn=$1; if(NR==1||$1>mx)mx=$1} END{if(!NR) exit 1; m=s/NR; v=q/NR-m*m; if(v<0)v=0
-    printf "%.3f %.3f %.3f %.4f %.4f\n", mn, mx, m, (mx-mn)/mx, sqrt(v)/m}'; }
 summary=; detail=; trows=; retried=; sessions=; total_sim=0
 for g in $gates; do
     if [ -n "${MISS[$g]:-}" ]; then echo "FAIL energy hp12t__$g: ${MISS[$g]}"; continue; fi
@@ -221,7 +215,7 @@ for g in $gates; do
             unset ES EN
             for kind in code pair; do
                 file=${kind}s.txt
-                read mn mx mean ned nsd < <(stats < $file) || { bad+=" T=$T ns ${L} fF: no $kind energies;"; continue; }
+                read mn mx mean ned nsd < <(stats 3 < $file) || { bad+=" T=$T ns ${L} fF: no $kind energies;"; continue; }
                 for s in min:$mn max:$mx mean:$mean NED:$ned NSD:$nsd; do
                     printf '%s\t%s\t%s\t%s_stat\t%s\t%s\n' hp12t__$g $L $f $kind ${s%%:*} ${s#*:} >> $tsv; done
                 summary+="| hp12t__$g | $L | $f | ${kind}s ($(wc -l < $file)) | $mn | $mx | $mean | $ned | $nsd |"$'\n'

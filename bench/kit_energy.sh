@@ -154,16 +154,10 @@ for T in $PERIODS; do
 done
 
 # --- tables
-# every measurement of ngspice.log at once ("name = value" or "name= value"), as bench/meas.sh reads them
-mload() { unset M; declare -gA M; local k v
-    while read -r k v; do M[$k]=$v; done < <(awk '{ i = index($0, "="); if (!i) next; n = substr($0, 1, i - 1); gsub(/ /, "", n)
-        split(substr($0, i + 1), q, " "); if (q[1] != "" && !(tolower(n) in s)) { s[tolower(n)] = 1; print tolower(n), q[1] } }' ngspice.log); }
-m() { echo "${M[${1,,}]:-}"; }
+source $top/bench/meas.sh   # m, mload, stats
 tsv=$top/build/reports/kit_energy.tsv; md=$top/build/reports/kit_energy.md
 [ $# -gt 0 ] && { tsv=$d/kit_energy.tsv; md=$d/kit_energy.md; }
 printf 'gate\tload_fF\tfreq_MHz\tkind\tcode\tenergy_fJ\n' > $tsv
-stats() { awk '{s+=$1; q+=$1*$1; if(NR==1||$1<mn)mn=$1; if(NR==1||$1>mx)mx=$1} END{if(!NR) exit 1; m=s/NR; v=q/NR-m*m; if(v<0)v=0
-    printf "%.4f %.4f %.4f %.4f %.4f\n", mn, mx, m, (mx-mn)/mx, sqrt(v)/m}'; }
 summary=
 for c in $cells; do
     if [ -n "${MISS[$c]:-}" ]; then echo "FAIL kit_energy sky130_fd_sc_hd__$c: ${MISS[$c]}"; continue; fi
@@ -190,7 +184,7 @@ for c in $cells; do
             done
             for set in all:all_g:pair:gate all:all_t:pair_drv:gate+drivers chg:chg_g:change:gate chg:chg_t:change_drv:gate+drivers; do
                 IFS=: read -r which file kind sup <<< "$set"
-                read mn mx mean ned nsd < <(stats < $file) || { bad+=" T=$T ns $L fF: no $kind energies;"; continue; }
+                read mn mx mean ned nsd < <(stats 4 < $file) || { bad+=" T=$T ns $L fF: no $kind energies;"; continue; }
                 for s in min:$mn max:$mx mean:$mean NED:$ned NSD:$nsd; do
                     printf '%s\t%s\t%s\t%s_stat\t%s\t%s\n' sky130_fd_sc_hd__$c $L $f $kind ${s%%:*} ${s#*:} >> $tsv; done
                 summary+="| sky130_fd_sc_hd__$c | $L | $f | $sup | $([ $which = all ] && echo "all pairs" || echo "changing pairs") ($(wc -l < $file)) | $mn | $mx | $mean | $ned | $nsd |"$'\n'

@@ -408,44 +408,47 @@ proc hp12t::cell_end {outdir} {
     extract all
     ext2spice lvs
     ext2spice -o [file join $outdir ext $C(name).lvs.spice]
+    write_pex [file join $outdir ext $C(name).pex.spice]
+    lef write [file join $outdir lef $C(name).lef]
+    cd $here
+}
+
+# Parasitic netlist of the extracted cell (every capacitor kept) for the benches.
+proc hp12t::write_pex {file} {
     ext2spice default
     ext2spice format ngspice
     ext2spice scale off
     ext2spice cthresh 0
     ext2spice rthresh 0
-    ext2spice -o [file join $outdir ext $C(name).pex.spice]
-    lef write [file join $outdir lef $C(name).lef]
-    cd $here
+    ext2spice -o $file
 }
 
 # --- Capacitance balance of X and X_N (2N-2N2P gates; issue 9 item 2) ---------------------
-# C(net) = sum of the parasitic netlist's capacitors touching the net, as tests/balance.sh and
-# bench/energy.sh measure it. Extract the cell as cell_end does, into a scratch folder.
+# C(net) = sum of the parasitic netlist's capacitors touching the net (plain Tcl: tests/balance.tcl
+# uses it too, as bench/energy.sh's capsum does in awk): returns {C(X) C(X_N)} in fF.
+proc hp12t::node_caps {file} {
+    set f [open $file]; set txt [read $f]; close $f
+    set cx 0.0; set cxn 0.0
+    foreach line [split $txt \n] {
+        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]?)} $line -> a b v u]} continue
+        set v [expr {$v * [dict get {f 1.0 F 1.0 p 1e3 P 1e3 a 1e-3 A 1e-3 n 1e6 N 1e6 {} 1e15} $u]}]
+        if {$a eq "X" || $b eq "X"} { set cx [expr {$cx + $v}] }
+        if {$a eq "X_N" || $b eq "X_N"} { set cxn [expr {$cxn + $v}] }
+    }
+    return [list $cx $cxn]
+}
+
+# Extract the cell being built as cell_end does, into a scratch folder, and weigh X and X_N.
 proc hp12t::net_caps {dir} {
-    variable C
     file mkdir $dir
     set here [pwd]
     cd $dir
     select top cell
     extract do local
     extract all
-    ext2spice default
-    ext2spice format ngspice
-    ext2spice scale off
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice -o [file join $dir bal.spice]
+    write_pex [file join $dir bal.spice]
     cd $here
-    set f [open [file join $dir bal.spice]]; set txt [read $f]; close $f
-    set cx 0.0; set cxn 0.0
-    foreach line [split $txt \n] {
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]?)} $line -> a b v u]} continue
-        set m [dict get {f 1.0 F 1.0 p 1e3 P 1e3 a 1e-3 A 1e-3 n 1e6 N 1e6 {} 1e15} $u]
-        set v [expr {$v * $m}]
-        if {$a eq "X" || $b eq "X"} { set cx [expr {$cx + $v}] }
-        if {$a eq "X_N" || $b eq "X_N"} { set cxn [expr {$cxn + $v}] }
-    }
-    return [list $cx $cxn]
+    return [node_caps [file join $dir bal.spice]]
 }
 
 # Matched wiring: extend the met1 track line of the lighter of X and X_N along its own track
@@ -492,7 +495,7 @@ proc hp12t::balance_wiring {dir {tol 0.01}} {
     lassign [net_caps $dir] cx cxn
     set d [expr {$net eq "X" ? $cxn - $cx : $cx - $cxn}]
     if {$d > $tol * max($cx, $cxn)} {
-        # keep the whole extension and build: tests/balance.sh then FAILs the cell with its figures
+        # keep the whole extension and build: tests/balance.tcl then FAILs the cell with its figures
         set C(bal_log) [format "C(X) %.4f C(X_N) %.4f: SHORT, %s still %.3f fF light with all %.3f um of free met1 track %d" $cx $cxn $net $d [expr {$emax / 200.0}] $trk]
         puts "balance $C(name): $C(bal_log)"
         return

@@ -57,7 +57,7 @@ $(B)/lib/hp12t_%.lib: bench/char.tcl views/hp12t.v $(GDS)
 
 # ---- the suite ---------------------------------------------------------------------
 R := $(B)/res
-CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor
+CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor $(R)/mi_known
 LIB_CHECKS := $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
    $(R)/phase_tt $(R)/phase_ss $(R)/phase_fs $(R)/devcount $(R)/balance $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
    $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block $(R)/sbox_routed \
@@ -102,6 +102,8 @@ $(R)/site.lef: $(B)/lef/hp12t_site.lef
 	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
 $(R)/tap: $(GDS)
 	@tests/tap_continuity.sh > $@
+$(R)/mi_known: bench/mi.py tests/mi_known.py
+	@python3 tests/mi_known.py > $@
 $(R)/kitxor: $(GDS)
 	@tests/kitxor.sh $(CELLS) > $@
 $(R)/static_%: $(GDS)
@@ -131,14 +133,19 @@ views: all
 # Copy the reports that `make check` wrote under build/reports into reports/ (the S-box's
 # pieces are assembled into one reports/sbox.md first).
 REPORTS := signoff block sbox $(CORNERS:%=sta_%) phase_tt phase_ss phase_fs
-# Then the reported-only benches (energy per code and code pair, the kit beside it) and the
-# datasheets, which read them and the committed views.
-reports:
+# Then the reported-only benches (energy per code and code pair, the kit beside it), the
+# datasheets, which read them and the committed views, and the frequency sweep and leakage.
+# The PC frequency sweep and the mutual information (issue 12) plot with matplotlib from a venv.
+VENV := $(B)/venv
+$(VENV)/ok: bench/requirements.txt
+	@python3 -m venv $(VENV) && $(VENV)/bin/pip install -q -r $< && touch $@
+reports: $(VENV)/ok
 	@tests/sbox_report.sh
 	@for r in $(REPORTS); do cp $(B)/reports/$$r.md reports/ || exit 1; echo "copied reports/$$r.md"; done
-	@JOBS=$(shell nproc) bench/energy.sh && bench/kit_energy.sh
+	@JOBS=$(shell nproc) bench/energy.sh && JOBS=$(shell nproc) bench/kit_energy.sh
 	@cp $(B)/reports/energy.md $(B)/reports/kit_energy.md reports/
 	@tclsh bench/datasheets.tcl reports/datasheets
+	@bench/sweep.sh && $(VENV)/bin/python bench/sweep_report.py && $(VENV)/bin/python bench/leakage_report.py
 
 clean:
 	rm -rf $(B)

@@ -4,9 +4,10 @@
 #   2N-2N2P gates (every hp12t__ad* module of views/hp12t.v, and s2d_1; input pins from the
 #     module header): PC -> X cell_rise at 4 ns PC transition (R = 5 ns), 5 fF on X and X_N,
 #     in a periodic four-phase setting whose inputs come from real hp12t__adbuf_1 drivers on
-#     the previous phase, one per input pair and gate (s2d_1: a static A). The code (all true
-#     rails high / all complement rails high) alternates every cycle, so X rises from a reset
-#     rail as in the table; the second rise of X is measured.
+#     the previous phase, one per input pair and gate (s2d_1: a static A). The code alternates
+#     every cycle between code 1 and code 0 of bench/model.sh (all true rails high / all
+#     complement rails high for a positive-monotone gate), so X rises from a reset rail as in
+#     the table; the second rise of X is measured.
 #   inv_1/2/4 A -> Y cell_fall, buf_1/2/4 A -> X cell_rise, d2s_1 A_N -> X cell_fall: 0.2 ns input
 #     ramp (10-90%), 5 fF.
 # Usage: bench/arc.sh tt|ss LIBFILE -> one PASS/FAIL line per cell
@@ -16,6 +17,7 @@ case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; ff) vdd=1.95; tem
 top=$PWD; d=$top/build/bench/arc_$corner; rm -rf $d; mkdir -p $d; cd $d
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 source $top/bench/meas.sh
+V=$top/views/hp12t.v; source $top/bench/model.sh   # code1, code0
 h=$(awk -v v=$vdd 'BEGIN{print v/2}')
 # "gate:pin,pin,..." for every PC-clocked stage in the Verilog models
 specs=$(sed -nE 's/^module hp12t__((ad[a-z0-9_]+)|s2d_1) *\( *input +([A-Za-z0-9_, ]+), *PC *, *output.*/\1:\3/p' $top/views/hp12t.v | tr -d ' ')
@@ -34,13 +36,18 @@ echo "Vsq sq 0 PULSE(0 1 12n 0.1n 0.1n 19.9n 40n)"
 echo "Bi i 0 V = v(pc3) * v(sq)"
 echo "Bin in 0 V = v(pc3) * (1 - v(sq))"
 echo "Vst st 0 PULSE(0 $vdd 21n 0.1n 0.1n 19.9n 40n)"  # switches while PC1 waits
+# a driver's rail is high in the code-1 cycles (source i), in the code-0 cycles (in), in both (pc3) or never
+src() { case $1$2 in 10) echo i;; 01) echo in;; 11) echo pc3;; *) echo 0;; esac; }
 for s in $specs; do
-    g=${s%%:*}; ins=""
+    g=${s%%:*}; ins=""; i=0
+    [ $g = s2d_1 ] || { c1=$(code1 $g); c0=$(code0 $g); }
     for p in $(tr , ' ' <<< "${s#*:}"); do
         case $p in
             *_N) ins="$ins ${g}_$p";;
             *) if [ $g = s2d_1 ]; then ins="$ins st"
-               else echo "Xd_${g}_$p i in pc0 ${g}_$p ${g}_${p}_N 0 vpwr vpwr 0 hp12t__adbuf_1"; ins="$ins ${g}_$p"; fi;;
+               else b1=$(( c1 >> i & 1 )); b0=$(( c0 >> i & 1 )); i=$((i+1))
+                   echo "Xd_${g}_$p $(src $b1 $b0) $(src $((1-b1)) $((1-b0))) pc0 ${g}_$p ${g}_${p}_N 0 vpwr vpwr 0 hp12t__adbuf_1"
+                   ins="$ins ${g}_$p"; fi;;
         esac
     done
     echo "X_$g$ins pc1 x_$g xn_$g 0 vpwr vpwr 0 hp12t__$g"

@@ -9,8 +9,10 @@
 #   rising_edge PC->X/X_N: cell_rise (PC 50% to output 50%), rise_transition (10-90%)
 #   falling_edge:          cell_fall (PC falling 50% to output 50%), fall_transition =
 #                          2 x (90% to 50%): the rail stops near |Vtp| and never reaches 10%
-#   index_1 = PC 10-90% transition (0.8 R), index_2 = output load. Code 1 (all true rails
-#   high) makes X rise, code 0 (all complement rails high) makes X_N rise.
+#   index_1 = PC 10-90% transition (0.8 R), index_2 = output load. Code 1 makes X rise, code
+#   0 makes X_N rise (all true / all complement rails high for a positive-monotone gate; for
+#   others the highest code with X = 1 and the lowest with X = 0); the rails that differ
+#   between the two codes switch, the others stay low or pulse every cycle.
 #   setup_rising: smallest lead of the input's 50% point over PC's rising 50% point, on a grid
 #   of R/4, for which both codes still evaluate correctly (R = 5 ns, 5 fF);
 #   hold_rising: smallest delay of the input's falling 50% point after PC's rising 50% point
@@ -38,6 +40,17 @@ set C_IDX   {1 5 20}            ;# loads, fF (index_2 in pF)
 # hp12t__ad* (and s2d_1) with `always @(posedge PC) ... X <= EXPR;`. Pins are the module's
 # inputs but PC, in port order; they must equal the extracted subckt's ports before PC.
 set fv [open [file join $top views hp12t.v]]; set vtext [read $fv]; close $fv
+# X of gate g for input code k (bit i = the i-th true input of the header)
+proc fx {g k} {
+    set e $::FUNC($g); set i 0
+    foreach p [lsearch -all -inline -not $::PINS($g) *_N] { regsub -all "\\m$p\\M" $e [expr {($k >> $i) & 1}] e; incr i }
+    return [expr $e]
+}
+# is rail p (an input pin, true or _N) of gate g high in code k?
+proc rail {g p k} {
+    set i [lsearch [lsearch -all -inline -not $::PINS($g) *_N] [string map {_N {}} $p]]
+    return [expr {(($k >> $i) & 1) != [string match *_N $p]}]
+}
 set GATES {}
 foreach mod [split [string map {endmodule \x01} $vtext] \x01] {
     if {![regexp {module hp12t__(ad[a-z0-9_]+|s2d_1)\s*\(} $mod -> g]} continue
@@ -54,11 +67,17 @@ foreach mod [split [string map {endmodule \x01} $vtext] \x01] {
     if {![regexp -line "^\\.subckt hp12t__$g (.*) PC X X_N VGND VPWR VPB VNB\\s*\$" $st -> sp] || [join $sp] ne [join $pins]} {
         puts stderr "ERROR: hp12t__$g: subckt ports in $sub differ from views/hp12t.v inputs '$pins' PC X X_N VGND VPWR VPB VNB"; exit 1
     }
-    # code 1 / code 0 below must make X / X_N rise: the function must be positive-monotone
-    if {[regexp {[!~^]} $fn]} { puts stderr "ERROR: hp12t__$g: X = $fn is not positive-monotone (code 1/0 would not set X/X_N)"; exit 1 }
     lappend GATES $g
     set PINS($g) $pins
     set FUNC($g) [string trim $fn]
+    # the measured codes: "code 1" = the highest input code with X = 1, "code 0" = the lowest
+    # with X = 0 (all true rails high / all complement rails high for a positive-monotone gate);
+    # each is measured after an evaluation of the other, so the rising rail starts reset
+    set CODE($g,1) {}; set CODE($g,0) {}
+    set n [llength [lsearch -all -not $pins *_N]]
+    for {set k [expr {(1 << $n) - 1}]} {$k >= 0} {incr k -1} { if {[fx $g $k] && $CODE($g,1) eq {}} { set CODE($g,1) $k } }
+    for {set k 0} {$k < (1 << $n)} {incr k} { if {![fx $g $k] && $CODE($g,0) eq {}} { set CODE($g,0) $k } }
+    if {$CODE($g,1) eq {} || $CODE($g,0) eq {}} { puts stderr "ERROR: hp12t__$g: X = $fn is constant"; exit 1 }
 }
 if {[llength $GATES] == 0} { puts stderr "ERROR: no 2N-2N2P gates found in views/hp12t.v"; exit 1 }
 set STATIC  {inv_1 inv_2 inv_4 buf_1 buf_2 buf_4 d2s_1}
@@ -102,13 +121,18 @@ puts $f "VSB sinb 0 PWL(0 {V} 1n {V} {1n + TS/0.8} 0 4n 0 {4n + TS/0.8} {V})"
 # one instance of gate g for a code, driven from node src; the first input pin of table instance
 # (code 1, 5 fF) goes through ammeter Vq_<id> for the input charge
 proc ad_instance {f g code c id src} {
-    set pins {}
+    set pins {}; set q 0
+    set now $::CODE($g,$code); set before $::CODE($g,[expr {!$code}])
     foreach p [inputs $g] {
-        # code 1: true rails follow the input source; code 0: complement rails do
-        set node [expr {(($code == 1) != [string match *_N $p]) ? $src : ($g eq "s2d_1" ? "vins" : "vinb")}]
-        if {$id eq "${g}_1_5" && $p eq [lindex [inputs $g] 0]} { puts $f "Vq_$id $src q_$id 0"; set node q_$id }
+        # a rail high in the measured code follows the input source, one high in the code
+        # before follows vinb (vins for s2d_1), one high in both follows both, else ground
+        set hn [rail $g $p $now]; set hb [rail $g $p $before]
+        set node [expr {$hn ? $src : ($hb ? ($g eq "s2d_1" ? "vins" : "vinb") : 0)}]
+        if {$hn && $hb} { set node b_${id}_$p; puts $f "B$node $node 0 V = v(vinb) + v($src)" }
+        if {$id eq "${g}_1_5" && $hn && !$hb && !$q} { puts $f "Vq_$id $src q_$id 0"; set node q_$id; set q 1 }
         lappend pins $node
     }
+    if {$id eq "${g}_1_5" && !$q} { puts stderr "ERROR: hp12t__$g: no input rail switches between its codes"; exit 1 }
     puts $f "Vp_$id pc pc_$id 0"
     puts $f "X_$id [join $pins] pc_$id x_$id xn_$id 0 vpwr vpwr 0 hp12t__$g"
     puts $f "Cx_$id x_$id 0 ${c}f\nCxn_$id xn_$id 0 ${c}f"

@@ -21,7 +21,10 @@
 # Usage: bench/energy.sh [GATE...]   (default: every hp12t__ad* module of views/hp12t.v)
 #        JOBS=N runs N sessions at once (default 1: the times in the report are one core's);
 #        EXT=DIR reads the extracted netlists from DIR (default build/ext).
-# Writes build/reports/energy.md and build/reports/energy.tsv (with GATEs named: build/energy/energy.md
+#        PERIODS="T..." other periods in ns (T <= 40 at T/STEPS25, longer at T/STEPS1);
+#        ENERGY_DIR=DIR works in DIR (default build/energy); TRACE=1 also writes each session's
+#        PC currents at every time step (trace.txt) for bench/mi.py.
+# Writes build/reports/energy.md and build/reports/energy.tsv (with GATEs named: ENERGY_DIR/energy.md
 # and .tsv, so a partial run leaves the full report alone); one PASS/FAIL line per gate;
 # exits non-zero only on an unknown gate name or a missing PDK_ROOT/tool.
 set -u
@@ -32,7 +35,7 @@ STEPS1=${STEPS1:-1000}              # steps per period at 1 MHz (1 ns; ramps are
 STEPS25=${STEPS25:-2000}            # at 25 MHz (20 ps, as bench/phase.sh)
 JOBS=${JOBS:-1}
 LOADS="5 10"                       # fF on X and on X_N
-PERIODS="1000 40"                  # ns: 1 MHz, 25 MHz
+PERIODS=${PERIODS:-"1000 40"}      # ns: 1 MHz, 25 MHz (bench/sweep.sh sets others)
 [ -n "${PDK_ROOT:-}" ] || { echo "FAIL energy: PDK_ROOT not set"; exit 2; }
 for t in ngspice awk; do command -v $t >/dev/null || { echo "FAIL energy: tool $t not found"; exit 2; }; done
 V=$top/views/hp12t.v
@@ -47,23 +50,17 @@ done
 [ -n "$gates" ] || gates=$(echo $known)
 gates=$(echo $gates)
 
-d=$top/build/energy; mkdir -p $d $top/build/reports
+d=$(realpath -m ${ENERGY_DIR:-$top/build/energy}); mkdir -p $d $top/build/reports
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit $d/.spiceinit
 echo "set num_threads=1" >> $d/.spiceinit   # one core (the default second thread gained nothing here)
 
-# --- model: input names (the header's inputs without _N, before PC) and the X expression
-inputs() { awk -v m=hp12t__$1 '$1=="module"{on=($2==m)} on && /input/ {s=$0; sub(/.*input/, "", s); sub(/,? *PC.*/, "", s);
-    n=split(s, a, /[ ,]+/); o=""; for(i=1;i<=n;i++) if(a[i]!="" && a[i] !~ /_N$/) o=o" "a[i]; print substr(o,2); exit}' $V; }
-xexpr() { awk -v m=hp12t__$1 '$1=="module"{on=($2==m)} on && /posedge PC/ {s=$0; sub(/.*[ ]X <= */, "", s); sub(/;.*/, "", s); print s; exit}' $V; }
-# X of code (bit i of the code = input i in header order)
-xof() { local g=$1 code=$2 i=0 v e; e=$(xexpr $g)
-    for v in $(inputs $g); do e=$(sed "s/\\b$v\\b/$(( code >> i & 1 ))/g" <<< "$e"); i=$((i+1)); done
-    echo $(( e )); }
+source $top/bench/model.sh   # inputs, xexpr, xof
 # de Bruijn B(k,2) (FKM) plus its first symbol again
 debruijn() { awk -v k=$1 'function db(t,p,  j){ if(t>2){ if(2%p==0) for(j=1;j<=p;j++) s=s" "a[j] }
     else { a[t]=a[t-p]; db(t+1,p); for(j=a[t-p]+1;j<k;j++){ a[t]=j; db(t+1,t) } } }
     BEGIN{a[0]=0; db(1,1); split(s,q," "); print substr(s,2)" "q[1]}'; }
 label() { local code=$1 n=$2 i s=; for ((i=0;i<n;i++)); do s+=$(( code >> i & 1 )); done; echo $s; }
+mhz() { awk -v T=$1 'BEGIN{printf "%g", 1000/T}'; }
 fx() { awk -v a="$1" -v T=$T "BEGIN{printf \"%.12g\", $2}"; }
 # sum of the capacitors touching node N in a .pex.spice (fF)
 capsum() { awk -v n=$2 '$1 ~ /^C/ && ($2==n || $3==n) { v=$4; u=substr(v, length(v)); x=v+0
@@ -89,7 +86,8 @@ for g in $gates; do
     seq=($(debruijn $((1 << n)))); SEQ[$g]="${seq[*]}"; N=${#seq[@]}
     for T in $PERIODS; do
         w=$d/${g}_$T; mkdir -p $w; cp $d/.spiceinit $w/
-        steps=$([ $T = 40 ] && echo $STEPS25 || echo $STEPS1)
+        [ -n "${TRACE:-}" ] && echo "${seq[*]}" > $w/seq.txt   # the code of each cycle, for bench/mi.py
+        steps=$([ $T -le 40 ] && echo $STEPS25 || echo $STEPS1)
         tstep=$(awk -v T=$T -v s=$steps 'BEGIN{printf "%.6gp", T*1000/s}')
         {
         echo "* energy bench hp12t__$g, tt, T = $T ns, loads $LOADS fF on X and X_N"
@@ -129,6 +127,8 @@ for g in $gates; do
         done
         echo ".control"
         echo "tran $tstep $(( (N + 2) * T ))n"
+        # TRACE=1: the gate's PC current of both copies at every time step, for bench/mi.py
+        [ -n "${TRACE:-}" ] && echo "wrdata trace.txt $(for L in $LOADS; do echo -n "i(Vm$L) "; done)"
         for L in $LOADS; do echo "let p$L = v(pc1) * i(Vm$L)"; done
         for ((c=1;c<=N;c++)); do
             x=$(xof $g ${seq[c-1]}); r=$([ $x = 1 ] && echo x || echo xn)
@@ -166,12 +166,12 @@ for g in $gates; do
     printf '%s\t-\t-\tcap_fF\tX\t%s\n%s\t-\t-\tcap_fF\tX_N\t%s\n%s\t-\t-\tcap_fF\tmismatch\t%s\n' hp12t__$g $cX hp12t__$g $cXN hp12t__$g $cmis >> $tsv
     detail+=$'\n'"### hp12t__$g (X = $(xexpr $g); code bits in the order $ins)"$'\n\n'
     hdr="| code | X |"; sep="|---|---|"
-    for T in $PERIODS; do for L in $LOADS; do hdr+=" $(( 1000 / T )) MHz, $L fF |"; sep+="---|"; done; done
+    for T in $PERIODS; do for L in $LOADS; do hdr+=" $(mhz $T) MHz, $L fF |"; sep+="---|"; done; done
     detail+="$hdr"$'\n'"$sep"$'\n'
     declare -A CE=()
     line1=; tline=
     for T in $PERIODS; do
-        w=$d/${g}_$T; f=$(( 1000 / T ))
+        w=$d/${g}_$T; f=$(mhz $T)
         sessions+=" $g@${f}MHz=$(cat $w/secs 2>/dev/null)s"
         v=$(cat $w/variant 2>/dev/null); [ "$v" = default ] || retried+=" $g@${f}MHz: $v;"
         total_sim=$(awk -v a=$total_sim -v b=$(cat $w/secs 2>/dev/null || echo 0) 'BEGIN{print a+b}')
@@ -251,7 +251,7 @@ for g in $gates; do
     done
     unset CE
     trows+="$tline"
-    if [ -z "$bad" ]; then echo "PASS energy hp12t__$g: $((1<<n)) codes, $((N-1)) pairs, loads $LOADS fF, 1 and 25 MHz; at 25 MHz 5 fF:$line1 C mismatch $cmis"
+    if [ -z "$bad" ]; then echo "PASS energy hp12t__$g: $((1<<n)) codes, $((N-1)) pairs, loads $LOADS fF, $(for T in $PERIODS; do echo -n "$(mhz $T) "; done)MHz;${line1:+ at 25 MHz 5 fF:$line1} C mismatch $cmis"
     else echo "FAIL energy hp12t__$g:${bad:0:400}"; fi
 done
 

@@ -13,8 +13,11 @@
 #   NSD = sigma/mean (population sigma) over all ordered pairs and over the pairs that change
 #   the inputs (code k-1 != code k). Y is checked against the Liberty function 100 ps before the
 #   end of every period, within 10% of a rail.
-# One ngspice session per frequency (1 MHz and 25 MHz), time step T/STEPS (STEPS=1000).
+# One ngspice session per frequency (1 MHz and 25 MHz), JOBS at once (default 1), time step
+# T/STEPS (STEPS=1000).
 # Usage: bench/kit_energy.sh [CELL...]  (default: nand2_1 a21oi_1 o22ai_1; any single-output kit cell)
+#        PERIODS="T..." other periods (whole ns); KIT_DIR=DIR works in DIR (default build/kit_energy);
+#        TRACE=1 writes each session's gate-supply currents at every time step (trace.txt).
 # Writes build/reports/kit_energy.md and build/reports/kit_energy.tsv (with CELLs named:
 # build/kit_energy/kit_energy.md and .tsv); one PASS/FAIL line per cell; exits non-zero only on an unknown cell name or a missing PDK_ROOT/tool.
 set -u
@@ -23,7 +26,7 @@ t_start=$(date +%s)
 VDD=1.8 TEMP=25
 STEPS=${STEPS:-1000}
 LOADS="5 10"
-PERIODS="1000 40"
+PERIODS=${PERIODS:-"1000 40"}   # ns (bench/sweep.sh sets others)
 [ -n "${PDK_ROOT:-}" ] || { echo "FAIL kit_energy: PDK_ROOT not set"; exit 2; }
 for t in magic ngspice awk; do command -v $t >/dev/null || { echo "FAIL kit_energy: tool $t not found"; exit 2; }; done
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
@@ -38,13 +41,13 @@ for c in "${@:-nand2_1 a21oi_1 o22ai_1}"; do
     done
 done
 cells=$(echo $cells)
-d=$top/build/kit_energy; mkdir -p $d $top/build/reports; cd $d
+d=$(realpath -m ${KIT_DIR:-$top/build/kit_energy}); mkdir -p $d $top/build/reports; cd $d
 cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 echo "set num_threads=1" >> .spiceinit   # one core
 
-# --- kit ports (order of the kit's own .subckt) and Liberty function of Y
+# --- kit ports (order of the kit's own .subckt) and Liberty function of the output (Y; X in xor2)
 kports() { awk -v c=sky130_fd_sc_hd__$1 '$1==".subckt" && $2==c {for(i=3;i<=NF;i++) printf "%s ", $i; exit}' $kspice; }
-kinputs() { for p in $(kports $1); do case $p in VGND|VNB|VPB|VPWR|Y) ;; *) echo -n "$p ";; esac; done; }
+kinputs() { for p in $(kports $1); do case $p in VGND|VNB|VPB|VPWR|Y|X) ;; *) echo -n "$p ";; esac; done; }
 kfunc() { awk -v c="sky130_fd_sc_hd__$1" '/^ *cell *\(/{on=index($0,"\""c"\"")>0} on && /^ *function *:/ {s=$0; sub(/[^"]*"/, "", s); sub(/".*/, "", s); print s; exit}' $lib; }
 yof() { local c=$1 code=$2 i=0 v e; e=$(kfunc $c)
     for v in $(kinputs $c); do e=$(sed "s/\b$v\b/$(( code >> i & 1 ))/g" <<< "$e"); i=$((i+1)); done
@@ -75,7 +78,7 @@ drvmiss=$(wrap inv_1)
 for c in $cells; do
     [ -z "$drvmiss" ] || { MISS[$c]="driver: $drvmiss"; continue; }
     r=$(wrap $c) || { MISS[$c]=$r; continue; }
-    [ "$(kports $c | tr ' ' '\n' | grep -c '^Y$')" = 1 ] && [ -n "$(kfunc $c)" ] || { MISS[$c]="no single output Y with a Liberty function"; continue; }
+    [ "$(kports $c | tr ' ' '\n' | grep -Ec '^(Y|X)$')" = 1 ] && [ -n "$(kfunc $c)" ] || { MISS[$c]="no single output Y or X with a Liberty function"; continue; }
     ins=($(kinputs $c)); NIN[$c]=${#ins[@]}
     SEQ[$c]="$(debruijn $((1 << ${#ins[@]})))"
 done
@@ -83,7 +86,7 @@ done
 # --- one deck per frequency, every cell and load in it, each copy on its own supplies
 conn() {   # conn CELL NODE-PREFIX SUPPLY: instance nodes in the kit's port order
     local p o=
-    for p in $(kports $1); do case $p in VGND|VNB) o+=" 0";; VPWR|VPB) o+=" $3";; Y) o+=" $2y";; *) o+=" $2$p";; esac; done
+    for p in $(kports $1); do case $p in VGND|VNB) o+=" 0";; VPWR|VPB) o+=" $3";; Y|X) o+=" $2y";; *) o+=" $2$p";; esac; done
     echo "$o"; }
 maxN=0; for c in $cells; do [ -n "${MISS[$c]:-}" ] && continue; s=(${SEQ[$c]}); [ ${#s[@]} -gt $maxN ] && maxN=${#s[@]}; done
 for T in $PERIODS; do
@@ -128,8 +131,11 @@ for T in $PERIODS; do
         done
     done
     echo ".ic$ics"
+    [ -n "${TRACE:-}" ] && for c in $cells; do [ -n "${MISS[$c]:-}" ] || echo "$c ${SEQ[$c]}"; done > $w/seq.txt
     echo ".control"
     echo "tran $tstep $((maxN*T))n"
+    # TRACE=1: each cell's gate-supply current (5 fF copy first) at every time step, for bench/mi.py
+    [ -n "${TRACE:-}" ] && echo "wrdata trace.txt $(for c in $cells; do [ -n "${MISS[$c]:-}" ] || for L in $LOADS; do echo -n "i(VG${c}_$L) "; done; done)"
     for c in $cells; do
         [ -n "${MISS[$c]:-}" ] && continue
         seq=(${SEQ[$c]}); N=${#seq[@]}
@@ -146,12 +152,13 @@ for T in $PERIODS; do
     echo "quit"; echo ".endc"; echo ".end"
     } > $w/kit_energy.cir
 done
+# one session per frequency, JOBS at once (default 1)
 declare -A SECS VAR
-source $top/bench/spice_retry.sh
-for T in $PERIODS; do
-    [ -n "$(echo ${!NIN[@]})" ] || break
-    cd $d/f$T; spice_retry kit_energy.cir; SECS[$T]=$(cat secs); VAR[$T]=$(cat variant); cd $d
-done
+if [ -n "$(echo ${!NIN[@]})" ]; then
+    for T in $PERIODS; do echo $d/f$T; done \
+        | xargs -r -P ${JOBS:-1} -I{} bash -c "cd {} && source $top/bench/spice_retry.sh && spice_retry kit_energy.cir"
+    for T in $PERIODS; do SECS[$T]=$(cat $d/f$T/secs 2>/dev/null); VAR[$T]=$(cat $d/f$T/variant 2>/dev/null); done
+fi
 
 # --- tables
 source $top/bench/meas.sh   # m, mload, stats
@@ -164,7 +171,7 @@ for c in $cells; do
     seq=(${SEQ[$c]}); N=${#seq[@]}; n=${NIN[$c]}; bad=; line1=
     Y=(); for ((k=0;k<(1<<n);k++)); do Y[k]=$(yof $c $k); done
     for T in $PERIODS; do
-        f=$((1000 / T)); cd $d/f$T
+        f=$(awk -v T=$T 'BEGIN{printf "%g", 1000/T}'); cd $d/f$T
         mload
         grep -qi "^g${c}_5_1 *=" ngspice.log || { bad+=" T=$T ns: ngspice produced no measurements (build/kit_energy/f$T/ngspice.log);"; cd $d; continue; }
         for L in $LOADS; do
@@ -193,7 +200,7 @@ for c in $cells; do
         done
         cd $d
     done
-    if [ -z "$bad" ]; then echo "PASS kit_energy sky130_fd_sc_hd__$c: $((N-1)) ordered pairs, loads $LOADS fF, 1 and 25 MHz;$line1"
+    if [ -z "$bad" ]; then echo "PASS kit_energy sky130_fd_sc_hd__$c: $((N-1)) ordered pairs, loads $LOADS fF, $(for T in $PERIODS; do awk -v T=$T 'BEGIN{printf "%g ", 1000/T}'; done)MHz;$line1"
     else echo "FAIL kit_energy sky130_fd_sc_hd__$c:${bad:0:400}"; fi
 done
 secs=$(( $(date +%s) - t_start ))

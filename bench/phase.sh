@@ -69,7 +69,7 @@ declare -A gin=() grp=() ing=()
 for g in $gates; do gin[$g]=$(ninputs $g); grp[$g]=$(group $g); ing[${grp[$g]}]+="$g "; done
 [ -n "$exits" ] && ing[2]+=""    # d2s_1 alone still needs the 2-input circuit
 groups=$(printf '%s\n' "${!ing[@]}" | sort -n)
-# by input count, so the gates of release 1 keep their places and with them their loads
+# by input count, each group one circuit
 gates=$(for k in $groups; do echo ${ing[$k]}; done)
 if [ -z "$only_pex" ]; then for g in $gates $exits; do
     got=$(grep -m1 -i "^\.subckt hp12t__$g " $(pex $g) | cut -d' ' -f3-); want=$(ports $g)
@@ -81,7 +81,8 @@ debruijn() { awk -v k=$((1 << $1)) 'BEGIN{for (a = 0; a < k; a++) {s = s a " "; 
 bits() { local i=$1 s= c; shift; for c; do s+=$((c >> i & 1)); done; echo $s; }
 cap() { awk -v s=$1 'BEGIN{srand(s); printf "%.2f", 10*rand()}'; }
 declare -A load=()
-i=0; for g in $gates; do i=$((i+1)); load[$g]="$(cap $((SEED + 2*i))) $(cap $((SEED + 2*i + 1)))"; done
+# each gate's seed comes from its name, so a gate added to the library moves no other's loads
+for g in $gates; do i=$(cksum <<< "$g" | cut -d' ' -f1); load[$g]="$(cap $((SEED + 2*i))) $(cap $((SEED + 2*i + 1)))"; done
 
 # ---- expected values: the same pipeline on the Verilog models, one testbench per input count --
 tb() {   # tb GROUP

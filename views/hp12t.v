@@ -108,7 +108,7 @@ module hp12t__adbuf_1 (input A, A_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (896, 507); (PC => X_N) = (896, 507); endspecify
+  specify (PC => X) = (795, 416); (PC => X_N) = (795, 416); endspecify
 endmodule
 
 module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N
@@ -119,7 +119,7 @@ module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (111, 100); (PC => X_N) = (111, 100); endspecify
+  specify (PC => X) = (210, 156); (PC => X_N) = (210, 156); endspecify
 endmodule
 
 module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
@@ -130,7 +130,7 @@ module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (889, 536); (PC => X_N) = (889, 536); endspecify
+  specify (PC => X) = (836, 465); (PC => X_N) = (836, 465); endspecify
 endmodule
 
 module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N
@@ -141,7 +141,7 @@ module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (237, 172); (PC => X_N) = (237, 172); endspecify
+  specify (PC => X) = (132, 109); (PC => X_N) = (132, 109); endspecify
 endmodule
 
 module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
@@ -152,7 +152,7 @@ module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A | B; X_N <= A_N & B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (820, 438); (PC => X_N) = (820, 438); endspecify
+  specify (PC => X) = (681, 295); (PC => X_N) = (681, 295); endspecify
 endmodule
 
 module hp12t__adand3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
@@ -163,7 +163,7 @@ module hp12t__adand3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B & C; X_N <= A_N | B_N | C_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (843, 538); (PC => X_N) = (843, 538); endspecify
+  specify (PC => X) = (804, 488); (PC => X_N) = (804, 488); endspecify
 endmodule
 
 module hp12t__ador3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
@@ -174,7 +174,7 @@ module hp12t__ador3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A | B | C; X_N <= A_N & B_N & C_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (826, 504); (PC => X_N) = (826, 504); endspecify
+  specify (PC => X) = (697, 361); (PC => X_N) = (697, 361); endspecify
 endmodule
 
 module hp12t__ada21o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_N
@@ -185,7 +185,7 @@ module hp12t__ada21o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 & A2) | B1; X_N <= (A1_N | A2_N) & B1_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (712, 292); (PC => X_N) = (712, 292); endspecify
+  specify (PC => X) = (886, 449); (PC => X_N) = (886, 449); endspecify
 endmodule
 
 module hp12t__ado21a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_N
@@ -196,7 +196,7 @@ module hp12t__ado21a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 | A2) & B1; X_N <= (A1_N & A2_N) | B1_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (970, 545); (PC => X_N) = (970, 545); endspecify
+  specify (PC => X) = (1054, 651); (PC => X_N) = (1054, 651); endspecify
 endmodule
 
 module hp12t__ada22o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output reg X, X_N
@@ -207,7 +207,7 @@ module hp12t__ada22o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 & A2) | (B1 & B2); X_N <= (A1_N | A2_N) & (B1_N | B2_N); end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (954, 495); (PC => X_N) = (954, 495); endspecify
+  specify (PC => X) = (836, 382); (PC => X_N) = (836, 382); endspecify
 endmodule
 
 module hp12t__ado22a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output reg X, X_N
@@ -218,7 +218,7 @@ module hp12t__ado22a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 | A2) & (B1 | B2); X_N <= (A1_N & A2_N) | (B1_N & B2_N); end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (949, 487); (PC => X_N) = (949, 487); endspecify
+  specify (PC => X) = (931, 465); (PC => X_N) = (931, 465); endspecify
 endmodule
 
 module hp12t__ada211o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, C1, C1_N, PC, output reg X, X_N
@@ -229,7 +229,18 @@ module hp12t__ada211o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, C1, C1_N, PC, outpu
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 & A2) | B1 | C1; X_N <= (A1_N | A2_N) & B1_N & C1_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (903, 542); (PC => X_N) = (903, 542); endspecify
+  specify (PC => X) = (995, 687); (PC => X_N) = (995, 687); endspecify
+endmodule
+
+module hp12t__adxor2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= (A & !B) | (!A & B); X_N <= (A & B) | (A_N & B_N); end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (1004, 482); (PC => X_N) = (1004, 482); endspecify
 endmodule
 
 // Entry: static A sampled on PC rise into a dual-rail pair. A drives the function nfets
@@ -248,7 +259,7 @@ module hp12t__s2d_1 (input A, PC, output reg X, X_N
     $display("ERROR %m: A changed at %0t ps while PC is high (the cell is transparent then)", $time);
   end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (700, 335); (PC => X_N) = (700, 335); endspecify
+  specify (PC => X) = (889, 492); (PC => X_N) = (889, 492); endspecify
 endmodule
 
 // Exit: A sets, A_N resets, neither (reset and wait phases) holds. Delays: A rise to X

@@ -5,18 +5,18 @@
 //   z = !y;  q2n = !y and q2 = y through inv_2/buf_2;  a4n = !a (inv_4), c4 = c (buf_4)
 // The release-2 gates evaluate on PC2 from the PC1 rails and leave through d2s on r3..r9:
 //   r3 = a&b&c  r4 = a|b|c  r5 = (a&b)|c  r6 = (a|b)&c  r7 = (a&c)|(b&!c)
-//   r8 = (a|b)&(c|!a)  r9 = (a&c)|!b|!c        (a, b, c as they enter s2d: !a, b, c)
+//   r8 = (a|b)&(c|!a)  r9 = (a&c)|!b|!c  r10 = a^c  (a, b, c as they enter s2d: !a, b, c)
 // conb_1 ties the one constant output (hi); decap_6 sits in the netlist as the user's
 // explicit decoupling (more are placed as fillers).
 `timescale 1ps/1ps
 `default_nettype none
 module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi, q2n, q2, a4n, c4,
-                 r3, r4, r5, r6, r7, r8, r9);
+                 r3, r4, r5, r6, r7, r8, r9, r10);
   wire an, bq, lo;
   wire a0, a0n, b0, b0n, c0, c0n;
   wire a1, a1n, b1, b1n, c1, c1n;
   wire ab, abn, bc, bcn, o, on, q;
-  wire x3, x3n, x4, x4n, x5, x5n, x6, x6n, x7, x7n, x8, x8n, x9, x9n;
+  wire x3, x3n, x4, x4n, x5, x5n, x6, x6n, x7, x7n, x8, x8n, x9, x9n, x10, x10n;
   hp12t__inv_1        ia  (.A(a), .Y(an));
   hp12t__buf_1        ib  (.A(b), .X(bq));
   hp12t__s2d_1        sa  (.A(an), .PC(PC0), .X(a0), .X_N(a0n));
@@ -47,6 +47,7 @@ module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi, q
   hp12t__ada22o_1     g8  (.A1(a1), .A1_N(a1n), .A2(c1), .A2_N(c1n), .B1(b1), .B1_N(b1n), .B2(c1n), .B2_N(c1), .PC(PC2), .X(x7), .X_N(x7n));
   hp12t__ado22a_1     g9  (.A1(a1), .A1_N(a1n), .A2(b1), .A2_N(b1n), .B1(c1), .B1_N(c1n), .B2(a1n), .B2_N(a1), .PC(PC2), .X(x8), .X_N(x8n));
   hp12t__ada211o_1    g10 (.A1(a1), .A1_N(a1n), .A2(c1), .A2_N(c1n), .B1(b1n), .B1_N(b1), .C1(c1n), .C1_N(c1), .PC(PC2), .X(x9), .X_N(x9n));
+  hp12t__adxor2_1     g11 (.A(a1), .A_N(a1n), .B(c1), .B_N(c1n), .PC(PC2), .X(x10), .X_N(x10n));
   hp12t__d2s_1        e3  (.A(x3), .A_N(x3n), .X(r3));
   hp12t__d2s_1        e4  (.A(x4), .A_N(x4n), .X(r4));
   hp12t__d2s_1        e5  (.A(x5), .A_N(x5n), .X(r5));
@@ -54,4 +55,5 @@ module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi, q
   hp12t__d2s_1        e7  (.A(x7), .A_N(x7n), .X(r7));
   hp12t__d2s_1        e8  (.A(x8), .A_N(x8n), .X(r8));
   hp12t__d2s_1        e9  (.A(x9), .A_N(x9n), .X(r9));
+  hp12t__d2s_1        e10 (.A(x10), .A_N(x10n), .X(r10));
 endmodule

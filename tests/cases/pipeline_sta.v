@@ -3,9 +3,10 @@
 // The release-2 gates sit beside ador2 on PC3, each with its own exit (o3..o9, same latency):
 //   o3 = a&b&c  o4 = a|b|c  o5 = (a&b)|c  o6 = (a|b)&c  o7 = (a&c)|(b&!c)
 //   o8 = (a|b)&(c|(a&b))  o9 = (a&c)|!b|(a&b)
-module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out, o3, o4, o5, o6, o7, o8, o9);
+// and adxor2 (release 3) on PC3 the same way: o10 = a^c
+module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out, o3, o4, o5, o6, o7, o8, o9, o10);
   wire a0, a0n, b0, b0n, c0, c0n, a1, a1n, b1, b1n, c1, c1n, ab, abn, c2, c2n, o, on;
-  wire a2, a2n, b2, b2n, x3, x3n, x4, x4n, x5, x5n, x6, x6n, x7, x7n, x8, x8n, x9, x9n;
+  wire a2, a2n, b2, b2n, x3, x3n, x4, x4n, x5, x5n, x6, x6n, x7, x7n, x8, x8n, x9, x9n, x10, x10n;
   hp12t__s2d_1 sa (.A(a), .PC(PC0), .X(a0), .X_N(a0n));
   hp12t__s2d_1 sb (.A(b), .PC(PC0), .X(b0), .X_N(b0n));
   hp12t__s2d_1 sc (.A(c), .PC(PC0), .X(c0), .X_N(c0n));
@@ -25,6 +26,7 @@ module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out, o3, o4, o5, o6, 
   hp12t__ada22o_1  g7 (.A1(a2), .A1_N(a2n), .A2(c2), .A2_N(c2n), .B1(b2), .B1_N(b2n), .B2(c2n), .B2_N(c2), .PC(PC3), .X(x7), .X_N(x7n));
   hp12t__ado22a_1  g8 (.A1(a2), .A1_N(a2n), .A2(b2), .A2_N(b2n), .B1(c2), .B1_N(c2n), .B2(ab), .B2_N(abn), .PC(PC3), .X(x8), .X_N(x8n));
   hp12t__ada211o_1 g9 (.A1(a2), .A1_N(a2n), .A2(c2), .A2_N(c2n), .B1(b2n), .B1_N(b2), .C1(ab), .C1_N(abn), .PC(PC3), .X(x9), .X_N(x9n));
+  hp12t__adxor2_1  g10 (.A(a2), .A_N(a2n), .B(c2), .B_N(c2n), .PC(PC3), .X(x10), .X_N(x10n));
   hp12t__d2s_1 e3 (.A(x3), .A_N(x3n), .X(o3));
   hp12t__d2s_1 e4 (.A(x4), .A_N(x4n), .X(o4));
   hp12t__d2s_1 e5 (.A(x5), .A_N(x5n), .X(o5));
@@ -32,4 +34,5 @@ module pipeline (input a, b, c, PC0, PC1, PC2, PC3, output out, o3, o4, o5, o6, 
   hp12t__d2s_1 e7 (.A(x7), .A_N(x7n), .X(o7));
   hp12t__d2s_1 e8 (.A(x8), .A_N(x8n), .X(o8));
   hp12t__d2s_1 e9 (.A(x9), .A_N(x9n), .X(o9));
+  hp12t__d2s_1 e10 (.A(x10), .A_N(x10n), .X(o10));
 endmodule

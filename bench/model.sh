@@ -1,0 +1,16 @@
+# Sourced by the benches: the 2N-2N2P gates' functions from their Verilog models (views/hp12t.v,
+# set V to it first). GATE is the name without hp12t__.
+#   inputs GATE      the header's inputs without the _N rails, in order (A B ..., A1 A2 B1 ...)
+#   xexpr GATE       the X expression of `always @(posedge PC) begin X <= ...;`
+#   xof GATE CODE    X for an input code (bit i of CODE = input i of `inputs`)
+#   code1 GATE       the highest code with X = 1; code0 GATE: the lowest with X = 0 (all ones
+#                    and all zeros for a positive-monotone gate): the codes a bench alternates
+#                    so that X and X_N each rise from a reset rail
+inputs() { awk -v m=hp12t__$1 '$1=="module"{on=($2==m)} on && /input/ {s=$0; sub(/.*input/, "", s); sub(/,? *PC.*/, "", s);
+    n=split(s, a, /[ ,]+/); o=""; for(i=1;i<=n;i++) if(a[i]!="" && a[i] !~ /_N$/) o=o" "a[i]; print substr(o,2); exit}' $V; }
+xexpr() { awk -v m=hp12t__$1 '$1=="module"{on=($2==m)} on && /posedge PC/ {s=$0; sub(/.*[ ]X <= */, "", s); sub(/;.*/, "", s); print s; exit}' $V; }
+xof() { local g=$1 code=$2 i=0 v e; e=$(xexpr $g)
+    for v in $(inputs $g); do e=$(sed "s/\\b$v\\b/$(( code >> i & 1 ))/g" <<< "$e"); i=$((i+1)); done
+    echo $(( e )); }
+code1() { local n=$(wc -w <<< "$(inputs $1)") k; for ((k=(1<<n)-1; k>=0; k--)); do [ $(xof $1 $k) = 1 ] && { echo $k; return; }; done; }
+code0() { local n=$(wc -w <<< "$(inputs $1)") k; for ((k=0; k<(1<<n); k++)); do [ $(xof $1 $k) = 0 ] && { echo $k; return; }; done; }

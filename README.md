@@ -16,8 +16,10 @@ sensor tag whose crypto core must leak little through its supply. Library `hp12t
 beside it under `build/`). `make views` copies regenerated LEF, Liberty and the library CDL into
 `views/` after a deliberate change;
 `make reports` copies the reports that `make check` wrote under `build/reports/` into
-`reports/`, and runs the reported-only benches (energy per code, the kit beside it) and the
-datasheet generator into `reports/` (`make check` itself never writes a committed file). With a subset of `CELLS`,
+`reports/`, and runs the reported-only benches (energy per code, the kit beside it, the PC
+frequency sweep, the mutual information) and the datasheet generator into `reports/` (`make
+check` itself never writes a committed file); its plots need matplotlib, which it installs with
+NumPy into `build/venv` from PyPI (`bench/requirements.txt`). With a subset of `CELLS`,
 only the per-cell checks run, and `make check` says so in one line.
 `tests/runtime.sh` measures both commands at -j2 and -j$(nproc) into `reports/runtime.md`.
 
@@ -38,8 +40,15 @@ only the per-cell checks run, and `make check` says so in one line.
 | `hp12t__ada21o_1`, `hp12t__ado21a_1` | 2N-2N2P AO21/AOI21: X = (A1&A2)\|B1; OA21/OAI21: X = (A1\|A2)&B1 | 8N+2P |
 | `hp12t__ada22o_1`, `hp12t__ado22a_1` | 2N-2N2P AO22/AOI22, OA22/OAI22 (inputs A1, A2, B1, B2) | 10N+2P |
 | `hp12t__ada211o_1` | 2N-2N2P AO211/AOI211: X = (A1&A2)\|B1\|C1 | 10N+2P |
+| `hp12t__adxor2_1` | 2N-2N2P XOR2/XNOR2: X = A^B; both sides two series pairs in parallel | 10N+2P |
 | `hp12t__s2d_1` | entry: static A -> dual rail on PC; transparent while PC is high, so A may change only in PC's wait | 5N+3P |
 | `hp12t__d2s_1` | exit: dual rail -> static X held in all phases | 5N+3P |
+
+Not in the library: a full adder (adfa_1, or adxor3 + admaj3). In the three-site-per-device slot
+scheme the majority gate alone is 12 nfets = 36 sites (16.6 µm) and XOR3 22 nfets = 66 sites:
+wider than the 15 µm that the latch-up rule LU.2 allows between a cell's far diffusion and the
+tap beside it (the abutment-array check puts each cell at a row end). It waits for a compact
+(shared-diffusion) layout scheme.
 
 Known limit: `hp12t__s2d_1`'s Liberty still times A as for an edge-triggered stage
 (`hold_rising`, measured at a 5 ns PC ramp); the real constraint is A stable until PC falls.
@@ -62,6 +71,7 @@ on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 | one cell: layout source and hand-written CDL side by side | `cells/hp12t__<cell>.tcl`, `.cdl` |
 | benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
 | energy per code and code pair, X/X_N balance; the kit gates beside them (`make reports`) | `bench/energy.sh`, `bench/kit_energy.sh` → `reports/energy.md`, `reports/kit_energy.md` |
+| PC frequency sweep 100 kHz-100 MHz with the fit of the paper's energy equation; mutual information per sample under Gaussian noise; kit nand2_1/xor2_1 beside them (`make reports`) | `bench/sweep.sh` → `bench/sweep_report.py`, `bench/leakage_report.py` (MI: `bench/mi.py`) → `reports/sweep.md`, `reports/leakage.md` (+ PNG) |
 | datasheet of every 2N-2N2P gate (function, pins, area, layout picture, Liberty timing, balance, energy, kit rows) | `bench/datasheets.tcl` → `reports/datasheets/` (index `README.md`) |
 | LEF (cells, SITE), Liberty per corner, Verilog (power pins under `USE_POWER_PINS`), library CDL | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v`, `views/hp12t.cdl` |
 | S-box netlist, truth table, its benches and report | `block/sbox/present_sbox.v`, `tests/cases/present_sbox.txt`, `bench/sbox_spice.sh`, `bench/kit_sbox.sh`, `reports/sbox.md` |
@@ -112,6 +122,8 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   (about |Vtp|) and rises much sooner than one that flips, and the mean weights each rail by how
   often the function flips it. The report splits the figure by history (flip against flip,
   repeat against repeat), which compares the two rails' drive. Removing the residual is issue 11.
+- the mutual-information code (`tests/mi_known.py`): two Gaussians at known separations give the
+  known 0, 0.4859 and 1 bit and equal a direct integration; four codes with two alike give 1.5 bits.
 - device count (`tests/devcount.tcl`): nfets/pfets in CDL, LVS and parasitic netlists equal
   the cost recomputed from the Verilog function (2 per literal + 2N, 2P).
 - Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes.
@@ -158,5 +170,6 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
 
 Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, Icarus Verilog 13.0,
 OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69; sky130A from `$PDK_ROOT`; the sky130hd tech LEF,
-routing tracks, RCX rules and KLayout technology from `$FLOW_HOME/platforms/sky130hd`. Nothing else is installed;
-no package substitution was needed.
+routing tracks, RCX rules and KLayout technology from `$FLOW_HOME/platforms/sky130hd`. Python 3 with NumPy for the
+suite; `make reports` adds matplotlib 3.11.2 (with NumPy 2.4.6) from PyPI into `build/venv` for
+its plots. No package substitution was needed.

@@ -29,7 +29,7 @@ $(foreach c,$(CELLS),$(if $(filter $(c),$(ALL_CELLS)),,$(error no such cell: $(c
 
 SRC_DEPS := tcl/hp12t.tcl tcl/build_cell.tcl tcl/build_cell.sh tech/template.tcl
 GDS := $(CELLS:%=$(B)/gds/%.gds)
-CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS := $(CORNERS:%=$(B)/lib/hp12t_%.lib)
 
 # Library-wide views and checks (Liberty, pipeline, block, faults) need every cell; with a
@@ -131,7 +131,8 @@ views: all
 	@$(if $(FULL),cp $(LIBS) views/lib/; cp $(B)/views/hp12t.cdl views/)
 
 # Copy the reports that `make check` wrote under build/reports into reports/ (the S-box's
-# pieces are assembled into one reports/sbox.md first).
+# pieces are assembled into one reports/sbox.md first, after its ngspice proof is rerun with
+# the 1 MHz energy and the frequency sweep that make check leaves out).
 REPORTS := signoff block sbox $(CORNERS:%=sta_%) phase_tt phase_ss phase_fs
 # Then the reported-only benches (energy per code and code pair, the kit beside it), the
 # datasheets, which read them and the committed views, and the frequency sweep and leakage.
@@ -140,10 +141,11 @@ VENV := $(B)/venv
 $(VENV)/ok: bench/requirements.txt
 	@python3 -m venv $(VENV) && $(VENV)/bin/pip install -q -r $< && touch $@
 reports: $(VENV)/ok
+	@SBOX_FULL=1 bench/sbox_spice.sh tt > /dev/null && SBOX_FULL=1 bench/sbox_spice.sh ss > /dev/null
 	@tests/sbox_report.sh
 	@for r in $(REPORTS); do cp $(B)/reports/$$r.md reports/ || exit 1; echo "copied reports/$$r.md"; done
-	@JOBS=$(shell nproc) bench/energy.sh && JOBS=$(shell nproc) bench/kit_energy.sh
-	@cp $(B)/reports/energy.md $(B)/reports/kit_energy.md reports/
+	@JOBS=$(shell nproc) bench/energy.sh && JOBS=$(shell nproc) bench/kit_energy.sh && bench/drive.sh
+	@cp $(B)/reports/energy.md $(B)/reports/kit_energy.md $(B)/reports/drive.md reports/
 	@tclsh bench/datasheets.tcl reports/datasheets
 	@bench/sweep.sh && $(VENV)/bin/python bench/sweep_report.py && $(VENV)/bin/python bench/leakage_report.py
 

@@ -166,11 +166,12 @@ foreach g $STATIC {
 set h [expr {$V / 2}]; set lo [expr {0.1 * $V}]; set hi [expr {0.9 * $V}]
 puts $f ".control"
 set run 0
-# one run per table index
+# one run per table index; steps of at most 10 ps: at the printing step alone (R/100) the static
+# cells' fastest arcs at ff (about 30 ps) came out up to 16% short of bench/arc.sh's
 foreach R $R_IDX TS $TS_IDX {
     incr run
     puts $f "alterparam R=${R}n\nalterparam TS=${TS}n\nreset"
-    puts $f "tran [expr {$R / 100.0}]n [expr {8 * $R}]n"
+    puts $f "tran [expr {$R / 100.0}]n [expr {8 * $R}]n 0 10p"
     foreach g $GATES {
         foreach code {1 0} {
             foreach c $C_IDX {

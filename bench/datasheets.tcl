@@ -3,15 +3,16 @@
 # OUTDIR/README.md (the index). Every figure is read from a file a command of the repo made:
 #   function, pins        views/hp12t.v (the Verilog model)
 #   width, area           views/lef/<cell>.lef (SIZE)
-#   delays, setup/hold    views/lib/hp12t_{tt_025C_1v80,ss_100C_1v60}.lib
+#   delays, setup/hold    views/lib/hp12t_{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
 #   balance, energy       build/reports/energy.tsv      (bench/energy.sh)
 #   kit comparison        build/reports/kit_energy.tsv  (bench/kit_energy.sh)
+#   buffer drive at ss    build/reports/drive.md        (bench/drive.sh)
 # It stops (non-zero, naming the file) when one of them is missing, before writing anything.
 set out [lindex $argv 0]
 if {$out eq ""} { puts stderr "usage: tclsh bench/datasheets.tcl OUTDIR"; exit 2 }
 set top [pwd]
-set LIBS {tt tt_025C_1v80 ss ss_100C_1v60}
-set need [list views/hp12t.v build/reports/energy.tsv build/reports/kit_energy.tsv]
+set LIBS {tt tt_025C_1v80 ss ss_100C_1v60 ff ff_n40C_1v95}
+set need [list views/hp12t.v build/reports/energy.tsv build/reports/kit_energy.tsv build/reports/drive.md]
 foreach {c n} $LIBS { lappend need views/lib/hp12t_$n.lib }
 foreach f $need { if {![file exists $f]} { puts stderr "ERROR: $f missing (see the header of bench/datasheets.tcl)"; exit 1 } }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -90,6 +91,12 @@ foreach g [dict keys $gates] {
             lappend sh "$p [libval $lib $g $p PC rise_constraint 0 0 setup_rising] / [libval $lib $g $p PC rise_constraint 0 0 hold_rising]"
         }
         lappend md "| $name | [libval $lib $g X PC cell_rise] | [libval $lib $g X_N PC cell_rise] | [libval $lib $g X PC cell_fall] | [join $sh {; }] |"
+    }
+    foreach line [split [slurp build/reports/drive.md] \n] {
+        if {[regexp "^\\| $g \\| (\[^|\]+) \\| (\[^|\]+) \\|" $line -> cmax fo]} {
+            lappend md "## Drive (bench/drive.sh, ss 1.6 V 100 C, T = 40 ns)" ""
+            lappend md "Keeps >= 95% of the PC amplitude on its high rail in hold up to [string trim $cmax] fF on each of X and X_N (a fan-out of [string trim $fo] adbuf inputs beside 20 fF of wire)."
+        }
     }
     lappend md "" "## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)" ""
     lappend md "| figure | X | X_N | mismatch |" "|---|---|---|---|"

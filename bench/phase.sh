@@ -187,45 +187,101 @@ circuit() {   # circuit GROUP
     echo ".end"
 }
 half=$(awk -v v=$vpc 'BEGIN{print v/2}')
-measures() {   # measures GROUP: tran and every measurement of that circuit
-    local k=$1 n=${#seq[@]} c g r th tl tf tr te0 te1 first1 reset_cyc bits_a
+# Every measurement of a circuit is taken from its waveforms written once (wrdata, one time
+# column) by one awk pass (meas_all), not by ngspice's meas: thousands of meas commands each
+# scan the whole vectors, and took most of the session. A line of g<k>.meas asks for
+#   find NAME VEC T             the value of VEC at T (linear interpolation, as meas find)
+#   cross NAME TRIGVEC TD DIR TARGVEC DIR   from TRIGVEC's first DIR (rise|fall) crossing of
+#                               VPC/2 after TD to TARGVEC's first DIR crossing after TD
+#   integ NAME VEC T0 T1        the trapezoid integral of VEC from T0 to T1 (as meas integ)
+# (times in ps) and meas_all prints "name = value" as ngspice's meas does.
+measures() {   # measures GROUP: tran, the waveforms it needs and its measurement list g<k>.meas
+    local k=$1 n=${#seq[@]} c g r th tl tf tr te0 te1 first1 reset_cyc bits_a vecs
     echo "tran $([ $k = 2 ] && echo 20p || echo 100p) $(((n + 2) * T))n"
+    vecs="v(pc1)"
+    for g in ${ing[$k]}; do vecs+=" v(x_$g) v(xn_$g) v(x_e_$g) v(xn_e_$g) p_$g"; echo "let p_$g = v(pc1) * i(Vm_e_$g)"; done
+    [ $k = 2 ] && for g in $exits; do vecs+=" v(d0) v(d0n) v(x_$g)"; done
+    echo "wrdata g$k.dat $vecs"
+    {
     if [ $k = 2 ]; then
         # exit cell: first set (first rise of d0) and first reset (the rise of d0n that follows it)
         # (code k of the sequence reaches the driver outputs in cycle k+1)
         bits_a=$(bits 0 "${seq[@]}")
         first1=$(expr index "$bits_a" 1); reset_cyc=$(awk -v b=$bits_a -v f=$first1 'BEGIN{for(i=f+1;i<=length(b);i++) if(substr(b,i,1)=="0"){print i; exit}}')
         for g in $exits; do
-            echo "meas tran s_$g trig v(d0) val=$half rise=1 targ v(x_$g) val=$half rise=1"
-            echo "meas tran z_$g trig v(d0n) val=$half td=$((reset_cyc * T))n rise=1 targ v(x_$g) val=$half td=$((reset_cyc * T))n fall=1"
+            echo "cross s_$g v(d0) 0 rise v(x_$g) rise"
+            echo "cross z_$g v(d0n) $((reset_cyc * Tp)) rise v(x_$g) fall"
         done
     fi
-    for g in ${ing[$k]}; do echo "let p_$g = v(pc1) * i(Vm_e_$g)"; done
     for ((c = 1; c <= n; c++)); do
         th=$((c*Tp + 5*Tp/8)); tl=$((c*Tp + 3*Tp/4 - 100)); tf=$((c*Tp + 3*Tp/4))
         tr=$(((c+1)*Tp + Tp/4 - Tp/20)); te0=$((c*Tp + Tp/4)); te1=$(((c+1)*Tp + Tp/4))
         for g in ${ing[$k]}; do
             for r in x xn; do
-                echo "meas tran h_${g}_${r}_$c find v(${r}_$g) at=${th}p"
-                echo "meas tran l_${g}_${r}_$c find v(${r}_$g) at=${tl}p"
-                echo "meas tran r_${g}_${r}_$c find v(${r}_$g) at=${tr}p"
+                echo "find h_${g}_${r}_$c v(${r}_$g) $th"
+                echo "find l_${g}_${r}_$c v(${r}_$g) $tl"
+                echo "find r_${g}_${r}_$c v(${r}_$g) $tr"
             done
             # times on the rail that the model raises in this cycle
             r=$(awk -v c=$c -v g=$g '$1 == "hold" && $2 == c {for (i = 3; i <= NF; i++) if (index($i, g "=") == 1) print (substr($i, length(g) + 2, 1) == 1 ? "x" : "xn")}' exp_$k.txt)
-            echo "meas tran f_${g}_$c trig v(pc1) val=$half td=${tf}p fall=1 targ v(${r}_e_$g) val=$half td=${tf}p fall=1"
-            echo "meas tran t_${g}_$c trig v(pc1) val=$half td=${te0}p rise=1 targ v(${r}_e_$g) val=$half td=${te0}p rise=1"
-            echo "meas tran e_${g}_$c integ p_$g from=${te0}p to=${te1}p"
+            echo "cross f_${g}_$c v(pc1) $tf fall v(${r}_e_$g) fall"
+            echo "cross t_${g}_$c v(pc1) $te0 rise v(${r}_e_$g) rise"
+            echo "integ e_${g}_$c p_$g $te0 $te1"
         done
         [ $k = 2 ] && for g in $exits; do
-            for i in 0 1 2 3; do echo "meas tran q_${g}_${c}_$i find v(x_$g) at=$((c*Tp + Tp/2 + i*Tp/4 + Tp/20))p"; done
+            for i in 0 1 2 3; do echo "find q_${g}_${c}_$i v(x_$g) $((c*Tp + Tp/2 + i*Tp/4 + Tp/20))"; done
         done
     done
+    } > g$k.meas
     echo "destroy all"
     echo "remcirc"
+}
+# meas_all GROUP: every measurement of g<k>.meas from g<k>.dat
+meas_all() {
+    awk -v half=$half '
+    FNR == 1 && FILENAME ~ /dat$/ {for (i = 1; i <= NF; i++) col[$i] = i; next}
+    FILENAME ~ /dat$/ {n++; t[n] = $1 * 1e12; for (i = 2; i <= NF; i++) w[i, n] = $i; next}
+    {q[++m] = $0}
+    function at(c, x,   lo, hi, md) {   # value of column c at time x (ps)
+        lo = 1; hi = n; if (x <= t[1]) return w[c, 1]; if (x >= t[n]) return w[c, n]
+        while (hi - lo > 1) {md = int((lo + hi) / 2); if (t[md] <= x) lo = md; else hi = md}
+        return w[c, lo] + (w[c, hi] - w[c, lo]) * (x - t[lo]) / (t[hi] - t[lo])
+    }
+    function first(x,   lo, hi, md) {   # first index with t >= x
+        lo = 1; hi = n; if (x <= t[1]) return 1
+        while (hi - lo > 1) {md = int((lo + hi) / 2); if (t[md] < x) lo = md; else hi = md}
+        return hi
+    }
+    function cross(c, td, dir,   i, a, b) {   # first dir crossing of half after td (ps), or ""
+        for (i = first(td); i < n; i++) {
+            a = w[c, i]; b = w[c, i + 1]
+            if ((dir == "rise" && a < half && b >= half) || (dir == "fall" && a > half && b <= half))
+                return t[i] + (half - a) / (b - a) * (t[i + 1] - t[i])
+        }
+        return ""
+    }
+    END {
+        for (j = 1; j <= m; j++) {
+            split(q[j], f, " ")
+            if (f[1] == "find") printf "%s = %.9e\n", f[2], at(col[f[3]], f[4])
+            else if (f[1] == "integ") {
+                i0 = first(f[4]); i1 = first(f[5]) - 1
+                s = (t[i0] - f[4]) * (at(col[f[3]], f[4]) + w[col[f[3]], i0]) / 2
+                for (i = i0; i < i1; i++) s += (t[i + 1] - t[i]) * (w[col[f[3]], i] + w[col[f[3]], i + 1]) / 2
+                s += (f[5] - t[i1]) * (w[col[f[3]], i1] + at(col[f[3]], f[5])) / 2
+                printf "%s = %.9e\n", f[2], s * 1e-12
+            } else if (f[1] == "cross") {
+                a = cross(col[f[3]], f[4], f[5]); b = cross(col[f[6]], f[4], f[7])
+                if (a != "" && b != "") printf "%s = %.9e\n", f[2], (b - a) * 1e-12
+            }
+        }
+    }' g$1.dat g$1.meas
 }
 {
 echo "* 2N-2N2P phase bench, corner $corner: the circuits g<inputs>.cir one after another"
 echo ".control"
+echo "set wr_singlescale"
+echo "set wr_vecnames"
 for k in $groups; do
     seq=($(debruijn $k))
     circuit $k > g$k.cir
@@ -238,8 +294,7 @@ echo ".end"
 } > phase.cir
 t0=$(date +%s); ngspice -b phase.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
 # every "name = value" once, for the judges below
-awk '{i = index($0, "="); if (!i) next; n = substr($0, 1, i - 1); gsub(/ /, "", n); split(substr($0, i + 1), q, " ")
-      n = tolower(n); if (n ~ /^[a-z][a-z0-9_]*$/) print n, q[1]}' ngspice.log > meas.txt
+for k in $groups; do [ -s g$k.dat ] && meas_all $k; done | awk '{n = tolower($1); if (n ~ /^[a-z][a-z0-9_]*$/) print n, $3}' > meas.txt
 m() { awk -v k="$1" '$1 == k {print $2; exit}' meas.txt; }
 grep -q -E '^[hq]_' meas.txt || { echo "FAIL phase_$corner: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
 

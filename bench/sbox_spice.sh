@@ -13,15 +13,16 @@
 # Sequence: warm-up 9, then 0..F, then stride 7 (0,7,E,...,9): 32 judged evaluations, each input
 # after two different predecessors. Energy per evaluation: sum over PCk of v*(-i) over one period
 # from PCk's own rise (so PC2, PC3 and the entry/L1 parts of PC0, PC1 are this input's; L4/L5 are
-# its predecessor's), first pass, at T = 40 ns and 1000 ns. At tt, a sweep of
-# T to find the fastest PC at which all 32 evaluations pass (reported, not gated).
+# its predecessor's), first pass, at T = 40 ns, and with SBOX_FULL=1 (make reports) also at
+# 1000 ns and, at tt, over a sweep of T to find the fastest PC at which all 32 evaluations
+# pass (reported, not gated; left out of make check for its run time).
 # Writes build/reports/sbox_spice_<corner>.md (with TABLEFILE: build/bench/sbox_<corner>_table/sbox_spice.md).
 # Usage: bench/sbox_spice.sh tt|ss [TABLEFILE]   (TABLEFILE: a truth table to judge against,
 # default tests/cases/present_sbox.txt; a damaged copy shows the check can fail)
 set -u
 corner=${1:-}; table=$(realpath ${2:-tests/cases/present_sbox.txt})
 case $corner in
-    tt) vpc=1.8; temp=25; sweep="20 10 5 2.5 1.25" ;;
+    tt) vpc=1.8; temp=25; sweep=${SBOX_FULL:+"20 10 5 2.5 1.25"} ;;
     ss) vpc=1.6; temp=100; sweep="" ;;
     *) echo "FAIL sbox_spice_$corner: no models for corner '$corner' (tt, ss)"; exit 0 ;;
 esac
@@ -114,9 +115,11 @@ meas_energy E40 40
 # latency, seen once: 0 -> 1 (y 0xC -> 0x5) sets y0; PC0 50% at j*T + T/8 with j = 2
 echo "meas tran lat_y0 when v(y0)=$half rise=1 td=$(awk 'BEGIN{print 2*40 + 40/8}')n"
 echo "meas tran EV40 integ pv from=40n to=680n"
-run 1000 17 200 1e-5
-meas_energy E1000 1000
-echo "meas tran EV1000 integ pv from=1000n to=17000n"
+if [ -n "${SBOX_FULL:-}" ]; then
+    run 1000 17 200 1e-5
+    meas_energy E1000 1000
+    echo "meas tran EV1000 integ pv from=1000n to=17000n"
+fi
 for T in $sweep; do run $T $((n - 1)) 100 1e-3; meas_logic "S${T/./p}_" $T; done
 echo "quit"
 echo ".endc"
@@ -166,7 +169,7 @@ estats() {   # estats TAG -> "min max mean ned nsd" in fJ; per-input list in eli
         printf "%.1f %.1f %.1f %.4f %.4f", mn*1e15, mx*1e15, m*1e15, (mx-mn)/mx, sd/m}'
 }
 read -r mn40 mx40 me40 ned40 nsd40 <<< "$(estats E40)"; el40=$(cat elist_e40.txt)
-read -r mn1k mx1k me1k ned1k nsd1k <<< "$(estats E1000)"; el1k=$(cat elist_e1000.txt)
+[ -n "${SBOX_FULL:-}" ] && { read -r mn1k mx1k me1k ned1k nsd1k <<< "$(estats E1000)"; el1k=$(cat elist_e1000.txt); }
 lat=$(awk -v t=${M[lat_y0]:-nan} 'BEGIN{printf "%.2f", (t*1e9 - 2*40 - 40/8)}')
 # frequency sweep (tt)
 fmax=40; sweeptxt=""; stop=0
@@ -197,15 +200,14 @@ echo
 echo "| T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |"
 echo "|---|---|---|---|---|---|---|"
 echo "| 40 ns | $mn40 | $mx40 | $me40 | $ned40 | $nsd40 | $(awk -v e=${M[ev40]:-nan} 'BEGIN{printf "%.1f", e/16*1e15}') |"
-echo "| 1000 ns (1 MHz) | $mn1k | $mx1k | $me1k | $ned1k | $nsd1k | $(awk -v e=${M[ev1000]:-nan} 'BEGIN{printf "%.1f", e/16*1e15}') |"
+[ -n "${SBOX_FULL:-}" ] && echo "| 1000 ns (1 MHz) | $mn1k | $mx1k | $me1k | $ned1k | $nsd1k | $(awk -v e=${M[ev1000]:-nan} 'BEGIN{printf "%.1f", e/16*1e15}') |"
 echo
 echo "Per input 0..F (fJ), T = 40 ns: $el40"
-echo
-echo "Per input 0..F (fJ), T = 1000 ns: $el1k"
+[ -n "${SBOX_FULL:-}" ] && echo && echo "Per input 0..F (fJ), T = 1000 ns: $el1k"
 } > $rep
 printf '%s' "$fails40"
 if [ $bad40 = 0 ]; then
-    echo "PASS sbox_spice_$corner: 32 evaluations (16 inputs, two orders) match ${table#$top/}, T = 40 ns, $vpc V, $temp C, outputs within 10% of a rail; E/eval mean $me40 fJ (NED $ned40) at 40 ns, $me1k fJ (NED $ned1k) at 1 MHz$([ -n "$sweep" ] && echo "; fastest passing T = $fmax ns"); ngspice $secs s, total $total s"
+    echo "PASS sbox_spice_$corner: 32 evaluations (16 inputs, two orders) match ${table#$top/}, T = 40 ns, $vpc V, $temp C, outputs within 10% of a rail; E/eval mean $me40 fJ (NED $ned40) at 40 ns${SBOX_FULL:+, $me1k fJ (NED $ned1k) at 1 MHz}$([ -n "$sweep" ] && echo "; fastest passing T = $fmax ns"); ngspice $secs s, total $total s"
 else
     echo "FAIL sbox_spice_$corner: $bad40 of 32 evaluations wrong at T = 40 ns (${d#$top/}/ngspice.log); ngspice $secs s, total $total s"
 fi

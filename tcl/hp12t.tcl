@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] .. tech template.tcl]
 
 namespace eval hp12t {
     variable C   ;# state of the cell being built (array)
+    variable dry 0
 }
 
 # microns -> internal units (5 nm)
@@ -17,6 +18,7 @@ proc hp12t::u {um} { return [expr {int(round($um * 200.0))}] }
 proc hp12t::T {name} { return [u [set hp12t::tpl::$name]] }
 
 proc hp12t::paint_box {layer x1 y1 x2 y2} {
+    if {$hp12t::dry} return   ;# hp12t::route planning an order
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
@@ -206,17 +208,35 @@ proc hp12t::commit_spans {net spans} {
 # A pin on a single lane is run on li1 to a track as well, and that track's mcon landing
 # is reserved (no met1 of another net over it or beside it), so a router can always drop
 # a via onto the pin. Forced nets are routed first, then pins, then the rest.
+# If a net finds no place in that order, the order is planned again without painting (dry) with
+# that net moved up behind the forced ones, until one order routes every net.
 proc hp12t::route {{forced {}}} {
     variable C
+    variable dry
     set order [dict keys $forced]
     foreach p $C(pins) { set n [lindex $p 0]; if {$n ni $order && $n in $C(nets)} { lappend order $n } }
     foreach n $C(nets) { if {$n ni $order} { lappend order $n } }
+    set saved [list $C(occ) $C(pads) $C(segs)]
+    for {set try 0} {$try <= [llength $order]} {incr try} {
+        set dry 1
+        set failed [catch {route_nets $order $forced} err]
+        set dry 0
+        lassign $saved C(occ) C(pads) C(segs)
+        if {!$failed} { route_nets $order $forced; return }
+        if {![regexp {net (\S+)} $err -> bad] || [lsearch $order $bad] <= [dict size $forced]} break
+        set order [linsert [lsearch -all -inline -not -exact $order $bad] [dict size $forced] $bad]
+    }
+    error $err
+}
+
+proc hp12t::route_nets {order forced} {
+    variable C
     set pins [lmap p $C(pins) {lindex $p 0}]
     foreach net $order {
         if {$net in {VGND VPWR}} {
             set y [expr {$net eq "VGND" ? 0 : [T cell_h]}]
             set spans [lane_spans $net $y]
-            foreach s $spans { if {![li_free {*}$s $net]} { error "$C(name): $net lane [lindex $s 0] to rail blocked" } }
+            foreach s $spans { if {![li_free {*}$s $net]} { error "$C(name): net $net lane [lindex $s 0] to rail blocked" } }
             commit_spans $net $spans
             continue
         }

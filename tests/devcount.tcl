@@ -2,7 +2,8 @@
 # CDL, extracted LVS and parasitic netlists) and compare with the transistor cost recomputed
 # from the gate's function, as in the paper: the nfet series-parallel network of the function
 # plus that of its complement (one nfet per literal each, by De Morgan), two cross-coupled
-# nfets and two latch pfets. The function is read from the Verilog model (X <= ...).
+# nfets and two latch pfets; a drive-4 cell has it all twice, in parallel. The function is
+# read from the Verilog model (X <= ...).
 # Usage: tclsh tests/devcount.tcl CELL... -> one PASS/FAIL line per cell.
 
 proc model_function {cell} {
@@ -12,9 +13,12 @@ proc model_function {cell} {
     return $expr
 }
 
-proc cost {expr} {
+# A drive-4 cell (name ending _4) is the whole network twice in parallel; other drives widen
+# the devices and keep their number.
+proc cost {expr cell} {
     set lits [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expr]
-    return [list [expr {2 * [llength $lits] + 2}] 2]
+    set k [expr {[string match *_4 $cell] ? 2 : 1}]
+    return [list [expr {$k * (2 * [llength $lits] + 2)}] [expr {2 * $k}]]
 }
 
 proc count {file} {
@@ -32,7 +36,7 @@ proc count {file} {
 foreach cell $argv {
     if {[catch {
         set expr [model_function $cell]
-        lassign [cost $expr] wn wp
+        lassign [cost $expr $cell] wn wp
         set bad {}; set seen {}
         foreach file [list cells/$cell.cdl build/ext/$cell.lvs.spice build/ext/$cell.pex.spice] {
             lassign [count $file] n p

@@ -122,6 +122,28 @@ module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N
   specify (PC => X) = (210, 156); (PC => X_N) = (210, 156); endspecify
 endmodule
 
+module hp12t__adbuf_2 (input A, A_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A; X_N <= A_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (682, 329); (PC => X_N) = (682, 329); endspecify
+endmodule
+
+module hp12t__adbuf_4 (input A, A_N, PC, output reg X, X_N
+`ifdef USE_POWER_PINS
+  , inout VGND, VPWR, VPB, VNB
+`endif
+);
+  initial begin X = 0; X_N = 0; end
+  always @(posedge PC) begin X <= A; X_N <= A_N; end
+  always @(negedge PC) begin X <= 0; X_N <= 0; end
+  specify (PC => X) = (618, 275); (PC => X_N) = (618, 275); endspecify
+endmodule
+
 module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
 `ifdef USE_POWER_PINS
   , inout VGND, VPWR, VPB, VNB

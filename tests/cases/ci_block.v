@@ -6,17 +6,18 @@
 // The release-2 gates evaluate on PC2 from the PC1 rails and leave through d2s on r3..r9:
 //   r3 = a&b&c  r4 = a|b|c  r5 = (a&b)|c  r6 = (a|b)&c  r7 = (a&c)|(b&!c)
 //   r8 = (a|b)&(c|!a)  r9 = (a&c)|!b|!c  r10 = a^c  (a, b, c as they enter s2d: !a, b, c)
+// The stronger 2N-2N2P buffers take c and b on PC1 beside adbuf_1 and leave on r11 = c, r12 = b.
 // conb_1 ties the one constant output (hi); decap_6 sits in the netlist as the user's
 // explicit decoupling (more are placed as fillers).
 `timescale 1ps/1ps
 `default_nettype none
 module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi, q2n, q2, a4n, c4,
-                 r3, r4, r5, r6, r7, r8, r9, r10);
+                 r3, r4, r5, r6, r7, r8, r9, r10, r11, r12);
   wire an, bq, lo;
   wire a0, a0n, b0, b0n, c0, c0n;
   wire a1, a1n, b1, b1n, c1, c1n;
   wire ab, abn, bc, bcn, o, on, q;
-  wire x3, x3n, x4, x4n, x5, x5n, x6, x6n, x7, x7n, x8, x8n, x9, x9n, x10, x10n;
+  wire x3, x3n, x4, x4n, x5, x5n, x6, x6n, x7, x7n, x8, x8n, x9, x9n, x10, x10n, c2b, c2bn, b4b, b4bn;
   hp12t__inv_1        ia  (.A(a), .Y(an));
   hp12t__buf_1        ib  (.A(b), .X(bq));
   hp12t__s2d_1        sa  (.A(an), .PC(PC0), .X(a0), .X_N(a0n));
@@ -25,6 +26,8 @@ module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi, q
   hp12t__adbuf_1      u1  (.A(a0), .A_N(a0n), .PC(PC1), .X(a1), .X_N(a1n));
   hp12t__adbuf_lvt_1  u2  (.A(b0), .A_N(b0n), .PC(PC1), .X(b1), .X_N(b1n));
   hp12t__adbuf_1      u3  (.A(c0), .A_N(c0n), .PC(PC1), .X(c1), .X_N(c1n));
+  hp12t__adbuf_2      u4  (.A(c0), .A_N(c0n), .PC(PC1), .X(c2b), .X_N(c2bn));
+  hp12t__adbuf_4      u5  (.A(b0), .A_N(b0n), .PC(PC1), .X(b4b), .X_N(b4bn));
   hp12t__adand2_1     g1  (.A(a1), .A_N(a1n), .B(b1), .B_N(b1n), .PC(PC2), .X(ab), .X_N(abn));
   hp12t__ador2_1      g2  (.A(b1), .A_N(b1n), .B(c1), .B_N(c1n), .PC(PC2), .X(bc), .X_N(bcn));
   hp12t__adand2_lvt_1 g3  (.A(ab), .A_N(abn), .B(bc), .B_N(bcn), .PC(PC3), .X(o), .X_N(on));
@@ -56,4 +59,6 @@ module ci_block (input wire a, b, c, PC0, PC1, PC2, PC3, output wire y, z, hi, q
   hp12t__d2s_1        e8  (.A(x8), .A_N(x8n), .X(r8));
   hp12t__d2s_1        e9  (.A(x9), .A_N(x9n), .X(r9));
   hp12t__d2s_1        e10 (.A(x10), .A_N(x10n), .X(r10));
+  hp12t__d2s_1        e11 (.A(c2b), .A_N(c2bn), .X(r11));
+  hp12t__d2s_1        e12 (.A(b4b), .A_N(b4bn), .X(r12));
 endmodule

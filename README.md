@@ -34,6 +34,7 @@ only the per-cell checks run, and `make check` says so in one line.
 | `hp12t__tap_1` | the only well/substrate ties (2 sites) | — |
 | `hp12t__fill_1/2/4`, `hp12t__decap_6` | filler, decoupling | —, 2N+2P |
 | `hp12t__adbuf_1` (`_lvt_1`) | 2N-2N2P buffer/inverter: X = A, X_N = !A on PC | 4N+2P |
+| `hp12t__adbuf_2`, `hp12t__adbuf_4` | the same, stronger: devices wider (pfets 1.40, nfets 0.70 µm; 12 sites), and that twice in parallel (24 sites); loads they hold at ss in `reports/drive.md` | 4N+2P, 8N+4P |
 | `hp12t__adand2_1` (`_lvt_1`) | 2N-2N2P AND2/NAND2 | 6N+2P |
 | `hp12t__ador2_1` | 2N-2N2P OR2/NOR2 | 6N+2P |
 | `hp12t__adand3_1`, `hp12t__ador3_1` | 2N-2N2P AND3/NAND3, OR3/NOR3 | 8N+2P |
@@ -72,6 +73,7 @@ on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 | benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
 | energy per code and code pair, X/X_N balance; the kit gates beside them (`make reports`) | `bench/energy.sh`, `bench/kit_energy.sh` → `reports/energy.md`, `reports/kit_energy.md` |
 | PC frequency sweep 100 kHz-100 MHz with the fit of the paper's energy equation; mutual information per sample under Gaussian noise; kit nand2_1/xor2_1 beside them (`make reports`) | `bench/sweep.sh` → `bench/sweep_report.py`, `bench/leakage_report.py` (MI: `bench/mi.py`) → `reports/sweep.md`, `reports/leakage.md` (+ PNG) |
+| drive of the 2N-2N2P buffers at ss (largest load with >= 95% swing in hold; `make reports`) | `bench/drive.sh` → `reports/drive.md` |
 | datasheet of every 2N-2N2P gate (function, pins, area, layout picture, Liberty timing, balance, energy, kit rows) | `bench/datasheets.tcl` → `reports/datasheets/` (index `README.md`) |
 | LEF (cells, SITE), Liberty per corner, Verilog (power pins under `USE_POWER_PINS`), library CDL | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v`, `views/hp12t.cdl` |
 | S-box netlist, truth table, its benches and report | `block/sbox/present_sbox.v`, `tests/cases/present_sbox.txt`, `bench/sbox_spice.sh`, `bench/kit_sbox.sh`, `reports/sbox.md` |
@@ -125,9 +127,11 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
 - the mutual-information code (`tests/mi_known.py`): two Gaussians at known separations give the
   known 0, 0.4859 and 1 bit and equal a direct integration; four codes with two alike give 1.5 bits.
 - device count (`tests/devcount.tcl`): nfets/pfets in CDL, LVS and parasitic netlists equal
-  the cost recomputed from the Verilog function (2 per literal + 2N, 2P).
+  the cost recomputed from the Verilog function (2 per literal + 2N, 2P; a drive-4 cell is it
+  all twice in parallel).
 - Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes.
-- Liberty (`bench/char.tcl`, one ngspice session per corner, tt_025C_1v80 and ss_100C_1v60):
+- Liberty (`bench/char.tcl`, one ngspice session per corner, tt_025C_1v80, ss_100C_1v60 and
+  ff_n40C_1v95):
   committed files equal the regenerated ones within the printed precision; one arc per timing
   cell re-simulated by `bench/arc.sh` within 10%; OpenSTA times a four-phase pipeline with
   positive setup and hold slack at T = 40 ns.

@@ -2,12 +2,14 @@
 SHELL := /bin/bash
 .SUFFIXES:
 .DELETE_ON_ERROR:
+# the cores, read before OMP_NUM_THREADS is exported below (nproc honours it)
+NPROC := $(shell nproc)
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
-MAKEFLAGS += -j$(shell nproc)
+MAKEFLAGS += -j$(NPROC)
 endif
 MAKEFLAGS += --no-print-directory
-# one thread per ngspice session: parallel make jobs already fill the cores, and OpenMP
-# threads competing for them slow every session down
+# one thread per tool: parallel make jobs already fill the cores, and OpenMP threads competing
+# for them spin against each other (ngspice ignores this; bench/spiceinit.sh sets its threads)
 export OMP_NUM_THREADS := 1
 
 ALL_CELLS := $(sort $(basename $(notdir $(wildcard cells/hp12t__*.tcl))))
@@ -141,13 +143,13 @@ VENV := $(B)/venv
 $(VENV)/ok: bench/requirements.txt
 	@python3 -m venv $(VENV) && $(VENV)/bin/pip install -q -r $< && touch $@
 reports: $(VENV)/ok
-	@SBOX_FULL=1 bench/sbox_spice.sh tt > /dev/null && SBOX_FULL=1 bench/sbox_spice.sh ss > /dev/null
+	@SBOX_FULL=1 bench/sbox_spice.sh tt > /dev/null & SBOX_FULL=1 bench/sbox_spice.sh ss > /dev/null; wait
 	@tests/sbox_report.sh
 	@for r in $(REPORTS); do cp $(B)/reports/$$r.md reports/ || exit 1; echo "copied reports/$$r.md"; done
-	@JOBS=$(shell nproc) bench/energy.sh && JOBS=$(shell nproc) bench/kit_energy.sh && bench/drive.sh
+	@JOBS=$(NPROC) bench/energy.sh && JOBS=$(NPROC) bench/kit_energy.sh && bench/drive.sh
 	@cp $(B)/reports/energy.md $(B)/reports/kit_energy.md $(B)/reports/drive.md reports/
 	@tclsh bench/datasheets.tcl reports/datasheets
-	@bench/sweep.sh && $(VENV)/bin/python bench/sweep_report.py && $(VENV)/bin/python bench/leakage_report.py
+	@JOBS=$(NPROC) bench/sweep.sh && $(VENV)/bin/python bench/sweep_report.py && $(VENV)/bin/python bench/leakage_report.py
 
 clean:
 	rm -rf $(B)

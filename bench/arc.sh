@@ -15,7 +15,7 @@ set -u
 corner=$1; lib=$(realpath $2)
 case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; ff) vdd=1.95; temp=-40;; *) echo "FAIL arc_$corner: no models for corner '$corner'"; exit 0;; esac
 top=$PWD; d=$top/build/bench/arc_$corner; rm -rf $d; mkdir -p $d; cd $d
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+$top/bench/spiceinit.sh
 source $top/bench/meas.sh
 V=$top/views/hp12t.v; source $top/bench/model.sh   # code1, code0
 h=$(awk -v v=$vdd 'BEGIN{print v/2}')

@@ -31,7 +31,7 @@ set top [pwd]
 set dir [file join $top build char $corner]
 file delete -force $dir
 file mkdir $dir
-file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $dir .spiceinit]
+exec [file join $top bench spiceinit.sh] $dir
 
 set R_IDX   {2.5 5 10}          ;# PC ramps 0-100%, ns (index_1 = 0.8 R)
 set TS_IDX  {0.05 0.2 0.8}      ;# static input transitions 10-90%, ns

@@ -13,8 +13,7 @@
 set -u
 top=$PWD; d=$top/build/bench/drive; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
 [ -n "${PDK_ROOT:-}" ] || { echo "FAIL drive: PDK_ROOT not set"; exit 0; }
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
-echo "set num_threads=1" >> .spiceinit
+$top/bench/spiceinit.sh
 vpc=1.6; temp=100; T=40
 bufs=$(awk '$1 == "module" && $2 ~ /^hp12t__adbuf_[0-9]$/ {print substr($2, 8)}' $top/views/hp12t.v)
 loads=$(awk 'BEGIN{for (c = 5; c <= 1281; c *= sqrt(2)) printf "%.1f ", c}')

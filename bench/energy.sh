@@ -51,8 +51,7 @@ done
 gates=$(echo $gates)
 
 d=$(realpath -m ${ENERGY_DIR:-$top/build/energy}); mkdir -p $d $top/build/reports
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit $d/.spiceinit
-echo "set num_threads=1" >> $d/.spiceinit   # one core (the default second thread gained nothing here)
+$top/bench/spiceinit.sh $d   # one thread a session
 
 source $top/bench/model.sh   # inputs, xexpr, xof
 # de Bruijn B(k,2) (FKM) plus its first symbol again

@@ -42,8 +42,7 @@ for c in "${@:-nand2_1 a21oi_1 o22ai_1}"; do
 done
 cells=$(echo $cells)
 d=$(realpath -m ${KIT_DIR:-$top/build/kit_energy}); mkdir -p $d $top/build/reports; cd $d
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
-echo "set num_threads=1" >> .spiceinit   # one core
+$top/bench/spiceinit.sh
 
 # --- kit ports (order of the kit's own .subckt) and Liberty function of the output (Y; X in xor2)
 kports() { awk -v c=sky130_fd_sc_hd__$1 '$1==".subckt" && $2==c {for(i=3;i<=NF;i++) printf "%s ", $i; exit}' $kspice; }

@@ -17,7 +17,7 @@ for t in yosys magic ngspice; do command -v $t >/dev/null || fail "tool $t not f
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 d=$top/build/bench/kit_sbox; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+$top/bench/spiceinit.sh
 VDD=1.8 CL=5f TSTEP=${TSTEP:-1n}   # print step; 200p and 5n moved energies by <= 1.6 fJ
 
 # --- 1. behavioural S-box from the table, synthesised into kit cells

@@ -77,6 +77,19 @@ for name in sorted(os.listdir(os.path.join(sw, 'kit'))):
             col += 2
 
 
+# the routed PRESENT S-box (bench/sbox_spice.sh with SBOX_FULL, tt, T = 40 ns): the summed PC
+# current, one window a period from PC0's rise; s = the input entering then, v = the one before,
+# whose last two levels evaluate in the same window
+sb = os.path.join(top, 'build', 'bench', 'sbox_tt')
+if os.path.exists(os.path.join(sb, 'sbox_mi.txt')):
+    T = 40e-9
+    seq = [int(x) for x in open(os.path.join(sb, 'sbox_mi_seq.txt')).read().split()]
+    starts = [j * T for j in range(2, len(seq))]
+    pairs = [(seq[j - 1], seq[j]) for j in range(2, len(seq))]
+    m = means(windows(os.path.join(sb, 'sbox_mi.txt'), 1, starts, T), pairs, 16)
+    results[('PRESENT S-box (routed, hp12t)', 0, T)] = np.array([mi_samples(m, s) for s in SIGMAS])
+
+
 def threshold(curve):
     """sigma above which the curve (max MI over samples) stays below BOUND."""
     above = np.nonzero(curve >= BOUND)[0]
@@ -103,13 +116,21 @@ lines = ['# Information leakage: mutual information per sample under Gaussian no
          'paper\'s eq. 4; every ordered (v, s) occurs once; Pr[s], Pr[v] uniform. MI = H[S] - H[S|L] per sample, '
          'integrated over each Gaussian of the mixture by Gauss-Hermite quadrature (96 nodes); noise sigma from '
          '1e-9 A to 1e-3 A, %d values. Worst sample = the largest MI over the window. Noise threshold = the sigma '
-         'above which the worst sample carries less than %g bit. The S-box\'s evaluation is not traced yet.'
+         'above which the worst sample carries less than %g bit. The routed PRESENT S-box (`bench/sbox_spice.sh` with SBOX_FULL, tt, T = 40 ns, every ordered pair of its 16 inputs) is the summed current of PC0..PC3 over one period from PC0\'s rise, listed under load 10.'
          % (NS, NS, len(SIGMAS), BOUND), '',
          '## Noise threshold (A) by PC / clock frequency', '']
 lines += ['| cell | load (fF) | ' + ' | '.join('%g MHz' % (1e-6 / T) for T in periods) + ' |',
           '|---|---|' + '---|' * len(periods)]
+def loads_of(c):
+    return sorted({k[1] for k in results if k[0] == c})
+
+
+def main_load(c):   # the 10 fF copy, or the S-box's one (0: its own wiring)
+    return 10 if 10 in loads_of(c) else loads_of(c)[0]
+
+
 for c in cells:
-    for load in LOADS:
+    for load in loads_of(c):
         row = []
         for T in periods:
             r = results.get((c, load, T))
@@ -117,15 +138,15 @@ for c in cells:
                 row.append(''); continue
             s, q = threshold(r.max(axis=1))
             row.append('%s%.2g' % (q, s))
-        lines.append('| %s | %d | ' % (c, load) + ' | '.join(row) + ' |')
+        lines.append('| %s | %s | ' % (c, load or 'its wiring') + ' | '.join(row) + ' |')
 lines += ['', 'The input entropy H[S] is 1 bit for adbuf (2 codes) and 2 bits for the 2-input cells; \'<\' means '
           'below the whole sigma grid, \'>\' above it.', '',
-          '## Worst sample at sigma = 1e-6 A (10 fF)', '',
+          '## Worst sample at sigma = 1e-6 A (10 fF loads)', '',
           '| cell | f (MHz) | worst MI (bits) | at (ns into the window) | worst MI at 1e-9 A | at 1e-4 A |', '|---|---|---|---|---|---|']
 i6 = int(np.argmin(np.abs(SIGMAS - 1e-6))); i9 = 0; i4 = int(np.argmin(np.abs(SIGMAS - 1e-4)))
 for c in cells:
     for T in periods:
-        r = results.get((c, 10, T))
+        r = results.get((c, main_load(c), T))
         if r is None:
             continue
         t = int(np.argmax(r[i6]))
@@ -135,11 +156,11 @@ lines += ['', '![MI vs noise](leakage.png)', '',
 fig, axs = plt.subplots(1, len(cells), figsize=(3 * len(cells), 3.2), dpi=80, sharey=True)
 for ax, c in zip(np.atleast_1d(axs), cells):
     for T in periods[::3] + ([periods[-1]] if (len(periods) - 1) % 3 else []):
-        r = results.get((c, 10, T))
+        r = results.get((c, main_load(c), T))
         if r is not None:
             ax.loglog(SIGMAS, np.maximum(r.max(axis=1), 1e-12), label='%g MHz' % (1e-6 / T))
     ax.axhline(BOUND, color='k', lw=0.5, ls=':')
-    ax.set_title(c.replace('sky130_fd_sc_hd__', 'kit '), fontsize=8)
+    ax.set_title(c.replace('sky130_fd_sc_hd__', 'kit ').replace(' (routed, hp12t)', ''), fontsize=8)
     ax.set_xlabel('noise sigma (A)', fontsize=7); ax.set_ylim(1e-8, 3); ax.grid(True, lw=0.3)
     ax.tick_params(labelsize=6)
 np.atleast_1d(axs)[0].set_ylabel('worst-sample MI (bits)', fontsize=7)

@@ -41,7 +41,7 @@ case $corner in
 esac
 top=$PWD
 d=$top/build/bench/phase_${corner}${only:+_$only}; rm -rf $d; mkdir -p $d; cd $d
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+$top/bench/spiceinit.sh
 T=40                      # PC period, ns
 Tp=$((T * 1000))          # the same in ps: every time in the deck is whole ps
 IDIST=10                 # uA of hold disturbance

@@ -32,7 +32,7 @@ d=$top/build/bench/sbox_$corner${2:+_table}; rm -rf $d; mkdir -p $d; cd $d
 [ -f $blk/present_sbox.gds ] && [ -f $blk/present_sbox.def ] || {
     echo "FAIL sbox_spice_$corner: no routed S-box (make -j6 && tests/block.sh present_sbox block/sbox/present_sbox.v)"; exit 0; }
 cp $blk/present_sbox.gds $blk/present_sbox.def .     # a snapshot: the block may be rebuilt meanwhile
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+$top/bench/spiceinit.sh
 
 # ---- truth table and sequence -------------------------------------------------------------
 declare -A tbl
@@ -126,6 +126,26 @@ echo ".endc"
 echo ".end"
 } > sbox.cir
 t0=$(date +%s); ngspice -b sbox.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
+# SBOX_FULL at tt: a second session for bench/leakage_report.py, every ordered pair of inputs
+# (de Bruijn B(16,2) after the warm-up) at T = 40 ns, the summed PC0..PC3 current written at
+# every time step (sbox_mi.txt) with the input sequence (sbox_mi_seq.txt)
+if [ -n "${SBOX_FULL:-}" ] && [ $corner = tt ]; then
+    main_seq=("${seq[@]}")
+    seq=(9 $(awk 'BEGIN{for (a = 0; a < 16; a++) {s = s a " "; for (b = a + 1; b < 16; b++) s = s a " " b " "} print s 0}'))
+    n=${#seq[@]}
+    echo "${seq[*]}" > sbox_mi_seq.txt
+    { sed -n '1,/^\.param/p' sbox.cir
+      for k in 0 1 2 3; do echo "VPC$k PC$k 0 PULSE(0 {VPC} {$k*T/4} {T/4} {T/4} {T/4} {T})"; done
+      echo "VPWR VPWR 0 {VPC}"; echo "VGND VGND 0 0"
+      for b in 0 1 2 3; do echo "Vx$b x$b 0 PWL($(pwl $b))"; done
+      echo ".control"
+      run 40 $((n - 1)) 200 1e-4
+      echo "let isum = -(i(vpc0) + i(vpc1) + i(vpc2) + i(vpc3))"
+      echo "wrdata sbox_mi.txt isum"
+      echo "quit"; echo ".endc"; echo ".end"; } > sbox_mi.cir
+    ngspice -b sbox_mi.cir > sbox_mi.log 2>&1
+    seq=("${main_seq[@]}"); n=${#seq[@]}
+fi
 # all measurements into one table: name value
 declare -A M
 while read -r k v; do M[$k]=$v; done < <(awk '{ i = index($0, "="); if (!i) next; nm = substr($0, 1, i - 1); gsub(/ /, "", nm)

@@ -15,8 +15,8 @@ case $corner in
 esac
 half=$(awk -v v=$vdd 'BEGIN{print v/2}')
 d=$PWD/build/bench/static_$corner; mkdir -p $d; cd $d
-cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 top=$OLDPWD
+$top/bench/spiceinit.sh
 vec=($(grep -v '^#' $top/tests/cases/static_vectors.txt))
 n=${#vec[@]}; T=10
 

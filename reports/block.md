@@ -5,32 +5,32 @@ Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on
 
 | figure | value |
 |---|---|
-| cells (netlist + taps, fillers not counted) | 46 |
-| fillers and decaps placed by the flow | 58 |
-| row utilisation | 72.4% |
-| core area | 1401.970 um² |
-| routed wire length | 1161 um |
+| cells (netlist + taps, fillers not counted) | 53 |
+| fillers and decaps placed by the flow | 68 |
+| row utilisation | 71.9% |
+| core area | 1707.888 um² |
+| routed wire length | 1586 um |
 | detailed-route violations | 0 |
 | antenna violations | 0 |
-| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 10.801 ns / 9.036 ns |
-| PC0..PC3 load, pins + extracted wire (pF) | PC0 0.0381 PC1 0.0429 PC2 0.1300 PC3 0.0187  |
+| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 10.773 ns / 9.061 ns |
+| PC0..PC3 load, pins + extracted wire (pF) | PC0 0.0390 PC1 0.0844 PC2 0.1459 PC3 0.0200  |
 
 ```
 PASS block_drc_magic ci_block: 0 errors
 PASS block_drc_klayout ci_block: 0 errors
-PASS block_lvs ci_block: top and 22 cell classes match uniquely
+PASS block_lvs ci_block: top and 25 cell classes match uniquely
 ```
 
 | step | s |
 |---|---|
-| openroad floorplan | 0.0 |
+| openroad floorplan | 0.1 |
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
 | openroad place | 0.0 |
-| openroad route | 139.3 |
+| openroad route | 209.3 |
 | openroad sta | 0.1 |
 | openroad write | 0.0 |
-| merge (KLayout) | 3.6 |
-| DRC, Magic and KLayout | 13.0 |
-| extraction and LVS | 13.7 |
-| total | 170.0 |
+| merge (KLayout) | 4.1 |
+| DRC, Magic and KLayout | 16.5 |
+| extraction and LVS | 18.6 |
+| total | 249.2 |

@@ -1,7 +1,7 @@
 # 2N-2N2P energy per PC cycle over every input code and code pair (tt, 1.8 V, 25 C)
 
-Made by `bench/energy.sh` on 2026-12-16 10:10 UTC (repo at d998ea2).
-Run time 746 s with JOBS=8; ngspice sessions (one core each) 3452 s in all: adbuf_1@1MHz=16.3s adbuf_1@25MHz=17.9s adbuf_lvt_1@1MHz=13.8s adbuf_lvt_1@25MHz=16.0s adand2_1@1MHz=26.0s adand2_1@25MHz=39.9s adand2_lvt_1@1MHz=26.0s adand2_lvt_1@25MHz=40.1s ador2_1@1MHz=23.4s ador2_1@25MHz=36.8s adand3_1@1MHz=70.6s adand3_1@25MHz=124.4s ador3_1@1MHz=71.3s ador3_1@25MHz=131.9s ada21o_1@1MHz=68.6s ada21o_1@25MHz=135.4s ado21a_1@1MHz=74.6s ado21a_1@25MHz=128.0s ada22o_1@1MHz=322.3s ada22o_1@25MHz=489.0s ado22a_1@1MHz=326.7s ado22a_1@25MHz=482.8s ada211o_1@1MHz=312.5s ada211o_1@25MHz=457.5s.
+Made by `bench/energy.sh` on 2026-12-16 13:56 UTC (repo at 440d190).
+Run time 2246 s with JOBS=1; ngspice sessions (one core each) 2098 s in all: adbuf_1@1MHz=4.8s adbuf_1@25MHz=6.0s adbuf_lvt_1@1MHz=5.3s adbuf_lvt_1@25MHz=5.7s adbuf_2@1MHz=5.1s adbuf_2@25MHz=6.1s adbuf_4@1MHz=5.7s adbuf_4@25MHz=7.3s adand2_1@1MHz=9.5s adand2_1@25MHz=15.8s adand2_lvt_1@1MHz=10.9s adand2_lvt_1@25MHz=15.5s ador2_1@1MHz=10.3s ador2_1@25MHz=17.1s adand3_1@1MHz=35.5s adand3_1@25MHz=68.4s ador3_1@1MHz=38.2s ador3_1@25MHz=67.9s ada21o_1@1MHz=38.6s ada21o_1@25MHz=69.2s ado21a_1@1MHz=36.8s ado21a_1@25MHz=66.6s ada22o_1@1MHz=179.3s ada22o_1@25MHz=338.5s ado22a_1@1MHz=162.7s ado22a_1@25MHz=335.2s ada211o_1@1MHz=175.2s ada211o_1@25MHz=326.8s adxor2_1@1MHz=13.2s adxor2_1@25MHz=20.7s.
 Sessions rerun after "Timestep too small" (bench/spice_retry.sh; setting of the kept run): none.
 
 Magic-extracted netlists with parasitic C (`build/ext/*.pex.spice`). Four-phase trapezoidal PC,
@@ -35,6 +35,22 @@ checked against the Verilog model in every cycle.
 | hp12t__adbuf_lvt_1 | 5 | 25 | pairs (4) | 1.500 | 6.371 | 3.932 | 0.7645 | 0.6106 |
 | hp12t__adbuf_lvt_1 | 10 | 25 | codes (2) | 6.613 | 6.695 | 6.654 | 0.0123 | 0.0062 |
 | hp12t__adbuf_lvt_1 | 10 | 25 | pairs (4) | 2.891 | 10.423 | 6.654 | 0.7226 | 0.5598 |
+| hp12t__adbuf_2 | 5 | 1 | codes (2) | 3.788 | 3.913 | 3.851 | 0.0320 | 0.0163 |
+| hp12t__adbuf_2 | 5 | 1 | pairs (4) | 1.389 | 6.378 | 3.851 | 0.7822 | 0.6318 |
+| hp12t__adbuf_2 | 10 | 1 | codes (2) | 5.838 | 5.965 | 5.902 | 0.0214 | 0.0108 |
+| hp12t__adbuf_2 | 10 | 1 | pairs (4) | 2.150 | 9.716 | 5.902 | 0.7787 | 0.6303 |
+| hp12t__adbuf_2 | 5 | 25 | codes (2) | 5.844 | 6.059 | 5.952 | 0.0356 | 0.0181 |
+| hp12t__adbuf_2 | 5 | 25 | pairs (4) | 1.771 | 10.259 | 5.952 | 0.8274 | 0.6952 |
+| hp12t__adbuf_2 | 10 | 25 | codes (2) | 9.196 | 9.415 | 9.306 | 0.0232 | 0.0118 |
+| hp12t__adbuf_2 | 10 | 25 | pairs (4) | 2.946 | 15.786 | 9.306 | 0.8134 | 0.6783 |
+| hp12t__adbuf_4 | 5 | 1 | codes (2) | 6.716 | 8.449 | 7.583 | 0.2051 | 0.1142 |
+| hp12t__adbuf_4 | 5 | 1 | pairs (4) | 2.932 | 11.783 | 7.583 | 0.7511 | 0.4839 |
+| hp12t__adbuf_4 | 10 | 1 | codes (2) | 8.692 | 10.423 | 9.557 | 0.1661 | 0.0905 |
+| hp12t__adbuf_4 | 10 | 1 | pairs (4) | 3.676 | 15.002 | 9.557 | 0.7550 | 0.5106 |
+| hp12t__adbuf_4 | 5 | 25 | codes (2) | 10.130 | 11.180 | 10.655 | 0.0938 | 0.0492 |
+| hp12t__adbuf_4 | 5 | 25 | pairs (4) | 3.367 | 17.107 | 10.655 | 0.8032 | 0.5989 |
+| hp12t__adbuf_4 | 10 | 25 | codes (2) | 13.232 | 14.294 | 13.763 | 0.0743 | 0.0386 |
+| hp12t__adbuf_4 | 10 | 25 | pairs (4) | 4.462 | 22.268 | 13.763 | 0.7996 | 0.6102 |
 | hp12t__adand2_1 | 5 | 1 | codes (4) | 2.228 | 4.975 | 3.152 | 0.5521 | 0.3553 |
 | hp12t__adand2_1 | 5 | 1 | pairs (16) | 1.131 | 6.297 | 3.152 | 0.8204 | 0.7049 |
 | hp12t__adand2_1 | 10 | 1 | codes (4) | 3.631 | 7.702 | 4.880 | 0.5286 | 0.3426 |
@@ -115,6 +131,14 @@ checked against the Verilog model in every cycle.
 | hp12t__ada211o_1 | 5 | 25 | pairs (256) | 1.826 | 11.799 | 4.964 | 0.8452 | 0.7633 |
 | hp12t__ada211o_1 | 10 | 25 | codes (16) | 5.582 | 14.293 | 7.705 | 0.6095 | 0.3985 |
 | hp12t__ada211o_1 | 10 | 25 | pairs (256) | 3.148 | 17.809 | 7.705 | 0.8232 | 0.7753 |
+| hp12t__adxor2_1 | 5 | 1 | codes (4) | 4.977 | 6.566 | 5.456 | 0.2420 | 0.1186 |
+| hp12t__adxor2_1 | 5 | 1 | pairs (16) | 2.365 | 8.700 | 5.456 | 0.7282 | 0.4429 |
+| hp12t__adxor2_1 | 10 | 1 | codes (4) | 7.012 | 8.521 | 7.476 | 0.1770 | 0.0819 |
+| hp12t__adxor2_1 | 10 | 1 | pairs (16) | 3.062 | 12.002 | 7.476 | 0.7449 | 0.4947 |
+| hp12t__adxor2_1 | 5 | 25 | codes (4) | 7.249 | 8.395 | 7.636 | 0.1365 | 0.0608 |
+| hp12t__adxor2_1 | 5 | 25 | pairs (16) | 2.653 | 12.506 | 7.637 | 0.7878 | 0.5647 |
+| hp12t__adxor2_1 | 10 | 25 | codes (4) | 10.902 | 11.941 | 11.305 | 0.0871 | 0.0373 |
+| hp12t__adxor2_1 | 10 | 25 | pairs (16) | 3.962 | 18.765 | 11.305 | 0.7889 | 0.5904 |
 
 ## Balance at T = 40 ns with equal loads
 
@@ -132,6 +156,10 @@ function flips each rail; the split compares X and X_N under the same history.
 | hp12t__adbuf_1 | 10 | 1.0927 (2) | 1.0838 (2) | 0.0082 | 1.3562 (1) | 1.3511 (1) | 0.0038 | 0.8292 (1) | 0.8165 (1) | 0.0153 | | | |
 | hp12t__adbuf_lvt_1 | 5 | 0.2269 (2) | 0.2244 (2) | 0.0107 | 0.2505 (1) | 0.2482 (1) | 0.0092 | 0.2032 (1) | 0.2007 (1) | 0.0126 | 1.7531 | 1.7523 | 0.0005 |
 | hp12t__adbuf_lvt_1 | 10 | 0.4018 (2) | 0.3990 (2) | 0.0069 | 0.4713 (1) | 0.4690 (1) | 0.0049 | 0.3322 (1) | 0.3289 (1) | 0.0097 | | | |
+| hp12t__adbuf_2 | 5 | 0.8051 (2) | 0.7975 (2) | 0.0094 | 0.9770 (1) | 0.9733 (1) | 0.0038 | 0.6331 (1) | 0.6217 (1) | 0.0180 | 1.7685 | 1.7679 | 0.0003 |
+| hp12t__adbuf_2 | 10 | 0.9692 (2) | 0.9629 (2) | 0.0065 | 1.1779 (1) | 1.1747 (1) | 0.0028 | 0.7605 (1) | 0.7511 (1) | 0.0124 | | | |
+| hp12t__adbuf_4 | 5 | 0.6944 (2) | 0.7154 (2) | 0.0294 | 0.8611 (1) | 0.8709 (1) | 0.0113 | 0.5276 (1) | 0.5599 (1) | 0.0576 | 4.1744 | 4.1699 | 0.0011 |
+| hp12t__adbuf_4 | 10 | 0.8001 (2) | 0.8188 (2) | 0.0228 | 0.9855 (1) | 0.9946 (1) | 0.0091 | 0.6148 (1) | 0.6429 (1) | 0.0438 | | | |
 | hp12t__adand2_1 | 5 | 1.0442 (4) | 0.7810 (12) | 0.2520 | 1.1571 (3) | 1.1238 (3) | 0.0288 | 0.7053 (1) | 0.6668 (9) | 0.0546 | 2.0580 | 2.0595 | 0.0007 |
 | hp12t__adand2_1 | 10 | 1.2711 (4) | 0.9613 (12) | 0.2438 | 1.4099 (3) | 1.3771 (3) | 0.0233 | 0.8549 (1) | 0.8226 (9) | 0.0377 | | | |
 | hp12t__adand2_lvt_1 | 5 | 0.2731 (4) | 0.2311 (12) | 0.1537 | 0.2901 (3) | 0.2757 (3) | 0.0496 | 0.2219 (1) | 0.2162 (9) | 0.0257 | 2.0697 | 2.0711 | 0.0007 |
@@ -152,6 +180,8 @@ function flips each rail; the split compares X and X_N under the same history.
 | hp12t__ado22a_1 | 10 | 1.1140 (144) | 1.1955 (112) | 0.0682 | 1.4350 (63) | 1.4468 (63) | 0.0082 | 0.8644 (81) | 0.8724 (49) | 0.0092 | | | |
 | hp12t__ada211o_1 | 5 | 0.7996 (208) | 1.1040 (48) | 0.2757 | 1.1981 (39) | 1.1939 (39) | 0.0035 | 0.7077 (169) | 0.7145 (9) | 0.0096 | 2.3020 | 2.3032 | 0.0005 |
 | hp12t__ada211o_1 | 10 | 0.9588 (208) | 1.3301 (48) | 0.2792 | 1.4340 (39) | 1.4389 (39) | 0.0034 | 0.8491 (169) | 0.8584 (9) | 0.0109 | | | |
+| hp12t__adxor2_1 | 5 | 0.9757 (8) | 0.9892 (8) | 0.0136 | 1.2476 (4) | 1.2505 (4) | 0.0023 | 0.7038 (4) | 0.7278 (4) | 0.0331 | 3.4786 | 3.4682 | 0.0030 |
+| hp12t__adxor2_1 | 10 | 1.1573 (8) | 1.1702 (8) | 0.0109 | 1.4762 (4) | 1.4775 (4) | 0.0009 | 0.8385 (4) | 0.8628 (4) | 0.0282 | | | |
 
 ## Energy per code (fJ; mean over the pairs ending in the code)
 
@@ -168,6 +198,20 @@ function flips each rail; the split compares X and X_N under the same history.
 |---|---|---|---|---|---|
 | 0 | 0 | 3.1141 | 4.0686 | 3.8978 | 6.6128 |
 | 1 | 1 | 3.1269 | 4.0854 | 3.9668 | 6.6954 |
+
+### hp12t__adbuf_2 (X = A; code bits in the order A)
+
+| code | X | 1 MHz, 5 fF | 1 MHz, 10 fF | 25 MHz, 5 fF | 25 MHz, 10 fF |
+|---|---|---|---|---|---|
+| 0 | 0 | 3.7879 | 5.8378 | 5.8436 | 9.1962 |
+| 1 | 1 | 3.9132 | 5.9653 | 6.0595 | 9.4150 |
+
+### hp12t__adbuf_4 (X = A; code bits in the order A)
+
+| code | X | 1 MHz, 5 fF | 1 MHz, 10 fF | 25 MHz, 5 fF | 25 MHz, 10 fF |
+|---|---|---|---|---|---|
+| 0 | 0 | 6.7165 | 8.6920 | 10.1305 | 13.2320 |
+| 1 | 1 | 8.4491 | 10.4227 | 11.1796 | 14.2942 |
 
 ### hp12t__adand2_1 (X = A & B; code bits in the order A B)
 
@@ -310,6 +354,15 @@ function flips each rail; the split compares X and X_N under the same history.
 | 1011 | 1 | 3.2211 | 4.4208 | 4.1276 | 6.3098 |
 | 0111 | 1 | 3.2556 | 4.4513 | 4.1453 | 6.3245 |
 | 1111 | 1 | 2.2225 | 3.4740 | 3.3839 | 5.5815 |
+
+### hp12t__adxor2_1 (X = (A & !B) | (!A & B); code bits in the order A B)
+
+| code | X | 1 MHz, 5 fF | 1 MHz, 10 fF | 25 MHz, 5 fF | 25 MHz, 10 fF |
+|---|---|---|---|---|---|
+| 00 | 0 | 5.0591 | 7.0726 | 7.2652 | 10.9018 |
+| 10 | 1 | 6.5665 | 8.5205 | 8.3950 | 11.9415 |
+| 01 | 1 | 5.2219 | 7.2995 | 7.6366 | 11.4297 |
+| 11 | 0 | 4.9774 | 7.0122 | 7.2492 | 10.9474 |
 
 Every pair is in `build/reports/energy.tsv`: columns gate, load_fF, freq_MHz, kind, code, energy_fJ.
 kind code / pair: code is the input bits in the gate's input order (pair: from>to), energy in fJ;

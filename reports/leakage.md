@@ -2,29 +2,31 @@
 
 Made by `make reports` (`bench/sweep.sh` traces, then `bench/leakage_report.py`, MI by `bench/mi.py`, checked on a known answer by `tests/mi_known.py` in `make check`).
 
-Supply current: 2N-2N2P gates, the current the gate draws from its own PC (extracted netlist, real adbuf drivers, equal loads on X and X_N); kit cells, the gate's DC supply (kit inv_1 drivers). One window per evaluated cycle (2N-2N2P: from the start of PC's ramp-up; kit: from the input change), 400 samples a window, each the mean current over its 1/400 of the window (the charge in it over its width, as an acquisition at that rate with an ideal anti-alias filter records it). s = the input code of the cycle, v = the code before it, known to the adversary as in the paper's eq. 4; every ordered (v, s) occurs once; Pr[s], Pr[v] uniform. MI = H[S] - H[S|L] per sample, integrated over each Gaussian of the mixture by Gauss-Hermite quadrature (96 nodes); noise sigma from 1e-9 A to 1e-3 A, 25 values. Worst sample = the largest MI over the window. Noise threshold = the sigma above which the worst sample carries less than 0.01 bit. The S-box's evaluation is not traced yet.
+Supply current: 2N-2N2P gates, the current the gate draws from its own PC (extracted netlist, real adbuf drivers, equal loads on X and X_N); kit cells, the gate's DC supply (kit inv_1 drivers). One window per evaluated cycle (2N-2N2P: from the start of PC's ramp-up; kit: from the input change), 400 samples a window, each the mean current over its 1/400 of the window (the charge in it over its width, as an acquisition at that rate with an ideal anti-alias filter records it). s = the input code of the cycle, v = the code before it, known to the adversary as in the paper's eq. 4; every ordered (v, s) occurs once; Pr[s], Pr[v] uniform. MI = H[S] - H[S|L] per sample, integrated over each Gaussian of the mixture by Gauss-Hermite quadrature (96 nodes); noise sigma from 1e-9 A to 1e-3 A, 25 values. Worst sample = the largest MI over the window. Noise threshold = the sigma above which the worst sample carries less than 0.01 bit. The routed PRESENT S-box (`bench/sbox_spice.sh` with SBOX_FULL, tt, T = 40 ns, every ordered pair of its 16 inputs) is the summed current of PC0..PC3 over one period from PC0's rise, listed under load 10.
 
 ## Noise threshold (A) by PC / clock frequency
 
-| cell | load (fF) | 100 MHz | 45.4545 MHz | 21.7391 MHz | 10 MHz | 4.65116 MHz | 2.15517 MHz | 1 MHz | 0.465116 MHz | 0.215517 MHz | 0.1 MHz |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| hp12t__adand2_1 | 5 | 6.8e-05 | 3.8e-05 | 2.1e-05 | 1.1e-05 | 5.5e-06 | 2.7e-06 | 1.3e-06 | 6e-07 | 2.4e-07 | 1.2e-07 |
-| hp12t__adand2_1 | 10 | 8.9e-05 | 5.1e-05 | 2.9e-05 | 1.6e-05 | 8.2e-06 | 4e-06 | 1.8e-06 | 8.9e-07 | 4.2e-07 | 1.7e-07 |
-| hp12t__adbuf_1 | 5 | 6.8e-05 | 3.9e-05 | 2.2e-05 | 1.2e-05 | 5.8e-06 | 2.6e-06 | 1.3e-06 | 5.9e-07 | 2.7e-07 | 1.2e-07 |
-| hp12t__adbuf_1 | 10 | 9.1e-05 | 5.4e-05 | 3.1e-05 | 1.7e-05 | 8.8e-06 | 4.4e-06 | 1.9e-06 | 9.7e-07 | 4.3e-07 | 1.9e-07 |
-| hp12t__adxor2_1 | 5 | 8.2e-05 | 4.7e-05 | 2.7e-05 | 1.4e-05 | 7.4e-06 | 3.5e-06 | 1.7e-06 | 7.2e-07 | 3.5e-07 | 1.4e-07 |
-| hp12t__adxor2_1 | 10 | 0.00011 | 6.1e-05 | 3.6e-05 | 2e-05 | 1e-05 | 5e-06 | 2.5e-06 | 1.1e-06 | 5.1e-07 | 2.3e-07 |
-| sky130_fd_sc_hd__nand2_1 | 5 | 0.00035 | 0.00023 | 0.00014 | 0.00011 | 5.1e-05 | 2.4e-05 | 1.1e-05 | 5.1e-06 | 2.4e-06 | 1.1e-06 |
-| sky130_fd_sc_hd__nand2_1 | 10 | 0.00037 | 0.00031 | 0.00022 | 0.00015 | 8.1e-05 | 3.8e-05 | 1.7e-05 | 8.1e-06 | 3.8e-06 | 1.8e-06 |
-| sky130_fd_sc_hd__xor2_1 | 5 | 0.00038 | 0.00026 | 0.00017 | 0.00014 | 9.8e-05 | 4.6e-05 | 2.1e-05 | 1e-05 | 4.6e-06 | 2.1e-06 |
-| sky130_fd_sc_hd__xor2_1 | 10 | 0.00038 | 0.00026 | 0.00018 | 0.00015 | 0.00012 | 6.5e-05 | 3e-05 | 1.4e-05 | 6.5e-06 | 3e-06 |
+| cell | load (fF) | 100 MHz | 45.4545 MHz | 25 MHz | 21.7391 MHz | 10 MHz | 4.65116 MHz | 2.15517 MHz | 1 MHz | 0.465116 MHz | 0.215517 MHz | 0.1 MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| PRESENT S-box (routed, hp12t) | its wiring |  |  | 0.00012 |  |  |  |  |  |  |  |  |
+| hp12t__adand2_1 | 5 | 6.8e-05 | 3.8e-05 |  | 2.1e-05 | 1.1e-05 | 5.5e-06 | 2.7e-06 | 1.3e-06 | 6e-07 | 2.4e-07 | 1.2e-07 |
+| hp12t__adand2_1 | 10 | 8.9e-05 | 5.1e-05 |  | 2.9e-05 | 1.6e-05 | 8.2e-06 | 4e-06 | 1.8e-06 | 8.9e-07 | 4.2e-07 | 1.7e-07 |
+| hp12t__adbuf_1 | 5 | 6.8e-05 | 3.9e-05 |  | 2.2e-05 | 1.2e-05 | 5.8e-06 | 2.6e-06 | 1.3e-06 | 5.9e-07 | 2.7e-07 | 1.2e-07 |
+| hp12t__adbuf_1 | 10 | 9.1e-05 | 5.4e-05 |  | 3.1e-05 | 1.7e-05 | 8.8e-06 | 4.4e-06 | 1.9e-06 | 9.7e-07 | 4.3e-07 | 1.9e-07 |
+| hp12t__adxor2_1 | 5 | 8.2e-05 | 4.7e-05 |  | 2.7e-05 | 1.4e-05 | 7.4e-06 | 3.5e-06 | 1.7e-06 | 7.2e-07 | 3.5e-07 | 1.4e-07 |
+| hp12t__adxor2_1 | 10 | 0.00011 | 6.1e-05 |  | 3.6e-05 | 2e-05 | 1e-05 | 5e-06 | 2.5e-06 | 1.1e-06 | 5.1e-07 | 2.3e-07 |
+| sky130_fd_sc_hd__nand2_1 | 5 | 0.00035 | 0.00023 |  | 0.00014 | 0.00011 | 5.1e-05 | 2.4e-05 | 1.1e-05 | 5.1e-06 | 2.4e-06 | 1.1e-06 |
+| sky130_fd_sc_hd__nand2_1 | 10 | 0.00037 | 0.00031 |  | 0.00022 | 0.00015 | 8.1e-05 | 3.8e-05 | 1.7e-05 | 8.1e-06 | 3.8e-06 | 1.8e-06 |
+| sky130_fd_sc_hd__xor2_1 | 5 | 0.00038 | 0.00026 |  | 0.00017 | 0.00014 | 9.8e-05 | 4.6e-05 | 2.1e-05 | 1e-05 | 4.6e-06 | 2.1e-06 |
+| sky130_fd_sc_hd__xor2_1 | 10 | 0.00038 | 0.00026 |  | 0.00018 | 0.00015 | 0.00012 | 6.5e-05 | 3e-05 | 1.4e-05 | 6.5e-06 | 3e-06 |
 
 The input entropy H[S] is 1 bit for adbuf (2 codes) and 2 bits for the 2-input cells; '<' means below the whole sigma grid, '>' above it.
 
-## Worst sample at sigma = 1e-6 A (10 fF)
+## Worst sample at sigma = 1e-6 A (10 fF loads)
 
 | cell | f (MHz) | worst MI (bits) | at (ns into the window) | worst MI at 1e-9 A | at 1e-4 A |
 |---|---|---|---|---|---|
+| PRESENT S-box (routed, hp12t) | 25 | 3.0536 | 5 | 4.0000 | 1.52e-02 |
 | hp12t__adand2_1 | 100 | 0.9761 | 1.98 | 2.0000 | 7.98e-03 |
 | hp12t__adand2_1 | 45.4545 | 0.9051 | 3.85 | 2.0000 | 2.63e-03 |
 | hp12t__adand2_1 | 21.7391 | 0.8559 | 7.36 | 2.0000 | 8.73e-04 |

@@ -53,9 +53,9 @@ Path Type: max
            0.00    0.00    0.00   clock PC0 (rise edge)
                    0.00    0.00   clock network delay (ideal)
            0.00    0.00    0.00 ^ sa/PC (hp12t__s2d_1)
-   0.00    0.00    0.28    0.28 ^ sa/X (hp12t__s2d_1)
-           0.00    0.00    0.28 ^ ba/A (hp12t__adbuf_1)
-                           0.28   data arrival time
+   0.00    0.00    0.29    0.29 ^ sa/X (hp12t__s2d_1)
+           0.00    0.00    0.29 ^ ba/A (hp12t__adbuf_1)
+                           0.29   data arrival time
 
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
@@ -65,9 +65,9 @@ Path Type: max
                           12.50   data required time
 -----------------------------------------------------------------------
                           12.50   data required time
-                          -0.28   data arrival time
+                          -0.29   data arrival time
 -----------------------------------------------------------------------
-                          12.22   slack (MET)
+                          12.21   slack (MET)
 
 
 Startpoint: ba (rising edge-triggered flip-flop clocked by PC1)
@@ -98,7 +98,7 @@ Path Type: max
 
 
 Startpoint: bc2 (rising edge-triggered flip-flop clocked by PC2)
-Endpoint: g2 (rising edge-triggered flip-flop clocked by PC3)
+Endpoint: g10 (rising edge-triggered flip-flop clocked by PC3)
 Path Group: PC3
 Path Type: max
 
@@ -107,21 +107,21 @@ Path Type: max
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 ^ bc2/PC (hp12t__adbuf_lvt_1)
-   0.00    0.00    0.40   20.40 ^ bc2/X (hp12t__adbuf_lvt_1)
-           0.00    0.00   20.40 ^ g2/B (hp12t__ador2_1)
-                          20.40   data arrival time
+   0.01    0.00    0.42   20.42 ^ bc2/X (hp12t__adbuf_lvt_1)
+           0.00    0.00   20.42 ^ g10/B (hp12t__adxor2_1)
+                          20.42   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
                    0.00   30.00   clock reconvergence pessimism
-                          30.00 ^ g2/PC (hp12t__ador2_1)
+                          30.00 ^ g10/PC (hp12t__adxor2_1)
                    1.25   31.25   library setup time
                           31.25   data required time
 -----------------------------------------------------------------------
                           31.25   data required time
-                         -20.40   data arrival time
+                         -20.42   data arrival time
 -----------------------------------------------------------------------
-                          10.85   slack (MET)
+                          10.83   slack (MET)
 
 
 Startpoint: a (input port clocked by PC3)
@@ -161,8 +161,8 @@ Path Type: min
            0.00   20.00   20.00   clock PC0 (fall edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 v sa/PC (hp12t__s2d_1)
-   0.00    0.38    0.22   20.22 v sa/X (hp12t__s2d_1)
-           0.38    0.00   20.22 v ba/A (hp12t__adbuf_1)
+   0.00    0.37    0.22   20.22 v sa/X (hp12t__s2d_1)
+           0.37    0.00   20.22 v ba/A (hp12t__adbuf_1)
                           20.22   data arrival time
 
            0.00   10.00   10.00   clock PC1 (rise edge)
@@ -206,7 +206,7 @@ Path Type: min
 
 
 Startpoint: bc2 (falling edge-triggered flip-flop clocked by PC2)
-Endpoint: g2 (rising edge-triggered flip-flop clocked by PC3)
+Endpoint: g10 (rising edge-triggered flip-flop clocked by PC3)
 Path Group: PC3
 Path Type: min
 
@@ -215,22 +215,22 @@ Path Type: min
            0.00   40.00   40.00   clock PC2 (fall edge)
                    0.00   40.00   clock network delay (ideal)
            0.00    0.00   40.00 v bc2/PC (hp12t__adbuf_lvt_1)
-   0.00    0.24    0.20   40.20 v bc2/X_N (hp12t__adbuf_lvt_1)
-           0.24    0.00   40.20 v g2/B_N (hp12t__ador2_1)
-                          40.20   data arrival time
+   0.01    0.27    0.22   40.22 v bc2/X_N (hp12t__adbuf_lvt_1)
+           0.27    0.00   40.22 v g10/B_N (hp12t__adxor2_1)
+                          40.22   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
                    0.00   30.00   clock reconvergence pessimism
-                          30.00 ^ g2/PC (hp12t__ador2_1)
+                          30.00 ^ g10/PC (hp12t__adxor2_1)
                    1.25   31.25   library hold time
                           31.25   data required time
 -----------------------------------------------------------------------
                           31.25   data required time
-                         -40.20   data arrival time
+                         -40.22   data arrival time
 -----------------------------------------------------------------------
-                           8.95   slack (MET)
+                           8.97   slack (MET)
 
 
-PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.847 ns, worst hold slack 8.947 ns
+PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.827 ns, worst hold slack 8.960 ns
 ```

@@ -107,9 +107,9 @@ Path Type: max
            0.00   20.00   20.00   clock PC2 (rise edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 ^ bc2/PC (hp12t__adbuf_lvt_1)
-   0.00    0.00    0.32   20.32 ^ bc2/X (hp12t__adbuf_lvt_1)
-           0.00    0.00   20.32 ^ g3/C (hp12t__adand3_1)
-                          20.32   data arrival time
+   0.01    0.00    0.34   20.34 ^ bc2/X (hp12t__adbuf_lvt_1)
+           0.00    0.00   20.34 ^ g3/C (hp12t__adand3_1)
+                          20.34   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
@@ -119,9 +119,9 @@ Path Type: max
                           31.25   data required time
 -----------------------------------------------------------------------
                           31.25   data required time
-                         -20.32   data arrival time
+                         -20.34   data arrival time
 -----------------------------------------------------------------------
-                          10.93   slack (MET)
+                          10.91   slack (MET)
 
 
 Startpoint: a (input port clocked by PC3)
@@ -161,9 +161,9 @@ Path Type: min
            0.00   20.00   20.00   clock PC0 (fall edge)
                    0.00   20.00   clock network delay (ideal)
            0.00    0.00   20.00 v sa/PC (hp12t__s2d_1)
-   0.00    0.24    0.15   20.15 v sa/X (hp12t__s2d_1)
-           0.24    0.00   20.15 v ba/A (hp12t__adbuf_1)
-                          20.15   data arrival time
+   0.00    0.23    0.14   20.14 v sa/X (hp12t__s2d_1)
+           0.23    0.00   20.14 v ba/A (hp12t__adbuf_1)
+                          20.14   data arrival time
 
            0.00   10.00   10.00   clock PC1 (rise edge)
                    0.00   10.00   clock network delay (ideal)
@@ -173,9 +173,9 @@ Path Type: min
                           10.00   data required time
 -----------------------------------------------------------------------
                           10.00   data required time
-                         -20.15   data arrival time
+                         -20.14   data arrival time
 -----------------------------------------------------------------------
-                          10.15   slack (MET)
+                          10.14   slack (MET)
 
 
 Startpoint: ba (falling edge-triggered flip-flop clocked by PC1)
@@ -206,7 +206,7 @@ Path Type: min
 
 
 Startpoint: bc2 (falling edge-triggered flip-flop clocked by PC2)
-Endpoint: g2 (rising edge-triggered flip-flop clocked by PC3)
+Endpoint: g10 (rising edge-triggered flip-flop clocked by PC3)
 Path Group: PC3
 Path Type: min
 
@@ -215,22 +215,22 @@ Path Type: min
            0.00   40.00   40.00   clock PC2 (fall edge)
                    0.00   40.00   clock network delay (ideal)
            0.00    0.00   40.00 v bc2/PC (hp12t__adbuf_lvt_1)
-   0.00    0.16    0.13   40.13 v bc2/X_N (hp12t__adbuf_lvt_1)
-           0.16    0.00   40.13 v g2/B_N (hp12t__ador2_1)
-                          40.13   data arrival time
+   0.01    0.18    0.15   40.15 v bc2/X_N (hp12t__adbuf_lvt_1)
+           0.18    0.00   40.15 v g10/B_N (hp12t__adxor2_1)
+                          40.15   data arrival time
 
            0.00   30.00   30.00   clock PC3 (rise edge)
                    0.00   30.00   clock network delay (ideal)
                    0.00   30.00   clock reconvergence pessimism
-                          30.00 ^ g2/PC (hp12t__ador2_1)
+                          30.00 ^ g10/PC (hp12t__adxor2_1)
                    1.25   31.25   library hold time
                           31.25   data required time
 -----------------------------------------------------------------------
                           31.25   data required time
-                         -40.13   data arrival time
+                         -40.15   data arrival time
 -----------------------------------------------------------------------
-                           8.88   slack (MET)
+                           8.90   slack (MET)
 
 
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 10.934 ns, worst hold slack 8.884 ns
+PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 10.911 ns, worst hold slack 8.902 ns
 ```

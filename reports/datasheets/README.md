@@ -7,6 +7,8 @@ Mismatches: extracted capacitance and t_rise (5 fF) of X against X_N; NED over o
 |---|---|---|---|---|---|---|
 | [hp12t__adbuf_1](hp12t__adbuf_1.md) | X = A | 5.520 | 22.52 | 0.0% | 1.2% | 0.7852 |
 | [hp12t__adbuf_lvt_1](hp12t__adbuf_lvt_1.md) | X = A | 5.520 | 22.52 | 0.1% | 1.1% | 0.5782 |
+| [hp12t__adbuf_2](hp12t__adbuf_2.md) | X = A | 5.520 | 22.52 | 0.0% | 0.9% | 0.7787 |
+| [hp12t__adbuf_4](hp12t__adbuf_4.md) | X = A | 11.040 | 45.04 | 0.1% | 2.9% | 0.7550 |
 | [hp12t__adand2_1](hp12t__adand2_1.md) | X = A & B | 8.280 | 33.78 | 0.1% | 25.2% | 0.8053 |
 | [hp12t__adand2_lvt_1](hp12t__adand2_lvt_1.md) | X = A & B | 8.280 | 33.78 | 0.1% | 15.4% | 0.6306 |
 | [hp12t__ador2_1](hp12t__ador2_1.md) | X = A \| B | 8.280 | 33.78 | 0.1% | 22.3% | 0.7988 |
@@ -17,3 +19,4 @@ Mismatches: extracted capacitance and t_rise (5 fF) of X against X_N; NED over o
 | [hp12t__ada22o_1](hp12t__ada22o_1.md) | X = (A1 & A2) \| (B1 & B2) | 13.800 | 56.30 | 0.4% | 8.6% | 0.8255 |
 | [hp12t__ado22a_1](hp12t__ado22a_1.md) | X = (A1 \| A2) & (B1 \| B2) | 13.800 | 56.30 | 0.3% | 7.2% | 0.8264 |
 | [hp12t__ada211o_1](hp12t__ada211o_1.md) | X = (A1 & A2) \| B1 \| C1 | 13.800 | 56.30 | 0.1% | 27.6% | 0.8169 |
+| [hp12t__adxor2_1](hp12t__adxor2_1.md) | X = (A & !B) \| (!A & B) | 13.800 | 56.30 | 0.3% | 1.4% | 0.7449 |

@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.794 | 0.8005 | 0.463 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0 |
-| ss_100C_1v60 | 0.9495 | 0.9637 | 0.5239 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25 |
+| tt_025C_1v80 | 0.7934 | 0.8 | 0.4628 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0 |
+| ss_100C_1v60 | 0.9491 | 0.9635 | 0.5239 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25 |
+| ff_n40C_1v95 | 0.6639 | 0.668 | 0.4031 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

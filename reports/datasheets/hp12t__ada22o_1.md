@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.801 | 0.7972 | 0.462 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
-| ss_100C_1v60 | 0.9602 | 0.9552 | 0.5199 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25; B2 -2.5 / 1.25 |
+| tt_025C_1v80 | 0.8005 | 0.7966 | 0.4618 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
+| ss_100C_1v60 | 0.9599 | 0.9549 | 0.5198 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25; B2 -2.5 / 1.25 |
+| ff_n40C_1v95 | 0.6694 | 0.6666 | 0.4033 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.8218 | 0.7777 | 0.4646 | A -2.5 / 1.25; B -2.5 / 1.25 |
-| ss_100C_1v60 | 0.9986 | 0.9286 | 0.522 | A -1.25 / 1.25; B -1.25 / 1.25 |
+| tt_025C_1v80 | 0.8216 | 0.7773 | 0.4644 | A -2.5 / 1.25; B -2.5 / 1.25 |
+| ss_100C_1v60 | 0.9984 | 0.9284 | 0.5219 | A -1.25 / 1.25; B -1.25 / 1.25 |
+| ff_n40C_1v95 | 0.6825 | 0.6515 | 0.4054 | A -2.5 / 0; B -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.3855 | 0.3465 | 0.1769 | A -2.5 / 0; B -2.5 / 0 |
-| ss_100C_1v60 | 0.6522 | 0.5804 | 0.2697 | A -1.25 / 1.25; B -1.25 / 1.25 |
+| tt_025C_1v80 | 0.3848 | 0.3456 | 0.1769 | A -2.5 / 0; B -2.5 / 0 |
+| ss_100C_1v60 | 0.6514 | 0.58 | 0.2697 | A -1.25 / 1.25; B -1.25 / 1.25 |
+| ff_n40C_1v95 | 0.199 | 0.1779 | 0.1163 | A -2.5 / 0; B -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.8844 | 0.7992 | 0.4952 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
-| ss_100C_1v60 | 1.093 | 0.9527 | 0.5555 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
+| tt_025C_1v80 | 0.8842 | 0.7986 | 0.4949 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
+| ss_100C_1v60 | 1.093 | 0.9523 | 0.5552 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
+| ff_n40C_1v95 | 0.7294 | 0.6702 | 0.4307 | A -2.5 / 1.25; B -2.5 / 1.25; C -2.5 / 1.25 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

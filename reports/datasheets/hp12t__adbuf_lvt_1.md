@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.3395 | 0.3372 | 0.1673 | A -2.5 / 0 |
-| ss_100C_1v60 | 0.5758 | 0.5729 | 0.2561 | A -2.5 / 0 |
+| tt_025C_1v80 | 0.3387 | 0.3364 | 0.1673 | A -2.5 / 0 |
+| ss_100C_1v60 | 0.5756 | 0.5726 | 0.256 | A -2.5 / 0 |
+| ff_n40C_1v95 | 0.1725 | 0.171 | 0.1099 | A -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.8188 | 0.8032 | 0.4682 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0 |
-| ss_100C_1v60 | 0.9869 | 0.9604 | 0.5248 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25 |
+| tt_025C_1v80 | 0.8185 | 0.8027 | 0.4681 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0 |
+| ss_100C_1v60 | 0.9867 | 0.9601 | 0.5248 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25 |
+| ff_n40C_1v95 | 0.6831 | 0.6725 | 0.4094 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

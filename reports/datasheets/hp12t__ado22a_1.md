@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.8158 | 0.8114 | 0.4761 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
-| ss_100C_1v60 | 0.9778 | 0.9723 | 0.5356 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25; B2 -2.5 / 1.25 |
+| tt_025C_1v80 | 0.8154 | 0.811 | 0.4762 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
+| ss_100C_1v60 | 0.9777 | 0.9722 | 0.5354 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25; B2 -2.5 / 1.25 |
+| ff_n40C_1v95 | 0.6824 | 0.679 | 0.4156 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.7924 | 0.8237 | 0.4597 | A -2.5 / 1.25; B -2.5 / 1.25 |
-| ss_100C_1v60 | 0.9463 | 1 | 0.5186 | A -1.25 / 1.25; B -1.25 / 1.25 |
+| tt_025C_1v80 | 0.7918 | 0.8235 | 0.4594 | A -2.5 / 1.25; B -2.5 / 1.25 |
+| ss_100C_1v60 | 0.9459 | 1 | 0.5185 | A -1.25 / 1.25; B -1.25 / 1.25 |
+| ff_n40C_1v95 | 0.6632 | 0.6853 | 0.4011 | A -2.5 / 0; B -2.5 / 0 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

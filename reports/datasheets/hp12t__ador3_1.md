@@ -20,8 +20,9 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | corner | PC→X rise (ns) | PC→X_N rise (ns) | PC fall→X reset (ns) | setup / hold of each input (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.8127 | 0.8839 | 0.4807 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
-| ss_100C_1v60 | 0.9688 | 1.091 | 0.5412 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
+| tt_025C_1v80 | 0.8122 | 0.8837 | 0.4806 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
+| ss_100C_1v60 | 0.9686 | 1.091 | 0.541 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
+| ff_n40C_1v95 | 0.6813 | 0.7307 | 0.4193 | A -2.5 / 1.25; B -2.5 / 1.25; C -2.5 / 1.25 |
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

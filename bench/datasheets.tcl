@@ -92,10 +92,12 @@ foreach g [dict keys $gates] {
         }
         lappend md "| $name | [libval $lib $g X PC cell_rise] | [libval $lib $g X_N PC cell_rise] | [libval $lib $g X PC cell_fall] | [join $sh {; }] |"
     }
+    lappend md ""
     foreach line [split [slurp build/reports/drive.md] \n] {
         if {[regexp "^\\| $g \\| (\[^|\]+) \\| (\[^|\]+) \\|" $line -> cmax fo]} {
             lappend md "## Drive (bench/drive.sh, ss 1.6 V 100 C, T = 40 ns)" ""
             lappend md "Keeps >= 95% of the PC amplitude on its high rail in hold up to [string trim $cmax] fF on each of X and X_N (a fan-out of [string trim $fo] adbuf inputs beside 20 fF of wire)."
+            break
         }
     }
     lappend md "" "## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)" ""

@@ -70,7 +70,7 @@ on li1 whose net runs on its own met1 track (y = 2.21 µm), never a rail.
 | template (grid, tracks, SITE, rails, well/implant edges, pin grid) | `tech/template.tcl` |
 | layout procedures: gencell devices, li1 lanes, met1 tracks, pins, frame | `tcl/hp12t.tcl` |
 | one cell: layout source and hand-written CDL side by side | `cells/hp12t__<cell>.tcl`, `.cdl` |
-| benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
+| benches: static cells, 2N-2N2P phase proof, Liberty characteriser, arc re-check (each ngspice session one thread: `bench/spiceinit.sh`; the gates' functions for the benches: `bench/model.sh`) | `bench/static.sh`, `bench/phase.sh`, `bench/char.tcl`, `bench/arc.sh` |
 | energy per code and code pair, X/X_N balance; the kit gates beside them (`make reports`) | `bench/energy.sh`, `bench/kit_energy.sh` → `reports/energy.md`, `reports/kit_energy.md` |
 | PC frequency sweep 100 kHz-100 MHz with the fit of the paper's energy equation; mutual information per sample under Gaussian noise; kit nand2_1/xor2_1 beside them (`make reports`) | `bench/sweep.sh` → `bench/sweep_report.py`, `bench/leakage_report.py` (MI: `bench/mi.py`) → `reports/sweep.md`, `reports/leakage.md` (+ PNG) |
 | drive of the 2N-2N2P buffers at ss (largest load with >= 95% swing in hold; `make reports`) | `bench/drive.sh` → `reports/drive.md` |
@@ -110,9 +110,11 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   two inputs, 65 for three, 257 for four); logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
   10 µA disturbance, residual <= 0.75 V after reset, t_rise/t_fall against the specify delays.
 - the same phase proof at the fs corner (1.8 V, 25 C). At ff (1.95 V, -40 C) and sf (1.8 V,
-  25 C) `bench/phase.sh ff|sf` runs but the standard-Vt latch cells fail the 0.75 V residual
-  bound (0.75-0.77 V: the rail that was high keeps about |Vtp|, larger there); the lvt
-  variants pass. Those two corners are not in the suite until the residual is removed.
+  25 C) `bench/phase.sh ff|sf` runs, and every failure there is the 0.75 V residual bound
+  (measured 2026-12-16: ff, 8 of 17 cells fail, residual up to 0.79 V, the 3- and 4-input
+  gates and adxor2; sf, 11 fail, up to 0.84 V: the rail that was high keeps about |Vtp|,
+  larger there); the lvt cells and adbuf_2/_4 pass both. Those two corners are not in the suite
+  until the residual is removed (issue 11).
 - capacitance balance (`tests/balance.tcl`): for every 2N-2N2P gate the extracted capacitance
   of X and X_N (sum of the parasitic netlist's capacitors on each node) within 3%. Every gate's
   build matches them (`hp12t::balance_wiring`: the cell extracts itself and extends the lighter
@@ -158,7 +160,8 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   `bench/sbox_spice.sh tt|ss` (one ngspice session per corner) runs the Magic extraction of the
   routed S-box with parasitic C, four trapezoidal PC sources on the pins, all 16 inputs each after
   two different predecessors, outputs read at the exit cells against the truth table, energy per
-  evaluation at 40 ns and 1 µs; `bench/kit_sbox.sh` gives the same S-box synthesised by Yosys into
+  evaluation at 40 ns (`make reports` reruns it with `SBOX_FULL=1`: also at 1 µs, the fastest
+  passing PC period, and every ordered pair of inputs for the mutual information); `bench/kit_sbox.sh` gives the same S-box synthesised by Yosys into
   sky130_fd_sc_hd cells (extracted from the kit GDS for measurement only) from a 1.8 V supply.
   `make reports` assembles `reports/sbox.md`.
 - planted faults (damaged copies built under `build/faults`): spacing cut, only contact removed,

@@ -24,6 +24,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | ss_100C_1v60 | 0.9529 | 1.015 | 0.5382 | A1 -1.25 / 1.25; A2 -1.25 / 1.25; B1 -1.25 / 1.25; C1 -1.25 / 1.25 |
 | ff_n40C_1v95 | 0.6697 | 0.6939 | 0.413 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; C1 -2.5 / 0 |
 
+
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 
 | figure | X | X_N | mismatch |

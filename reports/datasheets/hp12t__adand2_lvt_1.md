@@ -24,6 +24,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | ss_100C_1v60 | 0.6514 | 0.58 | 0.2697 | A -1.25 / 1.25; B -1.25 / 1.25 |
 | ff_n40C_1v95 | 0.199 | 0.1779 | 0.1163 | A -2.5 / 0; B -2.5 / 0 |
 
+
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 
 | figure | X | X_N | mismatch |

@@ -23,12 +23,10 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | tt_025C_1v80 | 0.6842 | 0.6816 | 0.4024 | A -2.5 / 0 |
 | ss_100C_1v60 | 0.8128 | 0.8093 | 0.4278 | A -2.5 / 1.25 |
 | ff_n40C_1v95 | 0.5741 | 0.5723 | 0.3865 | A -2.5 / 0 |
+
 ## Drive (bench/drive.sh, ss 1.6 V 100 C, T = 40 ns)
 
 Keeps >= 95% of the PC amplitude on its high rail in hold up to 320.0 fF on each of X and X_N (a fan-out of 650 adbuf inputs beside 20 fF of wire).
-## Drive (bench/drive.sh, ss 1.6 V 100 C, T = 40 ns)
-
-Keeps >= 95% of the PC amplitude on its high rail in hold up to 100.0 fF on each of X and X_N (a fan-out of 100.0 adbuf inputs beside 20 fF of wire).
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

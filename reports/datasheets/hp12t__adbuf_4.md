@@ -23,12 +23,10 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | tt_025C_1v80 | 0.6124 | 0.6192 | 0.3035 | A -2.5 / 0 |
 | ss_100C_1v60 | 0.7304 | 0.7399 | 0.3228 | A -2.5 / 1.25 |
 | ff_n40C_1v95 | 0.51 | 0.5145 | 0.2939 | A -2.5 / 0 |
+
 ## Drive (bench/drive.sh, ss 1.6 V 100 C, T = 40 ns)
 
 Keeps >= 95% of the PC amplitude on its high rail in hold up to 640.0 fF on each of X and X_N (a fan-out of 1344 adbuf inputs beside 20 fF of wire).
-## Drive (bench/drive.sh, ss 1.6 V 100 C, T = 40 ns)
-
-Keeps >= 95% of the PC amplitude on its high rail in hold up to 100.0 fF on each of X and X_N (a fan-out of 100.0 adbuf inputs beside 20 fF of wire).
 
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 

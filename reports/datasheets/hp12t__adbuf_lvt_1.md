@@ -24,6 +24,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | ss_100C_1v60 | 0.5756 | 0.5726 | 0.256 | A -2.5 / 0 |
 | ff_n40C_1v95 | 0.1725 | 0.171 | 0.1099 | A -2.5 / 0 |
 
+
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 
 | figure | X | X_N | mismatch |

@@ -24,6 +24,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | ss_100C_1v60 | 0.9867 | 0.9601 | 0.5248 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25 |
 | ff_n40C_1v95 | 0.6831 | 0.6725 | 0.4094 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0 |
 
+
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 
 | figure | X | X_N | mismatch |

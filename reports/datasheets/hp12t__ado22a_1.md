@@ -24,6 +24,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | ss_100C_1v60 | 0.9777 | 0.9722 | 0.5354 | A1 -2.5 / 1.25; A2 -2.5 / 1.25; B1 -2.5 / 1.25; B2 -2.5 / 1.25 |
 | ff_n40C_1v95 | 0.6824 | 0.679 | 0.4156 | A1 -2.5 / 0; A2 -2.5 / 0; B1 -2.5 / 0; B2 -2.5 / 0 |
 
+
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 
 | figure | X | X_N | mismatch |

@@ -24,6 +24,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | ss_100C_1v60 | 0.9686 | 1.091 | 0.541 | A -1.25 / 1.25; B -1.25 / 1.25; C -1.25 / 1.25 |
 | ff_n40C_1v95 | 0.6813 | 0.7307 | 0.4193 | A -2.5 / 1.25; B -2.5 / 1.25; C -2.5 / 1.25 |
 
+
 ## Balance (bench/energy.sh, tt, T = 40 ns, equal loads, real adbuf drivers)
 
 | figure | X | X_N | mismatch |

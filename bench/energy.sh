@@ -59,7 +59,6 @@ debruijn() { awk -v k=$1 'function db(t,p,  j){ if(t>2){ if(2%p==0) for(j=1;j<=p
     else { a[t]=a[t-p]; db(t+1,p); for(j=a[t-p]+1;j<k;j++){ a[t]=j; db(t+1,t) } } }
     BEGIN{a[0]=0; db(1,1); split(s,q," "); print substr(s,2)" "q[1]}'; }
 label() { local code=$1 n=$2 i s=; for ((i=0;i<n;i++)); do s+=$(( code >> i & 1 )); done; echo $s; }
-mhz() { awk -v T=$1 'BEGIN{printf "%g", 1000/T}'; }
 fx() { awk -v a="$1" -v T=$T "BEGIN{printf \"%.12g\", $2}"; }
 # sum of the capacitors touching node N in a .pex.spice (fF)
 capsum() { awk -v n=$2 '$1 ~ /^C/ && ($2==n || $3==n) { v=$4; u=substr(v, length(v)); x=v+0
@@ -150,7 +149,7 @@ for g in $gates; do [ -n "${MISS[$g]:-}" ] && continue; for T in $PERIODS; do ec
     | xargs -r -P $JOBS -I{} bash -c "cd {} && source $top/bench/spice_retry.sh && spice_retry energy.cir"
 
 # --- measurements, tables
-source $top/bench/meas.sh   # m, mload, stats
+source $top/bench/meas.sh   # m, mload, stats, mhz
 tsv=$top/build/reports/energy.tsv; md=$top/build/reports/energy.md
 [ $# -gt 0 ] && { tsv=$d/energy.tsv; md=$d/energy.md; }
 printf 'gate\tload_fF\tfreq_MHz\tkind\tcode\tenergy_fJ\n' > $tsv

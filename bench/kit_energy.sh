@@ -160,7 +160,7 @@ if [ -n "$(echo ${!NIN[@]})" ]; then
 fi
 
 # --- tables
-source $top/bench/meas.sh   # m, mload, stats
+source $top/bench/meas.sh   # m, mload, stats, mhz
 tsv=$top/build/reports/kit_energy.tsv; md=$top/build/reports/kit_energy.md
 [ $# -gt 0 ] && { tsv=$d/kit_energy.tsv; md=$d/kit_energy.md; }
 printf 'gate\tload_fF\tfreq_MHz\tkind\tcode\tenergy_fJ\n' > $tsv
@@ -170,7 +170,7 @@ for c in $cells; do
     seq=(${SEQ[$c]}); N=${#seq[@]}; n=${NIN[$c]}; bad=; line1=
     Y=(); for ((k=0;k<(1<<n);k++)); do Y[k]=$(yof $c $k); done
     for T in $PERIODS; do
-        f=$(awk -v T=$T 'BEGIN{printf "%g", 1000/T}'); cd $d/f$T
+        f=$(mhz $T); cd $d/f$T
         mload
         grep -qi "^g${c}_5_1 *=" ngspice.log || { bad+=" T=$T ns: ngspice produced no measurements (build/kit_energy/f$T/ngspice.log);"; cd $d; continue; }
         for L in $LOADS; do
@@ -199,7 +199,7 @@ for c in $cells; do
         done
         cd $d
     done
-    if [ -z "$bad" ]; then echo "PASS kit_energy sky130_fd_sc_hd__$c: $((N-1)) ordered pairs, loads $LOADS fF, $(for T in $PERIODS; do awk -v T=$T 'BEGIN{printf "%g ", 1000/T}'; done)MHz;$line1"
+    if [ -z "$bad" ]; then echo "PASS kit_energy sky130_fd_sc_hd__$c: $((N-1)) ordered pairs, loads $LOADS fF, $(for T in $PERIODS; do echo -n "$(mhz $T) "; done)MHz;$line1"
     else echo "FAIL kit_energy sky130_fd_sc_hd__$c:${bad:0:400}"; fi
 done
 secs=$(( $(date +%s) - t_start ))

@@ -3,6 +3,7 @@
 # A bench that reads many measurements calls mload once in the folder: m then answers from
 # that table instead of reading the log again. stats DIGITS reads numbers, one a line, and
 # prints min, max, mean (DIGITS decimals), NED = (max-min)/max and NSD = sigma/mean.
+# mhz T prints the frequency in MHz of a period of T ns.
 m() {
     if [ -n "${M_LOADED:-}" ]; then echo "${M[${1,,}]:-}"; return; fi
     awk -v k="$1" '{ i = index($0, "="); if (!i) next; n = substr($0, 1, i - 1); gsub(/ /, "", n)
@@ -17,3 +18,4 @@ stats() {
     awk -v d=$1 '{s+=$1; q+=$1*$1; if(NR==1||$1<mn)mn=$1; if(NR==1||$1>mx)mx=$1} END{if(!NR) exit 1; m=s/NR; v=q/NR-m*m; if(v<0)v=0
         f="%." d "f"; printf f " " f " " f " %.4f %.4f\n", mn, mx, m, (mx-mn)/mx, sqrt(v)/m}'
 }
+mhz() { awk -v T=$1 'BEGIN{printf "%g", 1000/T}'; }

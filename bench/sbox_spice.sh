@@ -134,9 +134,7 @@ if [ -n "${SBOX_FULL:-}" ] && [ $corner = tt ]; then
     seq=(9 $(awk 'BEGIN{for (a = 0; a < 16; a++) {s = s a " "; for (b = a + 1; b < 16; b++) s = s a " " b " "} print s 0}'))
     n=${#seq[@]}
     echo "${seq[*]}" > sbox_mi_seq.txt
-    { sed -n '1,/^\.param/p' sbox.cir
-      for k in 0 1 2 3; do echo "VPC$k PC$k 0 PULSE(0 {VPC} {$k*T/4} {T/4} {T/4} {T/4} {T})"; done
-      echo "VPWR VPWR 0 {VPC}"; echo "VGND VGND 0 0"
+    { sed '/^Vx0 /,$d' sbox.cir   # the same circuit up to its input sources
       for b in 0 1 2 3; do echo "Vx$b x$b 0 PWL($(pwl $b))"; done
       echo ".control"
       run 40 $((n - 1)) 200 1e-4

@@ -16,29 +16,36 @@ ALL_CELLS := $(sort $(basename $(notdir $(wildcard cells/hp12t__*.tcl))))
 CELLS ?= $(ALL_CELLS)
 B := build
 
-# ---- bad input stops here, one line each -------------------------------------------
+# the process kit (every script reads it through bench/kit.sh) and the Liberty corners
+PDK ?= sky130A
+export PDK
+KNOWN_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CORNERS ?= $(KNOWN_CORNERS)
+
+# ---- bad input stops here, one line each, before anything is written ------------------
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set)
 endif
-ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
-$(error PDK_ROOT=$(PDK_ROOT) has no sky130A)
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc),)
+$(error no kit '$(PDK)' under PDK_ROOT=$(PDK_ROOT))
 endif
 ifeq ($(wildcard $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef),)
 $(error FLOW_HOME=$(FLOW_HOME) has no platforms/sky130hd (the block flow reads its tech LEF))
 endif
-$(foreach t,magic netgen klayout ngspice iverilog openroad sta,$(if $(shell command -v $(t)),,$(error $(t) not found on PATH)))
+TOOLS := magic netgen klayout ngspice iverilog vvp openroad sta yosys tclsh python3
+$(foreach t,$(TOOLS),$(if $(shell command -v $(t)),,$(error $(t) not found on PATH)))
 $(foreach c,$(CELLS),$(if $(filter $(c),$(ALL_CELLS)),,$(error no such cell: $(c) (no cells/$(c).tcl))))
+$(foreach c,$(CORNERS),$(if $(filter $(c),$(KNOWN_CORNERS)),,$(error no such corner: $(c) (known: $(KNOWN_CORNERS)))))
 
 SRC_DEPS := tcl/hp12t.tcl tcl/build_cell.tcl tcl/build_cell.sh tech/template.tcl
 GDS := $(CELLS:%=$(B)/gds/%.gds)
-CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS := $(CORNERS:%=$(B)/lib/hp12t_%.lib)
 
 # Library-wide views and checks (Liberty, pipeline, block, faults) need every cell; with a
 # subset of CELLS only the per-cell builds and checks run, and `make check` says so.
 FULL := $(if $(filter-out $(CELLS),$(ALL_CELLS)),,1)
 
-.PHONY: all check views reports clean
+.PHONY: all check views reports release clean
 all: $(GDS) $(B)/lef/hp12t_site.lef $(if $(FULL),$(LIBS) $(B)/views/hp12t.cdl)
 
 # library CDL: every cell's hand-written CDL in one file (block LVS reads the committed copy)
@@ -58,83 +65,111 @@ $(B)/lib/hp12t_%.lib: bench/char.tcl views/hp12t.v $(GDS)
 	@echo "characterised $*"
 
 # ---- the suite ---------------------------------------------------------------------
+# Every check runs through tests/check.sh, which keeps its verdict lines in build/res/<name>
+# (a check that crashes, exits non-zero or prints no verdict becomes a FAIL line that names
+# it). make -k runs them all; tests/summary.sh then holds the verdicts against the list it
+# expects (tests/expected.sh) and the list of figures not yet met (tests/unmet.txt), and
+# `make check` exits non-zero on any failure.
 R := $(B)/res
-CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) $(R)/kitxor $(R)/mi_known
+RUN = @tests/check.sh $@
+PHASE_CORNERS := tt ss fs ff sf
+# Python with NumPy for the suite (and matplotlib for make reports), pinned, from PyPI
+VENV := $(B)/venv
+PY := $(VENV)/bin/python
+CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) \
+   $(R)/kitxor $(R)/mi_known $(R)/suite $(R)/badinput
 LIB_CHECKS := $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
-   $(R)/phase_tt $(R)/phase_ss $(R)/phase_fs $(R)/devcount $(R)/balance $(R)/energy_sec $(R)/pipeline $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) \
-   $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox $(R)/sbox_block $(R)/sbox_routed \
-   $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/kit_sbox $(R)/sbox_sec_block
+   $(PHASE_CORNERS:%=$(R)/phase_%) $(R)/devcount $(R)/balance $(R)/energy_sec $(R)/pipeline $(R)/coverage \
+   $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox \
+   $(R)/sbox_block $(R)/sbox_routed $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/kit_sbox $(R)/sbox_sec_block
 
-check: all
+check: all $(VENV)/ok
 	@rm -rf $(R); mkdir -p $(R)
 	@$(if $(FULL),,echo "CELLS is a subset: only per-cell checks run (Liberty, STA, phase, pipeline, block and fault checks need the whole library)")
-	@start=$$(date +%s); $(MAKE) $(CHECKS) $(if $(FULL),$(LIB_CHECKS)); \
-	 tests/summary.sh $(R) $$(( $$(date +%s) - start ))
+	@start=$$(date +%s); $(MAKE) -k $(CHECKS) $(if $(FULL),$(LIB_CHECKS)); rc=$$?; \
+	 tests/summary.sh $(R) $$(( $$(date +%s) - start )) $$rc $(CHECKS) $(if $(FULL),$(LIB_CHECKS))
+
+$(VENV)/ok: bench/requirements.txt
+	@python3 -m venv $(VENV) && PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install -q -r $< && touch $@
 
 $(R)/mix.drc_magic: $(GDS)
-	@tests/drc_magic.sh mix "$(CELLS)" > $@
+	$(RUN) tests/drc_magic.sh mix "$(CELLS)"
 $(R)/mix.drc_klayout: $(GDS)
-	@tests/drc_klayout.sh mix "$(CELLS)" > $@
+	$(RUN) tests/drc_klayout.sh mix "$(CELLS)"
 $(R)/%.drc_magic: $(B)/gds/%.gds $(B)/gds/hp12t__tap_1.gds
-	@tests/drc_magic.sh $* > $@
+	$(RUN) tests/drc_magic.sh $*
 $(R)/%.drc_klayout: $(B)/gds/%.gds $(B)/gds/hp12t__tap_1.gds
-	@tests/drc_klayout.sh $* > $@
+	$(RUN) tests/drc_klayout.sh $*
 $(R)/%.lvs: $(B)/gds/%.gds cells/%.cdl
-	@tests/lvs.sh $* > $@
+	$(RUN) tests/lvs.sh $*
 $(R)/%.lef: $(B)/gds/%.gds
-	@tests/lef_compare.sh views/lef/$*.lef $(B)/lef/$*.lef > $@
+	$(RUN) tests/lef_compare.sh views/lef/$*.lef $(B)/lef/$*.lef
 $(R)/%.pin_access: $(B)/gds/%.gds
-	@tests/pin_access.sh $* > $@
+	$(RUN) tests/pin_access.sh $*
 $(R)/block: $(GDS) tests/cases/ci_block.v
-	@tests/block.sh > $@
+	$(RUN) tests/block.sh
 $(R)/sbox: block/sbox/present_sbox.v tests/cases/present_sbox.txt views/hp12t.v
-	@tests/sbox.sh > $@
+	$(RUN) tests/sbox.sh
 $(R)/sbox_routed: $(R)/sbox_block views/hp12t.v
-	@tests/sbox.sh routed > $@
+	$(RUN) tests/sbox.sh routed
 $(R)/sbox_block: $(GDS) block/sbox/present_sbox.v
-	@tests/block.sh present_sbox block/sbox/present_sbox.v > $@
+	$(RUN) tests/block.sh present_sbox block/sbox/present_sbox.v
 # ngspice on the extracted routed S-box, one session per corner; the kit's S-box beside it
 $(R)/sbox_spice_%: $(R)/sbox_block tests/cases/present_sbox.txt
-	@bench/sbox_spice.sh $* > $@
+	$(RUN) bench/sbox_spice.sh $*
 $(R)/kit_sbox: tests/cases/present_sbox.txt
-	@bench/kit_sbox.sh > $@
+	$(RUN) bench/kit_sbox.sh
 # the same S-box from the leak-resistant _sec gates (issue 11): routed and signed off here; its
 # ngspice run (logic, energy, every input pair for the MI) is in make reports, for CI time
 $(B)/sbox/present_sbox_sec.v: block/sbox/present_sbox.v block/sbox/sec.sed
 	@mkdir -p $(B)/sbox; sed -f block/sbox/sec.sed $< > $@
 $(R)/sbox_sec_block: $(GDS) $(B)/sbox/present_sbox_sec.v
-	@tests/block.sh present_sbox_sec $(B)/sbox/present_sbox_sec.v > $@
+	$(RUN) tests/block.sh present_sbox_sec $(B)/sbox/present_sbox_sec.v
 $(R)/cdl: $(B)/views/hp12t.cdl
-	@cmp -s views/hp12t.cdl $< && echo "PASS cdl views/hp12t.cdl equals the cells' CDL joined" || echo "FAIL cdl views/hp12t.cdl differs from the cells' CDL joined (make views)"
+	$(RUN) tests/cdl.sh views/hp12t.cdl $<
 $(R)/site.lef: $(B)/lef/hp12t_site.lef
-	@tests/lef_compare.sh views/hp12t_site.lef $< > $@
+	$(RUN) tests/lef_compare.sh views/hp12t_site.lef $<
 $(R)/tap: $(GDS)
-	@tests/tap_continuity.sh > $@
-$(R)/mi_known: bench/mi.py tests/mi_known.py
-	@python3 tests/mi_known.py > $@
+	$(RUN) tests/tap_continuity.sh
+$(R)/mi_known: bench/mi.py tests/mi_known.py $(VENV)/ok
+	$(RUN) $(PY) tests/mi_known.py
 $(R)/kitxor: $(GDS)
-	@tests/kitxor.sh $(CELLS) > $@
+	$(RUN) tests/kitxor.sh $(CELLS)
 $(R)/static_%: $(GDS)
-	@bench/static.sh $* > $@
+	$(RUN) bench/static.sh $*
 $(R)/phase_%: $(GDS)
-	@bench/phase.sh $* > $@
+	$(RUN) bench/phase.sh $*
 $(R)/devcount: $(GDS)
-	@tclsh tests/devcount.tcl $(filter hp12t__ad%,$(CELLS)) > $@
+	$(RUN) tclsh tests/devcount.tcl $(filter hp12t__ad%,$(CELLS))
 $(R)/balance: $(GDS)
-	@tclsh tests/balance.tcl $(filter hp12t__ad%,$(CELLS)) > $@
+	$(RUN) tclsh tests/balance.tcl $(filter hp12t__ad%,$(CELLS))
 # energy per cycle of the _sec gates over every ordered code pair: NED <= 10% (issue 11)
 $(R)/energy_sec: $(GDS) bench/energy.sh
-	@tests/energy_sec.sh > $@
+	$(RUN) tests/energy_sec.sh
 $(R)/pipeline: views/hp12t.v tests/pipeline.v tests/cases/pipeline_sta.v
-	@tests/pipeline.sh > $@
+	$(RUN) tests/pipeline.sh
+$(R)/coverage: views/hp12t.v tests/cases/spec_functions.txt
+	$(RUN) tests/coverage.sh
 $(R)/lib_%: $(B)/lib/hp12t_%.lib
-	@tclsh tests/lib_compare.tcl views/lib/hp12t_$*.lib $< > $@
+	$(RUN) tclsh tests/lib_compare.tcl views/lib/hp12t_$*.lib $<
 $(R)/arc_%: $(B)/lib/hp12t_%.lib
-	@bench/arc.sh $(firstword $(subst _, ,$*)) views/lib/hp12t_$*.lib > $@
+	$(RUN) bench/arc.sh $(firstword $(subst _, ,$*)) views/lib/hp12t_$*.lib
 $(R)/sta_%: $(B)/lib/hp12t_%.lib
-	@tests/sta.sh views/lib/hp12t_$*.lib > $@
-$(R)/faults: $(GDS) $(LIBS) $(R)/block
-	@tests/faults.sh > $@
+	$(RUN) tests/sta.sh views/lib/hp12t_$*.lib
+# (the Liberty fault is judged on arc_tt's simulation: the same deck)
+$(R)/faults: $(GDS) $(LIBS) $(R)/block $(R)/arc_tt_025C_1v80
+	$(RUN) tests/faults.sh
+# the suite's own planted cases (a check that dies, a Python without NumPy, gates on nothing,
+# the unmet list, the release rule) and bad input (the made-up kit and corner `nokit`)
+$(R)/suite: $(GDS) $(VENV)/ok
+	$(RUN) tests/suite_faults.sh
+$(R)/badinput:
+	$(RUN) tests/badinput.sh
+
+# A release (make release VERSION=x.y): refused with one line while tests/unmet.txt holds a
+# row; else every view built and packed with the GDS and datasheets under build/release/
+release:
+	@tests/release.sh "$(VERSION)" tests/unmet.txt && $(MAKE) all && tests/release.sh "$(VERSION)" tests/unmet.txt pack
 
 # Copy the regenerated LEF and Liberty into views/ (after a deliberate change).
 views: all
@@ -144,14 +179,11 @@ views: all
 # Copy the reports that `make check` wrote under build/reports into reports/ (the S-box's
 # pieces are assembled into one reports/sbox.md first, after its ngspice proof is rerun with
 # the 1 MHz energy and the frequency sweep that make check leaves out).
-REPORTS := signoff block sbox $(CORNERS:%=sta_%) phase_tt phase_ss phase_fs
+REPORTS := signoff block sbox $(CORNERS:%=sta_%) $(PHASE_CORNERS:%=phase_%)
 # Then the reported-only benches (energy per code and code pair, the kit beside it), the
 # datasheets, which read them and the committed views, and the frequency sweep and leakage.
 # The PC frequency sweep and the mutual information (issue 12) plot with matplotlib from a venv;
 # the attacker's view (bench/cpa.sh, issue 11) is a section of reports/leakage.md and reports/cpa.md.
-VENV := $(B)/venv
-$(VENV)/ok: bench/requirements.txt
-	@python3 -m venv $(VENV) && $(VENV)/bin/pip install -q -r $< && touch $@
 reports: $(VENV)/ok
 	@SBOX_FULL=1 bench/sbox_spice.sh tt > /dev/null & SBOX_FULL=1 bench/sbox_spice.sh ss > /dev/null & \
 	 SBOX_FULL=1 SBOX=present_sbox_sec bench/sbox_spice.sh tt > /dev/null; wait
@@ -160,8 +192,8 @@ reports: $(VENV)/ok
 	@JOBS=$(NPROC) bench/energy.sh && JOBS=$(NPROC) bench/kit_energy.sh && bench/drive.sh
 	@cp $(B)/reports/energy.md $(B)/reports/kit_energy.md $(B)/reports/drive.md reports/
 	@tclsh bench/datasheets.tcl reports/datasheets
-	@JOBS=$(NPROC) bench/cpa.sh && cp $(B)/reports/cpa.md reports/
-	@JOBS=$(NPROC) bench/sweep.sh && $(VENV)/bin/python bench/sweep_report.py && $(VENV)/bin/python bench/leakage_report.py
+	@PYTHON=$(PY) JOBS=$(NPROC) bench/cpa.sh && cp $(B)/reports/cpa.md reports/
+	@JOBS=$(NPROC) bench/sweep.sh && $(PY) bench/sweep_report.py && $(PY) bench/leakage_report.py
 
 clean:
 	rm -rf $(B)

@@ -11,11 +11,16 @@
 #     of its phase (bench/model.sh dcpulse 1) and hp12t__adbuf_sec_1 drivers with dcpulse 0.
 #   inv_1/2/4 A -> Y cell_fall, buf_1/2/4 A -> X cell_rise, d2s_1 A_N -> X cell_fall: 0.2 ns input
 #     ramp (10-90%), 5 fF.
-# Usage: bench/arc.sh tt|ss LIBFILE -> one PASS/FAIL line per cell
+# Usage: bench/arc.sh tt|ss|ff LIBFILE -> one PASS/FAIL line per cell (ARC_DIR: its folder,
+#        default build/bench/arc_<corner>; ARC_SIM=DIR judges LIBFILE against the simulation
+#        already in DIR when its deck is this one: the planted Liberty fault changes only the table)
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
-corner=$1; lib=$(realpath $2)
-case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; ff) vdd=1.95; temp=-40;; *) echo "FAIL arc_$corner: no models for corner '$corner'"; exit 0;; esac
-top=$PWD; d=$top/build/bench/arc_$corner; rm -rf $d; mkdir -p $d; cd $d
+corner=${1:-}; kit_corner "$corner" tt ss ff
+[ -f "${2:-}" ] || { echo "ERROR arc.sh: no Liberty file '${2:-}'" >&2; exit 2; }
+lib=$(realpath $2)
+case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; ff) vdd=1.95; temp=-40;; esac
+top=$PWD; d=$(realpath -m ${ARC_DIR:-$top/build/bench/arc_$corner}); rm -rf $d; mkdir -p $d; cd $d
 $top/bench/spiceinit.sh
 source $top/bench/meas.sh
 V=$top/views/hp12t.v; source $top/bench/model.sh   # code1, code0
@@ -26,7 +31,7 @@ specs=$(sed -nE 's/^module hp12t__((ad[a-z0-9_]+)|s2d_1) *\( *input +([A-Za-z0-9
 gates=$(for s in $specs; do echo ${s%%:*}; done)
 {
 echo "* independent arc check, corner $corner"
-echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+echo ".lib $SPICELIB $corner"
 statics="inv_1 inv_2 inv_4 buf_1 buf_2 buf_4"
 for c in $gates $statics d2s_1; do echo ".include $top/build/ext/hp12t__$c.pex.spice"; done
 echo ".temp $temp"
@@ -74,7 +79,8 @@ echo "quit"
 echo ".endc"
 echo ".end"
 } > arc.cir
-ngspice -b arc.cir > ngspice.log 2>&1
+if [ -n "${ARC_SIM:-}" ] && cmp -s arc.cir $ARC_SIM/arc.cir && [ -s $ARC_SIM/ngspice.log ]; then cp $ARC_SIM/ngspice.log .
+else ngspice -b arc.cir > ngspice.log 2>&1; fi
 arcs=()
 for g in $gates; do arcs+=("$g X PC cell_rise"); done
 arcs+=("inv_1 Y A cell_fall" "inv_2 Y A cell_fall" "inv_4 Y A cell_fall" \

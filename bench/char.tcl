@@ -28,8 +28,12 @@
 #   leakage averaged over the input states.
 set corner [lindex $argv 0]
 set libfile [lindex $argv 1]
+# the kit: $PDK (default sky130A) under $PDK_ROOT, as bench/kit.sh; one line and exit 2 if absent
+set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+set spicelib [expr {[info exists ::env(PDK_ROOT)] ? "$::env(PDK_ROOT)/$pdk/libs.tech/combined/sky130.lib.spice" : ""}]
+if {![file exists $spicelib]} { puts stderr "ERROR char.tcl: no kit '$pdk' under PDK_ROOT=[expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {(unset)}}]"; exit 2 }
 array set corners {tt {tt 25 1.8 tt_025C_1v80} ss {ss 100 1.6 ss_100C_1v60} ff {ff -40 1.95 ff_n40C_1v95}}
-if {![info exists corners($corner)]} { puts stderr "ERROR: no models for corner '$corner' (tt, ss, ff)"; exit 1 }
+if {![info exists corners($corner)]} { puts stderr "ERROR char.tcl: no models for corner '$corner' (known: tt ss ff)"; exit 2 }
 lassign $corners($corner) lib temp V libname
 set top [pwd]
 set dir [file join $top build char $corner]
@@ -103,10 +107,11 @@ proc fmt {x} { return [format %.4g $x] }
 proc deck_head {f cells} {
     global corner lib top temp V
     puts $f "* hp12t characterisation, corner $corner"
-    puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $lib"
+    puts $f ".lib $::spicelib $lib"
     foreach c $cells { puts $f ".include $top/build/ext/hp12t__$c.pex.spice" }
     puts $f ".temp $temp\n.option gmin=1e-15\n.param V=$V R=5n TS=0.25n S=5n H=10n"
     puts $f "VPWR vpwr 0 {V}"
+    puts $f ".save v(pc)"
     # PC: rise 4R..5R, hold, fall 6R..7R. Input (true rail of code 1): rise ends at 4R - (S - R)
     # (S = lead of input 50% over PC 50%), falls with its 50% point at 4.5R + H.
     puts $f "VPC pc 0 PULSE(0 {V} 0 {R} {R} {R} {4*R})"
@@ -127,6 +132,7 @@ vin $f vin R 2*R
 # static input: rises at 1 ns, falls at 4 ns, each over TS/0.8 (0-100%)
 puts $f "VS sin 0 PWL(0 0 1n 0 {1n + TS/0.8} {V} 4n {V} {4n + TS/0.8} 0)"
 puts $f "VSB sinb 0 PWL(0 {V} 1n {V} {1n + TS/0.8} 0 4n 0 {4n + TS/0.8} {V})"
+puts $f ".save v(sin)"
 # one instance of gate g for a code, driven from node src; the first input pin of table instance
 # (code 1, 5 fF) goes through ammeter Vq_<id> for the input charge
 proc ad_instance {f g code c id src} {
@@ -145,6 +151,8 @@ proc ad_instance {f g code c id src} {
     puts $f "Vp_$id pc pc_$id 0"
     if {$::SEC($g)} { puts $f "Vdc_$id dc dc_$id 0"; lappend pins pc_$id dc_$id } else { lappend pins pc_$id }
     puts $f "X_$id [join $pins] x_$id xn_$id 0 vpwr vpwr 0 hp12t__$g"
+    # keep only what is measured (every node of every instance took 5 GB a session)
+    puts $f ".save v(x_$id) v(xn_$id) i(Vp_$id)[expr {$q ? " i(Vq_$id)" : ""}][expr {$::SEC($g) ? " i(Vdc_$id)" : ""}]"
     puts $f "Cx_$id x_$id 0 ${c}f\nCxn_$id xn_$id 0 ${c}f"
 }
 foreach k $SWEEP_S { vin $fs vs[kname $k] "$k*R/4" 2*R }
@@ -170,6 +178,7 @@ foreach g $STATIC {
             puts $f "X_$id $vin y_$id 0 vdd_$id vdd_$id 0 hp12t__$g"
         }
         puts $f "Cy_$id y_$id 0 ${c}f"
+        puts $f ".save v(y_$id) i(Vd_$id)[expr {$c == 5 ? " i(Vq_$id)" : ""}]"
     }
 }
 

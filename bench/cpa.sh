@@ -23,6 +23,7 @@
 # Then bench/cpa.py: logic check (PASS/FAIL lines) and the CPA -> build/reports/cpa.md, cpa.tsv.
 # Usage: bench/cpa.sh            (JOBS=N sessions at once; CPA_DIR=DIR work dir, default build/cpa; EXT=DIR netlists;
 #                                 SKIP_SPICE=1 reuses the traces; CPA_EXP, CPA_NMAX passed to cpa.py)
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD
 t_start=$(date +%s)
@@ -31,13 +32,14 @@ JOBS=${JOBS:-3}
 PERIODS="1000 40"
 die() { echo "FAIL cpa: $*"; exit 2; }
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT not set"
-for t in ngspice magic awk python3; do command -v $t >/dev/null || die "tool $t not found"; done
-python3 -c 'import numpy' 2>/dev/null || die "python3 has no NumPy (bench/requirements.txt)"
+PY=${PYTHON:-python3}   # make reports passes its venv's Python (bench/requirements.txt)
+for t in ngspice magic awk $PY; do command -v $t >/dev/null || die "tool $t not found"; done
+$PY -c 'import numpy' 2>/dev/null || die "$PY has no NumPy (bench/requirements.txt)"
 ext=$(realpath -m ${EXT:-$top/build/ext})   # EXT=DIR: other extracted netlists
 for c in adbuf_1 adand2_1 ador2_1 adbuf_sec_1 adand2_sec_1 ador2_sec_1; do
     [ -s $ext/hp12t__$c.pex.spice ] || die "no extracted netlist ${ext#$top/}/hp12t__$c.pex.spice (make builds it)"
 done
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+kit=$KIT_HD
 [ -s $kit/gds/sky130_fd_sc_hd.gds ] || die "no kit GDS $kit/gds/sky130_fd_sc_hd.gds"
 d=$(realpath -m ${CPA_DIR:-$top/build/cpa}); mkdir -p $d $top/build/reports
 source $top/bench/model.sh   # dcpulse, debruijn
@@ -68,7 +70,7 @@ inst() {   # inst NAME CELL PORT=net...; VGND/VNB -> 0, VPWR/VPB -> vpwr
 hp12t_deck() {   # hp12t_deck SFX (''|_sec)
     local s=$1 dc k i v
     echo "* cpa: (p0^k0)&(p1^k1) in hp12t${s:-} 2N-2N2P gates, tt, T = $T ns"
-    echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    echo ".lib $SPICELIB tt"
     for c in adbuf adand2 ador2; do echo ".include $ext/hp12t__${c}${s}_1.pex.spice"; done
     echo ".temp $TEMP"; echo ".option gmin=1e-15"
     for k in 0 1 2 3; do echo "VPC$k pc$k 0 PULSE(0 $VPC $(fx "$k*$T/4")n $(fx $T/4)n $(fx $T/4)n $(fx $T/4)n ${T}n)"; done
@@ -109,7 +111,7 @@ if [ -z "${SKIP_SPICE:-}" ]; then
         for c in xor2_1 and2_1 inv_1; do echo "load sky130_fd_sc_hd__$c; extract all; ext2spice"; done
         echo "quit -noprompt"; } > ext.tcl
       rm -f sky130_fd_sc_hd__*.spice
-      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ext.tcl > magic.log 2>&1 </dev/null
+      magic -dnull -noconsole -rcfile $MAGICRC ext.tcl > magic.log 2>&1 </dev/null
       for c in xor2_1 and2_1 inv_1; do   # flat deck with pin labels: wrap it with the kit's port order
           f=sky130_fd_sc_hd__$c
           [ -s $f.spice ] || die "no extraction of $f (${kd#$top/}/magic.log)"
@@ -127,7 +129,7 @@ kinst() {   # kinst NAME CELL PORT=net...
     echo "X$name$o sky130_fd_sc_hd__$c"; }
 kit_deck() {
     echo "* cpa: (p0^k0)&(p1^k1) in sky130_fd_sc_hd cells, 1.8 V DC, tt, T = $T ns"
-    echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    echo ".lib $SPICELIB tt"
     for c in xor2_1 and2_1 inv_1; do echo ".include $kd/sky130_fd_sc_hd__$c.sub.spice"; done
     echo ".temp $TEMP"; echo ".option gmin=1e-15 reltol=1e-4"
     echo "VPWR vpwr 0 $VDD"
@@ -158,4 +160,4 @@ if [ -z "${SKIP_SPICE:-}" ]; then
     echo $runs | tr ' ' '\n' | xargs -r -P $JOBS -I{} bash -c "cd {} && rm -f trace.txt && source $top/bench/spice_retry.sh && spice_retry cpa.cir"
 fi
 for w in $runs; do [ -s $w/trace.txt ] || die "no trace from ${w#$top/} (${w#$top/}/ngspice.log)"; done
-CPA_CMD="bench/cpa.sh" CPA_SPICE_SECS=$(( $(date +%s) - t_start )) python3 $top/bench/cpa.py $d
+CPA_CMD="bench/cpa.sh" CPA_SPICE_SECS=$(( $(date +%s) - t_start )) $PY $top/bench/cpa.py $d

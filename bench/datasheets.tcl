@@ -59,7 +59,8 @@ proc md {expr} { return [string map {| \\|} $expr] }
 proc code_label {code n} { set s ""; for {set i 0} {$i < $n} {incr i} { append s [expr {($code >> $i) & 1}] }; return $s }
 
 file mkdir $out
-set lyp $::env(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+set lyp $::env(PDK_ROOT)/$pdk/libs.tech/klayout/tech/$pdk.lyp
 set index {}
 foreach g [dict keys $gates] {
     set inputs [dict get $gates $g inputs]

@@ -10,6 +10,7 @@
 # Writes build/reports/drive.md (make reports copies it; bench/datasheets.tcl quotes it); one
 # PASS/FAIL line per buffer (FAIL only if a simulation gave no figure).
 # Usage: bench/drive.sh
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD; d=$top/build/bench/drive; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
 [ -n "${PDK_ROOT:-}" ] || { echo "FAIL drive: PDK_ROOT not set"; exit 0; }
@@ -21,7 +22,7 @@ cin=$(awk '/^    cell \(/ {on = ($0 ~ /hp12t__adbuf_1\)/)} on && /pin \(A\)/ {p 
     $top/views/lib/hp12t_ss_100C_1v60.lib)
 {
 echo "* 2N-2N2P buffer drive, ss"
-echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss"
+echo ".lib $SPICELIB ss"
 for b in adbuf_1 $bufs; do echo ".include $top/build/ext/hp12t__$b.pex.spice"; done | sort -u
 echo ".temp $temp"
 echo ".option gmin=1e-15"

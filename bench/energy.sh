@@ -27,6 +27,7 @@
 # Writes build/reports/energy.md and build/reports/energy.tsv (with GATEs named: ENERGY_DIR/energy.md
 # and .tsv, so a partial run leaves the full report alone); one PASS/FAIL line per gate;
 # exits non-zero only on an unknown gate name or a missing PDK_ROOT/tool.
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD
 t_start=$(date +%s)
@@ -86,7 +87,7 @@ for g in $gates; do
         tstep=$(awk -v T=$T -v s=$steps 'BEGIN{printf "%.6gp", T*1000/s}')
         {
         echo "* energy bench hp12t__$g, tt, T = $T ns, loads $LOADS fF on X and X_N"
-        echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+        echo ".lib $SPICELIB tt"
         echo ".include $ext/hp12t__$drv.pex.spice"
         [ $g = $drv ] || echo ".include $pex"
         echo ".temp $TEMP"

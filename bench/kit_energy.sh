@@ -20,6 +20,7 @@
 #        TRACE=1 writes each session's gate-supply currents at every time step (trace.txt).
 # Writes build/reports/kit_energy.md and build/reports/kit_energy.tsv (with CELLs named:
 # build/kit_energy/kit_energy.md and .tsv); one PASS/FAIL line per cell; exits non-zero only on an unknown cell name or a missing PDK_ROOT/tool.
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD
 t_start=$(date +%s)
@@ -29,7 +30,7 @@ LOADS="5 10"
 PERIODS=${PERIODS:-"1000 40"}   # ns (bench/sweep.sh sets others)
 [ -n "${PDK_ROOT:-}" ] || { echo "FAIL kit_energy: PDK_ROOT not set"; exit 2; }
 for t in magic ngspice awk; do command -v $t >/dev/null || { echo "FAIL kit_energy: tool $t not found"; exit 2; }; done
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+kit=$KIT_HD
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 kspice=$kit/spice/sky130_fd_sc_hd.spice
 cells=
@@ -61,7 +62,7 @@ declare -A MISS NIN SEQ
   for c in $cells inv_1; do echo "load sky130_fd_sc_hd__$c; extract all; ext2spice"; done
   echo "quit -noprompt"; } > ext.tcl
 rm -f sky130_fd_sc_hd__*.spice
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ext.tcl > magic.log 2>&1 </dev/null
+magic -dnull -noconsole -rcfile $MAGICRC ext.tcl > magic.log 2>&1 </dev/null
 # the kit GDS has pin labels but no Magic ports: wrap the flat deck with the kit's port order
 wrap() { local c=sky130_fd_sc_hd__$1 q
     [ -s $c.spice ] || { echo "no extraction of $c (build/kit_energy/magic.log)"; return 1; }
@@ -91,7 +92,7 @@ for T in $PERIODS; do
     tstep=$(awk -v T=$T -v s=$STEPS 'BEGIN{printf "%.6gp", T*1000/s}')
     {
     echo "* kit cells from a DC supply, tt, T = $T ns, loads $LOADS fF on Y"
-    echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    echo ".lib $SPICELIB tt"
     echo ".include $d/sky130_fd_sc_hd__inv_1.sub.spice"
     for c in $cells; do [ -n "${MISS[$c]:-}" ] || echo ".include $d/sky130_fd_sc_hd__$c.sub.spice"; done
     echo ".temp $TEMP"

@@ -8,13 +8,14 @@
 # so input k's period holds the transition from k-1 (0 from F). Energy per input = integral of the
 # VPWR (gate) supply power over that period; the drivers' VDRV energy is reported separately.
 # Usage: bench/kit_sbox.sh  -> build/reports/sbox_kit.md and one PASS/FAIL line
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 t0=$(date +%s.%N)
 top=$PWD
 fail() { echo "FAIL kit_sbox: $*"; exit 0; }
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT not set"
 for t in yosys magic ngspice; do command -v $t >/dev/null || fail "tool $t not found"; done
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+kit=$KIT_HD
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 d=$top/build/bench/kit_sbox; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
 $top/bench/spiceinit.sh
@@ -40,7 +41,7 @@ area=$(awk '/Chip area/{print $NF}' stat.txt)
   echo "ext2spice default; ext2spice format ngspice; ext2spice scale off; ext2spice cthresh 0; ext2spice rthresh 0"
   for c in "${cells[@]}" sky130_fd_sc_hd__inv_1; do echo "load $c; extract all; ext2spice"; done
   echo "quit -noprompt"; } > ext.tcl
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ext.tcl \
+magic -dnull -noconsole -rcfile $MAGICRC ext.tcl \
     > magic.log 2>&1 </dev/null
 # The kit GDS has pin labels but no Magic ports, so ext2spice writes a flat deck named by labels:
 # wrap it as a subcircuit whose ports are the pins Yosys connected plus the four power pins.
@@ -57,7 +58,7 @@ done
 seq=(15 $(seq 0 15)); np=${#seq[@]}
 nn() { sed -e 's/\[\([0-9]*\)\]/\1/g' -e 's/^\$abc\$[0-9]*\$new_/n_/' <<< "$1"; }
 { echo "* PRESENT S-box in kit cells, tt, VDD=$VDD, loads $CL"
-  echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+  echo ".lib $SPICELIB tt"
   for c in "${cells[@]}" sky130_fd_sc_hd__inv_1; do echo ".include $c.sub.spice"; done
   echo ".param T=40n VDD=$VDD"
   echo ".temp 25"

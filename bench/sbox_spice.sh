@@ -22,13 +22,14 @@
 # build/bench/sbox_<corner>_table/sbox_spice.md). PASS/FAIL lines are named the same way.
 # Usage: bench/sbox_spice.sh tt|ss [TABLEFILE]   (TABLEFILE: a truth table to judge against,
 # default tests/cases/present_sbox.txt; a damaged copy shows the check can fail)
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 corner=${1:-}; table=$(realpath ${2:-tests/cases/present_sbox.txt})
 sb=${SBOX:-present_sbox}; tag=${sb#present_}; name=${tag}_spice_$corner   # sbox or sbox_sec
+kit_corner "$corner" tt ss
 case $corner in
     tt) vpc=1.8; temp=25; sweep=${SBOX_FULL:+"20 10 5 2.5 1.25"} ;;
     ss) vpc=1.6; temp=100; sweep="" ;;
-    *) echo "FAIL $name: no models for corner '$corner' (tt, ss)"; exit 0 ;;
 esac
 t_start=$(date +%s)
 top=$PWD; blk=$top/build/block/$sb
@@ -56,7 +57,7 @@ rail() {   # rail NET -> "x y" in um: 0.5 um in from the left end of its lowest 
 vgnd_xy=$(rail VGND); vpwr_xy=$(rail VPWR)
 [ -n "$vgnd_xy" ] && [ -n "$vpwr_xy" ] || { echo "FAIL $name: no met1 followpins in the DEF"; exit 0; }
 GDS=$d/$sb.gds TOP=$sb OUT=$d/sbox.pex.spice VGND_XY="$vgnd_xy" VPWR_XY="$vpwr_xy" \
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $top/bench/sbox_extract.tcl > extract.log 2>&1
+    magic -dnull -noconsole -rcfile $MAGICRC $top/bench/sbox_extract.tcl > extract.log 2>&1
 [ -s sbox.pex.spice ] || { echo "FAIL $name: extraction failed (${d#$top/}/extract.log)"; exit 0; }
 # every device body must sit on one of the two labelled rails, and every pin must be a net
 bodies=$(awk '/^X/ {print $5}' sbox.pex.spice | sort -u | tr '\n' ' ')
@@ -104,7 +105,7 @@ run() {   # run T_NS NEVAL DIV RELTOL: transient through the read-out of evaluat
 half=$(awk -v v=$vpc 'BEGIN{print v/2}')
 {
 echo "* PRESENT S-box, routed and extracted (C only), corner $corner"
-echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+echo ".lib $SPICELIB $corner"
 echo ".include $d/sbox.nz.spice"
 echo ".temp $temp"
 # KLU: about 2.5x faster on this deck; gmin 1e-15: the default 1e-12 adds leakage to the 1 MHz floor

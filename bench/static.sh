@@ -6,12 +6,13 @@
 #  - conb_1 (tie): HI >= 95% of VDD and LO <= 5% of VDD, each loaded by 1 Mohm to the other rail.
 #  - decap_6: capacitance from the current of a 0.1 V / 8 ns supply ramp, at least 3 fF.
 # Usage: bench/static.sh tt|ss  -> PASS/FAIL lines
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
-corner=$1
+corner=${1:-}
+kit_corner "$corner" tt ss
 case $corner in
     tt) vdd=1.8; temp=25 ;;
     ss) vdd=1.6; temp=100 ;;
-    *) echo "FAIL static_$corner: no models for corner '$corner' (tt, ss)"; exit 0 ;;
 esac
 half=$(awk -v v=$vdd 'BEGIN{print v/2}')
 d=$PWD/build/bench/static_$corner; mkdir -p $d; cd $d
@@ -35,14 +36,14 @@ echo "  \$display(\"tie %b %b\", HI, LO); end"
 echo "endmodule"
 } > tb.v
 iverilog -gspecify -o tb.vvp tb.v $top/views/hp12t.v > iverilog.log 2>&1 && vvp -n tb.vvp > exp.txt 2>>iverilog.log \
-    || { echo "FAIL static_$corner: Verilog model did not run (build/bench/static_$corner/iverilog.log)"; exit 0; }
+    || { echo "FAIL static_$corner logic: Verilog model did not run (build/bench/static_$corner/iverilog.log)"; exit 0; }
 
 # build a PWL with 100 ps edges at each period boundary
 pwl="0 {${vec[0]}*VDD}"
 for ((k=1;k<n;k++)); do pwl+=" $((k*T))n {${vec[k-1]}*VDD} $((k*T)).1n {${vec[k]}*VDD}"; done
 {
 echo "* static cells, corner $corner"
-echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+echo ".lib $SPICELIB $corner"
 for c in $SIGS conb_1 decap_6; do echo ".include $top/build/ext/hp12t__$c.pex.spice"; done
 echo ".param VDD=$vdd"
 echo ".temp $temp"
@@ -69,7 +70,7 @@ echo ".end"
 } > static.cir
 ngspice -b static.cir > ngspice.log 2>&1
 source $top/bench/meas.sh
-[ -n "$(m hi)" ] || { echo "FAIL static_$corner: ngspice produced no measurements (build/bench/static_$corner/ngspice.log)"; exit 0; }
+[ -n "$(m hi)" ] || { echo "FAIL static_$corner logic: ngspice produced no measurements (build/bench/static_$corner/ngspice.log)"; exit 0; }
 bad=
 for ((k=0;k<n;k++)); do
     exp=($(grep "^exp $k " exp.txt)); i=2
@@ -79,8 +80,8 @@ for ((k=0;k<n;k++)); do
         [ "$ok" = 1 ] || bad+=" $c[$k]=$v(want $e)"
     done
 done
-[ -z "$bad" ] && echo "PASS static_$corner ${SIGS// /,} match the Verilog model on $n vectors (5 fF each); tpd$(for c in $SIGS; do printf ' %s %s s' $c $(m tpd_$c); done)" \
-              || echo "FAIL static_$corner inverters/buffers differ from the Verilog model:$bad"
+[ -z "$bad" ] && echo "PASS static_$corner logic: ${SIGS// /,} match the Verilog model on $n vectors (5 fF each); tpd$(for c in $SIGS; do printf ' %s %s s' $c $(m tpd_$c); done)" \
+              || echo "FAIL static_$corner logic: inverters/buffers differ from the Verilog model:$bad"
 # at tt the Verilog specify delays must be within 10% of the re-simulated ones
 if [ $corner = tt ]; then
     for c in $SIGS; do
@@ -88,15 +89,15 @@ if [ $corner = tt ]; then
         spec=$(awk -v m="hp12t__$1" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n "s/.*($2 => $3) = (\([0-9]*\),.*/\1/p")
         sim=$(m $4)
         awk -v s="$spec" -v m="$sim" 'BEGIN{exit !(s>0 && m>0 && (s*1e-12-m)/m <= 0.1 && (m-s*1e-12)/m <= 0.1)}' \
-            && echo "PASS static_tt specify $1 $2->$3 ${spec} ps vs simulated $sim s (within 10%)" \
-            || echo "FAIL static_tt specify $1 $2->$3 '${spec}' ps vs simulated $sim s (over 10%)"
+            && echo "PASS static_tt_specify hp12t__$1 $2->$3 ${spec} ps vs simulated $sim s (within 10%)" \
+            || echo "FAIL static_tt_specify hp12t__$1 $2->$3 '${spec}' ps vs simulated $sim s (over 10%)"
     done
 fi
 read -r _ thi tlo < <(grep '^tie' exp.txt)
 hi=$(m hi); lo=$(m lo)
 awk -v h=$hi -v l=$lo -v d=$vdd 'BEGIN{exit !(h>=0.95*d && l<=0.05*d)}' && [ "$thi$tlo" = 10 ] \
-    && echo "PASS static_$corner conb_1 HI=$hi V LO=$lo V under 1 Mohm loads (>=95%/<=5% of $vdd V)" \
-    || echo "FAIL static_$corner conb_1 HI=$hi LO=$lo (model $thi$tlo)"
+    && echo "PASS static_$corner hp12t__conb_1 HI=$hi V LO=$lo V under 1 Mohm loads (>=95%/<=5% of $vdd V)" \
+    || echo "FAIL static_$corner hp12t__conb_1 HI=$hi LO=$lo (model $thi$tlo)"
 c=$(awk -v a=$(m iramp) -v b=$(m ileak) 'BEGIN{printf "%.2f", -(a-b)*8e-9/0.1*1e15}')
-awk -v c=$c 'BEGIN{exit !(c>=3)}' && echo "PASS static_$corner decap_6 C=$c fF (>= 3 fF)" \
-    || echo "FAIL static_$corner decap_6 C=$c fF (< 3 fF)"
+awk -v c=$c 'BEGIN{exit !(c>=3)}' && echo "PASS static_$corner hp12t__decap_6 C=$c fF (>= 3 fF)" \
+    || echo "FAIL static_$corner hp12t__decap_6 C=$c fF (< 3 fF)"

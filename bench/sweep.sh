@@ -10,6 +10,7 @@
 # Then bench/sweep_report.py fits and plots (reports/sweep.md) and bench/leakage_report.py
 # (reports/leakage.md). Usage: bench/sweep.sh (JOBS=N sessions at once, default all cores).
 # Output: build/sweep/{gates,kit}/ (energy.tsv, per-session trace.txt and seq.txt), build/sweep/rpfet.txt.
+. "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -eu
 top=$PWD
 out=$top/build/sweep
@@ -24,7 +25,7 @@ KIT_DIR=$out/kit PERIODS="$PERIODS" TRACE=1 JOBS=$JOBS bench/kit_energy.sh nand2
 cd $out
 cat > rpfet.cir <<END
 * latch pfet on-resistance, tt, 25 C
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $SPICELIB tt
 .temp 25
 Vs s 0 1.8
 Vd d 0 1.75

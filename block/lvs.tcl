@@ -4,4 +4,4 @@
 set lay [readnet spice $::env(LAY)]
 set ref [readnet verilog $::env(REF)]
 readnet spice $::env(CDL) $ref
-lvs "$lay $::env(TOP)" "$ref $::env(TOP)" $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $::env(RPT) -json
+lvs "$lay $::env(TOP)" "$ref $::env(TOP)" $::env(NETGEN_SETUP) $::env(RPT) -json

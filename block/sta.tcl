@@ -22,4 +22,7 @@ report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 set ::setup_slack [worst_slack -max]
 set ::hold_slack [worst_slack -min]
-puts [format "sta worst setup slack %.3f ns, worst hold slack %.3f ns at T = %s ns" $::setup_slack $::hold_slack $T]
+# timed endpoints (setup, hold): without clocks nothing is timed and the slack is 1e30
+set ns [llength [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1]]
+set nh [llength [find_timing_paths -path_delay min -group_path_count 100000 -endpoint_path_count 1]]
+puts [format "sta worst setup slack %.3f ns, worst hold slack %.3f ns at T = %s ns, timed endpoints %d %d" $::setup_slack $::hold_slack $T $ns $nh]

@@ -22,15 +22,15 @@ if [ "$rv" = 0 ] && [ "$av" = 0 ] && awk -v u=$u -v m=$minutil 'BEGIN{exit !(u >
 else
     echo "FAIL block_route $top: utilisation $u% (want >= $minutil%), $rv route violations, $av antenna violations"
 fi
-read -r ws wh <<< "$(sed -nE 's/^sta worst setup slack ([-0-9.]+) ns, worst hold slack ([-0-9.]+) ns.*/\1 \2/p' $d/flow.log)"
+read -r ws wh ns nh <<< "$(sed -nE 's/^sta worst setup slack ([-0-9.e+]+) ns, worst hold slack ([-0-9.e+]+) ns.*timed endpoints ([0-9]+) ([0-9]+)$/\1 \2 \3 \4/p' $d/flow.log)"
 # a cell without a Liberty model is not timed at all: name it rather than pass on the rest
 untimed=$(sed -nE 's/.*LEF master (\S+) has no liberty cell.*/\1/p' $d/flow.log | xargs)
 if [ -n "$untimed" ]; then
     echo "FAIL block_sta $top: no Liberty model for $untimed (views/lib)"
-elif awk -v s="$ws" -v h="$wh" 'BEGIN{exit !(s > 0 && h > 0)}'; then
-    echo "PASS block_sta $top: PC0..PC3$(grep -q "^Net DC0$" $d/flow.log && echo " and DC0..DC3") at T = $period ns, worst setup slack $ws ns, worst hold slack $wh ns"
+elif awk -v s="$ws" -v h="$wh" -v a="$ns" -v b="$nh" 'BEGIN{exit !(s > 0 && h > 0 && a > 0 && b > 0)}'; then
+    echo "PASS block_sta $top: PC0..PC3$(grep -q "^Net DC0$" $d/flow.log && echo " and DC0..DC3") at T = $period ns, worst setup slack $ws ns on $ns endpoints, worst hold slack $wh ns on $nh"
 else
-    echo "FAIL block_sta $top: worst setup slack ${ws:-none} ns, worst hold slack ${wh:-none} ns"
+    echo "FAIL block_sta $top: worst setup slack ${ws:-none} ns on ${ns:-no} endpoints, worst hold slack ${wh:-none} ns on ${nh:-no}"
 fi
 klayout -b -r block/merge.py -rd def=$d/$top.def -rd top=$top -rd gdsdir=build/gds -rd out=$d/$top.gds > $d/merge.log 2>&1 \
     || { echo "FAIL block_drc_magic $top: merge failed: $(tail -1 $d/merge.log)"; exit 0; }

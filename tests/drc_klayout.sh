@@ -1,15 +1,17 @@
 #!/bin/bash
 # Kit KLayout deck (sky130A_mr.drc, feol+beol+offgrid) on the two test arrays of one cell.
-# Usage: tests/drc_klayout.sh CELL [GDSDIR] -> one PASS/FAIL line with the count per array.
+# Usage: tests/drc_klayout.sh CELL [GDSDIR] -> one PASS/FAIL line with the count per array
+#        (a damaged copy in GDSDIR: its arrays and reports in GDSDIR/drc).
 #        tests/drc_klayout.sh mix "CELL..."  -> the mixed array of all those cells.
+. "$(dirname "$0")/../bench/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 cell=$1; gds=$PWD/build/gds; b=$PWD/build/drc/$cell; tops="tb_$cell ab_$cell"
-if [ "$cell" = mix ]; then mix=$2; tops=mix; else gds=${2:-$gds}; mix=; fi
+if [ "$cell" = mix ]; then mix=$2; tops=mix; else gds=${2:-$gds}; mix=; [ -n "${2:-}" ] && b=$(realpath $2)/drc; fi
 mkdir -p "$b"
 klayout -b -r tests/klayout_arrays.py -rd gds="$gds" -rd cell="$cell" -rd mix="$mix" -rd out="$b" || { echo "FAIL drc_klayout $cell: arrays not built"; exit 0; }
 res=PASS; counts=
 for top in $tops; do
     rm -f "$b/$top.lyrdb"
-    klayout -b -r "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" -rd input="$b/$top.gds" \
+    klayout -b -r "$KLAYOUT_DRC" -rd input="$b/$top.gds" \
         -rd topcell="$top" -rd report="$b/$top.lyrdb" -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \
         > "$b/$top.klayout.log" 2>&1
     n=$(grep -c '<item>' "$b/$top.lyrdb" 2>/dev/null) || true

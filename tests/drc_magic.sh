@@ -1,15 +1,17 @@
 #!/bin/bash
 # Magic drc(full) on the cell between taps and in the abutment array (tcl/drc_arrays.tcl).
-# Usage: tests/drc_magic.sh CELL [MAGDIR] -> one PASS/FAIL line.
+# Usage: tests/drc_magic.sh CELL [MAGDIR] -> one PASS/FAIL line (a damaged copy in MAGDIR logs there).
 #        tests/drc_magic.sh mix "CELL..."  -> the mixed array of all those cells.
-cell=$1; dir=$PWD/build/mag; want=2
-if [ "$cell" = mix ]; then export MIX=$2; want=1; else dir=${2:-$dir}; fi
-mkdir -p build/log
-out=$(CELLS=$cell OUT=$dir magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-      $PWD/tcl/drc_arrays.tcl 2>&1 | tee build/log/$cell.drc_magic.log | grep '^magic_drc')
-counts=$(awk '{n=$2; sub(/_.*/, "", n); printf "%s=%s ", n, $3}' <<< "$out")
-if [ "$(wc -l <<< "$out")" = $want ] && [ -z "$(awk '$3 != 0' <<< "$out")" ]; then
+# Passes only when Magic counted every array (one line each) and every count is 0.
+. "$(dirname "$0")/../bench/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
+cell=$1; dir=$PWD/build/mag; want=2; log=$PWD/build/log
+if [ "$cell" = mix ]; then export MIX=$2; want=1; else dir=${2:-$dir}; [ -n "${2:-}" ] && log=$dir; fi
+mkdir -p $log
+out=$(CELLS=$cell OUT=$dir magic -dnull -noconsole -rcfile $MAGICRC \
+      $PWD/tcl/drc_arrays.tcl 2>&1 | tee $log/$cell.drc_magic.log | grep '^magic_drc')
+counts=$(awk '/^magic_drc/ {n=$2; sub(/_.*/, "", n); printf "%s=%s ", n, $3}' <<< "$out")
+if [ "$(grep -c '^magic_drc [^ ]* [0-9][0-9]*$' <<< "$out")" = $want ] && [ -z "$(awk '$3 != 0' <<< "$out")" ]; then
     echo "PASS drc_magic $cell $counts"
 else
-    echo "FAIL drc_magic $cell ${counts:-no count}"
+    echo "FAIL drc_magic $cell ${counts:-no count from Magic ($log/$cell.drc_magic.log)}"
 fi

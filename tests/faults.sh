@@ -1,18 +1,22 @@
 #!/bin/bash
-# Planted faults: each damaged copy (built here, under build/faults) must be caught by the
-# check that owns it. A fault that no check catches is a FAIL of the suite.
+# Planted faults: each damaged copy (built here, under build/faults, every check on it in the
+# copy's own folder) must be caught by the check that owns it. A fault that no check catches,
+# or a copy that the damage left equal to the original, is a FAIL of the suite.
+. "$(dirname "$0")/../bench/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 f=$PWD/build/faults; rm -rf $f; mkdir -p $f/{spacing,contact,float,swap,swap_ao21,lef,kit}
 for d in spacing contact float swap swap_ao21; do cp build/mag/hp12t__{inv_1,adbuf_1,adand2_1,ada21o_1,tap_1}.mag $f/$d/; cp build/gds/hp12t__tap_1.gds $f/$d/; done
 # swap: the texts of pin labels A and B exchanged in the copy (each port stays where it was)
 sed -i -E 's/^(rlabel locali( -?[0-9]+){4} 0) A$/\1 B_SWAP/; s/^(rlabel locali( -?[0-9]+){4} 0) B$/\1 A/; s/ B_SWAP$/ B/' $f/swap/hp12t__adand2_1.mag
 # swap_ao21: the SPEC's "A1 and B1 swapped inside AOI21", the same way in ada21o_1's layout
 sed -i -E 's/^(rlabel locali( -?[0-9]+){4} 0) A1$/\1 B1_SWAP/; s/^(rlabel locali( -?[0-9]+){4} 0) B1$/\1 A1/; s/ B1_SWAP$/ B1/' $f/swap_ao21/hp12t__ada21o_1.mag
-OUT=$f magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+OUT=$f magic -dnull -noconsole -rcfile $MAGICRC \
     $PWD/tests/faults.tcl > $f/magic.log 2>&1
 
-# caught when every owning check printed a line and every line is a FAIL
+# caught NAME LINES [ORIGINAL COPY]: caught when every owning check printed a line and every
+# line is a FAIL (and the damaged COPY differs from its ORIGINAL)
 caught() {
-    local name=$1; shift; local lines="$*" by=
+    local name=$1 lines=$2 by=
+    if [ -n "${3:-}" ] && cmp -s "$3" "$4"; then echo "FAIL fault $name not planted: $4 equals $3"; return; fi
     while read -r l; do [[ $l == FAIL* ]] && by+="$(cut -d' ' -f2 <<< "$l") "; done <<< "$lines"
     local n=$(grep -c . <<< "$lines")
     if [ "$n" -gt 0 ] && [ "$(grep -c '^FAIL' <<< "$lines")" = "$n" ]; then
@@ -25,18 +29,18 @@ caught drc_spacing_cut "$(tests/drc_magic.sh hp12t__inv_1 $f/spacing)
 $(tests/drc_klayout.sh hp12t__inv_1 $f/spacing)"
 caught only_contact_removed "$(tests/lvs.sh hp12t__inv_1 $f/contact/hp12t__inv_1.lvs.spice)"
 caught out_b_floats_in_hold "$(tests/lvs.sh hp12t__adbuf_1 $f/float/hp12t__adbuf_1.lvs.spice)
-$(bench/phase.sh tt hp12t__adbuf_1 $f/float/hp12t__adbuf_1.pex.spice | sed 's/^\(....\) phase_tt/\1 phase_bench/')"
+$(bench/phase.sh tt hp12t__adbuf_1 $f/float/hp12t__adbuf_1.pex.spice | sed -n 's/^\(....\) phase_tt /\1 phase_bench /p')"
 caught inputs_swapped_asymmetric "$(tests/lvs.sh hp12t__adand2_1 $f/swap/hp12t__adand2_1.lvs.spice)"
 caught ao21_A1_B1_swapped "$(tests/lvs.sh hp12t__ada21o_1 $f/swap_ao21/hp12t__ada21o_1.lvs.spice)
-$(bench/phase.sh tt hp12t__ada21o_1 $f/swap_ao21/hp12t__ada21o_1.pex.spice | sed 's/^\(....\) phase_tt/\1 phase_bench/')"
+$(bench/phase.sh tt hp12t__ada21o_1 $f/swap_ao21/hp12t__ada21o_1.pex.spice | sed -n 's/^\(....\) phase_tt /\1 phase_bench /p')"
 # discharge disabled: adand2_sec_1's DC nfets with their gates on VGND in a copy of its
 # parasitic netlist, so the residual charge stays (the energy gate must see the data again)
 mkdir -p $f/nodc; cp build/ext/*.pex.spice $f/nodc/
 awk '/^X/ && $3 == "DC" {$3 = "VGND"} {print}' build/ext/hp12t__adand2_sec_1.pex.spice > $f/nodc/hp12t__adand2_sec_1.pex.spice
 caught discharge_disabled "$(EXT=$f/nodc ENERGY_DIR=$f/nodc/e tests/energy_sec.sh adand2_sec_1)"
 # LEF: pin A of the committed abstract moved one site to the right, off its li1 shape
-awk '/PIN A$/{p=1} p && /RECT/{$2+=0.46; $4+=0.46; $0="        "$0; p=0} {print}' views/lef/hp12t__inv_1.lef > $f/lef/hp12t__inv_1.lef
-caught lef_pin_moved "$(tests/lef_compare.sh $f/lef/hp12t__inv_1.lef build/lef/hp12t__inv_1.lef)"
+awk '/PIN A$/{p=1} p && $1 == "RECT" {$2+=0.46; $4+=0.46; $0="        "$0; p=0} {print}' views/lef/hp12t__inv_1.lef > $f/lef/hp12t__inv_1.lef
+caught lef_pin_moved "$(tests/lef_compare.sh $f/lef/hp12t__inv_1.lef build/lef/hp12t__inv_1.lef)" views/lef/hp12t__inv_1.lef $f/lef/hp12t__inv_1.lef
 # Liberty: adand2_1 PC->X cell_rise at (4 ns, 5 fF) halved in a copy of the committed file
 mkdir -p $f/lib
 lib=views/lib/hp12t_tt_025C_1v80.lib
@@ -45,9 +49,9 @@ half=$(awk -v v=$v 'BEGIN{printf "%.4g", v/2}')
 awk -v v="$v" -v h="$half" '/cell \(hp12t__adand2_1\)/{c=1} c && /pin \(X\)/{p=1} p && /cell_rise/{t=1} t && /values/{n++}
      t && n==1 && index($0, "\"") && ++row==2 {sub(", " v ",", ", " h ","); t=0} {print}' $lib > $f/lib/hp12t_tt_025C_1v80.lib
 caught liberty_delay_halved "$(tclsh tests/lib_compare.tcl $f/lib/hp12t_tt_025C_1v80.lib build/lib/hp12t_tt_025C_1v80.lib)
-$(bench/arc.sh tt $f/lib/hp12t_tt_025C_1v80.lib | grep hp12t__adand2_1)"
+$(ARC_DIR=$f/lib/arc ARC_SIM=build/bench/arc_tt bench/arc.sh tt $f/lib/hp12t_tt_025C_1v80.lib | grep hp12t__adand2_1)" $lib $f/lib/hp12t_tt_025C_1v80.lib
 # kit XOR: a copy of the kit's own inverter under a library name must be found
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+kit=$KIT_HD/gds/sky130_fd_sc_hd.gds
 klayout -b -r tests/kitcopy.py -rd kit=$kit -rd out=$f/kit/hp12t__kitcopy.gds > $f/kitcopy.log 2>&1
 caught kit_cell_copy "$(klayout -b -r tests/kitxor.py -rd kit=$kit -rd gds=$f/kit -rd cells=hp12t__kitcopy | grep -E '^(PASS|FAIL)')"
 # pin access: the committed adand2_1 abstract with a met1 obstruction over its input pin A

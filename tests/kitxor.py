@@ -1,6 +1,7 @@
 # KLayout (pya) batch: XOR of diff, poly, li1 and met1 between each hp12t cell and every
 # cell of sky130_fd_sc_hd, both at their origin. ratio = area(XOR) / area(union), summed
-# over the four layers; a ratio below LIMIT would mean the cell equals a kit cell.
+# over the four layers; a ratio below LIMIT would mean the cell equals a kit cell. A run that
+# compared against no kit cell at all proves nothing and fails.
 #   klayout -b -r tests/kitxor.py -rd kit=KIT.gds -rd gds=build/gds -rd cells="a b"
 import pya, os
 
@@ -23,5 +24,5 @@ for name in cells.split():
         r = x / u if u else 1.0
         if r < best[0]:
             best = (r, kname)
-    verdict = "PASS" if best[0] >= LIMIT else "FAIL"
+    verdict = "PASS" if best[0] >= LIMIT and kit_cells else "FAIL"
     print("%s kitxor %s min_ratio=%.3f nearest=%s (limit %.2f, %d kit cells)" % (verdict, name, best[0], best[1], LIMIT, len(kit_cells)))

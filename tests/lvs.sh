@@ -1,8 +1,10 @@
 #!/bin/bash
 # netgen LVS of one cell: extracted netlist (build/ext) against its hand-written CDL.
 # Usage: tests/lvs.sh CELL [LAYOUT_SPICE]  -> prints PASS/FAIL line; pass only on a unique match.
+. "$(dirname "$0")/../bench/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 cell=$1; lay=${2:-build/ext/$cell.lvs.spice}
-out=build/lvs; mkdir -p $out
+out=build/lvs; [ -n "${2:-}" ] && out=$(dirname $2)/lvs   # a damaged copy: its report beside it
+mkdir -p $out
 # A cell without devices (tap, fill) is not compared by netgen: require no devices in the
 # layout and the same port list as its CDL instead.
 if ! grep -qi '^X' cells/$cell.cdl; then
@@ -14,7 +16,7 @@ if ! grep -qi '^X' cells/$cell.cdl; then
     exit 0
 fi
 netgen -batch lvs "$lay $cell" "cells/$cell.cdl $cell" \
-    $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl $out/$cell.rpt -json > $out/$cell.log 2>&1
+    $NETGEN_SETUP $out/$cell.rpt -json > $out/$cell.log 2>&1
 if grep -q "Circuits match uniquely" $out/$cell.log && ! grep -qi "property errors were found" $out/$cell.log \
    && ! grep -q "Netlists do not match" $out/$cell.log; then
     echo "PASS lvs $cell"

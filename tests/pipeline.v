@@ -37,8 +37,8 @@ module pipeline_tb;
       {a, b, c} = $random(seed);
       hist[0] = {a, b, c};
     end
-    if (errors == 0) $display("PASS pipeline four-phase s2d-adbuf-adand2/adbuf-ador2 the seven release-2 gates and adxor2-d2s, the _sec path with DC0..DC3, 64 vectors");
-    else $display("FAIL pipeline %0d of 64 vectors wrong", errors);
+    if (errors == 0) $display("PASS pipeline tests/pipeline.v: four-phase s2d-adbuf-adand2/adbuf-ador2 the seven release-2 gates and adxor2-d2s, the _sec path with DC0..DC3, 64 vectors");
+    else $display("FAIL pipeline tests/pipeline.v: %0d of 64 vectors wrong", errors);
     $finish;
   end
 endmodule

@@ -1,7 +1,7 @@
 // The S-box netlist (block/sbox/present_sbox.v) on the cells' Verilog models, four-phase
 // clocks as in tests/pipeline.v: all 16 inputs in order, then again in stride-7 order so each
 // is also seen after a different predecessor, each checked against the truth table
-// (build/sbox/table.memh, written from tests/cases/present_sbox.txt by tests/sbox.sh).
+// (TABLE, a memh file written from tests/cases/present_sbox.txt by tests/sbox.sh).
 // An input applied at k*T + 7T/8 (in PC0's wait: the entry cell is transparent while PC0 is
 // high) is sampled at PC0's next rise and leaves the exit cells after
 // the fifth level (PC1 of the cycle after next): it is read at (k+2)*T + 7T/8, just before the next input is applied.
@@ -19,7 +19,7 @@ module sbox_tb;
   initial begin #(5*T/8); forever begin pc2 = 1; #(T/2); pc2 = 0; #(T/2); end end
   initial begin #(7*T/8); forever begin pc3 = 1; #(T/2); pc3 = 0; #(T/2); end end
   initial begin
-    $readmemh("build/sbox/table.memh", tbl);
+    $readmemh(`TABLE, tbl);
     for (k = 0; k < 16; k = k + 1) begin seq[k] = k; seq[16 + k] = (7 * k) % 16; end
     for (k = 0; k < N + 2; k = k + 1) begin
       #(k*T + 7*T/8 - $time);

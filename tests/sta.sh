@@ -1,7 +1,8 @@
 #!/bin/bash
 # OpenSTA on the four-phase pipeline for one Liberty corner; the full report goes to
-# build/reports/sta_<corner>.md. Usage: tests/sta.sh LIBFILE -> one PASS/FAIL line.
-mkdir -p build/reports; lib=$1; c=$(basename $lib .lib); c=${c#hp12t_}; period=40
+# build/reports/sta_<corner>.md (or STA_REPORT). Usage: tests/sta.sh LIBFILE -> one PASS/FAIL line.
+lib=$1; c=$(basename $lib .lib); c=${c#hp12t_}; period=40
+rep=${STA_REPORT:-build/reports/sta_$c.md}; mkdir -p $(dirname $rep)
 out=$(LIB=$lib PERIOD=$period sta -no_init -exit tests/sta.tcl 2>&1)
 {
     echo "# OpenSTA: four-phase pipeline, $c"
@@ -12,5 +13,5 @@ out=$(LIB=$lib PERIOD=$period sta -no_init -exit tests/sta.tcl 2>&1)
     echo '```'
     echo "$out"
     echo '```'
-} > build/reports/sta_$c.md
-grep -E '^(PASS|FAIL) sta' <<< "$out" || echo "FAIL sta $c: OpenSTA gave no verdict (build/reports/sta_$c.md)"
+} > $rep
+grep -E '^(PASS|FAIL) sta' <<< "$out" || echo "FAIL sta $c: OpenSTA gave no verdict ($rep)"

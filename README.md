@@ -10,18 +10,41 @@ sensor tag whose crypto core must leak little through its supply. Library `hp12t
     make          # builds every cell and view into build/
     make check    # the whole suite; ends with "N passed, N failed", non-zero on any failure
 
-`make CELLS="hp12t__inv_1 hp12t__tap_1"` limits both to some cells; a name without a source in
-`cells/`, a missing `PDK_ROOT` or a missing tool stops at once with one line naming it.
+`make CELLS="hp12t__inv_1 hp12t__tap_1"` limits both to some cells. The kit is `PDK` (default
+`sky130A`) under `$PDK_ROOT`, the Liberty corners `CORNERS` (default all three); a cell without a
+source in `cells/`, a kit or corner that is not there, a missing `PDK_ROOT` or a missing tool
+stops at once with one line naming it, before anything is written (`tests/badinput.sh` proves it
+with the made-up name `nokit` on make and on every bench that takes a corner).
 `make` also leaves each cell's Magic view in `build/mag/` (and GDS, extracted netlists, LEF
 beside it under `build/`). `make views` copies regenerated LEF, Liberty and the library CDL into
 `views/` after a deliberate change;
 `make reports` copies the reports that `make check` wrote under `build/reports/` into
 `reports/`, and runs the reported-only benches (energy per code, the kit beside it, the PC
 frequency sweep, the mutual information) and the datasheet generator into `reports/` (`make
-check` itself never writes a committed file); its plots need matplotlib, which it installs with
-NumPy into `build/venv` from PyPI (`bench/requirements.txt`). With a subset of `CELLS`,
-only the per-cell checks run, and `make check` says so in one line.
-`tests/runtime.sh [JOBS...]` measures both commands from an empty build/ at -j2 (pinned to two cores) and -j$(nproc), or at the job counts given, into `reports/runtime.md`.
+check` itself never writes a committed file). Python packages come pinned from PyPI into
+`build/venv` (`bench/requirements.txt`: NumPy for the suite, matplotlib for the plots); `make
+check` makes that venv first. With a subset of `CELLS`, only the per-cell checks run, and `make
+check` says so in one line. `.ci/run` (what CI runs) installs the Debian packages the suite uses
+if one is missing, checks the preinstalled EDA tools one line each, makes the venv and runs `make check`.
+`tests/runtime.sh [JOBS...]` measures both commands from an empty build/ and an empty HOME at -j2
+(pinned to two cores) and -j$(nproc), or at the job counts given, with the peak memory, into
+`reports/runtime.md`.
+
+### How the suite counts
+
+Every check runs through `tests/check.sh`, which keeps its PASS/FAIL lines in `build/res/<check>`;
+a check that crashes, exits non-zero or prints no verdict becomes a FAIL line naming it, and make
+(`-k`) goes on with the rest. `tests/summary.sh` then holds the lines against the verdicts the
+suite expects (`tests/expected.sh`: check and subject of every line, per cell and library-wide);
+one that is missing is "FAIL … not run". Figures not yet met live in one list, `tests/unmet.txt`
+(check, subject, limit, last measured value, what it waits on): a FAIL on that list prints as
+UNMET and is not counted, a row whose check now passes or did not run is a FAIL, and the whole
+list is printed just before the last line, `N passed, N failed`; `make check` exits non-zero on
+any failure. `make release VERSION=x.y` refuses with one line while the list holds a row;
+otherwise it packs the views, every cell's GDS and the datasheets into `build/release/`.
+The suite's own planted cases (`tests/suite_faults.sh`: a check that dies silently, a Python
+without NumPy, STA with no clock, a Magic DRC that prints nothing, a kit XOR against no kit cell,
+a damaged library CDL, the unmet rules, the release rule) run in `make check` too.
 
 ## Cells
 
@@ -152,24 +175,20 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   random 0..10 fF loads, every code and every pair of codes (de Bruijn B(2^n,2): 17 cycles for
   two inputs, 65 for three, 257 for four); logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
   10 µA disturbance, residual <= 0.75 V after reset, t_rise/t_fall against the specify delays.
-- the same phase proof at the fs corner (1.8 V, 25 C). At ff (1.95 V, -40 C) and sf (1.8 V,
-  25 C) `bench/phase.sh ff|sf` runs, and every failure there is the 0.75 V residual bound
-  (measured 2026-12-16, `reports/phase_ff.md`, `reports/phase_sf.md`: ff, 8 of the 23 cells
-  fail, residual up to 0.79 V, the 3- and 4-input gates and adxor2; sf, 11 fail, up to 0.84 V:
-  the rail that was high keeps about |Vtp|, larger there); the lvt cells, adbuf_2/_4 and every
-  `_sec` cell pass both (the `_sec` cells' residual is 0.000 V at all five corners). Those two
-  corners are not in the suite while the plain gates keep the residual.
+- the same phase proof at the fs, ff (1.95 V, -40 C) and sf (1.8 V, 25 C) corners. The reset
+  bound is a verdict of its own per gate and corner (`residual_<corner>`): at ff and sf the plain
+  gates' rail that was high keeps about |Vtp|, more than 0.75 V (8 cells at ff, 11 at sf, up to
+  0.84 V); those rows are on `tests/unmet.txt`. The lvt cells, adbuf_2/_4 and every `_sec` cell
+  pass (the `_sec` cells' residual is 0.000 V at all five corners).
+- PC-to-output rise mismatch (issue 9, `trise_tt`): at tt the phase bench also runs a copy of each
+  gate with equal 5 fF loads; |tX - tXN| / max, tX the mean PC1-to-X time over the cycles where X
+  rises, must be <= 5%. The plain AND/OR-type gates miss it (their rail that repeats starts from
+  the residual charge and rises sooner than one that flips; `reports/energy.md` splits the figure
+  by history): rows of `tests/unmet.txt`. The `_sec` gates and the buffers and XOR meet it.
 - capacitance balance (`tests/balance.tcl`): for every 2N-2N2P gate the extracted capacitance
   of X and X_N (sum of the parasitic netlist's capacitors on each node) within 3%. Every gate's
   build matches them (`hp12t::balance_wiring`: the cell extracts itself and extends the lighter
-  rail's own met1 track line over lanes the router left free, by bisection to 1%). The
-  PC-to-output rise mismatch of issue 9 is reported by `bench/energy.sh` (`reports/energy.md`),
-  not gated: measured as the issue states it (mean over all cycles, X rising against X_N
-  rising) it is far above 5% on the AND/OR-type gates, because it follows the rail's history
-  more than its drive: a rail that rises again starts from the residual charge of the last reset
-  (about |Vtp|) and rises much sooner than one that flips, and the mean weights each rail by how
-  often the function flips it. The report splits the figure by history (flip against flip,
-  repeat against repeat), which compares the two rails' drive. Removing the residual is issue 11.
+  rail's own met1 track line over lanes the router left free, by bisection to 1%).
 - leak-resistant gates (`tests/energy_sec.sh`): `bench/energy.sh` on every `_sec` gate (tt,
   extracted, fed by `hp12t__adbuf_sec_1` drivers with their DC; the plain gates' figures are in
   `reports/energy.md`);

@@ -3,7 +3,7 @@
 # Usage: tests/lvs.sh CELL [LAYOUT_SPICE]  -> prints PASS/FAIL line; pass only on a unique match.
 . "$(dirname "$0")/../bench/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 cell=$1; lay=${2:-build/ext/$cell.lvs.spice}
-out=build/lvs; [ -n "${2:-}" ] && out=$(dirname $2)/lvs   # a damaged copy: its report beside it
+out=build/lvs/$cell; [ -n "${2:-}" ] && out=$(dirname $2)/lvs   # a folder per run; a damaged copy: beside it
 mkdir -p $out
 # A cell without devices (tap, fill) is not compared by netgen: require no devices in the
 # layout and the same port list as its CDL instead.

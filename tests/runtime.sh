@@ -1,16 +1,16 @@
 #!/bin/bash
-# Measure wall time and memory of `make` and `make check` from a clean build/ at -j2 pinned to
-# two cores (taskset, as on a 2-core CI machine; ngspice threads included) and at -j$(nproc) on
-# all cores, each with an empty HOME; writes reports/runtime.md. Memory: every 2 s the resident
+# Measure wall time and memory of `make` and then `.ci/run` (the venv and `make check`) from a
+# clean build/ at -j2 pinned to two cores (taskset, as on a 2-core CI machine; ngspice threads
+# included) and at -j$(nproc) on all cores, each with an empty HOME; writes reports/runtime.md. Memory: every 2 s the resident
 # memory of every process under the run is sampled; the peak of their sum and the largest
 # single process are reported. Usage: tests/runtime.sh [JOBS...] (default: 2 and $(nproc); each
 # run takes 15 to 45 minutes)
 set -u
 rows=
-# memwatch PID: until PID ends, one line a sample "SUM_KB MAX_KB COMMAND" of its process tree
+# memwatch PID: until PID ends, one line a sample "SUM_KB MAX_KB COMMAND_ARGS" of its process tree
 memwatch() {
     while kill -0 $1 2>/dev/null; do
-        ps -e -o pid=,ppid=,rss=,comm= | awk -v root=$1 '{p[$1] = $2; r[$1] = $3; c[$1] = $4}
+        ps -e -o pid=,ppid=,rss=,args= | awk -v root=$1 '{p[$1] = $2; r[$1] = $3; c[$1] = $4 "_" $5 "_" $6}
             END {for (x in p) {y = x; while ((y in p) && y != root && y > 1) y = p[y]
                  if (y == root) {s += r[x]; if (r[x] > m) {m = r[x]; mc = c[x]}}} print s, m, mc}'
         sleep 2
@@ -24,7 +24,7 @@ for j in ${*:-2 $(nproc)}; do
     t0=$(date +%s.%N)
     HOME=$home $pin make -j$j >/dev/null 2>&1 & memwatch $! > build/runtime_mem_make_j$j.txt; wait
     t1=$(date +%s.%N)
-    HOME=$home $pin make -j$j check > build/runtime_check_j$j.txt 2>&1 & pid=$!
+    MAKEFLAGS=-j$j HOME=$home $pin .ci/run > build/runtime_check_j$j.txt 2>&1 & pid=$!
     memwatch $pid > build/runtime_mem_check_j$j.txt; wait $pid; rc=$?
     t2=$(date +%s.%N)
     rm -rf $home
@@ -36,12 +36,13 @@ cat > reports/runtime.md <<MD
 
 Made by \`tests/runtime.sh\` on $(date -u +%F), $(nproc) cores ($(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | xargs)), $(free -g | awk '/^Mem/ {print $2}') GB.
 Wall seconds from an empty build/, each run with an empty HOME; \`make\` includes the Liberty
-characterisation (one ngspice session per corner), \`make check\` everything else; the CI block
+characterisation (one ngspice session per corner), then \`.ci/run\` (the Python venv from PyPI and
+\`make check\`) everything else; the CI block
 (\`tests/block.sh\`: flow, merge, DRC, LVS) runs inside \`make check\` beside other checks, its
 own time from build/reports/block.md. Memory: resident memory of the run's processes sampled
 every 2 s, the peak of their sum and the largest single process (GB).
 
-| jobs | make (s) | make check (s) | both (min) | of which CI block (s) | make: peak sum | make: largest process | check: peak sum | check: largest process | suite result |
+| jobs | make (s) | .ci/run (s) | both (min) | of which CI block (s) | make: peak sum | make: largest process | check: peak sum | check: largest process | suite result |
 |---|---|---|---|---|---|---|---|---|---|
 $rows
 MD

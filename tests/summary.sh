@@ -20,7 +20,8 @@ function vid(l,   w, a, b) { split(l, w, " "); a = w[2]; if (a ~ /:$/) return su
 function trim(s) { gsub(/^ +| +$/, "", s); return s }
 function say(l) { print l > out; if (l ~ /^PASS/) pass++; else if (l ~ /^FAIL/) fail++; else if (l ~ /^UNMET/) nu++ }
 FILENAME == unmet { if ($0 ~ /^#/ || $0 !~ /[^ ]/) next
-    split($0, col, "|"); id = trim(col[1]) " " trim(col[2]); row[id] = $0; rows[++nr] = id; next }
+    if (split($0, col, "|") != 5) { say("FAIL " unmet ": row \"" $0 "\" has not the five fields check | subject | limit | last measured | waits on"); next }
+    id = trim(col[1]) " " trim(col[2]); row[id] = $0; rows[++nr] = id; next }
 FILENAME ~ /expected/ { want[$2] = $1; wanted[++ne] = $2; next }
 {   id = vid($2); seen[id]++
     if (seen[id] == 2) say("FAIL " id ": said twice (" $1 ")")

@@ -249,8 +249,9 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
 
 ## Tools (versions this library was built and checked with)
 
-Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, Icarus Verilog 13.0,
-OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69; sky130A from `$PDK_ROOT`; the sky130hd tech LEF,
-routing tracks, RCX rules and KLayout technology from `$FLOW_HOME/platforms/sky130hd`. Python 3 with NumPy for the
-suite; `make reports` adds matplotlib 3.11.2 (with NumPy 2.4.6) from PyPI into `build/venv` for
-its plots. No package substitution was needed.
+Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, Icarus Verilog 13.0 (iverilog,
+vvp), OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69, Tcl 8.6 (tclsh); sky130A (`PDK`) from
+`$PDK_ROOT`; the sky130hd tech LEF, routing tracks, RCX rules and KLayout technology from
+`$FLOW_HOME/platforms/sky130hd`. Python 3 with NumPy 2.4.6 for the suite and matplotlib 3.11.2
+for the plots of `make reports`, pinned in `bench/requirements.txt` and installed from PyPI
+into `build/venv`; bash, mawk, GNU coreutils, procps, tar and gzip from Debian. No package substitution was needed.

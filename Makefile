@@ -166,10 +166,15 @@ $(R)/suite: $(GDS) $(VENV)/ok
 $(R)/badinput:
 	$(RUN) tests/badinput.sh
 
-# A release (make release VERSION=x.y): refused with one line while tests/unmet.txt holds a
-# row; else every view built and packed with the GDS and datasheets under build/release/
-release:
-	@tests/release.sh "$(VERSION)" tests/unmet.txt && $(MAKE) all && tests/release.sh "$(VERSION)" tests/unmet.txt pack
+# A release (make release VERSION=x.y): refused with one line, before anything is built, while
+# tests/unmet.txt holds a row or VERSION is not x.y; else every view built and packed with the
+# GDS and datasheets under build/release/
+ifneq ($(filter release,$(MAKECMDGOALS)),)
+REFUSAL := $(shell tests/release.sh "$(VERSION)" tests/unmet.txt)
+$(if $(REFUSAL),$(error $(REFUSAL)))
+endif
+release: all
+	@tests/release.sh "$(VERSION)" tests/unmet.txt pack
 
 # Copy the regenerated LEF and Liberty into views/ (after a deliberate change).
 views: all

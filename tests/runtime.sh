@@ -19,7 +19,7 @@ memwatch() {
 peak() { awk '$1 > s {s = $1} $2 > m {m = $2; mc = $3} END {printf "%.1f | %.1f (%s)", s/1048576, m/1048576, mc}' $1; }
 for j in ${*:-2 $(nproc)}; do
     pin=; [ $j = 2 ] && pin="taskset -c 0,1"
-    make clean >/dev/null
+    make clean >/dev/null; mkdir -p build
     home=$(mktemp -d)
     t0=$(date +%s.%N)
     HOME=$home $pin make -j$j >/dev/null 2>&1 & memwatch $! > build/runtime_mem_make_j$j.txt; wait

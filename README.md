@@ -245,7 +245,14 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   phase bench's logic check, which wires a damaged copy by its own port names), a met1 OBS over an input pin (pin access), a routed
   met2 wire of the CI block cut (block LVS), a met1 bar at half the spacing rule in the CI block
   (block DRC, both decks); each must be caught by the checks that own it, and the suite names
-  which caught it.
+  which caught it. Each fault runs its checks in the damaged copy's own folder; a copy that the
+  damage left equal to the original fails (the moved LEF pin once rewrote only `DIRECTION`).
+- what the library owes (`tests/coverage.sh`): every function `../shared/SPEC.md` asks for
+  (`tests/cases/spec_functions.txt`) has a cell, and every plain 2N-2N2P gate a `_sec` variant;
+  the full adder and nine `_sec` variants are not there yet (rows of `tests/unmet.txt`).
+- the suite itself (`tests/suite_faults.sh`, above) and bad input (`tests/badinput.sh`: `PDK=nokit`
+  and the corner `nokit` on make and on `bench/phase.sh`, `static.sh`, `arc.sh`, `char.tcl`,
+  `sbox_spice.sh`: one line, a non-zero exit, no file).
 
 ## Tools (versions this library was built and checked with)
 

@@ -33,9 +33,9 @@ END {
     for (i = 1; i <= nr; i++) if (!(rows[i] in seen) && !(subset && !(rows[i] in want)))
         say("FAIL " rows[i] ": not run (a row of " unmet ")")
     if (rc != 0) say("FAIL make: the checks exited " rc " (a build they need failed; see above)")
-    print nr + 0 " figures not yet met (" unmet "):" > out
-    for (i = 1; i <= nr; i++) print "  " row[rows[i]] > out
-    printf "%d passed, %d failed\n", pass, fail > out
+    print nr + 0 " figures not yet met (" unmet "):" > out ".unmet"
+    for (i = 1; i <= nr; i++) print "  " row[rows[i]] > out ".unmet"
+    printf "%d passed, %d failed\n", pass, fail > out ".count"
 }' $unmet $r/../expected.tsv $r/../verdicts.tsv
 slow=$(for f; do [ -f $f ] && grep -m1 '^# ' $f; done | sort -k3 -n -r | head -8 | awk '{printf "%s %s s, ", $2, $3}')
 {
@@ -45,11 +45,11 @@ slow=$(for f; do [ -f $f ] && grep -m1 '^# ' $f; done | sort -k3 -n -r | head -8
     echo "One line per verdict, as printed; counts are measured, none is typed in."
     echo
     echo '```'
-    cat $r/../summary.txt
+    cat $r/../summary.txt $r/../summary.txt.unmet $r/../summary.txt.count
     echo '```'
 } > build/reports/signoff.md
-head -n -1 $r/../summary.txt
+cat $r/../summary.txt
 echo "suite wall time: ${secs} s; slowest checks: ${slow%, }"
-tail -1 $r/../summary.txt
-grep -q '^0 passed\|[1-9][0-9]* failed$' <<< "$(tail -1 $r/../summary.txt)" && exit 1
+cat $r/../summary.txt.unmet $r/../summary.txt.count
+grep -q '^0 passed\|[1-9][0-9]* failed$' $r/../summary.txt.count && exit 1
 exit 0

@@ -100,10 +100,12 @@ proc inputs {g} { return $::PINS($g) }
 proc fmt {x} { return [format %.4g $x] }
 
 # ---- the decks --------------------------------------------------------------------------
-# char.cir: the table instances and static cells, run once per table index; sh.cir: the
-# setup/hold sweep instances, a second circuit that the same ngspice session loads (source)
-# after those runs and simulates once at R = 5 ns, so that the many sweep instances are not
-# carried through the other runs.
+# char.cir: the table instances and static cells, run once per table index; sh1.cir, sh2.cir,
+# ...: the setup/hold sweep instances of SH_GATES gates each, circuits that the same ngspice
+# session loads (source) after those runs, simulates once at R = 5 ns and removes again, so
+# that the many sweep instances are not carried through the other runs and no circuit is large
+# (all of them in one circuit held 3.6 GB).
+set SH_GATES 6
 proc deck_head {f cells} {
     global corner lib top temp V
     puts $f "* hp12t characterisation, corner $corner"
@@ -124,8 +126,6 @@ proc deck_head {f cells} {
     puts $f "VINS vins 0 PWL(0 {V} {3*R} {V} {3.5*R} 0)"
 }
 proc vin {f name S H} { puts $f "V$name $name 0 PWL(0 0 {3.5*R - $S} 0 {4.5*R - $S} {V} {4*R + $H} {V} {5*R + $H} 0)" }
-set fs [open [file join $dir sh.cir] w]
-deck_head $fs $GATES
 set f [open [file join $dir char.cir] w]
 deck_head $f [concat $GATES $STATIC]
 vin $f vin R 2*R
@@ -155,17 +155,25 @@ proc ad_instance {f g code c id src} {
     puts $f ".save v(x_$id) v(xn_$id) i(Vp_$id)[expr {$q ? " i(Vq_$id)" : ""}][expr {$::SEC($g) ? " i(Vdc_$id)" : ""}]"
     puts $f "Cx_$id x_$id 0 ${c}f\nCxn_$id xn_$id 0 ${c}f"
 }
-foreach k $SWEEP_S { vin $fs vs[kname $k] "$k*R/4" 2*R }
-foreach k $SWEEP_H { vin $fs vh[kname $k] R "$k*R/4" }
-foreach g $GATES {
-    foreach code {1 0} {
-        foreach c $C_IDX { ad_instance $f $g $code $c ${g}_${code}_$c vin }
-        foreach k $SWEEP_S { ad_instance $fs $g $code 5 s[kname $k]_${g}_$code vs[kname $k] }
-        foreach k $SWEEP_H { ad_instance $fs $g $code 5 h[kname $k]_${g}_$code vh[kname $k] }
+foreach g $GATES { foreach code {1 0} { foreach c $C_IDX { ad_instance $f $g $code $c ${g}_${code}_$c vin } } }
+set SH {}   ;# sweep circuit file, its gates, ...
+for {set i 0} {$i < [llength $GATES]} {incr i $SH_GATES} {
+    set part [lrange $GATES $i [expr {$i + $SH_GATES - 1}]]
+    set name sh[expr {$i / $SH_GATES + 1}].cir
+    lappend SH $name $part
+    set fs [open [file join $dir $name] w]
+    deck_head $fs $part
+    foreach k $SWEEP_S { vin $fs vs[kname $k] "$k*R/4" 2*R }
+    foreach k $SWEEP_H { vin $fs vh[kname $k] R "$k*R/4" }
+    foreach g $part {
+        foreach code {1 0} {
+            foreach k $SWEEP_S { ad_instance $fs $g $code 5 s[kname $k]_${g}_$code vs[kname $k] }
+            foreach k $SWEEP_H { ad_instance $fs $g $code 5 h[kname $k]_${g}_$code vh[kname $k] }
+        }
     }
+    puts $fs ".end"
+    close $fs
 }
-puts $fs ".end"
-close $fs
 foreach g $STATIC {
     foreach c $C_IDX {
         set id ${g}_$c
@@ -237,19 +245,23 @@ foreach R $R_IDX TS $TS_IDX {
         }
     }
 }
-# the setup/hold sweep (R = 5 ns, outputs judged at the end of hold, 5.9 R)
-puts $f "source sh.cir"
-puts $f "tran 0.05n 31n"
-foreach g $GATES {
-    foreach code {1 0} {
-        foreach {kind ks} [list s $SWEEP_S h $SWEEP_H] {
-            foreach k $ks {
-                set id $kind[kname $k]_${g}_$code
-                puts $f "meas tran ok_$id find v([expr {$code ? "x" : "xn"}]_$id) at=29.5n"
-                puts $f "meas tran nk_$id find v([expr {$code ? "xn" : "x"}]_$id) at=29.5n"
+# the setup/hold sweep (R = 5 ns, outputs judged at the end of hold, 5.9 R), circuit by circuit
+puts $f "destroy all\nremcirc"
+foreach {name part} $SH {
+    puts $f "source $name"
+    puts $f "tran 0.05n 31n"
+    foreach g $part {
+        foreach code {1 0} {
+            foreach {kind ks} [list s $SWEEP_S h $SWEEP_H] {
+                foreach k $ks {
+                    set id $kind[kname $k]_${g}_$code
+                    puts $f "meas tran ok_$id find v([expr {$code ? "x" : "xn"}]_$id) at=29.5n"
+                    puts $f "meas tran nk_$id find v([expr {$code ? "xn" : "x"}]_$id) at=29.5n"
+                }
             }
         }
     }
+    puts $f "destroy all\nremcirc"
 }
 puts $f "quit\n.endc\n.end"
 close $f

@@ -7,6 +7,7 @@
 # run takes 15 to 45 minutes)
 set -u
 rows=
+logs=$(mktemp -d /tmp/hp12t_runtime.XXXX)   # outside build/: the next run's make clean empties that
 # memwatch PID: until PID ends, one line a sample "SUM_KB MAX_KB COMMAND_ARGS" of its process tree
 memwatch() {
     while kill -0 $1 2>/dev/null; do
@@ -22,14 +23,14 @@ for j in ${*:-2 $(nproc)}; do
     make clean >/dev/null; mkdir -p build
     home=$(mktemp -d)
     t0=$(date +%s.%N)
-    HOME=$home $pin make -j$j >/dev/null 2>&1 & memwatch $! > build/runtime_mem_make_j$j.txt; wait
+    HOME=$home $pin make -j$j >/dev/null 2>&1 & memwatch $! > $logs/mem_make_j$j.txt; wait
     t1=$(date +%s.%N)
-    MAKEFLAGS=-j$j HOME=$home $pin .ci/run > build/runtime_check_j$j.txt 2>&1 & pid=$!
-    memwatch $pid > build/runtime_mem_check_j$j.txt; wait $pid; rc=$?
+    MAKEFLAGS=-j$j HOME=$home $pin .ci/run > $logs/check_j$j.txt 2>&1 & pid=$!
+    memwatch $pid > $logs/mem_check_j$j.txt; wait $pid; rc=$?
     t2=$(date +%s.%N)
     rm -rf $home
     blk=$(sed -nE 's/^\| total \| ([0-9.]+) \|$/\1/p' build/reports/block.md 2>/dev/null)
-    rows+="| -j$j${pin:+ on 2 cores} | $(awk -v a=$t0 -v b=$t1 "BEGIN{printf \"%.0f\", b-a}") | $(awk -v a=$t1 -v b=$t2 "BEGIN{printf \"%.0f\", b-a}") | $(awk -v a=$t0 -v b=$t2 "BEGIN{printf \"%.1f\", (b-a)/60}") | ${blk:-?} | $(peak build/runtime_mem_make_j$j.txt) | $(peak build/runtime_mem_check_j$j.txt) | $(tail -1 build/runtime_check_j$j.txt) (exit $rc) |"$'\n'
+    rows+="| -j$j${pin:+ on 2 cores} | $(awk -v a=$t0 -v b=$t1 "BEGIN{printf \"%.0f\", b-a}") | $(awk -v a=$t1 -v b=$t2 "BEGIN{printf \"%.0f\", b-a}") | $(awk -v a=$t0 -v b=$t2 "BEGIN{printf \"%.1f\", (b-a)/60}") | ${blk:-?} | $(peak $logs/mem_make_j$j.txt) | $(peak $logs/mem_check_j$j.txt) | $(tail -1 $logs/check_j$j.txt) (exit $rc) |"$'\n'
 done
 cat > reports/runtime.md <<MD
 # Run time and memory
@@ -47,3 +48,4 @@ every 2 s, the peak of their sum and the largest single process (GB).
 $rows
 MD
 cat reports/runtime.md
+echo "logs and memory samples: $logs"

@@ -12,5 +12,6 @@ rm -f $d/$top.lyrdb
 klayout -b -r $KLAYOUT_DRC -rd input=$gds -rd topcell=$top \
     -rd report=$d/$top.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > $d/$top.drc_klayout.log 2>&1
 n=$(grep -c '<item>' $d/$top.lyrdb 2>/dev/null); [ -f $d/$top.lyrdb ] || n=missing
+[ "$(grep -c '<category>' $d/$top.lyrdb 2>/dev/null)" -gt 0 ] || n="$n (the deck ran no rule)"
 if [ "$n" = 0 ]; then echo "PASS block_drc_klayout $top: 0 errors"
 else echo "FAIL block_drc_klayout $top: $n errors $(grep -A2 '<item>' $d/$top.lyrdb | grep -o "<category>'[^']*" | sed "s/<category>'//" | sort | uniq -c | head -3 | xargs)"; fi

@@ -14,8 +14,11 @@ for top in $tops; do
     klayout -b -r "$KLAYOUT_DRC" -rd input="$b/$top.gds" \
         -rd topcell="$top" -rd report="$b/$top.lyrdb" -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \
         > "$b/$top.klayout.log" 2>&1
+    # errors, and the rules the deck ran (a report that lists no rule checked nothing)
     n=$(grep -c '<item>' "$b/$top.lyrdb" 2>/dev/null) || true
+    rules=$(grep -c '<category>' "$b/$top.lyrdb" 2>/dev/null) || true
     [ -f "$b/$top.lyrdb" ] || n=missing
+    [ "${rules:-0}" -gt 0 ] || n="$n(no rule run)"
     counts+="${top%%_*}=$n "
     [ "$n" = 0 ] || res=FAIL
 done

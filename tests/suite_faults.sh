@@ -15,8 +15,8 @@
 # planted: release_refused       make release's rule while the unmet list holds a row
 # planted: release_packed        and with an empty list: the pack holds every view, GDS, datasheet
 top=$PWD; d=$top/build/suite; rm -rf $d; mkdir -p $d
-# judge NAME WANT TEXT: PASS when TEXT matches the extended regexp WANT
 flat() { tr '\n' ' ' <<< "$1" | sed 's/ *$//'; }   # one line, for a regexp over several
+# judge NAME WANT TEXT: PASS when TEXT matches the extended regexp WANT
 judge() { if grep -qE -- "$2" <<< "$3"; then echo "PASS suite $1: $(grep -m1 -E -- "$2" <<< "$3" | cut -c1-160)"
           else echo "FAIL suite $1: wanted /$2/, got: $(head -3 <<< "$3" | tr '\n' ' ' | cut -c1-300)"; fi; }
 

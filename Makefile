@@ -78,15 +78,17 @@ VENV := $(B)/venv
 PY := $(VENV)/bin/python
 CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) \
    $(R)/kitxor $(R)/mi_known $(R)/badinput
-LIB_CHECKS := $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
-   $(PHASE_CORNERS:%=$(R)/phase_%) $(R)/devcount $(R)/balance $(R)/energy_sec $(R)/pipeline $(R)/coverage \
-   $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/arc_%) $(CORNERS:%=$(R)/sta_%) $(R)/block $(R)/faults $(R)/sbox \
-   $(R)/sbox_block $(R)/sbox_routed $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/kit_sbox $(R)/sbox_sec_block $(R)/suite
+# the library-wide checks, the long ones and those others wait on first (make starts targets in
+# this order: at -j2 a long chain started last would run alone at the end)
+LIB_CHECKS := $(R)/block $(R)/sbox_block $(R)/sbox_sec_block $(CORNERS:%=$(R)/arc_%) $(PHASE_CORNERS:%=$(R)/phase_%) \
+   $(R)/faults $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/energy_sec $(R)/kit_sbox $(R)/sbox $(R)/sbox_routed \
+   $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
+   $(R)/devcount $(R)/balance $(R)/pipeline $(R)/coverage $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/sta_%) $(R)/suite
 
 check: all $(VENV)/ok
 	@rm -rf $(R); mkdir -p $(R)
 	@$(if $(FULL),,echo "CELLS is a subset: only per-cell checks run (Liberty, STA, phase, pipeline, block and fault checks need the whole library)")
-	@start=$$(date +%s); $(MAKE) -k $(CHECKS) $(if $(FULL),$(LIB_CHECKS)); rc=$$?; \
+	@start=$$(date +%s); $(MAKE) -k $(if $(FULL),$(LIB_CHECKS)) $(CHECKS); rc=$$?; \
 	 SUBSET=$(if $(FULL),,1) tests/summary.sh $(R) $$(( $$(date +%s) - start )) $$rc $(CHECKS) $(if $(FULL),$(LIB_CHECKS))
 
 $(VENV)/ok: bench/requirements.txt

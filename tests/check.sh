@@ -1,9 +1,10 @@
 #!/bin/bash
 # Run one check of the suite and keep its verdict lines in RESULT (make's target). A check that
 # exits non-zero, or prints no PASS/FAIL line, gets a FAIL line that names it, so nothing it
-# should have said is lost; the file is written whole at the end (never half a verdict) with
-# the check's wall time as a comment. Always exits 0: make goes on with the other checks, and
-# tests/summary.sh counts.  Usage: tests/check.sh RESULT COMMAND [ARG...]
+# should have said is lost; the file is written whole at the end (never half a verdict), with
+# the check's wall time and its start and end (epoch seconds) as a comment. Always exits 0:
+# make goes on with the other checks, and tests/summary.sh counts.
+# Usage: tests/check.sh RESULT COMMAND [ARG...]
 res=$1; shift; name=$(basename "$res")
 mkdir -p "$(dirname "$res")"
 t0=$(date +%s.%N)
@@ -14,7 +15,7 @@ secs=$(awk -v a=$t0 -v b=$(date +%s.%N) 'BEGIN{printf "%.0f", b - a}')
     last=$(grep -v '^\s*$' "$res.err" | tail -1 | cut -c1-200)
     [ $rc = 0 ] || echo "FAIL $name: exited $rc${last:+: $last}"
     grep -qE '^(PASS|FAIL) ' "$res.out" || [ $rc != 0 ] || echo "FAIL $name: printed no verdict${last:+: $last}"
-    echo "# $name $secs s"
+    echo "# $name $secs s, from $(printf %.0f $t0) to $(date +%s)"
 } > "$res.tmp"
 mv "$res.tmp" "$res"
 exit 0

@@ -1,10 +1,11 @@
 #!/bin/bash
-# Kit KLayout deck (sky130A_mr.drc, feol+beol+offgrid) on the two test arrays of one cell.
-# Usage: tests/drc_klayout.sh CELL [GDSDIR] -> one PASS/FAIL line with the count per array
+# Kit KLayout deck (sky130A_mr.drc, feol+beol+offgrid) on the two test arrays of one cell
+# (between taps, abutment array: one top cell both_<cell>, tests/klayout_arrays.py).
+# Usage: tests/drc_klayout.sh CELL [GDSDIR] -> one PASS/FAIL line with the error count
 #        (a damaged copy in GDSDIR: its arrays and reports in GDSDIR/drc).
 #        tests/drc_klayout.sh mix "CELL..."  -> the mixed array of all those cells.
 . "$(dirname "$0")/../bench/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
-cell=$1; gds=$PWD/build/gds; b=$PWD/build/drc/$cell; tops="tb_$cell ab_$cell"
+cell=$1; gds=$PWD/build/gds; b=$PWD/build/drc/$cell; tops="both_$cell"
 if [ "$cell" = mix ]; then mix=$2; tops=mix; else gds=${2:-$gds}; mix=; [ -n "${2:-}" ] && b=$(realpath $2)/drc; fi
 mkdir -p "$b"
 klayout -b -r tests/klayout_arrays.py -rd gds="$gds" -rd cell="$cell" -rd mix="$mix" -rd out="$b" || { echo "FAIL drc_klayout $cell: arrays not built"; exit 0; }
@@ -19,7 +20,7 @@ for top in $tops; do
     rules=$(grep -c '<category>' "$b/$top.lyrdb" 2>/dev/null) || true
     [ -f "$b/$top.lyrdb" ] || n=missing
     [ "${rules:-0}" -gt 0 ] || n="$n(no rule run)"
-    counts+="${top%%_*}=$n "
+    counts+="$([ $top = mix ] && echo mix || echo tb+ab)=$n "
     [ "$n" = 0 ] || res=FAIL
 done
 echo "$res drc_klayout $cell $counts"

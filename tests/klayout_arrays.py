@@ -1,5 +1,6 @@
 # KLayout (pya) batch: build the DRC test arrays of one cell from its GDS, the same arrays
-# as tcl/arrays.tcl builds in Magic (the GDS keeps the implant bands).
+# as tcl/arrays.tcl builds in Magic (the GDS keeps the implant bands), written as one top cell
+# both_<cell> that holds the two arrays 20 um apart (the kit deck then runs once a cell).
 #   klayout -b -r tests/klayout_arrays.py -rd gds=build/gds -rd cell=NAME -rd out=build/drc
 # With cell=mix and -rd mix="a b ...": the one array "mix" of tcl/arrays.tcl build_mix_array.
 import pya, os
@@ -44,8 +45,14 @@ else:
     row = lambda f: [(cell, f), (tap, 0), (cell, 0), (cell, 1), (tap, 0), (cell, 1 - f)]
     arrays = [("tb_" + cell, [(0, [(tap, 0), (cell, 0), (tap, 0)])]),
               ("ab_" + cell, [(0, row(0)), (1, row(1))])]
-for top, rows in arrays:
-    t = build(top, rows)
+tops = [build(top, rows) for top, rows in arrays]
+if cell != "mix":
+    # both arrays in one top cell, 20 um apart, so that the deck starts once per cell
+    both = lay.create_cell("both_" + cell)
+    for i, t in enumerate(tops):
+        both.insert(pya.DCellInstArray(t.cell_index(), pya.DTrans(0, i * (3 * H + 20.0))))
+    tops = [both]
+for t in tops:
     opt = pya.SaveLayoutOptions()
     opt.select_cell(t.cell_index())
-    lay.write(os.path.join(out, top + ".gds"), opt)
+    lay.write(os.path.join(out, t.name + ".gds"), opt)

@@ -1,6 +1,6 @@
 # Block ci_block: OpenROAD flow and merged sign-off
 
-Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on 2026-12-16,
+Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on 2026-12-17,
 8 cores. Netlist `tests/cases/ci_block.v`, flow `block/run.tcl` at UTIL = 70%, PC period 40 ns.
 
 | figure | value |
@@ -23,14 +23,14 @@ PASS block_lvs ci_block: top and 31 cell classes match uniquely
 
 | step | s |
 |---|---|
-| openroad floorplan | 0.1 |
+| openroad floorplan | 0.0 |
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
-| openroad place | 0.1 |
-| openroad route | 241.2 |
-| openroad sta | 0.1 |
+| openroad place | 0.0 |
+| openroad route | 156.7 |
+| openroad sta | 0.0 |
 | openroad write | 0.0 |
-| merge (KLayout) | 2.6 |
-| DRC, Magic and KLayout | 8.4 |
-| extraction and LVS | 17.0 |
-| total | 269.7 |
+| merge (KLayout) | 2.2 |
+| DRC, Magic and KLayout | 6.5 |
+| extraction and LVS | 12.7 |
+| total | 178.4 |

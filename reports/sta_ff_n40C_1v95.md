@@ -236,5 +236,5 @@ Path Type: min
                            8.85   slack (MET)
 
 
-PASS sta hp12t_ff_n40C_1v95.lib four-phase pipeline at T = 40 ns: worst setup slack 12.238 ns, worst hold slack 8.852 ns
+PASS sta hp12t_ff_n40C_1v95.lib four-phase pipeline at T = 40 ns: worst setup slack 12.238 ns on 93 endpoints, worst hold slack 8.852 ns on 93
 ```

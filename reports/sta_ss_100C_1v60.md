@@ -236,5 +236,5 @@ Path Type: min
                            8.97   slack (MET)
 
 
-PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.827 ns, worst hold slack 8.960 ns
+PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.827 ns on 93 endpoints, worst hold slack 8.960 ns on 93
 ```

@@ -236,5 +236,5 @@ Path Type: min
                            8.90   slack (MET)
 
 
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 10.911 ns, worst hold slack 8.902 ns
+PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 10.911 ns on 93 endpoints, worst hold slack 8.902 ns on 93
 ```

@@ -13,7 +13,6 @@
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD; d=$top/build/bench/drive; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
-[ -n "${PDK_ROOT:-}" ] || { echo "FAIL drive: PDK_ROOT not set"; exit 0; }
 $top/bench/spiceinit.sh
 vpc=1.6; temp=100; T=40
 bufs=$(awk '$1 == "module" && $2 ~ /^hp12t__adbuf_[0-9]$/ {print substr($2, 8)}' $top/views/hp12t.v)

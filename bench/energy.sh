@@ -26,7 +26,7 @@
 #        PC currents at every time step (trace.txt) for bench/mi.py.
 # Writes build/reports/energy.md and build/reports/energy.tsv (with GATEs named: ENERGY_DIR/energy.md
 # and .tsv, so a partial run leaves the full report alone); one PASS/FAIL line per gate;
-# exits non-zero only on an unknown gate name or a missing PDK_ROOT/tool.
+# exits non-zero only on an unknown gate name, a missing tool, or a kit not there (bench/kit.sh).
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD
@@ -37,7 +37,6 @@ STEPS25=${STEPS25:-2000}            # at 25 MHz (20 ps, as bench/phase.sh)
 JOBS=${JOBS:-1}
 LOADS="5 10"                       # fF on X and on X_N
 PERIODS=${PERIODS:-"1000 40"}      # ns: 1 MHz, 25 MHz (bench/sweep.sh sets others)
-[ -n "${PDK_ROOT:-}" ] || { echo "FAIL energy: PDK_ROOT not set"; exit 2; }
 for t in ngspice awk; do command -v $t >/dev/null || { echo "FAIL energy: tool $t not found"; exit 2; }; done
 V=$top/views/hp12t.v
 ext=$(realpath -m ${EXT:-$top/build/ext})

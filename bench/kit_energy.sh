@@ -19,7 +19,7 @@
 #        PERIODS="T..." other periods (whole ns); KIT_DIR=DIR works in DIR (default build/kit_energy);
 #        TRACE=1 writes each session's gate-supply currents at every time step (trace.txt).
 # Writes build/reports/kit_energy.md and build/reports/kit_energy.tsv (with CELLs named:
-# build/kit_energy/kit_energy.md and .tsv); one PASS/FAIL line per cell; exits non-zero only on an unknown cell name or a missing PDK_ROOT/tool.
+# build/kit_energy/kit_energy.md and .tsv); one PASS/FAIL line per cell; exits non-zero only on an unknown cell name, a missing tool, or a kit not there (bench/kit.sh).
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD
@@ -28,7 +28,6 @@ VDD=1.8 TEMP=25
 STEPS=${STEPS:-1000}
 LOADS="5 10"
 PERIODS=${PERIODS:-"1000 40"}   # ns (bench/sweep.sh sets others)
-[ -n "${PDK_ROOT:-}" ] || { echo "FAIL kit_energy: PDK_ROOT not set"; exit 2; }
 for t in magic ngspice awk; do command -v $t >/dev/null || { echo "FAIL kit_energy: tool $t not found"; exit 2; }; done
 kit=$KIT_HD
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

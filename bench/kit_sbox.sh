@@ -13,7 +13,6 @@ set -u
 t0=$(date +%s.%N)
 top=$PWD
 fail() { echo "FAIL kit_sbox: $*"; exit 0; }
-[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT not set"
 for t in yosys magic ngspice; do command -v $t >/dev/null || fail "tool $t not found"; done
 kit=$KIT_HD
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -16,7 +16,6 @@ top=$PWD
 out=$top/build/sweep
 PERIODS="10000 4640 2150 1000 464 215 100 46 22 10"   # ns
 JOBS=${JOBS:-$(OMP_NUM_THREADS= nproc)}   # nproc alone honours OMP_NUM_THREADS
-[ -n "${PDK_ROOT:-}" ] || { echo "FAIL sweep: PDK_ROOT not set"; exit 2; }
 command -v ngspice >/dev/null || { echo "FAIL sweep: ngspice not found"; exit 2; }
 rm -rf $out; mkdir -p $out
 t0=$(date +%s)

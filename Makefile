@@ -76,13 +76,13 @@ PHASE_CORNERS := tt ss fs ff sf
 # Python with NumPy for the suite (and matplotlib for make reports), pinned, from PyPI
 VENV := $(B)/venv
 PY := $(VENV)/bin/python
-CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access) \
+CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(c).lvs $(R)/$(c).lef $(R)/$(c).pin_access $(R)/$(c).contention) \
    $(R)/kitxor $(R)/mi_known $(R)/badinput
 # the library-wide checks, the long ones and those others wait on first (make starts targets in
 # this order: at -j2 a long chain started last would run alone at the end)
 LIB_CHECKS := $(R)/block $(R)/sbox_block $(R)/sbox_sec_block $(CORNERS:%=$(R)/arc_%) $(PHASE_CORNERS:%=$(R)/phase_%) \
    $(R)/faults $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/energy_sec $(R)/kit_sbox $(R)/sbox $(R)/sbox_routed \
-   $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
+   $(R)/flip_energy $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
    $(R)/devcount $(R)/balance $(R)/pipeline $(R)/coverage $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/sta_%) $(R)/suite
 
 check: all $(VENV)/ok
@@ -108,6 +108,9 @@ $(R)/%.lef: $(B)/gds/%.gds
 	$(RUN) tests/lef_compare.sh views/lef/$*.lef $(B)/lef/$*.lef
 $(R)/%.pin_access: $(B)/gds/%.gds
 	$(RUN) tests/pin_access.sh $*
+# no path from VPWR to VGND in any gate state, in the hand-written CDL and in the extraction
+$(R)/%.contention: $(B)/gds/%.gds cells/%.cdl tests/contention.tcl
+	$(RUN) tclsh tests/contention.tcl cells/$*.cdl $* $(B)/ext/$*.lvs.spice $*
 $(R)/block: $(GDS) tests/cases/ci_block.v
 	$(RUN) tests/block.sh
 $(R)/sbox: block/sbox/present_sbox.v tests/cases/present_sbox.txt views/hp12t.v
@@ -145,6 +148,9 @@ $(R)/devcount: $(GDS)
 	$(RUN) tclsh tests/devcount.tcl $(filter hp12t__ad%,$(CELLS))
 $(R)/balance: $(GDS)
 	$(RUN) tclsh tests/balance.tcl $(filter hp12t__ad%,$(CELLS))
+# VPWR energy per flip of the entry and exit cells: the exit cell's flips <= 50 fJ (issue 20)
+$(R)/flip_energy: $(B)/gds/hp12t__d2s_1.gds $(B)/gds/hp12t__s2d_1.gds $(B)/gds/hp12t__adbuf_1.gds bench/flip_energy.sh
+	$(RUN) bench/flip_energy.sh
 # energy per cycle of the _sec gates over every ordered code pair: NED <= 10% (issue 11)
 $(R)/energy_sec: $(GDS) bench/energy.sh
 	$(RUN) tests/energy_sec.sh
@@ -159,7 +165,7 @@ $(R)/arc_%: $(B)/lib/hp12t_%.lib
 $(R)/sta_%: $(B)/lib/hp12t_%.lib
 	$(RUN) tests/sta.sh views/lib/hp12t_$*.lib
 # (the Liberty fault is judged on arc_tt's simulation: the same deck)
-$(R)/faults: $(GDS) $(LIBS) $(R)/block $(R)/arc_tt_025C_1v80
+$(R)/faults: $(GDS) $(LIBS) $(R)/block $(R)/arc_tt_025C_1v80 tests/cases/d2s_keeper_latch.cdl
 	$(RUN) tests/faults.sh
 # the suite's own planted cases (a check that dies, a Python without NumPy, gates on nothing,
 # the unmet list, the release rule) and bad input (the made-up kit and corner `nokit`)

@@ -23,7 +23,7 @@
 #   its capacitance from the charge drawn while it rises; it has no timing arc (it only
 #   empties rails that are already reset, and never moves while PC is above 0 V).
 # Static cells (inv_*, buf_*) and d2s_1: input ramps (10-90% = index_1), loads = index_2;
-#   delay 50%-50%, transitions 10-90%, input capacitance from input charge, internal
+#   delay 50%-50%, transitions 10-90%, input capacitance from input charge (d2s_1: A and A_N each through its own ammeter), internal
 #   energy = supply energy - C_load V^2 (rising output) or supply energy (falling output),
 #   leakage averaged over the input states.
 set corner [lindex $argv 0]
@@ -181,7 +181,10 @@ foreach g $STATIC {
         if {$c == 5} { puts $f "Vq_$id sin q_$id 0" }
         puts $f "Vd_$id vpwr vdd_$id 0"
         if {$g eq "d2s_1"} {
-            puts $f "X_$id $vin sinb y_$id 0 vdd_$id vdd_$id 0 hp12t__$g"
+            # A_N through its own ammeter as well: each pin's capacitance from its own charge
+            set vinb [expr {$c == 5 ? "qn_$id" : "sinb"}]
+            if {$c == 5} { puts $f "Vqn_$id sinb qn_$id 0"; puts $f ".save i(Vqn_$id)" }
+            puts $f "X_$id $vin $vinb y_$id 0 vdd_$id vdd_$id 0 hp12t__$g"
         } else {
             puts $f "X_$id $vin y_$id 0 vdd_$id vdd_$id 0 hp12t__$g"
         }
@@ -239,6 +242,8 @@ foreach R $R_IDX TS $TS_IDX {
             }
             if {$c == 5} {
                 puts $f "meas tran q_$m integ i(Vq_$id) from=0.5n to=3.5n"
+                # d2s_1: A_N rises with edge 2 (4 ns)
+                if {$g eq "d2s_1"} { puts $f "meas tran qn_$m integ i(Vqn_$id) from=3.5n to=7n" }
                 puts $f "meas tran l1_$m avg i(Vd_$id) from=3n to=3.9n"
                 puts $f "meas tran l0_$m avg i(Vd_$id) from=7n to=[expr {8 * $R}]n"
             }
@@ -408,7 +413,11 @@ foreach g $STATIC {
         buf_* { set ins {A}; set fn "A"; set out X; set sense positive_unate }
         d2s_1 { set ins {A A_N}; set fn ""; set out X; set sense positive_unate }
     }
-    foreach p $ins { append L "        pin ($p) {\n            direction : input;\n            capacitance : [fmt $cin];\n        }\n" }
+    foreach p $ins {
+        # each pin from the charge drawn through its own ammeter while it rises
+        set cp [expr {$p eq "A_N" ? [val qn_2_${g}_5] / $V * 1e12 : $cin}]
+        append L "        pin ($p) {\n            direction : input;\n            capacitance : [fmt $cp];\n        }\n"
+    }
     append L "        pin ($out) {\n            direction : output;\n"
     if {$fn ne ""} { append L "            function : \"$fn\";\n" }
     # edge 1: input rises; edge 2: input falls (for d2s_1 edge 2 is A_N rising)

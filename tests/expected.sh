@@ -11,7 +11,7 @@ stages="$ad hp12t__s2d_1"                                        # PC-clocked st
 statics="hp12t__inv_1 hp12t__inv_2 hp12t__inv_4 hp12t__buf_1 hp12t__buf_2 hp12t__buf_4"
 cells=$(for r; do [[ $r == *.lvs ]] && basename $r .lvs; done)
 faults="drc_spacing_cut only_contact_removed out_b_floats_in_hold inputs_swapped_asymmetric ao21_A1_B1_swapped
-  discharge_disabled lef_pin_moved liberty_delay_halved kit_cell_copy lef_obs_over_input block_wire_cut block_met1_spacing"
+  discharge_disabled exit_latch_fights lef_pin_moved liberty_delay_halved kit_cell_copy lef_obs_over_input block_wire_cut block_met1_spacing"
 each() { local r=$1 pre=$2; shift 2; for s in $*; do printf '%s\t%s %s\n' "$r" "$pre" "$s"; done; }
 for r; do
     n=$(basename $r)
@@ -19,7 +19,8 @@ for r; do
         mix.drc_magic) each $r drc_magic mix ;;
         mix.drc_klayout) each $r drc_klayout mix ;;
         site.lef) each $r lef hp12t_site ;;
-        *.drc_magic|*.drc_klayout|*.lvs|*.lef|*.pin_access) each $r ${n##*.} ${n%.*} ;;
+        *.drc_magic|*.drc_klayout|*.lvs|*.lef|*.pin_access|*.contention) each $r ${n##*.} ${n%.*} ;;
+        flip_energy) each $r flip_energy hp12t__d2s_1 ;;
         kitxor) each $r kitxor $cells ;;
         mi_known) each $r mi_known bench/mi.py ;;
         cdl) each $r cdl views/hp12t.cdl ;;

@@ -38,6 +38,11 @@ $(bench/phase.sh tt hp12t__ada21o_1 $f/swap_ao21/hp12t__ada21o_1.pex.spice | sed
 mkdir -p $f/nodc; cp build/ext/*.pex.spice $f/nodc/
 awk '/^X/ && $3 == "DC" {$3 = "VGND"} {print}' build/ext/hp12t__adand2_sec_1.pex.spice > $f/nodc/hp12t__adand2_sec_1.pex.spice
 caught discharge_disabled "$(EXT=$f/nodc ENERGY_DIR=$f/nodc/e tests/energy_sec.sh adand2_sec_1)"
+# the exit cell with its old keeper latch (a fully-on keeper pfet that the set nfet must
+# overpower): a path from VPWR to VGND, and some 1.8 pJ a flip at 1 MHz
+mkdir -p $f/latch; cp tests/cases/d2s_keeper_latch.cdl $f/latch/hp12t__d2s_1.cdl
+caught exit_latch_fights "$(tclsh tests/contention.tcl $f/latch/hp12t__d2s_1.cdl hp12t__d2s_1)
+$(bench/flip_energy.sh $f/latch/hp12t__d2s_1.cdl)"
 # LEF: pin A of the committed abstract moved one site to the right, off its li1 shape
 awk '/PIN A$/{p=1} p && $1 == "RECT" {$2+=0.46; $4+=0.46; $0="        "$0; p=0} {print}' views/lef/hp12t__inv_1.lef > $f/lef/hp12t__inv_1.lef
 caught lef_pin_moved "$(tests/lef_compare.sh $f/lef/hp12t__inv_1.lef build/lef/hp12t__inv_1.lef)" views/lef/hp12t__inv_1.lef $f/lef/hp12t__inv_1.lef

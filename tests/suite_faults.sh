@@ -12,6 +12,8 @@
 # planted: drc_empty_output      tests/drc_magic.sh mix with a Magic that prints nothing
 # planted: kitxor_no_kit_cells   tests/kitxor.py against a kit GDS that holds no kit cell
 # planted: cdl_damaged           tests/cdl.sh on a copy of views/hp12t.cdl with a device removed
+# planted: flip_limit_past       bench/flip_energy.sh's gate on a table with an exit flip at 51 fJ (limit 50)
+# planted: flip_limit_inside     and the same table at 49 fJ: it passes
 # planted: release_refused       make release's rule while the unmet list holds a row
 # planted: release_packed        and with an empty list: the pack holds every view, GDS, datasheet
 top=$PWD; d=$top/build/suite; rm -rf $d; mkdir -p $d
@@ -55,6 +57,12 @@ judge kitxor_no_kit_cells '^FAIL kitxor hp12t__inv_1 .*0 kit cells' \
 
 awk '/^X/ && !done {done = 1; next} {print}' views/hp12t.cdl > $d/hp12t.cdl
 judge cdl_damaged '^FAIL cdl views/hp12t.cdl' "$(tests/cdl.sh $d/hp12t.cdl build/views/hp12t.cdl)"
+
+flip() { printf 'cell\tT_ns\tkind\tvpwr_fJ\n'; for T in 40 1000 10000; do for k in rise fall; do
+             printf 'hp12t__d2s_1\t%s\t%s\t%s\n' $T $k $([ $T$k = 1000rise ] && echo $1 || echo 30); done; done; }
+flip 51 > $d/flip_past.tsv; flip 49 > $d/flip_inside.tsv
+judge flip_limit_past '^FAIL flip_energy hp12t__d2s_1: rise 51 fJ > 50 at T = 1000 ns;$' "$(FLIP_TSV=$d/flip_past.tsv bench/flip_energy.sh)"
+judge flip_limit_inside '^PASS flip_energy hp12t__d2s_1: every flip <= 50 fJ .* rise 49 fJ at T = 1000 ns' "$(FLIP_TSV=$d/flip_inside.tsv bench/flip_energy.sh)"
 
 printf 'x | y | z | w | v\n' > $d/one_row.txt; : > $d/empty.txt
 out=$(tests/release.sh 9.9 $d/one_row.txt pack 2>&1; echo "exit $?")

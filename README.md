@@ -44,7 +44,8 @@ any failure. `make release VERSION=x.y` refuses with one line while the list hol
 otherwise it packs the views, every cell's GDS and the datasheets into `build/release/`.
 The suite's own planted cases (`tests/suite_faults.sh`: a check that dies silently, a Python
 without NumPy, STA with no clock, a Magic DRC that prints nothing, a kit XOR against no kit cell,
-a damaged library CDL, the unmet rules, the release rule) run in `make check` too.
+a damaged library CDL, the unmet rules, the release rule, the exit-flip gate just past and just
+inside its limit) run in `make check` too.
 
 ## Cells
 
@@ -68,7 +69,7 @@ a damaged library CDL, the unmet rules, the release rule) run in `make check` to
 | `hp12t__adbuf_sec_1` (`_lvt_`: `hp12t__adbuf_lvt_sec_1`), `hp12t__adbuf_sec_2` | leak-resistant buffers (issue 11): the plain gate plus two nfets that empty X and X_N to VGND on the discharge clock DC (below) | 6N+2P |
 | `hp12t__adand2_sec_1` (`hp12t__adand2_lvt_sec_1`), `hp12t__ador2_sec_1` | leak-resistant AND2/OR2: the same, plus two dummy nfets (below) | 10N+2P |
 | `hp12t__s2d_1` | entry: static A -> dual rail on PC; transparent while PC is high, so A may change only in PC's wait | 5N+3P |
-| `hp12t__d2s_1` | exit: dual rail -> static X held in all phases | 5N+3P |
+| `hp12t__d2s_1` | exit: dual rail -> static X held in all phases; a static CMOS NOR latch (below) | 5N+5P |
 
 Not in the library: a full adder (adfa_1, or adxor3 + admaj3). In the three-site-per-device slot
 scheme the majority gate alone is 12 nfets = 36 sites (16.6 µm) and XOR3 22 nfets = 66 sites:
@@ -88,6 +89,19 @@ Known limit: `hp12t__s2d_1`'s Liberty still times A as for an edge-triggered sta
 (`hold_rising`, measured at a 5 ns PC ramp); the real constraint is A stable until PC falls.
 The Verilog model flags a change of A while PC is high, and every bench, test and STA run here
 moves static inputs in PC0's wait.
+
+Exit cell: `hp12t__d2s_1` holds X = A in all four phases with two static CMOS NOR gates,
+QN = NOR(A, Q) and Q = NOR(A_N, QN), and X = !QN. The rail that pulls a node down also cuts that
+node's pull-up (the A pfet in series with the Q pfet), so no pull-up ever fights a pull-down:
+`tests/contention.tcl` finds no path from VPWR to VGND in any of its 16 gate states. The cell it
+replaces (issue 20) held its state in a latch of two inverters that each set/reset nfet had to
+overpower while its rail rose with PC: about 1.8 pJ a flip from VPWR at 1 MHz, growing with the
+period (the S-box drew 16 times more from VPWR than from its power clocks). The input pfets are
+weak (L = 0.75 µm, at VPWR): a slow rail passes through both thresholds, and they limit what flows
+meanwhile. `bench/flip_energy.sh` measures its VPWR energy per flip, the entry cell's beside it
+(`reports/flip_energy.md`): 43 fJ a rising flip (16 of them charge the 5 fF load) and 26 fJ a
+falling one at 1 MHz, 35 and 21 fJ at 25 MHz; at a 10 µs period still 133 and 83 fJ, as the
+time a rail spends between the thresholds grows with the ramp.
 
 2N-2N2P gates: latch pfets (pfet_01v8, or pfet_01v8_lvt at L = 0.35 µm in `_lvt_` cells) from PC
 to X/X_N, cross-coupled nfets to VGND, the function's nfet network discharging X_N and its
@@ -199,6 +213,12 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   both rails empty at every evaluation the rise no longer follows the rail's history (measured
   0.3-2.4%, the plain AND/OR gates 22-25%). Planted fault: adand2_sec_1's DC gates tied to VGND
   in a copy of its netlist (caught by energy_sec).
+- no fighting pair on VPWR (`tests/contention.tcl`, every cell, its CDL and its extraction): for
+  every 0/1 state of the nets that drive gates, no chain of conducting devices joins VPWR to VGND.
+- the exit cell's VPWR energy per flip (`bench/flip_energy.sh`, tt, extracted, A/A_N from a real
+  `hp12t__adbuf_1`, 5 fF load): every rising and falling flip <= 50 fJ at 1 MHz and at 25 MHz;
+  T = 10 ns..10 µs and the entry cell are reported. Planted fault: the old keeper latch as a copy
+  of the cell (`tests/cases/d2s_keeper_latch.cdl`), caught by contention and flip_energy.
 - the mutual-information code (`tests/mi_known.py`): two Gaussians at known separations give the
   known 0, 0.4859 and 1 bit and equal a direct integration; four codes with two alike give 1.5 bits.
 - device count (`tests/devcount.tcl`): nfets/pfets in CDL, LVS and parasitic netlists equal

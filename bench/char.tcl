@@ -25,7 +25,9 @@
 # Static cells (inv_*, buf_*) and d2s_1: input ramps (10-90% = index_1), loads = index_2;
 #   delay 50%-50%, transitions 10-90%, input capacitance from input charge (d2s_1: A and A_N each through its own ammeter), internal
 #   energy = supply energy - C_load V^2 (rising output) or supply energy (falling output),
-#   leakage averaged over the input states.
+#   leakage averaged over the input states. d2s_1's leakage instead from two instances that
+#   hold what a 1 ns pulse on A (or A_N) set, with both rails low as between evaluations, averaged
+#   over 20..40 ns: its weak input pfets let internal nodes settle for tens of ns after an edge.
 set corner [lindex $argv 0]
 set libfile [lindex $argv 1]
 # the kit: $PDK (default sky130A) under $PDK_ROOT, as bench/kit.sh; one line and exit 2 if absent
@@ -192,6 +194,11 @@ foreach g $STATIC {
         puts $f ".save v(y_$id) i(Vd_$id)[expr {$c == 5 ? " i(Vq_$id)" : ""}]"
     }
 }
+# d2s_1 holding: a 1 ns pulse on A (h1) or on A_N (h0), then both rails low
+puts $f "VPH ph 0 PWL(0 0 1n 0 1.1n {V} 2n {V} 2.1n 0)"
+foreach h {h1 h0} pins {"ph 0" "0 ph"} {
+    puts $f "Vd_$h vpwr vdd_$h 0\nX_$h $pins y_$h 0 vdd_$h vdd_$h 0 hp12t__d2s_1\nCy_$h y_$h 0 5f\n.save i(Vd_$h)"
+}
 
 set h [expr {$V / 2}]; set lo [expr {0.1 * $V}]; set hi [expr {0.9 * $V}]
 puts $f ".control"
@@ -249,6 +256,7 @@ foreach R $R_IDX TS $TS_IDX {
             }
         }
     }
+    if {$run == 2} { foreach h {h1 h0} { puts $f "meas tran l${h}_$run avg i(Vd_$h) from=20n to=[expr {8 * $R}]n" } }
 }
 # the setup/hold sweep (R = 5 ns, outputs judged at the end of hold, 5.9 R), circuit by circuit
 puts $f "destroy all\nremcirc"
@@ -406,7 +414,7 @@ foreach g $GATES {
 # static cells
 foreach g $STATIC {
     set cin [expr {[val q_2_${g}_5] / $V * 1e12}]
-    set leak [expr {([val l1_2_${g}_5] + [val l0_2_${g}_5]) / 2 * $V * 1e9}]
+    set leak [expr {($g eq "d2s_1" ? [val lh1_2] + [val lh0_2] : [val l1_2_${g}_5] + [val l0_2_${g}_5]) / 2 * $V * 1e9}]
     append L "    cell (hp12t__$g) {\n        area : [cell_area hp12t__$g];\n        cell_leakage_power : [fmt $leak];\n"
     switch -glob $g {
         inv_* { set ins {A}; set fn "!A"; set out Y; set sense negative_unate }

@@ -401,7 +401,7 @@ module hp12t__d2s_1 (input A, A_N, output reg X
 );
   initial X = 0;
   always @(A or A_N) if (A && !A_N) X = 1; else if (A_N && !A) X = 0;
-  specify (A => X) = (389, 538); (A_N => X) = (389, 538); endspecify
+  specify (A => X) = (316, 672); (A_N => X) = (316, 672); endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

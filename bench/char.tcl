@@ -196,8 +196,8 @@ foreach g $STATIC {
 }
 # d2s_1 holding: a 1 ns pulse on A (h1) or on A_N (h0), then both rails low
 puts $f "VPH ph 0 PWL(0 0 1n 0 1.1n {V} 2n {V} 2.1n 0)"
-foreach h {h1 h0} pins {"ph 0" "0 ph"} {
-    puts $f "Vd_$h vpwr vdd_$h 0\nX_$h $pins y_$h 0 vdd_$h vdd_$h 0 hp12t__d2s_1\nCy_$h y_$h 0 5f\n.save i(Vd_$h)"
+foreach hd {h1 h0} pins {"ph 0" "0 ph"} {
+    puts $f "Vd_$hd vpwr vdd_$hd 0\nX_$hd $pins y_$hd 0 vdd_$hd vdd_$hd 0 hp12t__d2s_1\nCy_$hd y_$hd 0 5f\n.save i(Vd_$hd)"
 }
 
 set h [expr {$V / 2}]; set lo [expr {0.1 * $V}]; set hi [expr {0.9 * $V}]
@@ -256,7 +256,7 @@ foreach R $R_IDX TS $TS_IDX {
             }
         }
     }
-    if {$run == 2} { foreach h {h1 h0} { puts $f "meas tran l${h}_$run avg i(Vd_$h) from=20n to=[expr {8 * $R}]n" } }
+    if {$run == 2} { foreach hd {h1 h0} { puts $f "meas tran l${hd}_$run avg i(Vd_$hd) from=20n to=[expr {8 * $R}]n" } }
 }
 # the setup/hold sweep (R = 5 ns, outputs judged at the end of hold, 5.9 R), circuit by circuit
 puts $f "destroy all\nremcirc"

@@ -120,8 +120,9 @@ echo "Made by \`bench/flip_energy.sh\` (run by \`make check\`) on the extracted 
 echo "ngspice session $secs s. Exit: A/A_N from a real hp12t__adbuf_1 on PC0, X loaded by 5 fF. Entry: static A"
 echo "with 100 ps edges mid-way through PC0's wait, X and X_N loaded by 5 fF. Energy from VPWR alone (the"
 echo "DC supply of the static parts and the wells) over the period of the flip, mean over the flips of"
-echo "that kind (rise: the output goes to 1; hold: no flip). A rising flip includes the 16.2 fJ that"
-echo "charge the 5 fF load. PC ramps are T/4: T = 10..40 ns spans the Liberty's PC ramps. Gate: each"
+echo "that kind (rise: the output goes to 1; hold: no flip). An exit cell's rising flip includes the 16.2 fJ that"
+echo "charge the 5 fF load; the entry cell's X and X_N are charged from PC, and VPWR feeds only its input"
+echo "inverter. PC ramps are T/4: T = 10..40 ns spans the Liberty's PC ramps. Gate: each"
 echo "exit-cell flip <= $LIMIT fJ at T = 1000 ns (1 MHz) and 40 ns (25 MHz)."
 echo
 echo "| cell | T (ns) | rise (fJ) | fall (fJ) | hold (fJ per period) |"

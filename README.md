@@ -154,7 +154,7 @@ leaks an order of magnitude less than its plain gate; that is not explained yet.
 | an attacker's view: CPA of a 2-bit key addition feeding an AND, plain / `_sec` / kit, on ngspice supply-current traces with Gaussian noise (`make reports`) | `bench/cpa.sh` → `bench/cpa.py` → `reports/cpa.md` (also a section of `reports/leakage.md`) |
 | PC frequency sweep 100 kHz-100 MHz with the fit of the paper's energy equation; mutual information per sample under Gaussian noise (adbuf_1, adand2_1, adxor2_1, their `_sec` variants where they exist, the plain and `_sec` S-box); kit nand2_1/xor2_1 beside them (`make reports`) | `bench/sweep.sh` → `bench/sweep_report.py`, `bench/leakage_report.py` (MI: `bench/mi.py`) → `reports/sweep.md`, `reports/leakage.md` (+ PNG) |
 | drive of the 2N-2N2P buffers at ss (largest load with >= 95% swing in hold; `make reports`) | `bench/drive.sh` → `reports/drive.md` |
-| datasheet of every 2N-2N2P gate (function, pins, area, layout picture, Liberty timing, balance, energy, kit rows) | `bench/datasheets.tcl` → `reports/datasheets/` (index `README.md`) |
+| datasheet of every 2N-2N2P gate (function, pins, area, layout picture, Liberty timing, balance, energy, kit rows) and of the entry and exit cells (pins, area, layout picture, Liberty timing and input capacitance, VPWR energy per flip from `bench/flip_energy.sh`) | `bench/datasheets.tcl` → `reports/datasheets/` (index `README.md`) |
 | LEF (cells, SITE), Liberty per corner, Verilog (power pins under `USE_POWER_PINS`), library CDL | `views/lef/`, `views/hp12t_site.lef`, `views/lib/`, `views/hp12t.v`, `views/hp12t.cdl` |
 | S-box netlist, truth table, its benches and report; the `_sec` S-box made from it | `block/sbox/present_sbox.v`, `tests/cases/present_sbox.txt`, `bench/sbox_spice.sh`, `bench/kit_sbox.sh`, `reports/sbox.md`; `block/sbox/sec.sed` |
 | block flow (OpenROAD, one Tcl file a step), merge, block DRC/LVS scripts | `block/run.tcl` → `floorplan`, `tapcell`, `pdn`, `place`, `route`, `sta`, `write`; `block/merge.py`, `block/drc_magic.tcl`, `block/extract.tcl`, `block/lvs.tcl` |

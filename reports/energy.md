@@ -1,7 +1,7 @@
 # 2N-2N2P energy per PC cycle over every input code and code pair (tt, 1.8 V, 25 C)
 
-Made by `bench/energy.sh` on 2026-12-16 17:36 UTC (repo at 6c51414).
-Run time 803 s with JOBS=6; ngspice sessions (one core each) 3476 s in all: adbuf_1@1MHz=9.9s adbuf_1@25MHz=8.5s adbuf_lvt_1@1MHz=11.9s adbuf_lvt_1@25MHz=12.7s adbuf_2@1MHz=8.8s adbuf_2@25MHz=12.0s adbuf_4@1MHz=10.1s adbuf_4@25MHz=13.7s adand2_1@1MHz=14.9s adand2_1@25MHz=27.2s adand2_lvt_1@1MHz=17.6s adand2_lvt_1@25MHz=22.5s ador2_1@1MHz=15.8s ador2_1@25MHz=26.5s adand3_1@1MHz=54.7s adand3_1@25MHz=128.3s ador3_1@1MHz=51.3s ador3_1@25MHz=128.2s ada21o_1@1MHz=51.3s ada21o_1@25MHz=132.8s ado21a_1@1MHz=59.5s ado21a_1@25MHz=135.2s ada22o_1@1MHz=269.7s ada22o_1@25MHz=480.1s ado22a_1@1MHz=292.3s ado22a_1@25MHz=468.6s ada211o_1@1MHz=296.2s ada211o_1@25MHz=429.4s adxor2_1@1MHz=28.4s adxor2_1@25MHz=32.3s adbuf_sec_1@1MHz=12.4s adbuf_sec_1@25MHz=14.7s adand2_sec_1@1MHz=24.4s adand2_sec_1@25MHz=38.3s ador2_sec_1@1MHz=20.6s ador2_sec_1@25MHz=27.3s adbuf_lvt_sec_1@1MHz=9.1s adbuf_lvt_sec_1@25MHz=13.0s adand2_lvt_sec_1@1MHz=19.0s adand2_lvt_sec_1@25MHz=29.4s adbuf_sec_2@1MHz=8.5s adbuf_sec_2@25MHz=8.8s.
+Made by `bench/energy.sh` on 2026-12-17 04:21 UTC (repo at 347151a).
+Run time 1019 s with JOBS=2; ngspice sessions (one core each) 1713 s in all: adbuf_1@1MHz=5.0s adbuf_1@25MHz=5.9s adbuf_lvt_1@1MHz=5.3s adbuf_lvt_1@25MHz=5.9s adbuf_2@1MHz=4.9s adbuf_2@25MHz=6.5s adbuf_4@1MHz=5.9s adbuf_4@25MHz=7.1s adand2_1@1MHz=9.2s adand2_1@25MHz=13.0s adand2_lvt_1@1MHz=9.1s adand2_lvt_1@25MHz=12.5s ador2_1@1MHz=8.8s ador2_1@25MHz=13.5s adand3_1@1MHz=29.2s adand3_1@25MHz=62.6s ador3_1@1MHz=26.0s ador3_1@25MHz=62.4s ada21o_1@1MHz=26.9s ada21o_1@25MHz=63.5s ado21a_1@1MHz=26.5s ado21a_1@25MHz=64.5s ada22o_1@1MHz=124.0s ada22o_1@25MHz=238.1s ado22a_1@1MHz=124.0s ado22a_1@25MHz=234.7s ada211o_1@1MHz=119.8s ada211o_1@25MHz=249.9s adxor2_1@1MHz=9.6s adxor2_1@25MHz=15.3s adbuf_sec_1@1MHz=5.8s adbuf_sec_1@25MHz=6.9s adand2_sec_1@1MHz=10.9s adand2_sec_1@25MHz=16.8s ador2_sec_1@1MHz=10.9s ador2_sec_1@25MHz=17.2s adbuf_lvt_sec_1@1MHz=5.5s adbuf_lvt_sec_1@25MHz=7.4s adand2_lvt_sec_1@1MHz=11.0s adand2_lvt_sec_1@25MHz=18.6s adbuf_sec_2@1MHz=5.9s adbuf_sec_2@25MHz=6.5s.
 Sessions rerun after "Timestep too small" (bench/spice_retry.sh; setting of the kept run): adand3_1@25MHz: abstol=1e-10; ador3_1@25MHz: abstol=1e-10; ada21o_1@25MHz: abstol=1e-10; ado21a_1@25MHz: abstol=1e-10; ada22o_1@25MHz: abstol=1e-10; ado22a_1@25MHz: abstol=1e-10; ada211o_1@25MHz: abstol=1e-10;.
 
 Magic-extracted netlists with parasitic C (`build/ext/*.pex.spice`). Four-phase trapezoidal PC,
@@ -202,7 +202,7 @@ function flips each rail; the split compares X and X_N under the same history.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | hp12t__adbuf_1 | 5 | 0.8823 (2) | 0.8716 (2) | 0.0121 | 1.0939 (1) | 1.0879 (1) | 0.0055 | 0.6708 (1) | 0.6553 (1) | 0.0230 | 1.7414 | 1.7407 | 0.0004 |
 | hp12t__adbuf_1 | 10 | 1.0927 (2) | 1.0838 (2) | 0.0082 | 1.3562 (1) | 1.3511 (1) | 0.0038 | 0.8292 (1) | 0.8165 (1) | 0.0153 | | | |
-| hp12t__adbuf_lvt_1 | 5 | 0.2269 (2) | 0.2244 (2) | 0.0107 | 0.2505 (1) | 0.2482 (1) | 0.0092 | 0.2032 (1) | 0.2007 (1) | 0.0126 | 1.7531 | 1.7523 | 0.0005 |
+| hp12t__adbuf_lvt_1 | 5 | 0.2269 (2) | 0.2244 (2) | 0.0107 | 0.2505 (1) | 0.2482 (1) | 0.0092 | 0.2032 (1) | 0.2007 (1) | 0.0126 | 1.7530 | 1.7523 | 0.0004 |
 | hp12t__adbuf_lvt_1 | 10 | 0.4017 (2) | 0.3990 (2) | 0.0069 | 0.4713 (1) | 0.4690 (1) | 0.0049 | 0.3322 (1) | 0.3289 (1) | 0.0097 | | | |
 | hp12t__adbuf_2 | 5 | 0.8051 (2) | 0.7975 (2) | 0.0094 | 0.9770 (1) | 0.9733 (1) | 0.0038 | 0.6331 (1) | 0.6217 (1) | 0.0180 | 1.7685 | 1.7679 | 0.0003 |
 | hp12t__adbuf_2 | 10 | 0.9692 (2) | 0.9629 (2) | 0.0065 | 1.1779 (1) | 1.1747 (1) | 0.0028 | 0.7605 (1) | 0.7511 (1) | 0.0124 | | | |
@@ -220,7 +220,7 @@ function flips each rail; the split compares X and X_N under the same history.
 | hp12t__ador3_1 | 10 | 0.9273 (56) | 1.4013 (8) | 0.3382 | 1.4271 (7) | 1.4781 (7) | 0.0345 | 0.8559 (49) | 0.8639 (1) | 0.0092 | | | |
 | hp12t__ada21o_1 | 5 | 0.8815 (40) | 0.9790 (24) | 0.0996 | 1.1750 (15) | 1.1504 (15) | 0.0209 | 0.7054 (25) | 0.6933 (9) | 0.0173 | 2.0580 | 2.0646 | 0.0032 |
 | hp12t__ada21o_1 | 10 | 1.0628 (40) | 1.1918 (24) | 0.1082 | 1.4175 (15) | 1.4010 (15) | 0.0116 | 0.8500 (25) | 0.8431 (9) | 0.0081 | | | |
-| hp12t__ado21a_1 | 5 | 1.0056 (24) | 0.8898 (40) | 0.1152 | 1.1783 (15) | 1.1954 (15) | 0.0143 | 0.7179 (9) | 0.7065 (25) | 0.0159 | 2.3424 | 2.3484 | 0.0026 |
+| hp12t__ado21a_1 | 5 | 1.0056 (24) | 0.8898 (40) | 0.1152 | 1.1783 (15) | 1.1954 (15) | 0.0143 | 0.7179 (9) | 0.7065 (25) | 0.0159 | 2.3424 | 2.3485 | 0.0026 |
 | hp12t__ado21a_1 | 10 | 1.2133 (24) | 1.0679 (40) | 0.1199 | 1.4238 (15) | 1.4331 (15) | 0.0065 | 0.8626 (9) | 0.8487 (25) | 0.0161 | | | |
 | hp12t__ada22o_1 | 5 | 0.9888 (112) | 0.9035 (144) | 0.0863 | 1.1889 (63) | 1.1666 (63) | 0.0187 | 0.7315 (49) | 0.6988 (81) | 0.0447 | 2.1446 | 2.1370 | 0.0035 |
 | hp12t__ada22o_1 | 10 | 1.1869 (112) | 1.0936 (144) | 0.0786 | 1.4316 (63) | 1.4121 (63) | 0.0136 | 0.8722 (49) | 0.8459 (81) | 0.0301 | | | |

@@ -1,12 +1,12 @@
 # hp12t datasheets
 
-One page per 2N-2N2P gate, written by `tclsh bench/datasheets.tcl reports/datasheets` (`make reports`).
+One page per 2N-2N2P gate and per entry and exit cell (second table), written by `tclsh bench/datasheets.tcl reports/datasheets` (`make reports`).
 Mismatches: extracted capacitance and t_rise (5 fF) of X against X_N; NED over ordered code pairs at 10 fF, 1 MHz.
 
 | cell | function | width (µm) | area (µm²) | C mismatch | t_rise mismatch | energy NED (pairs) |
 |---|---|---|---|---|---|---|
 | [hp12t__adbuf_1](hp12t__adbuf_1.md) | X = A | 5.520 | 22.52 | 0.0% | 1.2% | 0.7852 |
-| [hp12t__adbuf_lvt_1](hp12t__adbuf_lvt_1.md) | X = A | 5.520 | 22.52 | 0.1% | 1.1% | 0.5782 |
+| [hp12t__adbuf_lvt_1](hp12t__adbuf_lvt_1.md) | X = A | 5.520 | 22.52 | 0.0% | 1.1% | 0.5782 |
 | [hp12t__adbuf_2](hp12t__adbuf_2.md) | X = A | 5.520 | 22.52 | 0.0% | 0.9% | 0.7787 |
 | [hp12t__adbuf_4](hp12t__adbuf_4.md) | X = A | 11.040 | 45.04 | 0.1% | 2.9% | 0.7550 |
 | [hp12t__adand2_1](hp12t__adand2_1.md) | X = A & B | 8.280 | 33.78 | 0.1% | 25.2% | 0.8053 |
@@ -26,3 +26,10 @@ Mismatches: extracted capacitance and t_rise (5 fF) of X against X_N; NED over o
 | [hp12t__adbuf_lvt_sec_1](hp12t__adbuf_lvt_sec_1.md) | X = A | 8.280 | 33.78 | 0.4% | 1.4% | 0.0264 |
 | [hp12t__adand2_lvt_sec_1](hp12t__adand2_lvt_sec_1.md) | X = A & B | 13.800 | 56.30 | 0.1% | 1.3% | 0.0459 |
 | [hp12t__adbuf_sec_2](hp12t__adbuf_sec_2.md) | X = A | 8.280 | 33.78 | 0.1% | 0.4% | 0.0168 |
+
+Entry and exit cells (static parts on VPWR): VPWR energy per output flip at 1 MHz (T = 1000 ns), rise / fall.
+
+| cell | what | width (µm) | area (µm²) | VPWR per flip, rise / fall (fJ) |
+|---|---|---|---|---|
+| [hp12t__s2d_1](hp12t__s2d_1.md) | entry: static A -> X = A, X_N = !A on PC | 6.900 | 28.15 | -0.8 / 12.4 |
+| [hp12t__d2s_1](hp12t__d2s_1.md) | exit: dual rail A/A_N -> static X = A (NOR latch) | 6.900 | 28.15 | 43.3 / 26.1 |

@@ -29,7 +29,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | figure | X | X_N | mismatch |
 |---|---|---|---|
-| extracted capacitance, sum of parasitic caps on the node (fF) | 1.7531 | 1.7523 | 0.1% |
+| extracted capacitance, sum of parasitic caps on the node (fF) | 1.7530 | 1.7523 | 0.0% |
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.2269 | 0.2244 | 1.1% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.4017 | 0.3990 | 0.7% |
 

@@ -29,7 +29,7 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 
 | figure | X | X_N | mismatch |
 |---|---|---|---|
-| extracted capacitance, sum of parasitic caps on the node (fF) | 2.3424 | 2.3484 | 0.3% |
+| extracted capacitance, sum of parasitic caps on the node (fF) | 2.3424 | 2.3485 | 0.3% |
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.0056 | 0.8898 | 11.5% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.2133 | 1.0679 | 12.0% |
 

@@ -81,7 +81,7 @@ CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(
 # the library-wide checks, the long ones and those others wait on first (make starts targets in
 # this order: at -j2 a long chain started last would run alone at the end)
 LIB_CHECKS := $(R)/block $(R)/sbox_block $(R)/sbox_sec_block $(CORNERS:%=$(R)/arc_%) $(PHASE_CORNERS:%=$(R)/phase_%) \
-   $(R)/faults $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/energy_sec $(R)/kit_sbox $(R)/sbox $(R)/sbox_routed \
+   $(R)/faults $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/energy_sec $(R)/kit_sbox $(R)/sbox_vs_kit $(R)/sbox $(R)/sbox_routed \
    $(R)/flip_energy $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
    $(R)/devcount $(R)/balance $(R)/pipeline $(R)/coverage $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/sta_%) $(R)/suite
 
@@ -124,6 +124,9 @@ $(R)/sbox_spice_%: $(R)/sbox_block tests/cases/present_sbox.txt
 	$(RUN) bench/sbox_spice.sh $*
 $(R)/kit_sbox: tests/cases/present_sbox.txt
 	$(RUN) bench/kit_sbox.sh
+# the S-box at 1 MHz, tt, every supply: at most 3x the kit S-box's energy per evaluation (issue 20)
+$(R)/sbox_vs_kit: $(R)/sbox_spice_tt $(R)/kit_sbox
+	$(RUN) tests/sbox_kit.sh
 # the same S-box from the leak-resistant _sec gates (issue 11): routed and signed off here; its
 # ngspice run (logic, energy, every input pair for the MI) is in make reports, for CI time
 $(B)/sbox/present_sbox_sec.v: block/sbox/present_sbox.v block/sbox/sec.sed
@@ -191,8 +194,8 @@ views: all
 
 # Copy the reports that `make check` wrote under build/reports into reports/ (the S-box's
 # pieces are assembled into one reports/sbox.md first, after its ngspice proof is rerun with
-# the 1 MHz energy and the frequency sweep that make check leaves out).
-REPORTS := signoff block sbox $(CORNERS:%=sta_%) $(PHASE_CORNERS:%=phase_%)
+# what make check leaves out: the frequency sweep, the 1 MHz energy at ss, the _sec S-box).
+REPORTS := signoff block sbox flip_energy $(CORNERS:%=sta_%) $(PHASE_CORNERS:%=phase_%)
 # Then the reported-only benches (energy per code and code pair, the kit beside it), the
 # datasheets, which read them and the committed views, and the frequency sweep and leakage.
 # The PC frequency sweep and the mutual information (issue 12) plot with matplotlib from a venv;

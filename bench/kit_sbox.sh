@@ -7,7 +7,8 @@
 # VDRV; outputs y3..y0 are loaded by 5 fF each. Inputs F (warm-up), 0, 1, ..., F: one per period,
 # so input k's period holds the transition from k-1 (0 from F). Energy per input = integral of the
 # VPWR (gate) supply power over that period; the drivers' VDRV energy is reported separately.
-# Usage: bench/kit_sbox.sh  -> build/reports/sbox_kit.md and one PASS/FAIL line
+# Usage: bench/kit_sbox.sh  -> build/reports/sbox_kit.md, sbox_kit.tsv (the means per evaluation,
+#        for tests/sbox_kit.sh) and one PASS/FAIL line
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 t0=$(date +%s.%N)
@@ -17,6 +18,7 @@ for t in yosys magic ngspice; do command -v $t >/dev/null || fail "tool $t not f
 kit=$KIT_HD
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 d=$top/build/bench/kit_sbox; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
+tsv=$top/build/reports/sbox_kit.tsv; rm -f $tsv   # no figure from an earlier run survives a failed one
 $top/bench/spiceinit.sh
 VDD=1.8 CL=5f TSTEP=${TSTEP:-1n}   # print step; 200p and 5n moved energies by <= 1.6 fJ
 
@@ -153,6 +155,10 @@ fj() { awk -v e=$1 'BEGIN{printf "%.4g", e*1e15}'; }
   echo "(B source into 1 pF) in the deck, sampled at period boundaries."
   for x in "${bad[@]}"; do echo; echo "FAIL: $x"; done
 } > $top/build/reports/sbox_kit.md
+# means per evaluation in fJ (wrong: outputs judged wrong at that T)
+mean() { col $1 | awk '{s += $1} END{printf "%.2f", s / NR * 1e15}'; }
+{ printf 'T_ns\tgate_fJ\tdrivers_fJ\twrong\n'
+  for T in 40 1000; do printf '%s\t%s\t%s\t%s\n' $T $(mean g$T) $(mean d$T) $(printf '%s\n' "${bad[@]}" | grep -c "^T=${T}n"); done; } > $tsv
 echo "run time ${run} s"
 [ ${#bad[@]} -eq 0 ] || fail "${#bad[@]} wrong outputs: ${bad[*]} (build/reports/sbox_kit.md)"
 echo "PASS kit_sbox: $(awk '/ cells$/{print $1}' stat.txt) kit cells, ${area} um^2, all 16 outputs correct at 40 and 1000 ns; mean gate energy ${gm40} fJ (T=40 ns), ${gm1k} fJ (T=1000 ns); gate+drivers $(awk -v a=$gm40 -v b=$dm40 'BEGIN{printf "%.4g", a+b}') / $(awk -v a=$gm1k -v b=$dm1k 'BEGIN{printf "%.4g", a+b}') fJ; NED ${gned40}/${gned1k}, NSD ${gnsd40}/${gnsd1k}"

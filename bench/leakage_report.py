@@ -79,8 +79,10 @@ for name in sorted(os.listdir(os.path.join(sw, 'kit'))):
 
 
 # the routed PRESENT S-box, plain and from _sec gates (bench/sbox_spice.sh with SBOX_FULL, tt,
-# T = 40 ns): the summed PC (and DC) current, one window a period from PC0's rise; s = the input
-# entering then, v = the one before, whose last two levels evaluate in the same window
+# T = 40 ns): the current of every supply summed (PC0..PC3, DC0..DC3 and VPWR, which feeds the
+# entry and exit cells' static parts: column 1) and VPWR's alone (column 3), one window a period
+# from PC0's rise; s = the input entering then, v = the one before, whose last two levels
+# evaluate in the same window
 for tag, label in (('sbox', 'PRESENT S-box (routed, hp12t)'), ('sbox_sec', 'PRESENT S-box (routed, hp12t _sec)')):
     sb = os.path.join(top, 'build', 'bench', tag + '_tt')
     if not os.path.exists(os.path.join(sb, 'sbox_mi.txt')):
@@ -89,8 +91,9 @@ for tag, label in (('sbox', 'PRESENT S-box (routed, hp12t)'), ('sbox_sec', 'PRES
     seq = [int(x) for x in open(os.path.join(sb, 'sbox_mi_seq.txt')).read().split()]
     starts = [j * T for j in range(2, len(seq))]
     pairs = [(seq[j - 1], seq[j]) for j in range(2, len(seq))]
-    m = means(windows(os.path.join(sb, 'sbox_mi.txt'), 1, starts, T), pairs, 16)
-    results[(label, 0, T)] = np.array([mi_samples(m, s) for s in SIGMAS])
+    for col, part in ((1, 'all supplies'), (3, 'VPWR alone')):
+        m = means(windows(os.path.join(sb, 'sbox_mi.txt'), col, starts, T), pairs, 16)
+        results[(label + ', ' + part, 0, T)] = np.array([mi_samples(m, s) for s in SIGMAS])
 
 
 def threshold(curve):
@@ -119,7 +122,7 @@ lines = ['# Information leakage: mutual information per sample under Gaussian no
          'paper\'s eq. 4; every ordered (v, s) occurs once; Pr[s], Pr[v] uniform. MI = H[S] - H[S|L] per sample, '
          'integrated over each Gaussian of the mixture by Gauss-Hermite quadrature (96 nodes); noise sigma from '
          '1e-9 A to 1e-3 A, %d values. Worst sample = the largest MI over the window. Noise threshold = the sigma '
-         'above which the worst sample carries less than %g bit. The routed PRESENT S-box (`bench/sbox_spice.sh` with SBOX_FULL, tt, T = 40 ns, every ordered pair of its 16 inputs), plain and from the `_sec` gates (with DC0..DC3), is the summed current of PC0..PC3 (and DC0..DC3) over one period from PC0\'s rise, listed under load 10.'
+         'above which the worst sample carries less than %g bit. The routed PRESENT S-box (`bench/sbox_spice.sh` with SBOX_FULL, tt, T = 40 ns, every ordered pair of its 16 inputs), plain and from the `_sec` gates (with DC0..DC3), is the current of every supply summed (PC0..PC3, DC0..DC3 and VPWR, the DC supply of its entry and exit cells\' static parts and of the wells), and in a row of its own VPWR\'s alone, over one period from PC0\'s rise, listed under its wiring.'
          % (NS, NS, len(SIGMAS), BOUND), '',
          '## Noise threshold (A) by PC / clock frequency', '']
 lines += ['| cell | load (fF) | ' + ' | '.join('%g MHz' % (1e-6 / T) for T in periods) + ' |',
@@ -158,12 +161,12 @@ lines += ['', '![MI vs noise](leakage.png)', '',
           'The curves (worst-sample MI vs sigma, 10 fF) are in `leakage.png`: one panel a cell, one line a frequency.', '']
 fig, axs = plt.subplots(1, len(cells), figsize=(3 * len(cells), 3.2), dpi=80, sharey=True)
 for ax, c in zip(np.atleast_1d(axs), cells):
-    for T in periods[::3] + ([periods[-1]] if (len(periods) - 1) % 3 else []):
-        r = results.get((c, main_load(c), T))
-        if r is not None:
-            ax.loglog(SIGMAS, np.maximum(r.max(axis=1), 1e-12), label='%g MHz' % (1e-6 / T))
+    mine = [T for T in periods if (c, main_load(c), T) in results]   # the S-box has 25 MHz only
+    for T in mine[::3] + ([mine[-1]] if (len(mine) - 1) % 3 else []):
+        r = results[(c, main_load(c), T)]
+        ax.loglog(SIGMAS, np.maximum(r.max(axis=1), 1e-12), label='%g MHz' % (1e-6 / T))
     ax.axhline(BOUND, color='k', lw=0.5, ls=':')
-    ax.set_title(c.replace('sky130_fd_sc_hd__', 'kit ').replace(' (routed, hp12t)', ''), fontsize=8)
+    ax.set_title(c.replace('sky130_fd_sc_hd__', 'kit ').replace(' (routed, hp12t)', '').replace(' (routed, hp12t _sec)', ' _sec'), fontsize=8)
     ax.set_xlabel('noise sigma (A)', fontsize=7); ax.set_ylim(1e-8, 3); ax.grid(True, lw=0.3)
     ax.tick_params(labelsize=6)
 np.atleast_1d(axs)[0].set_ylabel('worst-sample MI (bits)', fontsize=7)

@@ -13,13 +13,21 @@
 # (j+1)*T + T/4..T/2 and hold it until the next evaluation's PC1 rise. y is read at
 # (j+1)*T + 3T/4 and (j+2)*T + T/8, decided against VPWR/2 and required within 10% of a rail.
 # Sequence: warm-up 9, then 0..F, then stride 7 (0,7,E,...,9): 32 judged evaluations, each input
-# after two different predecessors. Energy per evaluation: sum over PCk of v*(-i) over one period
-# from PCk's own rise (so PC2, PC3 and the entry/L1 parts of PC0, PC1 are this input's; L4/L5 are
-# its predecessor's), first pass, at T = 40 ns, and with SBOX_FULL=1 (make reports) also at
-# 1000 ns and, at tt, over a sweep of T to find the fastest PC at which all 32 evaluations
-# pass (reported, not gated; left out of make check for its run time).
-# Writes build/reports/sbox_spice_<corner>.md (sbox_sec_spice_<corner>.md; with TABLEFILE:
-# build/bench/sbox_<corner>_table/sbox_spice.md). PASS/FAIL lines are named the same way.
+# after two different predecessors. y0..y3 each load 5 fF, as in bench/kit_sbox.sh.
+# Energy per evaluation, every supply (issue 20), over the 16 first-pass inputs:
+#   PC: per input, sum over PCk of v*(-i) over one period from PCk's own rise (so PC2, PC3 and
+#     the entry/L1 parts of PC0, PC1 are this input's; L4/L5 are its predecessor's);
+#   DC (the _sec S-box): DCk's pulse lies inside PCk's window, so the same windows;
+#   VPWR: a DC source, so the per-period mean over 16 periods from PC1's rise of period 2: they
+#     hold the exit flips of inputs 1..16 (PC1's rise of the period after the input) and the
+#     entry flips of inputs 3..18 (x changes mid-way through PC0's wait).
+# At T = 40 ns and, at tt, 1000 ns (tests/sbox_kit.sh gates the 1 MHz total against the
+# kit; 16 first-pass evaluations judged there too); with SBOX_FULL=1 (make reports) also 1000 ns
+# at ss and, at tt, a sweep of T to find the fastest PC at which all 32 evaluations pass
+# (reported, not gated; left out of make check for its run time).
+# Writes build/reports/sbox_spice_<corner>.md and .tsv, the energies per evaluation for
+# tests/sbox_kit.sh (sbox_sec_spice_<corner>.*; with TABLEFILE: build/bench/sbox_<corner>_table/
+# sbox_spice.*). PASS/FAIL lines are named the same way.
 # Usage: bench/sbox_spice.sh tt|ss [TABLEFILE]   (TABLEFILE: a truth table to judge against,
 # default tests/cases/present_sbox.txt; a damaged copy shows the check can fail)
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
@@ -27,13 +35,15 @@ set -u
 corner=${1:-}; table=$(realpath ${2:-tests/cases/present_sbox.txt})
 sb=${SBOX:-present_sbox}; tag=${sb#present_}; name=${tag}_spice_$corner   # sbox or sbox_sec
 kit_corner "$corner" tt ss
-case $corner in
-    tt) vpc=1.8; temp=25; sweep=${SBOX_FULL:+"20 10 5 2.5 1.25"} ;;
-    ss) vpc=1.6; temp=100; sweep="" ;;
+case $corner in   # slow: the 1 MHz run (tt always: tests/sbox_kit.sh gates it)
+    tt) vpc=1.8; temp=25; sweep=${SBOX_FULL:+"20 10 5 2.5 1.25"}; slow=1 ;;
+    ss) vpc=1.6; temp=100; sweep=""; slow=${SBOX_FULL:-} ;;
 esac
 t_start=$(date +%s)
 top=$PWD; blk=$top/build/block/$sb
 d=$top/build/bench/${tag}_$corner${2:+_table}; rm -rf $d; mkdir -p $d; cd $d
+rep=$top/build/reports/$name.md; [ -n "${2:-}" ] && rep=$d/sbox_spice.md   # another table: report beside it
+rm -f ${rep%.md}.tsv     # no figure from an earlier run survives a failed one
 [ -f $blk/$sb.gds ] && [ -f $blk/$sb.def ] || {
     echo "FAIL $name: no routed S-box $sb (make check routes it: tests/block.sh)"; exit 0; }
 cp $blk/$sb.gds $blk/$sb.def .     # a snapshot: the block may be rebuilt meanwhile
@@ -71,30 +81,37 @@ awk '/^C/ && $4 ~ /^0f?$/ {next} {print}' sbox.pex.spice > sbox.nz.spice
 ndev=$(grep -c '^X' sbox.pex.spice); ncap=$(grep -c '^C' sbox.nz.spice)
 
 # ---- the deck -----------------------------------------------------------------------------
-pwl() {   # pwl BIT: level of x bit across the sequence, changing at j*T - T/8 (edge T/100)
+# x edges T/100, at most 100 ps (bench/kit_sbox.sh's inputs): T/100 alone (10 ns at 1 MHz) cost
+# some 30 fJ (x rising) and 55 fJ (falling) of crowbar current in the entry cells' static inverters
+pwl() {   # pwl BIT: level of x bit across the sequence, changing at j*T - T/8
     local b=$1 s v p j
     p=$(( seq[0] >> b & 1 )); s="0 {$p*VPC}"
     for ((j = 1; j < n; j++)); do
         v=$(( seq[j] >> b & 1 ))
-        s+=" {$j*T-T/8} {$p*VPC} {$j*T-T/8+T/100} {$v*VPC}"; p=$v
+        s+=" {$j*T-T/8} {$p*VPC} {$j*T-T/8+min(T/100,1e-10)} {$v*VPC}"; p=$v
     done
     echo "$s"
 }
-meas_logic() {   # meas_logic TAG T_NS: y at two points of every evaluation
-    local tag=$1 T=$2 j b
-    for ((j = 1; j < n; j++)); do for b in 0 1 2 3; do
+meas_logic() {   # meas_logic TAG T_NS [NEVAL]: y at two points of evaluations 1..NEVAL (default all)
+    local tag=$1 T=$2 e=${3:-$((n - 1))} j b
+    for ((j = 1; j <= e; j++)); do for b in 0 1 2 3; do
         echo "meas tran ${tag}a_${j}_$b find v(y$b) at=$(awk -v j=$j -v T=$T 'BEGIN{print (j+1)*T + 3*T/4}')n"
         echo "meas tran ${tag}b_${j}_$b find v(y$b) at=$(awk -v j=$j -v T=$T 'BEGIN{print (j+2)*T + T/8}')n"
     done; done
 }
-meas_energy() {   # meas_energy TAG T_NS: first pass, one period from each PC's rise
+at() { awk -v T=$1 -v j=${3:-0} -v k=${4:-0} "BEGIN{print $2}"; }   # at T_NS EXPR [j k] -> ns
+meas_energy() {   # meas_energy TAG T_NS: first pass (header: the windows)
     local tag=$1 T=$2 j k
     for k in 0 1 2 3; do echo "let p$k = v(pc$k) * (-i(vpc$k))"; done
-    echo "let pv = v(vpwr) * (-i(vpwr))"
-    [ -n "$dcs" ] && echo "let pdc = $(for k in 0 1 2 3; do echo -n "v(dc$k) * (-i(vdc$k)) + "; done)0"
     for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do
-        echo "meas tran ${tag}_${j}_$k integ p$k from=$(awk -v j=$j -v k=$k -v T=$T 'BEGIN{print j*T + k*T/4}')n to=$(awk -v j=$j -v k=$k -v T=$T 'BEGIN{print (j+1)*T + k*T/4}')n"
+        echo "meas tran ${tag}_${j}_$k integ p$k from=$(at $T 'j*T + k*T/4' $j $k)n to=$(at $T '(j+1)*T + k*T/4' $j $k)n"
     done; done
+    for k in $dcs; do   # DCk over PCk's 16 windows
+        echo "let pd$k = v($k) * (-i(v$k))"
+        echo "meas tran ${tag}_$k integ pd$k from=$(at $T 'T + k*T/4' 0 ${k#DC})n to=$(at $T '17*T + k*T/4' 0 ${k#DC})n"
+    done
+    echo "let pv = v(vpwr) * (-i(vpwr))"
+    echo "meas tran ${tag}_vpwr integ pv from=$(at $T '2*T + T/4')n to=$(at $T '18*T + T/4')n"
 }
 run() {   # run T_NS NEVAL DIV RELTOL: transient through the read-out of evaluation NEVAL, tmax T/DIV
     # energy is a small difference of charge sent and recovered: at the default reltol 1e-3 the
@@ -116,6 +133,7 @@ for k in 0 1 2 3; do echo "VPC$k PC$k 0 PULSE(0 {VPC} {$k*T/4} {T/4} {T/4} {T/4}
 [ -n "$dcs" ] && for k in 0 1 2 3; do echo "VDC$k DC$k 0 PULSE(0 {VPC} {($k+3)*T/4+3*T/32} {T/32} {T/32} {T/16} {T})"; done
 echo "VPWR VPWR 0 {VPC}"
 echo "VGND VGND 0 0"
+for b in 0 1 2 3; do echo "Cy$b y$b 0 5f"; done
 for b in 0 1 2 3; do echo "Vx$b x$b 0 PWL($(pwl $b))"; done
 echo ".control"
 run 40 $((n - 1)) 200 1e-4
@@ -123,13 +141,10 @@ meas_logic L40_ 40
 meas_energy E40 40
 # latency, seen once: 0 -> 1 (y 0xC -> 0x5) sets y0; PC0 50% at j*T + T/8 with j = 2
 echo "meas tran lat_y0 when v(y0)=$half rise=1 td=$(awk 'BEGIN{print 2*40 + 40/8}')n"
-echo "meas tran EV40 integ pv from=40n to=680n"
-[ -n "$dcs" ] && echo "meas tran EDC40 integ pdc from=40n to=680n"
-if [ -n "${SBOX_FULL:-}" ]; then
-    run 1000 17 200 1e-5
+if [ -n "$slow" ]; then   # the first pass only: its 16 evaluations, read out by 18T + T/8
+    run 1000 16 200 1e-5
+    meas_logic L1000_ 1000 16
     meas_energy E1000 1000
-    echo "meas tran EV1000 integ pv from=1000n to=17000n"
-    [ -n "$dcs" ] && echo "meas tran EDC1000 integ pdc from=1000n to=17000n"
 fi
 for T in $sweep; do run $T $((n - 1)) 100 1e-3; meas_logic "S${T/./p}_" $T; done
 echo "quit"
@@ -138,8 +153,9 @@ echo ".end"
 } > sbox.cir
 t0=$(date +%s); ngspice -b sbox.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
 # SBOX_FULL at tt: a second session for bench/leakage_report.py, every ordered pair of inputs
-# (de Bruijn B(16,2) after the warm-up) at T = 40 ns, the summed PC0..PC3 current written at
-# every time step (sbox_mi.txt) with the input sequence (sbox_mi_seq.txt)
+# (de Bruijn B(16,2) after the warm-up) at T = 40 ns: the current of every supply summed
+# (PC0..PC3, DC0..DC3, VPWR) and VPWR's alone, written at every time step (sbox_mi.txt: t isum
+# t ivpwr), with the input sequence (sbox_mi_seq.txt)
 if [ -n "${SBOX_FULL:-}" ] && [ $corner = tt ]; then
     main_seq=("${seq[@]}")
     seq=(9 $(awk 'BEGIN{for (a = 0; a < 16; a++) {s = s a " "; for (b = a + 1; b < 16; b++) s = s a " " b " "} print s 0}'))
@@ -149,8 +165,9 @@ if [ -n "${SBOX_FULL:-}" ] && [ $corner = tt ]; then
       for b in 0 1 2 3; do echo "Vx$b x$b 0 PWL($(pwl $b))"; done
       echo ".control"
       run 40 $((n - 1)) 200 1e-4
-      echo "let isum = -(i(vpc0) + i(vpc1) + i(vpc2) + i(vpc3)$(for k in $dcs; do echo -n " + i(v$k)"; done))"
-      echo "wrdata sbox_mi.txt isum"
+      echo "let isum = -(i(vpc0) + i(vpc1) + i(vpc2) + i(vpc3)$(for k in $dcs; do echo -n " + i(v$k)"; done) + i(vpwr))"
+      echo "let ivpwr = -i(vpwr)"
+      echo "wrdata sbox_mi.txt isum ivpwr"
       echo "quit"; echo ".endc"; echo ".end"; } > sbox_mi.cir
     ngspice -b sbox_mi.cir > sbox_mi.log 2>&1
     seq=("${main_seq[@]}"); n=${#seq[@]}
@@ -161,10 +178,10 @@ while read -r k v; do M[$k]=$v; done < <(awk '{ i = index($0, "="); if (!i) next
     if (nm !~ /^[a-z0-9_]+$/) next; split(substr($0, i + 1), q, " "); print tolower(nm), q[1] }' ngspice.log)
 [ -n "${M[l40_a_1_0]:-}" ] || { echo "FAIL $name: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
 
-# ---- judge: judge TAG -> number of wrong evaluations; FAIL lines in $fails --------------------
+# ---- judge: judge TAG T_NS [NEVAL] -> number of wrong evaluations; FAIL lines in $fails ------
 judge() {
-    local tag=${1,,} j b x v pt seen ok bad=0 margin; fails=""
-    for ((j = 1; j < n; j++)); do
+    local tag=${1,,} tn=$2 e=${3:-$((n - 1))} j b x v pt seen ok bad=0 margin; fails=""
+    for ((j = 1; j <= e; j++)); do
         seen=""; ok=1; margin=""
         for pt in a b; do
             v=0
@@ -179,11 +196,12 @@ judge() {
         done
         [ $ok = 1 ] && continue
         bad=$((bad + 1))
-        [ $bad -le 5 ] && fails+="FAIL $name: input $(printf '0x%X after 0x%X: expected 0x%X' ${seq[j]} ${seq[j-1]} ${tbl[${seq[j]}]}), seen ${seen%/} (at 3T/4 / at T/8 of the next period)$margin"$'\n'
+        [ $bad -le 5 ] && fails+="FAIL $name: input $(printf '0x%X after 0x%X: expected 0x%X' ${seq[j]} ${seq[j-1]} ${tbl[${seq[j]}]}), seen ${seen%/} (at 3T/4 / at T/8 of the next period, T = $tn ns)$margin"$'\n'
     done
     echo $bad > bad.txt
 }
-judge L40_; bad40=$(cat bad.txt); fails40=$fails
+judge L40_ 40; bad40=$(cat bad.txt); fails40=$fails
+bad1k=0; fails1k=; [ -n "$slow" ] && { judge L1000_ 1000 16; bad1k=$(cat bad.txt); fails1k=$fails; }
 # energy statistics over the 16 first-pass inputs
 estats() {   # estats TAG -> "min max mean ned nsd" in fJ; per-input list in elist_TAG.txt
     local tag=${1,,} j k e vals=""
@@ -197,20 +215,28 @@ estats() {   # estats TAG -> "min max mean ned nsd" in fJ; per-input list in eli
         for(i=1;i<=NF;i++) q+=($i-m)^2; sd=sqrt(q/NF)
         printf "%.1f %.1f %.1f %.4f %.4f", mn*1e15, mx*1e15, m*1e15, (mx-mn)/mx, sd/m}'
 }
-read -r mn40 mx40 me40 ned40 nsd40 <<< "$(estats E40)"; el40=$(cat elist_e40.txt)
-[ -n "${SBOX_FULL:-}" ] && { read -r mn1k mx1k me1k ned1k nsd1k <<< "$(estats E1000)"; el1k=$(cat elist_e1000.txt); }
+read -r mn40 mx40 _ ned40 nsd40 <<< "$(estats E40)"; el40=$(cat elist_e40.txt)
+[ -n "$slow" ] && { read -r mn1k mx1k _ ned1k nsd1k <<< "$(estats E1000)"; el1k=$(cat elist_e1000.txt); }
+parts() {   # parts TAG -> "pc dc vpwr total": mean fJ per evaluation over the 16 first-pass inputs
+    local tag=${1,,} j k pc=0 dc=0
+    for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do pc="$pc + ${M[${tag}_${j}_$k]:-nan}"; done; done
+    for k in $dcs; do dc="$dc + ${M[${tag}_${k,,}]:-nan}"; done
+    awk "BEGIN{pc = ($pc) / 16e-15; dc = ($dc) / 16e-15; v = ${M[${tag}_vpwr]:-nan} / 16e-15
+        printf \"%.1f %.1f %.1f %.1f\", pc, dc, v, pc + dc + v}"
+}
+read -r pc40 dc40 v40 tot40 <<< "$(parts E40)"
+[ -n "$slow" ] && read -r pc1k dc1k v1k tot1k <<< "$(parts E1000)"
 lat=$(awk -v t=${M[lat_y0]:-nan} 'BEGIN{printf "%.2f", (t*1e9 - 2*40 - 40/8)}')
 # frequency sweep (tt)
 fmax=40; sweeptxt=""; stop=0
 for T in $sweep; do      # fastest T of an unbroken run of passes from 40 ns down
-    judge "S${T/./p}_"; b=$(cat bad.txt); sweeptxt+="T = $T ns: $b of 32 wrong; "
+    judge "S${T/./p}_" $T; b=$(cat bad.txt); sweeptxt+="T = $T ns: $b of 32 wrong; "
     if [ $b = 0 ] && [ $stop = 0 ]; then fmax=$T; else stop=1; fi
 done
 [ $bad40 = 0 ] || fmax="-"
 
 # ---- report -------------------------------------------------------------------------------
-mkdir -p $top/build/reports; rep=$top/build/reports/$name.md
-[ -n "${2:-}" ] && rep=$d/sbox_spice.md      # a run against another table leaves the report alone
+mkdir -p $top/build/reports
 total=$(( $(date +%s) - t_start ))
 {
 echo "# PRESENT S-box$([ -n "$dcs" ] && echo " from the leak-resistant _sec gates") on the routed layout, ngspice, corner $corner ($vpc V, $temp C)"
@@ -223,22 +249,28 @@ echo "Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 $lat
 echo "i.e. in PC1's rise of the next period."
 [ -n "$sweep" ] && echo "Frequency sweep (same session): ${sweeptxt}fastest passing T = $fmax ns."
 echo
-echo "Energy per evaluation, PC0..PC3 together, one period from each PC's own rise (entry..L3 of the input,"
-echo "L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9):"
+echo "Energy per evaluation, inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9), every"
+echo "supply: PC0..PC3 per input, one period from each PC's own rise (entry..L3 of the input, L4/L5 of its"
+echo "predecessor)${dcs:+; DC0..DC3 in the same windows as their PC}; VPWR (DC supply of the entry and exit"
+echo "cells' static parts and of the wells) over 16 periods from PC1's rise of period 2, which hold the"
+echo "exit flips of these 16 inputs, divided by 16. Total = the sum of the means. y0..y3 load 5 fF each."
+echo "${slow:+At 1 MHz the same 16 evaluations are judged: $((16 - bad1k)) of 16 right.}"
 echo
-# per-period means of the VPWR (and DC0..DC3) sources over the 16 first-pass periods
-pm() { awk -v e=${M[$1]:-nan} 'BEGIN{printf "%.1f", e/16*1e15}'; }
-echo "| T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |${dcs:+ DC0..DC3 (fJ per period, mean) |}"
-echo "|---|---|---|---|---|---|---|${dcs:+---|}"
-echo "| 40 ns | $mn40 | $mx40 | $me40 | $ned40 | $nsd40 | $(pm ev40) |${dcs:+ $(pm edc40) |}"
-[ -n "${SBOX_FULL:-}" ] && echo "| 1000 ns (1 MHz) | $mn1k | $mx1k | $me1k | $ned1k | $nsd1k | $(pm ev1000) |${dcs:+ $(pm edc1000) |}"
+echo "| T | PC min (fJ) | PC max (fJ) | PC mean (fJ) | PC NED | PC NSD |${dcs:+ DC mean (fJ) |} VPWR mean (fJ) | total mean (fJ) |"
+echo "|---|---|---|---|---|---|${dcs:+---|}---|---|"
+echo "| 40 ns | $mn40 | $mx40 | $pc40 | $ned40 | $nsd40 |${dcs:+ $dc40 |} $v40 | $tot40 |"
+[ -n "$slow" ] && echo "| 1000 ns (1 MHz) | $mn1k | $mx1k | $pc1k | $ned1k | $nsd1k |${dcs:+ $dc1k |} $v1k | $tot1k |"
 echo
-echo "Per input 0..F (fJ), T = 40 ns: $el40"
-[ -n "${SBOX_FULL:-}" ] && echo && echo "Per input 0..F (fJ), T = 1000 ns: $el1k"
+echo "PC per input 0..F (fJ), T = 40 ns: $el40"
+[ -n "$slow" ] && echo && echo "PC per input 0..F (fJ), T = 1000 ns: $el1k"
 } > $rep
-printf '%s' "$fails40"
-if [ $bad40 = 0 ]; then
-    echo "PASS $name: 32 evaluations (16 inputs, two orders) match ${table#$top/}, T = 40 ns, $vpc V, $temp C, outputs within 10% of a rail; E/eval mean $me40 fJ (NED $ned40) at 40 ns${SBOX_FULL:+, $me1k fJ (NED $ned1k) at 1 MHz}$([ -n "$sweep" ] && echo "; fastest passing T = $fmax ns"); ngspice $secs s, total $total s"
+# the energies per evaluation for tests/sbox_kit.sh (wrong: evaluations judged wrong at that T)
+{ printf 'T_ns\tpc_fJ\tdc_fJ\tvpwr_fJ\ttotal_fJ\twrong\n'; printf '40\t%s\t%s\t%s\t%s\t%s\n' $pc40 $dc40 $v40 $tot40 $bad40
+  [ -n "$slow" ] && printf '1000\t%s\t%s\t%s\t%s\t%s\n' $pc1k $dc1k $v1k $tot1k $bad1k; } > ${rep%.md}.tsv
+printf '%s' "$fails40$fails1k"
+figs="E/eval (mean, PC${dcs:+ + DC} + VPWR) $tot40 fJ (PC NED $ned40) at 40 ns${slow:+, $tot1k fJ (PC NED $ned1k) at 1 MHz}"
+if [ $bad40 = 0 ] && [ $bad1k = 0 ]; then
+    echo "PASS $name: 32 evaluations (16 inputs, two orders) match ${table#$top/}, T = 40 ns${slow:+ (and the first 16 at 1 MHz)}, $vpc V, $temp C, outputs within 10% of a rail; $figs$([ -n "$sweep" ] && echo "; fastest passing T = $fmax ns"); ngspice $secs s, total $total s"
 else
-    echo "FAIL $name: $bad40 of 32 evaluations wrong at T = 40 ns (${d#$top/}/ngspice.log); ngspice $secs s, total $total s"
+    echo "FAIL $name: $bad40 of 32 evaluations wrong at T = 40 ns${slow:+, $bad1k of 16 at 1 MHz} (${d#$top/}/ngspice.log); ngspice $secs s, total $total s"
 fi

@@ -43,6 +43,7 @@ for r; do
         sbox) each $r sbox_levels present_sbox; printf '%s\tsbox_model\n' $r ;;
         sbox_routed) printf '%s\tsbox_routed_model\n' $r ;;
         sbox_spice_*|kit_sbox) printf '%s\t%s\n' $r $n ;;
+        sbox_vs_kit) each $r sbox_vs_kit present_sbox ;;
         suite) each $r suite $(awk '/^# planted:/ {print $3}' tests/suite_faults.sh) ;;
         badinput) each $r badinput $(awk '/^# entry:/ {print $3}' tests/badinput.sh) ;;
         *) printf '%s\t%s\n' $r "$n (tests/expected.sh knows no verdicts of this check)" ;;

@@ -14,6 +14,8 @@
 # planted: cdl_damaged           tests/cdl.sh on a copy of views/hp12t.cdl with a device removed
 # planted: flip_limit_past       bench/flip_energy.sh's gate on a table with an exit flip at 51 fJ (limit 50)
 # planted: flip_limit_inside     and the same table at 49 fJ: it passes
+# planted: sbox_kit_past         tests/sbox_kit.sh on made-up tables: the S-box at 3.03x the kit's (limit 3x)
+# planted: sbox_kit_inside       and at 2.97x: it passes
 # planted: release_refused       make release's rule while the unmet list holds a row
 # planted: release_packed        and with an empty list: the pack holds every view, GDS, datasheet
 top=$PWD; d=$top/build/suite; rm -rf $d; mkdir -p $d
@@ -63,6 +65,12 @@ flip() { printf 'cell\tT_ns\tkind\tvpwr_fJ\n'; for T in 40 1000 10000; do for k 
 flip 51 > $d/flip_past.tsv; flip 49 > $d/flip_inside.tsv
 judge flip_limit_past '^FAIL flip_energy hp12t__d2s_1: rise 51 fJ > 50 at T = 1000 ns;$' "$(FLIP_TSV=$d/flip_past.tsv bench/flip_energy.sh)"
 judge flip_limit_inside '^PASS flip_energy hp12t__d2s_1: every flip <= 50 fJ .* rise 49 fJ at T = 1000 ns' "$(FLIP_TSV=$d/flip_inside.tsv bench/flip_energy.sh)"
+
+sbox() { printf 'T_ns\tpc_fJ\tdc_fJ\tvpwr_fJ\ttotal_fJ\twrong\n40\t300\t0\t50\t350\t0\n1000\t%s\t0\t60\t%s\t0\n' $(($1 - 60)) $1; }
+sbox 303 > $d/sbox_past.tsv; sbox 297 > $d/sbox_inside.tsv
+printf 'T_ns\tgate_fJ\tdrivers_fJ\twrong\n40\t150\t20\t0\n1000\t100\t20\t0\n' > $d/kit.tsv
+judge sbox_kit_past '^FAIL sbox_vs_kit present_sbox: 303 fJ .* 100 fJ .*ratio 3.03 > 3$' "$(tests/sbox_kit.sh $d/sbox_past.tsv $d/kit.tsv)"
+judge sbox_kit_inside '^PASS sbox_vs_kit present_sbox: 297 fJ .* 100 fJ .*ratio 2.97 <= 3$' "$(tests/sbox_kit.sh $d/sbox_inside.tsv $d/kit.tsv)"
 
 printf 'x | y | z | w | v\n' > $d/one_row.txt; : > $d/empty.txt
 out=$(tests/release.sh 9.9 $d/one_row.txt pack 2>&1; echo "exit $?")

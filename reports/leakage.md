@@ -2,14 +2,16 @@
 
 Made by `make reports` (`bench/sweep.sh` traces, then `bench/leakage_report.py`, MI by `bench/mi.py`, checked on a known answer by `tests/mi_known.py` in `make check`).
 
-Supply current: 2N-2N2P gates, the current the gate draws from its own PC (extracted netlist, real adbuf drivers, equal loads on X and X_N); kit cells, the gate's DC supply (kit inv_1 drivers). One window per evaluated cycle (2N-2N2P: from the start of PC's ramp-up; kit: from the input change), 400 samples a window, each the mean current over its 1/400 of the window (the charge in it over its width, as an acquisition at that rate with an ideal anti-alias filter records it). s = the input code of the cycle, v = the code before it, known to the adversary as in the paper's eq. 4; every ordered (v, s) occurs once; Pr[s], Pr[v] uniform. MI = H[S] - H[S|L] per sample, integrated over each Gaussian of the mixture by Gauss-Hermite quadrature (96 nodes); noise sigma from 1e-9 A to 1e-3 A, 25 values. Worst sample = the largest MI over the window. Noise threshold = the sigma above which the worst sample carries less than 0.01 bit. The routed PRESENT S-box (`bench/sbox_spice.sh` with SBOX_FULL, tt, T = 40 ns, every ordered pair of its 16 inputs), plain and from the `_sec` gates (with DC0..DC3), is the summed current of PC0..PC3 (and DC0..DC3) over one period from PC0's rise, listed under load 10.
+Supply current: 2N-2N2P gates, the current the gate draws from its own PC (extracted netlist, real adbuf drivers, equal loads on X and X_N); kit cells, the gate's DC supply (kit inv_1 drivers). One window per evaluated cycle (2N-2N2P: from the start of PC's ramp-up; kit: from the input change), 400 samples a window, each the mean current over its 1/400 of the window (the charge in it over its width, as an acquisition at that rate with an ideal anti-alias filter records it). s = the input code of the cycle, v = the code before it, known to the adversary as in the paper's eq. 4; every ordered (v, s) occurs once; Pr[s], Pr[v] uniform. MI = H[S] - H[S|L] per sample, integrated over each Gaussian of the mixture by Gauss-Hermite quadrature (96 nodes); noise sigma from 1e-9 A to 1e-3 A, 25 values. Worst sample = the largest MI over the window. Noise threshold = the sigma above which the worst sample carries less than 0.01 bit. The routed PRESENT S-box (`bench/sbox_spice.sh` with SBOX_FULL, tt, T = 40 ns, every ordered pair of its 16 inputs), plain and from the `_sec` gates (with DC0..DC3), is the current of every supply summed (PC0..PC3, DC0..DC3 and VPWR, the DC supply of its entry and exit cells' static parts and of the wells), and in a row of its own VPWR's alone, over one period from PC0's rise, listed under its wiring.
 
 ## Noise threshold (A) by PC / clock frequency
 
 | cell | load (fF) | 100 MHz | 45.4545 MHz | 25 MHz | 21.7391 MHz | 10 MHz | 4.65116 MHz | 2.15517 MHz | 1 MHz | 0.465116 MHz | 0.215517 MHz | 0.1 MHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| PRESENT S-box (routed, hp12t _sec) | its wiring |  |  | 0.00021 |  |  |  |  |  |  |  |  |
-| PRESENT S-box (routed, hp12t) | its wiring |  |  | 0.00012 |  |  |  |  |  |  |  |  |
+| PRESENT S-box (routed, hp12t _sec), VPWR alone | its wiring |  |  | 0.00052 |  |  |  |  |  |  |  |  |
+| PRESENT S-box (routed, hp12t _sec), all supplies | its wiring |  |  | 0.00073 |  |  |  |  |  |  |  |  |
+| PRESENT S-box (routed, hp12t), VPWR alone | its wiring |  |  | 0.00041 |  |  |  |  |  |  |  |  |
+| PRESENT S-box (routed, hp12t), all supplies | its wiring |  |  | 0.0006 |  |  |  |  |  |  |  |  |
 | hp12t__adand2_1 | 5 | 6.8e-05 | 3.8e-05 |  | 2.1e-05 | 1.1e-05 | 5.5e-06 | 2.7e-06 | 1.3e-06 | 6e-07 | 2.4e-07 | 1.2e-07 |
 | hp12t__adand2_1 | 10 | 8.9e-05 | 5.1e-05 |  | 2.9e-05 | 1.6e-05 | 8.2e-06 | 4e-06 | 1.8e-06 | 8.9e-07 | 4.2e-07 | 1.7e-07 |
 | hp12t__adand2_sec_1 | 5 | 7.5e-06 | 3e-06 |  | 1.3e-06 | 9.7e-07 | 9.2e-07 | 8.6e-07 | 2.9e-07 | 1.9e-07 | 8.2e-08 | 2.5e-08 |
@@ -31,8 +33,10 @@ The input entropy H[S] is 1 bit for adbuf (2 codes) and 2 bits for the 2-input c
 
 | cell | f (MHz) | worst MI (bits) | at (ns into the window) | worst MI at 1e-9 A | at 1e-4 A |
 |---|---|---|---|---|---|
-| PRESENT S-box (routed, hp12t _sec) | 25 | 3.2383 | 35.3 | 4.0000 | 4.45e-02 |
-| PRESENT S-box (routed, hp12t) | 25 | 3.1544 | 5 | 4.0000 | 1.54e-02 |
+| PRESENT S-box (routed, hp12t _sec), VPWR alone | 25 | 3.5675 | 35 | 4.0000 | 2.23e-01 |
+| PRESENT S-box (routed, hp12t _sec), all supplies | 25 | 3.6119 | 35 | 4.0000 | 3.79e-01 |
+| PRESENT S-box (routed, hp12t), VPWR alone | 25 | 3.5497 | 16.5 | 4.0000 | 1.49e-01 |
+| PRESENT S-box (routed, hp12t), all supplies | 25 | 3.6747 | 16.5 | 4.0000 | 2.84e-01 |
 | hp12t__adand2_1 | 100 | 0.9761 | 1.98 | 2.0000 | 7.98e-03 |
 | hp12t__adand2_1 | 45.4545 | 0.9051 | 3.85 | 2.0000 | 2.63e-03 |
 | hp12t__adand2_1 | 21.7391 | 0.8559 | 7.36 | 2.0000 | 8.73e-04 |
@@ -110,7 +114,7 @@ The curves (worst-sample MI vs sigma, 10 fF) are in `leakage.png`: one panel a c
 
 ## An attacker's view: CPA of a 2-bit key addition feeding an AND (issue 11, item 3; reported, not gated)
 
-Made by `bench/cpa.sh` on 2026-12-16 17:53 UTC (repo at 6c51414); the CPA: `bench/cpa.py`, 100 experiments per case, up to 1000000 traces each, seed 1 (experiment e of a case uses `numpy.random.default_rng([1, build, T_ns, sigma index, e])`; build index plain 0, sec 1, kit 2). ngspice sessions (one core each, JOBS at once): plain 1 MHz 61.5 s, plain 25 MHz 102.5 s, sec 1 MHz 93.3 s, sec 25 MHz 253.9 s, kit 1 MHz 25.1 s, kit 25 MHz 45.2 s. Run time: simulation and extraction 257 s, CPA 250 s.
+Made by `bench/cpa.sh` on 2026-12-17 05:07 UTC (repo at 8bc8f02); the CPA: `bench/cpa.py`, 100 experiments per case, up to 1000000 traces each, seed 1 (experiment e of a case uses `numpy.random.default_rng([1, build, T_ns, sigma index, e])`; build index plain 0, sec 1, kit 2). ngspice sessions (one core each, JOBS at once): plain 1 MHz 40.0 s, plain 25 MHz 76.4 s, sec 1 MHz 66.4 s, sec 25 MHz 168.9 s, kit 1 MHz 16.0 s, kit 25 MHz 28.3 s. Run time: simulation and extraction 248 s, CPA 152 s.
 
 Circuit: y = (p0^k0) & (p1^k1), tt, 25 C, at 1 MHz and 25 MHz (T = 1000 and 40 ns), 5 fF on every gate output (each rail of the 2N-2N2P gates):
 

@@ -1,6 +1,6 @@
 # PRESENT S-box in hp12t: netlist, block, proof, energy
 
-Assembled by `tests/sbox_report.sh` (`make reports`) from the reports `make check` wrote on 2026-12-16.
+Assembled by `tests/sbox_report.sh` (`make reports`) from the reports `make check` wrote on 2026-12-17.
 Netlist `block/sbox/present_sbox.v`, truth table `tests/cases/present_sbox.txt`.
 
 ```
@@ -23,20 +23,20 @@ PASS sbox_model: the netlist on the cells' Verilog models gives tests/cases/pres
 
 ## Block present_sbox: OpenROAD flow and merged sign-off
 
-Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on 2026-12-16,
+Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on 2026-12-17,
 8 cores. Netlist `block/sbox/present_sbox.v`, flow `block/run.tcl` at UTIL = 70%, PC period 40 ns.
 
 | figure | value |
 |---|---|
 | cells (netlist + taps, fillers not counted) | 77 |
-| fillers and decaps placed by the flow | 86 |
+| fillers and decaps placed by the flow | 87 |
 | row utilisation | 73.1% |
 | core area | 2432.333 um² |
-| routed wire length | 3470 um |
+| routed wire length | 3071 um |
 | detailed-route violations | 0 |
 | antenna violations | 0 |
-| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 12.058 ns / 8.869 ns |
-| PC0..PC3 (and DC0..DC3) load, pins + extracted wire (pF) | PC0 0.1738 PC1 0.1982 PC2 0.1538 PC3 0.2217  |
+| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 12.096 ns / 8.880 ns |
+| PC0..PC3 (and DC0..DC3) load, pins + extracted wire (pF) | PC0 0.1742 PC1 0.1994 PC2 0.1612 PC3 0.2154  |
 
 ```
 PASS block_drc_magic present_sbox: 0 errors
@@ -46,64 +46,72 @@ PASS block_lvs present_sbox: top and 8 cell classes match uniquely
 
 | step | s |
 |---|---|
-| openroad floorplan | 0.1 |
+| openroad floorplan | 0.0 |
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
-| openroad place | 0.1 |
-| openroad route | 116.8 |
-| openroad sta | 0.1 |
+| openroad place | 0.0 |
+| openroad route | 26.0 |
+| openroad sta | 0.0 |
 | openroad write | 0.0 |
-| merge (KLayout) | 4.7 |
-| DRC, Magic and KLayout | 14.7 |
-| extraction and LVS | 28.7 |
-| total | 165.8 |
+| merge (KLayout) | 1.7 |
+| DRC, Magic and KLayout | 4.7 |
+| extraction and LVS | 11.5 |
+| total | 44.0 |
 
 ## PRESENT S-box on the routed layout, ngspice, corner tt (1.8 V, 25 C)
 
 Made by `bench/sbox_spice.sh tt` on Magic's flat extraction of
-build/block/present_sbox/present_sbox.gds (578 devices, 3452 capacitors, C only: no wire R).
-ngspice session 396 s, whole script 994 s. Logic at T = 40 ns: 32 of 32 evaluations right
+build/block/present_sbox/present_sbox.gds (582 devices, 3070 capacitors, C only: no wire R).
+ngspice session 212 s, whole script 577 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
-Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.68 ns after it at T = 40 ns,
+Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.66 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
-Frequency sweep (same session): T = 20 ns: 0 of 32 wrong; T = 10 ns: 0 of 32 wrong; T = 5 ns: 0 of 32 wrong; T = 2.5 ns: 0 of 32 wrong; T = 1.25 ns: 30 of 32 wrong; fastest passing T = 2.5 ns.
+Frequency sweep (same session): T = 20 ns: 0 of 32 wrong; T = 10 ns: 0 of 32 wrong; T = 5 ns: 0 of 32 wrong; T = 2.5 ns: 24 of 32 wrong; T = 1.25 ns: 30 of 32 wrong; fastest passing T = 5 ns.
 
-Energy per evaluation, PC0..PC3 together, one period from each PC's own rise (entry..L3 of the input,
-L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9):
+Energy per evaluation, inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9), every
+supply: PC0..PC3 per input, one period from each PC's own rise (entry..L3 of the input, L4/L5 of its
+predecessor); VPWR (DC supply of the entry and exit
+cells' static parts and of the wells) over 16 periods from PC1's rise of period 2, which hold the
+exit flips of these 16 inputs, divided by 16. Total = the sum of the means. y0..y3 load 5 fF each.
+At 1 MHz the same 16 evaluations are judged: 16 of 16 right.
 
-| T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |
-|---|---|---|---|---|---|---|
-| 40 ns | 265.0 | 477.9 | 333.5 | 0.4455 | 0.1908 | 166.4 |
-| 1000 ns (1 MHz) | 175.3 | 291.2 | 213.2 | 0.3981 | 0.1592 | 3428.4 |
+| T | PC min (fJ) | PC max (fJ) | PC mean (fJ) | PC NED | PC NSD | VPWR mean (fJ) | total mean (fJ) |
+|---|---|---|---|---|---|---|---|
+| 40 ns | 217.1 | 390.3 | 292.9 | 0.4436 | 0.1737 | 99.8 | 392.7 |
+| 1000 ns (1 MHz) | 149.3 | 303.1 | 211.6 | 0.5074 | 0.2045 | 114.5 | 326.0 |
 
-Per input 0..F (fJ), T = 40 ns: 429.2 316.9 295.6 301.6 421.8 265.0 292.5 296.0 477.9 329.4 300.4 286.5 429.3 300.9 289.3 303.0 
+PC per input 0..F (fJ), T = 40 ns: 371.4 248.4 307.5 276.5 390.3 217.1 303.2 261.7 366.4 264.6 285.1 245.6 351.5 226.2 286.9 284.3 
 
-Per input 0..F (fJ), T = 1000 ns: 273.1 206.6 196.7 199.0 252.8 175.3 191.5 189.9 291.2 214.5 184.7 191.6 257.2 193.4 190.6 202.9 
+PC per input 0..F (fJ), T = 1000 ns: 303.1 168.3 242.8 196.5 277.2 150.3 229.2 180.1 243.0 174.4 216.4 179.8 250.3 149.3 225.6 198.7 
 
 ## PRESENT S-box on the routed layout, ngspice, corner ss (1.6 V, 100 C)
 
 Made by `bench/sbox_spice.sh ss` on Magic's flat extraction of
-build/block/present_sbox/present_sbox.gds (578 devices, 3452 capacitors, C only: no wire R).
-ngspice session 242 s, whole script 293 s. Logic at T = 40 ns: 32 of 32 evaluations right
+build/block/present_sbox/present_sbox.gds (582 devices, 3070 capacitors, C only: no wire R).
+ngspice session 94 s, whole script 107 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
-Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 52.16 ns after it at T = 40 ns,
+Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 52.26 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
 
-Energy per evaluation, PC0..PC3 together, one period from each PC's own rise (entry..L3 of the input,
-L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9):
+Energy per evaluation, inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9), every
+supply: PC0..PC3 per input, one period from each PC's own rise (entry..L3 of the input, L4/L5 of its
+predecessor); VPWR (DC supply of the entry and exit
+cells' static parts and of the wells) over 16 periods from PC1's rise of period 2, which hold the
+exit flips of these 16 inputs, divided by 16. Total = the sum of the means. y0..y3 load 5 fF each.
+At 1 MHz the same 16 evaluations are judged: 16 of 16 right.
 
-| T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) |
-|---|---|---|---|---|---|---|
-| 40 ns | 250.9 | 434.6 | 311.3 | 0.4227 | 0.1860 | 130.1 |
-| 1000 ns (1 MHz) | 183.9 | 277.1 | 214.8 | 0.3364 | 0.1342 | 2349.3 |
+| T | PC min (fJ) | PC max (fJ) | PC mean (fJ) | PC NED | PC NSD | VPWR mean (fJ) | total mean (fJ) |
+|---|---|---|---|---|---|---|---|
+| 40 ns | 209.5 | 381.5 | 275.9 | 0.4509 | 0.1774 | 81.0 | 356.8 |
+| 1000 ns (1 MHz) | 164.3 | 268.8 | 205.3 | 0.3887 | 0.1347 | 92.7 | 298.0 |
 
-Per input 0..F (fJ), T = 40 ns: 405.5 296.0 280.0 282.9 389.0 250.9 276.0 273.8 434.6 313.1 280.9 267.2 403.9 279.7 271.3 276.8 
+PC per input 0..F (fJ), T = 40 ns: 381.5 236.2 281.0 268.3 360.9 209.5 277.7 247.8 338.6 251.0 261.4 233.8 324.8 213.9 263.0 264.5 
 
-Per input 0..F (fJ), T = 1000 ns: 262.7 206.1 201.3 199.5 250.7 183.9 195.4 194.4 277.1 216.7 192.1 198.3 260.2 195.6 198.8 204.0 
+PC per input 0..F (fJ), T = 1000 ns: 268.8 182.2 211.9 205.1 252.1 170.1 204.4 190.4 234.0 184.8 193.8 188.9 230.1 164.3 199.7 204.0 
 
 ## PRESENT S-box in sky130_fd_sc_hd (kit reference), tt, 25 C, 1.8 V DC
 
-Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 80.0 s).
+Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 25.6 s).
 Yosys `synth -flatten; abc -liberty sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*` (the low-power-flow cells left out) from the table in
 `tests/cases/present_sbox.txt`; kit cells Magic-extracted from the kit GDS with parasitic C
 (`ext2spice cthresh 0`), for measurement only. Inputs x3..x0 from ideal PWL sources (100 ps edges)
@@ -162,6 +170,19 @@ four driver inputs rise and push charge through the pfets' gate overlap into the
 drivers' NED can exceed 1; it is shown only for completeness. Energies come from ideal integrators
 (B source into 1 pF) in the deck, sampled at period boundaries.
 
+## Beside the kit at 1 MHz (issue 20)
+
+Energy per evaluation at T = 1000 ns, tt, mean over inputs 0..F (fJ): the hp12t S-box from every supply
+(the tables above), the kit S-box from its cells' VPWR; neither counts what drives its inputs
+(ideal sources here, the kit's input inverters on their own supply), both load each output by 5 fF.
+Gated in `make check` (`tests/sbox_kit.sh`: hp12t <= 3 x kit).
+
+| hp12t PC | hp12t VPWR | hp12t total | kit | ratio | kit with its input drivers | ratio |
+|---|---|---|---|---|---|---|
+| 211.6 | 114.5 | 326.0 | 147.57 | 2.21 | 194.63 | 1.67 |
+
+    PASS sbox_vs_kit present_sbox: 326.0 fJ per evaluation at 1 MHz, tt, every supply (PC 211.6 + VPWR 114.5) against the kit's 147.57 fJ (its cells' VPWR; input drivers not counted): ratio 2.21 <= 3
+
 ## The same S-box from the leak-resistant _sec gates
 
 `build/sbox/present_sbox_sec.v`, made from `block/sbox/present_sbox.v` by `block/sbox/sec.sed`: every 2N-2N2P
@@ -169,7 +190,7 @@ gate on PC_k replaced by its `_sec` variant with DC_k (entry and exit cells as t
 
 ### Block present_sbox_sec: OpenROAD flow and merged sign-off
 
-Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on 2026-12-16,
+Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on 2026-12-17,
 8 cores. Netlist `build/sbox/present_sbox_sec.v`, flow `block/run.tcl` at UTIL = 70%, PC period 40 ns.
 
 | figure | value |
@@ -178,11 +199,11 @@ Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on
 | fillers and decaps placed by the flow | 111 |
 | row utilisation | 73.2% |
 | core area | 3772.368 um² |
-| routed wire length | 4345 um |
+| routed wire length | 4524 um |
 | detailed-route violations | 0 |
 | antenna violations | 0 |
-| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 12.013 ns / 8.924 ns |
-| PC0..PC3 (and DC0..DC3) load, pins + extracted wire (pF) | PC0 0.1947 PC1 0.2327 PC2 0.1595 PC3 0.2579 DC0 0.0382 DC1 0.0683 DC2 0.0426 DC3 0.0689  |
+| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 12.017 ns / 8.923 ns |
+| PC0..PC3 (and DC0..DC3) load, pins + extracted wire (pF) | PC0 0.1856 PC1 0.2322 PC2 0.1579 PC3 0.2578 DC0 0.0411 DC1 0.0609 DC2 0.0434 DC3 0.0690  |
 
 ```
 PASS block_drc_magic present_sbox_sec: 0 errors
@@ -192,36 +213,40 @@ PASS block_lvs present_sbox_sec: top and 8 cell classes match uniquely
 
 | step | s |
 |---|---|
-| openroad floorplan | 0.1 |
+| openroad floorplan | 0.0 |
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
-| openroad place | 0.1 |
-| openroad route | 178.8 |
+| openroad place | 0.0 |
+| openroad route | 82.6 |
 | openroad sta | 0.1 |
 | openroad write | 0.0 |
-| merge (KLayout) | 2.8 |
-| DRC, Magic and KLayout | 13.4 |
-| extraction and LVS | 27.6 |
-| total | 223.3 |
+| merge (KLayout) | 2.0 |
+| DRC, Magic and KLayout | 6.7 |
+| extraction and LVS | 16.6 |
+| total | 108.3 |
 
 ### PRESENT S-box from the leak-resistant _sec gates on the routed layout, ngspice, corner tt (1.8 V, 25 C)
 
-Made by `bench/sbox_spice.sh tt` on Magic's flat extraction of
-build/block/present_sbox_sec/present_sbox_sec.gds (884 devices, 4792 capacitors, C only: no wire R).
-ngspice session 783 s, whole script 1954 s. Logic at T = 40 ns: 32 of 32 evaluations right
+Made by `SBOX=present_sbox_sec bench/sbox_spice.sh tt` on Magic's flat extraction of
+build/block/present_sbox_sec/present_sbox_sec.gds (900 devices, 5166 capacitors, C only: no wire R).
+ngspice session 566 s, whole script 1373 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
-Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.92 ns after it at T = 40 ns,
+Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.99 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
-Frequency sweep (same session): T = 20 ns: 0 of 32 wrong; T = 10 ns: 0 of 32 wrong; T = 5 ns: 0 of 32 wrong; T = 2.5 ns: 0 of 32 wrong; T = 1.25 ns: 24 of 32 wrong; fastest passing T = 2.5 ns.
+Frequency sweep (same session): T = 20 ns: 0 of 32 wrong; T = 10 ns: 0 of 32 wrong; T = 5 ns: 0 of 32 wrong; T = 2.5 ns: 25 of 32 wrong; T = 1.25 ns: 30 of 32 wrong; fastest passing T = 5 ns.
 
-Energy per evaluation, PC0..PC3 together, one period from each PC's own rise (entry..L3 of the input,
-L4/L5 of its predecessor), inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9):
+Energy per evaluation, inputs 0..F of the first pass (each after its predecessor in 0..F; 0 after 9), every
+supply: PC0..PC3 per input, one period from each PC's own rise (entry..L3 of the input, L4/L5 of its
+predecessor); DC0..DC3 in the same windows as their PC; VPWR (DC supply of the entry and exit
+cells' static parts and of the wells) over 16 periods from PC1's rise of period 2, which hold the
+exit flips of these 16 inputs, divided by 16. Total = the sum of the means. y0..y3 load 5 fF each.
+At 1 MHz the same 16 evaluations are judged: 16 of 16 right.
 
-| T | min (fJ) | max (fJ) | mean (fJ) | NED | NSD | VPWR (fJ per period, mean) | DC0..DC3 (fJ per period, mean) |
-|---|---|---|---|---|---|---|---|
-| 40 ns | 728.7 | 797.7 | 761.5 | 0.0865 | 0.0235 | 164.5 | -58.3 |
-| 1000 ns (1 MHz) | 443.6 | 488.0 | 470.6 | 0.0910 | 0.0271 | 3367.0 | -57.7 |
+| T | PC min (fJ) | PC max (fJ) | PC mean (fJ) | PC NED | PC NSD | DC mean (fJ) | VPWR mean (fJ) | total mean (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| 40 ns | 807.1 | 892.2 | 838.0 | 0.0954 | 0.0298 | -50.5 | 102.8 | 890.2 |
+| 1000 ns (1 MHz) | 496.8 | 565.6 | 522.0 | 0.1216 | 0.0423 | -52.4 | 118.1 | 587.6 |
 
-Per input 0..F (fJ), T = 40 ns: 728.7 755.0 774.3 734.3 782.0 771.5 775.0 768.0 797.7 759.2 749.9 734.1 768.5 753.8 768.2 763.6 
+PC per input 0..F (fJ), T = 40 ns: 819.7 816.7 835.4 813.5 872.7 808.7 835.6 807.1 892.2 841.1 826.2 819.5 880.4 837.8 850.3 851.1 
 
-Per input 0..F (fJ), T = 1000 ns: 443.6 459.3 478.8 446.0 478.1 479.6 480.9 477.0 488.0 473.9 463.3 459.7 477.3 462.7 479.5 481.2 
+PC per input 0..F (fJ), T = 1000 ns: 501.9 505.2 518.0 496.8 559.9 498.9 522.4 502.9 565.6 517.5 505.9 514.0 560.0 517.2 523.3 542.4 

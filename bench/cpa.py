@@ -272,7 +272,7 @@ L += ['',
       '2N-2N2P builds: x_i = OR(AND(p_i, !k_i), AND(!p_i, k_i)) with the ANDs on PC1, the OR on PC2 (its _N inputs '
       'are the ANDs\' X_N), y = AND(x0, x1) on PC3; p and k from real adbuf drivers on PC0 (3 fF a rail) fed by ideal '
       'dual-rail sources on PC3 (as `bench/energy.sh`); `_sec` gates on PC_k take DC_k (`dcpulse`, `bench/model.sh`). '
-      'Trace = the summed current of the PC0..PC3 (and DC0..DC3) sources. Kit: two xor2_1 and an and2_1, p and k '
+      'Trace = the summed current of the PC0..PC3 (and DC0..DC3) and VPWR (the wells) sources. Kit: two xor2_1 and an and2_1, p and k '
       'through kit inv_1 (3 fF wire) from ideal PWL sources, all on one 1.8 V VPWR; trace = the VPWR current. '
       'Kit cells Magic-extracted from the kit GDS as `bench/kit_energy.sh` does (measurement only).', '',
       'Inputs: for each key 0..3 in turn, the 4 plaintexts in de Bruijn order B(4,2) plus the first again, so each '

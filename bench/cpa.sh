@@ -14,7 +14,8 @@
 #          the same VPWR (the attacker sees one supply), from ideal PWL sources (100 ps edges).
 # Equal loads: 5 fF on every gate output (hp12t: each of X and X_N of every AND/OR; kit: the XORs'
 # and the AND's output). Trace = the current the attacker sees: hp12t the sum of the PC0..PC3
-# (and DC0..DC3) source currents, kit the VPWR current, written at every simulator time point.
+# (and DC0..DC3) and VPWR (the wells) source currents, kit the VPWR current, written at every
+# simulator time point.
 # Inputs: for each key k = 0..3 in turn, the 4 plaintexts in de Bruijn order B(4,2) plus the
 # first again (17 inputs), so inputs 2..17 of a key hold every ordered pair (previous, current)
 # once; the first of each key block (after another key) is warm-up, not used.
@@ -93,8 +94,8 @@ hp12t_deck() {   # hp12t_deck SFX (''|_sec)
     for n in a0 a0n b0 b0n a1 a1n b1 b1n x0 x0n x1 x1n y yn; do echo "CL_$n $n 0 $CL"; done
     echo ".control"
     echo "tran $tstep $(( (N + 3) * T ))n"
-    # the attacker's trace: the current the PC (and DC) sources deliver, summed
-    echo "let itot = -($(for k in 0 1 2 3; do echo -n "i(VPC$k)+"; [ -n "$s" ] && echo -n "i(VDC$k)+"; done)0)"
+    # the attacker's trace: the current every supply delivers, summed: PC (and DC) and VPWR (wells)
+    echo "let itot = -($(for k in 0 1 2 3; do echo -n "i(VPC$k)+"; [ -n "$s" ] && echo -n "i(VDC$k)+"; done)i(VPWR))"
     echo "wrdata trace.txt itot v(a0) v(a0n) v(b0) v(b0n) v(a1) v(a1n) v(b1) v(b1n) v(x0) v(x0n) v(x1) v(x1n) v(y) v(yn)"
     echo "quit"; echo ".endc"; echo ".end"
 }

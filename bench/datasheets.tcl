@@ -162,7 +162,7 @@ foreach g [dict keys $gates] {
     foreach l {5 10} {
         lappend md "| t_rise PC→rail, mean over codes, $l fF (ns) | [get $E $g $l 25 trise_ns X] | [get $E $g $l 25 trise_ns X_N] | [pct [get $E $g $l 25 trise_ns mismatch]] |"
     }
-    lappend md "" "## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)" ""
+    lappend md "" "## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)" ""
     set head "| load, f |"; set sep "|---|"
     for {set c 0} {$c < (1 << $n)} {incr c} { append head " [code_label $c $n] |"; append sep "---|" }
     append head " NED codes | NSD codes | NED pairs | NSD pairs |"; append sep "---|---|---|---|"
@@ -178,7 +178,7 @@ foreach g [dict keys $gates] {
     lappend md "" "## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)" ""
     lappend md "Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,"
     lappend md "max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers."
-    lappend md "Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs." ""
+    lappend md "Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs." ""
     lappend md "| cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |" "|---|---|---|---|---|---|---|---|---|---|"
     foreach l {5 10} {
         foreach f {1 25} {

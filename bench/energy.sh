@@ -8,7 +8,9 @@
 # drivers and its own ammeter in PC1. The codes follow a de Bruijn sequence B(2^n,2) plus its
 # first code again, so cycles 2..N hold every ordered pair (code k-1, code k) once; cycle 1 is
 # warm-up (its predecessor is the all-zero start, not a code).
-#   energy of cycle k = integral of v(PC1)*i(PC1) over one period, from PC1's ramp-up start;
+#   energy of cycle k = integral over one period, from PC1's ramp-up start, of the power from
+#   PC1 and from VPWR (the wells of the gate's pfets: each copy has its own ammeter, the drivers'
+#   VPWR stays apart; issue 20). A _sec gate's DC1 is not counted (README, "Known limit");
 #   per pair: that energy; per code: the mean over the pairs that end in the code.
 #   min, max, mean, NED = (max-min)/max, NSD = sigma/mean (population sigma) over codes and pairs.
 #   t_rise (T = 40 ns): PC1 50% to the rising rail's 50%, mean over the cycles where X rises
@@ -23,7 +25,7 @@
 #        EXT=DIR reads the extracted netlists from DIR (default build/ext).
 #        PERIODS="T..." other periods in ns (T <= 40 at T/STEPS25, longer at T/STEPS1);
 #        ENERGY_DIR=DIR works in DIR (default build/energy); TRACE=1 also writes each session's
-#        PC currents at every time step (trace.txt) for bench/mi.py.
+#        gate's PC1 + VPWR current at every time step (trace.txt) for bench/mi.py.
 # Writes build/reports/energy.md and build/reports/energy.tsv (with GATEs named: ENERGY_DIR/energy.md
 # and .tsv, so a partial run leaves the full report alone); one PASS/FAIL line per gate;
 # exits non-zero only on an unknown gate name, a missing tool, or a kit not there (bench/kit.sh).
@@ -111,21 +113,23 @@ for g in $gates; do
             for p in $ports; do
                 case $p in
                     PC) conn+=" pc1_$L" ;; DC) conn+=" dc1" ;; X) conn+=" x_$L" ;; X_N) conn+=" xn_$L" ;;
-                    VGND|VNB) conn+=" 0" ;; VPWR|VPB) conn+=" vpwr" ;;
+                    VGND|VNB) conn+=" 0" ;; VPWR|VPB) conn+=" vpwr_$L" ;;
                     *_N) i=$(printf '%s\n' "${ins[@]}" | grep -nx -- "${p%_N}" | cut -d: -f1); conn+=" an${L}_$((i-1))" ;;
                     *) i=$(printf '%s\n' "${ins[@]}" | grep -nx -- "$p" | cut -d: -f1); conn+=" a${L}_$((i-1))" ;;
                 esac
             done
             echo "Vm$L pc1 pc1_$L 0"
+            echo "Vw$L vpwr vpwr_$L 0"
             echo "Xg$L$conn hp12t__$g"
             echo "Cx$L x_$L 0 ${L}f"
             echo "Cxn$L xn_$L 0 ${L}f"
         done
         echo ".control"
         echo "tran $tstep $(( (N + 2) * T ))n"
-        # TRACE=1: the gate's PC current of both copies at every time step, for bench/mi.py
-        [ -n "${TRACE:-}" ] && echo "wrdata trace.txt $(for L in $LOADS; do echo -n "i(Vm$L) "; done)"
-        for L in $LOADS; do echo "let p$L = v(pc1) * i(Vm$L)"; done
+        # TRACE=1: the gate's PC1 and VPWR current of both copies at every time step, for bench/mi.py
+        [ -n "${TRACE:-}" ] && for L in $LOADS; do echo "let itr$L = i(Vm$L) + i(Vw$L)"; done
+        [ -n "${TRACE:-}" ] && echo "wrdata trace.txt $(for L in $LOADS; do echo -n "itr$L "; done)"
+        for L in $LOADS; do echo "let p$L = v(pc1) * i(Vm$L) + v(vpwr) * i(Vw$L)"; done
         for ((c=1;c<=N;c++)); do
             x=$(xof $g ${seq[c-1]}); r=$([ $x = 1 ] && echo x || echo xn)
             for L in $LOADS; do
@@ -264,8 +268,9 @@ echo "each quarter of the period T ramp-up / hold / ramp-down / wait. Each input
 echo "\`hp12t__adbuf_1\` on PC0 (3 fF wire per rail) fed by ideal dual-rail sources on PC3; the gate is on"
 echo "PC1, equal fixed loads on X and X_N (5 fF, and in a second copy with its own drivers, 10 fF). Input"
 echo "codes follow a de Bruijn sequence B(2^n,2) plus its first code: cycles 2..N give each ordered pair"
-echo "once (cycle 1 is warm-up). Energy of a cycle = integral of v(PC1)*i(PC1) over one period from the"
-echo "start of PC1's ramp-up (net: what the gate does not give back to PC); a pair's energy is the"
+echo "once (cycle 1 is warm-up). Energy of a cycle = integral of the power from PC1 and from VPWR (the"
+echo "gate's wells, on an ammeter of its own; a \`_sec\` gate's DC1 is not counted) over one period from the"
+echo "start of PC1's ramp-up (net: what the gate does not give back); a pair's energy is the"
 echo "energy of its second cycle; a code's energy is the mean over the pairs that end in it."
 echo "NED = (max-min)/max, NSD = sigma/mean (population sigma). Time step T/$STEPS1 at 1 MHz, T/$STEPS25 at 25 MHz. The high rail at mid-hold is"
 echo "checked against the Verilog model in every cycle."

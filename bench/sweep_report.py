@@ -62,7 +62,8 @@ lines = ['# PC frequency sweep: energy per cycle from 100 kHz to 100 MHz (tt, 1.
          % open(os.path.join(sw, 'secs.txt')).read().strip(), '',
          '2N-2N2P gates: `bench/energy.sh` on the extracted netlists, real adbuf drivers, every input code and '
          'ordered code pair (de Bruijn), equal loads on X and X_N; E = mean energy per PC cycle over the codes, '
-         'drawn from PC (the part not given back). Kit cells: `bench/kit_energy.sh`, Magic-extracted from the kit '
+         'drawn from PC and VPWR (the gate\'s wells; a `_sec` gate\'s DC is not counted) (the part not given back). '
+         'Kit cells: `bench/kit_energy.sh`, Magic-extracted from the kit '
          'GDS, kit inv_1 drivers, 1.8 V DC supply, E = mean gate-supply energy per period over every ordered code '
          'pair (pairs that repeat a code draw leakage only). The full adder is not in the sweep: the library has '
          'no full-adder cell yet (the slot layout makes it wider than the latch-up rule allows; see README).', '',

@@ -85,6 +85,14 @@ LU.2 in the abutment array, with no room for their dummies (AND3's stack has two
 the 4-input gates and adxor2_1 are 30 sites already. adbuf_4 would fit (30 sites) and is not
 built yet.
 
+Known limit: the gates' energies (`bench/energy.sh`, and so `tests/energy_sec.sh`, the datasheets,
+the sweep and the mutual information of single gates) count PC and VPWR (the gate's wells, issue
+20) but not a `_sec` gate's DC: with DC1 counted the AND/OR `_sec` gates' pair NED at 1 MHz, 5 fF
+is 13-14% (measured while adding VPWR), for issue 21 ("every supply in the trace"). With VPWR
+counted, adand2_lvt_sec_1's NED at 1 MHz, 5 fF is 10.7%: its wells take about 0.4 fJ a cycle of
+coupling charge from the input rails' edges, and the one-period window also holds the next
+input's rise (a row of `tests/unmet.txt`).
+
 Known limit: `hp12t__s2d_1`'s Liberty still times A as for an edge-triggered stage
 (`hold_rising`, measured at a 5 ns PC ramp); the real constraint is A stable until PC falls.
 The Verilog model flags a change of A while PC is high, and every bench, test and STA run here
@@ -135,12 +143,15 @@ The PRESENT S-box is also built from them: `block/sbox/sec.sed` turns the hand-w
 the plain S-box and `make reports` runs on its extraction (truth table, energy, every ordered
 input pair; about 45 minutes of ngspice, so not in CI). Its energy per evaluation, its spread over the inputs
 and its mutual information stand beside the plain S-box's in `reports/sbox.md` and
-`reports/leakage.md`: the spread of energy per evaluation falls from about half the maximum to
-under a tenth, and the mean energy more than doubles (every cycle now empties the residual charge
-to ground). The instantaneous current is another matter: the worst single sample of the `_sec`
-S-box's supply current (at DC0's pulse and PC3's ramp) carries as much information as the plain
-S-box's (noise threshold 2.1e-4 A against 1.2e-4 A at 25 MHz), although each `_sec` gate alone
-leaks an order of magnitude less than its plain gate; that is not explained yet.
+`reports/leakage.md`: the spread of the power clocks' energy per evaluation falls from about half
+the maximum to about a tenth (0.095 at 40 ns, 0.12 at 1 MHz), and the mean energy more than
+doubles (every cycle now empties the residual charge to ground). The instantaneous current is
+another matter: the worst single sample of the `_sec` S-box's supply current carries as much
+information as the plain S-box's, although each `_sec` gate alone leaks an order of magnitude
+less than its plain gate. With every supply in the trace (issue 20: VPWR, which feeds the entry
+and exit cells' static parts, was left out before) the noise thresholds at 25 MHz are 6.0e-4 A
+(plain) and 7.3e-4 A (`_sec`), VPWR alone 4.1e-4 and 5.2e-4 A: the static entry and exit cells,
+the same in both S-boxes, now set the leak (the power clocks alone gave 1.2e-4 and 2.1e-4 A).
 
 ## Where things are
 
@@ -253,14 +264,19 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   `USE_POWER_PINS` variant;
   `bench/sbox_spice.sh tt|ss` (one ngspice session per corner) runs the Magic extraction of the
   routed S-box with parasitic C, four trapezoidal PC sources on the pins, all 16 inputs each after
-  two different predecessors, outputs read at the exit cells against the truth table, energy per
-  evaluation at 40 ns (`make reports` reruns it with `SBOX_FULL=1`: also at 1 µs, the fastest
-  passing PC period, and every ordered pair of inputs for the mutual information); `bench/kit_sbox.sh` gives the same S-box synthesised by Yosys into
-  sky130_fd_sc_hd cells (extracted from the kit GDS for measurement only) from a 1.8 V supply.
+  two different predecessors (5 fF on each output), outputs read at the exit cells against the
+  truth table, energy per evaluation from every supply (PC0..PC3, DC0..DC3, VPWR) at 40 ns and, at
+  tt, 1 µs (`make reports` reruns it with `SBOX_FULL=1`: also 1 µs at ss, the fastest passing PC
+  period, and every ordered pair of inputs for the mutual information); `bench/kit_sbox.sh` gives
+  the same S-box synthesised by Yosys into sky130_fd_sc_hd cells (extracted from the kit GDS for
+  measurement only) from a 1.8 V supply. `tests/sbox_kit.sh` gates the two at 1 MHz, tt: the
+  S-box's energy per evaluation from every supply <= 3 x the kit S-box's (issue 20; measured 326
+  against 148 fJ, 2.2 x; the old exit cell alone drew 3.4 pJ a period from VPWR there).
   The `_sec` S-box (`build/sbox/present_sbox_sec.v`, above) goes through the same flow and
   sign-off (`tests/block.sh present_sbox_sec …`); `make reports` runs `SBOX=present_sbox_sec
   bench/sbox_spice.sh tt` on it (DC0..DC3 as `dcpulse`) and assembles `reports/sbox.md`.
-- planted faults (damaged copies built under `build/faults`): spacing cut, only contact removed,
+- planted faults (damaged copies built under `build/faults`): the exit cell's old keeper latch
+  (contention, flip_energy), spacing cut, only contact removed,
   cross-coupled nfet contact on X_N removed (floats in hold), LEF pin moved, a Liberty delay
   halved, a kit cell under a library name, pin labels A and B of adand2_1 swapped (the series
   stack makes the cell asymmetric: LVS), A1 and B1 swapped inside ada21o_1's layout (LVS and the

@@ -6,14 +6,14 @@ Made by `tests/block.sh` (run by `make check`; `make reports` copies it here) on
 | figure | value |
 |---|---|
 | cells (netlist + taps, fillers not counted) | 71 |
-| fillers and decaps placed by the flow | 79 |
+| fillers and decaps placed by the flow | 78 |
 | row utilisation | 73.5% |
 | core area | 2207.117 um² |
-| routed wire length | 2324 um |
+| routed wire length | 2248 um |
 | detailed-route violations | 0 |
 | antenna violations | 0 |
-| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 10.693 ns / 9.049 ns |
-| PC0..PC3 (and DC0..DC3) load, pins + extracted wire (pF) | PC0 0.0586 PC1 0.1141 PC2 0.1822 PC3 0.0523 DC0 0.0040 DC1 0.0100 DC2 0.0115 DC3 0.0092  |
+| OpenSTA worst setup / hold slack (clocks propagated through the extracted PC nets) | 10.732 ns / 9.059 ns |
+| PC0..PC3 (and DC0..DC3) load, pins + extracted wire (pF) | PC0 0.0596 PC1 0.1132 PC2 0.1830 PC3 0.0544 DC0 0.0040 DC1 0.0121 DC2 0.0154 DC3 0.0093  |
 
 ```
 PASS block_drc_magic ci_block: 0 errors
@@ -27,10 +27,10 @@ PASS block_lvs ci_block: top and 31 cell classes match uniquely
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
 | openroad place | 0.0 |
-| openroad route | 156.7 |
+| openroad route | 114.1 |
 | openroad sta | 0.0 |
 | openroad write | 0.0 |
-| merge (KLayout) | 2.2 |
-| DRC, Magic and KLayout | 6.5 |
-| extraction and LVS | 12.7 |
-| total | 178.4 |
+| merge (KLayout) | 3.6 |
+| DRC, Magic and KLayout | 8.9 |
+| extraction and LVS | 18.1 |
+| total | 145.1 |

@@ -1,6 +1,6 @@
 # 2N-2N2P buffer drive at ss (1.6 V, 100 C, T = 40 ns)
 
-Made by `bench/drive.sh` (`make reports`) on 2026-12-16 on the extracted netlists; ngspice 114 s.
+Made by `bench/drive.sh` (`make reports`) on 2026-12-17 on the extracted netlists; ngspice 78 s.
 Equal loads on X and X_N; input from a real adbuf_1 on PC0 (ideal dual-rail source on PC3),
 the code alternating each cycle. Swing = the lowest high rail at PC1's mid-hold over three
 cycles (X high, X_N high, X high), in % of the PC amplitude.

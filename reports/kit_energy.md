@@ -1,7 +1,7 @@
 # sky130_fd_sc_hd reference: energy per input transition from a 1.8 V DC supply (tt, 25 C)
 
-Made by `bench/kit_energy.sh` on 2026-12-16 17:42 UTC (repo at 6c51414).
-Run time 333 s; ngspice sessions (one core): 1 MHz 295.0 s, 25 MHz 164.9 s; setting of the kept
+Made by `bench/kit_energy.sh` on 2026-12-17 06:28 UTC (repo at 36f93a5).
+Run time 265 s; ngspice sessions (one core): 1 MHz 227.0 s, 25 MHz 128.6 s; setting of the kept
 run (bench/spice_retry.sh reruns a session stopped by "Timestep too small"): 1 MHz abstol=1e-10, 25 MHz default.
 
 Kit cells Magic-extracted from the kit GDS with parasitic C (`ext2spice cthresh 0`), for measurement

@@ -12,16 +12,16 @@ Supply current: 2N-2N2P gates, the current the gate draws from its own PC (extra
 | PRESENT S-box (routed, hp12t _sec), all supplies | its wiring |  |  | 0.00073 |  |  |  |  |  |  |  |  |
 | PRESENT S-box (routed, hp12t), VPWR alone | its wiring |  |  | 0.00041 |  |  |  |  |  |  |  |  |
 | PRESENT S-box (routed, hp12t), all supplies | its wiring |  |  | 0.0006 |  |  |  |  |  |  |  |  |
-| hp12t__adand2_1 | 5 | 6.8e-05 | 3.8e-05 |  | 2.1e-05 | 1.1e-05 | 5.5e-06 | 2.7e-06 | 1.3e-06 | 6e-07 | 2.4e-07 | 1.2e-07 |
-| hp12t__adand2_1 | 10 | 8.9e-05 | 5.1e-05 |  | 2.9e-05 | 1.6e-05 | 8.2e-06 | 4e-06 | 1.8e-06 | 8.9e-07 | 4.2e-07 | 1.7e-07 |
-| hp12t__adand2_sec_1 | 5 | 7.5e-06 | 3e-06 |  | 1.3e-06 | 9.7e-07 | 9.2e-07 | 8.6e-07 | 2.9e-07 | 1.9e-07 | 8.2e-08 | 2.5e-08 |
-| hp12t__adand2_sec_1 | 10 | 1.1e-05 | 3.8e-06 |  | 1.4e-06 | 8.7e-07 | 8.6e-07 | 8.2e-07 | 2.8e-07 | 1.9e-07 | 8.2e-08 | 2.5e-08 |
-| hp12t__adbuf_1 | 5 | 6.8e-05 | 3.9e-05 |  | 2.2e-05 | 1.2e-05 | 5.8e-06 | 2.6e-06 | 1.3e-06 | 5.9e-07 | 2.7e-07 | 1.2e-07 |
-| hp12t__adbuf_1 | 10 | 9.1e-05 | 5.4e-05 |  | 3.1e-05 | 1.7e-05 | 8.8e-06 | 4.4e-06 | 1.9e-06 | 9.7e-07 | 4.3e-07 | 1.9e-07 |
-| hp12t__adbuf_sec_1 | 5 | 3.6e-06 | 1.8e-06 |  | 8.7e-07 | 4e-07 | 1.7e-07 | 7.6e-08 | 3.8e-08 | 1.5e-08 | 8.6e-09 | 2.4e-08 |
-| hp12t__adbuf_sec_1 | 10 | 3.3e-06 | 1.7e-06 |  | 8.8e-07 | 4.1e-07 | 1.8e-07 | 8.1e-08 | 3.6e-08 | 1.8e-08 | 7.2e-09 | 2.6e-08 |
-| hp12t__adxor2_1 | 5 | 8.2e-05 | 4.7e-05 |  | 2.7e-05 | 1.4e-05 | 7.4e-06 | 3.5e-06 | 1.7e-06 | 7.2e-07 | 3.5e-07 | 1.4e-07 |
-| hp12t__adxor2_1 | 10 | 0.00011 | 6.1e-05 |  | 3.6e-05 | 2e-05 | 1e-05 | 5e-06 | 2.5e-06 | 1.1e-06 | 5.1e-07 | 2.3e-07 |
+| hp12t__adand2_1 | 5 | 6.2e-05 | 3.5e-05 |  | 1.9e-05 | 9.8e-06 | 4.9e-06 | 2.4e-06 | 1.1e-06 | 5.4e-07 | 2.2e-07 | 1.1e-07 |
+| hp12t__adand2_1 | 10 | 8.4e-05 | 4.8e-05 |  | 2.8e-05 | 1.4e-05 | 7.7e-06 | 3.8e-06 | 1.7e-06 | 8.3e-07 | 3.9e-07 | 1.6e-07 |
+| hp12t__adand2_sec_1 | 5 | 6.9e-06 | 2.7e-06 |  | 1.8e-06 | 1.4e-06 | 1e-06 | 1e-06 | 3.4e-07 | 2.2e-07 | 9.5e-08 | 4.6e-08 |
+| hp12t__adand2_sec_1 | 10 | 1e-05 | 3.6e-06 |  | 1.7e-06 | 1.3e-06 | 9.8e-07 | 9.8e-07 | 3.4e-07 | 2.2e-07 | 9.5e-08 | 5.4e-08 |
+| hp12t__adbuf_1 | 5 | 6.1e-05 | 3.5e-05 |  | 2e-05 | 1e-05 | 5.2e-06 | 2.4e-06 | 1.2e-06 | 5.2e-07 | 2.4e-07 | 1.1e-07 |
+| hp12t__adbuf_1 | 10 | 8.6e-05 | 5e-05 |  | 2.9e-05 | 1.6e-05 | 8.2e-06 | 4.1e-06 | 1.8e-06 | 9.1e-07 | 4e-07 | 1.8e-07 |
+| hp12t__adbuf_sec_1 | 5 | 5.4e-06 | 3.4e-06 |  | 1.8e-06 | 9.5e-07 | 5.2e-07 | 2.3e-07 | 9e-08 | 5.3e-08 | 2.5e-08 | 7.7e-08 |
+| hp12t__adbuf_sec_1 | 10 | 4.6e-06 | 2.9e-06 |  | 1.7e-06 | 9.7e-07 | 4e-07 | 2.5e-07 | 8.8e-08 | 4.7e-08 | 2.4e-08 | 8.5e-08 |
+| hp12t__adxor2_1 | 5 | 7.4e-05 | 4.3e-05 |  | 2.4e-05 | 1.3e-05 | 6.6e-06 | 3.1e-06 | 1.5e-06 | 6.5e-07 | 3.1e-07 | 1.3e-07 |
+| hp12t__adxor2_1 | 10 | 9.8e-05 | 5.7e-05 |  | 3.3e-05 | 1.8e-05 | 9.2e-06 | 4.6e-06 | 2.3e-06 | 1e-06 | 4.7e-07 | 2.2e-07 |
 | sky130_fd_sc_hd__nand2_1 | 5 | 0.00035 | 0.00023 |  | 0.00014 | 0.00011 | 5.1e-05 | 2.4e-05 | 1.1e-05 | 5.1e-06 | 2.4e-06 | 1.1e-06 |
 | sky130_fd_sc_hd__nand2_1 | 10 | 0.00037 | 0.00031 |  | 0.00022 | 0.00015 | 8.1e-05 | 3.8e-05 | 1.7e-05 | 8.1e-06 | 3.8e-06 | 1.8e-06 |
 | sky130_fd_sc_hd__xor2_1 | 5 | 0.00038 | 0.00026 |  | 0.00017 | 0.00014 | 9.8e-05 | 4.6e-05 | 2.1e-05 | 1e-05 | 4.6e-06 | 2.1e-06 |
@@ -33,60 +33,60 @@ The input entropy H[S] is 1 bit for adbuf (2 codes) and 2 bits for the 2-input c
 
 | cell | f (MHz) | worst MI (bits) | at (ns into the window) | worst MI at 1e-9 A | at 1e-4 A |
 |---|---|---|---|---|---|
-| PRESENT S-box (routed, hp12t _sec), VPWR alone | 25 | 3.5675 | 35 | 4.0000 | 2.23e-01 |
-| PRESENT S-box (routed, hp12t _sec), all supplies | 25 | 3.6119 | 35 | 4.0000 | 3.79e-01 |
+| PRESENT S-box (routed, hp12t _sec), VPWR alone | 25 | 3.5649 | 35 | 4.0000 | 2.23e-01 |
+| PRESENT S-box (routed, hp12t _sec), all supplies | 25 | 3.6082 | 35 | 4.0000 | 3.79e-01 |
 | PRESENT S-box (routed, hp12t), VPWR alone | 25 | 3.5497 | 16.5 | 4.0000 | 1.49e-01 |
 | PRESENT S-box (routed, hp12t), all supplies | 25 | 3.6747 | 16.5 | 4.0000 | 2.84e-01 |
-| hp12t__adand2_1 | 100 | 0.9761 | 1.98 | 2.0000 | 7.98e-03 |
-| hp12t__adand2_1 | 45.4545 | 0.9051 | 3.85 | 2.0000 | 2.63e-03 |
-| hp12t__adand2_1 | 21.7391 | 0.8559 | 7.36 | 2.0000 | 8.73e-04 |
-| hp12t__adand2_1 | 10 | 0.7651 | 14.5 | 1.9988 | 2.43e-04 |
-| hp12t__adand2_1 | 4.65116 | 0.4464 | 29 | 1.9372 | 6.81e-05 |
-| hp12t__adand2_1 | 2.15517 | 0.1470 | 59.2 | 1.7585 | 1.64e-05 |
-| hp12t__adand2_1 | 1 | 0.0326 | 123 | 1.6047 | 3.34e-06 |
-| hp12t__adand2_1 | 0.465116 | 0.0079 | 247 | 1.5174 | 7.95e-07 |
-| hp12t__adand2_1 | 0.215517 | 0.0018 | 510 | 1.4868 | 1.76e-07 |
-| hp12t__adand2_1 | 0.1 | 0.0003 | 1.02e+03 | 1.3528 | 2.94e-08 |
-| hp12t__adand2_sec_1 | 100 | 0.6343 | 2.08 | 2.0000 | 1.13e-04 |
-| hp12t__adand2_sec_1 | 45.4545 | 0.1329 | 4.01 | 2.0000 | 1.46e-05 |
-| hp12t__adand2_sec_1 | 21.7391 | 0.0209 | 7.59 | 2.0000 | 2.12e-06 |
-| hp12t__adand2_sec_1 | 10 | 0.0076 | 61 | 2.0000 | 7.61e-07 |
-| hp12t__adand2_sec_1 | 4.65116 | 0.0074 | 131 | 2.0000 | 7.41e-07 |
-| hp12t__adand2_sec_1 | 2.15517 | 0.0068 | 282 | 1.9997 | 6.86e-07 |
-| hp12t__adand2_sec_1 | 1 | 0.0008 | 608 | 1.7628 | 8.11e-08 |
-| hp12t__adand2_sec_1 | 0.465116 | 0.0004 | 1.3e+03 | 1.3972 | 3.51e-08 |
-| hp12t__adand2_sec_1 | 0.215517 | 0.0001 | 2.81e+03 | 1.1950 | 6.77e-09 |
-| hp12t__adand2_sec_1 | 0.1 | 0.0000 | 6.05e+03 | 0.9464 | 6.54e-10 |
-| hp12t__adbuf_1 | 100 | 1.0000 | 1.8 | 1.0000 | 8.33e-03 |
-| hp12t__adbuf_1 | 45.4545 | 1.0000 | 3.69 | 1.0000 | 2.88e-03 |
-| hp12t__adbuf_1 | 21.7391 | 0.9995 | 7.13 | 1.0000 | 9.85e-04 |
-| hp12t__adbuf_1 | 10 | 0.9118 | 14.2 | 1.0000 | 2.88e-04 |
-| hp12t__adbuf_1 | 4.65116 | 0.5106 | 29 | 1.0000 | 7.78e-05 |
-| hp12t__adbuf_1 | 2.15517 | 0.1693 | 59.2 | 1.0000 | 1.91e-05 |
-| hp12t__adbuf_1 | 1 | 0.0358 | 120 | 1.0000 | 3.67e-06 |
-| hp12t__adbuf_1 | 0.465116 | 0.0095 | 247 | 1.0000 | 9.57e-07 |
-| hp12t__adbuf_1 | 0.215517 | 0.0019 | 510 | 1.0000 | 1.88e-07 |
-| hp12t__adbuf_1 | 0.1 | 0.0004 | 1.02e+03 | 1.0000 | 3.67e-08 |
-| hp12t__adbuf_sec_1 | 100 | 0.1015 | 1.47 | 1.0000 | 1.09e-05 |
-| hp12t__adbuf_sec_1 | 45.4545 | 0.0294 | 2.92 | 1.0000 | 3.00e-06 |
-| hp12t__adbuf_sec_1 | 21.7391 | 0.0078 | 5.64 | 1.0000 | 7.87e-07 |
-| hp12t__adbuf_sec_1 | 10 | 0.0017 | 11.5 | 1.0000 | 1.68e-07 |
-| hp12t__adbuf_sec_1 | 4.65116 | 0.0003 | 23.6 | 1.0000 | 3.41e-08 |
-| hp12t__adbuf_sec_1 | 2.15517 | 0.0001 | 48.7 | 1.0000 | 6.55e-09 |
-| hp12t__adbuf_sec_1 | 1 | 0.0000 | 123 | 0.9999 | 1.29e-09 |
-| hp12t__adbuf_sec_1 | 0.465116 | 0.0000 | 253 | 0.9334 | 3.23e-10 |
-| hp12t__adbuf_sec_1 | 0.215517 | 0.0000 | 510 | 0.3885 | 5.25e-11 |
-| hp12t__adbuf_sec_1 | 0.1 | 0.0000 | 8.5e+03 | 0.9960 | 7.06e-10 |
-| hp12t__adxor2_1 | 100 | 1.4605 | 2.03 | 2.0000 | 1.11e-02 |
-| hp12t__adxor2_1 | 45.4545 | 1.2412 | 3.91 | 2.0000 | 3.79e-03 |
-| hp12t__adxor2_1 | 21.7391 | 1.0903 | 7.48 | 2.0000 | 1.31e-03 |
-| hp12t__adxor2_1 | 10 | 0.9709 | 14.5 | 2.0000 | 3.85e-04 |
-| hp12t__adxor2_1 | 4.65116 | 0.5990 | 29.6 | 2.0000 | 1.01e-04 |
-| hp12t__adxor2_1 | 2.15517 | 0.2149 | 60.3 | 2.0000 | 2.51e-05 |
-| hp12t__adxor2_1 | 1 | 0.0603 | 123 | 2.0000 | 6.29e-06 |
-| hp12t__adxor2_1 | 0.465116 | 0.0120 | 253 | 2.0000 | 1.21e-06 |
-| hp12t__adxor2_1 | 0.215517 | 0.0026 | 510 | 1.9860 | 2.64e-07 |
-| hp12t__adxor2_1 | 0.1 | 0.0006 | 1.05e+03 | 1.8373 | 5.52e-08 |
+| hp12t__adand2_1 | 100 | 0.9673 | 1.98 | 2.0000 | 7.15e-03 |
+| hp12t__adand2_1 | 45.4545 | 0.8983 | 3.85 | 2.0000 | 2.33e-03 |
+| hp12t__adand2_1 | 21.7391 | 0.8509 | 7.25 | 2.0000 | 7.69e-04 |
+| hp12t__adand2_1 | 10 | 0.7411 | 14.5 | 1.9985 | 2.11e-04 |
+| hp12t__adand2_1 | 4.65116 | 0.4091 | 29 | 1.9308 | 5.95e-05 |
+| hp12t__adand2_1 | 2.15517 | 0.1303 | 59.2 | 1.7456 | 1.44e-05 |
+| hp12t__adand2_1 | 1 | 0.0282 | 123 | 1.5945 | 2.88e-06 |
+| hp12t__adand2_1 | 0.465116 | 0.0069 | 247 | 1.5152 | 6.96e-07 |
+| hp12t__adand2_1 | 0.215517 | 0.0015 | 510 | 1.4840 | 1.53e-07 |
+| hp12t__adand2_1 | 0.1 | 0.0003 | 1.02e+03 | 1.3514 | 2.58e-08 |
+| hp12t__adand2_sec_1 | 100 | 0.5959 | 2.08 | 2.0000 | 1.01e-04 |
+| hp12t__adand2_sec_1 | 45.4545 | 0.1177 | 4.01 | 2.0000 | 1.28e-05 |
+| hp12t__adand2_sec_1 | 21.7391 | 0.0291 | 28.2 | 2.0000 | 2.98e-06 |
+| hp12t__adand2_sec_1 | 10 | 0.0166 | 61 | 2.0000 | 1.68e-06 |
+| hp12t__adand2_sec_1 | 4.65116 | 0.0095 | 131 | 2.0000 | 9.60e-07 |
+| hp12t__adand2_sec_1 | 2.15517 | 0.0096 | 282 | 1.9996 | 9.63e-07 |
+| hp12t__adand2_sec_1 | 1 | 0.0011 | 605 | 1.7559 | 1.13e-07 |
+| hp12t__adand2_sec_1 | 0.465116 | 0.0005 | 1.3e+03 | 1.4980 | 4.81e-08 |
+| hp12t__adand2_sec_1 | 0.215517 | 0.0001 | 2.81e+03 | 1.2469 | 9.19e-09 |
+| hp12t__adand2_sec_1 | 0.1 | 0.0000 | 8.55e+03 | 0.9775 | 2.97e-09 |
+| hp12t__adbuf_1 | 100 | 1.0000 | 1.8 | 1.0000 | 7.35e-03 |
+| hp12t__adbuf_1 | 45.4545 | 1.0000 | 3.69 | 1.0000 | 2.54e-03 |
+| hp12t__adbuf_1 | 21.7391 | 0.9988 | 7.13 | 1.0000 | 8.55e-04 |
+| hp12t__adbuf_1 | 10 | 0.8824 | 14.2 | 1.0000 | 2.51e-04 |
+| hp12t__adbuf_1 | 4.65116 | 0.4631 | 29 | 1.0000 | 6.72e-05 |
+| hp12t__adbuf_1 | 2.15517 | 0.1487 | 59.2 | 1.0000 | 1.65e-05 |
+| hp12t__adbuf_1 | 1 | 0.0314 | 120 | 1.0000 | 3.21e-06 |
+| hp12t__adbuf_1 | 0.465116 | 0.0083 | 247 | 1.0000 | 8.31e-07 |
+| hp12t__adbuf_1 | 0.215517 | 0.0016 | 510 | 1.0000 | 1.62e-07 |
+| hp12t__adbuf_1 | 0.1 | 0.0003 | 1.02e+03 | 1.0000 | 3.19e-08 |
+| hp12t__adbuf_sec_1 | 100 | 0.1841 | 8.68 | 1.0000 | 2.10e-05 |
+| hp12t__adbuf_sec_1 | 45.4545 | 0.0799 | 19 | 1.0000 | 8.45e-06 |
+| hp12t__adbuf_sec_1 | 21.7391 | 0.0298 | 39.7 | 1.0000 | 3.05e-06 |
+| hp12t__adbuf_sec_1 | 10 | 0.0094 | 86 | 1.0000 | 9.50e-07 |
+| hp12t__adbuf_sec_1 | 4.65116 | 0.0016 | 184 | 1.0000 | 1.64e-07 |
+| hp12t__adbuf_sec_1 | 2.15517 | 0.0006 | 398 | 1.0000 | 6.39e-08 |
+| hp12t__adbuf_sec_1 | 1 | 0.0001 | 858 | 1.0000 | 7.84e-09 |
+| hp12t__adbuf_sec_1 | 0.465116 | 0.0000 | 1.84e+03 | 1.0000 | 2.23e-09 |
+| hp12t__adbuf_sec_1 | 0.215517 | 0.0000 | 3.97e+03 | 0.9774 | 5.99e-10 |
+| hp12t__adbuf_sec_1 | 0.1 | 0.0001 | 8.5e+03 | 1.0000 | 7.36e-09 |
+| hp12t__adxor2_1 | 100 | 1.4426 | 2.03 | 2.0000 | 9.63e-03 |
+| hp12t__adxor2_1 | 45.4545 | 1.2210 | 3.91 | 2.0000 | 3.28e-03 |
+| hp12t__adxor2_1 | 21.7391 | 1.0767 | 7.36 | 2.0000 | 1.12e-03 |
+| hp12t__adxor2_1 | 10 | 0.9458 | 14.5 | 2.0000 | 3.30e-04 |
+| hp12t__adxor2_1 | 4.65116 | 0.5409 | 29.6 | 2.0000 | 8.51e-05 |
+| hp12t__adxor2_1 | 2.15517 | 0.1856 | 60.3 | 2.0000 | 2.12e-05 |
+| hp12t__adxor2_1 | 1 | 0.0516 | 123 | 2.0000 | 5.35e-06 |
+| hp12t__adxor2_1 | 0.465116 | 0.0101 | 253 | 1.9999 | 1.02e-06 |
+| hp12t__adxor2_1 | 0.215517 | 0.0023 | 510 | 1.9761 | 2.26e-07 |
+| hp12t__adxor2_1 | 0.1 | 0.0005 | 1.05e+03 | 1.8097 | 4.69e-08 |
 | sky130_fd_sc_hd__nand2_1 | 100 | 1.8729 | 0.1 | 2.0000 | 1.10e-01 |
 | sky130_fd_sc_hd__nand2_1 | 45.4545 | 1.9039 | 0.055 | 2.0000 | 8.04e-02 |
 | sky130_fd_sc_hd__nand2_1 | 21.7391 | 1.8116 | 0 | 2.0000 | 4.50e-02 |
@@ -114,7 +114,7 @@ The curves (worst-sample MI vs sigma, 10 fF) are in `leakage.png`: one panel a c
 
 ## An attacker's view: CPA of a 2-bit key addition feeding an AND (issue 11, item 3; reported, not gated)
 
-Made by `bench/cpa.sh` on 2026-12-17 05:07 UTC (repo at 8bc8f02); the CPA: `bench/cpa.py`, 100 experiments per case, up to 1000000 traces each, seed 1 (experiment e of a case uses `numpy.random.default_rng([1, build, T_ns, sigma index, e])`; build index plain 0, sec 1, kit 2). ngspice sessions (one core each, JOBS at once): plain 1 MHz 40.0 s, plain 25 MHz 76.4 s, sec 1 MHz 66.4 s, sec 25 MHz 168.9 s, kit 1 MHz 16.0 s, kit 25 MHz 28.3 s. Run time: simulation and extraction 248 s, CPA 152 s.
+Made by `bench/cpa.sh` on 2026-12-17 06:36 UTC (repo at 36f93a5); the CPA: `bench/cpa.py`, 100 experiments per case, up to 1000000 traces each, seed 1 (experiment e of a case uses `numpy.random.default_rng([1, build, T_ns, sigma index, e])`; build index plain 0, sec 1, kit 2). ngspice sessions (one core each, JOBS at once): plain 1 MHz 42.4 s, plain 25 MHz 81.2 s, sec 1 MHz 69.1 s, sec 25 MHz 172.1 s, kit 1 MHz 17.3 s, kit 25 MHz 30.9 s. Run time: simulation and extraction 175 s, CPA 152 s.
 
 Circuit: y = (p0^k0) & (p1^k1), tt, 25 C, at 1 MHz and 25 MHz (T = 1000 and 40 ns), 5 fF on every gate output (each rail of the 2N-2N2P gates):
 
@@ -122,7 +122,7 @@ Circuit: y = (p0^k0) & (p1^k1), tt, 25 C, at 1 MHz and 25 MHz (T = 1000 and 40 n
 - **sec**: hp12t _sec (adand2_sec_1, ador2_sec_1, adbuf_sec_1, DC0..DC3)
 - **kit**: sky130_fd_sc_hd (xor2_1 x2, and2_1, inv_1 drivers), 1.8 V DC
 
-2N-2N2P builds: x_i = OR(AND(p_i, !k_i), AND(!p_i, k_i)) with the ANDs on PC1, the OR on PC2 (its _N inputs are the ANDs' X_N), y = AND(x0, x1) on PC3; p and k from real adbuf drivers on PC0 (3 fF a rail) fed by ideal dual-rail sources on PC3 (as `bench/energy.sh`); `_sec` gates on PC_k take DC_k (`dcpulse`, `bench/model.sh`). Trace = the summed current of the PC0..PC3 (and DC0..DC3) sources. Kit: two xor2_1 and an and2_1, p and k through kit inv_1 (3 fF wire) from ideal PWL sources, all on one 1.8 V VPWR; trace = the VPWR current. Kit cells Magic-extracted from the kit GDS as `bench/kit_energy.sh` does (measurement only).
+2N-2N2P builds: x_i = OR(AND(p_i, !k_i), AND(!p_i, k_i)) with the ANDs on PC1, the OR on PC2 (its _N inputs are the ANDs' X_N), y = AND(x0, x1) on PC3; p and k from real adbuf drivers on PC0 (3 fF a rail) fed by ideal dual-rail sources on PC3 (as `bench/energy.sh`); `_sec` gates on PC_k take DC_k (`dcpulse`, `bench/model.sh`). Trace = the summed current of the PC0..PC3 (and DC0..DC3) and VPWR (the wells) sources. Kit: two xor2_1 and an and2_1, p and k through kit inv_1 (3 fF wire) from ideal PWL sources, all on one 1.8 V VPWR; trace = the VPWR current. Kit cells Magic-extracted from the kit GDS as `bench/kit_energy.sh` does (measurement only).
 
 Inputs: for each key 0..3 in turn, the 4 plaintexts in de Bruijn order B(4,2) plus the first again, so each key has all 16 ordered (previous, current) plaintext pairs (the first input of a key block is warm-up). One window of T per input from its drivers' ramp-up (hp12t: PC0 of the period after the input reaches the sources, so the window holds the ramp-ups of this input's four stages and the ramp-downs of the previous input's last two; kit: the input change), 100 samples a window, each the mean current over its 1/100 (charge in the bin over its width). Noise: Gaussian, sigma in A per sample, added to every sample of every drawn trace.
 
@@ -148,10 +148,10 @@ A class of more than one key cannot be split by the model (|rho| = 1); a pair wi
 
 | build | f (MHz) | sigma 0 A | sigma 1e-07 A | sigma 1e-06 A | sigma 1e-05 A | sigma 0.0001 A | sigma 0.001 A |
 |---|---|---|---|---|---|---|---|
-| plain | 1 | >1000000 (0) | 90.5 (100) | 3785.5 (100) | 356365 (100) | >1000000 (26) | >1000000 (20) |
-| plain | 25 | >1000000 (24) | 439784 (71) | 47 (100) | 643 (100) | 57069 (100) | >1000000 (37) |
-| sec | 1 | 8.5 (100) | >1000000 (25) | >1000000 (25) | >1000000 (37) | >1000000 (25) | >1000000 (30) |
-| sec | 25 | 8 (100) | 111340 (59) | 978371 (52) | 854404 (60) | >1000000 (40) | >1000000 (29) |
+| plain | 1 | >1000000 (0) | 94.5 (100) | 4569 (100) | 401325 (99) | >1000000 (26) | >1000000 (20) |
+| plain | 25 | >1000000 (0) | >1000000 (19) | 47.5 (100) | 739.5 (100) | 66891.5 (100) | >1000000 (35) |
+| sec | 1 | >1000000 (50) | >1000000 (29) | >1000000 (26) | >1000000 (38) | >1000000 (25) | >1000000 (30) |
+| sec | 25 | 9 (100) | 111318 (59) | 997939 (51) | 931160 (58) | >1000000 (39) | >1000000 (29) |
 | kit | 1 | >1000000 (50) | 99 (100) | 115 (100) | 2785 (100) | 301172 (94) | >1000000 (32) |
 | kit | 25 | 20.5 (100) | 24 (100) | 24.5 (100) | 30 (100) | 761.5 (100) | 71675 (100) |
 
@@ -159,10 +159,10 @@ A class of more than one key cannot be split by the model (|rho| = 1); a pair wi
 
 | build | f (MHz) | sigma 0 A | sigma 1e-07 A | sigma 1e-06 A | sigma 1e-05 A | sigma 0.0001 A | sigma 0.001 A |
 |---|---|---|---|---|---|---|---|
-| plain | 1 | 24 (100) | 1077 (100) | 61162 (100) | >1000000 (37) | >1000000 (20) | >1000000 (23) |
-| plain | 25 | 13 (100) | 17 (100) | 116 (100) | 15142 (100) | 895002 (61) | >1000000 (32) |
-| sec | 1 | >1000000 (0) | >1000000 (25) | >1000000 (25) | >1000000 (27) | >1000000 (20) | >1000000 (25) |
-| sec | 25 | >1000000 (25) | >1000000 (50) | 12299 (75) | 235306 (72) | >1000000 (35) | >1000000 (32) |
+| plain | 1 | 7 (100) | 9795 (75) | 988155 (54) | >1000000 (36) | >1000000 (25) | >1000000 (23) |
+| plain | 25 | 8 (100) | 15.5 (100) | 27 (100) | 149103 (95) | >1000000 (37) | >1000000 (35) |
+| sec | 1 | >1000000 (25) | >1000000 (25) | >1000000 (25) | >1000000 (26) | >1000000 (20) | >1000000 (25) |
+| sec | 25 | >1000000 (50) | >1000000 (50) | >1000000 (25) | >1000000 (34) | >1000000 (32) | >1000000 (34) |
 | kit | 1 | 15.5 (75) | 20.5 (100) | 24.5 (100) | 832 (100) | 79910.5 (100) | >1000000 (30) |
 | kit | 25 | 61.5 (100) | 61.5 (100) | 63 (100) | 104 (100) | 2869.5 (100) | 275536 (90) |
 
@@ -174,38 +174,38 @@ max over samples of |rho| between the noise-free windows of the 16 pairs and eac
 
 | build | f (MHz) | model | right key | rho right | rho other guesses | signal spread (A) |
 |---|---|---|---|---|---|---|
-| plain | 1 | HW | 0 | 0.941 | k1 0.691 k2 0.591 k3 0.968 | 1.7e-07 |
-| plain | 1 | HW | 1 | 0.867 | k0 0.892 k2 0.938 k3 0.879 | 1.7e-07 |
-| plain | 1 | HW | 2 | 0.827 | k0 0.942 k1 0.860 k3 0.865 | 1.71e-07 |
-| plain | 1 | HW | 3 | 0.898 | k0 0.921 k1 0.769 k2 0.823 | 1.71e-07 |
-| plain | 1 | HD | 0 | 0.944 | k1 0.890 k2 0.908 k3 0.910 | 1.7e-07 |
-| plain | 1 | HD | 1 | 0.946 | k0 0.896 k2 0.893 k3 0.889 | 1.7e-07 |
-| plain | 1 | HD | 2 | 0.932 | k0 0.906 k1 0.893 k3 0.888 | 1.71e-07 |
-| plain | 1 | HD | 3 | 0.937 | k0 0.896 k1 0.894 k2 0.892 | 1.71e-07 |
-| plain | 25 | HW | 0 | 0.941 | k1 0.321 k2 0.442 k3 0.969 | 4.3e-06 |
-| plain | 25 | HW | 1 | 0.909 | k0 0.608 k2 0.931 k3 0.629 | 4.38e-06 |
-| plain | 25 | HW | 2 | 0.907 | k0 0.695 k1 0.906 k3 0.643 | 4.38e-06 |
-| plain | 25 | HW | 3 | 0.892 | k0 0.933 k1 0.550 k2 0.358 | 4.47e-06 |
-| plain | 25 | HD | 0 | 0.963 | k1 0.892 k2 0.914 k3 0.914 | 4.3e-06 |
-| plain | 25 | HD | 1 | 0.967 | k0 0.896 k2 0.894 k3 0.894 | 4.38e-06 |
-| plain | 25 | HD | 2 | 0.948 | k0 0.918 k1 0.894 k3 0.890 | 4.38e-06 |
-| plain | 25 | HD | 3 | 0.956 | k0 0.896 k1 0.891 k2 0.891 | 4.47e-06 |
-| sec | 1 | HW | 0 | 0.998 | k1 0.926 k2 0.938 k3 0.973 | 8.69e-08 |
-| sec | 1 | HW | 1 | 0.989 | k0 0.945 k2 0.958 k3 0.976 | 8.43e-08 |
-| sec | 1 | HW | 2 | 0.997 | k0 0.940 k1 0.973 k3 0.973 | 8.67e-08 |
-| sec | 1 | HW | 3 | 0.993 | k0 0.992 k1 0.768 k2 0.665 | 9.05e-08 |
-| sec | 1 | HD | 0 | 0.524 | k1 0.328 k2 0.400 k3 0.559 | 8.69e-08 |
-| sec | 1 | HD | 1 | 0.240 | k0 0.458 k2 0.541 k3 0.490 | 8.43e-08 |
-| sec | 1 | HD | 2 | 0.264 | k0 0.507 k1 0.524 k3 0.430 | 8.67e-08 |
-| sec | 1 | HD | 3 | 0.427 | k0 0.587 k1 0.515 k2 0.514 | 9.05e-08 |
-| sec | 25 | HW | 0 | 0.986 | k1 0.907 k2 0.932 k3 0.974 | 1.01e-06 |
-| sec | 25 | HW | 1 | 0.983 | k0 0.944 k2 0.971 k3 0.954 | 7.18e-07 |
-| sec | 25 | HW | 2 | 0.994 | k0 0.885 k1 0.973 k3 0.885 | 7.2e-07 |
-| sec | 25 | HW | 3 | 0.985 | k0 0.973 k1 0.852 k2 0.720 | 7.07e-07 |
-| sec | 25 | HD | 0 | 0.519 | k1 0.460 k2 0.521 k3 0.615 | 1.01e-06 |
-| sec | 25 | HD | 1 | 0.554 | k0 0.590 k2 0.721 k3 0.761 | 7.18e-07 |
-| sec | 25 | HD | 2 | 0.519 | k0 0.570 k1 0.572 k3 0.619 | 7.2e-07 |
-| sec | 25 | HD | 3 | 0.882 | k0 0.825 k1 0.758 k2 0.751 | 7.07e-07 |
+| plain | 1 | HW | 0 | 0.945 | k1 0.679 k2 0.570 k3 0.970 | 1.68e-07 |
+| plain | 1 | HW | 1 | 0.867 | k0 0.898 k2 0.939 k3 0.871 | 1.68e-07 |
+| plain | 1 | HW | 2 | 0.847 | k0 0.948 k1 0.869 k3 0.868 | 1.68e-07 |
+| plain | 1 | HW | 3 | 0.895 | k0 0.933 k1 0.757 k2 0.828 | 1.68e-07 |
+| plain | 1 | HD | 0 | 0.989 | k1 0.890 k2 0.906 k3 0.910 | 1.68e-07 |
+| plain | 1 | HD | 1 | 0.984 | k0 0.894 k2 0.890 k3 0.890 | 1.68e-07 |
+| plain | 1 | HD | 2 | 0.968 | k0 0.902 k1 0.889 k3 0.888 | 1.68e-07 |
+| plain | 1 | HD | 3 | 0.965 | k0 0.893 k1 0.894 k2 0.893 | 1.68e-07 |
+| plain | 25 | HW | 0 | 0.945 | k1 0.311 k2 0.461 k3 0.971 | 4.74e-06 |
+| plain | 25 | HW | 1 | 0.876 | k0 0.452 k2 0.935 k3 0.491 | 4.81e-06 |
+| plain | 25 | HW | 2 | 0.870 | k0 0.716 k1 0.886 k3 0.557 | 4.81e-06 |
+| plain | 25 | HW | 3 | 0.874 | k0 0.945 k1 0.597 k2 0.397 | 4.89e-06 |
+| plain | 25 | HD | 0 | 0.985 | k1 0.893 k2 0.912 k3 0.914 | 4.74e-06 |
+| plain | 25 | HD | 1 | 0.971 | k0 0.896 k2 0.894 k3 0.889 | 4.81e-06 |
+| plain | 25 | HD | 2 | 0.952 | k0 0.912 k1 0.895 k3 0.890 | 4.81e-06 |
+| plain | 25 | HD | 3 | 0.950 | k0 0.897 k1 0.892 k2 0.893 | 4.89e-06 |
+| sec | 1 | HW | 0 | 0.999 | k1 0.916 k2 0.928 k3 0.973 | 1.25e-07 |
+| sec | 1 | HW | 1 | 0.981 | k0 0.960 k2 0.972 k3 0.989 | 1.21e-07 |
+| sec | 1 | HW | 2 | 0.988 | k0 0.960 k1 0.973 k3 0.990 | 1.25e-07 |
+| sec | 1 | HW | 3 | 0.997 | k0 0.973 k1 0.730 k2 0.690 | 1.31e-07 |
+| sec | 1 | HD | 0 | 0.511 | k1 0.327 k2 0.334 k3 0.457 | 1.25e-07 |
+| sec | 1 | HD | 1 | 0.247 | k0 0.418 k2 0.361 k3 0.225 | 1.21e-07 |
+| sec | 1 | HD | 2 | 0.224 | k0 0.488 k1 0.340 k3 0.194 | 1.25e-07 |
+| sec | 1 | HD | 3 | 0.389 | k0 0.535 k1 0.468 k2 0.468 | 1.31e-07 |
+| sec | 25 | HW | 0 | 0.983 | k1 0.893 k2 0.919 k3 0.978 | 1e-06 |
+| sec | 25 | HW | 1 | 0.983 | k0 0.943 k2 0.961 k3 0.953 | 7.09e-07 |
+| sec | 25 | HW | 2 | 0.991 | k0 0.888 k1 0.954 k3 0.888 | 7.11e-07 |
+| sec | 25 | HW | 3 | 0.979 | k0 0.973 k1 0.854 k2 0.762 | 7.09e-07 |
+| sec | 25 | HD | 0 | 0.503 | k1 0.355 k2 0.422 k3 0.326 | 1e-06 |
+| sec | 25 | HD | 1 | 0.281 | k0 0.420 k2 0.398 k3 0.248 | 7.09e-07 |
+| sec | 25 | HD | 2 | 0.280 | k0 0.480 k1 0.405 k3 0.190 | 7.11e-07 |
+| sec | 25 | HD | 3 | 0.846 | k0 0.833 k1 0.697 k2 0.688 | 7.09e-07 |
 | kit | 1 | HW | 0 | 0.542 | k1 0.271 k2 0.372 k3 0.438 | 2.15e-06 |
 | kit | 1 | HW | 1 | 0.374 | k0 0.469 k2 0.317 k3 0.464 | 1.91e-06 |
 | kit | 1 | HW | 2 | 0.375 | k0 0.502 k1 0.315 k3 0.530 | 1.9e-06 |

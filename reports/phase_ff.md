@@ -1,7 +1,7 @@
 # 2N-2N2P phase proof, corner ff (PC amplitude 1.95 V, -40 C, T = 40 ns)
 
 Made by `bench/phase.sh ff` (run by `make check`) on extracted netlists with parasitics;
-ngspice session 243 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
+ngspice session 304 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
 build/bench/phase_ff/g*.cir). Swing = lowest high rail at mid-hold over all cycles;
 low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end
 of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
@@ -34,4 +34,4 @@ of a copy with equal 5 fF loads (tX: mean PC1-to-X time over the cycles where X 
 | hp12t__ada22o_1 | 1.950 (100.0%) | 0.015 | 0.779 | 0.702 | 0.350 | - | 0: 5.06 1: 6.00 2: 5.28 3: 4.09 4: 6.12 5: 6.94 6: 5.95 7: 4.10 8: 5.31 9: 6.12 10: 5.31 11: 4.09 12: 6.07 13: 5.82 14: 5.85 15: 4.04 |
 | hp12t__ado22a_1 | 1.950 (100.0%) | 0.015 | 0.778 | 0.786 | 0.423 | - | 0: 5.68 1: 8.19 2: 8.12 3: 8.18 4: 6.03 5: 6.19 6: 6.85 7: 6.18 8: 6.03 9: 6.76 10: 7.72 11: 6.71 12: 6.02 13: 6.16 14: 6.89 15: 6.14 |
 | hp12t__ada211o_1 | 1.950 (100.0%) | 0.015 | 0.779 | 0.858 | 0.613 | - | 0: 12.05 1: 13.16 2: 12.66 3: 5.75 4: 6.80 5: 6.50 6: 6.53 7: 5.62 8: 7.28 9: 6.95 10: 6.98 11: 5.66 12: 6.73 13: 6.47 14: 6.49 15: 5.60 |
-| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.226 ns, A_N to X reset 0.320 ns) | | | | | | | |
+| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.136 ns, A_N to X reset 0.348 ns) | | | | | | | |

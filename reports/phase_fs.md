@@ -1,7 +1,7 @@
 # 2N-2N2P phase proof, corner fs (PC amplitude 1.8 V, 25 C, T = 40 ns)
 
 Made by `bench/phase.sh fs` (run by `make check`) on extracted netlists with parasitics;
-ngspice session 259 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
+ngspice session 273 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
 build/bench/phase_fs/g*.cir). Swing = lowest high rail at mid-hold over all cycles;
 low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end
 of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
@@ -34,4 +34,4 @@ of a copy with equal 5 fF loads (tX: mean PC1-to-X time over the cycles where X 
 | hp12t__ada22o_1 | 1.800 (100.0%) | 0.026 | 0.583 | 0.478 | 0.180 | - | 0: 4.69 1: 5.24 2: 4.94 3: 3.81 4: 5.37 5: 5.89 6: 5.19 7: 3.80 8: 4.91 9: 5.36 10: 4.96 11: 3.80 12: 4.99 13: 5.01 14: 5.03 15: 3.71 |
 | hp12t__ado22a_1 | 1.800 (100.0%) | 0.026 | 0.588 | 0.569 | 0.217 | - | 0: 5.13 1: 7.09 2: 6.99 3: 6.75 4: 5.49 5: 5.56 6: 5.90 7: 5.50 8: 5.46 9: 5.79 10: 6.48 11: 5.71 12: 5.46 13: 5.51 14: 5.95 15: 5.45 |
 | hp12t__ada211o_1 | 1.800 (100.0%) | 0.026 | 0.601 | 0.671 | 0.315 | - | 0: 10.47 1: 10.96 2: 11.06 3: 5.16 4: 5.80 5: 5.67 6: 5.70 7: 4.99 8: 6.11 9: 5.97 10: 6.00 11: 5.01 12: 5.70 13: 5.62 14: 5.64 15: 4.95 |
-| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.951 ns, A_N to X reset 1.127 ns) | | | | | | | |
+| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.565 ns, A_N to X reset 0.908 ns) | | | | | | | |

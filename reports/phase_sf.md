@@ -1,7 +1,7 @@
 # 2N-2N2P phase proof, corner sf (PC amplitude 1.8 V, 25 C, T = 40 ns)
 
 Made by `bench/phase.sh sf` (run by `make check`) on extracted netlists with parasitics;
-ngspice session 246 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
+ngspice session 290 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
 build/bench/phase_sf/g*.cir). Swing = lowest high rail at mid-hold over all cycles;
 low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end
 of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
@@ -34,4 +34,4 @@ of a copy with equal 5 fF loads (tX: mean PC1-to-X time over the cycles where X 
 | hp12t__ada22o_1 | 1.800 (100.0%) | 0.018 | 0.791 | 1.237 | 1.538 | - | 0: 5.46 1: 6.44 2: 5.69 3: 4.25 4: 6.54 5: 7.31 6: 6.38 7: 4.26 8: 5.71 9: 6.57 10: 5.72 11: 4.25 12: 6.32 13: 6.06 14: 6.09 15: 4.21 |
 | hp12t__ado22a_1 | 1.800 (100.0%) | 0.018 | 0.798 | 1.329 | 1.863 | - | 0: 6.08 1: 8.66 2: 8.56 3: 8.64 4: 6.46 5: 6.66 6: 7.37 7: 6.64 8: 6.45 9: 7.30 10: 8.18 11: 7.23 12: 6.45 13: 6.62 14: 7.41 15: 6.60 |
 | hp12t__ada211o_1 | 1.800 (100.0%) | 0.019 | 0.809 | 1.325 | 2.590 | - | 0: 13.08 1: 14.63 2: 13.75 3: 6.12 4: 6.96 5: 6.76 6: 6.78 7: 5.98 8: 7.37 9: 7.16 10: 7.18 11: 6.01 12: 6.88 13: 6.72 14: 6.73 15: 5.96 |
-| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.219 ns, A_N to X reset 0.361 ns) | | | | | | | |
+| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.195 ns, A_N to X reset 0.563 ns) | | | | | | | |

@@ -1,7 +1,7 @@
 # 2N-2N2P phase proof, corner ss (PC amplitude 1.6 V, 100 C, T = 40 ns)
 
 Made by `bench/phase.sh ss` (run by `make check`) on extracted netlists with parasitics;
-ngspice session 254 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
+ngspice session 337 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
 build/bench/phase_ss/g*.cir). Swing = lowest high rail at mid-hold over all cycles;
 low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end
 of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
@@ -34,4 +34,4 @@ of a copy with equal 5 fF loads (tX: mean PC1-to-X time over the cycles where X 
 | hp12t__ada22o_1 | 1.600 (100.0%) | 0.038 | 0.582 | 1.004 | 0.442 | - | 0: 4.27 1: 4.93 2: 4.48 3: 3.19 4: 5.03 5: 5.50 6: 4.88 7: 3.18 8: 4.46 9: 5.03 10: 4.50 11: 3.18 12: 4.51 13: 4.52 14: 4.53 15: 3.12 |
 | hp12t__ado22a_1 | 1.600 (100.0%) | 0.038 | 0.589 | 1.116 | 0.533 | - | 0: 4.59 1: 6.50 2: 6.41 3: 6.25 4: 4.89 5: 5.14 6: 5.59 7: 5.09 8: 4.87 9: 5.51 10: 6.11 11: 5.44 12: 4.87 13: 5.10 14: 5.63 15: 5.06 |
 | hp12t__ada211o_1 | 1.600 (100.0%) | 0.038 | 0.610 | 1.182 | 0.780 | - | 0: 9.92 1: 10.67 2: 10.45 3: 5.02 4: 5.52 5: 5.45 6: 5.47 7: 4.88 8: 5.76 9: 5.69 10: 5.71 11: 4.90 12: 5.45 13: 5.41 14: 5.42 15: 4.86 |
-| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.654 ns, A_N to X reset 0.903 ns) | | | | | | | |
+| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.625 ns, A_N to X reset 1.269 ns) | | | | | | | |

@@ -1,7 +1,7 @@
 # 2N-2N2P phase proof, corner tt (PC amplitude 1.8 V, 25 C, T = 40 ns)
 
 Made by `bench/phase.sh tt` (run by `make check`) on extracted netlists with parasitics;
-ngspice session 339 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
+ngspice session 411 s. Loads: seeded random 0..10 fF per rail (seed 20261216, values in
 build/bench/phase_tt/g*.cir). Swing = lowest high rail at mid-hold over all cycles;
 low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end
 of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
@@ -34,4 +34,4 @@ of a copy with equal 5 fF loads (tX: mean PC1-to-X time over the cycles where X 
 | hp12t__ada22o_1 | 1.800 (100.0%) | 0.022 | 0.695 | 0.836 | 0.381 | 0.0876 | 0: 4.65 1: 5.49 2: 4.86 3: 3.65 4: 5.61 5: 6.26 6: 5.43 7: 3.65 8: 4.87 9: 5.60 10: 4.88 11: 3.64 12: 5.38 13: 5.27 14: 5.29 15: 3.59 |
 | hp12t__ado22a_1 | 1.800 (100.0%) | 0.022 | 0.701 | 0.931 | 0.462 | 0.0697 | 0: 5.18 1: 7.46 2: 7.38 3: 7.31 4: 5.50 5: 5.69 6: 6.28 7: 5.66 8: 5.49 9: 6.19 10: 7.00 11: 6.14 12: 5.49 13: 5.66 14: 6.33 15: 5.63 |
 | hp12t__ada211o_1 | 1.800 (100.0%) | 0.023 | 0.712 | 0.995 | 0.684 | 0.2717 | 0: 11.15 1: 12.13 2: 11.72 3: 5.40 4: 6.19 5: 6.02 6: 6.05 7: 5.28 8: 6.55 9: 6.37 10: 6.40 11: 5.31 12: 6.13 13: 5.99 14: 6.01 15: 5.26 |
-| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.393 ns, A_N to X reset 0.539 ns) | | | | | | | |
+| hp12t__d2s_1 (exit: static X held through all four phases; A to X set 0.316 ns, A_N to X reset 0.672 ns) | | | | | | | |

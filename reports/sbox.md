@@ -50,19 +50,19 @@ PASS block_lvs present_sbox: top and 8 cell classes match uniquely
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
 | openroad place | 0.0 |
-| openroad route | 26.0 |
+| openroad route | 26.8 |
 | openroad sta | 0.0 |
 | openroad write | 0.0 |
-| merge (KLayout) | 1.7 |
-| DRC, Magic and KLayout | 4.7 |
-| extraction and LVS | 11.5 |
-| total | 44.0 |
+| merge (KLayout) | 1.8 |
+| DRC, Magic and KLayout | 5.4 |
+| extraction and LVS | 21.1 |
+| total | 55.4 |
 
 ## PRESENT S-box on the routed layout, ngspice, corner tt (1.8 V, 25 C)
 
 Made by `bench/sbox_spice.sh tt` on Magic's flat extraction of
 build/block/present_sbox/present_sbox.gds (582 devices, 3070 capacitors, C only: no wire R).
-ngspice session 212 s, whole script 577 s. Logic at T = 40 ns: 32 of 32 evaluations right
+ngspice session 209 s, whole script 555 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
 Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.66 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
@@ -78,17 +78,17 @@ At 1 MHz the same 16 evaluations are judged: 16 of 16 right.
 | T | PC min (fJ) | PC max (fJ) | PC mean (fJ) | PC NED | PC NSD | VPWR mean (fJ) | total mean (fJ) |
 |---|---|---|---|---|---|---|---|
 | 40 ns | 217.1 | 390.3 | 292.9 | 0.4436 | 0.1737 | 99.8 | 392.7 |
-| 1000 ns (1 MHz) | 149.3 | 303.1 | 211.6 | 0.5074 | 0.2045 | 114.5 | 326.0 |
+| 1000 ns (1 MHz) | 148.9 | 303.6 | 211.5 | 0.5094 | 0.2043 | 114.1 | 325.6 |
 
 PC per input 0..F (fJ), T = 40 ns: 371.4 248.4 307.5 276.5 390.3 217.1 303.2 261.7 366.4 264.6 285.1 245.6 351.5 226.2 286.9 284.3 
 
-PC per input 0..F (fJ), T = 1000 ns: 303.1 168.3 242.8 196.5 277.2 150.3 229.2 180.1 243.0 174.4 216.4 179.8 250.3 149.3 225.6 198.7 
+PC per input 0..F (fJ), T = 1000 ns: 303.6 168.8 241.8 196.9 277.0 151.1 229.4 179.8 242.8 173.8 215.8 179.7 250.1 148.9 224.7 199.1 
 
 ## PRESENT S-box on the routed layout, ngspice, corner ss (1.6 V, 100 C)
 
 Made by `bench/sbox_spice.sh ss` on Magic's flat extraction of
 build/block/present_sbox/present_sbox.gds (582 devices, 3070 capacitors, C only: no wire R).
-ngspice session 94 s, whole script 107 s. Logic at T = 40 ns: 32 of 32 evaluations right
+ngspice session 87 s, whole script 102 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
 Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 52.26 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
@@ -103,15 +103,15 @@ At 1 MHz the same 16 evaluations are judged: 16 of 16 right.
 | T | PC min (fJ) | PC max (fJ) | PC mean (fJ) | PC NED | PC NSD | VPWR mean (fJ) | total mean (fJ) |
 |---|---|---|---|---|---|---|---|
 | 40 ns | 209.5 | 381.5 | 275.9 | 0.4509 | 0.1774 | 81.0 | 356.8 |
-| 1000 ns (1 MHz) | 164.3 | 268.8 | 205.3 | 0.3887 | 0.1347 | 92.7 | 298.0 |
+| 1000 ns (1 MHz) | 164.5 | 269.2 | 205.3 | 0.3887 | 0.1343 | 93.1 | 298.4 |
 
-PC per input 0..F (fJ), T = 40 ns: 381.5 236.2 281.0 268.3 360.9 209.5 277.7 247.8 338.6 251.0 261.4 233.8 324.8 213.9 263.0 264.5 
+PC per input 0..F (fJ), T = 40 ns: 381.5 236.2 281.0 268.3 360.9 209.5 277.7 247.8 338.6 251.0 261.3 233.8 324.8 213.9 263.0 264.5 
 
-PC per input 0..F (fJ), T = 1000 ns: 268.8 182.2 211.9 205.1 252.1 170.1 204.4 190.4 234.0 184.8 193.8 188.9 230.1 164.3 199.7 204.0 
+PC per input 0..F (fJ), T = 1000 ns: 269.2 182.4 211.9 205.1 251.8 170.4 204.2 190.3 233.6 184.9 193.9 189.6 230.1 164.5 200.1 202.9 
 
 ## PRESENT S-box in sky130_fd_sc_hd (kit reference), tt, 25 C, 1.8 V DC
 
-Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 25.6 s).
+Written by `bench/kit_sbox.sh` (command: `bench/kit_sbox.sh` from the repo root; run time 23.7 s).
 Yosys `synth -flatten; abc -liberty sky130_fd_sc_hd__tt_025C_1v80.lib -dont_use *lpflow*` (the low-power-flow cells left out) from the table in
 `tests/cases/present_sbox.txt`; kit cells Magic-extracted from the kit GDS with parasitic C
 (`ext2spice cthresh 0`), for measurement only. Inputs x3..x0 from ideal PWL sources (100 ps edges)
@@ -179,9 +179,9 @@ Gated in `make check` (`tests/sbox_kit.sh`: hp12t <= 3 x kit).
 
 | hp12t PC | hp12t VPWR | hp12t total | kit | ratio | kit with its input drivers | ratio |
 |---|---|---|---|---|---|---|
-| 211.6 | 114.5 | 326.0 | 147.57 | 2.21 | 194.63 | 1.67 |
+| 211.5 | 114.1 | 325.6 | 147.57 | 2.21 | 194.63 | 1.67 |
 
-    PASS sbox_vs_kit present_sbox: 326.0 fJ per evaluation at 1 MHz, tt, every supply (PC 211.6 + VPWR 114.5) against the kit's 147.57 fJ (its cells' VPWR; input drivers not counted): ratio 2.21 <= 3
+    PASS sbox_vs_kit present_sbox: 325.6 fJ per evaluation at 1 MHz, tt, every supply (PC 211.5 + VPWR 114.1) against the kit's 147.57 fJ (its cells' VPWR; input drivers not counted): ratio 2.21 <= 3
 
 ## The same S-box from the leak-resistant _sec gates
 
@@ -217,19 +217,19 @@ PASS block_lvs present_sbox_sec: top and 8 cell classes match uniquely
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
 | openroad place | 0.0 |
-| openroad route | 82.6 |
-| openroad sta | 0.1 |
+| openroad route | 113.2 |
+| openroad sta | 0.2 |
 | openroad write | 0.0 |
-| merge (KLayout) | 2.0 |
-| DRC, Magic and KLayout | 6.7 |
-| extraction and LVS | 16.6 |
-| total | 108.3 |
+| merge (KLayout) | 3.0 |
+| DRC, Magic and KLayout | 10.5 |
+| extraction and LVS | 30.0 |
+| total | 157.2 |
 
 ### PRESENT S-box from the leak-resistant _sec gates on the routed layout, ngspice, corner tt (1.8 V, 25 C)
 
 Made by `SBOX=present_sbox_sec bench/sbox_spice.sh tt` on Magic's flat extraction of
 build/block/present_sbox_sec/present_sbox_sec.gds (900 devices, 5166 capacitors, C only: no wire R).
-ngspice session 566 s, whole script 1373 s. Logic at T = 40 ns: 32 of 32 evaluations right
+ngspice session 495 s, whole script 1343 s. Logic at T = 40 ns: 32 of 32 evaluations right
 (16 inputs in order, then stride 7; y read at (j+1)T + 3T/4 and (j+2)T + T/8, within 10% of a rail).
 Latency: x sampled at PC0's rise (50% at jT + T/8); y0 crosses VPWR/2 51.99 ns after it at T = 40 ns,
 i.e. in PC1's rise of the next period.
@@ -244,9 +244,9 @@ At 1 MHz the same 16 evaluations are judged: 16 of 16 right.
 
 | T | PC min (fJ) | PC max (fJ) | PC mean (fJ) | PC NED | PC NSD | DC mean (fJ) | VPWR mean (fJ) | total mean (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| 40 ns | 807.1 | 892.2 | 838.0 | 0.0954 | 0.0298 | -50.5 | 102.8 | 890.2 |
-| 1000 ns (1 MHz) | 496.8 | 565.6 | 522.0 | 0.1216 | 0.0423 | -52.4 | 118.1 | 587.6 |
+| 40 ns | 807.1 | 892.2 | 837.9 | 0.0954 | 0.0298 | -50.5 | 102.8 | 890.2 |
+| 1000 ns (1 MHz) | 497.3 | 565.0 | 521.9 | 0.1199 | 0.0423 | -52.5 | 118.1 | 587.6 |
 
-PC per input 0..F (fJ), T = 40 ns: 819.7 816.7 835.4 813.5 872.7 808.7 835.6 807.1 892.2 841.1 826.2 819.5 880.4 837.8 850.3 851.1 
+PC per input 0..F (fJ), T = 40 ns: 819.8 816.3 835.4 813.5 872.7 808.7 835.6 807.1 892.2 841.1 825.6 819.5 880.4 837.8 850.3 851.1 
 
-PC per input 0..F (fJ), T = 1000 ns: 501.9 505.2 518.0 496.8 559.9 498.9 522.4 502.9 565.6 517.5 505.9 514.0 560.0 517.2 523.3 542.4 
+PC per input 0..F (fJ), T = 1000 ns: 500.9 505.3 518.1 497.3 560.6 499.1 522.6 502.5 565.0 517.7 505.9 514.1 559.8 517.2 523.4 541.7 

@@ -1,6 +1,6 @@
 # hp12t sign-off
 
-Written by `make check` (tests/summary.sh) on 2026-12-17; suite wall time 478 s.
+Written by `make check` (tests/summary.sh) on 2026-12-17; suite wall time 659 s.
 One line per verdict, as printed; counts are measured, none is typed in.
 
 ```
@@ -9,176 +9,211 @@ PASS drc_klayout hp12t__ada211o_1 tb+ab=0
 PASS lvs hp12t__ada211o_1
 PASS lef hp12t__ada211o_1
 PASS pin_access hp12t__ada211o_1: all 11 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ada211o_1: no path from VPWR to VGND in any gate state: hp12t__ada211o_1.cdl (1024 gate states), hp12t__ada211o_1.lvs.spice (1024 gate states)
 PASS drc_magic hp12t__ada21o_1 tb=0 ab=0 
 PASS drc_klayout hp12t__ada21o_1 tb+ab=0 
 PASS lvs hp12t__ada21o_1
 PASS lef hp12t__ada21o_1
 PASS pin_access hp12t__ada21o_1: all 9 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ada21o_1: no path from VPWR to VGND in any gate state: hp12t__ada21o_1.cdl (256 gate states), hp12t__ada21o_1.lvs.spice (256 gate states)
 PASS drc_magic hp12t__ada22o_1 tb=0 ab=0 
 PASS drc_klayout hp12t__ada22o_1 tb+ab=0 
 PASS lvs hp12t__ada22o_1
 PASS lef hp12t__ada22o_1
 PASS pin_access hp12t__ada22o_1: all 11 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ada22o_1: no path from VPWR to VGND in any gate state: hp12t__ada22o_1.cdl (1024 gate states), hp12t__ada22o_1.lvs.spice (1024 gate states)
 PASS drc_magic hp12t__adand2_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adand2_1 tb+ab=0 
 PASS lvs hp12t__adand2_1
 PASS lef hp12t__adand2_1
 PASS pin_access hp12t__adand2_1: all 7 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adand2_1: no path from VPWR to VGND in any gate state: hp12t__adand2_1.cdl (64 gate states), hp12t__adand2_1.lvs.spice (64 gate states)
 PASS drc_magic hp12t__adand2_lvt_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adand2_lvt_1 tb+ab=0 
 PASS lvs hp12t__adand2_lvt_1
 PASS lef hp12t__adand2_lvt_1
 PASS pin_access hp12t__adand2_lvt_1: all 7 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adand2_lvt_1: no path from VPWR to VGND in any gate state: hp12t__adand2_lvt_1.cdl (64 gate states), hp12t__adand2_lvt_1.lvs.spice (64 gate states)
 PASS drc_magic hp12t__adand2_lvt_sec_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adand2_lvt_sec_1 tb+ab=0 
 PASS lvs hp12t__adand2_lvt_sec_1
 PASS lef hp12t__adand2_lvt_sec_1
 PASS pin_access hp12t__adand2_lvt_sec_1: all 8 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adand2_lvt_sec_1: no path from VPWR to VGND in any gate state: hp12t__adand2_lvt_sec_1.cdl (128 gate states), hp12t__adand2_lvt_sec_1.lvs.spice (128 gate states)
 PASS drc_magic hp12t__adand2_sec_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adand2_sec_1 tb+ab=0 
 PASS lvs hp12t__adand2_sec_1
 PASS lef hp12t__adand2_sec_1
 PASS pin_access hp12t__adand2_sec_1: all 8 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adand2_sec_1: no path from VPWR to VGND in any gate state: hp12t__adand2_sec_1.cdl (128 gate states), hp12t__adand2_sec_1.lvs.spice (128 gate states)
 PASS drc_magic hp12t__adand3_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adand3_1 tb+ab=0 
 PASS lvs hp12t__adand3_1
 PASS lef hp12t__adand3_1
 PASS pin_access hp12t__adand3_1: all 9 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adand3_1: no path from VPWR to VGND in any gate state: hp12t__adand3_1.cdl (256 gate states), hp12t__adand3_1.lvs.spice (256 gate states)
 PASS drc_magic hp12t__adbuf_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adbuf_1 tb+ab=0 
 PASS lvs hp12t__adbuf_1
 PASS lef hp12t__adbuf_1
 PASS pin_access hp12t__adbuf_1: all 5 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adbuf_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_1.cdl (16 gate states), hp12t__adbuf_1.lvs.spice (16 gate states)
 PASS drc_magic hp12t__adbuf_2 tb=0 ab=0 
 PASS drc_klayout hp12t__adbuf_2 tb+ab=0 
 PASS lvs hp12t__adbuf_2
 PASS lef hp12t__adbuf_2
 PASS pin_access hp12t__adbuf_2: all 5 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adbuf_2: no path from VPWR to VGND in any gate state: hp12t__adbuf_2.cdl (16 gate states), hp12t__adbuf_2.lvs.spice (16 gate states)
 PASS drc_magic hp12t__adbuf_4 tb=0 ab=0 
 PASS drc_klayout hp12t__adbuf_4 tb+ab=0 
 PASS lvs hp12t__adbuf_4
 PASS lef hp12t__adbuf_4
 PASS pin_access hp12t__adbuf_4: all 5 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adbuf_4: no path from VPWR to VGND in any gate state: hp12t__adbuf_4.cdl (16 gate states), hp12t__adbuf_4.lvs.spice (16 gate states)
 PASS drc_magic hp12t__adbuf_lvt_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adbuf_lvt_1 tb+ab=0 
 PASS lvs hp12t__adbuf_lvt_1
 PASS lef hp12t__adbuf_lvt_1
 PASS pin_access hp12t__adbuf_lvt_1: all 5 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adbuf_lvt_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_lvt_1.cdl (16 gate states), hp12t__adbuf_lvt_1.lvs.spice (16 gate states)
 PASS drc_magic hp12t__adbuf_lvt_sec_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adbuf_lvt_sec_1 tb+ab=0 
 PASS lvs hp12t__adbuf_lvt_sec_1
 PASS lef hp12t__adbuf_lvt_sec_1
 PASS pin_access hp12t__adbuf_lvt_sec_1: all 6 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adbuf_lvt_sec_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_lvt_sec_1.cdl (32 gate states), hp12t__adbuf_lvt_sec_1.lvs.spice (32 gate states)
 PASS drc_magic hp12t__adbuf_sec_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adbuf_sec_1 tb+ab=0 
 PASS lvs hp12t__adbuf_sec_1
 PASS lef hp12t__adbuf_sec_1
 PASS pin_access hp12t__adbuf_sec_1: all 6 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adbuf_sec_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_sec_1.cdl (32 gate states), hp12t__adbuf_sec_1.lvs.spice (32 gate states)
 PASS drc_magic hp12t__adbuf_sec_2 tb=0 ab=0 
 PASS drc_klayout hp12t__adbuf_sec_2 tb+ab=0 
 PASS lvs hp12t__adbuf_sec_2
 PASS lef hp12t__adbuf_sec_2
 PASS pin_access hp12t__adbuf_sec_2: all 6 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adbuf_sec_2: no path from VPWR to VGND in any gate state: hp12t__adbuf_sec_2.cdl (32 gate states), hp12t__adbuf_sec_2.lvs.spice (32 gate states)
 PASS drc_magic hp12t__ado21a_1 tb=0 ab=0 
 PASS drc_klayout hp12t__ado21a_1 tb+ab=0 
 PASS lvs hp12t__ado21a_1
 PASS lef hp12t__ado21a_1
 PASS pin_access hp12t__ado21a_1: all 9 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ado21a_1: no path from VPWR to VGND in any gate state: hp12t__ado21a_1.cdl (256 gate states), hp12t__ado21a_1.lvs.spice (256 gate states)
 PASS drc_magic hp12t__ado22a_1 tb=0 ab=0 
 PASS drc_klayout hp12t__ado22a_1 tb+ab=0 
 PASS lvs hp12t__ado22a_1
 PASS lef hp12t__ado22a_1
 PASS pin_access hp12t__ado22a_1: all 11 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ado22a_1: no path from VPWR to VGND in any gate state: hp12t__ado22a_1.cdl (1024 gate states), hp12t__ado22a_1.lvs.spice (1024 gate states)
 PASS drc_magic hp12t__ador2_1 tb=0 ab=0 
 PASS drc_klayout hp12t__ador2_1 tb+ab=0 
 PASS lvs hp12t__ador2_1
 PASS lef hp12t__ador2_1
 PASS pin_access hp12t__ador2_1: all 7 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ador2_1: no path from VPWR to VGND in any gate state: hp12t__ador2_1.cdl (64 gate states), hp12t__ador2_1.lvs.spice (64 gate states)
 PASS drc_magic hp12t__ador2_sec_1 tb=0 ab=0 
 PASS drc_klayout hp12t__ador2_sec_1 tb+ab=0 
 PASS lvs hp12t__ador2_sec_1
 PASS lef hp12t__ador2_sec_1
 PASS pin_access hp12t__ador2_sec_1: all 8 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ador2_sec_1: no path from VPWR to VGND in any gate state: hp12t__ador2_sec_1.cdl (128 gate states), hp12t__ador2_sec_1.lvs.spice (128 gate states)
 PASS drc_magic hp12t__ador3_1 tb=0 ab=0 
 PASS drc_klayout hp12t__ador3_1 tb+ab=0 
 PASS lvs hp12t__ador3_1
 PASS lef hp12t__ador3_1
 PASS pin_access hp12t__ador3_1: all 9 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__ador3_1: no path from VPWR to VGND in any gate state: hp12t__ador3_1.cdl (256 gate states), hp12t__ador3_1.lvs.spice (256 gate states)
 PASS drc_magic hp12t__adxor2_1 tb=0 ab=0 
 PASS drc_klayout hp12t__adxor2_1 tb+ab=0 
 PASS lvs hp12t__adxor2_1
 PASS lef hp12t__adxor2_1
 PASS pin_access hp12t__adxor2_1: all 7 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__adxor2_1: no path from VPWR to VGND in any gate state: hp12t__adxor2_1.cdl (64 gate states), hp12t__adxor2_1.lvs.spice (64 gate states)
 PASS drc_magic hp12t__buf_1 tb=0 ab=0 
 PASS drc_klayout hp12t__buf_1 tb+ab=0 
 PASS lvs hp12t__buf_1
 PASS lef hp12t__buf_1
 PASS pin_access hp12t__buf_1: all 2 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__buf_1: no path from VPWR to VGND in any gate state: hp12t__buf_1.cdl (4 gate states), hp12t__buf_1.lvs.spice (4 gate states)
 PASS drc_magic hp12t__buf_2 tb=0 ab=0 
 PASS drc_klayout hp12t__buf_2 tb+ab=0 
 PASS lvs hp12t__buf_2
 PASS lef hp12t__buf_2
 PASS pin_access hp12t__buf_2: all 2 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__buf_2: no path from VPWR to VGND in any gate state: hp12t__buf_2.cdl (4 gate states), hp12t__buf_2.lvs.spice (4 gate states)
 PASS drc_magic hp12t__buf_4 tb=0 ab=0 
 PASS drc_klayout hp12t__buf_4 tb+ab=0 
 PASS lvs hp12t__buf_4
 PASS lef hp12t__buf_4
 PASS pin_access hp12t__buf_4: all 2 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__buf_4: no path from VPWR to VGND in any gate state: hp12t__buf_4.cdl (4 gate states), hp12t__buf_4.lvs.spice (4 gate states)
 PASS drc_magic hp12t__conb_1 tb=0 ab=0 
 PASS drc_klayout hp12t__conb_1 tb+ab=0 
 PASS lvs hp12t__conb_1
 PASS lef hp12t__conb_1
 PASS pin_access hp12t__conb_1: all 2 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__conb_1: no path from VPWR to VGND in any gate state: hp12t__conb_1.cdl (1 gate states), hp12t__conb_1.lvs.spice (1 gate states)
 PASS drc_magic hp12t__d2s_1 tb=0 ab=0 
 PASS drc_klayout hp12t__d2s_1 tb+ab=0 
 PASS lvs hp12t__d2s_1
 PASS lef hp12t__d2s_1
 PASS pin_access hp12t__d2s_1: all 3 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__d2s_1: no path from VPWR to VGND in any gate state: hp12t__d2s_1.cdl (16 gate states), hp12t__d2s_1.lvs.spice (16 gate states)
 PASS drc_magic hp12t__decap_6 tb=0 ab=0 
 PASS drc_klayout hp12t__decap_6 tb+ab=0 
 PASS lvs hp12t__decap_6
 PASS lef hp12t__decap_6
 PASS pin_access hp12t__decap_6: all 0 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__decap_6: no path from VPWR to VGND in any gate state: hp12t__decap_6.cdl (4 gate states), hp12t__decap_6.lvs.spice (4 gate states)
 PASS drc_magic hp12t__fill_1 tb=0 ab=0 
 PASS drc_klayout hp12t__fill_1 tb+ab=0 
 PASS lvs hp12t__fill_1 (no devices; ports VGND VNB VPB VPWR)
 PASS lef hp12t__fill_1
 PASS pin_access hp12t__fill_1: all 0 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__fill_1: no path from VPWR to VGND in any gate state: hp12t__fill_1.cdl (1 gate states), hp12t__fill_1.lvs.spice (1 gate states)
 PASS drc_magic hp12t__fill_2 tb=0 ab=0 
 PASS drc_klayout hp12t__fill_2 tb+ab=0 
 PASS lvs hp12t__fill_2 (no devices; ports VGND VNB VPB VPWR)
 PASS lef hp12t__fill_2
 PASS pin_access hp12t__fill_2: all 0 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__fill_2: no path from VPWR to VGND in any gate state: hp12t__fill_2.cdl (1 gate states), hp12t__fill_2.lvs.spice (1 gate states)
 PASS drc_magic hp12t__fill_4 tb=0 ab=0 
 PASS drc_klayout hp12t__fill_4 tb+ab=0 
 PASS lvs hp12t__fill_4 (no devices; ports VGND VNB VPB VPWR)
 PASS lef hp12t__fill_4
 PASS pin_access hp12t__fill_4: all 0 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__fill_4: no path from VPWR to VGND in any gate state: hp12t__fill_4.cdl (1 gate states), hp12t__fill_4.lvs.spice (1 gate states)
 PASS drc_magic hp12t__inv_1 tb=0 ab=0 
 PASS drc_klayout hp12t__inv_1 tb+ab=0 
 PASS lvs hp12t__inv_1
 PASS lef hp12t__inv_1
 PASS pin_access hp12t__inv_1: all 2 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__inv_1: no path from VPWR to VGND in any gate state: hp12t__inv_1.cdl (2 gate states), hp12t__inv_1.lvs.spice (2 gate states)
 PASS drc_magic hp12t__inv_2 tb=0 ab=0 
 PASS drc_klayout hp12t__inv_2 tb+ab=0 
 PASS lvs hp12t__inv_2
 PASS lef hp12t__inv_2
 PASS pin_access hp12t__inv_2: all 2 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__inv_2: no path from VPWR to VGND in any gate state: hp12t__inv_2.cdl (2 gate states), hp12t__inv_2.lvs.spice (2 gate states)
 PASS drc_magic hp12t__inv_4 tb=0 ab=0 
 PASS drc_klayout hp12t__inv_4 tb+ab=0 
 PASS lvs hp12t__inv_4
 PASS lef hp12t__inv_4
 PASS pin_access hp12t__inv_4: all 2 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__inv_4: no path from VPWR to VGND in any gate state: hp12t__inv_4.cdl (2 gate states), hp12t__inv_4.lvs.spice (2 gate states)
 PASS drc_magic hp12t__s2d_1 tb=0 ab=0 
 PASS drc_klayout hp12t__s2d_1 tb+ab=0 
 PASS lvs hp12t__s2d_1
 PASS lef hp12t__s2d_1
 PASS pin_access hp12t__s2d_1: all 4 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__s2d_1: no path from VPWR to VGND in any gate state: hp12t__s2d_1.cdl (16 gate states), hp12t__s2d_1.lvs.spice (16 gate states)
 PASS drc_magic hp12t__tap_1 tb=0 ab=0 
 PASS drc_klayout hp12t__tap_1 tb+ab=0 
 PASS lvs hp12t__tap_1 (no devices; ports VGND VPWR)
 PASS lef hp12t__tap_1
 PASS pin_access hp12t__tap_1: all 0 signal pins have access points in R0 MY MX R180
+PASS contention hp12t__tap_1: no path from VPWR to VGND in any gate state: hp12t__tap_1.cdl (1 gate states), hp12t__tap_1.lvs.spice (1 gate states)
 PASS kitxor hp12t__ada211o_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__ada21o_1 min_ratio=0.792 nearest=sky130_fd_sc_hd__edfxtp_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__ada22o_1 min_ratio=0.792 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
@@ -204,7 +239,7 @@ PASS kitxor hp12t__buf_1 min_ratio=0.783 nearest=sky130_fd_sc_hd__decap_6 (limit
 PASS kitxor hp12t__buf_2 min_ratio=0.793 nearest=sky130_fd_sc_hd__a2111o_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__buf_4 min_ratio=0.797 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__conb_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__lpflow_bleeder_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__d2s_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
+PASS kitxor hp12t__d2s_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__dlxbn_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__decap_6 min_ratio=0.772 nearest=sky130_fd_sc_hd__or3_2 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_1 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_1 (limit 0.10, 437 kit cells)
 PASS kitxor hp12t__fill_2 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
@@ -229,17 +264,17 @@ PASS badinput char_corner: exit 2, one line: ERROR char.tcl: no models for corne
 PASS badinput sbox_spice_kit: exit 2, one line: ERROR sbox_spice.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk
 PASS badinput sbox_spice_corner: exit 2, one line: ERROR sbox_spice.sh: no models for corner 'nokit' (known: tt ss)
 PASS block_route ci_block: utilisation 73.5% (>= 65%), 0 route violations, 0 antenna violations
-PASS block_sta ci_block: PC0..PC3 and DC0..DC3 at T = 40 ns, worst setup slack 10.693 ns on 97 endpoints, worst hold slack 9.049 ns on 97
+PASS block_sta ci_block: PC0..PC3 and DC0..DC3 at T = 40 ns, worst setup slack 10.732 ns on 97 endpoints, worst hold slack 9.059 ns on 97
 PASS block_drc_magic ci_block: 0 errors
 PASS block_drc_klayout ci_block: 0 errors
 PASS block_lvs ci_block: top and 31 cell classes match uniquely
 PASS block_route present_sbox: utilisation 73.1% (>= 65%), 0 route violations, 0 antenna violations
-PASS block_sta present_sbox: PC0..PC3 at T = 40 ns, worst setup slack 12.058 ns on 170 endpoints, worst hold slack 8.869 ns on 170
+PASS block_sta present_sbox: PC0..PC3 at T = 40 ns, worst setup slack 12.096 ns on 170 endpoints, worst hold slack 8.880 ns on 170
 PASS block_drc_magic present_sbox: 0 errors
 PASS block_drc_klayout present_sbox: 0 errors
 PASS block_lvs present_sbox: top and 8 cell classes match uniquely
 PASS block_route present_sbox_sec: utilisation 73.2% (>= 65%), 0 route violations, 0 antenna violations
-PASS block_sta present_sbox_sec: PC0..PC3 and DC0..DC3 at T = 40 ns, worst setup slack 12.013 ns on 170 endpoints, worst hold slack 8.924 ns on 170
+PASS block_sta present_sbox_sec: PC0..PC3 and DC0..DC3 at T = 40 ns, worst setup slack 12.017 ns on 170 endpoints, worst hold slack 8.923 ns on 170
 PASS block_drc_magic present_sbox_sec: 0 errors
 PASS block_drc_klayout present_sbox_sec: 0 errors
 PASS block_lvs present_sbox_sec: top and 8 cell classes match uniquely
@@ -265,13 +300,13 @@ PASS arc_tt hp12t__adbuf_lvt_sec_1 PC->X cell_rise: simulated 0.3475 ns, table 0
 PASS arc_tt hp12t__adand2_lvt_sec_1 PC->X cell_rise: simulated 0.4592 ns, table 0.4753 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_tt hp12t__adbuf_sec_2 PC->X cell_rise: simulated 0.6983 ns, table 0.6983 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_tt hp12t__s2d_1 PC->X cell_rise: simulated 0.7972 ns, table 0.776 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__inv_1 A->Y cell_fall: simulated 0.08924 ns, table 0.08924 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__inv_2 A->Y cell_fall: simulated 0.07062 ns, table 0.07061 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__inv_4 A->Y cell_fall: simulated 0.05874 ns, table 0.05873 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__inv_1 A->Y cell_fall: simulated 0.08924 ns, table 0.08926 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__inv_2 A->Y cell_fall: simulated 0.07062 ns, table 0.07063 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__inv_4 A->Y cell_fall: simulated 0.05874 ns, table 0.05875 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_tt hp12t__buf_1 A->X cell_rise: simulated 0.1277 ns, table 0.1277 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_tt hp12t__buf_2 A->X cell_rise: simulated 0.137 ns, table 0.137 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_tt hp12t__buf_4 A->X cell_rise: simulated 0.1649 ns, table 0.1649 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__d2s_1 A_N->X cell_fall: simulated 0.2798 ns, table 0.2798 ns (hp12t_tt_025C_1v80.lib)
+PASS arc_tt hp12t__d2s_1 A_N->X cell_fall: simulated 0.7319 ns, table 0.7746 ns (hp12t_tt_025C_1v80.lib)
 PASS arc_ss hp12t__adbuf_1 PC->X cell_rise: simulated 0.9221 ns, table 0.9279 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.576 ns, table 0.5756 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__adbuf_2 PC->X cell_rise: simulated 0.8074 ns, table 0.8128 ns (hp12t_ss_100C_1v60.lib)
@@ -296,11 +331,11 @@ PASS arc_ss hp12t__adbuf_sec_2 PC->X cell_rise: simulated 0.8276 ns, table 0.827
 PASS arc_ss hp12t__s2d_1 PC->X cell_rise: simulated 0.9583 ns, table 0.9341 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__inv_1 A->Y cell_fall: simulated 0.1288 ns, table 0.1288 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__inv_2 A->Y cell_fall: simulated 0.1071 ns, table 0.1071 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__inv_4 A->Y cell_fall: simulated 0.0932 ns, table 0.0932 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__inv_4 A->Y cell_fall: simulated 0.0932 ns, table 0.09321 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__buf_1 A->X cell_rise: simulated 0.1827 ns, table 0.1827 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__buf_2 A->X cell_rise: simulated 0.1944 ns, table 0.1944 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ss hp12t__buf_4 A->X cell_rise: simulated 0.2371 ns, table 0.2371 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__d2s_1 A_N->X cell_fall: simulated 0.428 ns, table 0.428 ns (hp12t_ss_100C_1v60.lib)
+PASS arc_ss hp12t__d2s_1 A_N->X cell_fall: simulated 1.191 ns, table 1.248 ns (hp12t_ss_100C_1v60.lib)
 PASS arc_ff hp12t__adbuf_1 PC->X cell_rise: simulated 0.6442 ns, table 0.6462 ns (hp12t_ff_n40C_1v95.lib)
 PASS arc_ff hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.1724 ns, table 0.1725 ns (hp12t_ff_n40C_1v95.lib)
 PASS arc_ff hp12t__adbuf_2 PC->X cell_rise: simulated 0.5728 ns, table 0.5741 ns (hp12t_ff_n40C_1v95.lib)
@@ -323,13 +358,13 @@ PASS arc_ff hp12t__adbuf_lvt_sec_1 PC->X cell_rise: simulated 0.1818 ns, table 0
 PASS arc_ff hp12t__adand2_lvt_sec_1 PC->X cell_rise: simulated 0.2583 ns, table 0.2675 ns (hp12t_ff_n40C_1v95.lib)
 PASS arc_ff hp12t__adbuf_sec_2 PC->X cell_rise: simulated 0.5881 ns, table 0.5881 ns (hp12t_ff_n40C_1v95.lib)
 PASS arc_ff hp12t__s2d_1 PC->X cell_rise: simulated 0.6622 ns, table 0.6458 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__inv_1 A->Y cell_fall: simulated 0.06078 ns, table 0.06078 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__inv_2 A->Y cell_fall: simulated 0.04454 ns, table 0.04454 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__inv_4 A->Y cell_fall: simulated 0.03445 ns, table 0.03445 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__buf_1 A->X cell_rise: simulated 0.09239 ns, table 0.09239 ns (hp12t_ff_n40C_1v95.lib)
+PASS arc_ff hp12t__inv_1 A->Y cell_fall: simulated 0.06078 ns, table 0.0608 ns (hp12t_ff_n40C_1v95.lib)
+PASS arc_ff hp12t__inv_2 A->Y cell_fall: simulated 0.04454 ns, table 0.04456 ns (hp12t_ff_n40C_1v95.lib)
+PASS arc_ff hp12t__inv_4 A->Y cell_fall: simulated 0.03445 ns, table 0.03447 ns (hp12t_ff_n40C_1v95.lib)
+PASS arc_ff hp12t__buf_1 A->X cell_rise: simulated 0.09239 ns, table 0.09241 ns (hp12t_ff_n40C_1v95.lib)
 PASS arc_ff hp12t__buf_2 A->X cell_rise: simulated 0.1005 ns, table 0.1005 ns (hp12t_ff_n40C_1v95.lib)
 PASS arc_ff hp12t__buf_4 A->X cell_rise: simulated 0.1242 ns, table 0.1242 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__d2s_1 A_N->X cell_fall: simulated 0.1943 ns, table 0.1943 ns (hp12t_ff_n40C_1v95.lib)
+PASS arc_ff hp12t__d2s_1 A_N->X cell_fall: simulated 0.5048 ns, table 0.5397 ns (hp12t_ff_n40C_1v95.lib)
 PASS phase_tt hp12t__adbuf_1 17 cycles: swing 1.800 V, low 0.021 V, t_rise 0.797 ns, t_fall 0.418 ns
 PASS residual_tt hp12t__adbuf_1: highest rail after reset 0.670 V (<= 0.75 V) in 17 cycles
 PASS trise_tt hp12t__adbuf_1: t_rise mismatch 0.0397 (<= 0.05; X 0.884 ns, X_N 0.849 ns, 5 fF each)
@@ -395,7 +430,7 @@ UNMET trise_tt hp12t__ado22a_1: t_rise mismatch 0.0697 (> 0.05; X 0.930 ns, X_N 
 PASS phase_tt hp12t__ada211o_1 257 cycles: swing 1.800 V, low 0.023 V, t_rise 0.995 ns, t_fall 0.684 ns
 PASS residual_tt hp12t__ada211o_1: highest rail after reset 0.712 V (<= 0.75 V) in 257 cycles
 UNMET trise_tt hp12t__ada211o_1: t_rise mismatch 0.2717 (> 0.05; X 0.799 ns, X_N 1.097 ns, 5 fF each)
-PASS phase_tt hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.393 ns, reset 0.539 ns
+PASS phase_tt hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.316 ns, reset 0.672 ns
 PASS phase_ss hp12t__adbuf_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 0.955 ns, t_fall 0.476 ns
 PASS residual_ss hp12t__adbuf_1: highest rail after reset 0.567 V (<= 0.75 V) in 17 cycles
 PASS phase_ss hp12t__adbuf_lvt_1 17 cycles: swing 1.600 V, low 0.037 V, t_rise 0.405 ns, t_fall 0.244 ns
@@ -440,7 +475,7 @@ PASS phase_ss hp12t__ado22a_1 257 cycles: swing 1.600 V, low 0.038 V, t_rise 1.1
 PASS residual_ss hp12t__ado22a_1: highest rail after reset 0.589 V (<= 0.75 V) in 257 cycles
 PASS phase_ss hp12t__ada211o_1 257 cycles: swing 1.600 V, low 0.038 V, t_rise 1.182 ns, t_fall 0.780 ns
 PASS residual_ss hp12t__ada211o_1: highest rail after reset 0.610 V (<= 0.75 V) in 257 cycles
-PASS phase_ss hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.654 ns, reset 0.903 ns
+PASS phase_ss hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.625 ns, reset 1.269 ns
 PASS phase_fs hp12t__adbuf_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.446 ns, t_fall 0.191 ns
 PASS residual_fs hp12t__adbuf_1: highest rail after reset 0.530 V (<= 0.75 V) in 17 cycles
 PASS phase_fs hp12t__adbuf_lvt_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.136 ns, t_fall 0.121 ns
@@ -485,7 +520,7 @@ PASS phase_fs hp12t__ado22a_1 257 cycles: swing 1.800 V, low 0.026 V, t_rise 0.5
 PASS residual_fs hp12t__ado22a_1: highest rail after reset 0.588 V (<= 0.75 V) in 257 cycles
 PASS phase_fs hp12t__ada211o_1 257 cycles: swing 1.800 V, low 0.026 V, t_rise 0.671 ns, t_fall 0.315 ns
 PASS residual_fs hp12t__ada211o_1: highest rail after reset 0.601 V (<= 0.75 V) in 257 cycles
-PASS phase_fs hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.951 ns, reset 1.127 ns
+PASS phase_fs hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.565 ns, reset 0.908 ns
 PASS phase_ff hp12t__adbuf_1 17 cycles: swing 1.950 V, low 0.014 V, t_rise 0.671 ns, t_fall 0.371 ns
 PASS residual_ff hp12t__adbuf_1: highest rail after reset 0.734 V (<= 0.75 V) in 17 cycles
 PASS phase_ff hp12t__adbuf_lvt_1 17 cycles: swing 1.950 V, low 0.014 V, t_rise 0.113 ns, t_fall 0.102 ns
@@ -530,7 +565,7 @@ PASS phase_ff hp12t__ado22a_1 257 cycles: swing 1.950 V, low 0.015 V, t_rise 0.7
 UNMET residual_ff hp12t__ado22a_1: highest rail after reset 0.778 V; residual over the bound in 27 of 257 cycles, first: cycle 4: 7.566055525e-01 V > 0.75 V; cycle 6: 7.777249750e-01 V > 0.75 V; cycle 33: 7.567705000e-01 V > 0.75 V;
 PASS phase_ff hp12t__ada211o_1 257 cycles: swing 1.950 V, low 0.015 V, t_rise 0.858 ns, t_fall 0.613 ns
 UNMET residual_ff hp12t__ada211o_1: highest rail after reset 0.779 V; residual over the bound in 105 of 257 cycles, first: cycle 32: 7.553604760e-01 V > 0.75 V; cycle 113: 7.676880145e-01 V > 0.75 V; cycle 114: 7.553124865e-01 V > 0.75 V;
-PASS phase_ff hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.226 ns, reset 0.320 ns
+PASS phase_ff hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.136 ns, reset 0.348 ns
 PASS phase_sf hp12t__adbuf_1 17 cycles: swing 1.800 V, low 0.016 V, t_rise 1.200 ns, t_fall 1.610 ns
 UNMET residual_sf hp12t__adbuf_1: highest rail after reset 0.765 V; residual over the bound in 4 of 17 cycles, first: cycle 7: 7.646660020e-01 V > 0.75 V; cycle 8: 7.646576320e-01 V > 0.75 V; cycle 11: 7.646590155e-01 V > 0.75 V;
 PASS phase_sf hp12t__adbuf_lvt_1 17 cycles: swing 1.800 V, low 0.016 V, t_rise 0.473 ns, t_fall 0.246 ns
@@ -560,7 +595,7 @@ PASS residual_sf hp12t__adand2_lvt_sec_1: highest rail after reset 0.000 V (<= 0
 PASS phase_sf hp12t__adbuf_sec_2 17 cycles: swing 1.800 V, low 0.009 V, t_rise 1.276 ns, t_fall 1.200 ns
 PASS residual_sf hp12t__adbuf_sec_2: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
 PASS phase_sf hp12t__s2d_1 17 cycles: swing 1.800 V, low 0.010 V, t_rise 1.294 ns, t_fall 1.889 ns
-UNMET residual_sf hp12t__s2d_1: highest rail after reset 0.762 V; residual over the bound in 5 of 17 cycles, first: cycle 1: 7.618122430e-01 V > 0.75 V; cycle 4: 7.618121065e-01 V > 0.75 V; cycle 5: 7.618121110e-01 V > 0.75 V;
+UNMET residual_sf hp12t__s2d_1: highest rail after reset 0.762 V; residual over the bound in 5 of 17 cycles, first: cycle 1: 7.618122440e-01 V > 0.75 V; cycle 4: 7.618121200e-01 V > 0.75 V; cycle 5: 7.618121140e-01 V > 0.75 V;
 PASS phase_sf hp12t__adand3_1 65 cycles: swing 1.800 V, low 0.019 V, t_rise 1.136 ns, t_fall 1.897 ns
 UNMET residual_sf hp12t__adand3_1: highest rail after reset 0.778 V; residual over the bound in 45 of 65 cycles, first: cycle 1: 7.535746235e-01 V > 0.75 V; cycle 3: 7.536033115e-01 V > 0.75 V; cycle 4: 7.527074930e-01 V > 0.75 V;
 PASS phase_sf hp12t__ador3_1 65 cycles: swing 1.800 V, low 0.019 V, t_rise 1.054 ns, t_fall 1.483 ns
@@ -575,31 +610,34 @@ PASS phase_sf hp12t__ado22a_1 257 cycles: swing 1.800 V, low 0.018 V, t_rise 1.3
 UNMET residual_sf hp12t__ado22a_1: highest rail after reset 0.798 V; residual over the bound in 76 of 257 cycles, first: cycle 4: 7.762134625e-01 V > 0.75 V; cycle 6: 7.979885380e-01 V > 0.75 V; cycle 16: 7.508255060e-01 V > 0.75 V;
 PASS phase_sf hp12t__ada211o_1 257 cycles: swing 1.800 V, low 0.019 V, t_rise 1.325 ns, t_fall 2.590 ns
 UNMET residual_sf hp12t__ada211o_1: highest rail after reset 0.809 V; residual over the bound in 171 of 257 cycles, first: cycle 1: 7.705756175e-01 V > 0.75 V; cycle 2: 7.532601540e-01 V > 0.75 V; cycle 3: 7.706334070e-01 V > 0.75 V;
-PASS phase_sf hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.219 ns, reset 0.361 ns
+PASS phase_sf hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.195 ns, reset 0.563 ns
 PASS fault drc_spacing_cut caught by: drc_magic drc_klayout 
 PASS fault only_contact_removed caught by: lvs 
 PASS fault out_b_floats_in_hold caught by: lvs phase_bench 
 PASS fault inputs_swapped_asymmetric caught by: lvs 
 PASS fault ao21_A1_B1_swapped caught by: lvs phase_bench 
 PASS fault discharge_disabled caught by: energy_sec 
+PASS fault exit_latch_fights caught by: contention flip_energy 
 PASS fault lef_pin_moved caught by: lef 
 PASS fault liberty_delay_halved caught by: lib arc_tt 
 PASS fault kit_cell_copy caught by: kitxor 
 PASS fault lef_obs_over_input caught by: pin_access 
 PASS fault block_wire_cut caught by: block_lvs 
 PASS fault block_met1_spacing caught by: block_drc_magic block_drc_klayout 
-PASS sbox_spice_tt: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns, 1.8 V, 25 C, outputs within 10% of a rail; E/eval mean 333.5 fJ (NED 0.4455) at 40 ns; ngspice 60 s, total 77 s
-PASS sbox_spice_ss: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns, 1.6 V, 100 C, outputs within 10% of a rail; E/eval mean 311.3 fJ (NED 0.4227) at 40 ns; ngspice 60 s, total 77 s
-PASS energy_sec hp12t__adbuf_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0347; 1 MHz 10 fF: 0.0231; 25 MHz 5 fF: 0.0392; 25 MHz 10 fF: 0.0271; t_rise mismatch 5 fF: 0.0062; t_rise mismatch 10 fF: 0.0045;
-PASS energy_sec hp12t__adand2_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0416; 1 MHz 10 fF: 0.0312; 25 MHz 5 fF: 0.0311; 25 MHz 10 fF: 0.0254; t_rise mismatch 5 fF: 0.0081; t_rise mismatch 10 fF: 0.0084;
-PASS energy_sec hp12t__ador2_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0336; 1 MHz 10 fF: 0.0253; 25 MHz 5 fF: 0.0368; 25 MHz 10 fF: 0.0314; t_rise mismatch 5 fF: 0.0240; t_rise mismatch 10 fF: 0.0192;
-PASS energy_sec hp12t__adbuf_lvt_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0353; 1 MHz 10 fF: 0.0264; 25 MHz 5 fF: 0.0498; 25 MHz 10 fF: 0.0327; t_rise mismatch 5 fF: 0.0138; t_rise mismatch 10 fF: 0.0105;
-PASS energy_sec hp12t__adand2_lvt_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0557; 1 MHz 10 fF: 0.0459; 25 MHz 5 fF: 0.0433; 25 MHz 10 fF: 0.0353; t_rise mismatch 5 fF: 0.0126; t_rise mismatch 10 fF: 0.0143;
-PASS energy_sec hp12t__adbuf_sec_2: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0244; 1 MHz 10 fF: 0.0168; 25 MHz 5 fF: 0.0255; 25 MHz 10 fF: 0.0177; t_rise mismatch 5 fF: 0.0036; t_rise mismatch 10 fF: 0.0026;
+PASS sbox_spice_tt: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns (and the first 16 at 1 MHz), 1.8 V, 25 C, outputs within 10% of a rail; E/eval (mean, PC + VPWR) 392.7 fJ (PC NED 0.4437) at 40 ns, 325.3 fJ (PC NED 0.5083) at 1 MHz; ngspice 96 s, total 110 s
+PASS sbox_spice_ss: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns, 1.6 V, 100 C, outputs within 10% of a rail; E/eval (mean, PC + VPWR) 356.8 fJ (PC NED 0.4509) at 40 ns; ngspice 45 s, total 59 s
+PASS energy_sec hp12t__adbuf_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0366; 1 MHz 10 fF: 0.0225; 25 MHz 5 fF: 0.0391; 25 MHz 10 fF: 0.0270; t_rise mismatch 5 fF: 0.0062; t_rise mismatch 10 fF: 0.0045;
+PASS energy_sec hp12t__adand2_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0802; 1 MHz 10 fF: 0.0581; 25 MHz 5 fF: 0.0541; 25 MHz 10 fF: 0.0370; t_rise mismatch 5 fF: 0.0081; t_rise mismatch 10 fF: 0.0084;
+PASS energy_sec hp12t__ador2_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0922; 1 MHz 10 fF: 0.0688; 25 MHz 5 fF: 0.0801; 25 MHz 10 fF: 0.0615; t_rise mismatch 5 fF: 0.0240; t_rise mismatch 10 fF: 0.0192;
+PASS energy_sec hp12t__adbuf_lvt_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0360; 1 MHz 10 fF: 0.0265; 25 MHz 5 fF: 0.0495; 25 MHz 10 fF: 0.0325; t_rise mismatch 5 fF: 0.0138; t_rise mismatch 10 fF: 0.0105;
+UNMET energy_sec hp12t__adand2_lvt_sec_1: NED 0.1065 > 0.10 at 1 MHz 5 fF; 1 MHz 5 fF: 0.1065; 1 MHz 10 fF: 0.0858; 25 MHz 5 fF: 0.0755; 25 MHz 10 fF: 0.0516; t_rise mismatch 5 fF: 0.0126; t_rise mismatch 10 fF: 0.0143;
+PASS energy_sec hp12t__adbuf_sec_2: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0240; 1 MHz 10 fF: 0.0166; 25 MHz 5 fF: 0.0253; 25 MHz 10 fF: 0.0176; t_rise mismatch 5 fF: 0.0036; t_rise mismatch 10 fF: 0.0026;
 PASS kit_sbox: 17 kit cells, 107.603200 um^2, all 16 outputs correct at 40 and 1000 ns; mean gate energy 146.2 fJ (T=40 ns), 147.6 fJ (T=1000 ns); gate+drivers 193.2 / 194.7 fJ; NED 0.7434/0.7410, NSD 0.3640/0.3627
+PASS sbox_vs_kit present_sbox: 325.3 fJ per evaluation at 1 MHz, tt, every supply (PC 211.3 + VPWR 113.9) against the kit's 147.57 fJ (its cells' VPWR; input drivers not counted): ratio 2.20 <= 3
 PASS sbox_levels present_sbox: 48 2N-2N2P gates, every path crosses 5 phases after entry, each gate one PC after its inputs
 PASS sbox_model: the netlist on the cells' Verilog models gives tests/cases/present_sbox.txt for 32 inputs (16 in order, 16 in stride-7 order)
 PASS sbox_routed_model: the netlist on the cells' Verilog models gives tests/cases/present_sbox.txt for 32 inputs (16 in order, 16 in stride-7 order)
+PASS flip_energy hp12t__d2s_1: every flip <= 50 fJ from VPWR (5 fF); rise 43.3 fJ at T = 1000 ns; fall 26.1 fJ at T = 1000 ns; rise 34.7 fJ at T = 40 ns; fall 20.7 fJ at T = 40 ns; 10 us: rise 133.4 fall 83.4 fJ
 PASS cdl views/hp12t.cdl: views/hp12t.cdl equals the cells' CDL joined
 PASS drc_magic mix mix=0 
 PASS drc_klayout mix mix=0 
@@ -712,12 +750,16 @@ PASS suite python_without_numpy: FAIL mi_known: exited 1: ModuleNotFoundError: N
 PASS suite verdict_missing: PASS drc_magic mix mix=0 FAIL tap_continuity hp12t__tap_1: not run (no verdict in res/tap) suite wall time: 0 s; slowest checks:  0 figures not yet met (none.tx
 PASS suite unmet_rules: PASS cdl views/hp12t.cdl: equal FAIL cdl views/hp12t.cdl: met: remove the row from unmet.txt UNMET lef hp12t_site: 3 lines differ FAIL badinput make_kit: not ru
 PASS suite sta_no_clocks: FAIL sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 1000000043329398871556523614962693701632.000 ns on 0 endpoints, worst hold s
-PASS suite drc_empty_output: FAIL drc_magic mix no count from Magic (/work/rt3/build/suite/mute/tree/build/drc_magic/mix/magic.log)
+PASS suite drc_empty_output: FAIL drc_magic mix no count from Magic (/work/main/build/suite/mute/tree/build/drc_magic/mix/magic.log)
 PASS suite kitxor_no_kit_cells: FAIL kitxor hp12t__inv_1 min_ratio=2.000 nearest= (limit 0.10, 0 kit cells)
-PASS suite cdl_damaged: FAIL cdl views/hp12t.cdl: /work/rt3/build/suite/hp12t.cdl differs from the cells' CDL joined in build/views/hp12t.cdl (make views)
-PASS suite release_refused: release refused: 1 figures not yet met (/work/rt3/build/suite/one_row.txt) exit 1
-PASS suite release_packed: release hp12t-9.9: /work/rt3/build/suite/release/hp12t-9.9.tar.gz (35 cells: views, GDS, datasheets); 60 files
-39 figures not yet met (tests/unmet.txt):
+PASS suite cdl_damaged: FAIL cdl views/hp12t.cdl: /work/main/build/suite/hp12t.cdl differs from the cells' CDL joined in build/views/hp12t.cdl (make views)
+PASS suite flip_limit_past: FAIL flip_energy hp12t__d2s_1: rise 51 fJ > 50 at T = 1000 ns;
+PASS suite flip_limit_inside: PASS flip_energy hp12t__d2s_1: every flip <= 50 fJ from VPWR (5 fF); rise 49 fJ at T = 1000 ns; fall 30 fJ at T = 1000 ns; rise 30 fJ at T = 40 ns; fall 30 fJ a
+PASS suite sbox_kit_past: FAIL sbox_vs_kit present_sbox: 303 fJ per evaluation at 1 MHz, tt, every supply (PC 243 + VPWR 60) against the kit's 100 fJ (its cells' VPWR; input drivers not 
+PASS suite sbox_kit_inside: PASS sbox_vs_kit present_sbox: 297 fJ per evaluation at 1 MHz, tt, every supply (PC 237 + VPWR 60) against the kit's 100 fJ (its cells' VPWR; input drivers not 
+PASS suite release_refused: release refused: 1 figures not yet met (/work/main/build/suite/one_row.txt) exit 1
+PASS suite release_packed: release hp12t-9.9: /work/main/build/suite/release/hp12t-9.9.tar.gz (35 cells: views, GDS, datasheets); 62 files
+40 figures not yet met (tests/unmet.txt):
   residual_ff | hp12t__adxor2_1 | <= 0.75 V after reset | 0.794 V | the former high rail keeps about the pfet threshold: a _sec variant (issue 27)
   residual_ff | hp12t__adand3_1 | <= 0.75 V after reset | 0.756 V | the former high rail keeps about the pfet threshold: a _sec variant (issue 27)
   residual_ff | hp12t__ador3_1 | <= 0.75 V after reset | 0.758 V | the former high rail keeps about the pfet threshold: a _sec variant (issue 27)
@@ -757,5 +799,6 @@ PASS suite release_packed: release hp12t-9.9: /work/rt3/build/suite/release/hp12
   coverage | hp12t__ado22a_1 | a _sec variant | none | the two-row layout scheme: the slot scheme leaves no room within LU.2 (issue 27)
   coverage | hp12t__ada211o_1 | a _sec variant | none | the two-row layout scheme: the slot scheme leaves no room within LU.2 (issue 27)
   coverage | hp12t__adxor2_1 | a _sec variant | none | the two-row layout scheme: the slot scheme leaves no room within LU.2 (issue 27)
-674 passed, 0 failed
+  energy_sec | hp12t__adand2_lvt_sec_1 | pair NED <= 0.10 (1 MHz, 5 fF) | 0.1065 | VPWR counted (issue 20): the gate's wells take +-0.4 fJ a cycle of coupling charge from the input rails' edges, and the one-period window holds the next input's rise: a window that depends on the pair alone (issue 21)
+715 passed, 0 failed
 ```

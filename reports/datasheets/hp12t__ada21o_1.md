@@ -31,31 +31,31 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 |---|---|---|---|
 | extracted capacitance, sum of parasitic caps on the node (fF) | 2.0580 | 2.0646 | 0.3% |
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.8815 | 0.9790 | 10.0% |
-| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.0628 | 1.1918 | 10.8% |
+| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.0627 | 1.1918 | 10.8% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A1, A2, B1 (left to right).
 
 | load, f | 000 | 100 | 010 | 110 | 001 | 101 | 011 | 111 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 4.0434 | 4.7953 | 4.0468 | 3.0684 | 4.4848 | 4.1434 | 4.1766 | 3.0257 | 0.3690 | 0.1472 | 0.8295 | 0.5702 |
-| 5 fF, 25 MHz | 6.5596 | 7.1559 | 6.5785 | 4.8638 | 5.8694 | 5.6995 | 5.7163 | 4.7753 | 0.3327 | 0.1324 | 0.8455 | 0.6638 |
-| 10 fF, 1 MHz | 6.4403 | 7.1552 | 6.4448 | 4.8120 | 6.1380 | 5.8450 | 5.8751 | 4.7677 | 0.3337 | 0.1289 | 0.8129 | 0.5983 |
-| 10 fF, 25 MHz | 10.8078 | 11.3739 | 10.8483 | 7.9612 | 8.8532 | 8.7689 | 8.7836 | 7.8394 | 0.3108 | 0.1384 | 0.8238 | 0.6651 |
+| 5 fF, 1 MHz | 3.9623 | 4.8266 | 3.9582 | 3.0216 | 4.5756 | 4.1849 | 4.2196 | 2.9723 | 0.3842 | 0.1571 | 0.8406 | 0.5503 |
+| 5 fF, 25 MHz | 6.5052 | 7.1906 | 6.5190 | 4.8500 | 5.9651 | 5.7359 | 5.7538 | 4.7329 | 0.3418 | 0.1329 | 0.8492 | 0.6412 |
+| 10 fF, 1 MHz | 6.3750 | 7.1629 | 6.3787 | 4.7877 | 6.2176 | 5.8785 | 5.9103 | 4.7419 | 0.3380 | 0.1295 | 0.8182 | 0.5812 |
+| 10 fF, 25 MHz | 10.7731 | 11.3965 | 10.8095 | 7.9513 | 8.9221 | 8.7938 | 8.8092 | 7.8139 | 0.3144 | 0.1376 | 0.8258 | 0.6495 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__ada21o_1 (per PC cycle) | 5 fF, 1 MHz | 3.973 | 1.227 | 7.193 | 0.8295 | 0.5702 | | | |
-| hp12t__ada21o_1 (per PC cycle) | 5 fF, 25 MHz | 5.902 | 1.692 | 10.953 | 0.8455 | 0.6638 | | | |
-| hp12t__ada21o_1 (per PC cycle) | 10 fF, 1 MHz | 5.935 | 1.979 | 10.575 | 0.8129 | 0.5983 | | | |
-| hp12t__ada21o_1 (per PC cycle) | 10 fF, 25 MHz | 9.405 | 2.997 | 17.012 | 0.8238 | 0.6651 | | | |
+| hp12t__ada21o_1 (per PC cycle) | 5 fF, 1 MHz | 3.965 | 1.172 | 7.352 | 0.8406 | 0.5503 | | | |
+| hp12t__ada21o_1 (per PC cycle) | 5 fF, 25 MHz | 5.907 | 1.671 | 11.086 | 0.8492 | 0.6412 | | | |
+| hp12t__ada21o_1 (per PC cycle) | 10 fF, 1 MHz | 5.932 | 1.939 | 10.666 | 0.8182 | 0.5812 | | | |
+| hp12t__ada21o_1 (per PC cycle) | 10 fF, 25 MHz | 9.409 | 2.978 | 17.101 | 0.8258 | 0.6495 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -31,31 +31,31 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 |---|---|---|---|
 | extracted capacitance, sum of parasitic caps on the node (fF) | 2.1446 | 2.1370 | 0.4% |
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.9888 | 0.9035 | 8.6% |
-| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.1869 | 1.0936 | 7.9% |
+| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.1868 | 1.0936 | 7.8% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A1, A2, B1, B2 (left to right).
 
 | load, f | 0000 | 1000 | 0100 | 1100 | 0010 | 1010 | 0110 | 1110 | 0001 | 1001 | 0101 | 1101 | 0011 | 1011 | 0111 | 1111 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 3.2275 | 4.0292 | 3.2319 | 3.9576 | 4.1023 | 4.9264 | 3.9854 | 3.9559 | 3.2565 | 4.1169 | 3.2619 | 3.9568 | 5.9280 | 5.7129 | 5.7453 | 3.9241 | 0.4555 | 0.2074 | 0.8454 | 0.5729 |
-| 5 fF, 25 MHz | 5.1322 | 5.7772 | 5.1488 | 6.4201 | 5.9010 | 6.5560 | 5.7268 | 6.4173 | 5.1614 | 5.8984 | 5.1793 | 6.4151 | 8.0859 | 8.0846 | 8.1011 | 6.3389 | 0.3665 | 0.1588 | 0.8577 | 0.6498 |
-| 10 fF, 1 MHz | 5.1322 | 5.8963 | 5.1373 | 6.1961 | 5.9842 | 6.7458 | 5.8503 | 6.1942 | 5.1618 | 5.9908 | 5.1681 | 6.1954 | 8.0935 | 7.9277 | 7.9586 | 6.1609 | 0.3659 | 0.1535 | 0.8255 | 0.5903 |
-| 10 fF, 25 MHz | 8.4908 | 9.1173 | 8.5228 | 10.4152 | 9.2584 | 9.8461 | 9.0708 | 10.4083 | 8.5306 | 9.2508 | 8.5648 | 10.4098 | 11.9976 | 12.1097 | 12.1258 | 10.2954 | 0.2998 | 0.1259 | 0.8339 | 0.6481 |
+| 5 fF, 1 MHz | 3.1647 | 4.0601 | 3.1656 | 3.8732 | 4.1200 | 5.0415 | 4.0341 | 3.8871 | 3.1965 | 4.1500 | 3.2046 | 3.8858 | 6.0067 | 5.7344 | 5.7669 | 3.8377 | 0.4731 | 0.2182 | 0.8652 | 0.5434 |
+| 5 fF, 25 MHz | 5.0913 | 5.8182 | 5.1026 | 6.3732 | 5.9217 | 6.6701 | 5.7819 | 6.3870 | 5.1213 | 5.9333 | 5.1488 | 6.3799 | 8.1717 | 8.1077 | 8.1227 | 6.2816 | 0.3770 | 0.1624 | 0.8681 | 0.6170 |
+| 10 fF, 1 MHz | 5.0990 | 5.9288 | 5.0945 | 6.1508 | 6.0038 | 6.8406 | 5.8848 | 6.1611 | 5.1252 | 6.0155 | 5.1356 | 6.1606 | 8.1665 | 7.9514 | 7.9825 | 6.1251 | 0.3762 | 0.1576 | 0.8360 | 0.5654 |
+| 10 fF, 25 MHz | 8.4648 | 9.1456 | 8.4916 | 10.3848 | 9.2722 | 9.9268 | 9.1071 | 10.3889 | 8.5040 | 9.2743 | 8.5436 | 10.3864 | 12.0626 | 12.1282 | 12.1430 | 10.2587 | 0.3029 | 0.1270 | 0.8389 | 0.6252 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__ada22o_1 (per PC cycle) | 5 fF, 1 MHz | 4.207 | 1.237 | 7.998 | 0.8454 | 0.5729 | | | |
-| hp12t__ada22o_1 (per PC cycle) | 5 fF, 25 MHz | 6.272 | 1.709 | 12.010 | 0.8577 | 0.6498 | | | |
-| hp12t__ada22o_1 (per PC cycle) | 10 fF, 1 MHz | 6.237 | 1.990 | 11.404 | 0.8255 | 0.5903 | | | |
-| hp12t__ada22o_1 (per PC cycle) | 10 fF, 25 MHz | 9.901 | 3.017 | 18.166 | 0.8339 | 0.6481 | | | |
+| hp12t__ada22o_1 (per PC cycle) | 5 fF, 1 MHz | 4.196 | 1.090 | 8.087 | 0.8652 | 0.5434 | | | |
+| hp12t__ada22o_1 (per PC cycle) | 5 fF, 25 MHz | 6.276 | 1.600 | 12.132 | 0.8681 | 0.6170 | | | |
+| hp12t__ada22o_1 (per PC cycle) | 10 fF, 1 MHz | 6.239 | 1.887 | 11.505 | 0.8360 | 0.5654 | | | |
+| hp12t__ada22o_1 (per PC cycle) | 10 fF, 25 MHz | 9.905 | 2.938 | 18.244 | 0.8389 | 0.6252 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -33,29 +33,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.0442 | 0.7810 | 25.2% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.2711 | 0.9613 | 24.4% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B (left to right).
 
 | load, f | 00 | 10 | 01 | 11 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 2.2281 | 3.1696 | 2.2359 | 4.9750 | 0.5521 | 0.3553 | 0.8204 | 0.7049 |
-| 5 fF, 25 MHz | 3.4300 | 4.2440 | 3.4466 | 8.2765 | 0.5856 | 0.4136 | 0.8514 | 0.8062 |
-| 10 fF, 1 MHz | 3.6306 | 4.5477 | 3.6388 | 7.7024 | 0.5286 | 0.3426 | 0.8053 | 0.7135 |
-| 10 fF, 25 MHz | 5.8721 | 6.6916 | 5.8978 | 13.1550 | 0.5536 | 0.3858 | 0.8281 | 0.7823 |
+| 5 fF, 1 MHz | 2.2220 | 3.2171 | 2.2109 | 4.9410 | 0.5525 | 0.3536 | 0.8253 | 0.5743 |
+| 5 fF, 25 MHz | 3.4298 | 4.2806 | 3.4375 | 8.2568 | 0.5846 | 0.4115 | 0.8542 | 0.6889 |
+| 10 fF, 1 MHz | 3.6322 | 4.5863 | 3.6303 | 7.6630 | 0.5263 | 0.3392 | 0.8073 | 0.6218 |
+| 10 fF, 25 MHz | 5.8738 | 6.7176 | 5.8900 | 13.1430 | 0.5531 | 0.3849 | 0.8296 | 0.7065 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adand2_1 (per PC cycle) | 5 fF, 1 MHz | 3.152 | 1.131 | 6.297 | 0.8204 | 0.7049 | | | |
-| hp12t__adand2_1 (per PC cycle) | 5 fF, 25 MHz | 4.849 | 1.548 | 10.420 | 0.8514 | 0.8062 | | | |
-| hp12t__adand2_1 (per PC cycle) | 10 fF, 1 MHz | 4.880 | 1.879 | 9.647 | 0.8053 | 0.7135 | | | |
-| hp12t__adand2_1 (per PC cycle) | 10 fF, 25 MHz | 7.904 | 2.834 | 16.482 | 0.8281 | 0.7823 | | | |
+| hp12t__adand2_1 (per PC cycle) | 5 fF, 1 MHz | 3.148 | 1.075 | 6.154 | 0.8253 | 0.5743 | | | |
+| hp12t__adand2_1 (per PC cycle) | 5 fF, 25 MHz | 4.851 | 1.520 | 10.427 | 0.8542 | 0.6889 | | | |
+| hp12t__adand2_1 (per PC cycle) | 10 fF, 1 MHz | 4.878 | 1.838 | 9.537 | 0.8073 | 0.6218 | | | |
+| hp12t__adand2_1 (per PC cycle) | 10 fF, 25 MHz | 7.906 | 2.809 | 16.489 | 0.8296 | 0.7065 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

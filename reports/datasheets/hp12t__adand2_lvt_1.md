@@ -33,29 +33,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.2731 | 0.2311 | 15.4% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.4768 | 0.3827 | 19.7% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B (left to right).
 
 | load, f | 00 | 10 | 01 | 11 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 2.6216 | 3.5723 | 2.6396 | 3.9983 | 0.3443 | 0.1860 | 0.6014 | 0.3717 |
-| 5 fF, 25 MHz | 2.8382 | 3.6804 | 2.8912 | 5.9536 | 0.5233 | 0.3292 | 0.7915 | 0.6641 |
-| 10 fF, 1 MHz | 3.3079 | 4.2661 | 3.3255 | 5.2199 | 0.3663 | 0.1958 | 0.6306 | 0.4173 |
-| 10 fF, 25 MHz | 4.8909 | 5.7735 | 4.9544 | 9.4719 | 0.4836 | 0.2996 | 0.7463 | 0.6182 |
+| 5 fF, 1 MHz | 2.5944 | 3.6252 | 2.6011 | 3.9978 | 0.3510 | 0.1938 | 0.5945 | 0.2931 |
+| 5 fF, 25 MHz | 2.8217 | 3.7351 | 2.8643 | 5.9483 | 0.5256 | 0.3304 | 0.7997 | 0.5559 |
+| 10 fF, 1 MHz | 3.2969 | 4.3025 | 3.2991 | 5.2031 | 0.3664 | 0.1973 | 0.6152 | 0.3460 |
+| 10 fF, 25 MHz | 4.8820 | 5.8086 | 4.9360 | 9.4697 | 0.4845 | 0.2999 | 0.7513 | 0.5504 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adand2_lvt_1 (per PC cycle) | 5 fF, 1 MHz | 3.208 | 1.980 | 4.968 | 0.6014 | 0.3717 | | | |
-| hp12t__adand2_lvt_1 (per PC cycle) | 5 fF, 25 MHz | 3.841 | 1.531 | 7.343 | 0.7915 | 0.6641 | | | |
-| hp12t__adand2_lvt_1 (per PC cycle) | 10 fF, 1 MHz | 4.030 | 2.413 | 6.533 | 0.6306 | 0.4173 | | | |
-| hp12t__adand2_lvt_1 (per PC cycle) | 10 fF, 25 MHz | 6.273 | 2.928 | 11.541 | 0.7463 | 0.6182 | | | |
+| hp12t__adand2_lvt_1 (per PC cycle) | 5 fF, 1 MHz | 3.205 | 1.893 | 4.670 | 0.5945 | 0.2931 | | | |
+| hp12t__adand2_lvt_1 (per PC cycle) | 5 fF, 25 MHz | 3.842 | 1.476 | 7.369 | 0.7997 | 0.5559 | | | |
+| hp12t__adand2_lvt_1 (per PC cycle) | 10 fF, 1 MHz | 4.025 | 2.347 | 6.100 | 0.6152 | 0.3460 | | | |
+| hp12t__adand2_lvt_1 (per PC cycle) | 10 fF, 25 MHz | 6.274 | 2.876 | 11.561 | 0.7513 | 0.5504 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -34,29 +34,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.3977 | 0.3927 | 1.3% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.6121 | 0.6034 | 1.4% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B (left to right).
 
 | load, f | 00 | 10 | 01 | 11 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 7.0028 | 7.0720 | 7.1083 | 7.3597 | 0.0485 | 0.0189 | 0.0557 | 0.0192 |
-| 5 fF, 25 MHz | 9.5829 | 9.6960 | 9.6972 | 10.0097 | 0.0426 | 0.0163 | 0.0433 | 0.0163 |
-| 10 fF, 1 MHz | 8.5947 | 8.6709 | 8.6999 | 8.9558 | 0.0403 | 0.0155 | 0.0459 | 0.0158 |
-| 10 fF, 25 MHz | 13.9783 | 14.1257 | 14.1136 | 14.4825 | 0.0348 | 0.0132 | 0.0353 | 0.0132 |
+| 5 fF, 1 MHz | 7.1327 | 6.8241 | 7.2400 | 7.1284 | 0.0574 | 0.0219 | 0.1065 | 0.0336 |
+| 5 fF, 25 MHz | 9.7674 | 9.5017 | 9.8843 | 9.8346 | 0.0387 | 0.0151 | 0.0755 | 0.0240 |
+| 10 fF, 1 MHz | 8.7569 | 8.4601 | 8.8635 | 8.7609 | 0.0455 | 0.0173 | 0.0858 | 0.0270 |
+| 10 fF, 25 MHz | 14.1615 | 13.9353 | 14.2989 | 14.3071 | 0.0260 | 0.0106 | 0.0516 | 0.0166 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adand2_lvt_sec_1 (per PC cycle) | 5 fF, 1 MHz | 7.136 | 6.979 | 7.390 | 0.0557 | 0.0192 | | | |
-| hp12t__adand2_lvt_sec_1 (per PC cycle) | 5 fF, 25 MHz | 9.746 | 9.581 | 10.014 | 0.0433 | 0.0163 | | | |
-| hp12t__adand2_lvt_sec_1 (per PC cycle) | 10 fF, 1 MHz | 8.730 | 8.572 | 8.985 | 0.0459 | 0.0158 | | | |
-| hp12t__adand2_lvt_sec_1 (per PC cycle) | 10 fF, 25 MHz | 14.175 | 13.976 | 14.487 | 0.0353 | 0.0132 | | | |
+| hp12t__adand2_lvt_sec_1 (per PC cycle) | 5 fF, 1 MHz | 7.081 | 6.662 | 7.456 | 0.1065 | 0.0336 | | | |
+| hp12t__adand2_lvt_sec_1 (per PC cycle) | 5 fF, 25 MHz | 9.747 | 9.312 | 10.072 | 0.0755 | 0.0240 | | | |
+| hp12t__adand2_lvt_sec_1 (per PC cycle) | 10 fF, 1 MHz | 8.710 | 8.296 | 9.074 | 0.0858 | 0.0270 | | | |
+| hp12t__adand2_lvt_sec_1 (per PC cycle) | 10 fF, 25 MHz | 14.176 | 13.747 | 14.494 | 0.0516 | 0.0166 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |
@@ -75,7 +75,7 @@ Our gate's rows are energy per PC cycle drawn from PC over the same ordered pair
 | figure | hp12t__adand2_lvt_sec_1 | hp12t__adand2_lvt_1 |
 |---|---|---|
 | area (µm², views/lef) | 56.30 | 33.78 |
-| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 7.136 / 0.0557 | 3.208 / 0.6014 |
-| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.746 / 0.0433 | 3.841 / 0.7915 |
-| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 8.730 / 0.0459 | 4.030 / 0.6306 |
-| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 14.175 / 0.0353 | 6.273 / 0.7463 |
+| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 7.081 / 0.1065 | 3.205 / 0.5945 |
+| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.747 / 0.0755 | 3.842 / 0.7997 |
+| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 8.710 / 0.0858 | 4.025 / 0.6152 |
+| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 14.176 / 0.0516 | 6.274 / 0.7513 |

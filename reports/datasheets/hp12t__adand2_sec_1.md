@@ -34,29 +34,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.2866 | 1.2762 | 0.8% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.5077 | 1.4951 | 0.8% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B (left to right).
 
 | load, f | 00 | 10 | 01 | 11 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 9.5579 | 9.6207 | 9.6614 | 9.9215 | 0.0366 | 0.0143 | 0.0416 | 0.0145 |
-| 5 fF, 25 MHz | 13.8194 | 13.9194 | 13.9310 | 14.2550 | 0.0306 | 0.0117 | 0.0311 | 0.0117 |
-| 10 fF, 1 MHz | 12.9911 | 13.0615 | 13.0944 | 13.3605 | 0.0276 | 0.0107 | 0.0312 | 0.0108 |
-| 10 fF, 25 MHz | 19.9910 | 20.1324 | 20.1221 | 20.5027 | 0.0250 | 0.0094 | 0.0254 | 0.0094 |
+| 5 fF, 1 MHz | 9.6906 | 9.3744 | 9.7956 | 9.6963 | 0.0430 | 0.0164 | 0.0802 | 0.0251 |
+| 5 fF, 25 MHz | 14.0047 | 13.7247 | 14.1188 | 14.0782 | 0.0279 | 0.0110 | 0.0541 | 0.0171 |
+| 10 fF, 1 MHz | 13.2172 | 12.9133 | 13.3216 | 13.2305 | 0.0306 | 0.0117 | 0.0581 | 0.0181 |
+| 10 fF, 25 MHz | 20.1752 | 19.9414 | 20.3084 | 20.3258 | 0.0189 | 0.0076 | 0.0370 | 0.0118 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adand2_sec_1 (per PC cycle) | 5 fF, 1 MHz | 9.690 | 9.536 | 9.950 | 0.0416 | 0.0145 | | | |
-| hp12t__adand2_sec_1 (per PC cycle) | 5 fF, 25 MHz | 13.981 | 13.816 | 14.260 | 0.0311 | 0.0117 | | | |
-| hp12t__adand2_sec_1 (per PC cycle) | 10 fF, 1 MHz | 13.127 | 12.970 | 13.387 | 0.0312 | 0.0108 | | | |
-| hp12t__adand2_sec_1 (per PC cycle) | 10 fF, 25 MHz | 20.187 | 19.987 | 20.508 | 0.0254 | 0.0094 | | | |
+| hp12t__adand2_sec_1 (per PC cycle) | 5 fF, 1 MHz | 9.639 | 9.208 | 10.011 | 0.0802 | 0.0251 | | | |
+| hp12t__adand2_sec_1 (per PC cycle) | 5 fF, 25 MHz | 13.982 | 13.534 | 14.308 | 0.0541 | 0.0171 | | | |
+| hp12t__adand2_sec_1 (per PC cycle) | 10 fF, 1 MHz | 13.171 | 12.746 | 13.533 | 0.0581 | 0.0181 | | | |
+| hp12t__adand2_sec_1 (per PC cycle) | 10 fF, 25 MHz | 20.188 | 19.753 | 20.512 | 0.0370 | 0.0118 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |
@@ -75,7 +75,7 @@ Our gate's rows are energy per PC cycle drawn from PC over the same ordered pair
 | figure | hp12t__adand2_sec_1 | hp12t__adand2_1 |
 |---|---|---|
 | area (µm², views/lef) | 56.30 | 33.78 |
-| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.690 / 0.0416 | 3.152 / 0.8204 |
-| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 13.981 / 0.0311 | 4.849 / 0.8514 |
-| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 13.127 / 0.0312 | 4.880 / 0.8053 |
-| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 20.187 / 0.0254 | 7.904 / 0.8281 |
+| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.639 / 0.0802 | 3.148 / 0.8253 |
+| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 13.982 / 0.0541 | 4.851 / 0.8542 |
+| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 13.171 / 0.0581 | 4.878 / 0.8073 |
+| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 20.188 / 0.0370 | 7.906 / 0.8296 |

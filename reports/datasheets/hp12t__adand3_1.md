@@ -33,29 +33,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.1721 | 0.7460 | 36.4% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.4020 | 0.9071 | 35.3% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B, C (left to right).
 
 | load, f | 000 | 100 | 010 | 110 | 001 | 101 | 011 | 111 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 1.8279 | 2.6988 | 1.8393 | 3.3286 | 1.8207 | 2.7114 | 1.8294 | 6.3336 | 0.7125 | 0.5140 | 0.8380 | 0.7720 |
-| 5 fF, 25 MHz | 2.7260 | 3.4110 | 2.7371 | 3.9766 | 2.7229 | 3.4495 | 2.7415 | 10.8690 | 0.7495 | 0.6382 | 0.8628 | 0.9450 |
-| 10 fF, 1 MHz | 2.9072 | 3.7450 | 2.9190 | 4.3507 | 2.9002 | 3.7632 | 2.9096 | 9.4079 | 0.6917 | 0.5023 | 0.8185 | 0.7859 |
-| 10 fF, 25 MHz | 4.6087 | 5.2899 | 4.6230 | 5.8518 | 4.6084 | 5.3379 | 4.6333 | 16.4872 | 0.7205 | 0.5950 | 0.8383 | 0.9071 |
+| 5 fF, 1 MHz | 1.7889 | 2.7341 | 1.8458 | 3.4182 | 1.7810 | 2.7437 | 1.7953 | 6.2990 | 0.7173 | 0.5145 | 0.8518 | 0.6843 |
+| 5 fF, 25 MHz | 2.6942 | 3.4355 | 2.7578 | 4.0387 | 2.6937 | 3.4695 | 2.7294 | 10.8542 | 0.7518 | 0.6367 | 0.8736 | 0.8582 |
+| 10 fF, 1 MHz | 2.8796 | 3.7668 | 2.9319 | 4.4134 | 2.8700 | 3.7779 | 2.8815 | 9.3684 | 0.6937 | 0.5009 | 0.8226 | 0.7172 |
+| 10 fF, 25 MHz | 4.5877 | 5.3055 | 4.6479 | 5.8989 | 4.5888 | 5.3497 | 4.6227 | 16.4785 | 0.7216 | 0.5941 | 0.8434 | 0.8476 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adand3_1 (per PC cycle) | 5 fF, 1 MHz | 2.799 | 1.207 | 7.450 | 0.8380 | 0.7720 | | | |
-| hp12t__adand3_1 (per PC cycle) | 5 fF, 25 MHz | 4.079 | 1.665 | 12.139 | 0.8628 | 0.9450 | | | |
-| hp12t__adand3_1 (per PC cycle) | 10 fF, 1 MHz | 4.113 | 1.958 | 10.789 | 0.8185 | 0.7859 | | | |
-| hp12t__adand3_1 (per PC cycle) | 10 fF, 25 MHz | 6.430 | 2.969 | 18.364 | 0.8383 | 0.9071 | | | |
+| hp12t__adand3_1 (per PC cycle) | 5 fF, 1 MHz | 2.801 | 1.058 | 7.136 | 0.8518 | 0.6843 | | | |
+| hp12t__adand3_1 (per PC cycle) | 5 fF, 25 MHz | 4.084 | 1.542 | 12.198 | 0.8736 | 0.8582 | | | |
+| hp12t__adand3_1 (per PC cycle) | 10 fF, 1 MHz | 4.111 | 1.855 | 10.457 | 0.8226 | 0.7172 | | | |
+| hp12t__adand3_1 (per PC cycle) | 10 fF, 25 MHz | 6.435 | 2.882 | 18.409 | 0.8434 | 0.8476 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

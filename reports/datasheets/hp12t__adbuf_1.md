@@ -36,29 +36,29 @@ Keeps >= 95% of the PC amplitude on its high rail in hold up to 226.3 fF on each
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.8823 | 0.8716 | 1.2% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.0927 | 1.0838 | 0.8% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A (left to right).
 
 | load, f | 0 | 1 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 3.2088 | 3.3341 | 0.0376 | 0.0192 | 0.7901 | 0.6408 |
-| 5 fF, 25 MHz | 5.1169 | 5.3377 | 0.0414 | 0.0211 | 0.8273 | 0.6934 |
-| 10 fF, 1 MHz | 5.2620 | 5.3909 | 0.0239 | 0.0121 | 0.7852 | 0.6382 |
-| 10 fF, 25 MHz | 8.7139 | 8.9448 | 0.0258 | 0.0131 | 0.8098 | 0.6724 |
+| 5 fF, 1 MHz | 3.1900 | 3.3163 | 0.0381 | 0.0194 | 0.5701 | 0.3821 |
+| 5 fF, 25 MHz | 5.1194 | 5.3384 | 0.0410 | 0.0209 | 0.6496 | 0.4649 |
+| 10 fF, 1 MHz | 5.2392 | 5.3666 | 0.0237 | 0.0120 | 0.6570 | 0.4791 |
+| 10 fF, 25 MHz | 8.7154 | 8.9463 | 0.0258 | 0.0131 | 0.7070 | 0.5368 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adbuf_1 (per PC cycle) | 5 fF, 1 MHz | 3.271 | 1.146 | 5.462 | 0.7901 | 0.6408 | | | |
-| hp12t__adbuf_1 (per PC cycle) | 5 fF, 25 MHz | 5.227 | 1.559 | 9.025 | 0.8273 | 0.6934 | | | |
-| hp12t__adbuf_1 (per PC cycle) | 10 fF, 1 MHz | 5.326 | 1.895 | 8.821 | 0.7852 | 0.6382 | | | |
-| hp12t__adbuf_1 (per PC cycle) | 10 fF, 25 MHz | 8.829 | 2.843 | 14.945 | 0.8098 | 0.6724 | | | |
+| hp12t__adbuf_1 (per PC cycle) | 5 fF, 1 MHz | 3.253 | 1.967 | 4.576 | 0.5701 | 0.3821 | | | |
+| hp12t__adbuf_1 (per PC cycle) | 5 fF, 25 MHz | 5.229 | 2.738 | 7.814 | 0.6496 | 0.4649 | | | |
+| hp12t__adbuf_1 (per PC cycle) | 10 fF, 1 MHz | 5.303 | 2.718 | 7.925 | 0.6570 | 0.4791 | | | |
+| hp12t__adbuf_1 (per PC cycle) | 10 fF, 25 MHz | 8.831 | 4.023 | 13.732 | 0.7070 | 0.5368 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

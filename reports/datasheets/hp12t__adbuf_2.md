@@ -36,29 +36,29 @@ Keeps >= 95% of the PC amplitude on its high rail in hold up to 320.0 fF on each
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.8051 | 0.7975 | 0.9% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.9692 | 0.9629 | 0.7% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A (left to right).
 
 | load, f | 0 | 1 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 3.7879 | 3.9132 | 0.0320 | 0.0163 | 0.7822 | 0.6318 |
-| 5 fF, 25 MHz | 5.8436 | 6.0595 | 0.0356 | 0.0181 | 0.8274 | 0.6952 |
-| 10 fF, 1 MHz | 5.8378 | 5.9653 | 0.0214 | 0.0108 | 0.7787 | 0.6303 |
-| 10 fF, 25 MHz | 9.1962 | 9.4150 | 0.0232 | 0.0118 | 0.8134 | 0.6783 |
+| 5 fF, 1 MHz | 3.7950 | 3.9255 | 0.0332 | 0.0169 | 0.4929 | 0.3134 |
+| 5 fF, 25 MHz | 5.8446 | 6.0621 | 0.0359 | 0.0183 | 0.5996 | 0.4151 |
+| 10 fF, 1 MHz | 5.7935 | 5.9253 | 0.0222 | 0.0112 | 0.6131 | 0.4333 |
+| 10 fF, 25 MHz | 9.1979 | 9.4171 | 0.0233 | 0.0118 | 0.6735 | 0.4995 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adbuf_2 (per PC cycle) | 5 fF, 1 MHz | 3.851 | 1.389 | 6.378 | 0.7822 | 0.6318 | | | |
-| hp12t__adbuf_2 (per PC cycle) | 5 fF, 25 MHz | 5.952 | 1.771 | 10.259 | 0.8274 | 0.6952 | | | |
-| hp12t__adbuf_2 (per PC cycle) | 10 fF, 1 MHz | 5.902 | 2.150 | 9.716 | 0.7787 | 0.6303 | | | |
-| hp12t__adbuf_2 (per PC cycle) | 10 fF, 25 MHz | 9.306 | 2.946 | 15.786 | 0.8134 | 0.6783 | | | |
+| hp12t__adbuf_2 (per PC cycle) | 5 fF, 1 MHz | 3.860 | 2.619 | 5.165 | 0.4929 | 0.3134 | | | |
+| hp12t__adbuf_2 (per PC cycle) | 5 fF, 25 MHz | 5.953 | 3.441 | 8.594 | 0.5996 | 0.4151 | | | |
+| hp12t__adbuf_2 (per PC cycle) | 10 fF, 1 MHz | 5.859 | 3.287 | 8.494 | 0.6131 | 0.4333 | | | |
+| hp12t__adbuf_2 (per PC cycle) | 10 fF, 25 MHz | 9.307 | 4.613 | 14.127 | 0.6735 | 0.4995 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -36,29 +36,29 @@ Keeps >= 95% of the PC amplitude on its high rail in hold up to 640.0 fF on each
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.6944 | 0.7154 | 2.9% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.8001 | 0.8188 | 2.3% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A (left to right).
 
 | load, f | 0 | 1 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 6.7164 | 8.4495 | 0.2051 | 0.1143 | 0.7512 | 0.4839 |
-| 5 fF, 25 MHz | 10.1304 | 11.1796 | 0.0938 | 0.0492 | 0.8032 | 0.5989 |
-| 10 fF, 1 MHz | 8.6919 | 10.4230 | 0.1661 | 0.0906 | 0.7550 | 0.5106 |
-| 10 fF, 25 MHz | 13.2320 | 14.2942 | 0.0743 | 0.0386 | 0.7996 | 0.6102 |
+| 5 fF, 1 MHz | 6.3613 | 8.6682 | 0.2661 | 0.1535 | 0.5016 | 0.2308 |
+| 5 fF, 25 MHz | 9.7697 | 11.5490 | 0.1541 | 0.0835 | 0.5613 | 0.2996 |
+| 10 fF, 1 MHz | 8.1805 | 10.7990 | 0.2425 | 0.1380 | 0.5956 | 0.2997 |
+| 10 fF, 25 MHz | 12.8708 | 14.6638 | 0.1223 | 0.0651 | 0.6261 | 0.3755 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adbuf_4 (per PC cycle) | 5 fF, 1 MHz | 7.583 | 2.932 | 11.783 | 0.7512 | 0.4839 | | | |
-| hp12t__adbuf_4 (per PC cycle) | 5 fF, 25 MHz | 10.655 | 3.366 | 17.107 | 0.8032 | 0.5989 | | | |
-| hp12t__adbuf_4 (per PC cycle) | 10 fF, 1 MHz | 9.557 | 3.676 | 15.002 | 0.7550 | 0.5106 | | | |
-| hp12t__adbuf_4 (per PC cycle) | 10 fF, 25 MHz | 13.763 | 4.462 | 22.268 | 0.7996 | 0.6102 | | | |
+| hp12t__adbuf_4 (per PC cycle) | 5 fF, 1 MHz | 7.515 | 4.667 | 9.363 | 0.5016 | 0.2308 | | | |
+| hp12t__adbuf_4 (per PC cycle) | 5 fF, 25 MHz | 10.659 | 6.031 | 13.748 | 0.5613 | 0.2996 | | | |
+| hp12t__adbuf_4 (per PC cycle) | 10 fF, 1 MHz | 9.490 | 5.090 | 12.587 | 0.5956 | 0.2997 | | | |
+| hp12t__adbuf_4 (per PC cycle) | 10 fF, 25 MHz | 13.767 | 7.084 | 18.948 | 0.6261 | 0.3755 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -33,29 +33,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.2269 | 0.2244 | 1.1% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.4017 | 0.3990 | 0.7% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A (left to right).
 
 | load, f | 0 | 1 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 3.1141 | 3.1269 | 0.0041 | 0.0021 | 0.5347 | 0.3619 |
-| 5 fF, 25 MHz | 3.8978 | 3.9668 | 0.0174 | 0.0088 | 0.7645 | 0.6106 |
-| 10 fF, 1 MHz | 4.0686 | 4.0854 | 0.0041 | 0.0021 | 0.5782 | 0.4039 |
-| 10 fF, 25 MHz | 6.6128 | 6.6954 | 0.0123 | 0.0062 | 0.7226 | 0.5598 |
+| 5 fF, 1 MHz | 3.1123 | 3.1371 | 0.0079 | 0.0040 | 0.2910 | 0.1648 |
+| 5 fF, 25 MHz | 3.8945 | 3.9726 | 0.0197 | 0.0099 | 0.5709 | 0.3890 |
+| 10 fF, 1 MHz | 4.0473 | 4.0719 | 0.0060 | 0.0030 | 0.4237 | 0.2643 |
+| 10 fF, 25 MHz | 6.6108 | 6.6998 | 0.0133 | 0.0067 | 0.6107 | 0.4324 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adbuf_lvt_1 (per PC cycle) | 5 fF, 1 MHz | 3.121 | 1.978 | 4.250 | 0.5347 | 0.3619 | | | |
-| hp12t__adbuf_lvt_1 (per PC cycle) | 5 fF, 25 MHz | 3.932 | 1.500 | 6.371 | 0.7645 | 0.6106 | | | |
-| hp12t__adbuf_lvt_1 (per PC cycle) | 10 fF, 1 MHz | 4.077 | 2.414 | 5.724 | 0.5782 | 0.4039 | | | |
-| hp12t__adbuf_lvt_1 (per PC cycle) | 10 fF, 25 MHz | 6.654 | 2.891 | 10.423 | 0.7226 | 0.5598 | | | |
+| hp12t__adbuf_lvt_1 (per PC cycle) | 5 fF, 1 MHz | 3.125 | 2.582 | 3.642 | 0.2910 | 0.1648 | | | |
+| hp12t__adbuf_lvt_1 (per PC cycle) | 5 fF, 25 MHz | 3.934 | 2.358 | 5.495 | 0.5709 | 0.3890 | | | |
+| hp12t__adbuf_lvt_1 (per PC cycle) | 10 fF, 1 MHz | 4.060 | 2.959 | 5.135 | 0.4237 | 0.2643 | | | |
+| hp12t__adbuf_lvt_1 (per PC cycle) | 10 fF, 25 MHz | 6.655 | 3.726 | 9.569 | 0.6107 | 0.4324 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -34,29 +34,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.2696 | 0.2733 | 1.4% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.4852 | 0.4903 | 1.1% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A (left to right).
 
 | load, f | 0 | 1 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 3.8474 | 3.7153 | 0.0343 | 0.0175 | 0.0353 | 0.0175 |
-| 5 fF, 25 MHz | 5.7062 | 5.4236 | 0.0495 | 0.0254 | 0.0498 | 0.0254 |
-| 10 fF, 1 MHz | 5.3898 | 5.2513 | 0.0257 | 0.0130 | 0.0264 | 0.0130 |
-| 10 fF, 25 MHz | 9.8675 | 9.5463 | 0.0326 | 0.0165 | 0.0327 | 0.0166 |
+| 5 fF, 1 MHz | 3.7822 | 3.6588 | 0.0326 | 0.0166 | 0.0360 | 0.0167 |
+| 5 fF, 25 MHz | 5.6985 | 5.4329 | 0.0466 | 0.0239 | 0.0495 | 0.0239 |
+| 10 fF, 1 MHz | 5.3566 | 5.2236 | 0.0248 | 0.0126 | 0.0265 | 0.0126 |
+| 10 fF, 25 MHz | 9.8624 | 9.5529 | 0.0314 | 0.0159 | 0.0325 | 0.0159 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 5 fF, 1 MHz | 3.781 | 3.713 | 3.849 | 0.0353 | 0.0175 | | | |
-| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 5 fF, 25 MHz | 5.565 | 5.423 | 5.707 | 0.0498 | 0.0254 | | | |
-| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 10 fF, 1 MHz | 5.321 | 5.249 | 5.392 | 0.0264 | 0.0130 | | | |
-| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 10 fF, 25 MHz | 9.707 | 9.546 | 9.869 | 0.0327 | 0.0166 | | | |
+| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 5 fF, 1 MHz | 3.720 | 3.650 | 3.787 | 0.0360 | 0.0167 | | | |
+| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 5 fF, 25 MHz | 5.566 | 5.423 | 5.706 | 0.0495 | 0.0239 | | | |
+| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 10 fF, 1 MHz | 5.290 | 5.216 | 5.358 | 0.0265 | 0.0126 | | | |
+| hp12t__adbuf_lvt_sec_1 (per PC cycle) | 10 fF, 25 MHz | 9.708 | 9.546 | 9.867 | 0.0325 | 0.0159 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |
@@ -75,7 +75,7 @@ Our gate's rows are energy per PC cycle drawn from PC over the same ordered pair
 | figure | hp12t__adbuf_lvt_sec_1 | hp12t__adbuf_lvt_1 |
 |---|---|---|
 | area (µm², views/lef) | 33.78 | 22.52 |
-| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 3.781 / 0.0353 | 3.121 / 0.5347 |
-| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 5.565 / 0.0498 | 3.932 / 0.7645 |
-| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 5.321 / 0.0264 | 4.077 / 0.5782 |
-| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.707 / 0.0327 | 6.654 / 0.7226 |
+| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 3.720 / 0.0360 | 3.125 / 0.2910 |
+| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 5.566 / 0.0495 | 3.934 / 0.5709 |
+| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 5.290 / 0.0265 | 4.060 / 0.4237 |
+| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.708 / 0.0325 | 6.655 / 0.6107 |

@@ -34,29 +34,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.1225 | 1.1295 | 0.6% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.3757 | 1.3818 | 0.4% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A (left to right).
 
 | load, f | 0 | 1 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 5.5175 | 5.3285 | 0.0343 | 0.0174 | 0.0347 | 0.0174 |
-| 5 fF, 25 MHz | 9.0653 | 8.7106 | 0.0391 | 0.0200 | 0.0392 | 0.0200 |
-| 10 fF, 1 MHz | 8.8923 | 8.6890 | 0.0229 | 0.0116 | 0.0231 | 0.0116 |
-| 10 fF, 25 MHz | 15.0744 | 14.6667 | 0.0270 | 0.0137 | 0.0271 | 0.0137 |
+| 5 fF, 1 MHz | 5.4319 | 5.2446 | 0.0345 | 0.0175 | 0.0366 | 0.0176 |
+| 5 fF, 25 MHz | 9.0588 | 8.7195 | 0.0375 | 0.0191 | 0.0391 | 0.0191 |
+| 10 fF, 1 MHz | 8.9203 | 8.7273 | 0.0216 | 0.0109 | 0.0225 | 0.0109 |
+| 10 fF, 25 MHz | 15.0703 | 14.6733 | 0.0263 | 0.0133 | 0.0270 | 0.0134 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adbuf_sec_1 (per PC cycle) | 5 fF, 1 MHz | 5.423 | 5.327 | 5.519 | 0.0347 | 0.0174 | | | |
-| hp12t__adbuf_sec_1 (per PC cycle) | 5 fF, 25 MHz | 8.888 | 8.710 | 9.066 | 0.0392 | 0.0200 | | | |
-| hp12t__adbuf_sec_1 (per PC cycle) | 10 fF, 1 MHz | 8.791 | 8.688 | 8.893 | 0.0231 | 0.0116 | | | |
-| hp12t__adbuf_sec_1 (per PC cycle) | 10 fF, 25 MHz | 14.871 | 14.666 | 15.075 | 0.0271 | 0.0137 | | | |
+| hp12t__adbuf_sec_1 (per PC cycle) | 5 fF, 1 MHz | 5.338 | 5.237 | 5.436 | 0.0366 | 0.0176 | | | |
+| hp12t__adbuf_sec_1 (per PC cycle) | 5 fF, 25 MHz | 8.889 | 8.711 | 9.066 | 0.0391 | 0.0191 | | | |
+| hp12t__adbuf_sec_1 (per PC cycle) | 10 fF, 1 MHz | 8.824 | 8.720 | 8.921 | 0.0225 | 0.0109 | | | |
+| hp12t__adbuf_sec_1 (per PC cycle) | 10 fF, 25 MHz | 14.872 | 14.667 | 15.075 | 0.0270 | 0.0134 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |
@@ -75,7 +75,7 @@ Our gate's rows are energy per PC cycle drawn from PC over the same ordered pair
 | figure | hp12t__adbuf_sec_1 | hp12t__adbuf_1 |
 |---|---|---|
 | area (µm², views/lef) | 33.78 | 22.52 |
-| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 5.423 / 0.0347 | 3.271 / 0.7901 |
-| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 8.888 / 0.0392 | 5.227 / 0.8273 |
-| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 8.791 / 0.0231 | 5.326 / 0.7852 |
-| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 14.871 / 0.0271 | 8.829 / 0.8098 |
+| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 5.338 / 0.0366 | 3.253 / 0.5701 |
+| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 8.889 / 0.0391 | 5.229 / 0.6496 |
+| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 8.824 / 0.0225 | 5.303 / 0.6570 |
+| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 14.872 / 0.0270 | 8.831 / 0.7070 |

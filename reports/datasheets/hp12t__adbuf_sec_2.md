@@ -34,29 +34,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.0068 | 1.0032 | 0.4% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.1998 | 1.1967 | 0.3% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A (left to right).
 
 | load, f | 0 | 1 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 6.2572 | 6.4101 | 0.0239 | 0.0121 | 0.0244 | 0.0121 |
-| 5 fF, 25 MHz | 9.8938 | 10.1511 | 0.0253 | 0.0128 | 0.0255 | 0.0128 |
-| 10 fF, 1 MHz | 9.6041 | 9.7647 | 0.0164 | 0.0083 | 0.0168 | 0.0083 |
-| 10 fF, 25 MHz | 15.4850 | 15.7627 | 0.0176 | 0.0089 | 0.0177 | 0.0089 |
+| 5 fF, 1 MHz | 6.1594 | 6.3085 | 0.0236 | 0.0120 | 0.0240 | 0.0120 |
+| 5 fF, 25 MHz | 9.8956 | 10.1505 | 0.0251 | 0.0127 | 0.0253 | 0.0127 |
+| 10 fF, 1 MHz | 9.4898 | 9.6466 | 0.0163 | 0.0082 | 0.0166 | 0.0082 |
+| 10 fF, 25 MHz | 15.4876 | 15.7627 | 0.0175 | 0.0088 | 0.0176 | 0.0088 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adbuf_sec_2 (per PC cycle) | 5 fF, 1 MHz | 6.334 | 6.255 | 6.412 | 0.0244 | 0.0121 | | | |
-| hp12t__adbuf_sec_2 (per PC cycle) | 5 fF, 25 MHz | 10.022 | 9.893 | 10.152 | 0.0255 | 0.0128 | | | |
-| hp12t__adbuf_sec_2 (per PC cycle) | 10 fF, 1 MHz | 9.684 | 9.602 | 9.767 | 0.0168 | 0.0083 | | | |
-| hp12t__adbuf_sec_2 (per PC cycle) | 10 fF, 25 MHz | 15.624 | 15.484 | 15.764 | 0.0177 | 0.0089 | | | |
+| hp12t__adbuf_sec_2 (per PC cycle) | 5 fF, 1 MHz | 6.234 | 6.157 | 6.309 | 0.0240 | 0.0120 | | | |
+| hp12t__adbuf_sec_2 (per PC cycle) | 5 fF, 25 MHz | 10.023 | 9.894 | 10.151 | 0.0253 | 0.0127 | | | |
+| hp12t__adbuf_sec_2 (per PC cycle) | 10 fF, 1 MHz | 9.568 | 9.487 | 9.647 | 0.0166 | 0.0082 | | | |
+| hp12t__adbuf_sec_2 (per PC cycle) | 10 fF, 25 MHz | 15.625 | 15.485 | 15.763 | 0.0176 | 0.0088 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |
@@ -75,7 +75,7 @@ Our gate's rows are energy per PC cycle drawn from PC over the same ordered pair
 | figure | hp12t__adbuf_sec_2 | hp12t__adbuf_2 |
 |---|---|---|
 | area (µm², views/lef) | 33.78 | 22.52 |
-| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 6.334 / 0.0244 | 3.851 / 0.7822 |
-| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 10.022 / 0.0255 | 5.952 / 0.8274 |
-| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.684 / 0.0168 | 5.902 / 0.7787 |
-| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 15.624 / 0.0177 | 9.306 / 0.8134 |
+| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 6.234 / 0.0240 | 3.860 / 0.4929 |
+| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 10.023 / 0.0253 | 5.953 / 0.5996 |
+| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.568 / 0.0166 | 5.859 / 0.6131 |
+| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 15.625 / 0.0176 | 9.307 / 0.6735 |

@@ -31,31 +31,31 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 |---|---|---|---|
 | extracted capacitance, sum of parasitic caps on the node (fF) | 2.3424 | 2.3485 | 0.3% |
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.0056 | 0.8898 | 11.5% |
-| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.2133 | 1.0679 | 12.0% |
+| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.2133 | 1.0678 | 12.0% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A1, A2, B1 (left to right).
 
 | load, f | 000 | 100 | 010 | 110 | 001 | 101 | 011 | 111 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 3.0499 | 4.4127 | 4.3607 | 4.6093 | 3.1569 | 4.3908 | 5.1616 | 4.3807 | 0.4091 | 0.1610 | 0.8323 | 0.5734 |
-| 5 fF, 25 MHz | 4.8240 | 6.0345 | 5.9245 | 5.9716 | 4.9619 | 7.1987 | 7.7855 | 7.1748 | 0.3804 | 0.1607 | 0.8470 | 0.6700 |
-| 10 fF, 1 MHz | 4.7941 | 6.1221 | 6.0559 | 6.2445 | 4.9035 | 6.7995 | 7.5617 | 6.7873 | 0.3660 | 0.1433 | 0.8154 | 0.6011 |
-| 10 fF, 25 MHz | 7.8980 | 9.1248 | 8.9998 | 8.9506 | 8.0697 | 11.5101 | 12.1084 | 11.4602 | 0.3477 | 0.1596 | 0.8252 | 0.6702 |
+| 5 fF, 1 MHz | 2.9977 | 4.4393 | 4.4104 | 4.7377 | 3.1146 | 4.3024 | 5.1766 | 4.3022 | 0.4209 | 0.1687 | 0.8520 | 0.5389 |
+| 5 fF, 25 MHz | 4.7805 | 6.0418 | 5.9633 | 6.1066 | 4.9546 | 7.1394 | 7.8021 | 7.1227 | 0.3873 | 0.1597 | 0.8620 | 0.6341 |
+| 10 fF, 1 MHz | 4.7663 | 6.1368 | 6.0875 | 6.3462 | 4.8807 | 6.7329 | 7.5587 | 6.7185 | 0.3694 | 0.1432 | 0.8253 | 0.5739 |
+| 10 fF, 25 MHz | 7.8695 | 9.1294 | 9.0269 | 9.0486 | 8.0629 | 11.4720 | 12.1189 | 11.4286 | 0.3506 | 0.1585 | 0.8316 | 0.6457 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__ado21a_1 (per PC cycle) | 5 fF, 1 MHz | 4.190 | 1.268 | 7.564 | 0.8323 | 0.5734 | | | |
-| hp12t__ado21a_1 (per PC cycle) | 5 fF, 25 MHz | 6.234 | 1.760 | 11.507 | 0.8470 | 0.6700 | | | |
-| hp12t__ado21a_1 (per PC cycle) | 10 fF, 1 MHz | 6.159 | 2.023 | 10.960 | 0.8154 | 0.6011 | | | |
-| hp12t__ado21a_1 (per PC cycle) | 10 fF, 25 MHz | 9.765 | 3.076 | 17.599 | 0.8252 | 0.6702 | | | |
+| hp12t__ado21a_1 (per PC cycle) | 5 fF, 1 MHz | 4.185 | 1.127 | 7.615 | 0.8520 | 0.5389 | | | |
+| hp12t__ado21a_1 (per PC cycle) | 5 fF, 25 MHz | 6.239 | 1.596 | 11.567 | 0.8620 | 0.6341 | | | |
+| hp12t__ado21a_1 (per PC cycle) | 10 fF, 1 MHz | 6.153 | 1.926 | 11.026 | 0.8253 | 0.5739 | | | |
+| hp12t__ado21a_1 (per PC cycle) | 10 fF, 25 MHz | 9.770 | 2.966 | 17.612 | 0.8316 | 0.6457 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

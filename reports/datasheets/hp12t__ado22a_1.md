@@ -30,32 +30,32 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | figure | X | X_N | mismatch |
 |---|---|---|---|
 | extracted capacitance, sum of parasitic caps on the node (fF) | 2.4688 | 2.4761 | 0.3% |
-| t_rise PC→rail, mean over codes, 5 fF (ns) | 0.9292 | 1.0010 | 7.2% |
+| t_rise PC→rail, mean over codes, 5 fF (ns) | 0.9291 | 1.0010 | 7.2% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.1140 | 1.1955 | 6.8% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A1, A2, B1, B2 (left to right).
 
 | load, f | 0000 | 1000 | 0100 | 1100 | 0010 | 1010 | 0110 | 1110 | 0001 | 1001 | 0101 | 1101 | 0011 | 1011 | 0111 | 1111 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 3.9821 | 6.0356 | 5.9994 | 6.1292 | 4.0464 | 3.5430 | 4.3321 | 3.5260 | 4.0425 | 4.2565 | 5.1984 | 4.2158 | 4.0552 | 3.5262 | 4.3568 | 3.5094 | 0.4274 | 0.2000 | 0.8472 | 0.5738 |
-| 5 fF, 25 MHz | 6.4442 | 8.5099 | 8.4279 | 8.3210 | 6.5419 | 5.6875 | 6.2855 | 5.6597 | 6.5349 | 6.1910 | 7.0012 | 6.1372 | 6.5373 | 5.6575 | 6.3326 | 5.6299 | 0.3384 | 0.1425 | 0.8567 | 0.6496 |
-| 10 fF, 1 MHz | 6.2246 | 8.2595 | 8.2135 | 8.2879 | 6.2918 | 5.4598 | 6.2280 | 5.4412 | 6.2874 | 6.1461 | 7.0412 | 6.1013 | 6.3009 | 5.4418 | 6.2596 | 5.4234 | 0.3456 | 0.1478 | 0.8264 | 0.5910 |
-| 10 fF, 25 MHz | 10.4186 | 12.5644 | 12.4694 | 12.2451 | 10.5553 | 9.1139 | 9.7085 | 9.0672 | 10.5441 | 9.5992 | 10.3592 | 9.5289 | 10.5501 | 9.0693 | 9.7519 | 9.0236 | 0.2818 | 0.1130 | 0.8336 | 0.6482 |
+| 5 fF, 1 MHz | 3.8990 | 6.0399 | 6.0222 | 6.2474 | 3.9759 | 3.4865 | 4.3699 | 3.4719 | 3.9774 | 4.3052 | 5.3040 | 4.2607 | 3.9630 | 3.4553 | 4.3630 | 3.4522 | 0.4474 | 0.2110 | 0.8647 | 0.5363 |
+| 5 fF, 25 MHz | 6.3831 | 8.5050 | 8.4488 | 8.4468 | 6.5072 | 5.6588 | 6.3296 | 5.6266 | 6.5087 | 6.2450 | 7.1093 | 6.1874 | 6.4867 | 5.6050 | 6.3377 | 5.5896 | 0.3428 | 0.1465 | 0.8725 | 0.6089 |
+| 10 fF, 1 MHz | 6.1848 | 8.2659 | 8.2339 | 8.3865 | 6.2564 | 5.4285 | 6.2557 | 5.4053 | 6.2559 | 6.1816 | 7.1318 | 6.1378 | 6.2504 | 5.3968 | 6.2696 | 5.3861 | 0.3578 | 0.1522 | 0.8361 | 0.5599 |
+| 10 fF, 25 MHz | 10.3782 | 12.5622 | 12.4861 | 12.3386 | 10.5320 | 9.0956 | 9.7384 | 9.0466 | 10.5271 | 9.6361 | 10.4355 | 9.5639 | 10.5164 | 9.0344 | 9.7540 | 8.9985 | 0.2837 | 0.1143 | 0.8409 | 0.6194 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__ado22a_1 (per PC cycle) | 5 fF, 1 MHz | 4.422 | 1.285 | 8.408 | 0.8472 | 0.5738 | | | |
-| hp12t__ado22a_1 (per PC cycle) | 5 fF, 25 MHz | 6.619 | 1.788 | 12.484 | 0.8567 | 0.6496 | | | |
-| hp12t__ado22a_1 (per PC cycle) | 10 fF, 1 MHz | 6.463 | 2.041 | 11.752 | 0.8264 | 0.5910 | | | |
-| hp12t__ado22a_1 (per PC cycle) | 10 fF, 25 MHz | 10.286 | 3.107 | 18.676 | 0.8336 | 0.6482 | | | |
+| hp12t__ado22a_1 (per PC cycle) | 5 fF, 1 MHz | 4.412 | 1.131 | 8.360 | 0.8647 | 0.5363 | | | |
+| hp12t__ado22a_1 (per PC cycle) | 5 fF, 25 MHz | 6.623 | 1.603 | 12.576 | 0.8725 | 0.6089 | | | |
+| hp12t__ado22a_1 (per PC cycle) | 10 fF, 1 MHz | 6.464 | 1.931 | 11.778 | 0.8361 | 0.5599 | | | |
+| hp12t__ado22a_1 (per PC cycle) | 10 fF, 25 MHz | 10.290 | 2.981 | 18.734 | 0.8409 | 0.6194 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

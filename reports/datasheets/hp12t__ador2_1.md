@@ -33,29 +33,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.8109 | 1.0435 | 22.3% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.9855 | 1.2695 | 22.4% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B (left to right).
 
 | load, f | 00 | 10 | 01 | 11 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 4.8819 | 2.4911 | 3.3664 | 2.4787 | 0.4923 | 0.2963 | 0.8096 | 0.6817 |
-| 5 fF, 25 MHz | 8.0918 | 3.8687 | 4.5881 | 3.8426 | 0.5251 | 0.3441 | 0.8324 | 0.7791 |
-| 10 fF, 1 MHz | 7.6148 | 3.9014 | 4.7641 | 3.8883 | 0.4894 | 0.3029 | 0.7988 | 0.6974 |
-| 10 fF, 25 MHz | 12.9809 | 6.3455 | 7.0815 | 6.3090 | 0.5140 | 0.3410 | 0.8144 | 0.7646 |
+| 5 fF, 1 MHz | 4.8377 | 2.4711 | 3.4109 | 2.4796 | 0.4892 | 0.2929 | 0.8156 | 0.6194 |
+| 5 fF, 25 MHz | 8.0667 | 3.8662 | 4.6199 | 3.8449 | 0.5234 | 0.3415 | 0.8337 | 0.7203 |
+| 10 fF, 1 MHz | 7.5699 | 3.8981 | 4.8001 | 3.8846 | 0.4868 | 0.2993 | 0.8014 | 0.6536 |
+| 10 fF, 25 MHz | 12.9643 | 6.3445 | 7.1023 | 6.3125 | 0.5131 | 0.3398 | 0.8149 | 0.7264 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__ador2_1 (per PC cycle) | 5 fF, 1 MHz | 3.305 | 1.268 | 6.658 | 0.8096 | 0.6817 | | | |
-| hp12t__ador2_1 (per PC cycle) | 5 fF, 25 MHz | 5.098 | 1.758 | 10.489 | 0.8324 | 0.7791 | | | |
-| hp12t__ador2_1 (per PC cycle) | 10 fF, 1 MHz | 5.042 | 2.022 | 10.049 | 0.7988 | 0.6974 | | | |
-| hp12t__ador2_1 (per PC cycle) | 10 fF, 25 MHz | 8.179 | 3.071 | 16.547 | 0.8144 | 0.7646 | | | |
+| hp12t__ador2_1 (per PC cycle) | 5 fF, 1 MHz | 3.300 | 1.249 | 6.773 | 0.8156 | 0.6194 | | | |
+| hp12t__ador2_1 (per PC cycle) | 5 fF, 25 MHz | 5.099 | 1.765 | 10.614 | 0.8337 | 0.7203 | | | |
+| hp12t__ador2_1 (per PC cycle) | 10 fF, 1 MHz | 5.038 | 2.017 | 10.156 | 0.8014 | 0.6536 | | | |
+| hp12t__ador2_1 (per PC cycle) | 10 fF, 25 MHz | 8.181 | 3.078 | 16.630 | 0.8149 | 0.7264 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

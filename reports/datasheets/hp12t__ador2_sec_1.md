@@ -34,29 +34,29 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 1.2554 | 1.2864 | 2.4% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 1.4788 | 1.5078 | 1.9% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B (left to right).
 
 | load, f | 00 | 10 | 01 | 11 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 9.2633 | 9.1495 | 9.3218 | 9.0529 | 0.0288 | 0.0113 | 0.0336 | 0.0115 |
-| 5 fF, 25 MHz | 13.6996 | 13.3115 | 13.6178 | 13.2048 | 0.0361 | 0.0153 | 0.0368 | 0.0153 |
-| 10 fF, 1 MHz | 12.7079 | 12.5776 | 12.7627 | 12.4820 | 0.0220 | 0.0087 | 0.0253 | 0.0089 |
-| 10 fF, 25 MHz | 19.9727 | 19.4823 | 19.8351 | 19.3549 | 0.0309 | 0.0128 | 0.0314 | 0.0128 |
+| 5 fF, 1 MHz | 9.3745 | 8.9440 | 9.4048 | 8.8404 | 0.0600 | 0.0275 | 0.0922 | 0.0323 |
+| 5 fF, 25 MHz | 13.8602 | 13.1637 | 13.7621 | 13.0496 | 0.0585 | 0.0265 | 0.0801 | 0.0288 |
+| 10 fF, 1 MHz | 12.9111 | 12.4703 | 12.9475 | 12.3681 | 0.0447 | 0.0203 | 0.0688 | 0.0238 |
+| 10 fF, 25 MHz | 20.1330 | 19.3336 | 19.9821 | 19.1993 | 0.0464 | 0.0204 | 0.0615 | 0.0219 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__ador2_sec_1 (per PC cycle) | 5 fF, 1 MHz | 9.197 | 9.030 | 9.344 | 0.0336 | 0.0115 | | | |
-| hp12t__ador2_sec_1 (per PC cycle) | 5 fF, 25 MHz | 13.458 | 13.200 | 13.704 | 0.0368 | 0.0153 | | | |
-| hp12t__ador2_sec_1 (per PC cycle) | 10 fF, 1 MHz | 12.633 | 12.460 | 12.784 | 0.0253 | 0.0089 | | | |
-| hp12t__ador2_sec_1 (per PC cycle) | 10 fF, 25 MHz | 19.661 | 19.349 | 19.977 | 0.0314 | 0.0128 | | | |
+| hp12t__ador2_sec_1 (per PC cycle) | 5 fF, 1 MHz | 9.141 | 8.709 | 9.594 | 0.0922 | 0.0323 | | | |
+| hp12t__ador2_sec_1 (per PC cycle) | 5 fF, 25 MHz | 13.459 | 12.898 | 14.021 | 0.0801 | 0.0288 | | | |
+| hp12t__ador2_sec_1 (per PC cycle) | 10 fF, 1 MHz | 12.674 | 12.232 | 13.137 | 0.0688 | 0.0238 | | | |
+| hp12t__ador2_sec_1 (per PC cycle) | 10 fF, 25 MHz | 19.662 | 19.046 | 20.295 | 0.0615 | 0.0219 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |
@@ -75,7 +75,7 @@ Our gate's rows are energy per PC cycle drawn from PC over the same ordered pair
 | figure | hp12t__ador2_sec_1 | hp12t__ador2_1 |
 |---|---|---|
 | area (µm², views/lef) | 56.30 | 33.78 |
-| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.197 / 0.0336 | 3.305 / 0.8096 |
-| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 13.458 / 0.0368 | 5.098 / 0.8324 |
-| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 12.633 / 0.0253 | 5.042 / 0.7988 |
-| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 19.661 / 0.0314 | 8.179 / 0.8144 |
+| 5 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 9.141 / 0.0922 | 3.300 / 0.8156 |
+| 5 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 13.459 / 0.0801 | 5.099 / 0.8337 |
+| 10 fF, 1 MHz: mean energy per cycle (fJ) / NED over code pairs | 12.674 / 0.0688 | 5.038 / 0.8014 |
+| 10 fF, 25 MHz: mean energy per cycle (fJ) / NED over code pairs | 19.662 / 0.0615 | 8.181 / 0.8149 |

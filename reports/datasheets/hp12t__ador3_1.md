@@ -30,32 +30,32 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 | figure | X | X_N | mismatch |
 |---|---|---|---|
 | extracted capacitance, sum of parasitic caps on the node (fF) | 2.7356 | 2.7371 | 0.1% |
-| t_rise PC→rail, mean over codes, 5 fF (ns) | 0.7711 | 1.1726 | 34.2% |
+| t_rise PC→rail, mean over codes, 5 fF (ns) | 0.7710 | 1.1726 | 34.2% |
 | t_rise PC→rail, mean over codes, 10 fF (ns) | 0.9273 | 1.4013 | 33.8% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B, C (left to right).
 
 | load, f | 000 | 100 | 010 | 110 | 001 | 101 | 011 | 111 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 6.2178 | 2.0583 | 2.8700 | 2.0423 | 3.3673 | 2.0651 | 2.8289 | 2.0376 | 0.6723 | 0.4523 | 0.8234 | 0.7383 |
-| 5 fF, 25 MHz | 10.6034 | 3.0907 | 3.7039 | 3.0628 | 4.0341 | 3.0772 | 3.6413 | 3.0554 | 0.7118 | 0.5636 | 0.8413 | 0.9059 |
-| 10 fF, 1 MHz | 9.3056 | 3.1443 | 3.9336 | 3.1278 | 4.3837 | 3.1511 | 3.8872 | 3.1231 | 0.6644 | 0.4607 | 0.8088 | 0.7633 |
-| 10 fF, 25 MHz | 16.2450 | 5.0050 | 5.6229 | 4.9708 | 5.9267 | 4.9856 | 5.5511 | 4.9601 | 0.6947 | 0.5467 | 0.8222 | 0.8815 |
+| 5 fF, 1 MHz | 6.1578 | 2.0373 | 2.9122 | 2.0005 | 3.4760 | 2.0394 | 2.8698 | 1.9963 | 0.6758 | 0.4513 | 0.8436 | 0.7222 |
+| 5 fF, 25 MHz | 10.5573 | 3.0919 | 3.7364 | 3.0317 | 4.1260 | 3.0576 | 3.6701 | 3.0336 | 0.7128 | 0.5599 | 0.8531 | 0.8837 |
+| 10 fF, 1 MHz | 9.2453 | 3.1285 | 3.9573 | 3.0967 | 4.4623 | 3.1354 | 3.9122 | 3.1008 | 0.6651 | 0.4578 | 0.8183 | 0.7477 |
+| 10 fF, 25 MHz | 16.2138 | 5.0063 | 5.6448 | 4.9503 | 5.9930 | 4.9770 | 5.5695 | 4.9467 | 0.6949 | 0.5447 | 0.8262 | 0.8666 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__ador3_1 (per PC cycle) | 5 fF, 1 MHz | 2.936 | 1.365 | 7.726 | 0.8234 | 0.7383 | | | |
-| hp12t__ador3_1 (per PC cycle) | 5 fF, 25 MHz | 4.284 | 1.889 | 11.904 | 0.8413 | 0.9059 | | | |
-| hp12t__ador3_1 (per PC cycle) | 10 fF, 1 MHz | 4.257 | 2.123 | 11.103 | 0.8088 | 0.7633 | | | |
-| hp12t__ador3_1 (per PC cycle) | 10 fF, 25 MHz | 6.658 | 3.220 | 18.111 | 0.8222 | 0.8815 | | | |
+| hp12t__ador3_1 (per PC cycle) | 5 fF, 1 MHz | 2.936 | 1.247 | 7.976 | 0.8436 | 0.7222 | | | |
+| hp12t__ador3_1 (per PC cycle) | 5 fF, 25 MHz | 4.288 | 1.781 | 12.127 | 0.8531 | 0.8837 | | | |
+| hp12t__ador3_1 (per PC cycle) | 10 fF, 1 MHz | 4.255 | 2.047 | 11.265 | 0.8183 | 0.7477 | | | |
+| hp12t__ador3_1 (per PC cycle) | 10 fF, 25 MHz | 6.663 | 3.157 | 18.162 | 0.8262 | 0.8666 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -31,31 +31,31 @@ Made by `tclsh bench/datasheets.tcl reports/datasheets` (run by `make reports`) 
 |---|---|---|---|
 | extracted capacitance, sum of parasitic caps on the node (fF) | 3.4786 | 3.4682 | 0.3% |
 | t_rise PC→rail, mean over codes, 5 fF (ns) | 0.9757 | 0.9892 | 1.4% |
-| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.1573 | 1.1702 | 1.1% |
+| t_rise PC→rail, mean over codes, 10 fF (ns) | 1.1573 | 1.1701 | 1.1% |
 
-## Energy per PC cycle drawn from PC (fJ, tt; bench/energy.sh)
+## Energy per PC cycle from PC and VPWR (the gate's wells) (fJ, tt; bench/energy.sh)
 
 Codes: bit i is input i of A, B (left to right).
 
 | load, f | 00 | 10 | 01 | 11 | NED codes | NSD codes | NED pairs | NSD pairs |
 |---|---|---|---|---|---|---|---|---|
-| 5 fF, 1 MHz | 5.0593 | 6.5669 | 5.2217 | 4.9772 | 0.2421 | 0.1186 | 0.7282 | 0.4429 |
-| 5 fF, 25 MHz | 7.2652 | 8.3950 | 7.6366 | 7.2492 | 0.1365 | 0.0608 | 0.7878 | 0.5647 |
-| 10 fF, 1 MHz | 7.0728 | 8.5209 | 7.2994 | 7.0120 | 0.1771 | 0.0819 | 0.7449 | 0.4947 |
-| 10 fF, 25 MHz | 10.9017 | 11.9415 | 11.4297 | 10.9474 | 0.0871 | 0.0373 | 0.7889 | 0.5904 |
+| 5 fF, 1 MHz | 5.2175 | 6.6935 | 5.0353 | 4.9433 | 0.2615 | 0.1301 | 0.7156 | 0.3761 |
+| 5 fF, 25 MHz | 7.4114 | 8.5451 | 7.4446 | 7.1583 | 0.1623 | 0.0699 | 0.7859 | 0.4840 |
+| 10 fF, 1 MHz | 7.2078 | 8.6330 | 7.1215 | 6.9412 | 0.1960 | 0.0903 | 0.7394 | 0.4335 |
+| 10 fF, 25 MHz | 11.0326 | 12.0767 | 11.2661 | 10.8584 | 0.1009 | 0.0413 | 0.7901 | 0.5292 |
 
 ## Beside the kit (sky130_fd_sc_hd from a 1.8 V DC supply; bench/kit_energy.sh)
 
 Energy per input transition over every ordered pair of input codes, from the gate's supply (mean, min,
 max, NED, NSD; negative: charge handed back to the supply) and from gate + inverter drivers.
-Our gate's rows are energy per PC cycle drawn from PC over the same ordered pairs.
+Our gate's rows are energy per PC cycle drawn from PC and VPWR over the same ordered pairs.
 
 | cell | load, f | mean (fJ) | min | max | NED | NSD | with drivers: mean | NED | NSD |
 |---|---|---|---|---|---|---|---|---|---|
-| hp12t__adxor2_1 (per PC cycle) | 5 fF, 1 MHz | 5.456 | 2.365 | 8.700 | 0.7282 | 0.4429 | | | |
-| hp12t__adxor2_1 (per PC cycle) | 5 fF, 25 MHz | 7.636 | 2.653 | 12.506 | 0.7878 | 0.5647 | | | |
-| hp12t__adxor2_1 (per PC cycle) | 10 fF, 1 MHz | 7.476 | 3.062 | 12.002 | 0.7449 | 0.4947 | | | |
-| hp12t__adxor2_1 (per PC cycle) | 10 fF, 25 MHz | 11.305 | 3.962 | 18.765 | 0.7889 | 0.5904 | | | |
+| hp12t__adxor2_1 (per PC cycle) | 5 fF, 1 MHz | 5.472 | 2.442 | 8.586 | 0.7156 | 0.3761 | | | |
+| hp12t__adxor2_1 (per PC cycle) | 5 fF, 25 MHz | 7.640 | 2.664 | 12.445 | 0.7859 | 0.4840 | | | |
+| hp12t__adxor2_1 (per PC cycle) | 10 fF, 1 MHz | 7.476 | 3.096 | 11.879 | 0.7394 | 0.4335 | | | |
+| hp12t__adxor2_1 (per PC cycle) | 10 fF, 25 MHz | 11.308 | 3.928 | 18.709 | 0.7901 | 0.5292 | | | |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 1 MHz | 6.6511 | -6.4698 | 32.7382 | 1.1976 | 1.7691 | 16.5421 | 0.9998 | 0.6651 |
 | sky130_fd_sc_hd__a21oi_1 | 5 fF, 25 MHz | 6.6002 | -6.6537 | 33.1197 | 1.2009 | 1.7878 | 16.4664 | 1.0000 | 0.6689 |
 | sky130_fd_sc_hd__a21oi_1 | 10 fF, 1 MHz | 10.5284 | -6.4697 | 49.3784 | 1.1310 | 1.7614 | 20.4145 | 0.9999 | 0.7968 |

@@ -43,8 +43,7 @@ kit=$KIT_HD
 [ -s $kit/gds/sky130_fd_sc_hd.gds ] || die "no kit GDS $kit/gds/sky130_fd_sc_hd.gds"
 d=$(realpath -m ${CPA_DIR:-$top/build/cpa}); mkdir -p $d $top/build/reports
 source $top/bench/model.sh   # dcpulse, debruijn
-
-fx() { awk "BEGIN{printf \"%.12g\", $1}"; }
+source $top/bench/meas.sh    # calc
 db=($(debruijn 4)); P=(); K=()
 for k in 0 1 2 3; do for p in "${db[@]}"; do P+=($p); K+=($k); done; done
 N=${#P[@]}
@@ -73,7 +72,7 @@ hp12t_deck() {   # hp12t_deck SFX (''|_sec)
     echo ".lib $SPICELIB tt"
     for c in adbuf adand2 ador2; do echo ".include $ext/hp12t__${c}${s}_1.pex.spice"; done
     echo ".temp $TEMP"; echo ".option gmin=1e-15"
-    for k in 0 1 2 3; do echo "VPC$k pc$k 0 PULSE(0 $VPC $(fx "$k*$T/4")n $(fx $T/4)n $(fx $T/4)n $(fx $T/4)n ${T}n)"; done
+    for k in 0 1 2 3; do echo "VPC$k pc$k 0 PULSE(0 $VPC $(calc "$k*$T/4")n $(calc $T/4)n $(calc $T/4)n $(calc $T/4)n ${T}n)"; done
     [ -n "$s" ] && for k in 0 1 2 3; do echo "VDC$k dc$k 0 $(dcpulse $k $T $VPC)"; done
     echo "VPWR vpwr 0 $VPC"
     dc() { [ -n "$s" ] && echo "DC=dc$1"; }

@@ -35,6 +35,7 @@ judge() {
 }
 [ -n "${FLIP_TSV:-}" ] && { judge $FLIP_TSV ""; exit 0; }
 top=$PWD; copy=${1:+$(realpath $1)}
+. $top/bench/meas.sh   # m, mload, calc
 if [ -n "$copy" ]; then d=$(dirname $copy)/flip_energy; cells=d2s_1; exit_net=$copy
 else d=$top/build/bench/flip_energy; cells="d2s_1 s2d_1"; exit_net=$top/build/ext/hp12t__d2s_1.pex.spice; fi
 for f in $exit_net $top/build/ext/hp12t__adbuf_1.pex.spice $top/build/ext/hp12t__s2d_1.pex.spice; do
@@ -80,11 +81,11 @@ echo ".control"
 for T in $PERIODS; do
     # energy is a small charge: reltol 1e-5, at most T/400 a step
     echo "alterparam T=${T}n"; echo "reset"; echo "option reltol=1e-5"
-    echo "tran $(awk -v T=$T 'BEGIN{print T/400}')n $(awk -v T=$T -v n=$n 'BEGIN{print (n + 0.5) * T}')n 0 $(awk -v T=$T 'BEGIN{print T/400}')n"
+    echo "tran $(calc $T/400)n $(calc "($n + 0.5) * $T")n 0 $(calc $T/400)n"
     for ((c = 1; c < n; c++)); do
-        echo "meas tran qx_${T}_$c integ i(VX) from=$(awk -v c=$c -v T=$T 'BEGIN{print c*T}')n to=$(awk -v c=$c -v T=$T 'BEGIN{print (c+1)*T}')n"
-        [[ $cells == *s2d* ]] && echo "meas tran qs_${T}_$c integ i(VENT) from=$(awk -v c=$c -v T=$T 'BEGIN{print c*T - T/4}')n to=$(awk -v c=$c -v T=$T 'BEGIN{print (c+1)*T - T/4}')n"
-        echo "meas tran vx_${T}_$c find v(x) at=$(awk -v c=$c -v T=$T 'BEGIN{print (c+1)*T - T/8}')n"
+        echo "meas tran qx_${T}_$c integ i(VX) from=$(calc "$c*$T")n to=$(calc "($c+1)*$T")n"
+        [[ $cells == *s2d* ]] && echo "meas tran qs_${T}_$c integ i(VENT) from=$(calc "$c*$T - $T/4")n to=$(calc "($c+1)*$T - $T/4")n"
+        echo "meas tran vx_${T}_$c find v(x) at=$(calc "($c+1)*$T - $T/8")n"
     done
 done
 echo "quit"
@@ -92,7 +93,7 @@ echo ".endc"
 echo ".end"
 } > flip.cir
 t0=$(date +%s); ngspice -b flip.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
-. $top/bench/meas.sh; mload
+mload
 # per cell, period and kind (rise, fall, hold): the mean VPWR energy (fJ) over those periods
 declare -A E N
 for T in $PERIODS; do for ((c = 1; c < n; c++)); do

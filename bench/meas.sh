@@ -3,7 +3,8 @@
 # A bench that reads many measurements calls mload once in the folder: m then answers from
 # that table instead of reading the log again. stats DIGITS reads numbers, one a line, and
 # prints min, max, mean (DIGITS decimals), NED = (max-min)/max and NSD = sigma/mean.
-# mhz T prints the frequency in MHz of a period of T ns.
+# mhz T prints the frequency in MHz of a period of T ns. calc EXPR prints an awk expression's
+# value to 12 digits (a time for a deck).
 m() {
     if [ -n "${M_LOADED:-}" ]; then echo "${M[${1,,}]:-}"; return; fi
     awk -v k="$1" '{ i = index($0, "="); if (!i) next; n = substr($0, 1, i - 1); gsub(/ /, "", n)
@@ -19,3 +20,4 @@ stats() {
         f="%." d "f"; printf f " " f " " f " %.4f %.4f\n", mn, mx, m, (mx-mn)/mx, sqrt(v)/m}'
 }
 mhz() { awk -v T=$1 'BEGIN{printf "%g", 1000/T}'; }
+calc() { awk "BEGIN{printf \"%.12g\", $1}"; }

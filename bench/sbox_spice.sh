@@ -41,6 +41,7 @@ case $corner in   # slow: the 1 MHz run (tt always: tests/sbox_kit.sh gates it)
 esac
 t_start=$(date +%s)
 top=$PWD; blk=$top/build/block/$sb
+. $top/bench/meas.sh   # calc
 d=$top/build/bench/${tag}_$corner${2:+_table}; rm -rf $d; mkdir -p $d; cd $d
 rep=$top/build/reports/$name.md; [ -n "${2:-}" ] && rep=$d/sbox_spice.md   # another table: report beside it
 rm -f ${rep%.md}.tsv     # no figure from an earlier run survives a failed one
@@ -99,19 +100,18 @@ meas_logic() {   # meas_logic TAG T_NS [NEVAL]: y at two points of evaluations 1
         echo "meas tran ${tag}b_${j}_$b find v(y$b) at=$(awk -v j=$j -v T=$T 'BEGIN{print (j+2)*T + T/8}')n"
     done; done
 }
-at() { awk -v T=$1 -v j=${3:-0} -v k=${4:-0} "BEGIN{print $2}"; }   # at T_NS EXPR [j k] -> ns
 meas_energy() {   # meas_energy TAG T_NS: first pass (header: the windows)
     local tag=$1 T=$2 j k
     for k in 0 1 2 3; do echo "let p$k = v(pc$k) * (-i(vpc$k))"; done
     for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do
-        echo "meas tran ${tag}_${j}_$k integ p$k from=$(at $T 'j*T + k*T/4' $j $k)n to=$(at $T '(j+1)*T + k*T/4' $j $k)n"
+        echo "meas tran ${tag}_${j}_$k integ p$k from=$(calc "$j*$T + $k*$T/4")n to=$(calc "($j+1)*$T + $k*$T/4")n"
     done; done
     for k in $dcs; do   # DCk over PCk's 16 windows
         echo "let pd$k = v($k) * (-i(v$k))"
-        echo "meas tran ${tag}_$k integ pd$k from=$(at $T 'T + k*T/4' 0 ${k#DC})n to=$(at $T '17*T + k*T/4' 0 ${k#DC})n"
+        echo "meas tran ${tag}_$k integ pd$k from=$(calc "$T + ${k#DC}*$T/4")n to=$(calc "17*$T + ${k#DC}*$T/4")n"
     done
     echo "let pv = v(vpwr) * (-i(vpwr))"
-    echo "meas tran ${tag}_vpwr integ pv from=$(at $T '2*T + T/4')n to=$(at $T '18*T + T/4')n"
+    echo "meas tran ${tag}_vpwr integ pv from=$(calc "2*$T + $T/4")n to=$(calc "18*$T + $T/4")n"
 }
 run() {   # run T_NS NEVAL DIV RELTOL: transient through the read-out of evaluation NEVAL, tmax T/DIV
     # energy is a small difference of charge sent and recovered: at the default reltol 1e-3 the

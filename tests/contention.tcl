@@ -7,10 +7,10 @@
 # and its set nfet conduct together); PC-powered 2N-2N2P devices never reach VPWR.
 # Usage: tclsh tests/contention.tcl NETLIST CELL [NETLIST CELL ...]  (CDL or extracted SPICE)
 # -> one PASS/FAIL line per CELL (its netlists together).
-# the devices of subckt CELL in FILE as {name n|p drain gate source}; "" when FILE has no CELL
+# the devices of subckt CELL in FILE as {name n|p drain gate source}; an error when FILE has no CELL
 proc devices {file cell} {
     set f [open $file]; set txt [read $f]; close $f
-    if {![regexp -nocase -line "^\\.subckt $cell\\s" $txt]} { return "" }
+    if {![regexp -nocase -line "^\\.subckt $cell\\s" $txt]} { error "no subckt $cell in $file" }
     # join continuation lines, then keep the X/M lines of subckt CELL
     regsub -all {\n\+} $txt { } txt
     set on 0; set devs {}
@@ -23,7 +23,7 @@ proc devices {file cell} {
         if {[string match *nfet* $model]} { lappend devs [list $name n $d $g $s] } \
         elseif {[string match *pfet* $model]} { lappend devs [list $name p $d $g $s] }
     }
-    return [linsert $devs 0 $cell]
+    return $devs
 }
 # union-find over the nets joined by the devices that conduct in state `val` (dict net -> 0/1)
 proc find {p n} { upvar $p P; while {[info exists P($n)] && $P($n) ne $n} { set n $P($n) }; return $n }
@@ -39,18 +39,16 @@ proc joined {devs val} {
     }
     return [expr {[find P VPWR] eq [find P VGND]}]
 }
+# NETS(cell): its netlists and their devices, {file devs file devs ...} (a cell without devices,
+# tap or fill, has nothing that could conduct)
 foreach {file cell} $argv {
     if {![file exists $file]} { puts "FAIL contention $cell: no netlist $file"; continue }
-    set devs [devices $file $cell]
-    if {$devs eq ""} { puts "FAIL contention $cell: no subckt $cell in $file"; continue }
-    # a cell without devices (tap, fill) has nothing that could conduct
-    lappend DEVS($cell) {*}[lmap d [lrange $devs 1 end] {linsert $d 0 $file}]
-    lappend FILES($cell) $file
+    if {[catch {devices $file $cell} devs]} { puts "FAIL contention $cell: $devs"; continue }
+    lappend NETS($cell) $file $devs
 }
-foreach cell [lsort [array names FILES]] {
-    set bad {}; set nstates 0; set files {}
-    foreach f $FILES($cell) {
-        set devs [lmap d $DEVS($cell) {expr {[lindex $d 0] eq $f ? [lrange $d 1 end] : [continue]}}]
+foreach cell [lsort [array names NETS]] {
+    set bad {}; set files {}
+    foreach {f devs} $NETS($cell) {
         set gates [lsort -unique [lmap d $devs {expr {[lindex $d 3] in {VPWR VGND} ? [continue] : [lindex $d 3]}}]]
         if {[llength $gates] > 16} { lappend bad "[file tail $f]: [llength $gates] gate nets, too many to enumerate"; continue }
         set nstates [expr {1 << [llength $gates]}]

@@ -3,10 +3,12 @@
 # exits non-zero, or prints no PASS/FAIL line, gets a FAIL line that names it, so nothing it
 # should have said is lost; the file is written whole at the end (never half a verdict), with
 # the check's wall time and its start and end (epoch seconds) as a comment. Always exits 0:
-# make goes on with the other checks, and tests/summary.sh counts.
+# make goes on with the other checks, and tests/summary.sh counts. Every table the check hands
+# tests/judge.sh is kept, with the judge's arguments, in RESULT.d (tests/garbled.sh reruns them).
 # Usage: tests/check.sh RESULT COMMAND [ARG...]
 res=$1; shift; name=$(basename "$res")
-mkdir -p "$(dirname "$res")"
+mkdir -p "$(dirname "$res")"; rm -rf "$res.d"
+export JUDGE_REC=$(realpath -m "$res").d
 t0=$(date +%s.%N)
 "$@" > "$res.out" 2> "$res.err"; rc=$?
 secs=$(awk -v a=$t0 -v b=$(date +%s.%N) 'BEGIN{printf "%.0f", b - a}')

@@ -66,6 +66,7 @@ $(B)/lib/hp12t_%.lib: bench/char.tcl views/hp12t.v $(GDS)
 
 # ---- the suite ---------------------------------------------------------------------
 # Every check runs through tests/check.sh, which keeps its verdict lines in build/res/<name>
+# (and the tables it judged; tests/garbled.sh, run once all are done, judges them again on garbage)
 # (a check that crashes, exits non-zero or prints no verdict becomes a FAIL line that names
 # it). make -k runs them all; tests/summary.sh then holds the verdicts against the list it
 # expects (tests/expected.sh) and the list of figures not yet met (tests/unmet.txt), and
@@ -83,13 +84,15 @@ CHECKS := $(foreach c,$(CELLS),$(R)/$(c).drc_magic $(R)/$(c).drc_klayout $(R)/$(
 LIB_CHECKS := $(R)/block $(R)/sbox_block $(R)/sbox_sec_block $(CORNERS:%=$(R)/arc_%) $(PHASE_CORNERS:%=$(R)/phase_%) \
    $(R)/faults $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/energy_sec $(R)/kit_sbox $(R)/sbox_vs_kit $(R)/sbox $(R)/sbox_routed \
    $(R)/flip_energy $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
-   $(R)/devcount $(R)/balance $(R)/pipeline $(R)/coverage $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/sta_%) $(R)/suite
+   $(R)/devcount $(R)/balance $(R)/pipeline $(R)/coverage $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/sta_%) $(R)/suite \
+   $(R)/citations
 
 check: all $(VENV)/ok
 	@rm -rf $(R); mkdir -p $(R)
 	@$(if $(FULL),,echo "CELLS is a subset: only per-cell checks run (Liberty, STA, phase, pipeline, block and fault checks need the whole library)")
 	@start=$$(date +%s); $(MAKE) -k $(if $(FULL),$(LIB_CHECKS)) $(CHECKS); rc=$$?; \
-	 SUBSET=$(if $(FULL),,1) tests/summary.sh $(R) $$(( $$(date +%s) - start )) $$rc $(CHECKS) $(if $(FULL),$(LIB_CHECKS))
+	 $(if $(FULL),tests/check.sh $(R)/garbled tests/garbled.sh $(R);) \
+	 tests/summary.sh $(R) $$(( $$(date +%s) - start )) $$rc tests/unmet.txt $(if $(FULL),full,subset) $(CHECKS) $(if $(FULL),$(LIB_CHECKS) $(R)/garbled)
 
 $(VENV)/ok: bench/requirements.txt
 	@python3 -m venv $(VENV) && PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install -q -r $< && touch $@
@@ -172,10 +175,13 @@ $(R)/faults: $(GDS) $(LIBS) $(R)/block $(R)/arc_tt_025C_1v80 tests/cases/d2s_kee
 	$(RUN) tests/faults.sh
 # the suite's own planted cases (a check that dies, a Python without NumPy, gates on nothing,
 # the unmet list, the release rule) and bad input (the made-up kit and corner `nokit`)
-$(R)/suite: $(GDS) $(VENV)/ok
+$(R)/suite: $(GDS) $(VENV)/ok $(R)/flip_energy $(R)/sbox_spice_tt
 	$(RUN) tests/suite_faults.sh
 $(R)/badinput:
 	$(RUN) tests/badinput.sh
+# every file the README, tests/gates.md, the reports and the views cite is there
+$(R)/citations:
+	$(RUN) tests/citations.sh
 
 # A release (make release VERSION=x.y): refused with one line, before anything is built, while
 # tests/unmet.txt holds a row or VERSION is not x.y; else every view built and packed with the

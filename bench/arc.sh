@@ -11,15 +11,19 @@
 #     of its phase (bench/model.sh dcpulse 1) and hp12t__adbuf_sec_1 drivers with dcpulse 0.
 #   inv_1/2/4 A -> Y cell_fall, buf_1/2/4 A -> X cell_rise, d2s_1 A_N -> X cell_fall: 0.2 ns input
 #     ramp (10-90%), 5 fF.
+# The figures go to arc.tsv in the run folder (a delay ngspice did not measure, or a table entry
+# not found, as '-'); tests/judge.sh prints the PASS/FAIL lines.
 # Usage: bench/arc.sh tt|ss|ff LIBFILE -> one PASS/FAIL line per cell (ARC_DIR: its folder,
 #        default build/bench/arc_<corner>; ARC_SIM=DIR judges LIBFILE against the simulation
 #        already in DIR when its deck is this one: the planted Liberty fault changes only the table)
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
+TOL=0.10   # the simulated delay within 10% of the Liberty entry (README "What make check runs": Liberty)
 corner=${1:-}; kit_corner "$corner" tt ss ff
 [ -f "${2:-}" ] || { echo "ERROR arc.sh: no Liberty file '${2:-}'" >&2; exit 2; }
 lib=$(realpath $2)
 case $corner in tt) vdd=1.8; temp=25;; ss) vdd=1.6; temp=100;; ff) vdd=1.95; temp=-40;; esac
+sim=${ARC_SIM:+$(realpath -m $ARC_SIM)}   # before the cd below: the suite gives it from the top
 top=$PWD; d=$(realpath -m ${ARC_DIR:-$top/build/bench/arc_$corner}); rm -rf $d; mkdir -p $d; cd $d
 $top/bench/spiceinit.sh
 source $top/bench/meas.sh
@@ -27,7 +31,8 @@ V=$top/views/hp12t.v; source $top/bench/model.sh   # code1, code0
 h=$(awk -v v=$vdd 'BEGIN{print v/2}')
 # "gate:pin,pin,..." for every PC-clocked stage in the Verilog models
 specs=$(sed -nE 's/^module hp12t__((ad[a-z0-9_]+)|s2d_1) *\( *input +([A-Za-z0-9_, ]+), *PC *(, *DC *)?, *output.*/\1:\3/p' $top/views/hp12t.v | tr -d ' ')
-[ -n "$specs" ] || { echo "FAIL arc_$corner: no 2N-2N2P gates found in views/hp12t.v"; exit 0; }
+# every PC-clocked module is a subject, so one whose header the line above does not read fails by name
+stages=$(awk '$1 == "module" {m = $2; sub(/\(.*/, "", m); if (m ~ /^hp12t__(ad.*|s2d_1)$/) print m}' $top/views/hp12t.v)
 gates=$(for s in $specs; do echo ${s%%:*}; done)
 {
 echo "* independent arc check, corner $corner"
@@ -79,19 +84,17 @@ echo "quit"
 echo ".endc"
 echo ".end"
 } > arc.cir
-if [ -n "${ARC_SIM:-}" ] && cmp -s arc.cir $ARC_SIM/arc.cir && [ -s $ARC_SIM/ngspice.log ]; then cp $ARC_SIM/ngspice.log .
+if [ -n "$sim" ] && cmp -s arc.cir $sim/arc.cir && [ -s $sim/ngspice.log ]; then cp $sim/ngspice.log .
 else ngspice -b arc.cir > ngspice.log 2>&1; fi
+mload
 arcs=()
 for g in $gates; do arcs+=("$g X PC cell_rise"); done
 arcs+=("inv_1 Y A cell_fall" "inv_2 Y A cell_fall" "inv_4 Y A cell_fall" \
        "buf_1 X A cell_rise" "buf_2 X A cell_rise" "buf_4 X A cell_rise" "d2s_1 X A_N cell_fall")
 for spec in "${arcs[@]}"; do
     set -- $spec
-    tab=$(tclsh $top/tests/libval.tcl $lib hp12t__$1 $2 $3 $4 1 1 2>&1)
-    sim=$(m a_$1)
-    if awk -v t="$tab" -v s="$sim" 'BEGIN{exit !(t+0 > 0 && s != "" && (s*1e9 - t) <= 0.1*t && (t - s*1e9) <= 0.1*t)}'; then
-        echo "PASS arc_$corner hp12t__$1 $3->$2 $4: simulated $(awk -v s=$sim 'BEGIN{printf "%.4g", s*1e9}') ns, table $tab ns ($(basename $lib))"
-    else
-        echo "FAIL arc_$corner hp12t__$1 $3->$2 $4: simulated '${sim}' s, table '$tab' ns ($(basename $lib)) differ by more than 10%"
-    fi
-done
+    tab=$(tclsh $top/tests/libval.tcl $lib hp12t__$1 $2 $3 $4 1 1)
+    printf 'hp12t__%s\t%s->%s %s\t%s\t%s\t%s\n' $1 $3 $2 $4 $(awk -v s="$(m a_$1)" 'BEGIN{print s ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ ? sprintf("%.7g", s * 1e9) : "-"}') \
+        "${tab:--}" $(basename $lib)
+done | { printf 'cell\tarc\tsim_ns\ttab_ns\tlib\n'; cat; } > arc.tsv
+$top/tests/judge.sh arc_$corner arc.tsv -s "$stages $(printf 'hp12t__%s ' $statics) hp12t__d2s_1" "sim_ns~tab_ns:$TOL" "tab_ns>0"

@@ -5,8 +5,8 @@ Usage: python3 bench/cpa.py [DIR]   (DIR = build/cpa; bench/cpa.sh calls it)
        CPA_EXP experiments per case (100), CPA_NMAX traces per experiment (1000000), CPA_SEED (1)
 
 1. Logic: in every evaluation the circuit's rails are read at mid-hold (hp12t) or 0.1 ns before
-   the next input (kit) and compared with x_i = p_i ^ k_i and y = x0 & x1: one PASS/FAIL line per
-   build and frequency.
+   the next input (kit) and compared with x_i = p_i ^ k_i and y = x0 & x1: a table logic.tsv per
+   build and frequency (in its run folder), held by tests/judge.sh (one PASS/FAIL line each).
 2. Traces: one window per input, T long, from the start of the input's driver ramp (hp12t: PC0's
    ramp-up after the input is on the sources, so the window holds the ramp-up of all four stages
    of this input and the ramp-downs of the previous input's last two stages; kit: the input
@@ -35,6 +35,7 @@ Seeds: experiment e of case (build, T, sigma) uses numpy default_rng([SEED, buil
 the same draws for both models.
 """
 import os
+import subprocess
 import sys
 import time
 import numpy as np
@@ -52,6 +53,10 @@ BUILDS = [('plain', 'hp12t 2N-2N2P (adand2_1, ador2_1, adbuf_1)'),
           ('kit', 'sky130_fd_sc_hd (xor2_1 x2, and2_1, inv_1 drivers), 1.8 V DC')]
 PERIODS = [1000, 40]
 VDD = 1.8
+# the logic levels (item 1 above): a kit output within 10% of VDD of its rail; a 2N-2N2P pair's
+# high rail above VDD/2 and its complement below
+RAIL = 0.1
+HALF = VDD / 2
 
 inp = np.loadtxt(os.path.join(d, 'inputs.txt'), dtype=int)
 P, K = inp[:, 1], inp[:, 2]
@@ -112,19 +117,18 @@ def windows(t, i, starts, Tw):
 
 
 def logic(b, T, t, cols):
-    """check every input's rails against the function; returns (ok, message)"""
+    """every input's rails against the function: the table's header, rows and rules for tests/judge.sh"""
     Ts = T * 1e-9
-    bad = []
+    rows = []
     for c in range(NIN):
         x, y = inter(P[c], K[c])
         want = {'x0': x & 1, 'x1': x >> 1, 'y': y}
+        ctx = ['logic', b, '%g' % (1e3 / T), c, P[c], K[c]]
         if b == 'kit':   # columns itot x0 x1 y; 0.1 ns before input c+1 (at (c+1) T)
             at = (c + 1) * Ts - 0.1e-9
-            got = {n: np.interp(at, t, cols[:, j]) for j, n in ((1, 'x0'), (2, 'x1'), (3, 'y'))}
-            for n in want:
-                ok = got[n] >= 0.9 * VDD if want[n] else got[n] <= 0.1 * VDD
-                if not ok:
-                    bad.append('input %d p=%d k=%d %s=%.2f V want %d' % (c, P[c], K[c], n, got[n], want[n]))
+            for j, n in ((1, 'x0'), (2, 'x1'), (3, 'y')):
+                v = np.interp(at, t, cols[:, j])
+                rows.append(ctx + [n, want[n], v, VDD - v if want[n] else v])   # off the model's rail
         else:            # itot a0 a0n b0 b0n a1 a1n b1 b1n x0 x0n x1 x1n y yn; rails at mid-hold
             names = 'a0 a0n b0 b0n a1 a1n b1 b1n x0 x0n x1 x1n y yn'.split()
             v = lambda n, at: np.interp(at * Ts, t, cols[:, 1 + names.index(n)])
@@ -134,10 +138,22 @@ def logic(b, T, t, cols):
             for n, at in [('a0', 1.625), ('b0', 1.625), ('a1', 1.625), ('b1', 1.625),
                           ('x0', 1.875), ('x1', 1.875), ('y', 2.125)]:
                 hi, lo = (n, n + 'n') if want[n] else (n + 'n', n)
-                vh, vl = v(hi, c + at), v(lo, c + at)
-                if not (vh > VDD / 2 and vl < VDD / 2):
-                    bad.append('input %d p=%d k=%d %s: %s=%.2f V %s=%.2f V' % (c, P[c], K[c], n, hi, vh, lo, vl))
-    return not bad, bad
+                rows.append(ctx + [n, hi, v(hi, c + at), lo, v(lo, c + at)])
+    if b == 'kit':
+        return ['subject', 'build', 'MHz', 'input', 'p', 'k', 'signal', 'model', 'v_V', 'off_rail_V'], rows, \
+            ['off_rail_V<=%g' % (RAIL * VDD)]
+    return ['subject', 'build', 'MHz', 'input', 'p', 'k', 'signal', 'high', 'high_V', 'low', 'low_V'], rows, \
+        ['high_V>%g' % HALF, 'low_V<%g' % HALF]
+
+
+def judge(w, head, rows, rules):
+    """write w/logic.tsv and let tests/judge.sh hold it: its lines"""
+    tab = os.path.join(w, 'logic.tsv')
+    with open(tab, 'w') as f:
+        for r in [head] + rows:
+            f.write('\t'.join(str(x) for x in r) + '\n')
+    return subprocess.run(['bash', os.path.join(top, 'tests', 'judge.sh'), 'cpa', tab, '-s', 'logic'] + rules,
+                          capture_output=True, text=True).stdout.splitlines()
 
 
 # checkpoints: every n up to 200, then steps of 2% (the resolution of "stays first" above 200)
@@ -197,11 +213,9 @@ for b, _ in BUILDS:
     for T in PERIODS:
         w, t, cols = load(b, T)
         sess[(b, T)] = open(os.path.join(w, 'secs')).read().strip() if os.path.exists(os.path.join(w, 'secs')) else '?'
-        ok, bad = logic(b, T, t, cols)
-        allok &= ok
-        line = ('PASS' if ok else 'FAIL') + ' cpa logic %s %g MHz: %d inputs, x0, x1, y%s against (p^k), (p0^k0)&(p1^k1)%s' % (
-            b, 1e3 / T, NIN, '' if b == 'kit' else ' (and the four ANDs)', '' if ok else ': ' + '; '.join(bad[:4]))
-        print(line); logic_lines.append(line)
+        lines = judge(w, *logic(b, T, t, cols))
+        allok &= bool(lines) and all(x.startswith('PASS') for x in lines)
+        print('\n'.join(lines)); logic_lines += lines
         Ts = T * 1e-9
         off = 0 if b == 'kit' else 1                 # hp12t: input c's drivers ramp up at (c+1) T
         Wall = windows(t, cols[:, 0], [(c + off) * Ts for c in USE], Ts)

@@ -31,7 +31,7 @@ t_start=$(date +%s)
 VPC=1.8 VDD=1.8 TEMP=25 CL=5f
 JOBS=${JOBS:-3}
 PERIODS="1000 40"
-die() { echo "FAIL cpa: $*"; exit 2; }
+die() { echo "cpa: $*" >&2; exit 2; }
 PY=${PYTHON:-python3}   # make reports passes its venv's Python (bench/requirements.txt)
 for t in ngspice magic awk $PY; do command -v $t >/dev/null || die "tool $t not found"; done
 $PY -c 'import numpy' 2>/dev/null || die "$PY has no NumPy (bench/requirements.txt)"

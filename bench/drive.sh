@@ -7,11 +7,14 @@
 # ngspice session (one circuit per load, each with its own driver): 5 fF to 1280 fF in steps of
 # 2^(1/2); a buffer still above 95% at the last load is reported as '>= 1280'. Reported beside each load: the fan-out it stands for, (load - 20 fF wire) / the
 # Liberty input capacitance of an adbuf_1 input at ss.
-# Writes build/reports/drive.md (make reports copies it; bench/datasheets.tcl quotes it); one
-# PASS/FAIL line per buffer (FAIL only if a simulation gave no figure).
+# Writes build/reports/drive.md (make reports copies it; bench/datasheets.tcl quotes it) and
+# drive.tsv in its run folder: per buffer the swing at the smallest load, which tests/judge.sh
+# holds to 95% (one PASS/FAIL line per buffer), the largest load beside it. A load without a
+# figure is '-', and so is the largest load when one before it has none.
 # Usage: bench/drive.sh
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
+SWING=95   # % of the PC amplitude on the high rail at mid-hold (README "Where things are": drive)
 top=$PWD; d=$top/build/bench/drive; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
 $top/bench/spiceinit.sh
 vpc=1.6; temp=100; T=40
@@ -54,28 +57,32 @@ echo ".end"
 t0=$(date +%s); ngspice -b drive.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
 source $top/bench/meas.sh; mload
 rows=; lines=
+num='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
+last=$(echo $loads | awk '{print $NF}')
+printf 'cell\tload_fF\tswing_pct\tlargest_fF\tfanout\n' > drive.tsv
 for b in $bufs; do
-    j=0; best=; row="| hp12t__$b |"
+    j=0; best=; stop=; first=; row="| hp12t__$b |"
     for c in $loads; do
         j=$((j+1)); sw=9
         for cyc in 3 4 5; do
             h=$(m h_${b}_${j}_$cyc); hn=$(m hn_${b}_${j}_$cyc)
-            [ -n "$h" ] && [ -n "$hn" ] || { sw=; break; }
+            [[ $h =~ $num && $hn =~ $num ]] || { sw=; break; }
             sw=$(awk -v s=$sw -v a=$h -v b=$hn 'BEGIN{m = a > b ? a : b; print (m < s ? m : s)}')
         done
-        [ -n "$sw" ] || { row+=" - |"; continue; }
-        pct=$(awk -v s=$sw -v v=$vpc 'BEGIN{printf "%.1f", 100*s/v}')
-        row+=" $pct |"
-        awk -v p=$pct 'BEGIN{exit !(p >= 95)}' && [ -z "${stop:-}" ] && best=$c || stop=1
+        pct=-; [ -n "$sw" ] && pct=$(awk -v s=$sw -v v=$vpc 'BEGIN{printf "%.1f", 100*s/v}')
+        row+=" $pct |"; first=${first:-$pct}
+        # the largest load up to the first below SWING; unknown past a load without a figure
+        [ -z "$stop" ] || continue
+        if [ $pct = - ]; then best=-; stop=1
+        elif awk -v p=$pct -v l=$SWING 'BEGIN{exit !(p >= l)}'; then best=$c; else stop=1; fi
     done
-    unset stop
     fo=$(awk -v c=${best:-0} -v i=${cin:-0} 'BEGIN{if (i > 0 && c > 20) printf "%.0f", (c - 20) / (i * 1000); else print "-"}')
     rows+="$row"$'\n'
-    last=$(echo $loads | awk '{print $NF}'); ge=; [ "$best" = "$last" ] && ge=">= "
+    ge=; [ "$best" = "$last" ] && ge=">= "
     lines+="| hp12t__$b | ${ge}${best:-below 5} | $ge$fo |"$'\n'
-    if [ -n "$best" ]; then echo "PASS drive hp12t__$b: >= 95% swing in hold at ss up to ${ge}${best} fF on X and X_N (fan-out $fo adbuf inputs + 20 fF wire)"
-    else echo "FAIL drive hp12t__$b: below 95% swing at ss already at 5 fF"; fi
+    printf 'hp12t__%s\t%s\t%s\t%s\t%s\n' $b ${loads%% *} $first "${ge}${best:-below 5}" "$ge$fo" >> drive.tsv
 done
+$top/tests/judge.sh drive drive.tsv -s "$(printf 'hp12t__%s ' $bufs)" "swing_pct>=$SWING"
 hdr="| buffer |"; sep="|---|"; for c in $loads; do hdr+=" $c fF |"; sep+="---|"; done
 {
 echo "# 2N-2N2P buffer drive at ss (1.6 V, 100 C, T = $T ns)"

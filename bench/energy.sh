@@ -27,8 +27,13 @@
 #        ENERGY_DIR=DIR works in DIR (default build/energy); TRACE=1 also writes each session's
 #        gate's PC1 + VPWR current at every time step (trace.txt) for bench/mi.py.
 # Writes build/reports/energy.md and build/reports/energy.tsv (with GATEs named: ENERGY_DIR/energy.md
-# and .tsv, so a partial run leaves the full report alone); one PASS/FAIL line per gate;
-# exits non-zero only on an unknown gate name, a missing tool, or a kit not there (bench/kit.sh).
+# and .tsv, so a partial run leaves the full report alone); a figure whose measurement is missing
+# is '-' there, and so is every figure computed from it.
+# Judged (tests/judge.sh) on ENERGY_DIR/gates.tsv, one row per gate: missing == 0 (sessions,
+# cycles, t_rise readings and figures the bench could not get) and wrong == 0 (cycles whose high
+# rail at mid-hold is not the Verilog model's X); problems names them. One PASS/FAIL line per gate.
+# Exits non-zero only on an unknown gate name, a missing tool, or a kit not there (bench/kit.sh),
+# with one line on stderr and no table.
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD
@@ -39,20 +44,21 @@ STEPS25=${STEPS25:-2000}            # at 25 MHz (20 ps, as bench/phase.sh)
 JOBS=${JOBS:-1}
 LOADS="5 10"                       # fF on X and on X_N
 PERIODS=${PERIODS:-"1000 40"}      # ns: 1 MHz, 25 MHz (bench/sweep.sh sets others)
-for t in ngspice awk; do command -v $t >/dev/null || { echo "FAIL energy: tool $t not found"; exit 2; }; done
+for t in ngspice awk; do command -v $t >/dev/null || { echo "energy: tool $t not found" >&2; exit 2; }; done
 V=$top/views/hp12t.v
 ext=$(realpath -m ${EXT:-$top/build/ext})
 known=$(awk '$1=="module" && $2 ~ /^hp12t__ad/ {print substr($2, 8)}' $V)
 gates=
 for g in "$@"; do
     g=${g#hp12t__}
-    grep -qx -- "$g" <<< "$known" || { echo "FAIL energy: unknown gate '$g' (not an hp12t__ad* module in views/hp12t.v; known: $(echo $known))"; exit 1; }
+    grep -qx -- "$g" <<< "$known" || { echo "energy: unknown gate '$g' (not an hp12t__ad* module in views/hp12t.v; known: $(echo $known))" >&2; exit 1; }
     gates+=" $g"
 done
 [ -n "$gates" ] || gates=$(echo $known)
 gates=$(echo $gates)
 
 d=$(realpath -m ${ENERGY_DIR:-$top/build/energy}); mkdir -p $d $top/build/reports
+rm -f $d/gates.tsv   # no verdict of an earlier run survives
 $top/bench/spiceinit.sh $d   # one thread a session
 
 source $top/bench/model.sh   # inputs, xexpr, xof, debruijn
@@ -155,10 +161,17 @@ source $top/bench/meas.sh   # m, mload, stats, mhz
 tsv=$top/build/reports/energy.tsv; md=$top/build/reports/energy.md
 [ $# -gt 0 ] && { tsv=$d/energy.tsv; md=$d/energy.md; }
 printf 'gate\tload_fF\tfreq_MHz\tkind\tcode\tenergy_fJ\n' > $tsv
+printf 'gate\tmissing\twrong\tcodes\tpairs\tproblems\n' > $d/gates.tsv
+num() { [[ $1 =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
+# stats of FILE, '-' for each figure when one of its values is not a number
+fstats() { if grep -qvE '^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$' $2; then echo "- - - - -"; else stats $1 < $2; fi; }
+# what the bench could not get, and cycles with the wrong rail high: counted, the first named
+miss() { missing=$((missing + 1)); bad+=" $*;"; }
+wrongc() { wrong=$((wrong + 1)); bad+=" $*;"; }
 summary=; detail=; trows=; retried=; sessions=; total_sim=0
 for g in $gates; do
-    if [ -n "${MISS[$g]:-}" ]; then echo "FAIL energy hp12t__$g: ${MISS[$g]}"; continue; fi
-    n=${NIN[$g]}; seq=(${SEQ[$g]}); N=${#seq[@]}; ins=$(inputs $g); bad=
+    if [ -n "${MISS[$g]:-}" ]; then printf 'hp12t__%s\t-\t-\t-\t-\t%s\n' $g "${MISS[$g]}" >> $d/gates.tsv; continue; fi
+    n=${NIN[$g]}; seq=(${SEQ[$g]}); N=${#seq[@]}; ins=$(inputs $g); bad=; missing=0; wrong=0
     XV=(); LB=(); for ((k=0;k<(1<<n);k++)); do XV[k]=$(xof $g $k); LB[k]=$(label $k $n); done
     pex=$ext/hp12t__$g.pex.spice
     cX=$(capsum $pex X); cXN=$(capsum $pex X_N)
@@ -176,27 +189,29 @@ for g in $gates; do
         v=$(cat $w/variant 2>/dev/null); [ "$v" = default ] || retried+=" $g@${f}MHz: $v;"
         total_sim=$(awk -v a=$total_sim -v b=$(cat $w/secs 2>/dev/null || echo 0) 'BEGIN{print a+b}')
         cd $w; mload
-        grep -qi '^e5_2 *=' ngspice.log || { bad+=" T=${T} ns: ngspice produced no measurements (${w#$top/}/ngspice.log);"; cd $top; continue; }
+        grep -qi '^e5_2 *=' ngspice.log || { miss "T=${T} ns: ngspice produced no measurements (${w#$top/}/ngspice.log)"; cd $top; continue; }
         for L in $LOADS; do
             declare -A ES=() EN=()
             : > pairs.txt
-            tx=0; ntx=0; txn=0; ntxn=0
+            tx=0; ntx=0; txn=0; ntxn=0; tmiss=
             # the same split by history: f* where the rising rail was low in the cycle before
             # (the output flipped), r* where it was high (it starts from the residual charge)
             ftx=0; nftx=0; ftxn=0; nftxn=0; rtx=0; nrtx=0; rtxn=0; nrtxn=0
             for ((c=2;c<=N;c++)); do
                 e=$(m e${L}_$c); hx=$(m hx${L}_$c); hxn=$(m hxn${L}_$c)
-                [ -n "$e" ] && [ -n "$hx" ] && [ -n "$hxn" ] || { bad+=" T=$T ns ${L} fF cycle $c: no measurement;"; continue; }
                 code=${seq[c-1]}; prev=${seq[c-2]}; x=${XV[code]}
-                got=$(awk -v a=$hx -v b=$hxn -v v=$VPC 'BEGIN{printf "%d%d", (a>v/2), (b>v/2)}')
-                [ "$got" = "$x$((1-x))" ] || bad+=" T=$T ns ${L} fF cycle $c code $(label $code $n): X/X_N=$got, model X=$x;"
-                ef=$(awk -v e=$e 'BEGIN{printf "%.4f", e*1e15}')
+                if num "$e" && num "$hx" && num "$hxn"; then
+                    got=$(awk -v a=$hx -v b=$hxn -v v=$VPC 'BEGIN{printf "%d%d", (a>v/2), (b>v/2)}')
+                    [ "$got" = "$x$((1-x))" ] || wrongc "T=$T ns ${L} fF cycle $c code $(label $code $n): X/X_N=$got, model X=$x"
+                    ef=$(awk -v e=$e 'BEGIN{printf "%.4f", e*1e15}')
+                else miss "T=$T ns ${L} fF cycle $c: no measurement"; ef=-; fi
                 printf '%s\t%s\t%s\tpair\t%s>%s\t%s\n' hp12t__$g $L $f ${LB[prev]} ${LB[code]} $ef >> $tsv
                 echo $ef >> pairs.txt
-                ES[$code]=$(awk -v a=${ES[$code]:-0} -v b=$ef 'BEGIN{print a+b}'); EN[$code]=$(( ${EN[$code]:-0} + 1 ))
+                if [ $ef = - ] || [ "${ES[$code]:-}" = - ]; then ES[$code]=-
+                else ES[$code]=$(awk -v a=${ES[$code]:-0} -v b=$ef 'BEGIN{print a+b}'); fi; EN[$code]=$(( ${EN[$code]:-0} + 1 ))
                 if [ $T = 40 ]; then
                     t=$(m t${L}_$c)
-                    if [ -z "$t" ]; then bad+=" T=40 ns ${L} fF cycle $c: no t_rise;"
+                    if ! num "$t"; then miss "T=40 ns ${L} fF cycle $c: no t_rise"; t=; tmiss=1
                     elif [ $x = 1 ]; then tx=$(awk -v a=$tx -v b=$t 'BEGIN{print a+b}'); ntx=$((ntx+1))
                     else txn=$(awk -v a=$txn -v b=$t 'BEGIN{print a+b}'); ntxn=$((ntxn+1)); fi
                     if [ -n "$t" ]; then
@@ -207,30 +222,30 @@ for g in $gates; do
             done
             : > codes.txt
             for ((code=0; code < (1<<n); code++)); do
-                [ -n "${EN[$code]:-}" ] || { bad+=" T=$T ns ${L} fF: code $(label $code $n) has no energy;"; continue; }
-                ec=$(awk -v s=${ES[$code]} -v k=${EN[$code]} 'BEGIN{printf "%.4f", s/k}')
+                [ -n "${EN[$code]:-}" ] || { miss "T=$T ns ${L} fF: code $(label $code $n) has no energy"; continue; }
+                ec=$(awk -v s=${ES[$code]} -v k=${EN[$code]} 'BEGIN{if (s == "-") print "-"; else printf "%.4f", s/k}')
                 CE[$code,$T,$L]=$ec; echo $ec >> codes.txt
                 printf '%s\t%s\t%s\tcode\t%s\t%s\n' hp12t__$g $L $f $(label $code $n) $ec >> $tsv
             done
             unset ES EN
             for kind in code pair; do
                 file=${kind}s.txt
-                read mn mx mean ned nsd < <(stats 3 < $file) || { bad+=" T=$T ns ${L} fF: no $kind energies;"; continue; }
+                read mn mx mean ned nsd < <(fstats 3 $file) || { miss "T=$T ns ${L} fF: no $kind energies"; continue; }
                 for s in min:$mn max:$mx mean:$mean NED:$ned NSD:$nsd; do
                     printf '%s\t%s\t%s\t%s_stat\t%s\t%s\n' hp12t__$g $L $f $kind ${s%%:*} ${s#*:} >> $tsv; done
                 summary+="| hp12t__$g | $L | $f | ${kind}s ($(wc -l < $file)) | $mn | $mx | $mean | $ned | $nsd |"$'\n'
                 [ $T = 40 ] && [ $L = 5 ] && line1+=" ${kind} NED $ned NSD $nsd;"
             done
             if [ $T = 40 ]; then
-                read a b mis < <(awk -v s=$tx -v k=$ntx -v s2=$txn -v k2=$ntxn 'BEGIN{if(!k||!k2){print "- - -"; exit}
+                read a b mis < <(awk -v s=$tx -v k=$ntx -v s2=$txn -v k2=$ntxn -v no=$tmiss 'BEGIN{if(!k||!k2||no){print "- - -"; exit}
                     a=s/k*1e9; b=s2/k2*1e9; m=(a>b?a:b); printf "%.4f %.4f %.4f\n", a, b, (a>b?a-b:b-a)/m}')
-                [ "$a" = - ] && bad+=" T=40 ns ${L} fF: t_rise needs cycles with X rising and with X_N rising;"
+                [ "$a" = - ] && [ -z "$tmiss" ] && miss "T=40 ns ${L} fF: t_rise needs cycles with X rising and with X_N rising"
                 printf '%s\t%s\t%s\ttrise_ns\tX\t%s\n%s\t%s\t%s\ttrise_ns\tX_N\t%s\n%s\t%s\t%s\ttrise_ns\tmismatch\t%s\n' \
                     hp12t__$g $L $f $a hp12t__$g $L $f $b hp12t__$g $L $f $mis >> $tsv
                 hist=
                 for h in f r; do
                     eval "s1=\$${h}tx k1=\$n${h}tx s2=\$${h}txn k2=\$n${h}txn"
-                    read ha hb hm < <(awk -v s=$s1 -v k=$k1 -v s2=$s2 -v k2=$k2 'BEGIN{if(!k||!k2){print "- - -"; exit}
+                    read ha hb hm < <(awk -v s=$s1 -v k=$k1 -v s2=$s2 -v k2=$k2 -v no=$tmiss 'BEGIN{if(!k||!k2||no){print "- - -"; exit}
                         a=s/k*1e9; b=s2/k2*1e9; m=(a>b?a:b); printf "%.4f %.4f %.4f\n", a, b, (a>b?a-b:b-a)/m}')
                     hist+=" $ha ($k1) | $hb ($k2) | $hm |"
                     printf '%s\t%s\t%s\ttrise_%s_ns\tX\t%s\n%s\t%s\t%s\ttrise_%s_ns\tX_N\t%s\n%s\t%s\t%s\ttrise_%s_ns\tmismatch\t%s\n' \
@@ -251,8 +266,8 @@ for g in $gates; do
     done
     unset CE
     trows+="$tline"
-    if [ -z "$bad" ]; then echo "PASS energy hp12t__$g: $((1<<n)) codes, $((N-1)) pairs, loads $LOADS fF, $(for T in $PERIODS; do echo -n "$(mhz $T) "; done)MHz;${line1:+ at 25 MHz 5 fF:$line1} C mismatch $cmis"
-    else echo "FAIL energy hp12t__$g:${bad:0:400}"; fi
+    bad=${bad# }; bad=${bad%;}; printf 'hp12t__%s\t%s\t%s\t%s\t%s\t%s\n' $g $missing $wrong $((1<<n)) $((N-1)) "${bad:-none}" | cut -c1-600 >> $d/gates.tsv
+    echo "energy: hp12t__$g: loads $LOADS fF, $(for T in $PERIODS; do echo -n "$(mhz $T) "; done)MHz;${line1:+ at 25 MHz 5 fF:$line1} C mismatch $cmis"
 done
 
 secs=$(( $(date +%s) - t_start ))
@@ -305,4 +320,5 @@ echo "mismatch (ratio), 40 ns only (trise_f_ns, trise_r_ns: the same over flip a
 echo "cap_fF: X, X_N (fF), mismatch (ratio), load and freq '-'."
 } > $md
 echo "energy: run time ${secs} s (ngspice $(printf '%.0f' $total_sim) s), ${md#$top/}, ${tsv#$top/}"
+$top/tests/judge.sh energy $d/gates.tsv -s "$(for g in $gates; do echo -n "hp12t__$g "; done)" 'missing==0' 'wrong==0'
 exit 0

@@ -9,39 +9,32 @@
 #     X and X_N loaded by 5 fF: its flip falls in [cT - T/4, (c+1)T - T/4].
 # Bits 0 1 1 0 0 1 0 1 (one a period): three rising and two falling flips, a hold at 1 and at 0.
 # Periods: T = 10, 20, 40 ns (PC ramps T/4 = 2.5, 5, 10 ns 0-100%: the Liberty's PC range),
-# 1 us and 10 us. Gate (issue 20): every rising and falling flip of the exit cell <= 50 fJ at
-# 1 MHz and at 25 MHz; the other periods are reported (build/reports/flip_energy.md, .tsv).
+# 1 us and 10 us. Gate: every rising and falling flip of the exit cell <= 50 fJ at 1 MHz and at
+# 25 MHz; the other periods are reported (build/reports/flip_energy.md, .tsv: means per kind).
+# Judged (tests/judge.sh) on flips.tsv in the run folder, one row per exit-cell flip at the gated
+# periods: vpwr_fJ (that flip's energy), x_wrong (X did not follow the bit in that period: 0/1),
+# others_wrong (periods outside the table, the holds and the other T, where X did not follow the
+# bit: the same on every row), missing (measurements of the session ngspice did not write, both
+# cells, every T: likewise); '-' where a figure was not measured.
 # Usage: bench/flip_energy.sh [NETLIST]  (NETLIST: a copy of hp12t__d2s_1 to judge instead,
 #        e.g. a planted fault; only the exit cell is then run, in a folder beside NETLIST)
-#        FLIP_TSV=FILE bench/flip_energy.sh: judge a table of this bench's form, no simulation
-#        (the suite's planted cases just past and just inside the limit)
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
-LIMIT=50                  # fJ per flip, at 1 MHz and 25 MHz
+LIMIT=50                  # fJ per flip, at 1 MHz and 25 MHz (README, "What make check runs": the exit cell's VPWR energy per flip)
 GATED="1000 40"           # ns
 PERIODS="10 20 40 1000 10000"
 BITS=(0 1 1 0 0 1 0 1)
-# judge TSV: the gate on a table; PASS/FAIL line
-judge() {
-    local bad= figs= T kind v
-    for T in $GATED; do for kind in rise fall; do
-        v=$(awk -F'\t' -v T=$T -v k=$kind '$1 == "hp12t__d2s_1" && $2 == T && $3 == k {print $4}' $1)
-        figs+=" $kind ${v:-none} fJ at T = $T ns;"
-        awk -v v=${v:-nan} -v l=$LIMIT 'BEGIN{exit !(v == "nan" || v > l)}' && bad+=" $kind ${v:-no} fJ > $LIMIT at T = $T ns;"
-    done; done
-    local slow=$(awk -F'\t' '$1 == "hp12t__d2s_1" && $2 == 10000 && $3 != "hold" {s = s " " $3 " " $4} END{print s}' $1)
-    if [ -z "$bad$2" ]; then echo "PASS flip_energy hp12t__d2s_1: every flip <= $LIMIT fJ from VPWR (5 fF);$figs 10 us:$slow fJ"
-    else echo "FAIL flip_energy hp12t__d2s_1:${bad:-$figs}$2"; fi
-}
-[ -n "${FLIP_TSV:-}" ] && { judge $FLIP_TSV ""; exit 0; }
 top=$PWD; copy=${1:+$(realpath $1)}
 . $top/bench/meas.sh   # m, mload, calc
 if [ -n "$copy" ]; then d=$(dirname $copy)/flip_energy; cells=d2s_1; exit_net=$copy
 else d=$top/build/bench/flip_energy; cells="d2s_1 s2d_1"; exit_net=$top/build/ext/hp12t__d2s_1.pex.spice; fi
+rm -rf $d; mkdir -p $d; cd $d   # no table of an earlier run survives
+tsv=$d/flips.tsv
+# the verdict, once a run: the gate on flips.tsv (a missing table fails by name)
+verdict() { $top/tests/judge.sh flip_energy $tsv -s hp12t__d2s_1 "vpwr_fJ<=$LIMIT" 'x_wrong==0' 'others_wrong==0' 'missing==0'; exit 0; }
 for f in $exit_net $top/build/ext/hp12t__adbuf_1.pex.spice $top/build/ext/hp12t__s2d_1.pex.spice; do
-    [ -f $f ] || { echo "FAIL flip_energy hp12t__d2s_1: $f missing (make builds it)"; exit 0; }
+    [ -f $f ] || { echo "flip_energy: $f missing (make builds it)" >&2; verdict; }
 done
-rm -rf $d; mkdir -p $d; cd $d
 $top/bench/spiceinit.sh
 n=${#BITS[@]}
 # pwl F: the bits as a PWL (0/1), bit c switched in at (c-1)T + F*T with a 100 ps edge
@@ -94,26 +87,34 @@ echo ".end"
 } > flip.cir
 t0=$(date +%s); ngspice -b flip.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
 mload
-# per cell, period and kind (rise, fall, hold): the mean VPWR energy (fJ) over those periods
+# per cell, period and kind (rise, fall, hold): the mean VPWR energy (fJ) over those periods,
+# '-' when one of them was not measured; per exit-cell flip at the gated periods a row of the table
+num() { [[ $1 =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
 declare -A E N
+rows=; missing=0; others=0
 for T in $PERIODS; do for ((c = 1; c < n; c++)); do
     kind=$([ ${BITS[c]} = ${BITS[c-1]} ] && echo hold || { [ ${BITS[c]} = 1 ] && echo rise || echo fall; })
     for cell in $cells; do
-        q=$(m $([ $cell = d2s_1 ] && echo qx || echo qs)_${T}_$c)
-        [ -n "$q" ] || { echo "FAIL flip_energy hp12t__d2s_1: no measurement of hp12t__$cell at T = $T ns period $c (${d#$top/}/ngspice.log)"; exit 0; }
-        k=$cell,$T,$kind; E[$k]=$(awk -v a=${E[$k]:-0} -v q=$q 'BEGIN{print a - q * 1.8e15}'); N[$k]=$(( ${N[$k]:-0} + 1 ))
+        q=$(m $([ $cell = d2s_1 ] && echo qx || echo qs)_${T}_$c); k=$cell,$T,$kind; N[$k]=$(( ${N[$k]:-0} + 1 ))
+        if num "$q" && [ "${E[$k]:-0}" != - ]; then E[$k]=$(awk -v a=${E[$k]:-0} -v q=$q 'BEGIN{print a - q * 1.8e15}')
+        else E[$k]=-; num "$q" || { missing=$((missing + 1)); echo "flip_energy: no measurement of hp12t__$cell at T = $T ns period $c (${d#$top/}/ngspice.log)" >&2; }; fi
+        [ $cell = d2s_1 ] && ef=$(num "$q" && awk -v q=$q 'BEGIN{printf "%.1f", -q * 1.8e15}' || echo -)
     done
     # the exit cell's output must follow the bit of the period before, within 10% of a rail
     v=$(m vx_${T}_$c)
-    awk -v v=$v -v b=${BITS[c]} 'BEGIN{exit !(b ? v >= 1.62 : v <= 0.18)}' || logic+=" T = $T ns period $c: X = $v V, bit ${BITS[c]};"
+    if ! num "$v"; then x=-; missing=$((missing + 1)); echo "flip_energy: no X reading at T = $T ns period $c" >&2
+    else x=$(awk -v v=$v -v b=${BITS[c]} 'BEGIN{print (b ? v >= 1.62 : v <= 0.18) ? 0 : 1}')
+         [ $x = 1 ] && echo "flip_energy: X = $v V at T = $T ns period $c, bit ${BITS[c]}" >&2; fi
+    if [ $kind != hold ] && [[ " $GATED " == *" $T "* ]]; then rows+="$T"$'\t'"$c"$'\t'"$kind"$'\t'"$ef"$'\t'"$x"$'\n'
+    elif [ $x = 1 ]; then others=$((others + 1)); fi
 done; done
-e() { awk -v s=${E[$1]:-nan} -v n=${N[$1]:-1} 'BEGIN{printf "%.1f", s / n}'; }
+e() { awk -v s=${E[$1]:-nan} -v n=${N[$1]:-1} 'BEGIN{if (s == "-") print "-"; else printf "%.1f", s / n}'; }
 mkdir -p $top/build/reports
-tsv=$d/flip_energy.tsv; md=$d/flip_energy.md
+rep=$d/flip_energy.tsv; md=$d/flip_energy.md
 { printf 'cell\tT_ns\tkind\tvpwr_fJ\n'
   for cell in $cells; do for T in $PERIODS; do for kind in rise fall hold; do
       printf 'hp12t__%s\t%s\t%s\t%s\n' $cell $T $kind $(e $cell,$T,$kind)
-  done; done; done; } > $tsv
+  done; done; done; } > $rep
 {
 echo "# VPWR energy per flip of the entry and exit cells, tt (1.8 V, 25 C)"
 echo
@@ -132,5 +133,7 @@ for cell in $cells; do for T in $PERIODS; do
     echo "| hp12t__$cell | $T | $(e $cell,$T,rise) | $(e $cell,$T,fall) | $(e $cell,$T,hold) |"
 done; done
 } > $md
-[ -z "$copy" ] && cp $tsv $md $top/build/reports/
-judge $tsv "${logic:-}"
+[ -z "$copy" ] && cp $rep $md $top/build/reports/
+{ printf 'cell\tT_ns\tc\tkind\tvpwr_fJ\tx_wrong\tothers_wrong\tmissing\n'
+  printf '%s' "$rows" | awk -v o=$others -v m=$missing '{print "hp12t__d2s_1\t" $0 "\t" o "\t" m}'; } > $tsv
+verdict

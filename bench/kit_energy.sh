@@ -19,7 +19,12 @@
 #        PERIODS="T..." other periods (whole ns); KIT_DIR=DIR works in DIR (default build/kit_energy);
 #        TRACE=1 writes each session's gate-supply currents at every time step (trace.txt).
 # Writes build/reports/kit_energy.md and build/reports/kit_energy.tsv (with CELLs named:
-# build/kit_energy/kit_energy.md and .tsv); one PASS/FAIL line per cell; exits non-zero only on an unknown cell name, a missing tool, or a kit not there (bench/kit.sh).
+# build/kit_energy/kit_energy.md and .tsv); a figure whose measurement is missing is '-' there,
+# and so is every figure computed from it. Judged (tests/judge.sh) on KIT_DIR/cells.tsv, one row
+# per cell: missing == 0 (sessions, periods and figures the bench could not get) and wrong == 0
+# (periods whose Y misses the Liberty function or a rail by 10%); problems names them. One
+# PASS/FAIL line per cell. Exits non-zero only on an unknown cell name, a missing tool, or a kit
+# not there (bench/kit.sh), with one line on stderr and no table.
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 top=$PWD
@@ -28,7 +33,7 @@ VDD=1.8 TEMP=25
 STEPS=${STEPS:-1000}
 LOADS="5 10"
 PERIODS=${PERIODS:-"1000 40"}   # ns (bench/sweep.sh sets others)
-for t in magic ngspice awk; do command -v $t >/dev/null || { echo "FAIL kit_energy: tool $t not found"; exit 2; }; done
+for t in magic ngspice awk; do command -v $t >/dev/null || { echo "kit_energy: tool $t not found" >&2; exit 2; }; done
 kit=$KIT_HD
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 kspice=$kit/spice/sky130_fd_sc_hd.spice
@@ -36,12 +41,13 @@ cells=
 for c in "${@:-nand2_1 a21oi_1 o22ai_1}"; do
     for c in $c; do
         c=${c#sky130_fd_sc_hd__}
-        grep -q "^\.subckt sky130_fd_sc_hd__$c " $kspice || { echo "FAIL kit_energy: unknown cell '$c' (no sky130_fd_sc_hd__$c in the kit)"; exit 1; }
+        grep -q "^\.subckt sky130_fd_sc_hd__$c " $kspice || { echo "kit_energy: unknown cell '$c' (no sky130_fd_sc_hd__$c in the kit)" >&2; exit 1; }
         cells+=" $c"
     done
 done
 cells=$(echo $cells)
 d=$(realpath -m ${KIT_DIR:-$top/build/kit_energy}); mkdir -p $d $top/build/reports; cd $d
+rm -f cells.tsv   # no verdict of an earlier run survives
 $top/bench/spiceinit.sh
 
 # --- kit ports (order of the kit's own .subckt) and Liberty function of the output (Y; X in xor2)
@@ -162,25 +168,33 @@ source $top/bench/meas.sh   # m, mload, stats, mhz
 tsv=$top/build/reports/kit_energy.tsv; md=$top/build/reports/kit_energy.md
 [ $# -gt 0 ] && { tsv=$d/kit_energy.tsv; md=$d/kit_energy.md; }
 printf 'gate\tload_fF\tfreq_MHz\tkind\tcode\tenergy_fJ\n' > $tsv
+printf 'cell\tmissing\twrong\tpairs\tproblems\n' > $d/cells.tsv
+num() { [[ $1 =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
+# stats of FILE, '-' for each figure when one of its values is not a number
+fstats() { if grep -qvE '^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$' $2; then echo "- - - - -"; else stats $1 < $2; fi; }
+# what the bench could not get, and periods with a wrong Y: counted, the first named
+miss() { missing=$((missing + 1)); bad+=" $*;"; }
+wrongc() { wrong=$((wrong + 1)); bad+=" $*;"; }
 summary=
 for c in $cells; do
-    if [ -n "${MISS[$c]:-}" ]; then echo "FAIL kit_energy sky130_fd_sc_hd__$c: ${MISS[$c]}"; continue; fi
-    seq=(${SEQ[$c]}); N=${#seq[@]}; n=${NIN[$c]}; bad=; line1=
+    if [ -n "${MISS[$c]:-}" ]; then printf 'sky130_fd_sc_hd__%s\t-\t-\t-\t%s\n' $c "${MISS[$c]}" >> $d/cells.tsv; continue; fi
+    seq=(${SEQ[$c]}); N=${#seq[@]}; n=${NIN[$c]}; bad=; line1=; missing=0; wrong=0
     Y=(); for ((k=0;k<(1<<n);k++)); do Y[k]=$(yof $c $k); done
     for T in $PERIODS; do
         f=$(mhz $T); cd $d/f$T
         mload
-        grep -qi "^g${c}_5_1 *=" ngspice.log || { bad+=" T=$T ns: ngspice produced no measurements (build/kit_energy/f$T/ngspice.log);"; cd $d; continue; }
+        grep -qi "^g${c}_5_1 *=" ngspice.log || { miss "T=$T ns: ngspice produced no measurements (build/kit_energy/f$T/ngspice.log)"; cd $d; continue; }
         for L in $LOADS; do
             : > all_g; : > all_t; : > chg_g; : > chg_t
             for ((k=1;k<N;k++)); do
                 g0=$(m g${c}_${L}_$k); g1=$(m g${c}_${L}_$((k+1))); d0=$(m d${c}_${L}_$k); d1=$(m d${c}_${L}_$((k+1))); y=$(m y${c}_${L}_$k)
-                [ -n "$g0" ] && [ -n "$g1" ] && [ -n "$d0" ] && [ -n "$d1" ] && [ -n "$y" ] || { bad+=" T=$T ns $L fF period $k: no measurement;"; continue; }
-                g=$(awk -v a=$g0 -v b=$g1 'BEGIN{printf "%.9e", (b-a)*1e-12}'); dr=$(awk -v a=$d0 -v b=$d1 'BEGIN{printf "%.9e", (b-a)*1e-12}')
-                want=${Y[${seq[k]}]}
-                awk -v y=$y -v w=$want -v v=$VDD 'BEGIN{exit !(w ? y >= 0.9*v : y <= 0.1*v)}' \
-                    || bad+=" T=$T ns $L fF code $(label ${seq[k]} $n): Y=$y V, Liberty $want;"
-                read eg et < <(awk -v g=$g -v d=$dr 'BEGIN{printf "%.4f %.4f\n", g*1e15, (g+d)*1e15}')
+                if num "$g0" && num "$g1" && num "$d0" && num "$d1" && num "$y"; then
+                    g=$(awk -v a=$g0 -v b=$g1 'BEGIN{printf "%.9e", (b-a)*1e-12}'); dr=$(awk -v a=$d0 -v b=$d1 'BEGIN{printf "%.9e", (b-a)*1e-12}')
+                    want=${Y[${seq[k]}]}
+                    awk -v y=$y -v w=$want -v v=$VDD 'BEGIN{exit !(w ? y >= 0.9*v : y <= 0.1*v)}' \
+                        || wrongc "T=$T ns $L fF code $(label ${seq[k]} $n): Y=$y V, Liberty $want"
+                    read eg et < <(awk -v g=$g -v d=$dr 'BEGIN{printf "%.4f %.4f\n", g*1e15, (g+d)*1e15}')
+                else miss "T=$T ns $L fF period $k: no measurement"; eg=-; et=-; fi
                 pr="$(label ${seq[k-1]} $n)>$(label ${seq[k]} $n)"
                 printf '%s\t%s\t%s\tpair\t%s\t%s\n%s\t%s\t%s\tpair_drv\t%s\t%s\n' sky130_fd_sc_hd__$c $L $f $pr $eg sky130_fd_sc_hd__$c $L $f $pr $et >> $tsv
                 echo $eg >> all_g; echo $et >> all_t
@@ -188,7 +202,7 @@ for c in $cells; do
             done
             for set in all:all_g:pair:gate all:all_t:pair_drv:gate+drivers chg:chg_g:change:gate chg:chg_t:change_drv:gate+drivers; do
                 IFS=: read -r which file kind sup <<< "$set"
-                read mn mx mean ned nsd < <(stats 4 < $file) || { bad+=" T=$T ns $L fF: no $kind energies;"; continue; }
+                read mn mx mean ned nsd < <(fstats 4 $file) || { miss "T=$T ns $L fF: no $kind energies"; continue; }
                 for s in min:$mn max:$mx mean:$mean NED:$ned NSD:$nsd; do
                     printf '%s\t%s\t%s\t%s_stat\t%s\t%s\n' sky130_fd_sc_hd__$c $L $f $kind ${s%%:*} ${s#*:} >> $tsv; done
                 summary+="| sky130_fd_sc_hd__$c | $L | $f | $sup | $([ $which = all ] && echo "all pairs" || echo "changing pairs") ($(wc -l < $file)) | $mn | $mx | $mean | $ned | $nsd |"$'\n'
@@ -197,8 +211,8 @@ for c in $cells; do
         done
         cd $d
     done
-    if [ -z "$bad" ]; then echo "PASS kit_energy sky130_fd_sc_hd__$c: $((N-1)) ordered pairs, loads $LOADS fF, $(for T in $PERIODS; do echo -n "$(mhz $T) "; done)MHz;$line1"
-    else echo "FAIL kit_energy sky130_fd_sc_hd__$c:${bad:0:400}"; fi
+    bad=${bad# }; bad=${bad%;}; printf 'sky130_fd_sc_hd__%s\t%s\t%s\t%s\t%s\n' $c $missing $wrong $((N-1)) "${bad:-none}" | cut -c1-600 >> $d/cells.tsv
+    echo "kit_energy: sky130_fd_sc_hd__$c: loads $LOADS fF, $(for T in $PERIODS; do echo -n "$(mhz $T) "; done)MHz;$line1"
 done
 secs=$(( $(date +%s) - t_start ))
 {
@@ -231,4 +245,5 @@ echo "kit's port order, energy in fJ; pair_stat, pair_drv_stat (all pairs), chan
 echo "(changing pairs): code is min, max, mean (fJ) or NED, NSD (ratios)."
 } > $md
 echo "kit_energy: run time ${secs} s, ${md#$top/}, ${tsv#$top/}"
+$top/tests/judge.sh kit_energy $d/cells.tsv -s "$(for c in $cells; do echo -n "sky130_fd_sc_hd__$c "; done)" 'missing==0' 'wrong==0'
 exit 0

@@ -7,18 +7,32 @@
 # VDRV; outputs y3..y0 are loaded by 5 fF each. Inputs F (warm-up), 0, 1, ..., F: one per period,
 # so input k's period holds the transition from k-1 (0 from F). Energy per input = integral of the
 # VPWR (gate) supply power over that period; the drivers' VDRV energy is reported separately.
+# A figure whose measurement ngspice did not write is '-' in the report and in every figure
+# computed from it (never 0). Judged (tests/judge.sh) on gate.tsv in the run folder, one row per T:
+# wrong == 0 (outputs off the table or within 10% of neither rail) and missing == 0 (energies and
+# outputs ngspice did not write); the line is "PASS|FAIL kit_sbox present_sbox: ...".
 # Usage: bench/kit_sbox.sh  -> build/reports/sbox_kit.md, sbox_kit.tsv (the means per evaluation,
 #        for tests/sbox_kit.sh) and one PASS/FAIL line
+# energy_stats: energies (J), one a line -> "min max mean NED NSD" (fJ; '-' each when one is not a
+# number); the script sourced defines it alone (the suite's planted case on made-up energies)
+energy_stats() { awk 'function num(v) { return v ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ }
+    !num($1) {no = 1} {s+=$1; q+=$1*$1; if(NR==1||$1<mn)mn=$1; if(NR==1||$1>mx)mx=$1}
+    END{if (no || !NR) {print "- - - - -"; exit} m=s/NR; sd=sqrt(q/NR-m*m)
+    printf "%.4g %.4g %.4g %.4f %.4f", mn*1e15, mx*1e15, m*1e15, (mx-mn)/mx, sd/m}'; }
+[ "${BASH_SOURCE[0]}" = "$0" ] || return 0
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
 t0=$(date +%s.%N)
 top=$PWD
-fail() { echo "FAIL kit_sbox: $*"; exit 0; }
+d=$top/build/bench/kit_sbox; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
+tsv=$top/build/reports/sbox_kit.tsv; rm -f $tsv   # no figure from an earlier run survives a failed one
+# the verdict, once a run: the judge on gate.tsv (a step that stops before the simulation leaves
+# none: a FAIL by name, the reason on the line before)
+verdict() { $top/tests/judge.sh kit_sbox $d/gate.tsv -s present_sbox 'wrong==0' 'missing==0'; exit 0; }
+fail() { echo "kit_sbox: $*" >&2; verdict; }
 for t in yosys magic ngspice; do command -v $t >/dev/null || fail "tool $t not found"; done
 kit=$KIT_HD
 lib=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-d=$top/build/bench/kit_sbox; rm -rf $d; mkdir -p $d $top/build/reports; cd $d
-tsv=$top/build/reports/sbox_kit.tsv; rm -f $tsv   # no figure from an earlier run survives a failed one
 $top/bench/spiceinit.sh
 VDD=1.8 CL=5f TSTEP=${TSTEP:-1n}   # print step; 200p and 5n moved energies by <= 1.6 fJ
 
@@ -96,29 +110,29 @@ source $top/bench/meas.sh
 
 # --- 4. check outputs, tabulate energies
 bad=() rows=""
-declare -A E
+declare -A E MISSING
+num() { [[ $1 =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
+# lost WHAT: a measurement ngspice did not write, counted at its T
+lost() { MISSING[$T]=$(( ${MISSING[$T]:-0} + 1 )); echo "kit_sbox: $* missing at T=${T}n input $i (ngspice.log)" >&2; }
 for T in 40 1000; do for i in $(seq 0 15); do
     k=$((i+1))   # input i sits in period k = i+1; energy = rise of the integrator over it, pJ -> J
     for s in g d; do a=$(m q${s}_${T}_$k); z=$(m q${s}_${T}_$((k+1)))
-        [ -n "$a" ] && [ -n "$z" ] && E[$s$T$i]=$(awk -v a=$a -v z=$z 'BEGIN{printf "%.6e", (z-a)*1e-12}') || E[$s$T$i]=; done
-    [ -n "${E[g$T$i]}" ] && [ -n "${E[d$T$i]}" ] || fail "measurement missing at T=${T}n input $i (ngspice.log)"
+        if num "$a" && num "$z"; then E[$s$T$i]=$(awk -v a=$a -v z=$z 'BEGIN{printf "%.6e", (z-a)*1e-12}'); else E[$s$T$i]=-; lost "energy q$s"; fi; done
     got=0; for b in 0 1 2 3; do
-        y=$(m y${b}_${T}_$i); [ -n "$y" ] || fail "output y$b missing at T=${T}n input $i"
+        y=$(m y${b}_${T}_$i); num "$y" || { lost "output y$b"; got=-; continue; }
         # logic level with margin: a value within 10% of neither rail counts as wrong
         l=$(awk -v y=$y -v v=$VDD 'BEGIN{print (y>0.9*v)?1:(y<0.1*v)?0:"x"}')
         [ $l = x ] && { bad+=("T=${T}n in=$(printf %X $i) y$b=${y}V"); l=0; }
-        got=$((got | l << b)); done
-    [ $got -eq ${out[$i]} ] || bad+=("T=${T}n in=$(printf %X $i) got $(printf %X $got) want $(printf %X ${out[$i]})")
+        [ $got = - ] || got=$((got | l << b)); done
+    [ $got = - ] || [ $got -eq ${out[$i]} ] || bad+=("T=${T}n in=$(printf %X $i) got $(printf %X $got) want $(printf %X ${out[$i]})")
 done; done
-stats() { awk '{s+=$1; q+=$1*$1; if(NR==1||$1<mn)mn=$1; if($1>mx)mx=$1} END{m=s/NR; sd=sqrt(q/NR-m*m);
-    printf "%.4g %.4g %.4g %.4f %.4f", mn*1e15, mx*1e15, m*1e15, (mx-mn)/mx, sd/m}'; }
 col() { for i in $(seq 0 15); do echo ${E[$1$i]}; done; }
-read gmn40 gmx40 gm40 gned40 gnsd40 < <(col g40 | stats)
-read gmn1k gmx1k gm1k gned1k gnsd1k < <(col g1000 | stats)
-read dmn40 dmx40 dm40 dned40 dnsd40 < <(col d40 | stats)
-read dmn1k dmx1k dm1k dned1k dnsd1k < <(col d1000 | stats)
+read gmn40 gmx40 gm40 gned40 gnsd40 < <(col g40 | energy_stats)
+read gmn1k gmx1k gm1k gned1k gnsd1k < <(col g1000 | energy_stats)
+read dmn40 dmx40 dm40 dned40 dnsd40 < <(col d40 | energy_stats)
+read dmn1k dmx1k dm1k dned1k dnsd1k < <(col d1000 | energy_stats)
 t1=$(date +%s.%N); run=$(awk -v a=$t0 -v b=$t1 'BEGIN{printf "%.1f", b-a}')
-fj() { awk -v e=$1 'BEGIN{printf "%.4g", e*1e15}'; }
+fj() { [ $1 = - ] && echo - || awk -v e=$1 'BEGIN{printf "%.4g", e*1e15}'; }
 { echo "# PRESENT S-box in sky130_fd_sc_hd (kit reference), tt, 25 C, 1.8 V DC"
   echo
   echo "Written by \`bench/kit_sbox.sh\` (command: \`bench/kit_sbox.sh\` from the repo root; run time ${run} s)."
@@ -155,10 +169,14 @@ fj() { awk -v e=$1 'BEGIN{printf "%.4g", e*1e15}'; }
   echo "(B source into 1 pF) in the deck, sampled at period boundaries."
   for x in "${bad[@]}"; do echo; echo "FAIL: $x"; done
 } > $top/build/reports/sbox_kit.md
-# means per evaluation in fJ (wrong: outputs judged wrong at that T)
-mean() { col $1 | awk '{s += $1} END{printf "%.2f", s / NR * 1e15}'; }
+# means per evaluation in fJ, '-' when one is missing (wrong: outputs judged wrong at that T)
+mean() { col $1 | awk '$1 !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ {no = 1} {s += $1}
+    END{if (no) print "-"; else printf "%.2f", s / NR * 1e15}'; }
 { printf 'T_ns\tgate_fJ\tdrivers_fJ\twrong\n'
   for T in 40 1000; do printf '%s\t%s\t%s\t%s\n' $T $(mean g$T) $(mean d$T) $(printf '%s\n' "${bad[@]}" | grep -c "^T=${T}n"); done; } > $tsv
-echo "run time ${run} s"
-[ ${#bad[@]} -eq 0 ] || fail "${#bad[@]} wrong outputs: ${bad[*]} (build/reports/sbox_kit.md)"
-echo "PASS kit_sbox: $(awk '/ cells$/{print $1}' stat.txt) kit cells, ${area} um^2, all 16 outputs correct at 40 and 1000 ns; mean gate energy ${gm40} fJ (T=40 ns), ${gm1k} fJ (T=1000 ns); gate+drivers $(awk -v a=$gm40 -v b=$dm40 'BEGIN{printf "%.4g", a+b}') / $(awk -v a=$gm1k -v b=$dm1k 'BEGIN{printf "%.4g", a+b}') fJ; NED ${gned40}/${gned1k}, NSD ${gnsd40}/${gnsd1k}"
+echo "kit_sbox: run time ${run} s; $(awk '/ cells$/{print $1}' stat.txt) kit cells, ${area} um^2; mean gate energy ${gm40} fJ (T=40 ns), ${gm1k} fJ (T=1000 ns); NED ${gned40}/${gned1k}, NSD ${gnsd40}/${gnsd1k}"
+for x in "${bad[@]}"; do echo "kit_sbox: wrong output $x" >&2; done
+{ printf 'sbox\tT_ns\twrong\tmissing\tcells\tgate_fJ\tdrivers_fJ\tgate_NED\n'
+  for T in 40 1000; do printf 'present_sbox\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n' $T $(printf '%s\n' "${bad[@]}" | grep -c "^T=${T}n") ${MISSING[$T]:-0} \
+      $(awk '/ cells$/{print $1}' stat.txt) $(awk -F'\t' -v T=$T '$1 == T {print $2, $3}' $tsv) $([ $T = 40 ] && echo $gned40 || echo $gned1k); done; } > $d/gate.tsv
+verdict

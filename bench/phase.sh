@@ -3,9 +3,10 @@
 # session per corner. Four-phase trapezoidal power clock PC0..PC3 (period T, each quarter
 # ramp-up / hold / ramp-down / wait). Ideal dual-rail inputs on PC3 feed real hp12t__adbuf_1
 # driver stages on PC0 (one per input), whose outputs drive each gate under test on PC1 (s2d_1
-# gets a static input; d2s_1 reads a driver directly). X and X_N carry seeded random loads of
-# 0..10 fF. Each gate is there twice: one copy takes the hold disturbance below, the other (e_)
-# gives the PC-to-output times and the energy.
+# gets a static input; d2s_1 reads a driver directly). X and X_N carry loads of 0..10 fF drawn
+# once from a seed and kept in tests/cases/phase_loads.tsv (a gate without a row there is not
+# simulated, and fails). Each gate is there twice: one copy takes the hold disturbance below,
+# the other (e_) gives the PC-to-output times and the energy.
 # Gates: every hp12t__ad* module of views/hp12t.v, plus s2d_1 and d2s_1. Their inputs and port
 # order come from the Verilog module header; a clean netlist's .subckt line must agree with it.
 # A damaged copy is wired by its own port names (its .subckt line is put in header order), so
@@ -37,9 +38,13 @@
 #   At tt a third copy (b_) of each gate with equal 5 fF loads on X and X_N gives issue 9's
 #   PC-to-output rise mismatch: |tX - tXN| / max, tX the mean PC1-to-X time over the cycles
 #   where X rises, tXN likewise; <= 5% (TRISE_MISMATCH).
-# Verdicts per gate: phase_<corner> (logic, swing, low rail, specify delays), residual_<corner>
-# (the reset bound alone: the plain gates miss it at ff and sf, tests/unmet.txt) and at tt
-# trise_tt.
+# Verdicts per gate, each from tests/judge.sh on a table of the run folder with one row per cycle
+# (a figure ngspice did not give is '-', and fails): phase_<corner> (phase.tsv: logic, model
+# reset, swing, low rail, at tt the specify delays; d2s_1's in exit.tsv, a judge call of its own
+# as its rules are not the gates'), residual_<corner>
+# (residual.tsv: the reset bound alone; the plain gates miss it at ff and sf, tests/unmet.txt)
+# and at tt trise_tt (trise.tsv, one row per gate). A run that stops early (ports, the Verilog
+# pipeline, no measurement at all) writes every subject's rows '-', with the reason as its cycle.
 # Writes build/reports/phase_<corner>.md (make reports copies it to reports/) (swing, residual,
 # PC-rise-to-output time, energy per code).
 # Usage: bench/phase.sh tt|ss|fs [CELL PEX_NETLIST]  (the second form benches a damaged copy)
@@ -60,9 +65,14 @@ V=$top/views/hp12t.v; . $top/bench/model.sh   # driver, dcpulse
 T=40                      # PC period, ns
 Tp=$((T * 1000))          # the same in ps: every time in the deck is whole ps
 IDIST=10                 # uA of hold disturbance
+# the limits (README, "What make check runs": the 2N-2N2P phase proof and the rise mismatch)
+SWING=0.95               # high rail at mid-hold, fraction of the PC amplitude
+LOW=0.10                 # low rail at the end of hold under IDIST, fraction of the PC amplitude
 RESIDUAL=0.75            # V: the former high rail keeps about |Vtp| after PC falls
-TRISE_MISMATCH=0.05      # issue 9: X and X_N rise alike from PC1 at equal loads (tt)
-SEED=20261216
+EXIT_RAIL=0.10           # d2s_1: X within this fraction of the PC amplitude of the model's rail
+SPEC_TOL=0.10            # tt: the Verilog specify delays within 10% of the simulated ones
+TRISE_MISMATCH=0.05      # tt: X and X_N rise alike from PC1 at equal loads
+LOADS=$top/tests/cases/phase_loads.tsv
 gates="$(awk '$1 == "module" && $2 ~ /^hp12t__ad/ {print substr($2, 8)}' $top/views/hp12t.v) s2d_1"
 exits="d2s_1"
 if [ -n "$only" ]; then gates=; exits=; case $only in *d2s*) exits=${only#hp12t__};; *) gates=${only#hp12t__};; esac; fi
@@ -75,30 +85,76 @@ group() { local n=$(ninputs $1) s=; [[ $1 == s2d* ]] && { echo 2x; return; }; [ 
 sub() { if [ -n "$only_pex" ]; then echo hp12t__$1_dut; else echo hp12t__$1; fi; }
 pex() {
     if [ -n "$only_pex" ]; then
-        local want=$(ports $1) got=$(grep -m1 -i "^\.subckt hp12t__$1 " $only_pex | cut -d' ' -f3-)
-        [ "$(tr ' ' '\n' <<< "$got" | sort | xargs)" = "$(tr ' ' '\n' <<< "$want" | sort | xargs)" ] \
-            || { echo "FAIL phase_$corner hp12t__$1: damaged copy's ports '$got', Verilog header '$want'" >&2; return 1; }
-        sed "s/^\.subckt hp12t__$1 .*/.subckt hp12t__$1_dut $want/I" $only_pex > dut.spice; echo $d/dut.spice
+        sed "s/^\.subckt hp12t__$1 .*/.subckt hp12t__$1_dut $(ports $1)/I" $only_pex > dut.spice; echo $d/dut.spice
     else echo $top/build/ext/hp12t__$1.pex.spice; fi
 }
+# ---- the verdicts' tables (written in this folder) and the judge --------------------------------
+sg=$gates sx=$exits                        # the subjects: every gate and exit cell of this run
+spec=; [ $corner = tt ] && [ -z "$only" ] && spec=1   # the specify delays: tt, the clean cells
+hs=; [ -n "$spec" ] && hs=$'\tt_rise_ns\tspec_rise_ns\tt_fall_ns\tspec_fall_ns'
+printf 'gate\tcycle\tmodel\tgot\tlogic_mismatch\tmodel_unreset\tswing\tlow_rail%s\n' "$hs" > phase.tsv
+hx=; [ -n "$spec" ] && hx=$'\tt_set_ns\tspec_set_ns\tt_reset_ns\tspec_reset_ns'
+printf 'gate\tcycle\tpoint\tmodel\toff_rail%s\n' "$hx" > exit.tsv
+printf 'gate\tcycle\tresidual_V\n' > residual.tsv
+printf 'gate\tcycles\tt_x_ns\tt_xn_ns\tmismatch\n' > trise.tsv
+trise() { [ $corner = tt ] && [[ $1 == ad* ]]; }   # the gates of trise_tt
+# nogate GATE WHY: GATE's rows when it was not measured, every figure '-', WHY as the cycle
+nogate() {
+    local w="none: $2" x=; [ -n "$spec" ] && x=$'\t-\t-\t-\t-'
+    if [[ " $sx " == *" $1 "* ]]; then printf 'hp12t__%s\t%s\t-\t-\t-%s\n' $1 "$w" "$x" >> exit.tsv; return; fi
+    printf 'hp12t__%s\t%s\t-\t-\t-\t-\t-\t-%s\n' $1 "$w" "$x" >> phase.tsv
+    printf 'hp12t__%s\t%s\t-\n' $1 "$w" >> residual.tsv
+    trise $1 && printf 'hp12t__%s\t%s\t-\t-\t-\n' $1 "$w" >> trise.tsv
+}
+# every verdict of the run: one judge per check and table, the subjects named
+verdicts() {
+    local j=$top/tests/judge.sh g t= rs=() rx=()
+    [ -n "$spec" ] && rs=("spec_rise_ns~t_rise_ns:$SPEC_TOL" "spec_fall_ns~t_fall_ns:$SPEC_TOL") \
+                   rx=("spec_set_ns~t_set_ns:$SPEC_TOL" "spec_reset_ns~t_reset_ns:$SPEC_TOL")
+    for g in $sg; do trise $g && t+="hp12t__$g "; done
+    [ -z "$sg" ] || $j phase_$corner $d/phase.tsv -s "$(printf 'hp12t__%s ' $sg)" \
+        logic_mismatch==0 model_unreset==0 "swing>=$SWING" "low_rail<=$LOW" "${rs[@]}"
+    [ -z "$sx" ] || $j phase_$corner $d/exit.tsv -s "$(printf 'hp12t__%s ' $sx)" "off_rail<=$EXIT_RAIL" "${rx[@]}"
+    [ -z "$sg" ] || $j residual_$corner $d/residual.tsv -s "$(printf 'hp12t__%s ' $sg)" "residual_V<=$RESIDUAL"
+    [ -z "$t" ] || $j trise_tt $d/trise.tsv -s "$t" "mismatch<=$TRISE_MISMATCH"
+}
+# stop WHY: the run cannot measure: every subject fails, saying WHY (a gate without a load, why not)
+noloads() { local g; for g in $noload; do nogate $g "no load in ${LOADS#$top/}"; done; }
+stop() { local g; for g in $sg $sx; do [[ " $noload " == *" $g "* ]] || nogate $g "$1"; done; noloads; verdicts; exit 0; }
+
+# the loads on X and X_N (fF) of tests/cases/phase_loads.tsv; a gate without them is left out
+declare -A load=()
+while IFS=$'\t' read -r g cx cxn; do load[${g#hp12t__}]="$cx $cxn"; done < <(grep -v '^#' $LOADS | tail -n +2)
+num='^[0-9]+([.][0-9]*)?$' noload=
+for g in $gates $exits; do
+    read -r cx cxn <<< "${load[$g]:-}"
+    [[ ${cx:-} =~ $num ]] && { [[ " $exits " == *" $g "* ]] || [[ ${cxn:-} =~ $num ]]; } || noload+="$g "
+done
+gates=$(for g in $gates; do [[ " $noload " == *" $g "* ]] || echo $g; done)
+exits=$(for g in $exits; do [[ " $noload " == *" $g "* ]] || echo $g; done)
 declare -A gin=() grp=() ing=()
 for g in $gates; do gin[$g]=$(ninputs $g); grp[$g]=$(group $g); ing[${grp[$g]}]+="$g "; done
 [ -n "$exits" ] && ing[2x]+=""   # d2s_1 alone still needs the entry/exit circuit
 groups=$(printf '%s\n' "${!ing[@]}" | sort -n)
 # by input count, each group one circuit
 gates=$(for k in $groups; do echo ${ing[$k]}; done)
-if [ -z "$only_pex" ]; then for g in $gates $exits; do
-    got=$(grep -m1 -i "^\.subckt hp12t__$g " $(pex $g) | cut -d' ' -f3-); want=$(ports $g)
-    [ "$got" = "$want" ] || { echo "FAIL phase_$corner hp12t__$g: netlist ports '$got', Verilog header '$want'"; exit 0; }
-done; fi
+[ -n "$gates$exits" ] || stop "nothing to simulate"
+# a clean netlist's ports are the header's in order; a damaged copy's the same set in any order
+for g in $gates $exits; do
+    want=$(ports $g)
+    if [ -n "$only_pex" ]; then
+        got=$(grep -m1 -i "^\.subckt hp12t__$g " $only_pex | cut -d' ' -f3-)
+        [ "$(tr ' ' '\n' <<< "$got" | sort | xargs)" = "$(tr ' ' '\n' <<< "$want" | sort | xargs)" ] \
+            || stop "hp12t__$g's damaged copy has ports '$got', its Verilog header '$want'"
+    else
+        got=$(grep -m1 -i "^\.subckt hp12t__$g " $(pex $g) | cut -d' ' -f3-)
+        [ "$got" = "$want" ] || stop "hp12t__$g's netlist has ports '$got', its Verilog header '$want'"
+    fi
+done
 # de Bruijn B(2^n, 2) plus wrap: the Lyndon words of length 1 and 2 in order, then code 0
 debruijn() { awk -v k=$((1 << $1)) 'BEGIN{for (a = 0; a < k; a++) {s = s a " "; for (b = a + 1; b < k; b++) s = s a " " b " "} print s 0}'; }
 # bits BITNO CODES...: input BITNO's value per cycle as a 0/1 string
 bits() { local i=$1 s= c; shift; for c; do s+=$((c >> i & 1)); done; echo $s; }
-cap() { awk -v s=$1 'BEGIN{srand(s); printf "%.2f", 10*rand()}'; }
-declare -A load=()
-# each gate's seed comes from its name, so a gate added to the library moves no other's loads
-for g in $gates; do i=$(cksum <<< "$g" | cut -d' ' -f1); load[$g]="$(cap $((SEED + 2*i))) $(cap $((SEED + 2*i + 1)))"; done
 
 # ---- expected values: the same pipeline on the Verilog models, one testbench per input count --
 tb() {   # tb GROUP
@@ -154,9 +210,9 @@ for k in $groups; do
     seq=($(debruijn ${k%[sx]}))
     tb $k > tb_$k.v
     iverilog -gspecify -o tb_$k.vvp tb_$k.v $top/views/hp12t.v >> iverilog.log 2>&1 && vvp -n tb_$k.vvp > exp_$k.txt 2>>iverilog.log \
-        || { echo "FAIL phase_$corner: Verilog pipeline did not run (${d#$top/}/iverilog.log)"; exit 0; }
+        || stop "Verilog pipeline did not run (${d#$top/}/iverilog.log)"
     # a model's ERROR line (e.g. a DC pulse while PC is not low) means the pipeline is misclocked
-    ! grep -q ERROR exp_$k.txt || { echo "FAIL phase_$corner: Verilog pipeline: $(grep -m1 ERROR exp_$k.txt)"; exit 0; }
+    ! grep -q ERROR exp_$k.txt || stop "Verilog pipeline: $(grep -m1 ERROR exp_$k.txt | tr '\t' ' ')"
 done
 
 # ---- the ngspice deck: one circuit per input count, sourced in turn by phase.cir ------------
@@ -191,7 +247,7 @@ circuit() {   # circuit GROUP
     fi
     for g in ${ing[$k]}; do
         read cx cxn <<< "${load[$g]}"
-        echo "* $g loads X ${cx} fF, X_N ${cxn} fF (seed $SEED); copy e_ has no disturbance"
+        echo "* $g loads X ${cx} fF, X_N ${cxn} fF (${LOADS#$top/}); copy e_ has no disturbance"
         ins=st; [ $g = s2d_1 ] || { ins=; for ((i = 0; i < ${gin[$g]}; i++)); do ins+="d$i d${i}n "; done; }
         for copy in "" e_; do
             echo "Vm_$copy$g pc1 pc1_$copy$g 0"
@@ -210,7 +266,7 @@ circuit() {   # circuit GROUP
     done
     [ $k = 2x ] && for g in $exits; do
         echo "X_$g d0 d0n x_$g 0 vpwr vpwr 0 $(sub $g)"
-        echo "C_x_$g x_$g 0 $(cap $SEED)f"
+        echo "C_x_$g x_$g 0 ${load[$g]%% *}f"
     done
     echo ".end"
 }
@@ -325,20 +381,19 @@ echo ".endc"
 echo ".end"
 } > phase.cir
 t0=$(date +%s); ngspice -b phase.cir > ngspice.log 2>&1; secs=$(( $(date +%s) - t0 ))
-# every "name = value" once, for the judges below
+# every "name = value" once, for the tables below
 for k in $groups; do [ -s g$k.dat ] && meas_all $k; done | awk '{n = tolower($1); if (n ~ /^[a-z][a-z0-9_]*$/) print n, $3}' > meas.txt
-m() { awk -v k="$1" '$1 == k {print $2; exit}' meas.txt; }
-grep -q -E '^[hq]_' meas.txt || { echo "FAIL phase_$corner: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
+grep -q -E '^[hq]_' meas.txt || stop "ngspice produced no measurements (${d#$top/}/ngspice.log)"
 
-# ---- judge every cycle and write the table ---------------------------------------------------
+# ---- the tables, one row per cycle, and the report ---------------------------------------------
 mkdir -p $top/build/reports; rep=$top/build/reports/phase_${corner}.md
 [ -n "$only" ] && rep=$d/phase.md
 {
 echo "# 2N-2N2P phase proof, corner $corner (PC amplitude $vpc V, $temp C, T = $T ns)"
 echo
 echo "Made by \`bench/phase.sh $corner\` (run by \`make check\`) on extracted netlists with parasitics;"
-echo "ngspice session ${secs} s. Loads: seeded random 0..10 fF per rail (seed $SEED, values in"
-echo "build/bench/phase_$corner/g*.cir). Swing = lowest high rail at mid-hold over all cycles;"
+echo "ngspice session ${secs} s. Loads: 0..10 fF per rail drawn once from a seed (${LOADS#$top/});"
+echo "the figures of every cycle in build/bench/phase_$corner/*.tsv. Swing = lowest high rail at mid-hold over all cycles;"
 echo "low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end"
 echo "of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to
 that rail's falling 50%, means over cycles; energy from"
@@ -349,73 +404,73 @@ echo
 echo "| cell | swing (V, % PC) | low in hold (V) | residual (V) | t_rise (ns) | t_fall (ns) | t_rise mismatch | energy per code (fJ) |"
 echo "|---|---|---|---|---|---|---|---|"
 } > $rep
+# specify CELL PIN: the Verilog specify (PIN => X) = (rise, fall) of CELL, in ps
+specify() { awk -v m="hp12t__$1" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n "s/.*($2 => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p"; }
+# the awk functions of the tables: a measurement as a number, or "" when ngspice did not write it
+# (or wrote no number); a figure or '-'
+fns='function m(k) { return (k in M && M[k] ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/) ? M[k] + 0 : "" }
+     function ns(t) { return t == "" ? "-" : sprintf("%.3f", t * 1e9) }
+     function ps(t) { return t ~ /^[0-9]+$/ ? sprintf("%.3f", t / 1000) : "-" }
+     function fig(x, f) { return x == "" ? "-" : sprintf(f, x) }'
+noloads
 for g in $gates; do
     k=${grp[$g]}; seq=($(debruijn ${k%[sx]})); n=${#seq[@]}
-    # one awk judges all cycles: SWING LOW RES T_RISE T_FALL ENERGY|BAD|BAD_RESIDUAL|TX TXN MISMATCH
-    IFS='|' read -r vals bad badr tmis <<< "$(awk -v g=$g -v n=$n -v v=$vpc -v b=$RESIDUAL -v seq="${seq[*]}" -v ni=${gin[$g]} '
+    # per cycle: the logic at mid-hold against the model, the model back at 00 after the wait,
+    # the high rail at mid-hold and the low rail at the end of hold (fractions of the PC
+    # amplitude), the higher rail at the end of the wait; the means and the energy per code
+    # for the report: a mean over cycles with one missing is '-'
+    awk -v g=$g -v n=$n -v v=$vpc -v seq="${seq[*]}" -v ni=${gin[$g]} -v spec="$([ -n "$spec" ] && specify $g PC)" \
+        -v withspec=$spec -v trise=$(trise $g && echo 1) "$fns"'
         FILENAME == "meas.txt" {M[$1] = $2; next}
         $1 == "hold" || $1 == "resid" {for (i = 3; i <= NF; i++) if (index($i, g "=") == 1) E[$1, $2] = substr($i, length(g) + 2)}
-        function has(k) {return (k in M)}
         END {
-            split(seq, s, " "); swing = 9; low = 0; res = 0
+            split(seq, s, " "); h = v / 2
             for (c = 1; c <= n; c++) {
-                p = g "_x_" c; q = g "_xn_" c
-                if (!(has("h_" p) && has("h_" q) && has("l_" p) && has("l_" q) && has("r_" p) && has("r_" q))) {bad = bad " cycle " c ": no measurement;"; continue}
-                hx = M["h_" p]; hxn = M["h_" q]; rx = M["r_" p]; rxn = M["r_" q]
-                got = (hx > v/2) "" (hxn > v/2)
-                if (got != E["hold", c]) bad = bad " cycle " c ": hold X/X_N=" got " model " E["hold", c] ";"
-                if (E["resid", c] != "00") bad = bad " cycle " c ": model not reset (" E["resid", c] ");"
-                hi = hx > hxn ? hx : hxn; lo = hx > hxn ? M["l_" q] : M["l_" p]
-                if (hi < 0.95*v) bad = bad " cycle " c ": high rail " hi " V < 95%;"
-                if (lo > 0.10*v) bad = bad " cycle " c ": low rail " lo " V > 10% (floats in hold?);"
-                if (rx > b || rxn > b) {nr++; if (nr <= 3) badr = badr " cycle " c ": " (rx > rxn ? rx : rxn) " V > " b " V;"}
-                if (hi < swing) swing = hi; if (lo > low) low = lo; if (rx > res) res = rx; if (rxn > res) res = rxn
-                if (has("t_" g "_" c)) {ts += M["t_" g "_" c]; tn++}
-                if (has("f_" g "_" c)) {fs += M["f_" g "_" c]; fn++}
-                if (has("b_" g "_" c) && E["hold", c] == "10") {bx += M["b_" g "_" c]; nbx++}
-                if (has("b_" g "_" c) && E["hold", c] == "01") {bxn += M["b_" g "_" c]; nbxn++}
-                code = ni == 1 ? s[c] % 2 : s[c]; es[code] += M["e_" g "_" c]; ec[code]++
+                hx = m("h_" g "_x_" c); hxn = m("h_" g "_xn_" c); e = E["hold", c]; er = E["resid", c]
+                got = (hx == "" || hxn == "") ? "-" : (hx > h) "" (hxn > h)
+                hi = got == "-" ? "" : hx > hxn ? hx : hxn
+                lo = got == "-" ? "" : m("l_" g (hx > hxn ? "_xn_" : "_x_") c)
+                rx = m("r_" g "_x_" c); rxn = m("r_" g "_xn_" c); re = (rx == "" || rxn == "") ? "" : rx > rxn ? rx : rxn
+                row[c] = sprintf("hp12t__%s\t%d\t%s\t%s\t%s\t%s\t%s\t%s", g, c, e == "" ? "-" : e, got,
+                                 (got == "-" || e !~ /^[01][01]$/) ? "-" : (got != e) + 0, er ~ /^[01][01]$/ ? (er != "00") + 0 : "-",
+                                 fig(hi == "" ? "" : hi / v, "%.6g"), fig(lo == "" ? "" : lo / v, "%.6g"))
+                printf "hp12t__%s\t%d\t%s\n", g, c, fig(re, "%.6g") >> "residual.tsv"
+                if (hi == "") nsw = 1; else if (c == 1 || hi < sw) sw = hi
+                if (lo == "") nlo = 1; else if (lo > lw) lw = lo   # from 0 V: a rail below ground holds
+                if (re == "") nre = 1; else if (re > rw) rw = re   # no charge: the report says 0.000 V
+                t = m("t_" g "_" c); if (t == "") nts = 1; else ts += t
+                t = m("f_" g "_" c); if (t == "") nfs = 1; else fs += t
+                t = m("b_" g "_" c)
+                if (e == "10") { if (t == "") nbx = 1; else { bx += t; cbx++ } }
+                if (e == "01") { if (t == "") nbxn = 1; else { bxn += t; cbxn++ } }
+                code = ni == 1 ? s[c] % 2 : s[c]; t = m("e_" g "_" c); ec[code]++; if (t == "") eb[code] = 1; else es[code] += t
             }
-            for (code = 0; code < 16; code++) if (code in ec) en = en sprintf("%d: %.2f ", code, es[code]/ec[code]*1e15)
-            if (nr) badr = " residual over the bound in " nr " of " n " cycles, first:" badr
-            tx = nbx ? bx/nbx*1e9 : -1; txn = nbxn ? bxn/nbxn*1e9 : -1
-            tm = (tx > 0 && txn > 0) ? sprintf("%.3f %.3f %.4f", tx, txn, (tx > txn ? tx - txn : txn - tx) / (tx > txn ? tx : txn)) : "- - -"
-            printf "%.3f %.3f %.3f %.3f %.3f %s|%s|%s|%s\n", swing, low, res, tn ? ts/tn*1e9 : -1, fn ? fs/fn*1e9 : -1, en, bad, badr, tm
-        }' meas.txt exp_$k.txt)"
-    read swing low res trise tfall en <<< "$vals"
-    # typical corner: the Verilog specify (PC => X) = (rise, fall) must be within 10% of these
-    if [ $corner = tt ] && [ -z "$only" ]; then
-        spec=$(awk -v m="hp12t__$g" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n 's/.*(PC => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
-        awk -v s="$spec" -v r=$trise -v f=$tfall 'BEGIN{split(s,a," "); exit !(a[1]>0 && a[2]>0 &&
-            a[1]/1000 <= 1.1*r && a[1]/1000 >= 0.9*r && a[2]/1000 <= 1.1*f && a[2]/1000 >= 0.9*f)}' \
-            || bad+=" Verilog specify (PC => X) = ($spec) ps, simulated rise $trise ns fall $tfall ns (over 10%);"
-    fi
-    read tx txn mis <<< "$tmis"
-    printf '| %s | %.3f (%.1f%%) | %.3f | %.3f | %s | %s | %s | %s |\n' hp12t__$g $swing $(awk -v s=$swing -v v=$vpc 'BEGIN{print 100*s/v}') $low $res $trise $tfall "$mis" "$en" >> $rep
-    if [ -z "$bad" ]; then echo "PASS phase_$corner hp12t__$g $n cycles: swing $swing V, low $low V, t_rise $trise ns, t_fall $tfall ns"
-    else echo "FAIL phase_$corner hp12t__$g:${bad:0:400}"; fi
-    if [ -z "$badr" ]; then echo "PASS residual_$corner hp12t__$g: highest rail after reset $res V (<= $RESIDUAL V) in $n cycles"
-    else echo "FAIL residual_$corner hp12t__$g: highest rail after reset $res V;${badr:0:300}"; fi
-    [ $corner = tt ] && [[ $g == ad* ]] || continue
-    if awk -v m=$mis -v l=$TRISE_MISMATCH 'BEGIN{exit !(m != "-" && m <= l)}'; then
-        echo "PASS trise_tt hp12t__$g: t_rise mismatch $mis (<= $TRISE_MISMATCH; X $tx ns, X_N $txn ns, 5 fF each)"
-    else echo "FAIL trise_tt hp12t__$g: t_rise mismatch $mis (> $TRISE_MISMATCH; X $tx ns, X_N $txn ns, 5 fF each)"; fi
+            tr = nts ? "-" : sprintf("%.3f", ts / n * 1e9); tf = nfs ? "-" : sprintf("%.3f", fs / n * 1e9)
+            split(spec, a, " ")
+            for (c = 1; c <= n; c++) print row[c] (withspec ? "\t" tr "\t" ps(a[1]) "\t" tf "\t" ps(a[2]) : "") >> "phase.tsv"
+            tx = (nbx || !cbx) ? "" : bx / cbx * 1e9; txn = (nbxn || !cbxn) ? "" : bxn / cbxn * 1e9
+            mis = (tx == "" || txn == "" || tx <= 0 || txn <= 0) ? "-" : sprintf("%.4f", (tx > txn ? tx - txn : txn - tx) / (tx > txn ? tx : txn))
+            if (trise) printf "hp12t__%s\t%d\t%s\t%s\t%s\n", g, n, fig(tx, "%.3f"), fig(txn, "%.3f"), mis >> "trise.tsv"
+            for (code = 0; code < 16; code++) if (code in ec) en = en (en == "" ? "" : " ") code ": " (eb[code] ? "-" : sprintf("%.2f", es[code] / ec[code] * 1e15))
+            sw = nsw ? "-" : sprintf("%.3f (%.1f%%)", sw, 100 * sprintf("%.3f", sw) / v)
+            printf "| hp12t__%s | %s | %s | %s | %s | %s | %s | %s |\n", g, sw, nlo ? "-" : sprintf("%.3f", lw), nre ? "-" : sprintf("%.3f", rw), tr, tf, mis, en
+        }' meas.txt exp_$k.txt >> $rep
 done
-seq=($(debruijn 2)); n=${#seq[@]}
 for g in $exits; do
-    bad=
-    while read -r _ c k rest; do
-        e=${rest#*=}; v=$(m q_${g}_${c}_$k)
-        awk -v v=$v -v e=$e -v d=$vpc 'BEGIN{exit !(v != "" && (e==1 ? v>=0.9*d : v<=0.1*d))}' || bad+=" cycle $c point $k: X=$v model $e;"
-    done < <(grep '^exit' exp_2x.txt)
-    ts=$(awk -v x=$(m s_$g) 'BEGIN{printf "%.3f", x*1e9}'); tz=$(awk -v x=$(m z_$g) 'BEGIN{printf "%.3f", x*1e9}')
-    if [ $corner = tt ] && [ -z "$only" ]; then
-        spec=$(awk -v m="hp12t__$g" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n 's/.*(A => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p')
-        awk -v s="$spec" -v r=$ts -v f=$tz 'BEGIN{split(s,a," "); exit !(a[1]>0 && a[2]>0 &&
-            a[1]/1000 <= 1.1*r && a[1]/1000 >= 0.9*r && a[2]/1000 <= 1.1*f && a[2]/1000 >= 0.9*f)}' \
-            || bad+=" Verilog specify (A => X) = ($spec) ps, simulated set $ts ns reset $tz ns (over 10%);"
-    fi
-    echo "| hp12t__$g (exit: static X held through all four phases; A to X set $ts ns, A_N to X reset $tz ns) | | | | | | | |" >> $rep
-    [ -z "$bad" ] && echo "PASS phase_$corner hp12t__$g holds X = model at 4 points of $n cycles; set $ts ns, reset $tz ns" \
-                  || echo "FAIL phase_$corner hp12t__$g:${bad:0:400}"
+    # X at four points of every cycle: its distance from the model's rail, a fraction of the PC
+    # amplitude; the first set (A to X) and reset (A_N to X) times
+    awk -v g=$g -v v=$vpc -v spec="$([ -n "$spec" ] && specify $g A)" -v withspec=$spec "$fns"'
+        FILENAME == "meas.txt" {M[$1] = $2; next}
+        $1 == "exit" {for (i = 4; i <= NF; i++) if (index($i, g "=") == 1) {c[++n] = $2; p[n] = $3; e[n] = substr($i, length(g) + 2)}}
+        END {
+            ts = ns(m("s_" g)); tz = ns(m("z_" g)); split(spec, a, " ")
+            for (i = 1; i <= n; i++) {
+                x = m("q_" g "_" c[i] "_" p[i])
+                off = (x == "" || e[i] !~ /^[01]$/) ? "" : e[i] == 1 ? 1 - x / v : x / v
+                printf "hp12t__%s\t%d\t%d\t%s\t%s%s\n", g, c[i], p[i], e[i], fig(off, "%.6g"),
+                       (withspec ? "\t" ts "\t" ps(a[1]) "\t" tz "\t" ps(a[2]) : "") >> "exit.tsv"
+            }
+            printf "| hp12t__%s (exit: static X held through all four phases; A to X set %s ns, A_N to X reset %s ns) | | | | | | | |\n", g, ts, tz
+        }' meas.txt exp_2x.txt >> $rep
 done
+verdicts

@@ -27,7 +27,11 @@
 # (reported, not gated; left out of make check for its run time).
 # Writes build/reports/sbox_spice_<corner>.md and .tsv, the energies per evaluation for
 # tests/sbox_kit.sh (sbox_sec_spice_<corner>.*; with TABLEFILE: build/bench/sbox_<corner>_table/
-# sbox_spice.*). PASS/FAIL lines are named the same way.
+# sbox_spice.*); '-' for a figure whose measurement ngspice did not write (never 0).
+# Judged (tests/judge.sh) on gate.tsv in the run folder (build/bench/sbox_<corner>[_table]), one
+# row per judged T (40 ns; at tt also 1000 ns): wrong == 0 (evaluations whose outputs miss the
+# table or a rail by 10%, or were not read) and missing == 0 (output readings and energy
+# measurements ngspice did not write); the line is "PASS|FAIL <name> <S-box>: ...".
 # Usage: bench/sbox_spice.sh tt|ss [TABLEFILE]   (TABLEFILE: a truth table to judge against,
 # default tests/cases/present_sbox.txt; a damaged copy shows the check can fail)
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
@@ -45,15 +49,18 @@ top=$PWD; blk=$top/build/block/$sb
 d=$top/build/bench/${tag}_$corner${2:+_table}; rm -rf $d; mkdir -p $d; cd $d
 rep=$top/build/reports/$name.md; [ -n "${2:-}" ] && rep=$d/sbox_spice.md   # another table: report beside it
 rm -f ${rep%.md}.tsv     # no figure from an earlier run survives a failed one
-[ -f $blk/$sb.gds ] && [ -f $blk/$sb.def ] || {
-    echo "FAIL $name: no routed S-box $sb (make check routes it: tests/block.sh)"; exit 0; }
+# the verdict, once a run: the judge on gate.tsv (when a step before the simulation stops, the
+# table is missing: a FAIL by name, the reason on the line before)
+verdict() { $top/tests/judge.sh $name $d/gate.tsv -s $sb 'wrong==0' 'missing==0'; exit 0; }
+cannot() { echo "$name: $*" >&2; verdict; }
+[ -f $blk/$sb.gds ] && [ -f $blk/$sb.def ] || cannot "no routed S-box $sb (make check routes it: tests/block.sh)"
 cp $blk/$sb.gds $blk/$sb.def .     # a snapshot: the block may be rebuilt meanwhile
 $top/bench/spiceinit.sh
 
 # ---- truth table and sequence -------------------------------------------------------------
 declare -A tbl
 while read -r i o; do tbl[$((16#$i))]=$((16#$o)); done < <(grep -v '^#' $table | awk 'NF == 2')
-[ ${#tbl[@]} = 16 ] || { echo "FAIL $name: $table has ${#tbl[@]} distinct rows, want 16"; exit 0; }
+[ ${#tbl[@]} = 16 ] || cannot "$table has ${#tbl[@]} distinct rows, want 16"
 seq=(9); for ((k = 0; k < 16; k++)); do seq+=($k); done; for ((k = 0; k < 16; k++)); do seq+=($((7 * k % 16))); done
 n=${#seq[@]}                  # 33: seq[0] is the warm-up, not judged
 
@@ -66,16 +73,16 @@ rail() {   # rail NET -> "x y" in um: 0.5 um in from the left end of its lowest 
         END {if (best != "") printf "%.3f %.3f", bx/u + 0.5, best/u}' $sb.def
 }
 vgnd_xy=$(rail VGND); vpwr_xy=$(rail VPWR)
-[ -n "$vgnd_xy" ] && [ -n "$vpwr_xy" ] || { echo "FAIL $name: no met1 followpins in the DEF"; exit 0; }
+[ -n "$vgnd_xy" ] && [ -n "$vpwr_xy" ] || cannot "no met1 followpins in the DEF"
 GDS=$d/$sb.gds TOP=$sb OUT=$d/sbox.pex.spice VGND_XY="$vgnd_xy" VPWR_XY="$vpwr_xy" \
     magic -dnull -noconsole -rcfile $MAGICRC $top/bench/sbox_extract.tcl > extract.log 2>&1
-[ -s sbox.pex.spice ] || { echo "FAIL $name: extraction failed (${d#$top/}/extract.log)"; exit 0; }
+[ -s sbox.pex.spice ] || cannot "extraction failed (${d#$top/}/extract.log)"
 # every device body must sit on one of the two labelled rails, and every pin must be a net
 bodies=$(awk '/^X/ {print $5}' sbox.pex.spice | sort -u | tr '\n' ' ')
-[ "$bodies" = "VGND VPWR " ] || { echo "FAIL $name: device bodies on '$bodies', want VGND VPWR"; exit 0; }
+[ "$bodies" = "VGND VPWR " ] || cannot "device bodies on '$bodies', want VGND VPWR"
 dcs=; grep -qw DC0 $blk/$sb.def && dcs="DC0 DC1 DC2 DC3"   # the _sec S-box's discharge clocks
 for p in x0 x1 x2 x3 y0 y1 y2 y3 PC0 PC1 PC2 PC3 $dcs; do
-    grep -qw $p sbox.pex.spice || { echo "FAIL $name: no net $p in the extraction"; exit 0; }
+    grep -qw $p sbox.pex.spice || cannot "no net $p in the extraction"
 done
 # zero-valued coupling capacitors (about 40% of them) only cost solver time
 awk '/^C/ && $4 ~ /^0f?$/ {next} {print}' sbox.pex.spice > sbox.nz.spice
@@ -176,18 +183,20 @@ fi
 declare -A M
 while read -r k v; do M[$k]=$v; done < <(awk '{ i = index($0, "="); if (!i) next; nm = substr($0, 1, i - 1); gsub(/ /, "", nm)
     if (nm !~ /^[a-z0-9_]+$/) next; split(substr($0, i + 1), q, " "); print tolower(nm), q[1] }' ngspice.log)
-[ -n "${M[l40_a_1_0]:-}" ] || { echo "FAIL $name: ngspice produced no measurements (${d#$top/}/ngspice.log)"; exit 0; }
+[ -n "${M[l40_a_1_0]:-}" ] || echo "$name: ngspice produced no measurements (${d#$top/}/ngspice.log)" >&2
+num() { [[ $1 =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
 
-# ---- judge: judge TAG T_NS [NEVAL] -> number of wrong evaluations; FAIL lines in $fails ------
-judge() {
-    local tag=${1,,} tn=$2 e=${3:-$((n - 1))} j b x v pt seen ok bad=0 margin; fails=""
+# ---- logic TAG T_NS [NEVAL] -> bad.txt: "wrong missing" (evaluations not right, readings not
+# written); the first five wrong ones in $fails ------------------------------------------------
+logic() {
+    local tag=${1,,} tn=$2 e=${3:-$((n - 1))} j b x v pt seen ok bad=0 miss=0 margin; fails=""
     for ((j = 1; j <= e; j++)); do
         seen=""; ok=1; margin=""
         for pt in a b; do
             v=0
             for b in 3 2 1 0; do
                 x=${M[${tag}${pt}_${j}_$b]:-}
-                [ -z "$x" ] && { ok=0; margin=" (no measurement)"; continue; }
+                num "$x" || { ok=0; miss=$((miss + 1)); margin=" (no measurement)"; continue; }
                 awk -v x=$x -v h=$half 'BEGIN{exit !(x > h)}' && v=$((v | 1 << b))
                 awk -v x=$x -v d=$vpc 'BEGIN{exit !(x <= 0.1*d || x >= 0.9*d)}' || { ok=0; margin=" (y$b = $x V, not within 10% of a rail)"; }
             done
@@ -196,41 +205,52 @@ judge() {
         done
         [ $ok = 1 ] && continue
         bad=$((bad + 1))
-        [ $bad -le 5 ] && fails+="FAIL $name: input $(printf '0x%X after 0x%X: expected 0x%X' ${seq[j]} ${seq[j-1]} ${tbl[${seq[j]}]}), seen ${seen%/} (at 3T/4 / at T/8 of the next period, T = $tn ns)$margin"$'\n'
+        [ $bad -le 5 ] && fails+="$name: input $(printf '0x%X after 0x%X: expected 0x%X' ${seq[j]} ${seq[j-1]} ${tbl[${seq[j]}]}), seen ${seen%/} (at 3T/4 / at T/8 of the next period, T = $tn ns)$margin"$'\n'
     done
-    echo $bad > bad.txt
+    echo $bad $miss > bad.txt
 }
-judge L40_ 40; bad40=$(cat bad.txt); fails40=$fails
-bad1k=0; fails1k=; [ -n "$slow" ] && { judge L1000_ 1000 16; bad1k=$(cat bad.txt); fails1k=$fails; }
+logic L40_ 40; read -r bad40 miss40 < bad.txt; fails40=$fails
+bad1k=0; fails1k=; [ -n "$slow" ] && { logic L1000_ 1000 16; read -r bad1k miss1k < bad.txt; fails1k=$fails; }
+# the energy measurements of TAG that ngspice did not write
+emiss() { local tag=${1,,} j k c=0
+    for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do num "${M[${tag}_${j}_$k]:-}" || c=$((c + 1)); done; done
+    for k in $dcs vpwr; do num "${M[${tag}_${k,,}]:-}" || c=$((c + 1)); done; echo $c; }
+# AWK: a number test, and a sum that is '-' unless every term is a number
+AWK='function num(v) { return v ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ }
+     function sum(s,   a, n, i, t) { n = split(s, a, " "); for (i = 1; i <= n; i++) { if (!num(a[i])) return "-"; t += a[i] } return t }'
 # energy statistics over the 16 first-pass inputs
-estats() {   # estats TAG -> "min max mean ned nsd" in fJ; per-input list in elist_TAG.txt
+estats() {   # estats TAG -> "min max mean ned nsd" in fJ ('-' when a measurement is missing); per-input list in elist_TAG.txt
     local tag=${1,,} j k e vals=""
     elist=""
     for ((j = 1; j <= 16; j++)); do
-        e=0; for k in 0 1 2 3; do e=$(awk -v a=$e -v b=${M[${tag}_${j}_$k]:-nan} 'BEGIN{print a+b}'); done
-        vals+="$e "; elist+="$(awk -v e=$e 'BEGIN{printf "%.1f", e*1e15}') "
+        e=0; for k in 0 1 2 3; do x=${M[${tag}_${j}_$k]:-}
+            if num "$x" && [ $e != - ]; then e=$(awk -v a=$e -v b=$x 'BEGIN{print a+b}'); else e=-; fi; done
+        vals+="$e "; elist+="$([ $e = - ] && echo - || awk -v e=$e 'BEGIN{printf "%.1f", e*1e15}') "
     done
     echo "$elist" > elist_$tag.txt
-    echo $vals | awk '{mn=$1; mx=$1; s=0; for(i=1;i<=NF;i++){if($i<mn)mn=$i; if($i>mx)mx=$i; s+=$i} m=s/NF
+    echo $vals | awk "$AWK"'{for(i=1;i<=NF;i++) if (!num($i)) {print "- - - - -"; exit}
+        mn=$1; mx=$1; s=0; for(i=1;i<=NF;i++){if($i<mn)mn=$i; if($i>mx)mx=$i; s+=$i} m=s/NF
         for(i=1;i<=NF;i++) q+=($i-m)^2; sd=sqrt(q/NF)
         printf "%.1f %.1f %.1f %.4f %.4f", mn*1e15, mx*1e15, m*1e15, (mx-mn)/mx, sd/m}'
 }
 read -r mn40 mx40 _ ned40 nsd40 <<< "$(estats E40)"; el40=$(cat elist_e40.txt)
 [ -n "$slow" ] && { read -r mn1k mx1k _ ned1k nsd1k <<< "$(estats E1000)"; el1k=$(cat elist_e1000.txt); }
 parts() {   # parts TAG -> "pc dc vpwr total": mean fJ per evaluation over the 16 first-pass inputs
+    # ('-' for a part with a measurement missing, and then for the total)
     local tag=${1,,} j k pc=0 dc=0
-    for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do pc="$pc + ${M[${tag}_${j}_$k]:-nan}"; done; done
-    for k in $dcs; do dc="$dc + ${M[${tag}_${k,,}]:-nan}"; done
-    awk "BEGIN{pc = ($pc) / 16e-15; dc = ($dc) / 16e-15; v = ${M[${tag}_vpwr]:-nan} / 16e-15
-        printf \"%.1f %.1f %.1f %.1f\", pc, dc, v, pc + dc + v}"
+    for ((j = 1; j <= 16; j++)); do for k in 0 1 2 3; do pc+=" ${M[${tag}_${j}_$k]:--}"; done; done
+    for k in $dcs; do dc+=" ${M[${tag}_${k,,}]:--}"; done
+    awk -v pc="$pc" -v dc="$dc" -v v="${M[${tag}_vpwr]:--}" "$AWK"' function f(x) { return num(x) ? sprintf("%.1f", x) : "-" }
+        BEGIN{pc = sum(pc); dc = sum(dc); v = sum(v); if (num(pc)) pc /= 16e-15; if (num(dc)) dc /= 16e-15; if (num(v)) v /= 16e-15
+        printf "%s %s %s %s", f(pc), f(dc), f(v), (num(pc) && num(dc) && num(v)) ? f(pc + dc + v) : "-"}'
 }
 read -r pc40 dc40 v40 tot40 <<< "$(parts E40)"
 [ -n "$slow" ] && read -r pc1k dc1k v1k tot1k <<< "$(parts E1000)"
-lat=$(awk -v t=${M[lat_y0]:-nan} 'BEGIN{printf "%.2f", (t*1e9 - 2*40 - 40/8)}')
+lat=$(awk -v t=${M[lat_y0]:--} "$AWK"' BEGIN{print num(t) ? sprintf("%.2f", t*1e9 - 2*40 - 40/8) : "-"}')
 # frequency sweep (tt)
 fmax=40; sweeptxt=""; stop=0
 for T in $sweep; do      # fastest T of an unbroken run of passes from 40 ns down
-    judge "S${T/./p}_" $T; b=$(cat bad.txt); sweeptxt+="T = $T ns: $b of 32 wrong; "
+    logic "S${T/./p}_" $T; read -r b _ < bad.txt; sweeptxt+="T = $T ns: $b of 32 wrong; "
     if [ $b = 0 ] && [ $stop = 0 ]; then fmax=$T; else stop=1; fi
 done
 [ $bad40 = 0 ] || fmax="-"
@@ -267,10 +287,9 @@ echo "PC per input 0..F (fJ), T = 40 ns: $el40"
 # the energies per evaluation for tests/sbox_kit.sh (wrong: evaluations judged wrong at that T)
 { printf 'T_ns\tpc_fJ\tdc_fJ\tvpwr_fJ\ttotal_fJ\twrong\n'; printf '40\t%s\t%s\t%s\t%s\t%s\n' $pc40 $dc40 $v40 $tot40 $bad40
   [ -n "$slow" ] && printf '1000\t%s\t%s\t%s\t%s\t%s\n' $pc1k $dc1k $v1k $tot1k $bad1k; } > ${rep%.md}.tsv
-printf '%s' "$fails40$fails1k"
-figs="E/eval (mean, PC${dcs:+ + DC} + VPWR) $tot40 fJ (PC NED $ned40) at 40 ns${slow:+, $tot1k fJ (PC NED $ned1k) at 1 MHz}"
-if [ $bad40 = 0 ] && [ $bad1k = 0 ]; then
-    echo "PASS $name: 32 evaluations (16 inputs, two orders) match ${table#$top/}, T = 40 ns${slow:+ (and the first 16 at 1 MHz)}, $vpc V, $temp C, outputs within 10% of a rail; $figs$([ -n "$sweep" ] && echo "; fastest passing T = $fmax ns"); ngspice $secs s, total $total s"
-else
-    echo "FAIL $name: $bad40 of 32 evaluations wrong at T = 40 ns${slow:+, $bad1k of 16 at 1 MHz} (${d#$top/}/ngspice.log); ngspice $secs s, total $total s"
-fi
+printf '%s' "$fails40$fails1k" >&2
+echo "$name: ngspice $secs s, total $total s"
+{ printf 'sbox\tT_ns\twrong\tmissing\tevaluations\ttotal_fJ\tpc_fJ\tdc_fJ\tvpwr_fJ\tpc_NED\n'
+  printf '%s\t40\t%s\t%s\t32\t%s\t%s\t%s\t%s\t%s\n' $sb $bad40 $((miss40 + $(emiss E40))) $tot40 $pc40 $dc40 $v40 $ned40
+  [ -n "$slow" ] && printf '%s\t1000\t%s\t%s\t16\t%s\t%s\t%s\t%s\t%s\n' $sb $bad1k $((miss1k + $(emiss E1000))) $tot1k $pc1k $dc1k $v1k $ned1k; } > $d/gate.tsv
+verdict

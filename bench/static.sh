@@ -2,12 +2,22 @@
 # Static cells on Magic-extracted netlists with parasitics, one ngspice session per corner.
 #  - inv_1/2/4, buf_1/2/4 (5 fF each): outputs sampled at the end of every period of tests/cases/static_vectors.txt
 #    must equal the Verilog model (views/hp12t.v, run in iverilog) and sit within 10% of a rail;
-#    the A->Y/X delay is printed for the datasheet.
+#    the A->Y/X delay is printed for the datasheet, and at tt held to the model's specify delay.
 #  - conb_1 (tie): HI >= 95% of VDD and LO <= 5% of VDD, each loaded by 1 Mohm to the other rail.
 #  - decap_6: capacitance from the current of a 0.1 V / 8 ns supply ramp, at least 3 fF.
-# Usage: bench/static.sh tt|ss  -> PASS/FAIL lines
+# The figures go to tables in the run folder (logic.tsv, specify.tsv at tt, conb.tsv, decap.tsv),
+# a measurement ngspice did not write as '-'; tests/judge.sh prints the PASS/FAIL lines.
+# Usage: bench/static.sh tt|ss [DIR]  (default folder build/bench/static_<corner>; with DIR, judge the
+#        ngspice.log already in DIR, e.g. a planted case's damaged copy, instead of simulating)
 . "$(dirname "$0")/kit.sh"   # PDK, KIT and the kit's files; stops if the kit is not there
 set -u
+# the limits of this bench (README "What make check runs": static cells against the Verilog
+# model, tie levels under load, decap capacitance; the values are this header's)
+RAIL=0.10           # a logic output within 10% of VDD of the model's rail
+TIE_HI=0.95         # conb_1 HI at least 95% of VDD, LO at most 5%, under 1 Mohm
+TIE_LO=0.05
+DECAP_MIN=3         # decap_6 at least 3 fF
+SPEC_TOL=0.10       # at tt the specify delay of views/hp12t.v (taken from this bench) within 10%
 corner=${1:-}
 kit_corner "$corner" tt ss
 case $corner in
@@ -15,8 +25,8 @@ case $corner in
     ss) vdd=1.6; temp=100 ;;
 esac
 half=$(awk -v v=$vdd 'BEGIN{print v/2}')
-d=$PWD/build/bench/static_$corner; mkdir -p $d; cd $d
-top=$OLDPWD
+top=$PWD
+d=$(realpath -m ${2:-$top/build/bench/static_$corner}); mkdir -p $d; cd $d
 $top/bench/spiceinit.sh
 vec=($(grep -v '^#' $top/tests/cases/static_vectors.txt))
 n=${#vec[@]}; T=10
@@ -35,8 +45,9 @@ echo "  for (k = 0; k < $n; k = k + 1) begin A = v[k]; #${T}000; \$display(\"exp
 echo "  \$display(\"tie %b %b\", HI, LO); end"
 echo "endmodule"
 } > tb.v
+rm -f exp.txt
 iverilog -gspecify -o tb.vvp tb.v $top/views/hp12t.v > iverilog.log 2>&1 && vvp -n tb.vvp > exp.txt 2>>iverilog.log \
-    || { echo "FAIL static_$corner logic: Verilog model did not run (build/bench/static_$corner/iverilog.log)"; exit 0; }
+    || echo "static.sh: the Verilog model did not run ($d/iverilog.log)"
 
 # build a PWL with 100 ps edges at each period boundary
 pwl="0 {${vec[0]}*VDD}"
@@ -68,36 +79,40 @@ echo "quit"
 echo ".endc"
 echo ".end"
 } > static.cir
-ngspice -b static.cir > ngspice.log 2>&1
-source $top/bench/meas.sh
-[ -n "$(m hi)" ] || { echo "FAIL static_$corner logic: ngspice produced no measurements (build/bench/static_$corner/ngspice.log)"; exit 0; }
-bad=
+[ -n "${2:-}" ] || ngspice -b static.cir > ngspice.log 2>&1
+source $top/bench/meas.sh; mload
+# mval NAME: the measurement, or '-' if ngspice did not write it
+mval() { local v=$(m $1); echo ${v:--}; }
+num='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
+echo "static_$corner tpd (for the datasheet):$(for c in $SIGS; do printf ' %s %s s' $c $(mval tpd_$c); done)"
+
+# logic: one row per output and vector; off_rail_V is the distance from the model's rail ('-' when
+# the model or the measurement is not a 0/1 or a number)
 for ((k=0;k<n;k++)); do
-    exp=($(grep "^exp $k " exp.txt)); i=2
-    for c in $SIGS; do
-        e=${exp[$i]}; i=$((i + 1)); v=$(m o_${c}_$k)
-        ok=$(awk -v v=$v -v e=$e -v d=$vdd 'BEGIN{print (e==1 ? v>=0.9*d : v<=0.1*d)}')
-        [ "$ok" = 1 ] || bad+=" $c[$k]=$v(want $e)"
-    done
-done
-[ -z "$bad" ] && echo "PASS static_$corner logic: ${SIGS// /,} match the Verilog model on $n vectors (5 fF each); tpd$(for c in $SIGS; do printf ' %s %s s' $c $(m tpd_$c); done)" \
-              || echo "FAIL static_$corner logic: inverters/buffers differ from the Verilog model:$bad"
-# at tt the Verilog specify delays must be within 10% of the re-simulated ones
+    exp=($(grep "^exp $k " exp.txt 2>/dev/null)); i=2
+    for c in $SIGS; do printf 'logic\t%s\t%s\t%s\t%s\n' $c $k ${exp[$i]:--} $(mval o_${c}_$k); i=$((i + 1)); done
+done | awk -F'\t' -v OFS='\t' -v d=$vdd -v num="$num" 'BEGIN {print "subject", "cell", "k", "model", "v_V", "off_rail_V"}
+    {print $0, ($5 !~ num || $4 !~ /^[01]$/) ? "-" : ($4 == 1 ? sprintf("%.10g", d - $5) : $5)}' > logic.tsv
+$top/tests/judge.sh static_$corner logic.tsv -s logic "off_rail_V<=$(awk -v r=$RAIL -v d=$vdd 'BEGIN{print r*d}')"
+
+# at tt the Verilog specify delays (ps) against the simulated ones (ngspice's, in s: tpd_s)
 if [ $corner = tt ]; then
     for c in $SIGS; do
-        set -- $c A $(opin $c) tpd_$c
+        set -- $c A $(opin $c)
         spec=$(awk -v m="hp12t__$1" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n "s/.*($2 => $3) = (\([0-9]*\),.*/\1/p")
-        sim=$(m $4)
-        awk -v s="$spec" -v m="$sim" 'BEGIN{exit !(s>0 && m>0 && (s*1e-12-m)/m <= 0.1 && (m-s*1e-12)/m <= 0.1)}' \
-            && echo "PASS static_tt_specify hp12t__$1 $2->$3 ${spec} ps vs simulated $sim s (within 10%)" \
-            || echo "FAIL static_tt_specify hp12t__$1 $2->$3 '${spec}' ps vs simulated $sim s (over 10%)"
-    done
+        printf 'hp12t__%s\t%s->%s\t%s\t%s\n' $1 $2 $3 $(mval tpd_$1) ${spec:--}
+    done | awk -F'\t' -v OFS='\t' -v num="$num" 'BEGIN {print "cell", "arc", "tpd_s", "spec_ps", "sim_ps"}
+        {print $0, $3 ~ num ? sprintf("%.7g", $3 * 1e12) : "-"}' > specify.tsv
+    $top/tests/judge.sh static_tt_specify specify.tsv -s "$(printf 'hp12t__%s ' $SIGS)" "spec_ps~sim_ps:$SPEC_TOL"
 fi
-read -r _ thi tlo < <(grep '^tie' exp.txt)
-hi=$(m hi); lo=$(m lo)
-awk -v h=$hi -v l=$lo -v d=$vdd 'BEGIN{exit !(h>=0.95*d && l<=0.05*d)}' && [ "$thi$tlo" = 10 ] \
-    && echo "PASS static_$corner hp12t__conb_1 HI=$hi V LO=$lo V under 1 Mohm loads (>=95%/<=5% of $vdd V)" \
-    || echo "FAIL static_$corner hp12t__conb_1 HI=$hi LO=$lo (model $thi$tlo)"
-c=$(awk -v a=$(m iramp) -v b=$(m ileak) 'BEGIN{printf "%.2f", -(a-b)*8e-9/0.1*1e15}')
-awk -v c=$c 'BEGIN{exit !(c>=3)}' && echo "PASS static_$corner hp12t__decap_6 C=$c fF (>= 3 fF)" \
-    || echo "FAIL static_$corner hp12t__decap_6 C=$c fF (< 3 fF)"
+
+read -r _ thi tlo < <(grep '^tie' exp.txt 2>/dev/null)
+printf 'cell\tHI_V\tLO_V\tmodel_HI\tmodel_LO\nhp12t__conb_1\t%s\t%s\t%s\t%s\n' $(mval hi) $(mval lo) ${thi:--} ${tlo:--} > conb.tsv
+$top/tests/judge.sh static_$corner conb.tsv -s hp12t__conb_1 "HI_V>=$(awk -v r=$TIE_HI -v d=$vdd 'BEGIN{print r*d}')" \
+    "LO_V<=$(awk -v r=$TIE_LO -v d=$vdd 'BEGIN{print r*d}')" model_HI==1 model_LO==0
+
+# decap: C = -(iramp - ileak) * 8 ns / 0.1 V
+{ printf 'cell\tC_fF\tiramp_A\tileak_A\n'
+  awk -v a=$(mval iramp) -v b=$(mval ileak) -v num="$num" 'BEGIN{printf "hp12t__decap_6\t%s\t%s\t%s\n",
+      (a ~ num && b ~ num) ? sprintf("%.2f", -(a-b)*8e-9/0.1*1e15) : "-", a, b}'; } > decap.tsv
+$top/tests/judge.sh static_$corner decap.tsv -s hp12t__decap_6 "C_fF>=$DECAP_MIN"

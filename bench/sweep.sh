@@ -16,7 +16,7 @@ top=$PWD
 out=$top/build/sweep
 PERIODS="10000 4640 2150 1000 464 215 100 46 22 10"   # ns
 JOBS=${JOBS:-$(OMP_NUM_THREADS= nproc)}   # nproc alone honours OMP_NUM_THREADS
-command -v ngspice >/dev/null || { echo "FAIL sweep: ngspice not found"; exit 2; }
+command -v ngspice >/dev/null || { echo "sweep: ngspice not found" >&2; exit 2; }
 rm -rf $out; mkdir -p $out
 t0=$(date +%s)
 ENERGY_DIR=$out/gates PERIODS="$PERIODS" TRACE=1 JOBS=$JOBS bench/energy.sh adbuf_1 adand2_1 adxor2_1 adbuf_sec_1 adand2_sec_1
@@ -37,5 +37,5 @@ quit
 .end
 END
 ngspice -b rpfet.cir 2>&1 | awk '/0.05 \/ abs/ {print $NF}' > rpfet.txt
-[ -s rpfet.txt ] || { echo "FAIL sweep: pfet on-resistance not measured (build/sweep/rpfet.cir)"; exit 1; }
+[ -s rpfet.txt ] || { echo "sweep: pfet on-resistance not measured (build/sweep/rpfet.cir)" >&2; exit 1; }
 echo "sweep: $(( $(date +%s) - t0 )) s with JOBS=$JOBS, R(pfet) = $(cat rpfet.txt) ohm" | tee secs.txt

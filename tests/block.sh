@@ -5,35 +5,39 @@
 # Usage: tests/block.sh [TOP NETLIST] -> PASS/FAIL lines block_route, block_sta, block_drc_*,
 # block_lvs for TOP (default: the CI block); the report is build/reports/block.md for the CI
 # block and build/reports/TOP_block.md for any other.
-top=${1:-ci_block}; netlist=${2:-tests/cases/ci_block.v}; d=build/block/$top; util=70; period=40; minutil=65
+# Tables in build/block/TOP: route.tsv and sta.tsv from the flow's log (its "block" line from
+# block/write.tcl, its "sta" line from block/sta.tcl; a figure the log does not give is '-'),
+# the DRC and LVS tables of tests/block_drc.sh and tests/block_lvs.sh beside the merged GDS.
+top=${1:-ci_block}; netlist=${2:-tests/cases/ci_block.v}; d=build/block/$top; util=70; period=40
+# README ("the CI block"): floorplanned at 70%, >= 65% required; 0 detailed-route and 0 antenna
+# violations. Its OpenSTA run is held to the pipeline's limits (README, Liberty: positive setup
+# and hold slack), on at least one timed endpoint each (block/sta.tcl: no clock times nothing).
+minutil=65
 rep=build/reports/block.md; [ $top = ci_block ] || rep=build/reports/${top}_block.md
 rm -rf $d; mkdir -p $d build/reports
 t() { date +%s.%N; }
 t0=$(t)
 NETLIST=$netlist TOP=$top OUT=$d UTIL=$util PERIOD=$period openroad -exit -no_init block/run.tcl > $d/flow.log 2>&1
 t1=$(t)
+# fig REGEXP: the flow log's last capture of REGEXP's group, '-' when no line has it
+fig() { sed -nE "s/$1/\1/p" $d/flow.log | tail -1 | grep . || echo -; }
 blk=$(grep '^block ' $d/flow.log)
-if [ -z "$blk" ]; then
-    echo "FAIL block_route $top: the flow stopped: $(grep -m1 -E 'ERROR|Error' $d/flow.log)"; exit 0
-fi
-read -r u rv av <<< "$(sed -E 's/.*utilisation ([0-9.]+)%, route violations ([0-9]+), antenna violations ([0-9]+).*/\1 \2 \3/' <<< "$blk")"
-if [ "$rv" = 0 ] && [ "$av" = 0 ] && awk -v u=$u -v m=$minutil 'BEGIN{exit !(u >= m)}'; then
-    echo "PASS block_route $top: utilisation $u% (>= $minutil%), 0 route violations, 0 antenna violations"
-else
-    echo "FAIL block_route $top: utilisation $u% (want >= $minutil%), $rv route violations, $av antenna violations"
-fi
-read -r ws wh ns nh <<< "$(sed -nE 's/^sta worst setup slack ([-0-9.e+]+) ns, worst hold slack ([-0-9.e+]+) ns.*timed endpoints ([0-9]+) ([0-9]+)$/\1 \2 \3 \4/p' $d/flow.log)"
-# a cell without a Liberty model is not timed at all: name it rather than pass on the rest
-untimed=$(sed -nE 's/.*LEF master (\S+) has no liberty cell.*/\1/p' $d/flow.log | xargs)
-if [ -n "$untimed" ]; then
-    echo "FAIL block_sta $top: no Liberty model for $untimed (views/lib)"
-elif awk -v s="$ws" -v h="$wh" -v a="$ns" -v b="$nh" 'BEGIN{exit !(s > 0 && h > 0 && a > 0 && b > 0)}'; then
-    echo "PASS block_sta $top: PC0..PC3$(grep -q "^Net DC0$" $d/flow.log && echo " and DC0..DC3") at T = $period ns, worst setup slack $ws ns on $ns endpoints, worst hold slack $wh ns on $nh"
-else
-    echo "FAIL block_sta $top: worst setup slack ${ws:-none} ns on ${ns:-no} endpoints, worst hold slack ${wh:-none} ns on ${nh:-no}"
-fi
+u=$(fig '^block .*, utilisation ([^ ,]+)%.*'); rv=$(fig '^block .*, route violations ([^ ,]+).*'); av=$(fig '^block .*, antenna violations ([^ ,]+).*')
+flow=finished; [ -n "$blk" ] || flow="stopped ($d/flow.log): $(grep -m1 -E 'ERROR|Error' $d/flow.log | tr '\t' ' ')"
+printf 'block\tutilisation\troute_violations\tantenna_violations\tflow\n%s\t%s\t%s\t%s\t%s\n' $top $u $rv $av "$flow" > $d/route.tsv
+tests/judge.sh block_route $d/route.tsv -s $top "utilisation>=$minutil" 'route_violations==0' 'antenna_violations==0'
+ws=$(fig '^sta worst setup slack ([^ ]+) ns,.*'); wh=$(fig '^sta .*, worst hold slack ([^ ]+) ns.*')
+ns=$(fig '^sta .*, timed endpoints ([^ ]+) [^ ]+$'); nh=$(fig '^sta .*, timed endpoints [^ ]+ ([^ ]+)$')
+# a cell without a Liberty model is not timed at all: count and name them (none known before the sta line)
+untimed=$(sed -nE 's/.*LEF master (\S+) has no liberty cell.*/\1/p' $d/flow.log | sort -u | xargs)
+nolib=$(wc -w <<< "$untimed"); [ "$ws" = - ] && nolib=-
+clocks="PC0..PC3$(grep -q "^Net DC0$" $d/flow.log && echo " and DC0..DC3") at T = $period ns${untimed:+; no Liberty model for $untimed (views/lib)}"
+printf 'block\tsetup_slack\thold_slack\tsetup_endpoints\thold_endpoints\tno_liberty\tclocks\n%s\t%s\t%s\t%s\t%s\t%s\t%s\n' \
+    $top $ws $wh $ns $nh $nolib "$clocks" > $d/sta.tsv
+tests/judge.sh block_sta $d/sta.tsv -s $top 'setup_slack>0' 'hold_slack>0' 'setup_endpoints>=1' 'hold_endpoints>=1' 'no_liberty==0'
+# a failed merge leaves no GDS: the DRC and LVS tables then say that no top cell was read
 klayout -b -r block/merge.py -rd def=$d/$top.def -rd top=$top -rd gdsdir=build/gds -rd out=$d/$top.gds > $d/merge.log 2>&1 \
-    || { echo "FAIL block_drc_magic $top: merge failed: $(tail -1 $d/merge.log)"; exit 0; }
+    || { echo "block $top: merge failed: $(tail -1 $d/merge.log)"; rm -f $d/$top.gds; }
 t2=$(t)
 drc=$(tests/block_drc.sh $d/$top.gds $top); echo "$drc"
 t3=$(t)

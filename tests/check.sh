@@ -5,12 +5,15 @@
 # the check's wall time and its start and end (epoch seconds) as a comment. Always exits 0:
 # make goes on with the other checks, and tests/summary.sh counts. Every table the check hands
 # tests/judge.sh is kept, with the judge's arguments, in RESULT.d (tests/garbled.sh reruns them).
+# The check runs in a cleared environment: only the variables of KEEP (the README names them)
+# pass, so nothing exported by the caller changes what it measures or judges.
 # Usage: tests/check.sh RESULT COMMAND [ARG...]
+KEEP="PATH HOME LANG PDK_ROOT FLOW_HOME PDK OMP_NUM_THREADS"
 res=$1; shift; name=$(basename "$res")
 mkdir -p "$(dirname "$res")"; rm -rf "$res.d"
-export JUDGE_REC=$(realpath -m "$res").d
+keep=(); for v in $KEEP; do [ -n "${!v+x}" ] && keep+=("$v=${!v}"); done
 t0=$(date +%s.%N)
-"$@" > "$res.out" 2> "$res.err"; rc=$?
+env -i "${keep[@]}" JUDGE_REC="$(realpath -m "$res").d" "$@" > "$res.out" 2> "$res.err"; rc=$?
 secs=$(awk -v a=$t0 -v b=$(date +%s.%N) 'BEGIN{printf "%.0f", b - a}')
 {
     grep -E '^(PASS|FAIL) ' "$res.out"

@@ -4,7 +4,10 @@
 # plus that of its complement (one nfet per literal each, by De Morgan), two cross-coupled
 # nfets and two latch pfets; a drive-4 cell has it all twice, in parallel. The function is
 # read from the Verilog model (X <= ...).
-# Usage: tclsh tests/devcount.tcl CELL... -> one PASS/FAIL line per cell.
+# Usage: tclsh tests/devcount.tcl CELL... -> one PASS/FAIL line per cell, from tests/judge.sh on
+# build/devcount/devcount.tsv: a row per netlist with its nfets and pfets and the cost want_n,
+# want_p ('-' for a netlist that is missing or has no subckt of the cell, and for a cost without
+# a Verilog function).
 
 proc model_function {cell} {
     set f [open views/hp12t.v]; set v [read $f]; close $f
@@ -26,32 +29,28 @@ proc cost {expr cell} {
     return [list $n [expr {2 * $k}]]
 }
 
-proc count {file} {
+# {nfets pfets} in FILE, or {- -} when FILE is missing or holds no subckt CELL
+proc count {file cell} {
+    if {![file exists $file]} { return {- -} }
+    set f [open $file]; set txt [read $f]; close $f
+    if {![regexp -nocase -line "^\\.subckt $cell\\s" $txt]} { return {- -} }
     set n 0; set p 0
-    set f [open $file]
-    foreach line [split [read $f] \n] {
+    foreach line [split $txt \n] {
         if {![string match -nocase x* $line]} continue
         if {[regexp {sky130_fd_pr__nfet_01v8} $line]} { incr n }
         if {[regexp {sky130_fd_pr__pfet_01v8} $line]} { incr p }
     }
-    close $f
     return [list $n $p]
 }
 
+set dir build/devcount; file mkdir $dir
+set f [open $dir/devcount.tsv w]
+puts $f [join {cell netlist nfets pfets want_n want_p function} \t]
 foreach cell $argv {
-    if {[catch {
-        set expr [model_function $cell]
-        lassign [cost $expr $cell] wn wp
-        set bad {}; set seen {}
-        foreach file [list cells/$cell.cdl build/ext/$cell.lvs.spice build/ext/$cell.pex.spice] {
-            lassign [count $file] n p
-            lappend seen "[file tail $file] ${n}N+${p}P"
-            if {$n != $wn || $p != $wp} { lappend bad "[file tail $file] has ${n}N+${p}P" }
-        }
-        if {$bad eq {}} {
-            puts "PASS devcount $cell X = $expr: cost ${wn}N+${wp}P equals [join $seen {, }]"
-        } else {
-            puts "FAIL devcount $cell X = $expr: cost ${wn}N+${wp}P but [join $bad {, }]"
-        }
-    } err]} { puts "FAIL devcount $cell: $err" }
+    if {[catch {model_function $cell} expr]} { set want {- -} } else { set want [cost $expr $cell] }
+    foreach file [list cells/$cell.cdl build/ext/$cell.lvs.spice build/ext/$cell.pex.spice] {
+        puts $f [join [concat $cell [file tail $file] [count $file $cell] $want [list $expr]] \t]
+    }
 }
+close $f
+puts [exec bash tests/judge.sh devcount $dir/devcount.tsv -s $argv nfets==want_n pfets==want_p]

@@ -8,33 +8,36 @@
 # The plain gates' figures (not gated: their rails start from the residual charge, README) stand
 # beside them in reports/energy.md and each _sec datasheet (make reports); running them here
 # too would add only CI time.
+# Judged (tests/judge.sh) on ENERGY_DIR/energy_sec.tsv, one row per _sec gate and load: bench_exit
+# == 0 (bench/energy.sh's exit status), missing == 0 and wrong == 0 (bench/energy.sh's own counts,
+# its gates.tsv: what it could not measure, cycles with the wrong rail high), ned_1MHz and
+# ned_25MHz <= LIMIT, trise_mismatch <= TLIMIT (from its energy.tsv); '-' where a table has no
+# figure. Both tables are removed before the run: a run that stops early leaves none to judge.
 # Usage: tests/energy_sec.sh [GATE...]  (default every _sec gate; JOBS=N sessions at once,
-#        default 2; EXT=DIR reads the netlists from DIR, as bench/energy.sh does: planted faults)
+#        default 2; EXT=DIR reads the netlists from DIR, as bench/energy.sh does: planted faults;
+#        ENERGY_DIR=DIR works in DIR, default build/energy_sec)
 set -u
-LIMIT=0.10
-d=${ENERGY_DIR:-build/energy_sec}
+LIMIT=0.10    # pair NED, each load at 1 and 25 MHz (README, "What make check runs": leak-resistant gates)
+TLIMIT=0.05   # t_rise mismatch at 25 MHz, each load (README, there: issue 9's figure)
+d=${ENERGY_DIR:-build/energy_sec}; mkdir -p $d
+rm -f $d/energy.tsv $d/gates.tsv $d/energy_sec.tsv
 sec=${*:-$(awk '$1=="module" && $2 ~ /^hp12t__.*_sec_/ {print substr($2, 8)}' views/hp12t.v)}
 sec=${sec//hp12t__/}
-[ -n "$sec" ] || { echo "FAIL energy_sec: no _sec module in views/hp12t.v"; exit 0; }
-ENERGY_DIR=$d JOBS=${JOBS:-2} bench/energy.sh $sec > $d.log 2>&1
-grep '^FAIL' $d.log
-TLIMIT=0.05
-val() { awk -F'\t' -v g=hp12t__$1 -v l=$2 -v f=$3 -v k=$4 -v c=$5 '$1==g && $2==l && $3==f && $4==k && $5==c {print $6}' $d/energy.tsv; }
-ned() { val $1 $2 $3 pair_stat NED; }
-for g in $sec; do
-    bad=; figs=
-    for f in 1 25; do for l in 5 10; do
-        n=$(ned $g $l $f)
-        [ -n "$n" ] || { bad+=" no NED at $f MHz $l fF;"; continue; }
-        figs+=" ${f} MHz ${l} fF: $n;"
-        awk -v n=$n -v m=$LIMIT 'BEGIN{exit !(n > m)}' && bad+=" NED $n > $LIMIT at $f MHz $l fF;"
-    done; done
-    for l in 5 10; do
-        t=$(val $g $l 25 trise_ns mismatch)
-        [ -n "$t" ] || { bad+=" no t_rise mismatch at $l fF;"; continue; }
-        figs+=" t_rise mismatch ${l} fF: $t;"
-        awk -v n=$t -v m=$TLIMIT 'BEGIN{exit !(n > m)}' && bad+=" t_rise mismatch $t > $TLIMIT at $l fF;"
-    done
-    if [ -z "$bad" ]; then echo "PASS energy_sec hp12t__$g: pair NED <= $LIMIT, t_rise mismatch <= $TLIMIT;$figs"
-    else echo "FAIL energy_sec hp12t__$g:$bad$figs"; fi
-done
+if [ -z "$sec" ]; then echo "energy_sec: no _sec module in views/hp12t.v" >&2
+else
+    # its own judge call is not this check's: its counts come into the table below
+    env -u JUDGE_REC ENERGY_DIR=$d JOBS=${JOBS:-2} bench/energy.sh $sec > $d.log 2>&1; rc=$?
+    [ $rc = 0 ] || echo "energy_sec: bench/energy.sh exited $rc: $(tail -1 $d.log)" >&2
+    awk -F'\t' -v OFS='\t' -v sec="$sec" -v rc=$rc '
+        function v(x) { return x == "" ? "-" : x }
+        FILENAME ~ /\/gates\.tsv$/ { if (FNR > 1) { ms[$1] = $2; wr[$1] = $3; pr[$1] = $6 } next }
+        FNR > 1 && $4 == "pair_stat" && $5 == "NED" { ned[$1, $2, $3] = $6 }
+        FNR > 1 && $4 == "trise_ns" && $5 == "mismatch" { tm[$1, $2, $3] = $6 }
+        END { print "gate", "load_fF", "bench_exit", "missing", "wrong", "ned_1MHz", "ned_25MHz", "trise_mismatch", "problems"
+              n = split(sec, g, " ")
+              for (i = 1; i <= n; i++) for (l = 5; l <= 10; l += 5) { s = "hp12t__" g[i]
+                  print s, l, rc, v(ms[s]), v(wr[s]), v(ned[s, l, 1]), v(ned[s, l, 25]), v(tm[s, l, 25]), v(pr[s]) } }
+        ' $(ls $d/gates.tsv $d/energy.tsv 2>/dev/null || echo /dev/null) > $d/energy_sec.tsv
+fi
+tests/judge.sh energy_sec $d/energy_sec.tsv -s "$(for g in $sec; do echo -n "hp12t__$g "; done)" \
+    'bench_exit==0' 'missing==0' 'wrong==0' "ned_1MHz<=$LIMIT" "ned_25MHz<=$LIMIT" "trise_mismatch<=$TLIMIT"

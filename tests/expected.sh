@@ -10,8 +10,7 @@ sec=$(grep _sec_ <<< "$ad")
 stages="$ad hp12t__s2d_1"                                        # PC-clocked stages
 statics="hp12t__inv_1 hp12t__inv_2 hp12t__inv_4 hp12t__buf_1 hp12t__buf_2 hp12t__buf_4"
 cells=$(for r; do [[ $r == *.lvs ]] && basename $r .lvs; done)
-faults="drc_spacing_cut only_contact_removed out_b_floats_in_hold inputs_swapped_asymmetric ao21_A1_B1_swapped
-  discharge_disabled exit_latch_fights lef_pin_moved liberty_delay_halved kit_cell_copy lef_obs_over_input block_wire_cut block_met1_spacing"
+faults=$(sed -n '/^FAULTS="/,/"$/p' tests/faults.sh | tr -d '"' | sed 's/^FAULTS=//')
 each() { local r=$1 pre=$2; shift 2; for s in $*; do printf '%s\t%s %s\n' "$r" "$pre" "$s"; done; }
 for r; do
     n=$(basename $r)
@@ -40,12 +39,14 @@ for r; do
             top=$(case $n in block) echo ci_block;; sbox_block) echo present_sbox;; *) echo present_sbox_sec;; esac)
             for k in route sta drc_magic drc_klayout lvs; do each $r block_$k $top; done ;;
         faults) each $r fault $faults ;;
-        sbox) each $r sbox_levels present_sbox; printf '%s\tsbox_model\n' $r ;;
-        sbox_routed) printf '%s\tsbox_routed_model\n' $r ;;
-        sbox_spice_*|kit_sbox) printf '%s\t%s\n' $r $n ;;
+        sbox) each $r sbox_levels present_sbox; each $r sbox_model present_sbox ;;
+        sbox_routed) each $r sbox_routed_model present_sbox ;;
+        sbox_spice_*|kit_sbox) each $r $n present_sbox ;;
         sbox_vs_kit) each $r sbox_vs_kit present_sbox ;;
         suite) each $r suite $(awk '/^# planted:/ {print $3}' tests/suite_faults.sh) ;;
         badinput) each $r badinput $(awk '/^# entry:/ {print $3}' tests/badinput.sh) ;;
+        garbled) each $r garbled $(awk -F'|' '/^## / {exit} /^\| `/ {g = $2; gsub(/[ `]/, "", g); print g}' tests/gates.md) ;;
+        citations) each $r citations README.md tests/gates.md $(ls reports/*.md views/lib/*.lib | grep -v signoff) views/hp12t.v ;;
         *) printf '%s\t%s\n' $r "$n (tests/expected.sh knows no verdicts of this check)" ;;
     esac
 done

@@ -10,7 +10,8 @@
 #     COL~REF:TOL  holds |COL - REF| <= TOL * |REF| (REF a column, TOL a number).
 # One line per subject, the subjects of -s first (each must have a row), then the others in table
 # order: PASS when every row meets every rule, with the worst value of each rule (the greatest
-# under <= and <, the least under >= and >, the largest relative error under ~) and where it is;
+# under <= and <, the least under >= and >, the largest relative error under ~) and where it is,
+# a rule of == only as met;
 # else FAIL naming the first three rows that miss. Never a pass or a zero on what is not a
 # measurement: a missing or empty table, one with a header and no rows, a missing column, a line
 # with another number of fields than the header, a subject of -s without a row, and any judged
@@ -22,7 +23,7 @@ usage() { echo "FAIL ${1:-judge}: tests/judge.sh CHECK TABLE [-s \"SUBJECT...\"]
 [ $# -ge 2 ] || usage "" "too few arguments"
 check=$1 table=$2; shift 2
 subjects=
-if [ "${1:-}" = -s ]; then subjects=$2; shift 2; fi
+if [ "${1:-}" = -s ]; then subjects=$(tr "\n\t" "  " <<< "$2"); shift 2; fi
 [ $# -ge 1 ] || usage "$check" "no rule"
 if [ -n "${JUDGE_REC:-}" ]; then
     mkdir -p "$JUDGE_REC"; n=$(ls "$JUDGE_REC" | grep -c '\.args$'); k=$(printf '%03d' $((n + 1)))
@@ -95,8 +96,8 @@ END {
                                                    : col[r] " " cell[l, ci] " " neg(op[r]) " " (ref ? lim[r] " " cell[l, ref] : lim[r])) ctx(l) ";"; continue }
                 if (worst == "" || key > wk) { worst = l; wk = key; wv = (op[r] == "~") ? sprintf("%.3g", e) : cell[l, ci] }
             }
-            if (worst != "") good = good (good == "" ? "" : ";") " " (op[r] == "~" ? col[r] " within " tol[r] " of " lim[r] ", worst " wv \
-                                                                  : col[r] " " (op[r] ~ /</ ? "max " : op[r] ~ />/ ? "min " : "") wv " " op[r] " " (ref ? lim[r] : lim[r])) ctx(worst)
+            if (worst != "") good = good (good == "" ? "" : ";") " " (op[r] == "~" ? col[r] " within " tol[r] " of " lim[r] ", worst " wv ctx(worst) \
+                                    : op[r] == "==" ? col[r] " == " lim[r] : col[r] " " (op[r] ~ /</ ? "max " : "min ") wv " " op[r] " " lim[r] ctx(worst))
         }
         if (nbad) print "FAIL " check " " s ":" msg (nbad > 3 ? " (" nbad " misses in " rows[s] " rows)" : "")
         else print "PASS " check " " s ":" good " (" rows[s] " row" (rows[s] > 1 ? "s" : "") ")"

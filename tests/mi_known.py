@@ -3,13 +3,21 @@ N(+d/2, s^2). The mutual information of the binary input and the sample is the b
 Gaussian-channel capacity: 0 bits at d = 0, 1 bit as d/s grows, 0.4859 bits at d/s = 2 (SNR 0 dB,
 the textbook value), and in between it equals a direct trapezoid integration of the same
 definition on a fine grid, an independent way of computing it.
-Prints one PASS/FAIL line."""
+Writes build/mi_known/mi_known.tsv, a row per case: the bits computed, the reference (known or
+integrated), their difference and its tolerance; tests/judge.sh prints the one PASS/FAIL line."""
 import os
+import subprocess
 import sys
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'bench'))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, '..', 'bench'))
 from mi import mi_samples  # noqa: E402
+
+# tolerances, bits (README, "What `make check` runs, per cell": the known 0, 0.4859 and 1 bit,
+# as printed, and a direct integration)
+KNOWN_TOL = 1e-3
+DIRECT_TOL = 1e-4
 
 
 def direct(d, s):
@@ -21,23 +29,24 @@ def direct(d, s):
     return np.trapezoid(f, l)
 
 
-bad = []
+rows = []   # (case, bits, reference, tolerance)
 s = 1e-6
-cases = {0.0: 0.0, 2.0: 0.4859, 40.0: 1.0}
-for ratio, want in cases.items():
+for ratio, want in {0.0: 0.0, 2.0: 0.4859, 40.0: 1.0}.items():
     got = mi_samples(np.array([[[-ratio * s / 2], [ratio * s / 2]]]), s)[0]
-    if abs(got - want) > 1e-3:
-        bad.append(f"d/s={ratio}: {got:.5f} bits, known {want}")
+    rows.append((f"d/s={ratio} known", got, want, KNOWN_TOL))
 for ratio in (0.5, 1.0, 3.0, 5.0):
     got = mi_samples(np.array([[[-ratio * s / 2], [ratio * s / 2]]]), s)[0]
-    ref = direct(ratio * s, s)
-    if abs(got - ref) > 1e-4:
-        bad.append(f"d/s={ratio}: {got:.6f} bits, direct integration {ref:.6f}")
+    rows.append((f"d/s={ratio} direct integration", got, direct(ratio * s, s), DIRECT_TOL))
 # four codes, two of them equal: at most log2(3) bits can be learnt, all of it at low noise
 got = mi_samples(np.array([[[0.0], [0.0], [1e-3], [2e-3]]]), s)[0]
-if abs(got - 1.5) > 1e-3:
-    bad.append(f"four codes, two alike: {got:.5f} bits, known 1.5")
-if bad:
-    print("FAIL mi_known bench/mi.py: " + "; ".join(bad))
-else:
-    print("PASS mi_known bench/mi.py: two Gaussians at d/s = 0, 2, 40 give 0, 0.4859, 1 bit; d/s = 0.5..5 equal a direct integration within 1e-4 bit; 4 codes with 2 alike give 1.5 bits")
+rows.append(("four codes two alike known", got, 1.5, KNOWN_TOL))
+
+out = os.path.join('build', 'mi_known')
+os.makedirs(out, exist_ok=True)
+table = os.path.join(out, 'mi_known.tsv')
+with open(table, 'w') as f:
+    f.write('module\tcase\tbits\treference\terror\ttol\n')
+    for case, got, ref, tol in rows:
+        # repr: the full double (nan stays nan, which the judge fails)
+        f.write(f"bench/mi.py\t{case}\t{float(got):.6f}\t{float(ref):.6f}\t{float(abs(got - ref))!r}\t{tol!r}\n")
+subprocess.run(['bash', os.path.join(HERE, 'judge.sh'), 'mi_known', table, '-s', 'bench/mi.py', 'error<=tol'], check=True)

@@ -4,8 +4,9 @@
 # Environment: CELLS (names), LEFDIR (cell LEFs), OUT (work folder). Run by
 # tests/pin_access.sh, one cell at a time: when the router stops on a pin without access
 # (DRT-0073) it names that pin in its log and leaves no access points for the others.
-# Prints one line per cell: PASS/FAIL pin_access CELL, naming every pin and orientation
-# without an access point.
+# Prints one line per cell and orientation, "pa_row CELL ORIENT SIGNAL_PINS NO_ACCESS PINS",
+# PINS the signal pins without an access point; after a stop NO_ACCESS is '-' (nothing was
+# measured) and PINS says so (tests/pin_access.sh adds the pins the log names).
 read_lef $::env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 read_lef views/hp12t_site.lef
 set cells $::env(CELLS)
@@ -61,24 +62,17 @@ foreach c $cells {
 }
 check_placement -verbose
 set_routing_layers -signal met1-met4
-set bad {}
-if {[catch {pin_access} err]} {
-    foreach c $cells { puts "FAIL pin_access $c: the router stopped ($err)" }
-    exit
-}
+set stopped [catch {pin_access} err]
 # a pin without an access point: the instance terminal has none after pin access
-foreach inst [[ord::get_db_block] getInsts] {
-    foreach it [$inst getITerms] {
-        if {[$it getNet] eq "NULL" || [[$it getMTerm] getSigType] ni {SIGNAL CLOCK}} continue
-        if {[llength [$it getPrefAccessPoints]] == 0} { lappend bad [$inst getName]/[[$it getMTerm] getName] }
-    }
-}
 foreach c $cells {
-    set miss [lsearch -all -inline $bad ${c}__*]
     set npins [llength [lmap t [[$db findMaster $c] getMTerms] {if {[$t getSigType] ni {SIGNAL CLOCK}} continue; set t}]]
-    if {$miss eq {}} {
-        puts "PASS pin_access $c: all $npins signal pins have access points in R0 MY MX R180"
-    } else {
-        puts "FAIL pin_access $c: no access point for [join [lmap p $miss {string range $p [string length ${c}__] end}] {, }]"
+    foreach o $orients {
+        if {$stopped} { puts "pa_row $c $o $npins - (the router stopped: $err)"; continue }
+        set miss {}
+        foreach it [[[ord::get_db_block] findInst ${c}__$o] getITerms] {
+            if {[$it getNet] eq "NULL" || [[$it getMTerm] getSigType] ni {SIGNAL CLOCK}} continue
+            if {[llength [$it getPrefAccessPoints]] == 0} { lappend miss [[$it getMTerm] getName] }
+        }
+        puts "pa_row $c $o $npins [llength $miss] [expr {$miss eq {} ? "none" : [join $miss ,]}]"
     }
 }

@@ -4,6 +4,7 @@
 // PC0 is high), and are read two periods later. 64 seeded random vectors. The _sec path (o11)
 // gets DC0..DC3, each a pulse inside its PC's wait as bench/model.sh dcpulse makes it (50%
 // points (k+3)T/4 + 7T/64 to + 13T/64); the models flag a DC rising while its PC is not low.
+// Prints a "cycle" line per wrong vector and an END line; tests/pipeline.sh judges them.
 `timescale 1ps/1ps
 module pipeline_tb;
   localparam T = 40000;
@@ -37,8 +38,9 @@ module pipeline_tb;
       {a, b, c} = $random(seed);
       hist[0] = {a, b, c};
     end
-    if (errors == 0) $display("PASS pipeline tests/pipeline.v: four-phase s2d-adbuf-adand2/adbuf-ador2 the seven release-2 gates and adxor2-d2s, the _sec path with DC0..DC3, 64 vectors");
-    else $display("FAIL pipeline tests/pipeline.v: %0d of 64 vectors wrong", errors);
+    // the last line: tests/pipeline.sh counts the "cycle" lines above and needs this one (a run
+    // that stopped early did not check every vector)
+    $display("END pipeline tests/pipeline.v: 64 vectors, %0d wrong", errors);
     $finish;
   end
 endmodule

@@ -1,5 +1,6 @@
 # Levelling proof of the S-box netlist, from the structural Verilog itself (tclsh):
-#   tclsh tests/sbox_levels.tcl block/sbox/present_sbox.v  -> one PASS/FAIL line
+#   tclsh tests/sbox_levels.tcl block/sbox/present_sbox.v  -> a table for tests/judge.sh on stdout:
+#   the top module, its level errors, 2N-2N2P gates, phases from entry to exit, the first errors
 # Entry cells (s2d) take top-level inputs and sit at depth 0; every 2N-2N2P gate's inputs
 # must all come from gates (or entry cells) of one depth, and it must run on the power
 # clock one phase after theirs (PC0 -> PC1 -> PC2 -> PC3 -> PC0); every exit cell (d2s) must
@@ -74,8 +75,6 @@ dict for {name v} $insts {
 set exitdepths [lsort -integer -unique $exitdepths]
 if {[llength $exitdepths] != 1} { lappend errs "exits read depths $exitdepths: paths differ in length" }
 foreach i $ins { if {![string match PC* $i] && ![llength [lsearch -all [lmap v [dict values $insts] {dict get [lindex $v 1] A}] $i]]} { lappend errs "input $i drives no entry cell" } }
-if {$errs eq {}} {
-    puts "PASS sbox_levels $top: $gates 2N-2N2P gates, every path crosses [lindex $exitdepths 0] phases after entry, each gate one PC after its inputs"
-} else {
-    puts "FAIL sbox_levels $top: [llength $errs] errors: [join [lrange $errs 0 4] {; }]"
-}
+set first [expr {$errs eq {} ? "none" : [join [lrange $errs 0 4] {; }]}]
+puts "top\tlevel_errors\tgates\tphases\tfirst_errors"
+puts [join [list $top [llength $errs] $gates [expr {[llength $exitdepths] == 1 ? $exitdepths : "-"}] [string map {\t " "} $first]] \t]

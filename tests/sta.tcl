@@ -1,7 +1,7 @@
 # OpenSTA: read one Liberty corner, time the four-phase pipeline (tests/cases/pipeline_sta.v)
 # with PC0..PC3 as four clocks shifted by 90 degrees at period $::env(PERIOD) ns (DC0..DC3 as
-# four more), and print the reports and one verdict line: positive setup and hold slack on a
-# positive count of timed endpoints (with no clock nothing is timed and the slack is 1e30).
+# four more), and print the reports and one figures line for tests/sta.sh: the worst setup and
+# hold slack and the timed endpoints of each (with no clock nothing is timed and the slack is 1e30).
 # CLOCKS (default block/clocks.tcl) names the clock file: the suite plants an empty one.
 read_liberty $::env(LIB)
 read_verilog tests/cases/pipeline_sta.v
@@ -20,6 +20,5 @@ set wh [worst_slack -min]
 # timed endpoints: one path end each, setup and hold
 set ns [llength [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1]]
 set nh [llength [find_timing_paths -path_delay min -group_path_count 100000 -endpoint_path_count 1]]
-set v [expr {$ws > 0 && $wh > 0 && $ns > 0 && $nh > 0 ? "PASS" : "FAIL"}]
-puts [format "%s sta %s four-phase pipeline at T = %s ns: worst setup slack %.3f ns on %d endpoints, worst hold slack %.3f ns on %d" $v [file tail $::env(LIB)] $T $ws $ns $wh $nh]
+puts [format "sta worst setup slack %.3f ns on %d endpoints, worst hold slack %.3f ns on %d at T = %s ns" $ws $ns $wh $nh $T]
 exit

@@ -1,5 +1,5 @@
 // hp12t behavioural models. `timescale 1ps/1ps; integer specify delays (ps), typical corner
-// tt_025C_1v80, A->out at 50% with 5 fF load, from bench/static.sh (reports/static.md).
+// tt_025C_1v80, A->out at 50% with 5 fF load, from bench/static.sh (the static_tt_specify lines of reports/signoff.md).
 `timescale 1ps/1ps
 `default_nettype none
 `celldefine

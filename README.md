@@ -42,10 +42,26 @@ UNMET and is not counted, a row whose check now passes or did not run is a FAIL,
 list is printed just before the last line, `N passed, N failed`; `make check` exits non-zero on
 any failure. `make release VERSION=x.y` refuses with one line while the list holds a row;
 otherwise it packs the views, every cell's GDS and the datasheets into `build/release/`.
-The suite's own planted cases (`tests/suite_faults.sh`: a check that dies silently, a Python
-without NumPy, STA with no clock, a Magic DRC that prints nothing, a kit XOR against no kit cell,
-a damaged library CDL, the unmet rules, the release rule, the exit-flip gate just past and just
-inside its limit) run in `make check` too.
+Every verdict comes from one judge, `tests/judge.sh`: a check measures, writes what it measured
+as a table (a row per item; a measurement the tool did not write is `-`, never 0), and hands the
+table with its rules (`COL<=LIMIT`, `COL>=LIMIT`, `COL==LIMIT`, `COL~REF:TOL`, ...) to the
+judge, which prints one PASS/FAIL line per subject with the worst value of each rule. A value
+that is not a finite number, a missing or empty table, a header without rows, a missing column,
+row or subject, or a line that does not parse is a FAIL that names it. `tests/gates.md` lists
+every gate (figure, side and limit, where the limit is written, the planted cases that prove
+it); a verdict of a check not listed there fails the summary. `tests/check.sh` keeps each table
+a check judged, with the judge's arguments, and `tests/garbled.sh` (the `garbled` gate, after
+all others) runs each gate's judge call again on its table removed, emptied and with one value
+garbled: each must FAIL by name. Each check runs in a cleared environment: only `PATH`, `HOME`,
+`LANG`, `PDK_ROOT`, `FLOW_HOME`, `PDK` and `OMP_NUM_THREADS` pass (`CELLS` and `CORNERS` are
+make's variables), so nothing a caller exported changes what is measured or judged.
+The suite's own planted cases (`tests/suite_faults.sh`) run in `make check` too: a check that
+dies silently, a Python without NumPy, STA with no clocks, tools that print nothing, cut
+reports, logs without their result line, measurements the simulator did not write, the judge
+on every kind of input that is not a measurement and on each kind of limit just past and just
+inside, a kit XOR against no kit cell, a damaged library CDL, the unmet rules, the release rule,
+a verdict of a check that is not a gate, a caller's environment, the phase bench's loads under
+another awk, the exit-flip and S-box gates just past and just inside their limits.
 
 ## Cells
 
@@ -199,7 +215,7 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   Verilog model, tie levels under load, decap capacitance; tap continuity in an extracted array.
 - 2N-2N2P phase proof (`bench/phase.sh`, tt and ss, one ngspice session each): every
   `hp12t__ad*` gate of the Verilog models, real driver stages on the previous phase, seeded
-  random 0..10 fF loads, every code and every pair of codes (de Bruijn B(2^n,2): 17 cycles for
+  0..10 fF loads (drawn once from a seed with mawk, committed in `tests/cases/phase_loads.tsv`), every code and every pair of codes (de Bruijn B(2^n,2): 17 cycles for
   two inputs, 65 for three, 257 for four); logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
   10 µA disturbance, residual <= 0.75 V after reset, t_rise/t_fall against the specify delays.
 - the same phase proof at the fs, ff (1.95 V, -40 C) and sf (1.8 V, 25 C) corners. The reset
@@ -282,9 +298,12 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   stack makes the cell asymmetric: LVS), A1 and B1 swapped inside ada21o_1's layout (LVS and the
   phase bench's logic check, which wires a damaged copy by its own port names), a met1 OBS over an input pin (pin access), a routed
   met2 wire of the CI block cut (block LVS), a met1 bar at half the spacing rule in the CI block
-  (block DRC, both decks); each must be caught by the checks that own it, and the suite names
-  which caught it. Each fault runs its checks in the damaged copy's own folder; a copy that the
-  damage left equal to the original fails (the moved LEF pin once rewrote only `DIRECTION`).
+  (block DRC, both decks); each must be caught by every check that owns it, for its reason: a
+  row per fault and owning check, where the damaged copy must differ from its original (a
+  `.mag` compared without its timestamp; the moved LEF pin once rewrote only `DIRECTION`), the
+  check must FAIL, and a FAIL must name the figure the damage moves past its limit (a DRC count,
+  an LVS match, a low rail, a wrong function, an energy, a delay), not a missing file or number.
+  Each fault runs its checks in the damaged copy's own folder.
 - what the library owes (`tests/coverage.sh`): every function `../shared/SPEC.md` asks for
   (`tests/cases/spec_functions.txt`) has a cell, and every plain 2N-2N2P gate a `_sec` variant;
   the full adder and nine `_sec` variants are not there yet (rows of `tests/unmet.txt`).

@@ -1,7 +1,7 @@
 # VPWR energy per flip of the entry and exit cells, tt (1.8 V, 25 C)
 
 Made by `bench/flip_energy.sh` (run by `make check`) on the extracted netlists with parasitics;
-ngspice session 7 s. Exit: A/A_N from a real hp12t__adbuf_1 on PC0, X loaded by 5 fF. Entry: static A
+ngspice session 13 s. Exit: A/A_N from a real hp12t__adbuf_1 on PC0, X loaded by 5 fF. Entry: static A
 with 100 ps edges mid-way through PC0's wait, X and X_N loaded by 5 fF. Energy from VPWR alone (the
 DC supply of the static parts and the wells) over the period of the flip, mean over the flips of
 that kind (rise: the output goes to 1; hold: no flip). An exit cell's rising flip includes the 16.2 fJ that
@@ -19,5 +19,5 @@ exit-cell flip <= 50 fJ at T = 1000 ns (1 MHz) and 40 ns (25 MHz).
 | hp12t__s2d_1 | 10 | -1.3 | 12.5 | 0.0 |
 | hp12t__s2d_1 | 20 | -1.3 | 12.5 | 0.0 |
 | hp12t__s2d_1 | 40 | -1.3 | 12.5 | 0.0 |
-| hp12t__s2d_1 | 1000 | -0.8 | 12.4 | 0.2 |
+| hp12t__s2d_1 | 1000 | -0.7 | 12.4 | 0.2 |
 | hp12t__s2d_1 | 10000 | 1.5 | 13.4 | 1.9 |

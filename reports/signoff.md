@@ -4,761 +4,894 @@ Written by `make check` (tests/summary.sh) on 2026-12-17; suite wall time 659 s.
 One line per verdict, as printed; counts are measured, none is typed in.
 
 ```
-PASS drc_magic hp12t__ada211o_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ada211o_1 tb+ab=0 
-PASS lvs hp12t__ada211o_1
-PASS lef hp12t__ada211o_1
-PASS pin_access hp12t__ada211o_1: all 11 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ada211o_1: no path from VPWR to VGND in any gate state: hp12t__ada211o_1.cdl (1024 gate states), hp12t__ada211o_1.lvs.spice (1024 gate states)
-PASS drc_magic hp12t__ada21o_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ada21o_1 tb+ab=0 
-PASS lvs hp12t__ada21o_1
-PASS lef hp12t__ada21o_1
-PASS pin_access hp12t__ada21o_1: all 9 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ada21o_1: no path from VPWR to VGND in any gate state: hp12t__ada21o_1.cdl (256 gate states), hp12t__ada21o_1.lvs.spice (256 gate states)
-PASS drc_magic hp12t__ada22o_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ada22o_1 tb+ab=0 
-PASS lvs hp12t__ada22o_1
-PASS lef hp12t__ada22o_1
-PASS pin_access hp12t__ada22o_1: all 11 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ada22o_1: no path from VPWR to VGND in any gate state: hp12t__ada22o_1.cdl (1024 gate states), hp12t__ada22o_1.lvs.spice (1024 gate states)
-PASS drc_magic hp12t__adand2_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adand2_1 tb+ab=0 
-PASS lvs hp12t__adand2_1
-PASS lef hp12t__adand2_1
-PASS pin_access hp12t__adand2_1: all 7 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adand2_1: no path from VPWR to VGND in any gate state: hp12t__adand2_1.cdl (64 gate states), hp12t__adand2_1.lvs.spice (64 gate states)
-PASS drc_magic hp12t__adand2_lvt_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adand2_lvt_1 tb+ab=0 
-PASS lvs hp12t__adand2_lvt_1
-PASS lef hp12t__adand2_lvt_1
-PASS pin_access hp12t__adand2_lvt_1: all 7 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adand2_lvt_1: no path from VPWR to VGND in any gate state: hp12t__adand2_lvt_1.cdl (64 gate states), hp12t__adand2_lvt_1.lvs.spice (64 gate states)
-PASS drc_magic hp12t__adand2_lvt_sec_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adand2_lvt_sec_1 tb+ab=0 
-PASS lvs hp12t__adand2_lvt_sec_1
-PASS lef hp12t__adand2_lvt_sec_1
-PASS pin_access hp12t__adand2_lvt_sec_1: all 8 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adand2_lvt_sec_1: no path from VPWR to VGND in any gate state: hp12t__adand2_lvt_sec_1.cdl (128 gate states), hp12t__adand2_lvt_sec_1.lvs.spice (128 gate states)
-PASS drc_magic hp12t__adand2_sec_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adand2_sec_1 tb+ab=0 
-PASS lvs hp12t__adand2_sec_1
-PASS lef hp12t__adand2_sec_1
-PASS pin_access hp12t__adand2_sec_1: all 8 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adand2_sec_1: no path from VPWR to VGND in any gate state: hp12t__adand2_sec_1.cdl (128 gate states), hp12t__adand2_sec_1.lvs.spice (128 gate states)
-PASS drc_magic hp12t__adand3_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adand3_1 tb+ab=0 
-PASS lvs hp12t__adand3_1
-PASS lef hp12t__adand3_1
-PASS pin_access hp12t__adand3_1: all 9 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adand3_1: no path from VPWR to VGND in any gate state: hp12t__adand3_1.cdl (256 gate states), hp12t__adand3_1.lvs.spice (256 gate states)
-PASS drc_magic hp12t__adbuf_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adbuf_1 tb+ab=0 
-PASS lvs hp12t__adbuf_1
-PASS lef hp12t__adbuf_1
-PASS pin_access hp12t__adbuf_1: all 5 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adbuf_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_1.cdl (16 gate states), hp12t__adbuf_1.lvs.spice (16 gate states)
-PASS drc_magic hp12t__adbuf_2 tb=0 ab=0 
-PASS drc_klayout hp12t__adbuf_2 tb+ab=0 
-PASS lvs hp12t__adbuf_2
-PASS lef hp12t__adbuf_2
-PASS pin_access hp12t__adbuf_2: all 5 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adbuf_2: no path from VPWR to VGND in any gate state: hp12t__adbuf_2.cdl (16 gate states), hp12t__adbuf_2.lvs.spice (16 gate states)
-PASS drc_magic hp12t__adbuf_4 tb=0 ab=0 
-PASS drc_klayout hp12t__adbuf_4 tb+ab=0 
-PASS lvs hp12t__adbuf_4
-PASS lef hp12t__adbuf_4
-PASS pin_access hp12t__adbuf_4: all 5 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adbuf_4: no path from VPWR to VGND in any gate state: hp12t__adbuf_4.cdl (16 gate states), hp12t__adbuf_4.lvs.spice (16 gate states)
-PASS drc_magic hp12t__adbuf_lvt_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adbuf_lvt_1 tb+ab=0 
-PASS lvs hp12t__adbuf_lvt_1
-PASS lef hp12t__adbuf_lvt_1
-PASS pin_access hp12t__adbuf_lvt_1: all 5 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adbuf_lvt_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_lvt_1.cdl (16 gate states), hp12t__adbuf_lvt_1.lvs.spice (16 gate states)
-PASS drc_magic hp12t__adbuf_lvt_sec_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adbuf_lvt_sec_1 tb+ab=0 
-PASS lvs hp12t__adbuf_lvt_sec_1
-PASS lef hp12t__adbuf_lvt_sec_1
-PASS pin_access hp12t__adbuf_lvt_sec_1: all 6 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adbuf_lvt_sec_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_lvt_sec_1.cdl (32 gate states), hp12t__adbuf_lvt_sec_1.lvs.spice (32 gate states)
-PASS drc_magic hp12t__adbuf_sec_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adbuf_sec_1 tb+ab=0 
-PASS lvs hp12t__adbuf_sec_1
-PASS lef hp12t__adbuf_sec_1
-PASS pin_access hp12t__adbuf_sec_1: all 6 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adbuf_sec_1: no path from VPWR to VGND in any gate state: hp12t__adbuf_sec_1.cdl (32 gate states), hp12t__adbuf_sec_1.lvs.spice (32 gate states)
-PASS drc_magic hp12t__adbuf_sec_2 tb=0 ab=0 
-PASS drc_klayout hp12t__adbuf_sec_2 tb+ab=0 
-PASS lvs hp12t__adbuf_sec_2
-PASS lef hp12t__adbuf_sec_2
-PASS pin_access hp12t__adbuf_sec_2: all 6 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adbuf_sec_2: no path from VPWR to VGND in any gate state: hp12t__adbuf_sec_2.cdl (32 gate states), hp12t__adbuf_sec_2.lvs.spice (32 gate states)
-PASS drc_magic hp12t__ado21a_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ado21a_1 tb+ab=0 
-PASS lvs hp12t__ado21a_1
-PASS lef hp12t__ado21a_1
-PASS pin_access hp12t__ado21a_1: all 9 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ado21a_1: no path from VPWR to VGND in any gate state: hp12t__ado21a_1.cdl (256 gate states), hp12t__ado21a_1.lvs.spice (256 gate states)
-PASS drc_magic hp12t__ado22a_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ado22a_1 tb+ab=0 
-PASS lvs hp12t__ado22a_1
-PASS lef hp12t__ado22a_1
-PASS pin_access hp12t__ado22a_1: all 11 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ado22a_1: no path from VPWR to VGND in any gate state: hp12t__ado22a_1.cdl (1024 gate states), hp12t__ado22a_1.lvs.spice (1024 gate states)
-PASS drc_magic hp12t__ador2_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ador2_1 tb+ab=0 
-PASS lvs hp12t__ador2_1
-PASS lef hp12t__ador2_1
-PASS pin_access hp12t__ador2_1: all 7 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ador2_1: no path from VPWR to VGND in any gate state: hp12t__ador2_1.cdl (64 gate states), hp12t__ador2_1.lvs.spice (64 gate states)
-PASS drc_magic hp12t__ador2_sec_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ador2_sec_1 tb+ab=0 
-PASS lvs hp12t__ador2_sec_1
-PASS lef hp12t__ador2_sec_1
-PASS pin_access hp12t__ador2_sec_1: all 8 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ador2_sec_1: no path from VPWR to VGND in any gate state: hp12t__ador2_sec_1.cdl (128 gate states), hp12t__ador2_sec_1.lvs.spice (128 gate states)
-PASS drc_magic hp12t__ador3_1 tb=0 ab=0 
-PASS drc_klayout hp12t__ador3_1 tb+ab=0 
-PASS lvs hp12t__ador3_1
-PASS lef hp12t__ador3_1
-PASS pin_access hp12t__ador3_1: all 9 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__ador3_1: no path from VPWR to VGND in any gate state: hp12t__ador3_1.cdl (256 gate states), hp12t__ador3_1.lvs.spice (256 gate states)
-PASS drc_magic hp12t__adxor2_1 tb=0 ab=0 
-PASS drc_klayout hp12t__adxor2_1 tb+ab=0 
-PASS lvs hp12t__adxor2_1
-PASS lef hp12t__adxor2_1
-PASS pin_access hp12t__adxor2_1: all 7 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__adxor2_1: no path from VPWR to VGND in any gate state: hp12t__adxor2_1.cdl (64 gate states), hp12t__adxor2_1.lvs.spice (64 gate states)
-PASS drc_magic hp12t__buf_1 tb=0 ab=0 
-PASS drc_klayout hp12t__buf_1 tb+ab=0 
-PASS lvs hp12t__buf_1
-PASS lef hp12t__buf_1
-PASS pin_access hp12t__buf_1: all 2 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__buf_1: no path from VPWR to VGND in any gate state: hp12t__buf_1.cdl (4 gate states), hp12t__buf_1.lvs.spice (4 gate states)
-PASS drc_magic hp12t__buf_2 tb=0 ab=0 
-PASS drc_klayout hp12t__buf_2 tb+ab=0 
-PASS lvs hp12t__buf_2
-PASS lef hp12t__buf_2
-PASS pin_access hp12t__buf_2: all 2 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__buf_2: no path from VPWR to VGND in any gate state: hp12t__buf_2.cdl (4 gate states), hp12t__buf_2.lvs.spice (4 gate states)
-PASS drc_magic hp12t__buf_4 tb=0 ab=0 
-PASS drc_klayout hp12t__buf_4 tb+ab=0 
-PASS lvs hp12t__buf_4
-PASS lef hp12t__buf_4
-PASS pin_access hp12t__buf_4: all 2 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__buf_4: no path from VPWR to VGND in any gate state: hp12t__buf_4.cdl (4 gate states), hp12t__buf_4.lvs.spice (4 gate states)
-PASS drc_magic hp12t__conb_1 tb=0 ab=0 
-PASS drc_klayout hp12t__conb_1 tb+ab=0 
-PASS lvs hp12t__conb_1
-PASS lef hp12t__conb_1
-PASS pin_access hp12t__conb_1: all 2 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__conb_1: no path from VPWR to VGND in any gate state: hp12t__conb_1.cdl (1 gate states), hp12t__conb_1.lvs.spice (1 gate states)
-PASS drc_magic hp12t__d2s_1 tb=0 ab=0 
-PASS drc_klayout hp12t__d2s_1 tb+ab=0 
-PASS lvs hp12t__d2s_1
-PASS lef hp12t__d2s_1
-PASS pin_access hp12t__d2s_1: all 3 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__d2s_1: no path from VPWR to VGND in any gate state: hp12t__d2s_1.cdl (16 gate states), hp12t__d2s_1.lvs.spice (16 gate states)
-PASS drc_magic hp12t__decap_6 tb=0 ab=0 
-PASS drc_klayout hp12t__decap_6 tb+ab=0 
-PASS lvs hp12t__decap_6
-PASS lef hp12t__decap_6
-PASS pin_access hp12t__decap_6: all 0 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__decap_6: no path from VPWR to VGND in any gate state: hp12t__decap_6.cdl (4 gate states), hp12t__decap_6.lvs.spice (4 gate states)
-PASS drc_magic hp12t__fill_1 tb=0 ab=0 
-PASS drc_klayout hp12t__fill_1 tb+ab=0 
-PASS lvs hp12t__fill_1 (no devices; ports VGND VNB VPB VPWR)
-PASS lef hp12t__fill_1
-PASS pin_access hp12t__fill_1: all 0 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__fill_1: no path from VPWR to VGND in any gate state: hp12t__fill_1.cdl (1 gate states), hp12t__fill_1.lvs.spice (1 gate states)
-PASS drc_magic hp12t__fill_2 tb=0 ab=0 
-PASS drc_klayout hp12t__fill_2 tb+ab=0 
-PASS lvs hp12t__fill_2 (no devices; ports VGND VNB VPB VPWR)
-PASS lef hp12t__fill_2
-PASS pin_access hp12t__fill_2: all 0 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__fill_2: no path from VPWR to VGND in any gate state: hp12t__fill_2.cdl (1 gate states), hp12t__fill_2.lvs.spice (1 gate states)
-PASS drc_magic hp12t__fill_4 tb=0 ab=0 
-PASS drc_klayout hp12t__fill_4 tb+ab=0 
-PASS lvs hp12t__fill_4 (no devices; ports VGND VNB VPB VPWR)
-PASS lef hp12t__fill_4
-PASS pin_access hp12t__fill_4: all 0 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__fill_4: no path from VPWR to VGND in any gate state: hp12t__fill_4.cdl (1 gate states), hp12t__fill_4.lvs.spice (1 gate states)
-PASS drc_magic hp12t__inv_1 tb=0 ab=0 
-PASS drc_klayout hp12t__inv_1 tb+ab=0 
-PASS lvs hp12t__inv_1
-PASS lef hp12t__inv_1
-PASS pin_access hp12t__inv_1: all 2 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__inv_1: no path from VPWR to VGND in any gate state: hp12t__inv_1.cdl (2 gate states), hp12t__inv_1.lvs.spice (2 gate states)
-PASS drc_magic hp12t__inv_2 tb=0 ab=0 
-PASS drc_klayout hp12t__inv_2 tb+ab=0 
-PASS lvs hp12t__inv_2
-PASS lef hp12t__inv_2
-PASS pin_access hp12t__inv_2: all 2 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__inv_2: no path from VPWR to VGND in any gate state: hp12t__inv_2.cdl (2 gate states), hp12t__inv_2.lvs.spice (2 gate states)
-PASS drc_magic hp12t__inv_4 tb=0 ab=0 
-PASS drc_klayout hp12t__inv_4 tb+ab=0 
-PASS lvs hp12t__inv_4
-PASS lef hp12t__inv_4
-PASS pin_access hp12t__inv_4: all 2 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__inv_4: no path from VPWR to VGND in any gate state: hp12t__inv_4.cdl (2 gate states), hp12t__inv_4.lvs.spice (2 gate states)
-PASS drc_magic hp12t__s2d_1 tb=0 ab=0 
-PASS drc_klayout hp12t__s2d_1 tb+ab=0 
-PASS lvs hp12t__s2d_1
-PASS lef hp12t__s2d_1
-PASS pin_access hp12t__s2d_1: all 4 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__s2d_1: no path from VPWR to VGND in any gate state: hp12t__s2d_1.cdl (16 gate states), hp12t__s2d_1.lvs.spice (16 gate states)
-PASS drc_magic hp12t__tap_1 tb=0 ab=0 
-PASS drc_klayout hp12t__tap_1 tb+ab=0 
-PASS lvs hp12t__tap_1 (no devices; ports VGND VPWR)
-PASS lef hp12t__tap_1
-PASS pin_access hp12t__tap_1: all 0 signal pins have access points in R0 MY MX R180
-PASS contention hp12t__tap_1: no path from VPWR to VGND in any gate state: hp12t__tap_1.cdl (1 gate states), hp12t__tap_1.lvs.spice (1 gate states)
-PASS kitxor hp12t__ada211o_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ada21o_1 min_ratio=0.792 nearest=sky130_fd_sc_hd__edfxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ada22o_1 min_ratio=0.792 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adand2_1 min_ratio=0.794 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adand2_lvt_1 min_ratio=0.796 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adand2_lvt_sec_1 min_ratio=0.739 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adand2_sec_1 min_ratio=0.738 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adand3_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__edfxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_1 min_ratio=0.788 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_2 min_ratio=0.775 nearest=sky130_fd_sc_hd__a2111o_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_4 min_ratio=0.744 nearest=sky130_fd_sc_hd__edfxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_lvt_1 min_ratio=0.790 nearest=sky130_fd_sc_hd__dlxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_lvt_sec_1 min_ratio=0.783 nearest=sky130_fd_sc_hd__dfrtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_sec_1 min_ratio=0.781 nearest=sky130_fd_sc_hd__dfrtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adbuf_sec_2 min_ratio=0.760 nearest=sky130_fd_sc_hd__xnor3_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ado21a_1 min_ratio=0.782 nearest=sky130_fd_sc_hd__edfxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ado22a_1 min_ratio=0.792 nearest=sky130_fd_sc_hd__sedfxtp_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ador2_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__mux4_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ador2_sec_1 min_ratio=0.737 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__ador3_1 min_ratio=0.780 nearest=sky130_fd_sc_hd__edfxtp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__adxor2_1 min_ratio=0.754 nearest=sky130_fd_sc_hd__sdfstp_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__buf_1 min_ratio=0.783 nearest=sky130_fd_sc_hd__decap_6 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__buf_2 min_ratio=0.793 nearest=sky130_fd_sc_hd__a2111o_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__buf_4 min_ratio=0.797 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__conb_1 min_ratio=0.787 nearest=sky130_fd_sc_hd__lpflow_bleeder_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__d2s_1 min_ratio=0.789 nearest=sky130_fd_sc_hd__dlxbn_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__decap_6 min_ratio=0.772 nearest=sky130_fd_sc_hd__or3_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__fill_1 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__fill_2 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__fill_4 min_ratio=0.667 nearest=sky130_fd_sc_hd__fill_4 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__inv_1 min_ratio=0.767 nearest=sky130_fd_sc_hd__decap_3 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__inv_2 min_ratio=0.782 nearest=sky130_fd_sc_hd__lpflow_decapkapwr_6 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__inv_4 min_ratio=0.792 nearest=sky130_fd_sc_hd__lpflow_decapkapwr_12 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__s2d_1 min_ratio=0.790 nearest=sky130_fd_sc_hd__dlxbp_1 (limit 0.10, 437 kit cells)
-PASS kitxor hp12t__tap_1 min_ratio=0.694 nearest=sky130_fd_sc_hd__fill_2 (limit 0.10, 437 kit cells)
-PASS mi_known bench/mi.py: two Gaussians at d/s = 0, 2, 40 give 0, 0.4859, 1 bit; d/s = 0.5..5 equal a direct integration within 1e-4 bit; 4 codes with 2 alike give 1.5 bits
-PASS badinput make_kit: exit 2, one line: Makefile:30: *** no kit 'nokit' under PDK_ROOT=/opt/pdk.  Stop.
-PASS badinput make_corner: exit 2, one line: Makefile:38: *** no such corner: nokit (known: tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95).  Stop.
-PASS badinput make_cell: exit 2, one line: Makefile:37: *** no such cell: nokit (no cells/nokit.tcl).  Stop.
-PASS badinput phase_kit: exit 2, one line: ERROR phase.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk
-PASS badinput phase_corner: exit 2, one line: ERROR phase.sh: no models for corner 'nokit' (known: tt ss ff sf fs)
-PASS badinput static_kit: exit 2, one line: ERROR static.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk
-PASS badinput static_corner: exit 2, one line: ERROR static.sh: no models for corner 'nokit' (known: tt ss)
-PASS badinput arc_kit: exit 2, one line: ERROR arc.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk
-PASS badinput arc_corner: exit 2, one line: ERROR arc.sh: no models for corner 'nokit' (known: tt ss ff)
-PASS badinput char_kit: exit 2, one line: ERROR char.tcl: no kit 'nokit' under PDK_ROOT=/opt/pdk
-PASS badinput char_corner: exit 2, one line: ERROR char.tcl: no models for corner 'nokit' (known: tt ss ff)
-PASS badinput sbox_spice_kit: exit 2, one line: ERROR sbox_spice.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk
-PASS badinput sbox_spice_corner: exit 2, one line: ERROR sbox_spice.sh: no models for corner 'nokit' (known: tt ss)
-PASS block_route ci_block: utilisation 73.5% (>= 65%), 0 route violations, 0 antenna violations
-PASS block_sta ci_block: PC0..PC3 and DC0..DC3 at T = 40 ns, worst setup slack 10.732 ns on 97 endpoints, worst hold slack 9.059 ns on 97
-PASS block_drc_magic ci_block: 0 errors
-PASS block_drc_klayout ci_block: 0 errors
-PASS block_lvs ci_block: top and 31 cell classes match uniquely
-PASS block_route present_sbox: utilisation 73.1% (>= 65%), 0 route violations, 0 antenna violations
-PASS block_sta present_sbox: PC0..PC3 at T = 40 ns, worst setup slack 12.096 ns on 170 endpoints, worst hold slack 8.880 ns on 170
-PASS block_drc_magic present_sbox: 0 errors
-PASS block_drc_klayout present_sbox: 0 errors
-PASS block_lvs present_sbox: top and 8 cell classes match uniquely
-PASS block_route present_sbox_sec: utilisation 73.2% (>= 65%), 0 route violations, 0 antenna violations
-PASS block_sta present_sbox_sec: PC0..PC3 and DC0..DC3 at T = 40 ns, worst setup slack 12.017 ns on 170 endpoints, worst hold slack 8.923 ns on 170
-PASS block_drc_magic present_sbox_sec: 0 errors
-PASS block_drc_klayout present_sbox_sec: 0 errors
-PASS block_lvs present_sbox_sec: top and 8 cell classes match uniquely
-PASS arc_tt hp12t__adbuf_1 PC->X cell_rise: simulated 0.7697 ns, table 0.7735 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.3381 ns, table 0.3387 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adbuf_2 PC->X cell_rise: simulated 0.6815 ns, table 0.6842 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adbuf_4 PC->X cell_rise: simulated 0.6083 ns, table 0.6124 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adand2_1 PC->X cell_rise: simulated 0.8175 ns, table 0.8216 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adand2_lvt_1 PC->X cell_rise: simulated 0.3843 ns, table 0.3848 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ador2_1 PC->X cell_rise: simulated 0.7878 ns, table 0.7918 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adand3_1 PC->X cell_rise: simulated 0.8784 ns, table 0.8842 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ador3_1 PC->X cell_rise: simulated 0.808 ns, table 0.8122 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ada21o_1 PC->X cell_rise: simulated 0.79 ns, table 0.7934 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ado21a_1 PC->X cell_rise: simulated 0.8151 ns, table 0.8185 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ada22o_1 PC->X cell_rise: simulated 0.7972 ns, table 0.8005 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ado22a_1 PC->X cell_rise: simulated 0.8121 ns, table 0.8154 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ada211o_1 PC->X cell_rise: simulated 0.7955 ns, table 0.7989 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adxor2_1 PC->X cell_rise: simulated 0.8849 ns, table 0.891 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adbuf_sec_1 PC->X cell_rise: simulated 0.7846 ns, table 0.7846 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adand2_sec_1 PC->X cell_rise: simulated 0.8919 ns, table 0.908 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__ador2_sec_1 PC->X cell_rise: simulated 0.8611 ns, table 0.871 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adbuf_lvt_sec_1 PC->X cell_rise: simulated 0.3475 ns, table 0.3475 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adand2_lvt_sec_1 PC->X cell_rise: simulated 0.4592 ns, table 0.4753 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__adbuf_sec_2 PC->X cell_rise: simulated 0.6983 ns, table 0.6983 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__s2d_1 PC->X cell_rise: simulated 0.7972 ns, table 0.776 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__inv_1 A->Y cell_fall: simulated 0.08924 ns, table 0.08926 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__inv_2 A->Y cell_fall: simulated 0.07062 ns, table 0.07063 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__inv_4 A->Y cell_fall: simulated 0.05874 ns, table 0.05875 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__buf_1 A->X cell_rise: simulated 0.1277 ns, table 0.1277 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__buf_2 A->X cell_rise: simulated 0.137 ns, table 0.137 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__buf_4 A->X cell_rise: simulated 0.1649 ns, table 0.1649 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_tt hp12t__d2s_1 A_N->X cell_fall: simulated 0.7319 ns, table 0.7746 ns (hp12t_tt_025C_1v80.lib)
-PASS arc_ss hp12t__adbuf_1 PC->X cell_rise: simulated 0.9221 ns, table 0.9279 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.576 ns, table 0.5756 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adbuf_2 PC->X cell_rise: simulated 0.8074 ns, table 0.8128 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adbuf_4 PC->X cell_rise: simulated 0.721 ns, table 0.7304 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adand2_1 PC->X cell_rise: simulated 0.9918 ns, table 0.9984 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adand2_lvt_1 PC->X cell_rise: simulated 0.6539 ns, table 0.6514 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ador2_1 PC->X cell_rise: simulated 0.9398 ns, table 0.9459 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adand3_1 PC->X cell_rise: simulated 1.083 ns, table 1.093 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ador3_1 PC->X cell_rise: simulated 0.9619 ns, table 0.9686 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ada21o_1 PC->X cell_rise: simulated 0.9441 ns, table 0.9491 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ado21a_1 PC->X cell_rise: simulated 0.981 ns, table 0.9867 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ada22o_1 PC->X cell_rise: simulated 0.9551 ns, table 0.9599 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ado22a_1 PC->X cell_rise: simulated 0.9726 ns, table 0.9777 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ada211o_1 PC->X cell_rise: simulated 0.948 ns, table 0.9529 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adxor2_1 PC->X cell_rise: simulated 1.063 ns, table 1.073 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adbuf_sec_1 PC->X cell_rise: simulated 0.9351 ns, table 0.9351 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adand2_sec_1 PC->X cell_rise: simulated 1.067 ns, table 1.092 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__ador2_sec_1 PC->X cell_rise: simulated 1.02 ns, table 1.034 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adbuf_lvt_sec_1 PC->X cell_rise: simulated 0.5749 ns, table 0.5749 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adand2_lvt_sec_1 PC->X cell_rise: simulated 0.7233 ns, table 0.7489 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__adbuf_sec_2 PC->X cell_rise: simulated 0.8276 ns, table 0.8276 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__s2d_1 PC->X cell_rise: simulated 0.9583 ns, table 0.9341 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__inv_1 A->Y cell_fall: simulated 0.1288 ns, table 0.1288 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__inv_2 A->Y cell_fall: simulated 0.1071 ns, table 0.1071 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__inv_4 A->Y cell_fall: simulated 0.0932 ns, table 0.09321 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__buf_1 A->X cell_rise: simulated 0.1827 ns, table 0.1827 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__buf_2 A->X cell_rise: simulated 0.1944 ns, table 0.1944 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__buf_4 A->X cell_rise: simulated 0.2371 ns, table 0.2371 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ss hp12t__d2s_1 A_N->X cell_fall: simulated 1.191 ns, table 1.248 ns (hp12t_ss_100C_1v60.lib)
-PASS arc_ff hp12t__adbuf_1 PC->X cell_rise: simulated 0.6442 ns, table 0.6462 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adbuf_lvt_1 PC->X cell_rise: simulated 0.1724 ns, table 0.1725 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adbuf_2 PC->X cell_rise: simulated 0.5728 ns, table 0.5741 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adbuf_4 PC->X cell_rise: simulated 0.5083 ns, table 0.51 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adand2_1 PC->X cell_rise: simulated 0.6806 ns, table 0.6825 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adand2_lvt_1 PC->X cell_rise: simulated 0.1989 ns, table 0.199 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ador2_1 PC->X cell_rise: simulated 0.6611 ns, table 0.6632 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adand3_1 PC->X cell_rise: simulated 0.7268 ns, table 0.7294 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ador3_1 PC->X cell_rise: simulated 0.6792 ns, table 0.6813 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ada21o_1 PC->X cell_rise: simulated 0.6621 ns, table 0.6639 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ado21a_1 PC->X cell_rise: simulated 0.6816 ns, table 0.6831 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ada22o_1 PC->X cell_rise: simulated 0.6677 ns, table 0.6694 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ado22a_1 PC->X cell_rise: simulated 0.6807 ns, table 0.6824 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ada211o_1 PC->X cell_rise: simulated 0.668 ns, table 0.6697 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adxor2_1 PC->X cell_rise: simulated 0.7467 ns, table 0.7485 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adbuf_sec_1 PC->X cell_rise: simulated 0.6588 ns, table 0.6588 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adand2_sec_1 PC->X cell_rise: simulated 0.7498 ns, table 0.7608 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__ador2_sec_1 PC->X cell_rise: simulated 0.7274 ns, table 0.7344 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adbuf_lvt_sec_1 PC->X cell_rise: simulated 0.1818 ns, table 0.1818 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adand2_lvt_sec_1 PC->X cell_rise: simulated 0.2583 ns, table 0.2675 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__adbuf_sec_2 PC->X cell_rise: simulated 0.5881 ns, table 0.5881 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__s2d_1 PC->X cell_rise: simulated 0.6622 ns, table 0.6458 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__inv_1 A->Y cell_fall: simulated 0.06078 ns, table 0.0608 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__inv_2 A->Y cell_fall: simulated 0.04454 ns, table 0.04456 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__inv_4 A->Y cell_fall: simulated 0.03445 ns, table 0.03447 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__buf_1 A->X cell_rise: simulated 0.09239 ns, table 0.09241 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__buf_2 A->X cell_rise: simulated 0.1005 ns, table 0.1005 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__buf_4 A->X cell_rise: simulated 0.1242 ns, table 0.1242 ns (hp12t_ff_n40C_1v95.lib)
-PASS arc_ff hp12t__d2s_1 A_N->X cell_fall: simulated 0.5048 ns, table 0.5397 ns (hp12t_ff_n40C_1v95.lib)
-PASS phase_tt hp12t__adbuf_1 17 cycles: swing 1.800 V, low 0.021 V, t_rise 0.797 ns, t_fall 0.418 ns
-PASS residual_tt hp12t__adbuf_1: highest rail after reset 0.670 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adbuf_1: t_rise mismatch 0.0397 (<= 0.05; X 0.884 ns, X_N 0.849 ns, 5 fF each)
-PASS phase_tt hp12t__adbuf_lvt_1 17 cycles: swing 1.800 V, low 0.021 V, t_rise 0.210 ns, t_fall 0.157 ns
-PASS residual_tt hp12t__adbuf_lvt_1: highest rail after reset 0.406 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adbuf_lvt_1: t_rise mismatch 0.0231 (<= 0.05; X 0.227 ns, X_N 0.222 ns, 5 fF each)
-PASS phase_tt hp12t__adbuf_2 17 cycles: swing 1.800 V, low 0.012 V, t_rise 0.683 ns, t_fall 0.330 ns
-PASS residual_tt hp12t__adbuf_2: highest rail after reset 0.649 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adbuf_2: t_rise mismatch 0.0341 (<= 0.05; X 0.807 ns, X_N 0.779 ns, 5 fF each)
-PASS phase_tt hp12t__adbuf_4 17 cycles: swing 1.800 V, low 0.006 V, t_rise 0.620 ns, t_fall 0.277 ns
-PASS residual_tt hp12t__adbuf_4: highest rail after reset 0.639 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adbuf_4: t_rise mismatch 0.0059 (<= 0.05; X 0.696 ns, X_N 0.700 ns, 5 fF each)
-PASS phase_tt hp12t__adand2_1 17 cycles: swing 1.800 V, low 0.022 V, t_rise 0.837 ns, t_fall 0.467 ns
-PASS residual_tt hp12t__adand2_1: highest rail after reset 0.682 V (<= 0.75 V) in 17 cycles
-UNMET trise_tt hp12t__adand2_1: t_rise mismatch 0.2611 (> 0.05; X 1.045 ns, X_N 0.772 ns, 5 fF each)
-PASS phase_tt hp12t__adand2_lvt_1 17 cycles: swing 1.800 V, low 0.022 V, t_rise 0.132 ns, t_fall 0.109 ns
-PASS residual_tt hp12t__adand2_lvt_1: highest rail after reset 0.492 V (<= 0.75 V) in 17 cycles
-UNMET trise_tt hp12t__adand2_lvt_1: t_rise mismatch 0.1634 (> 0.05; X 0.274 ns, X_N 0.229 ns, 5 fF each)
-PASS phase_tt hp12t__ador2_1 17 cycles: swing 1.800 V, low 0.022 V, t_rise 0.683 ns, t_fall 0.298 ns
-PASS residual_tt hp12t__ador2_1: highest rail after reset 0.653 V (<= 0.75 V) in 17 cycles
-UNMET trise_tt hp12t__ador2_1: t_rise mismatch 0.2404 (> 0.05; X 0.811 ns, X_N 1.068 ns, 5 fF each)
-PASS phase_tt hp12t__adxor2_1 17 cycles: swing 1.799 V, low 0.022 V, t_rise 1.004 ns, t_fall 0.493 ns
-PASS residual_tt hp12t__adxor2_1: highest rail after reset 0.743 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adxor2_1: t_rise mismatch 0.0436 (<= 0.05; X 0.975 ns, X_N 1.020 ns, 5 fF each)
-PASS phase_tt hp12t__adbuf_sec_1 17 cycles: swing 1.800 V, low 0.021 V, t_rise 1.237 ns, t_fall 0.589 ns
-PASS residual_tt hp12t__adbuf_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adbuf_sec_1: t_rise mismatch 0.0060 (<= 0.05; X 1.124 ns, X_N 1.131 ns, 5 fF each)
-PASS phase_tt hp12t__adand2_sec_1 17 cycles: swing 1.800 V, low 0.022 V, t_rise 1.276 ns, t_fall 0.557 ns
-PASS residual_tt hp12t__adand2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adand2_sec_1: t_rise mismatch 0.0082 (<= 0.05; X 1.282 ns, X_N 1.271 ns, 5 fF each)
-PASS phase_tt hp12t__ador2_sec_1 17 cycles: swing 1.800 V, low 0.022 V, t_rise 1.231 ns, t_fall 0.538 ns
-PASS residual_tt hp12t__ador2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__ador2_sec_1: t_rise mismatch 0.0234 (<= 0.05; X 1.252 ns, X_N 1.282 ns, 5 fF each)
-PASS phase_tt hp12t__adbuf_lvt_sec_1 17 cycles: swing 1.800 V, low 0.021 V, t_rise 0.217 ns, t_fall 0.159 ns
-PASS residual_tt hp12t__adbuf_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adbuf_lvt_sec_1: t_rise mismatch 0.0142 (<= 0.05; X 0.270 ns, X_N 0.274 ns, 5 fF each)
-PASS phase_tt hp12t__adand2_lvt_sec_1 17 cycles: swing 1.800 V, low 0.022 V, t_rise 0.516 ns, t_fall 0.252 ns
-PASS residual_tt hp12t__adand2_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adand2_lvt_sec_1: t_rise mismatch 0.0124 (<= 0.05; X 0.395 ns, X_N 0.390 ns, 5 fF each)
-PASS phase_tt hp12t__adbuf_sec_2 17 cycles: swing 1.800 V, low 0.012 V, t_rise 0.859 ns, t_fall 0.345 ns
-PASS residual_tt hp12t__adbuf_sec_2: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS trise_tt hp12t__adbuf_sec_2: t_rise mismatch 0.0035 (<= 0.05; X 1.009 ns, X_N 1.006 ns, 5 fF each)
-PASS phase_tt hp12t__s2d_1 17 cycles: swing 1.800 V, low 0.011 V, t_rise 0.889 ns, t_fall 0.492 ns
-PASS residual_tt hp12t__s2d_1: highest rail after reset 0.668 V (<= 0.75 V) in 17 cycles
-PASS phase_tt hp12t__adand3_1 65 cycles: swing 1.800 V, low 0.023 V, t_rise 0.804 ns, t_fall 0.487 ns
-PASS residual_tt hp12t__adand3_1: highest rail after reset 0.682 V (<= 0.75 V) in 65 cycles
-UNMET trise_tt hp12t__adand3_1: t_rise mismatch 0.3652 (> 0.05; X 1.173 ns, X_N 0.745 ns, 5 fF each)
-PASS phase_tt hp12t__ador3_1 65 cycles: swing 1.800 V, low 0.023 V, t_rise 0.697 ns, t_fall 0.360 ns
-PASS residual_tt hp12t__ador3_1: highest rail after reset 0.678 V (<= 0.75 V) in 65 cycles
-UNMET trise_tt hp12t__ador3_1: t_rise mismatch 0.3137 (> 0.05; X 0.771 ns, X_N 1.123 ns, 5 fF each)
-PASS phase_tt hp12t__ada21o_1 65 cycles: swing 1.800 V, low 0.022 V, t_rise 0.886 ns, t_fall 0.447 ns
-PASS residual_tt hp12t__ada21o_1: highest rail after reset 0.698 V (<= 0.75 V) in 65 cycles
-UNMET trise_tt hp12t__ada21o_1: t_rise mismatch 0.0890 (> 0.05; X 0.882 ns, X_N 0.968 ns, 5 fF each)
-PASS phase_tt hp12t__ado21a_1 65 cycles: swing 1.800 V, low 0.022 V, t_rise 1.054 ns, t_fall 0.648 ns
-PASS residual_tt hp12t__ado21a_1: highest rail after reset 0.710 V (<= 0.75 V) in 65 cycles
-UNMET trise_tt hp12t__ado21a_1: t_rise mismatch 0.1208 (> 0.05; X 1.007 ns, X_N 0.885 ns, 5 fF each)
-PASS phase_tt hp12t__ada22o_1 257 cycles: swing 1.800 V, low 0.022 V, t_rise 0.836 ns, t_fall 0.381 ns
-PASS residual_tt hp12t__ada22o_1: highest rail after reset 0.695 V (<= 0.75 V) in 257 cycles
-UNMET trise_tt hp12t__ada22o_1: t_rise mismatch 0.0876 (> 0.05; X 0.989 ns, X_N 0.903 ns, 5 fF each)
-PASS phase_tt hp12t__ado22a_1 257 cycles: swing 1.800 V, low 0.022 V, t_rise 0.931 ns, t_fall 0.462 ns
-PASS residual_tt hp12t__ado22a_1: highest rail after reset 0.701 V (<= 0.75 V) in 257 cycles
-UNMET trise_tt hp12t__ado22a_1: t_rise mismatch 0.0697 (> 0.05; X 0.930 ns, X_N 0.999 ns, 5 fF each)
-PASS phase_tt hp12t__ada211o_1 257 cycles: swing 1.800 V, low 0.023 V, t_rise 0.995 ns, t_fall 0.684 ns
-PASS residual_tt hp12t__ada211o_1: highest rail after reset 0.712 V (<= 0.75 V) in 257 cycles
-UNMET trise_tt hp12t__ada211o_1: t_rise mismatch 0.2717 (> 0.05; X 0.799 ns, X_N 1.097 ns, 5 fF each)
-PASS phase_tt hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.316 ns, reset 0.672 ns
-PASS phase_ss hp12t__adbuf_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 0.955 ns, t_fall 0.476 ns
-PASS residual_ss hp12t__adbuf_1: highest rail after reset 0.567 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adbuf_lvt_1 17 cycles: swing 1.600 V, low 0.037 V, t_rise 0.405 ns, t_fall 0.244 ns
-PASS residual_ss hp12t__adbuf_lvt_1: highest rail after reset 0.345 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adbuf_2 17 cycles: swing 1.600 V, low 0.020 V, t_rise 0.793 ns, t_fall 0.353 ns
-PASS residual_ss hp12t__adbuf_2: highest rail after reset 0.544 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adbuf_4 17 cycles: swing 1.600 V, low 0.010 V, t_rise 0.717 ns, t_fall 0.298 ns
-PASS residual_ss hp12t__adbuf_4: highest rail after reset 0.530 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adand2_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 1.002 ns, t_fall 0.537 ns
-PASS residual_ss hp12t__adand2_1: highest rail after reset 0.582 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adand2_lvt_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 0.264 ns, t_fall 0.171 ns
-PASS residual_ss hp12t__adand2_lvt_1: highest rail after reset 0.406 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__ador2_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 0.824 ns, t_fall 0.340 ns
-PASS residual_ss hp12t__ador2_1: highest rail after reset 0.545 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adxor2_1 17 cycles: swing 1.599 V, low 0.038 V, t_rise 1.198 ns, t_fall 0.595 ns
-PASS residual_ss hp12t__adxor2_1: highest rail after reset 0.646 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adbuf_sec_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 1.479 ns, t_fall 0.671 ns
-PASS residual_ss hp12t__adbuf_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adand2_sec_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 1.525 ns, t_fall 0.620 ns
-PASS residual_ss hp12t__adand2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__ador2_sec_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 1.472 ns, t_fall 0.600 ns
-PASS residual_ss hp12t__ador2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adbuf_lvt_sec_1 17 cycles: swing 1.600 V, low 0.037 V, t_rise 0.461 ns, t_fall 0.247 ns
-PASS residual_ss hp12t__adbuf_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adand2_lvt_sec_1 17 cycles: swing 1.600 V, low 0.038 V, t_rise 0.917 ns, t_fall 0.385 ns
-PASS residual_ss hp12t__adand2_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adbuf_sec_2 17 cycles: swing 1.600 V, low 0.020 V, t_rise 1.017 ns, t_fall 0.369 ns
-PASS residual_ss hp12t__adbuf_sec_2: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__s2d_1 17 cycles: swing 1.600 V, low 0.019 V, t_rise 1.061 ns, t_fall 0.576 ns
-PASS residual_ss hp12t__s2d_1: highest rail after reset 0.571 V (<= 0.75 V) in 17 cycles
-PASS phase_ss hp12t__adand3_1 65 cycles: swing 1.600 V, low 0.038 V, t_rise 0.961 ns, t_fall 0.557 ns
-PASS residual_ss hp12t__adand3_1: highest rail after reset 0.574 V (<= 0.75 V) in 65 cycles
-PASS phase_ss hp12t__ador3_1 65 cycles: swing 1.600 V, low 0.038 V, t_rise 0.834 ns, t_fall 0.414 ns
-PASS residual_ss hp12t__ador3_1: highest rail after reset 0.563 V (<= 0.75 V) in 65 cycles
-PASS phase_ss hp12t__ada21o_1 65 cycles: swing 1.600 V, low 0.038 V, t_rise 1.061 ns, t_fall 0.518 ns
-PASS residual_ss hp12t__ada21o_1: highest rail after reset 0.588 V (<= 0.75 V) in 65 cycles
-PASS phase_ss hp12t__ado21a_1 65 cycles: swing 1.600 V, low 0.038 V, t_rise 1.256 ns, t_fall 0.743 ns
-PASS residual_ss hp12t__ado21a_1: highest rail after reset 0.609 V (<= 0.75 V) in 65 cycles
-PASS phase_ss hp12t__ada22o_1 257 cycles: swing 1.600 V, low 0.038 V, t_rise 1.004 ns, t_fall 0.442 ns
-PASS residual_ss hp12t__ada22o_1: highest rail after reset 0.582 V (<= 0.75 V) in 257 cycles
-PASS phase_ss hp12t__ado22a_1 257 cycles: swing 1.600 V, low 0.038 V, t_rise 1.116 ns, t_fall 0.533 ns
-PASS residual_ss hp12t__ado22a_1: highest rail after reset 0.589 V (<= 0.75 V) in 257 cycles
-PASS phase_ss hp12t__ada211o_1 257 cycles: swing 1.600 V, low 0.038 V, t_rise 1.182 ns, t_fall 0.780 ns
-PASS residual_ss hp12t__ada211o_1: highest rail after reset 0.610 V (<= 0.75 V) in 257 cycles
-PASS phase_ss hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.625 ns, reset 1.269 ns
-PASS phase_fs hp12t__adbuf_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.446 ns, t_fall 0.191 ns
-PASS residual_fs hp12t__adbuf_1: highest rail after reset 0.530 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adbuf_lvt_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.136 ns, t_fall 0.121 ns
-PASS residual_fs hp12t__adbuf_lvt_1: highest rail after reset 0.167 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adbuf_2 17 cycles: swing 1.800 V, low 0.014 V, t_rise 0.355 ns, t_fall 0.148 ns
-PASS residual_fs hp12t__adbuf_2: highest rail after reset 0.553 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adbuf_4 17 cycles: swing 1.800 V, low 0.007 V, t_rise 0.300 ns, t_fall 0.125 ns
-PASS residual_fs hp12t__adbuf_4: highest rail after reset 0.535 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adand2_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.499 ns, t_fall 0.216 ns
-PASS residual_fs hp12t__adand2_1: highest rail after reset 0.556 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adand2_lvt_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.096 ns, t_fall 0.084 ns
-PASS residual_fs hp12t__adand2_lvt_1: highest rail after reset 0.307 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__ador2_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.344 ns, t_fall 0.137 ns
-PASS residual_fs hp12t__ador2_1: highest rail after reset 0.541 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adxor2_1 17 cycles: swing 1.799 V, low 0.026 V, t_rise 0.651 ns, t_fall 0.246 ns
-PASS residual_fs hp12t__adxor2_1: highest rail after reset 0.615 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adbuf_sec_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.779 ns, t_fall 0.270 ns
-PASS residual_fs hp12t__adbuf_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adand2_sec_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.828 ns, t_fall 0.256 ns
-PASS residual_fs hp12t__adand2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__ador2_sec_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.781 ns, t_fall 0.247 ns
-PASS residual_fs hp12t__ador2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adbuf_lvt_sec_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.136 ns, t_fall 0.123 ns
-PASS residual_fs hp12t__adbuf_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adand2_lvt_sec_1 17 cycles: swing 1.800 V, low 0.026 V, t_rise 0.274 ns, t_fall 0.198 ns
-PASS residual_fs hp12t__adand2_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adbuf_sec_2 17 cycles: swing 1.800 V, low 0.014 V, t_rise 0.469 ns, t_fall 0.155 ns
-PASS residual_fs hp12t__adbuf_sec_2: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__s2d_1 17 cycles: swing 1.800 V, low 0.013 V, t_rise 0.511 ns, t_fall 0.229 ns
-PASS residual_fs hp12t__s2d_1: highest rail after reset 0.574 V (<= 0.75 V) in 17 cycles
-PASS phase_fs hp12t__adand3_1 65 cycles: swing 1.800 V, low 0.026 V, t_rise 0.490 ns, t_fall 0.226 ns
-PASS residual_fs hp12t__adand3_1: highest rail after reset 0.568 V (<= 0.75 V) in 65 cycles
-PASS phase_fs hp12t__ador3_1 65 cycles: swing 1.800 V, low 0.026 V, t_rise 0.381 ns, t_fall 0.168 ns
-PASS residual_fs hp12t__ador3_1: highest rail after reset 0.562 V (<= 0.75 V) in 65 cycles
-PASS phase_fs hp12t__ada21o_1 65 cycles: swing 1.800 V, low 0.026 V, t_rise 0.531 ns, t_fall 0.210 ns
-PASS residual_fs hp12t__ada21o_1: highest rail after reset 0.580 V (<= 0.75 V) in 65 cycles
-PASS phase_fs hp12t__ado21a_1 65 cycles: swing 1.800 V, low 0.026 V, t_rise 0.701 ns, t_fall 0.300 ns
-PASS residual_fs hp12t__ado21a_1: highest rail after reset 0.598 V (<= 0.75 V) in 65 cycles
-PASS phase_fs hp12t__ada22o_1 257 cycles: swing 1.800 V, low 0.026 V, t_rise 0.478 ns, t_fall 0.180 ns
-PASS residual_fs hp12t__ada22o_1: highest rail after reset 0.583 V (<= 0.75 V) in 257 cycles
-PASS phase_fs hp12t__ado22a_1 257 cycles: swing 1.800 V, low 0.026 V, t_rise 0.569 ns, t_fall 0.217 ns
-PASS residual_fs hp12t__ado22a_1: highest rail after reset 0.588 V (<= 0.75 V) in 257 cycles
-PASS phase_fs hp12t__ada211o_1 257 cycles: swing 1.800 V, low 0.026 V, t_rise 0.671 ns, t_fall 0.315 ns
-PASS residual_fs hp12t__ada211o_1: highest rail after reset 0.601 V (<= 0.75 V) in 257 cycles
-PASS phase_fs hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.565 ns, reset 0.908 ns
-PASS phase_ff hp12t__adbuf_1 17 cycles: swing 1.950 V, low 0.014 V, t_rise 0.671 ns, t_fall 0.371 ns
-PASS residual_ff hp12t__adbuf_1: highest rail after reset 0.734 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adbuf_lvt_1 17 cycles: swing 1.950 V, low 0.014 V, t_rise 0.113 ns, t_fall 0.102 ns
-PASS residual_ff hp12t__adbuf_lvt_1: highest rail after reset 0.424 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adbuf_2 17 cycles: swing 1.950 V, low 0.008 V, t_rise 0.592 ns, t_fall 0.326 ns
-PASS residual_ff hp12t__adbuf_2: highest rail after reset 0.719 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adbuf_4 17 cycles: swing 1.950 V, low 0.004 V, t_rise 0.537 ns, t_fall 0.272 ns
-PASS residual_ff hp12t__adbuf_4: highest rail after reset 0.711 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adand2_1 17 cycles: swing 1.950 V, low 0.015 V, t_rise 0.711 ns, t_fall 0.415 ns
-PASS residual_ff hp12t__adand2_1: highest rail after reset 0.744 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adand2_lvt_1 17 cycles: swing 1.950 V, low 0.015 V, t_rise 0.079 ns, t_fall 0.070 ns
-PASS residual_ff hp12t__adand2_lvt_1: highest rail after reset 0.499 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__ador2_1 17 cycles: swing 1.950 V, low 0.015 V, t_rise 0.553 ns, t_fall 0.265 ns
-PASS residual_ff hp12t__ador2_1: highest rail after reset 0.743 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adxor2_1 17 cycles: swing 1.949 V, low 0.015 V, t_rise 0.827 ns, t_fall 0.458 ns
-UNMET residual_ff hp12t__adxor2_1: highest rail after reset 0.794 V; residual over the bound in 6 of 17 cycles, first: cycle 1: 7.591998560e-01 V > 0.75 V; cycle 8: 7.936463185e-01 V > 0.75 V; cycle 10: 7.929258550e-01 V > 0.75 V;
-PASS phase_ff hp12t__adbuf_sec_1 17 cycles: swing 1.950 V, low 0.014 V, t_rise 1.026 ns, t_fall 0.519 ns
-PASS residual_ff hp12t__adbuf_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adand2_sec_1 17 cycles: swing 1.950 V, low 0.015 V, t_rise 1.061 ns, t_fall 0.506 ns
-PASS residual_ff hp12t__adand2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__ador2_sec_1 17 cycles: swing 1.950 V, low 0.015 V, t_rise 1.021 ns, t_fall 0.486 ns
-PASS residual_ff hp12t__ador2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adbuf_lvt_sec_1 17 cycles: swing 1.950 V, low 0.014 V, t_rise 0.112 ns, t_fall 0.102 ns
-PASS residual_ff hp12t__adbuf_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adand2_lvt_sec_1 17 cycles: swing 1.950 V, low 0.015 V, t_rise 0.248 ns, t_fall 0.169 ns
-PASS residual_ff hp12t__adand2_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adbuf_sec_2 17 cycles: swing 1.950 V, low 0.008 V, t_rise 0.710 ns, t_fall 0.337 ns
-PASS residual_ff hp12t__adbuf_sec_2: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__s2d_1 17 cycles: swing 1.950 V, low 0.008 V, t_rise 0.749 ns, t_fall 0.433 ns
-PASS residual_ff hp12t__s2d_1: highest rail after reset 0.732 V (<= 0.75 V) in 17 cycles
-PASS phase_ff hp12t__adand3_1 65 cycles: swing 1.950 V, low 0.015 V, t_rise 0.690 ns, t_fall 0.440 ns
-UNMET residual_ff hp12t__adand3_1: highest rail after reset 0.756 V; residual over the bound in 5 of 65 cycles, first: cycle 6: 7.517944795e-01 V > 0.75 V; cycle 10: 7.508490200e-01 V > 0.75 V; cycle 16: 7.501342715e-01 V > 0.75 V;
-PASS phase_ff hp12t__ador3_1 65 cycles: swing 1.950 V, low 0.015 V, t_rise 0.597 ns, t_fall 0.332 ns
-UNMET residual_ff hp12t__ador3_1: highest rail after reset 0.758 V; residual over the bound in 5 of 65 cycles, first: cycle 31: 7.562909800e-01 V > 0.75 V; cycle 51: 7.577765140e-01 V > 0.75 V; cycle 53: 7.554169980e-01 V > 0.75 V;
-PASS phase_ff hp12t__ada21o_1 65 cycles: swing 1.950 V, low 0.015 V, t_rise 0.749 ns, t_fall 0.408 ns
-UNMET residual_ff hp12t__ada21o_1: highest rail after reset 0.774 V; residual over the bound in 8 of 65 cycles, first: cycle 49: 7.648620965e-01 V > 0.75 V; cycle 51: 7.738355375e-01 V > 0.75 V; cycle 53: 7.735523655e-01 V > 0.75 V;
-PASS phase_ff hp12t__ado21a_1 65 cycles: swing 1.950 V, low 0.015 V, t_rise 0.898 ns, t_fall 0.581 ns
-UNMET residual_ff hp12t__ado21a_1: highest rail after reset 0.778 V; residual over the bound in 12 of 65 cycles, first: cycle 4: 7.627515615e-01 V > 0.75 V; cycle 6: 7.777406700e-01 V > 0.75 V; cycle 16: 7.564590735e-01 V > 0.75 V;
-PASS phase_ff hp12t__ada22o_1 257 cycles: swing 1.950 V, low 0.015 V, t_rise 0.702 ns, t_fall 0.350 ns
-UNMET residual_ff hp12t__ada22o_1: highest rail after reset 0.779 V; residual over the bound in 17 of 257 cycles, first: cycle 12: 7.536307980e-01 V > 0.75 V; cycle 38: 7.556544900e-01 V > 0.75 V; cycle 39: 7.709474675e-01 V > 0.75 V;
-PASS phase_ff hp12t__ado22a_1 257 cycles: swing 1.950 V, low 0.015 V, t_rise 0.786 ns, t_fall 0.423 ns
-UNMET residual_ff hp12t__ado22a_1: highest rail after reset 0.778 V; residual over the bound in 27 of 257 cycles, first: cycle 4: 7.566055525e-01 V > 0.75 V; cycle 6: 7.777249750e-01 V > 0.75 V; cycle 33: 7.567705000e-01 V > 0.75 V;
-PASS phase_ff hp12t__ada211o_1 257 cycles: swing 1.950 V, low 0.015 V, t_rise 0.858 ns, t_fall 0.613 ns
-UNMET residual_ff hp12t__ada211o_1: highest rail after reset 0.779 V; residual over the bound in 105 of 257 cycles, first: cycle 32: 7.553604760e-01 V > 0.75 V; cycle 113: 7.676880145e-01 V > 0.75 V; cycle 114: 7.553124865e-01 V > 0.75 V;
-PASS phase_ff hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.136 ns, reset 0.348 ns
-PASS phase_sf hp12t__adbuf_1 17 cycles: swing 1.800 V, low 0.016 V, t_rise 1.200 ns, t_fall 1.610 ns
-UNMET residual_sf hp12t__adbuf_1: highest rail after reset 0.765 V; residual over the bound in 4 of 17 cycles, first: cycle 7: 7.646660020e-01 V > 0.75 V; cycle 8: 7.646576320e-01 V > 0.75 V; cycle 11: 7.646590155e-01 V > 0.75 V;
-PASS phase_sf hp12t__adbuf_lvt_1 17 cycles: swing 1.800 V, low 0.016 V, t_rise 0.473 ns, t_fall 0.246 ns
-PASS residual_sf hp12t__adbuf_lvt_1: highest rail after reset 0.566 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adbuf_2 17 cycles: swing 1.800 V, low 0.009 V, t_rise 1.046 ns, t_fall 1.155 ns
-PASS residual_sf hp12t__adbuf_2: highest rail after reset 0.729 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adbuf_4 17 cycles: swing 1.800 V, low 0.005 V, t_rise 0.978 ns, t_fall 0.957 ns
-PASS residual_sf hp12t__adbuf_4: highest rail after reset 0.719 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adand2_1 17 cycles: swing 1.800 V, low 0.018 V, t_rise 1.207 ns, t_fall 1.780 ns
-UNMET residual_sf hp12t__adand2_1: highest rail after reset 0.777 V; residual over the bound in 2 of 17 cycles, first: cycle 8: 7.558867990e-01 V > 0.75 V; cycle 15: 7.770148500e-01 V > 0.75 V;
-PASS phase_sf hp12t__adand2_lvt_1 17 cycles: swing 1.800 V, low 0.018 V, t_rise 0.317 ns, t_fall 0.171 ns
-PASS residual_sf hp12t__adand2_lvt_1: highest rail after reset 0.628 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__ador2_1 17 cycles: swing 1.800 V, low 0.018 V, t_rise 1.086 ns, t_fall 1.170 ns
-PASS residual_sf hp12t__ador2_1: highest rail after reset 0.747 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adxor2_1 17 cycles: swing 1.800 V, low 0.018 V, t_rise 1.380 ns, t_fall 1.983 ns
-UNMET residual_sf hp12t__adxor2_1: highest rail after reset 0.839 V; residual over the bound in 7 of 17 cycles, first: cycle 1: 7.791891065e-01 V > 0.75 V; cycle 8: 8.181568015e-01 V > 0.75 V; cycle 10: 8.387789080e-01 V > 0.75 V;
-PASS phase_sf hp12t__adbuf_sec_1 17 cycles: swing 1.800 V, low 0.016 V, t_rise 1.727 ns, t_fall 2.206 ns
-PASS residual_sf hp12t__adbuf_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adand2_sec_1 17 cycles: swing 1.800 V, low 0.018 V, t_rise 1.759 ns, t_fall 2.206 ns
-PASS residual_sf hp12t__adand2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__ador2_sec_1 17 cycles: swing 1.800 V, low 0.018 V, t_rise 1.714 ns, t_fall 2.114 ns
-PASS residual_sf hp12t__ador2_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adbuf_lvt_sec_1 17 cycles: swing 1.800 V, low 0.016 V, t_rise 0.617 ns, t_fall 0.247 ns
-PASS residual_sf hp12t__adbuf_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adand2_lvt_sec_1 17 cycles: swing 1.800 V, low 0.018 V, t_rise 1.054 ns, t_fall 0.396 ns
-PASS residual_sf hp12t__adand2_lvt_sec_1: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__adbuf_sec_2 17 cycles: swing 1.800 V, low 0.009 V, t_rise 1.276 ns, t_fall 1.200 ns
-PASS residual_sf hp12t__adbuf_sec_2: highest rail after reset 0.000 V (<= 0.75 V) in 17 cycles
-PASS phase_sf hp12t__s2d_1 17 cycles: swing 1.800 V, low 0.010 V, t_rise 1.294 ns, t_fall 1.889 ns
-UNMET residual_sf hp12t__s2d_1: highest rail after reset 0.762 V; residual over the bound in 5 of 17 cycles, first: cycle 1: 7.618122440e-01 V > 0.75 V; cycle 4: 7.618121200e-01 V > 0.75 V; cycle 5: 7.618121140e-01 V > 0.75 V;
-PASS phase_sf hp12t__adand3_1 65 cycles: swing 1.800 V, low 0.019 V, t_rise 1.136 ns, t_fall 1.897 ns
-UNMET residual_sf hp12t__adand3_1: highest rail after reset 0.778 V; residual over the bound in 45 of 65 cycles, first: cycle 1: 7.535746235e-01 V > 0.75 V; cycle 3: 7.536033115e-01 V > 0.75 V; cycle 4: 7.527074930e-01 V > 0.75 V;
-PASS phase_sf hp12t__ador3_1 65 cycles: swing 1.800 V, low 0.019 V, t_rise 1.054 ns, t_fall 1.483 ns
-UNMET residual_sf hp12t__ador3_1: highest rail after reset 0.774 V; residual over the bound in 16 of 65 cycles, first: cycle 1: 7.598709965e-01 V > 0.75 V; cycle 29: 7.592780540e-01 V > 0.75 V; cycle 31: 7.726671875e-01 V > 0.75 V;
-PASS phase_sf hp12t__ada21o_1 65 cycles: swing 1.800 V, low 0.018 V, t_rise 1.276 ns, t_fall 1.807 ns
-UNMET residual_sf hp12t__ada21o_1: highest rail after reset 0.793 V; residual over the bound in 19 of 65 cycles, first: cycle 16: 7.626122745e-01 V > 0.75 V; cycle 39: 7.548246665e-01 V > 0.75 V; cycle 40: 7.546045690e-01 V > 0.75 V;
-PASS phase_sf hp12t__ado21a_1 65 cycles: swing 1.800 V, low 0.018 V, t_rise 1.428 ns, t_fall 2.454 ns
-UNMET residual_sf hp12t__ado21a_1: highest rail after reset 0.806 V; residual over the bound in 29 of 65 cycles, first: cycle 1: 7.759027070e-01 V > 0.75 V; cycle 3: 7.758671380e-01 V > 0.75 V; cycle 4: 7.922670915e-01 V > 0.75 V;
-PASS phase_sf hp12t__ada22o_1 257 cycles: swing 1.800 V, low 0.018 V, t_rise 1.237 ns, t_fall 1.538 ns
-UNMET residual_sf hp12t__ada22o_1: highest rail after reset 0.791 V; residual over the bound in 55 of 257 cycles, first: cycle 1: 7.514794940e-01 V > 0.75 V; cycle 3: 7.514831090e-01 V > 0.75 V; cycle 5: 7.515161385e-01 V > 0.75 V;
-PASS phase_sf hp12t__ado22a_1 257 cycles: swing 1.800 V, low 0.018 V, t_rise 1.329 ns, t_fall 1.863 ns
-UNMET residual_sf hp12t__ado22a_1: highest rail after reset 0.798 V; residual over the bound in 76 of 257 cycles, first: cycle 4: 7.762134625e-01 V > 0.75 V; cycle 6: 7.979885380e-01 V > 0.75 V; cycle 16: 7.508255060e-01 V > 0.75 V;
-PASS phase_sf hp12t__ada211o_1 257 cycles: swing 1.800 V, low 0.019 V, t_rise 1.325 ns, t_fall 2.590 ns
-UNMET residual_sf hp12t__ada211o_1: highest rail after reset 0.809 V; residual over the bound in 171 of 257 cycles, first: cycle 1: 7.705756175e-01 V > 0.75 V; cycle 2: 7.532601540e-01 V > 0.75 V; cycle 3: 7.706334070e-01 V > 0.75 V;
-PASS phase_sf hp12t__d2s_1 holds X = model at 4 points of 17 cycles; set 0.195 ns, reset 0.563 ns
-PASS fault drc_spacing_cut caught by: drc_magic drc_klayout 
-PASS fault only_contact_removed caught by: lvs 
-PASS fault out_b_floats_in_hold caught by: lvs phase_bench 
-PASS fault inputs_swapped_asymmetric caught by: lvs 
-PASS fault ao21_A1_B1_swapped caught by: lvs phase_bench 
-PASS fault discharge_disabled caught by: energy_sec 
-PASS fault exit_latch_fights caught by: contention flip_energy 
-PASS fault lef_pin_moved caught by: lef 
-PASS fault liberty_delay_halved caught by: lib arc_tt 
-PASS fault kit_cell_copy caught by: kitxor 
-PASS fault lef_obs_over_input caught by: pin_access 
-PASS fault block_wire_cut caught by: block_lvs 
-PASS fault block_met1_spacing caught by: block_drc_magic block_drc_klayout 
-PASS sbox_spice_tt: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns (and the first 16 at 1 MHz), 1.8 V, 25 C, outputs within 10% of a rail; E/eval (mean, PC + VPWR) 392.7 fJ (PC NED 0.4437) at 40 ns, 325.3 fJ (PC NED 0.5083) at 1 MHz; ngspice 96 s, total 110 s
-PASS sbox_spice_ss: 32 evaluations (16 inputs, two orders) match tests/cases/present_sbox.txt, T = 40 ns, 1.6 V, 100 C, outputs within 10% of a rail; E/eval (mean, PC + VPWR) 356.8 fJ (PC NED 0.4509) at 40 ns; ngspice 45 s, total 59 s
-PASS energy_sec hp12t__adbuf_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0366; 1 MHz 10 fF: 0.0225; 25 MHz 5 fF: 0.0391; 25 MHz 10 fF: 0.0270; t_rise mismatch 5 fF: 0.0062; t_rise mismatch 10 fF: 0.0045;
-PASS energy_sec hp12t__adand2_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0802; 1 MHz 10 fF: 0.0581; 25 MHz 5 fF: 0.0541; 25 MHz 10 fF: 0.0370; t_rise mismatch 5 fF: 0.0081; t_rise mismatch 10 fF: 0.0084;
-PASS energy_sec hp12t__ador2_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0922; 1 MHz 10 fF: 0.0688; 25 MHz 5 fF: 0.0801; 25 MHz 10 fF: 0.0615; t_rise mismatch 5 fF: 0.0240; t_rise mismatch 10 fF: 0.0192;
-PASS energy_sec hp12t__adbuf_lvt_sec_1: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0360; 1 MHz 10 fF: 0.0265; 25 MHz 5 fF: 0.0495; 25 MHz 10 fF: 0.0325; t_rise mismatch 5 fF: 0.0138; t_rise mismatch 10 fF: 0.0105;
-UNMET energy_sec hp12t__adand2_lvt_sec_1: NED 0.1065 > 0.10 at 1 MHz 5 fF; 1 MHz 5 fF: 0.1065; 1 MHz 10 fF: 0.0858; 25 MHz 5 fF: 0.0755; 25 MHz 10 fF: 0.0516; t_rise mismatch 5 fF: 0.0126; t_rise mismatch 10 fF: 0.0143;
-PASS energy_sec hp12t__adbuf_sec_2: pair NED <= 0.10, t_rise mismatch <= 0.05; 1 MHz 5 fF: 0.0240; 1 MHz 10 fF: 0.0166; 25 MHz 5 fF: 0.0253; 25 MHz 10 fF: 0.0176; t_rise mismatch 5 fF: 0.0036; t_rise mismatch 10 fF: 0.0026;
-PASS kit_sbox: 17 kit cells, 107.603200 um^2, all 16 outputs correct at 40 and 1000 ns; mean gate energy 146.2 fJ (T=40 ns), 147.6 fJ (T=1000 ns); gate+drivers 193.2 / 194.7 fJ; NED 0.7434/0.7410, NSD 0.3640/0.3627
-PASS sbox_vs_kit present_sbox: 325.3 fJ per evaluation at 1 MHz, tt, every supply (PC 211.3 + VPWR 113.9) against the kit's 147.57 fJ (its cells' VPWR; input drivers not counted): ratio 2.20 <= 3
-PASS sbox_levels present_sbox: 48 2N-2N2P gates, every path crosses 5 phases after entry, each gate one PC after its inputs
-PASS sbox_model: the netlist on the cells' Verilog models gives tests/cases/present_sbox.txt for 32 inputs (16 in order, 16 in stride-7 order)
-PASS sbox_routed_model: the netlist on the cells' Verilog models gives tests/cases/present_sbox.txt for 32 inputs (16 in order, 16 in stride-7 order)
-PASS flip_energy hp12t__d2s_1: every flip <= 50 fJ from VPWR (5 fF); rise 43.3 fJ at T = 1000 ns; fall 26.1 fJ at T = 1000 ns; rise 34.7 fJ at T = 40 ns; fall 20.7 fJ at T = 40 ns; 10 us: rise 133.4 fall 83.4 fJ
-PASS cdl views/hp12t.cdl: views/hp12t.cdl equals the cells' CDL joined
-PASS drc_magic mix mix=0 
-PASS drc_klayout mix mix=0 
-PASS lef hp12t_site
-PASS tap_continuity hp12t__tap_1 ties VPB=hp12t__inv_1_0/VPB to VPWR and VNB=VSUBS to VGND
-PASS static_tt logic: inv_1,inv_2,inv_4,buf_1,buf_2,buf_4 match the Verilog model on 8 vectors (5 fF each); tpd inv_1 6.057537e-11 s inv_2 4.880187e-11 s inv_4 4.149515e-11 s buf_1 1.023226e-10 s buf_2 1.061011e-10 s buf_4 1.310302e-10 s
-PASS static_tt_specify hp12t__inv_1 A->Y 61 ps vs simulated 6.057537e-11 s (within 10%)
-PASS static_tt_specify hp12t__inv_2 A->Y 49 ps vs simulated 4.880187e-11 s (within 10%)
-PASS static_tt_specify hp12t__inv_4 A->Y 41 ps vs simulated 4.149515e-11 s (within 10%)
-PASS static_tt_specify hp12t__buf_1 A->X 102 ps vs simulated 1.023226e-10 s (within 10%)
-PASS static_tt_specify hp12t__buf_2 A->X 106 ps vs simulated 1.061011e-10 s (within 10%)
-PASS static_tt_specify hp12t__buf_4 A->X 131 ps vs simulated 1.310302e-10 s (within 10%)
-PASS static_tt hp12t__conb_1 HI=1.783665e+00 V LO=4.136182e-03 V under 1 Mohm loads (>=95%/<=5% of 1.8 V)
-PASS static_tt hp12t__decap_6 C=10.02 fF (>= 3 fF)
-PASS static_ss logic: inv_1,inv_2,inv_4,buf_1,buf_2,buf_4 match the Verilog model on 8 vectors (5 fF each); tpd inv_1 8.992427e-11 s inv_2 7.045572e-11 s inv_4 6.023459e-11 s buf_1 1.453035e-10 s buf_2 1.559505e-10 s buf_4 1.983266e-10 s
-PASS static_ss hp12t__conb_1 HI=1.580514e+00 V LO=6.227113e-03 V under 1 Mohm loads (>=95%/<=5% of 1.6 V)
-PASS static_ss hp12t__decap_6 C=9.90 fF (>= 3 fF)
-PASS devcount hp12t__ada211o_1 X = (A1 & A2) | B1 | C1: cost 10N+2P equals hp12t__ada211o_1.cdl 10N+2P, hp12t__ada211o_1.lvs.spice 10N+2P, hp12t__ada211o_1.pex.spice 10N+2P
-PASS devcount hp12t__ada21o_1 X = (A1 & A2) | B1: cost 8N+2P equals hp12t__ada21o_1.cdl 8N+2P, hp12t__ada21o_1.lvs.spice 8N+2P, hp12t__ada21o_1.pex.spice 8N+2P
-PASS devcount hp12t__ada22o_1 X = (A1 & A2) | (B1 & B2): cost 10N+2P equals hp12t__ada22o_1.cdl 10N+2P, hp12t__ada22o_1.lvs.spice 10N+2P, hp12t__ada22o_1.pex.spice 10N+2P
-PASS devcount hp12t__adand2_1 X = A & B: cost 6N+2P equals hp12t__adand2_1.cdl 6N+2P, hp12t__adand2_1.lvs.spice 6N+2P, hp12t__adand2_1.pex.spice 6N+2P
-PASS devcount hp12t__adand2_lvt_1 X = A & B: cost 6N+2P equals hp12t__adand2_lvt_1.cdl 6N+2P, hp12t__adand2_lvt_1.lvs.spice 6N+2P, hp12t__adand2_lvt_1.pex.spice 6N+2P
-PASS devcount hp12t__adand2_lvt_sec_1 X = A & B: cost 10N+2P equals hp12t__adand2_lvt_sec_1.cdl 10N+2P, hp12t__adand2_lvt_sec_1.lvs.spice 10N+2P, hp12t__adand2_lvt_sec_1.pex.spice 10N+2P
-PASS devcount hp12t__adand2_sec_1 X = A & B: cost 10N+2P equals hp12t__adand2_sec_1.cdl 10N+2P, hp12t__adand2_sec_1.lvs.spice 10N+2P, hp12t__adand2_sec_1.pex.spice 10N+2P
-PASS devcount hp12t__adand3_1 X = A & B & C: cost 8N+2P equals hp12t__adand3_1.cdl 8N+2P, hp12t__adand3_1.lvs.spice 8N+2P, hp12t__adand3_1.pex.spice 8N+2P
-PASS devcount hp12t__adbuf_1 X = A: cost 4N+2P equals hp12t__adbuf_1.cdl 4N+2P, hp12t__adbuf_1.lvs.spice 4N+2P, hp12t__adbuf_1.pex.spice 4N+2P
-PASS devcount hp12t__adbuf_2 X = A: cost 4N+2P equals hp12t__adbuf_2.cdl 4N+2P, hp12t__adbuf_2.lvs.spice 4N+2P, hp12t__adbuf_2.pex.spice 4N+2P
-PASS devcount hp12t__adbuf_4 X = A: cost 8N+4P equals hp12t__adbuf_4.cdl 8N+4P, hp12t__adbuf_4.lvs.spice 8N+4P, hp12t__adbuf_4.pex.spice 8N+4P
-PASS devcount hp12t__adbuf_lvt_1 X = A: cost 4N+2P equals hp12t__adbuf_lvt_1.cdl 4N+2P, hp12t__adbuf_lvt_1.lvs.spice 4N+2P, hp12t__adbuf_lvt_1.pex.spice 4N+2P
-PASS devcount hp12t__adbuf_lvt_sec_1 X = A: cost 6N+2P equals hp12t__adbuf_lvt_sec_1.cdl 6N+2P, hp12t__adbuf_lvt_sec_1.lvs.spice 6N+2P, hp12t__adbuf_lvt_sec_1.pex.spice 6N+2P
-PASS devcount hp12t__adbuf_sec_1 X = A: cost 6N+2P equals hp12t__adbuf_sec_1.cdl 6N+2P, hp12t__adbuf_sec_1.lvs.spice 6N+2P, hp12t__adbuf_sec_1.pex.spice 6N+2P
-PASS devcount hp12t__adbuf_sec_2 X = A: cost 6N+2P equals hp12t__adbuf_sec_2.cdl 6N+2P, hp12t__adbuf_sec_2.lvs.spice 6N+2P, hp12t__adbuf_sec_2.pex.spice 6N+2P
-PASS devcount hp12t__ado21a_1 X = (A1 | A2) & B1: cost 8N+2P equals hp12t__ado21a_1.cdl 8N+2P, hp12t__ado21a_1.lvs.spice 8N+2P, hp12t__ado21a_1.pex.spice 8N+2P
-PASS devcount hp12t__ado22a_1 X = (A1 | A2) & (B1 | B2): cost 10N+2P equals hp12t__ado22a_1.cdl 10N+2P, hp12t__ado22a_1.lvs.spice 10N+2P, hp12t__ado22a_1.pex.spice 10N+2P
-PASS devcount hp12t__ador2_1 X = A | B: cost 6N+2P equals hp12t__ador2_1.cdl 6N+2P, hp12t__ador2_1.lvs.spice 6N+2P, hp12t__ador2_1.pex.spice 6N+2P
-PASS devcount hp12t__ador2_sec_1 X = A | B: cost 10N+2P equals hp12t__ador2_sec_1.cdl 10N+2P, hp12t__ador2_sec_1.lvs.spice 10N+2P, hp12t__ador2_sec_1.pex.spice 10N+2P
-PASS devcount hp12t__ador3_1 X = A | B | C: cost 8N+2P equals hp12t__ador3_1.cdl 8N+2P, hp12t__ador3_1.lvs.spice 8N+2P, hp12t__ador3_1.pex.spice 8N+2P
-PASS devcount hp12t__adxor2_1 X = (A & !B) | (!A & B): cost 10N+2P equals hp12t__adxor2_1.cdl 10N+2P, hp12t__adxor2_1.lvs.spice 10N+2P, hp12t__adxor2_1.pex.spice 10N+2P
-PASS balance hp12t__ada211o_1: C(X) 2.302 fF, C(X_N) 2.303 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__ada21o_1: C(X) 2.058 fF, C(X_N) 2.065 fF, mismatch 0.3% (limit 3%)
-PASS balance hp12t__ada22o_1: C(X) 2.145 fF, C(X_N) 2.137 fF, mismatch 0.4% (limit 3%)
-PASS balance hp12t__adand2_1: C(X) 2.058 fF, C(X_N) 2.060 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__adand2_lvt_1: C(X) 2.070 fF, C(X_N) 2.071 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__adand2_lvt_sec_1: C(X) 3.187 fF, C(X_N) 3.189 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__adand2_sec_1: C(X) 3.176 fF, C(X_N) 3.179 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__adand3_1: C(X) 2.536 fF, C(X_N) 2.545 fF, mismatch 0.4% (limit 3%)
-PASS balance hp12t__adbuf_1: C(X) 1.741 fF, C(X_N) 1.741 fF, mismatch 0.0% (limit 3%)
-PASS balance hp12t__adbuf_2: C(X) 1.769 fF, C(X_N) 1.768 fF, mismatch 0.0% (limit 3%)
-PASS balance hp12t__adbuf_4: C(X) 4.174 fF, C(X_N) 4.170 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__adbuf_lvt_1: C(X) 1.753 fF, C(X_N) 1.752 fF, mismatch 0.0% (limit 3%)
-PASS balance hp12t__adbuf_lvt_sec_1: C(X) 2.268 fF, C(X_N) 2.278 fF, mismatch 0.4% (limit 3%)
-PASS balance hp12t__adbuf_sec_1: C(X) 2.268 fF, C(X_N) 2.268 fF, mismatch 0.0% (limit 3%)
-PASS balance hp12t__adbuf_sec_2: C(X) 2.143 fF, C(X_N) 2.141 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__ado21a_1: C(X) 2.342 fF, C(X_N) 2.348 fF, mismatch 0.3% (limit 3%)
-PASS balance hp12t__ado22a_1: C(X) 2.469 fF, C(X_N) 2.476 fF, mismatch 0.3% (limit 3%)
-PASS balance hp12t__ador2_1: C(X) 2.241 fF, C(X_N) 2.244 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__ador2_sec_1: C(X) 3.226 fF, C(X_N) 3.310 fF, mismatch 2.5% (limit 3%)
-PASS balance hp12t__ador3_1: C(X) 2.736 fF, C(X_N) 2.737 fF, mismatch 0.1% (limit 3%)
-PASS balance hp12t__adxor2_1: C(X) 3.479 fF, C(X_N) 3.468 fF, mismatch 0.3% (limit 3%)
-PASS pipeline tests/pipeline.v: four-phase s2d-adbuf-adand2/adbuf-ador2 the seven release-2 gates and adxor2-d2s, the _sec path with DC0..DC3, 64 vectors
-PASS coverage inv_buf: hp12t__inv_1
-PASS coverage tie: hp12t__conb_1
-PASS coverage tap: hp12t__tap_1
-PASS coverage fill: hp12t__fill_1
-PASS coverage decap: hp12t__decap_6
-PASS coverage ad_buf: hp12t__adbuf_1
-PASS coverage ad_and2: hp12t__adand2_1
-PASS coverage ad_or2: hp12t__ador2_1
-PASS coverage entry: hp12t__s2d_1
-PASS coverage exit: hp12t__d2s_1
-PASS coverage ad_and3: hp12t__adand3_1
-PASS coverage ad_or3: hp12t__ador3_1
-PASS coverage ad_ao21: hp12t__ada21o_1
-PASS coverage ad_oa21: hp12t__ado21a_1
-PASS coverage ad_ao22: hp12t__ada22o_1
-PASS coverage ad_oa22: hp12t__ado22a_1
-PASS coverage ad_ao211: hp12t__ada211o_1
-PASS coverage ad_xor2: hp12t__adxor2_1
-UNMET coverage full_adder: no cell (looked for hp12t__adfa_1 hp12t__admaj3_1+hp12t__adxor3_1)
-PASS coverage hp12t__adbuf_1: _sec variant hp12t__adbuf_sec_1
-PASS coverage hp12t__adbuf_lvt_1: _sec variant hp12t__adbuf_lvt_sec_1
-PASS coverage hp12t__adbuf_2: _sec variant hp12t__adbuf_sec_2
-UNMET coverage hp12t__adbuf_4: no _sec variant (hp12t__adbuf_sec_4)
-PASS coverage hp12t__adand2_1: _sec variant hp12t__adand2_sec_1
-PASS coverage hp12t__adand2_lvt_1: _sec variant hp12t__adand2_lvt_sec_1
-PASS coverage hp12t__ador2_1: _sec variant hp12t__ador2_sec_1
-UNMET coverage hp12t__adand3_1: no _sec variant (hp12t__adand3_sec_1)
-UNMET coverage hp12t__ador3_1: no _sec variant (hp12t__ador3_sec_1)
-UNMET coverage hp12t__ada21o_1: no _sec variant (hp12t__ada21o_sec_1)
-UNMET coverage hp12t__ado21a_1: no _sec variant (hp12t__ado21a_sec_1)
-UNMET coverage hp12t__ada22o_1: no _sec variant (hp12t__ada22o_sec_1)
-UNMET coverage hp12t__ado22a_1: no _sec variant (hp12t__ado22a_sec_1)
-UNMET coverage hp12t__ada211o_1: no _sec variant (hp12t__ada211o_sec_1)
-UNMET coverage hp12t__adxor2_1: no _sec variant (hp12t__adxor2_sec_1)
-PASS coverage hp12t__adbuf_sec_1: a _sec variant itself
-PASS coverage hp12t__adand2_sec_1: a _sec variant itself
-PASS coverage hp12t__ador2_sec_1: a _sec variant itself
-PASS coverage hp12t__adbuf_lvt_sec_1: a _sec variant itself
-PASS coverage hp12t__adand2_lvt_sec_1: a _sec variant itself
-PASS coverage hp12t__adbuf_sec_2: a _sec variant itself
-PASS lib hp12t_tt_025C_1v80.lib equals the regenerated one (22205 tokens)
-PASS lib hp12t_ss_100C_1v60.lib equals the regenerated one (22205 tokens)
-PASS lib hp12t_ff_n40C_1v95.lib equals the regenerated one (22205 tokens)
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 10.911 ns on 93 endpoints, worst hold slack 8.902 ns on 93
-PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.827 ns on 93 endpoints, worst hold slack 8.960 ns on 93
-PASS sta hp12t_ff_n40C_1v95.lib four-phase pipeline at T = 40 ns: worst setup slack 12.238 ns on 93 endpoints, worst hold slack 8.852 ns on 93
-PASS suite check_dies_silent: FAIL dies: exited 3
-PASS suite check_exits_nonzero: FAIL liar: exited 1
-PASS suite python_without_numpy: FAIL mi_known: exited 1: ModuleNotFoundError: No module named 'numpy'
-PASS suite verdict_missing: PASS drc_magic mix mix=0 FAIL tap_continuity hp12t__tap_1: not run (no verdict in res/tap) suite wall time: 0 s; slowest checks:  0 figures not yet met (none.tx
-PASS suite unmet_rules: PASS cdl views/hp12t.cdl: equal FAIL cdl views/hp12t.cdl: met: remove the row from unmet.txt UNMET lef hp12t_site: 3 lines differ FAIL badinput make_kit: not ru
-PASS suite sta_no_clocks: FAIL sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 1000000043329398871556523614962693701632.000 ns on 0 endpoints, worst hold s
-PASS suite drc_empty_output: FAIL drc_magic mix no count from Magic (/work/main/build/suite/mute/tree/build/drc_magic/mix/magic.log)
-PASS suite kitxor_no_kit_cells: FAIL kitxor hp12t__inv_1 min_ratio=2.000 nearest= (limit 0.10, 0 kit cells)
-PASS suite cdl_damaged: FAIL cdl views/hp12t.cdl: /work/main/build/suite/hp12t.cdl differs from the cells' CDL joined in build/views/hp12t.cdl (make views)
-PASS suite flip_limit_past: FAIL flip_energy hp12t__d2s_1: rise 51 fJ > 50 at T = 1000 ns;
-PASS suite flip_limit_inside: PASS flip_energy hp12t__d2s_1: every flip <= 50 fJ from VPWR (5 fF); rise 49 fJ at T = 1000 ns; fall 30 fJ at T = 1000 ns; rise 30 fJ at T = 40 ns; fall 30 fJ a
-PASS suite sbox_kit_past: FAIL sbox_vs_kit present_sbox: 303 fJ per evaluation at 1 MHz, tt, every supply (PC 243 + VPWR 60) against the kit's 100 fJ (its cells' VPWR; input drivers not 
-PASS suite sbox_kit_inside: PASS sbox_vs_kit present_sbox: 297 fJ per evaluation at 1 MHz, tt, every supply (PC 237 + VPWR 60) against the kit's 100 fJ (its cells' VPWR; input drivers not 
-PASS suite release_refused: release refused: 1 figures not yet met (/work/main/build/suite/one_row.txt) exit 1
-PASS suite release_packed: release hp12t-9.9: /work/main/build/suite/release/hp12t-9.9.tar.gz (35 cells: views, GDS, datasheets); 62 files
+PASS drc_magic hp12t__ada211o_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ada211o_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ada211o_1.lyrdb (1 row)
+PASS lvs hp12t__ada211o_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ada211o_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ada211o_1: no_access == 0 (4 rows)
+PASS contention hp12t__ada211o_1: fights == 0; states min 1024 >= 1 at netlist=hp12t__ada211o_1.cdl gates=10 note=-; devices min 12 >= min_devices at netlist=hp12t__ada211o_1.cdl gates=10 note=- (2 rows)
+PASS drc_magic hp12t__ada21o_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ada21o_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ada21o_1.lyrdb (1 row)
+PASS lvs hp12t__ada21o_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ada21o_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ada21o_1: no_access == 0 (4 rows)
+PASS contention hp12t__ada21o_1: fights == 0; states min 256 >= 1 at netlist=hp12t__ada21o_1.cdl gates=8 note=-; devices min 10 >= min_devices at netlist=hp12t__ada21o_1.cdl gates=8 note=- (2 rows)
+PASS drc_magic hp12t__ada22o_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ada22o_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ada22o_1.lyrdb (1 row)
+PASS lvs hp12t__ada22o_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ada22o_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ada22o_1: no_access == 0 (4 rows)
+PASS contention hp12t__ada22o_1: fights == 0; states min 1024 >= 1 at netlist=hp12t__ada22o_1.cdl gates=10 note=-; devices min 12 >= min_devices at netlist=hp12t__ada22o_1.cdl gates=10 note=- (2 rows)
+PASS drc_magic hp12t__adand2_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adand2_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adand2_1.lyrdb (1 row)
+PASS lvs hp12t__adand2_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adand2_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adand2_1: no_access == 0 (4 rows)
+PASS contention hp12t__adand2_1: fights == 0; states min 64 >= 1 at netlist=hp12t__adand2_1.cdl gates=6 note=-; devices min 8 >= min_devices at netlist=hp12t__adand2_1.cdl gates=6 note=- (2 rows)
+PASS drc_magic hp12t__adand2_lvt_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adand2_lvt_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adand2_lvt_1.lyrdb (1 row)
+PASS lvs hp12t__adand2_lvt_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adand2_lvt_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adand2_lvt_1: no_access == 0 (4 rows)
+PASS contention hp12t__adand2_lvt_1: fights == 0; states min 64 >= 1 at netlist=hp12t__adand2_lvt_1.cdl gates=6 note=-; devices min 8 >= min_devices at netlist=hp12t__adand2_lvt_1.cdl gates=6 note=- (2 rows)
+PASS drc_magic hp12t__adand2_lvt_sec_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adand2_lvt_sec_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adand2_lvt_sec_1.lyrdb (1 row)
+PASS lvs hp12t__adand2_lvt_sec_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adand2_lvt_sec_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adand2_lvt_sec_1: no_access == 0 (4 rows)
+PASS contention hp12t__adand2_lvt_sec_1: fights == 0; states min 128 >= 1 at netlist=hp12t__adand2_lvt_sec_1.cdl gates=7 note=-; devices min 12 >= min_devices at netlist=hp12t__adand2_lvt_sec_1.cdl gates=7 note=- (2 rows)
+PASS drc_magic hp12t__adand2_sec_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adand2_sec_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adand2_sec_1.lyrdb (1 row)
+PASS lvs hp12t__adand2_sec_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adand2_sec_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adand2_sec_1: no_access == 0 (4 rows)
+PASS contention hp12t__adand2_sec_1: fights == 0; states min 128 >= 1 at netlist=hp12t__adand2_sec_1.cdl gates=7 note=-; devices min 12 >= min_devices at netlist=hp12t__adand2_sec_1.cdl gates=7 note=- (2 rows)
+PASS drc_magic hp12t__adand3_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adand3_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adand3_1.lyrdb (1 row)
+PASS lvs hp12t__adand3_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adand3_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adand3_1: no_access == 0 (4 rows)
+PASS contention hp12t__adand3_1: fights == 0; states min 256 >= 1 at netlist=hp12t__adand3_1.cdl gates=8 note=-; devices min 10 >= min_devices at netlist=hp12t__adand3_1.cdl gates=8 note=- (2 rows)
+PASS drc_magic hp12t__adbuf_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adbuf_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adbuf_1.lyrdb (1 row)
+PASS lvs hp12t__adbuf_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adbuf_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adbuf_1: no_access == 0 (4 rows)
+PASS contention hp12t__adbuf_1: fights == 0; states min 16 >= 1 at netlist=hp12t__adbuf_1.cdl gates=4 note=-; devices min 6 >= min_devices at netlist=hp12t__adbuf_1.cdl gates=4 note=- (2 rows)
+PASS drc_magic hp12t__adbuf_2: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adbuf_2: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adbuf_2.lyrdb (1 row)
+PASS lvs hp12t__adbuf_2: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adbuf_2: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adbuf_2: no_access == 0 (4 rows)
+PASS contention hp12t__adbuf_2: fights == 0; states min 16 >= 1 at netlist=hp12t__adbuf_2.cdl gates=4 note=-; devices min 6 >= min_devices at netlist=hp12t__adbuf_2.cdl gates=4 note=- (2 rows)
+PASS drc_magic hp12t__adbuf_4: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adbuf_4: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adbuf_4.lyrdb (1 row)
+PASS lvs hp12t__adbuf_4: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adbuf_4: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adbuf_4: no_access == 0 (4 rows)
+PASS contention hp12t__adbuf_4: fights == 0; states min 16 >= 1 at netlist=hp12t__adbuf_4.cdl gates=4 note=-; devices min 12 >= min_devices at netlist=hp12t__adbuf_4.cdl gates=4 note=- (2 rows)
+PASS drc_magic hp12t__adbuf_lvt_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adbuf_lvt_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adbuf_lvt_1.lyrdb (1 row)
+PASS lvs hp12t__adbuf_lvt_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adbuf_lvt_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adbuf_lvt_1: no_access == 0 (4 rows)
+PASS contention hp12t__adbuf_lvt_1: fights == 0; states min 16 >= 1 at netlist=hp12t__adbuf_lvt_1.cdl gates=4 note=-; devices min 6 >= min_devices at netlist=hp12t__adbuf_lvt_1.cdl gates=4 note=- (2 rows)
+PASS drc_magic hp12t__adbuf_lvt_sec_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adbuf_lvt_sec_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adbuf_lvt_sec_1.lyrdb (1 row)
+PASS lvs hp12t__adbuf_lvt_sec_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adbuf_lvt_sec_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adbuf_lvt_sec_1: no_access == 0 (4 rows)
+PASS contention hp12t__adbuf_lvt_sec_1: fights == 0; states min 32 >= 1 at netlist=hp12t__adbuf_lvt_sec_1.cdl gates=5 note=-; devices min 8 >= min_devices at netlist=hp12t__adbuf_lvt_sec_1.cdl gates=5 note=- (2 rows)
+PASS drc_magic hp12t__adbuf_sec_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adbuf_sec_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adbuf_sec_1.lyrdb (1 row)
+PASS lvs hp12t__adbuf_sec_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adbuf_sec_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adbuf_sec_1: no_access == 0 (4 rows)
+PASS contention hp12t__adbuf_sec_1: fights == 0; states min 32 >= 1 at netlist=hp12t__adbuf_sec_1.cdl gates=5 note=-; devices min 8 >= min_devices at netlist=hp12t__adbuf_sec_1.cdl gates=5 note=- (2 rows)
+PASS drc_magic hp12t__adbuf_sec_2: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adbuf_sec_2: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adbuf_sec_2.lyrdb (1 row)
+PASS lvs hp12t__adbuf_sec_2: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adbuf_sec_2: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adbuf_sec_2: no_access == 0 (4 rows)
+PASS contention hp12t__adbuf_sec_2: fights == 0; states min 32 >= 1 at netlist=hp12t__adbuf_sec_2.cdl gates=5 note=-; devices min 8 >= min_devices at netlist=hp12t__adbuf_sec_2.cdl gates=5 note=- (2 rows)
+PASS drc_magic hp12t__ado21a_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ado21a_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ado21a_1.lyrdb (1 row)
+PASS lvs hp12t__ado21a_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ado21a_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ado21a_1: no_access == 0 (4 rows)
+PASS contention hp12t__ado21a_1: fights == 0; states min 256 >= 1 at netlist=hp12t__ado21a_1.cdl gates=8 note=-; devices min 10 >= min_devices at netlist=hp12t__ado21a_1.cdl gates=8 note=- (2 rows)
+PASS drc_magic hp12t__ado22a_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ado22a_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ado22a_1.lyrdb (1 row)
+PASS lvs hp12t__ado22a_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ado22a_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ado22a_1: no_access == 0 (4 rows)
+PASS contention hp12t__ado22a_1: fights == 0; states min 1024 >= 1 at netlist=hp12t__ado22a_1.cdl gates=10 note=-; devices min 12 >= min_devices at netlist=hp12t__ado22a_1.cdl gates=10 note=- (2 rows)
+PASS drc_magic hp12t__ador2_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ador2_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ador2_1.lyrdb (1 row)
+PASS lvs hp12t__ador2_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ador2_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ador2_1: no_access == 0 (4 rows)
+PASS contention hp12t__ador2_1: fights == 0; states min 64 >= 1 at netlist=hp12t__ador2_1.cdl gates=6 note=-; devices min 8 >= min_devices at netlist=hp12t__ador2_1.cdl gates=6 note=- (2 rows)
+PASS drc_magic hp12t__ador2_sec_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ador2_sec_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ador2_sec_1.lyrdb (1 row)
+PASS lvs hp12t__ador2_sec_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ador2_sec_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ador2_sec_1: no_access == 0 (4 rows)
+PASS contention hp12t__ador2_sec_1: fights == 0; states min 128 >= 1 at netlist=hp12t__ador2_sec_1.cdl gates=7 note=-; devices min 12 >= min_devices at netlist=hp12t__ador2_sec_1.cdl gates=7 note=- (2 rows)
+PASS drc_magic hp12t__ador3_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__ador3_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__ador3_1.lyrdb (1 row)
+PASS lvs hp12t__ador3_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__ador3_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__ador3_1: no_access == 0 (4 rows)
+PASS contention hp12t__ador3_1: fights == 0; states min 256 >= 1 at netlist=hp12t__ador3_1.cdl gates=8 note=-; devices min 10 >= min_devices at netlist=hp12t__ador3_1.cdl gates=8 note=- (2 rows)
+PASS drc_magic hp12t__adxor2_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__adxor2_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__adxor2_1.lyrdb (1 row)
+PASS lvs hp12t__adxor2_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__adxor2_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__adxor2_1: no_access == 0 (4 rows)
+PASS contention hp12t__adxor2_1: fights == 0; states min 64 >= 1 at netlist=hp12t__adxor2_1.cdl gates=6 note=-; devices min 12 >= min_devices at netlist=hp12t__adxor2_1.cdl gates=6 note=- (2 rows)
+PASS drc_magic hp12t__buf_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__buf_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__buf_1.lyrdb (1 row)
+PASS lvs hp12t__buf_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__buf_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__buf_1: no_access == 0 (4 rows)
+PASS contention hp12t__buf_1: fights == 0; states min 4 >= 1 at netlist=hp12t__buf_1.cdl gates=2 note=-; devices min 4 >= min_devices at netlist=hp12t__buf_1.cdl gates=2 note=- (2 rows)
+PASS drc_magic hp12t__buf_2: errors == 0 (2 rows)
+PASS drc_klayout hp12t__buf_2: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__buf_2.lyrdb (1 row)
+PASS lvs hp12t__buf_2: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__buf_2: diff_lines == 0 (1 row)
+PASS pin_access hp12t__buf_2: no_access == 0 (4 rows)
+PASS contention hp12t__buf_2: fights == 0; states min 4 >= 1 at netlist=hp12t__buf_2.cdl gates=2 note=-; devices min 6 >= min_devices at netlist=hp12t__buf_2.cdl gates=2 note=- (2 rows)
+PASS drc_magic hp12t__buf_4: errors == 0 (2 rows)
+PASS drc_klayout hp12t__buf_4: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__buf_4.lyrdb (1 row)
+PASS lvs hp12t__buf_4: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__buf_4: diff_lines == 0 (1 row)
+PASS pin_access hp12t__buf_4: no_access == 0 (4 rows)
+PASS contention hp12t__buf_4: fights == 0; states min 4 >= 1 at netlist=hp12t__buf_4.cdl gates=2 note=-; devices min 10 >= min_devices at netlist=hp12t__buf_4.cdl gates=2 note=- (2 rows)
+PASS drc_magic hp12t__conb_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__conb_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__conb_1.lyrdb (1 row)
+PASS lvs hp12t__conb_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__conb_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__conb_1: no_access == 0 (4 rows)
+PASS contention hp12t__conb_1: fights == 0; states min 1 >= 1 at netlist=hp12t__conb_1.cdl gates=0 note=-; devices min 2 >= min_devices at netlist=hp12t__conb_1.cdl gates=0 note=- (2 rows)
+PASS drc_magic hp12t__d2s_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__d2s_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__d2s_1.lyrdb (1 row)
+PASS lvs hp12t__d2s_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__d2s_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__d2s_1: no_access == 0 (4 rows)
+PASS contention hp12t__d2s_1: fights == 0; states min 16 >= 1 at netlist=hp12t__d2s_1.cdl gates=4 note=-; devices min 10 >= min_devices at netlist=hp12t__d2s_1.cdl gates=4 note=- (2 rows)
+PASS drc_magic hp12t__decap_6: errors == 0 (2 rows)
+PASS drc_klayout hp12t__decap_6: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__decap_6.lyrdb (1 row)
+PASS lvs hp12t__decap_6: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__decap_6: diff_lines == 0 (1 row)
+PASS pin_access hp12t__decap_6: no_access == 0 (4 rows)
+PASS contention hp12t__decap_6: fights == 0; states min 4 >= 1 at netlist=hp12t__decap_6.cdl gates=2 note=-; devices min 4 >= min_devices at netlist=hp12t__decap_6.cdl gates=2 note=- (2 rows)
+PASS drc_magic hp12t__fill_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__fill_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__fill_1.lyrdb (1 row)
+PASS lvs hp12t__fill_1: port_mismatch == 0; devices == 0 (1 row)
+PASS lef hp12t__fill_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__fill_1: no_access == 0 (4 rows)
+PASS contention hp12t__fill_1: fights == 0; states min 1 >= 1 at netlist=hp12t__fill_1.cdl gates=0 note=-; devices min 0 >= min_devices at netlist=hp12t__fill_1.cdl gates=0 note=- (2 rows)
+PASS drc_magic hp12t__fill_2: errors == 0 (2 rows)
+PASS drc_klayout hp12t__fill_2: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__fill_2.lyrdb (1 row)
+PASS lvs hp12t__fill_2: port_mismatch == 0; devices == 0 (1 row)
+PASS lef hp12t__fill_2: diff_lines == 0 (1 row)
+PASS pin_access hp12t__fill_2: no_access == 0 (4 rows)
+PASS contention hp12t__fill_2: fights == 0; states min 1 >= 1 at netlist=hp12t__fill_2.cdl gates=0 note=-; devices min 0 >= min_devices at netlist=hp12t__fill_2.cdl gates=0 note=- (2 rows)
+PASS drc_magic hp12t__fill_4: errors == 0 (2 rows)
+PASS drc_klayout hp12t__fill_4: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__fill_4.lyrdb (1 row)
+PASS lvs hp12t__fill_4: port_mismatch == 0; devices == 0 (1 row)
+PASS lef hp12t__fill_4: diff_lines == 0 (1 row)
+PASS pin_access hp12t__fill_4: no_access == 0 (4 rows)
+PASS contention hp12t__fill_4: fights == 0; states min 1 >= 1 at netlist=hp12t__fill_4.cdl gates=0 note=-; devices min 0 >= min_devices at netlist=hp12t__fill_4.cdl gates=0 note=- (2 rows)
+PASS drc_magic hp12t__inv_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__inv_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__inv_1.lyrdb (1 row)
+PASS lvs hp12t__inv_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__inv_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__inv_1: no_access == 0 (4 rows)
+PASS contention hp12t__inv_1: fights == 0; states min 2 >= 1 at netlist=hp12t__inv_1.cdl gates=1 note=-; devices min 2 >= min_devices at netlist=hp12t__inv_1.cdl gates=1 note=- (2 rows)
+PASS drc_magic hp12t__inv_2: errors == 0 (2 rows)
+PASS drc_klayout hp12t__inv_2: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__inv_2.lyrdb (1 row)
+PASS lvs hp12t__inv_2: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__inv_2: diff_lines == 0 (1 row)
+PASS pin_access hp12t__inv_2: no_access == 0 (4 rows)
+PASS contention hp12t__inv_2: fights == 0; states min 2 >= 1 at netlist=hp12t__inv_2.cdl gates=1 note=-; devices min 4 >= min_devices at netlist=hp12t__inv_2.cdl gates=1 note=- (2 rows)
+PASS drc_magic hp12t__inv_4: errors == 0 (2 rows)
+PASS drc_klayout hp12t__inv_4: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__inv_4.lyrdb (1 row)
+PASS lvs hp12t__inv_4: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__inv_4: diff_lines == 0 (1 row)
+PASS pin_access hp12t__inv_4: no_access == 0 (4 rows)
+PASS contention hp12t__inv_4: fights == 0; states min 2 >= 1 at netlist=hp12t__inv_4.cdl gates=1 note=-; devices min 8 >= min_devices at netlist=hp12t__inv_4.cdl gates=1 note=- (2 rows)
+PASS drc_magic hp12t__s2d_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__s2d_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__s2d_1.lyrdb (1 row)
+PASS lvs hp12t__s2d_1: unique == 1; not_match == 0; property_errors == 0; device_diff == 0; net_diff == 0 (1 row)
+PASS lef hp12t__s2d_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__s2d_1: no_access == 0 (4 rows)
+PASS contention hp12t__s2d_1: fights == 0; states min 16 >= 1 at netlist=hp12t__s2d_1.cdl gates=4 note=-; devices min 8 >= min_devices at netlist=hp12t__s2d_1.cdl gates=4 note=- (2 rows)
+PASS drc_magic hp12t__tap_1: errors == 0 (2 rows)
+PASS drc_klayout hp12t__tap_1: items == 0; rules_run min 236 >= 1 at arrays=tb+ab report=both_hp12t__tap_1.lyrdb (1 row)
+PASS lvs hp12t__tap_1: port_mismatch == 0; devices == 0 (1 row)
+PASS lef hp12t__tap_1: diff_lines == 0 (1 row)
+PASS pin_access hp12t__tap_1: no_access == 0 (4 rows)
+PASS contention hp12t__tap_1: fights == 0; states min 1 >= 1 at netlist=hp12t__tap_1.cdl gates=0 note=-; devices min 0 >= min_devices at netlist=hp12t__tap_1.cdl gates=0 note=- (2 rows)
+PASS kitxor hp12t__ada211o_1: min_ratio min 0.7894499993910533 >= limit at nearest=sky130_fd_sc_hd__sdfstp_4; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__sdfstp_4 (1 row)
+PASS kitxor hp12t__ada21o_1: min_ratio min 0.7922710371522932 >= limit at nearest=sky130_fd_sc_hd__edfxtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__edfxtp_1 (1 row)
+PASS kitxor hp12t__ada22o_1: min_ratio min 0.7918792423777293 >= limit at nearest=sky130_fd_sc_hd__sdfstp_4; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__sdfstp_4 (1 row)
+PASS kitxor hp12t__adand2_1: min_ratio min 0.7940815099073276 >= limit at nearest=sky130_fd_sc_hd__mux4_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__mux4_2 (1 row)
+PASS kitxor hp12t__adand2_lvt_1: min_ratio min 0.795839499382686 >= limit at nearest=sky130_fd_sc_hd__mux4_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__mux4_2 (1 row)
+PASS kitxor hp12t__adand2_lvt_sec_1: min_ratio min 0.7391832145261479 >= limit at nearest=sky130_fd_sc_hd__sdfstp_4; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__sdfstp_4 (1 row)
+PASS kitxor hp12t__adand2_sec_1: min_ratio min 0.737839365497676 >= limit at nearest=sky130_fd_sc_hd__sdfstp_4; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__sdfstp_4 (1 row)
+PASS kitxor hp12t__adand3_1: min_ratio min 0.788911885688871 >= limit at nearest=sky130_fd_sc_hd__edfxtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__edfxtp_1 (1 row)
+PASS kitxor hp12t__adbuf_1: min_ratio min 0.787734928692144 >= limit at nearest=sky130_fd_sc_hd__dlxtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__dlxtp_1 (1 row)
+PASS kitxor hp12t__adbuf_2: min_ratio min 0.7748129596662271 >= limit at nearest=sky130_fd_sc_hd__a2111o_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__a2111o_2 (1 row)
+PASS kitxor hp12t__adbuf_4: min_ratio min 0.7435310721218953 >= limit at nearest=sky130_fd_sc_hd__edfxtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__edfxtp_1 (1 row)
+PASS kitxor hp12t__adbuf_lvt_1: min_ratio min 0.7902699772501066 >= limit at nearest=sky130_fd_sc_hd__dlxtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__dlxtp_1 (1 row)
+PASS kitxor hp12t__adbuf_lvt_sec_1: min_ratio min 0.7832427182371537 >= limit at nearest=sky130_fd_sc_hd__dfrtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__dfrtp_1 (1 row)
+PASS kitxor hp12t__adbuf_sec_1: min_ratio min 0.7814223029045152 >= limit at nearest=sky130_fd_sc_hd__dfrtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__dfrtp_1 (1 row)
+PASS kitxor hp12t__adbuf_sec_2: min_ratio min 0.7595013125587774 >= limit at nearest=sky130_fd_sc_hd__xnor3_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__xnor3_1 (1 row)
+PASS kitxor hp12t__ado21a_1: min_ratio min 0.7824374449551331 >= limit at nearest=sky130_fd_sc_hd__edfxtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__edfxtp_1 (1 row)
+PASS kitxor hp12t__ado22a_1: min_ratio min 0.7916078683899851 >= limit at nearest=sky130_fd_sc_hd__sedfxtp_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__sedfxtp_2 (1 row)
+PASS kitxor hp12t__ador2_1: min_ratio min 0.7891785120265316 >= limit at nearest=sky130_fd_sc_hd__mux4_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__mux4_2 (1 row)
+PASS kitxor hp12t__ador2_sec_1: min_ratio min 0.7374768381900851 >= limit at nearest=sky130_fd_sc_hd__sdfstp_4; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__sdfstp_4 (1 row)
+PASS kitxor hp12t__ador3_1: min_ratio min 0.7800936457864253 >= limit at nearest=sky130_fd_sc_hd__edfxtp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__edfxtp_1 (1 row)
+PASS kitxor hp12t__adxor2_1: min_ratio min 0.7539203831216906 >= limit at nearest=sky130_fd_sc_hd__sdfstp_4; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__sdfstp_4 (1 row)
+PASS kitxor hp12t__buf_1: min_ratio min 0.7826986116572133 >= limit at nearest=sky130_fd_sc_hd__decap_6; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__decap_6 (1 row)
+PASS kitxor hp12t__buf_2: min_ratio min 0.7925926623152144 >= limit at nearest=sky130_fd_sc_hd__a2111o_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__a2111o_1 (1 row)
+PASS kitxor hp12t__buf_4: min_ratio min 0.7971115084404043 >= limit at nearest=sky130_fd_sc_hd__dlxbp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__dlxbp_1 (1 row)
+PASS kitxor hp12t__conb_1: min_ratio min 0.7865710554969916 >= limit at nearest=sky130_fd_sc_hd__lpflow_bleeder_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__lpflow_bleeder_1 (1 row)
+PASS kitxor hp12t__d2s_1: min_ratio min 0.7893386521263588 >= limit at nearest=sky130_fd_sc_hd__dlxbn_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__dlxbn_1 (1 row)
+PASS kitxor hp12t__decap_6: min_ratio min 0.7723821845663669 >= limit at nearest=sky130_fd_sc_hd__or3_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__or3_2 (1 row)
+PASS kitxor hp12t__fill_1: min_ratio min 0.6666666666666666 >= limit at nearest=sky130_fd_sc_hd__fill_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__fill_1 (1 row)
+PASS kitxor hp12t__fill_2: min_ratio min 0.6666666666666666 >= limit at nearest=sky130_fd_sc_hd__fill_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__fill_2 (1 row)
+PASS kitxor hp12t__fill_4: min_ratio min 0.6666666666666666 >= limit at nearest=sky130_fd_sc_hd__fill_4; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__fill_4 (1 row)
+PASS kitxor hp12t__inv_1: min_ratio min 0.7670717097381482 >= limit at nearest=sky130_fd_sc_hd__decap_3; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__decap_3 (1 row)
+PASS kitxor hp12t__inv_2: min_ratio min 0.7817983226556462 >= limit at nearest=sky130_fd_sc_hd__lpflow_decapkapwr_6; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__lpflow_decapkapwr_6 (1 row)
+PASS kitxor hp12t__inv_4: min_ratio min 0.791510605478988 >= limit at nearest=sky130_fd_sc_hd__lpflow_decapkapwr_12; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__lpflow_decapkapwr_12 (1 row)
+PASS kitxor hp12t__s2d_1: min_ratio min 0.7903476676492808 >= limit at nearest=sky130_fd_sc_hd__dlxbp_1; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__dlxbp_1 (1 row)
+PASS kitxor hp12t__tap_1: min_ratio min 0.6936632344654474 >= limit at nearest=sky130_fd_sc_hd__fill_2; kit_cells min 437 >= 1 at nearest=sky130_fd_sc_hd__fill_2 (1 row)
+PASS mi_known bench/mi.py: error max 4.415413291147807e-05 <= tol at case=d/s=2.0 known bits=0.485944 reference=0.485900 (8 rows)
+PASS badinput make_kit: exit_code min 2 >= 1 at command=PDK=nokit make output=Makefile:30: *** no kit 'nokit' under PDK_ROOT=/opt/pdk.  Stop.; lines == 1; wrote == 0 (1 row)
+PASS badinput make_corner: exit_code min 2 >= 1 at command=make CORNERS=nokit output=Makefile:38: *** no such corner: nokit (known: tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95).  Stop.; lines == 1; wrote == 0 (1 row)
+PASS badinput make_cell: exit_code min 2 >= 1 at command=make CELLS=nokit output=Makefile:37: *** no such cell: nokit (no cells/nokit.tcl).  Stop.; lines == 1; wrote == 0 (1 row)
+PASS badinput phase_kit: exit_code min 2 >= 1 at command=PDK=nokit bench/phase.sh tt output=ERROR phase.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk; lines == 1; wrote == 0 (1 row)
+PASS badinput phase_corner: exit_code min 2 >= 1 at command=bench/phase.sh nokit output=ERROR phase.sh: no models for corner 'nokit' (known: tt ss ff sf fs); lines == 1; wrote == 0 (1 row)
+PASS badinput static_kit: exit_code min 2 >= 1 at command=PDK=nokit bench/static.sh tt output=ERROR static.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk; lines == 1; wrote == 0 (1 row)
+PASS badinput static_corner: exit_code min 2 >= 1 at command=bench/static.sh nokit output=ERROR static.sh: no models for corner 'nokit' (known: tt ss); lines == 1; wrote == 0 (1 row)
+PASS badinput arc_kit: exit_code min 2 >= 1 at command=PDK=nokit bench/arc.sh tt views/lib/hp12t_tt_025C_1v80.lib output=ERROR arc.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk; lines == 1; wrote == 0 (1 row)
+PASS badinput arc_corner: exit_code min 2 >= 1 at command=bench/arc.sh nokit views/lib/hp12t_tt_025C_1v80.lib output=ERROR arc.sh: no models for corner 'nokit' (known: tt ss ff); lines == 1; wrote == 0 (1 row)
+PASS badinput char_kit: exit_code min 2 >= 1 at command=PDK=nokit tclsh bench/char.tcl tt build/lib/x.lib output=ERROR char.tcl: no kit 'nokit' under PDK_ROOT=/opt/pdk; lines == 1; wrote == 0 (1 row)
+PASS badinput char_corner: exit_code min 2 >= 1 at command=tclsh bench/char.tcl nokit build/lib/x.lib output=ERROR char.tcl: no models for corner 'nokit' (known: tt ss ff); lines == 1; wrote == 0 (1 row)
+PASS badinput sbox_spice_kit: exit_code min 2 >= 1 at command=PDK=nokit bench/sbox_spice.sh tt output=ERROR sbox_spice.sh: no kit 'nokit' under PDK_ROOT=/opt/pdk; lines == 1; wrote == 0 (1 row)
+PASS badinput sbox_spice_corner: exit_code min 2 >= 1 at command=bench/sbox_spice.sh nokit output=ERROR sbox_spice.sh: no models for corner 'nokit' (known: tt ss); lines == 1; wrote == 0 (1 row)
+PASS block_route ci_block: utilisation min 73.5 >= 65 at flow=finished; route_violations == 0; antenna_violations == 0 (1 row)
+PASS block_sta ci_block: setup_slack min 10.732 > 0 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; hold_slack min 9.059 > 0 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; setup_endpoints min 97 >= 1 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; hold_endpoints min 97 >= 1 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; no_liberty == 0 (1 row)
+PASS block_drc_magic ci_block: errors == 0; top_read == 1 (1 row)
+PASS block_drc_klayout ci_block: items == 0; rules_run min 236 >= 1 at hit=none; top_read == 1 (1 row)
+PASS block_lvs ci_block: top_read == 1; unique == 1; cells min 31 >= 1 at result=Circuits match uniquely.; cells_not_equivalent == 0 (1 row)
+PASS block_route present_sbox: utilisation min 73.1 >= 65 at flow=finished; route_violations == 0; antenna_violations == 0 (1 row)
+PASS block_sta present_sbox: setup_slack min 12.096 > 0 at clocks=PC0..PC3 at T = 40 ns; hold_slack min 8.880 > 0 at clocks=PC0..PC3 at T = 40 ns; setup_endpoints min 170 >= 1 at clocks=PC0..PC3 at T = 40 ns; hold_endpoints min 170 >= 1 at clocks=PC0..PC3 at T = 40 ns; no_liberty == 0 (1 row)
+PASS block_drc_magic present_sbox: errors == 0; top_read == 1 (1 row)
+PASS block_drc_klayout present_sbox: items == 0; rules_run min 236 >= 1 at hit=none; top_read == 1 (1 row)
+PASS block_lvs present_sbox: top_read == 1; unique == 1; cells min 8 >= 1 at result=Circuits match uniquely.; cells_not_equivalent == 0 (1 row)
+PASS block_route present_sbox_sec: utilisation min 73.2 >= 65 at flow=finished; route_violations == 0; antenna_violations == 0 (1 row)
+PASS block_sta present_sbox_sec: setup_slack min 12.017 > 0 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; hold_slack min 8.923 > 0 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; setup_endpoints min 170 >= 1 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; hold_endpoints min 170 >= 1 at clocks=PC0..PC3 and DC0..DC3 at T = 40 ns; no_liberty == 0 (1 row)
+PASS block_drc_magic present_sbox_sec: errors == 0; top_read == 1 (1 row)
+PASS block_drc_klayout present_sbox_sec: items == 0; rules_run min 236 >= 1 at hit=none; top_read == 1 (1 row)
+PASS block_lvs present_sbox_sec: top_read == 1; unique == 1; cells min 8 >= 1 at result=Circuits match uniquely.; cells_not_equivalent == 0 (1 row)
+PASS arc_tt hp12t__adbuf_1: sim_ns within 0.10 of tab_ns, worst 0.00492 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.7735 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adbuf_lvt_1: sim_ns within 0.10 of tab_ns, worst 0.00164 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.3387 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adbuf_2: sim_ns within 0.10 of tab_ns, worst 0.00391 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.6842 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adbuf_4: sim_ns within 0.10 of tab_ns, worst 0.00674 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.6124 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adand2_1: sim_ns within 0.10 of tab_ns, worst 0.00498 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.8216 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adand2_lvt_1: sim_ns within 0.10 of tab_ns, worst 0.00122 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.3848 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ador2_1: sim_ns within 0.10 of tab_ns, worst 0.005 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.7918 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adand3_1: sim_ns within 0.10 of tab_ns, worst 0.00658 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.8842 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ador3_1: sim_ns within 0.10 of tab_ns, worst 0.00514 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.8122 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ada21o_1: sim_ns within 0.10 of tab_ns, worst 0.00434 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.7934 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ado21a_1: sim_ns within 0.10 of tab_ns, worst 0.00419 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.8185 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ada22o_1: sim_ns within 0.10 of tab_ns, worst 0.00409 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.8005 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ado22a_1: sim_ns within 0.10 of tab_ns, worst 0.00407 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.8154 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ada211o_1: sim_ns within 0.10 of tab_ns, worst 0.00424 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.7989 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adxor2_1: sim_ns within 0.10 of tab_ns, worst 0.00681 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.891 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adbuf_sec_1: sim_ns within 0.10 of tab_ns, worst 3.8e-05 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.7846 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adand2_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0177 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.908 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__ador2_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0114 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.871 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adbuf_lvt_sec_1: sim_ns within 0.10 of tab_ns, worst 8.49e-05 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.3475 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adand2_lvt_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0338 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.4753 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__adbuf_sec_2: sim_ns within 0.10 of tab_ns, worst 1.32e-05 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.6983 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__s2d_1: sim_ns within 0.10 of tab_ns, worst 0.0273 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.776 > 0 at arc=PC->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__inv_1: sim_ns within 0.10 of tab_ns, worst 0.000173 at arc=A->Y cell_fall lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.08926 > 0 at arc=A->Y cell_fall lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__inv_2: sim_ns within 0.10 of tab_ns, worst 0.000198 at arc=A->Y cell_fall lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.07063 > 0 at arc=A->Y cell_fall lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__inv_4: sim_ns within 0.10 of tab_ns, worst 0.000203 at arc=A->Y cell_fall lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.05875 > 0 at arc=A->Y cell_fall lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__buf_1: sim_ns within 0.10 of tab_ns, worst 0.000313 at arc=A->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.1277 > 0 at arc=A->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__buf_2: sim_ns within 0.10 of tab_ns, worst 0.000136 at arc=A->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.137 > 0 at arc=A->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__buf_4: sim_ns within 0.10 of tab_ns, worst 0.000246 at arc=A->X cell_rise lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.1649 > 0 at arc=A->X cell_rise lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_tt hp12t__d2s_1: sim_ns within 0.10 of tab_ns, worst 0.0551 at arc=A_N->X cell_fall lib=hp12t_tt_025C_1v80.lib; tab_ns min 0.7746 > 0 at arc=A_N->X cell_fall lib=hp12t_tt_025C_1v80.lib (1 row)
+PASS arc_ss hp12t__adbuf_1: sim_ns within 0.10 of tab_ns, worst 0.00621 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9279 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adbuf_lvt_1: sim_ns within 0.10 of tab_ns, worst 0.000765 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.5756 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adbuf_2: sim_ns within 0.10 of tab_ns, worst 0.00667 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.8128 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adbuf_4: sim_ns within 0.10 of tab_ns, worst 0.0128 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.7304 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adand2_1: sim_ns within 0.10 of tab_ns, worst 0.00665 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9984 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adand2_lvt_1: sim_ns within 0.10 of tab_ns, worst 0.00382 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.6514 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ador2_1: sim_ns within 0.10 of tab_ns, worst 0.00647 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9459 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adand3_1: sim_ns within 0.10 of tab_ns, worst 0.00876 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 1.093 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ador3_1: sim_ns within 0.10 of tab_ns, worst 0.00693 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9686 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ada21o_1: sim_ns within 0.10 of tab_ns, worst 0.00524 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9491 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ado21a_1: sim_ns within 0.10 of tab_ns, worst 0.00579 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9867 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ada22o_1: sim_ns within 0.10 of tab_ns, worst 0.00504 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9599 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ado22a_1: sim_ns within 0.10 of tab_ns, worst 0.00522 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9777 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ada211o_1: sim_ns within 0.10 of tab_ns, worst 0.00514 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9529 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adxor2_1: sim_ns within 0.10 of tab_ns, worst 0.00973 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 1.073 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adbuf_sec_1: sim_ns within 0.10 of tab_ns, worst 4.91e-05 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9351 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adand2_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0226 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 1.092 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__ador2_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0136 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 1.034 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adbuf_lvt_sec_1: sim_ns within 0.10 of tab_ns, worst 3.72e-05 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.5749 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adand2_lvt_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0342 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.7489 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__adbuf_sec_2: sim_ns within 0.10 of tab_ns, worst 2.27e-05 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.8276 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__s2d_1: sim_ns within 0.10 of tab_ns, worst 0.0259 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.9341 > 0 at arc=PC->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__inv_1: sim_ns within 0.10 of tab_ns, worst 0.000286 at arc=A->Y cell_fall lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.1288 > 0 at arc=A->Y cell_fall lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__inv_2: sim_ns within 0.10 of tab_ns, worst 0.000269 at arc=A->Y cell_fall lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.1071 > 0 at arc=A->Y cell_fall lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__inv_4: sim_ns within 0.10 of tab_ns, worst 7.02e-05 at arc=A->Y cell_fall lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.09321 > 0 at arc=A->Y cell_fall lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__buf_1: sim_ns within 0.10 of tab_ns, worst 5.36e-05 at arc=A->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.1827 > 0 at arc=A->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__buf_2: sim_ns within 0.10 of tab_ns, worst 3.45e-05 at arc=A->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.1944 > 0 at arc=A->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__buf_4: sim_ns within 0.10 of tab_ns, worst 0.000193 at arc=A->X cell_rise lib=hp12t_ss_100C_1v60.lib; tab_ns min 0.2371 > 0 at arc=A->X cell_rise lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ss hp12t__d2s_1: sim_ns within 0.10 of tab_ns, worst 0.0455 at arc=A_N->X cell_fall lib=hp12t_ss_100C_1v60.lib; tab_ns min 1.248 > 0 at arc=A_N->X cell_fall lib=hp12t_ss_100C_1v60.lib (1 row)
+PASS arc_ff hp12t__adbuf_1: sim_ns within 0.10 of tab_ns, worst 0.00315 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6462 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adbuf_lvt_1: sim_ns within 0.10 of tab_ns, worst 0.000823 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.1725 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adbuf_2: sim_ns within 0.10 of tab_ns, worst 0.0022 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.5741 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adbuf_4: sim_ns within 0.10 of tab_ns, worst 0.00342 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.51 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adand2_1: sim_ns within 0.10 of tab_ns, worst 0.00278 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6825 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adand2_lvt_1: sim_ns within 0.10 of tab_ns, worst 0.000594 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.199 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ador2_1: sim_ns within 0.10 of tab_ns, worst 0.00312 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6632 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adand3_1: sim_ns within 0.10 of tab_ns, worst 0.00361 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.7294 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ador3_1: sim_ns within 0.10 of tab_ns, worst 0.00303 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6813 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ada21o_1: sim_ns within 0.10 of tab_ns, worst 0.00267 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6639 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ado21a_1: sim_ns within 0.10 of tab_ns, worst 0.00224 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6831 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ada22o_1: sim_ns within 0.10 of tab_ns, worst 0.00253 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6694 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ado22a_1: sim_ns within 0.10 of tab_ns, worst 0.00243 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6824 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ada211o_1: sim_ns within 0.10 of tab_ns, worst 0.00253 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6697 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adxor2_1: sim_ns within 0.10 of tab_ns, worst 0.00242 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.7485 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adbuf_sec_1: sim_ns within 0.10 of tab_ns, worst 2.6e-05 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6588 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adand2_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0144 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.7608 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__ador2_sec_1: sim_ns within 0.10 of tab_ns, worst 0.00952 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.7344 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adbuf_lvt_sec_1: sim_ns within 0.10 of tab_ns, worst 5.34e-05 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.1818 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adand2_lvt_sec_1: sim_ns within 0.10 of tab_ns, worst 0.0343 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.2675 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__adbuf_sec_2: sim_ns within 0.10 of tab_ns, worst 7.62e-05 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.5881 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__s2d_1: sim_ns within 0.10 of tab_ns, worst 0.0254 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.6458 > 0 at arc=PC->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__inv_1: sim_ns within 0.10 of tab_ns, worst 0.000273 at arc=A->Y cell_fall lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.0608 > 0 at arc=A->Y cell_fall lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__inv_2: sim_ns within 0.10 of tab_ns, worst 0.000472 at arc=A->Y cell_fall lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.04456 > 0 at arc=A->Y cell_fall lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__inv_4: sim_ns within 0.10 of tab_ns, worst 0.000455 at arc=A->Y cell_fall lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.03447 > 0 at arc=A->Y cell_fall lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__buf_1: sim_ns within 0.10 of tab_ns, worst 0.000189 at arc=A->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.09241 > 0 at arc=A->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__buf_2: sim_ns within 0.10 of tab_ns, worst 4.98e-05 at arc=A->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.1005 > 0 at arc=A->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__buf_4: sim_ns within 0.10 of tab_ns, worst 0.000187 at arc=A->X cell_rise lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.1242 > 0 at arc=A->X cell_rise lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS arc_ff hp12t__d2s_1: sim_ns within 0.10 of tab_ns, worst 0.0646 at arc=A_N->X cell_fall lib=hp12t_ff_n40C_1v95.lib; tab_ns min 0.5397 > 0 at arc=A_N->X cell_fall lib=hp12t_ff_n40C_1v95.lib (1 row)
+PASS phase_tt hp12t__adbuf_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0117324 <= 0.10 at cycle=5 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00251 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00478 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adbuf_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0116894 <= 0.10 at cycle=5 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00637 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adbuf_2: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00645637 <= 0.10 at cycle=5 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00146 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00303 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adbuf_4: logic_mismatch == 0; model_unreset == 0; swing min 0.999993 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00322186 <= 0.10 at cycle=5 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00323 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00722 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adand2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.99996 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.0122716 <= 0.10 at cycle=7 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00119 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00428 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adand2_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999952 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.0122258 <= 0.10 at cycle=7 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__ador2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999954 >= 0.95 at cycle=5 model=10 got=10; low_rail max 0.0122575 <= 0.10 at cycle=1 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00293 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.0101 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adand3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999952 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0125007 <= 0.10 at cycle=15 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00205 at cycle=1 model=01 got=01 (65 rows)
+PASS phase_tt hp12t__ador3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999943 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0125054 <= 0.10 at cycle=1 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00278 at cycle=1 model=01 got=01 (65 rows)
+PASS phase_tt hp12t__ada21o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999901 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0124393 <= 0.10 at cycle=7 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00447 at cycle=1 model=01 got=01 (65 rows)
+PASS phase_tt hp12t__ado21a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999905 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0124455 <= 0.10 at cycle=9 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00463 at cycle=1 model=01 got=01 (65 rows)
+PASS phase_tt hp12t__ada22o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999901 >= 0.95 at cycle=25 model=10 got=10; low_rail max 0.0124815 <= 0.10 at cycle=21 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00262 at cycle=1 model=01 got=01 (257 rows)
+PASS phase_tt hp12t__ado22a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999905 >= 0.95 at cycle=21 model=10 got=10; low_rail max 0.0124809 <= 0.10 at cycle=25 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00649 at cycle=1 model=01 got=01 (257 rows)
+PASS phase_tt hp12t__ada211o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999888 >= 0.95 at cycle=17 model=10 got=10; low_rail max 0.0125299 <= 0.10 at cycle=3 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00439 at cycle=1 model=01 got=01 (257 rows)
+PASS phase_tt hp12t__adxor2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999694 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0122849 <= 0.10 at cycle=5 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.0223 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adbuf_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0116347 <= 0.10 at cycle=7 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00162 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adand2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999851 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.0123354 <= 0.10 at cycle=7 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00157 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.0126 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__ador2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999889 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.012334 <= 0.10 at cycle=1 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0.000812 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.00929 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adbuf_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.011593 <= 0.10 at cycle=7 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0.0323 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.0189 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adand2_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999815 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.012288 <= 0.10 at cycle=7 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00194 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.0119 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__adbuf_sec_2: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00640478 <= 0.10 at cycle=12 model=10 got=10; spec_rise_ns within 0.10 of t_rise_ns, worst 0.00466 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0.0029 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__s2d_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00636936 <= 0.10 at cycle=1 model=01 got=01; spec_rise_ns within 0.10 of t_rise_ns, worst 0 at cycle=1 model=01 got=01; spec_fall_ns within 0.10 of t_fall_ns, worst 0 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_tt hp12t__d2s_1: off_rail max 9.88889e-07 <= 0.10 at cycle=3 point=0 model=1; spec_set_ns within 0.10 of t_set_ns, worst 0 at cycle=1 point=0 model=0; spec_reset_ns within 0.10 of t_reset_ns, worst 0 at cycle=1 point=0 model=0 (68 rows)
+PASS residual_tt hp12t__adbuf_1: residual_V max 0.669696 <= 0.75 at cycle=15 (17 rows)
+PASS residual_tt hp12t__adbuf_lvt_1: residual_V max 0.405898 <= 0.75 at cycle=15 (17 rows)
+PASS residual_tt hp12t__adbuf_2: residual_V max 0.648756 <= 0.75 at cycle=1 (17 rows)
+PASS residual_tt hp12t__adbuf_4: residual_V max 0.638552 <= 0.75 at cycle=1 (17 rows)
+PASS residual_tt hp12t__adand2_1: residual_V max 0.682242 <= 0.75 at cycle=15 (17 rows)
+PASS residual_tt hp12t__adand2_lvt_1: residual_V max 0.491841 <= 0.75 at cycle=8 (17 rows)
+PASS residual_tt hp12t__ador2_1: residual_V max 0.652647 <= 0.75 at cycle=1 (17 rows)
+PASS residual_tt hp12t__adand3_1: residual_V max 0.682075 <= 0.75 at cycle=22 (65 rows)
+PASS residual_tt hp12t__ador3_1: residual_V max 0.677787 <= 0.75 at cycle=51 (65 rows)
+PASS residual_tt hp12t__ada21o_1: residual_V max 0.697666 <= 0.75 at cycle=51 (65 rows)
+PASS residual_tt hp12t__ado21a_1: residual_V max 0.710154 <= 0.75 at cycle=6 (65 rows)
+PASS residual_tt hp12t__ada22o_1: residual_V max 0.694643 <= 0.75 at cycle=243 (257 rows)
+PASS residual_tt hp12t__ado22a_1: residual_V max 0.701047 <= 0.75 at cycle=6 (257 rows)
+PASS residual_tt hp12t__ada211o_1: residual_V max 0.71249 <= 0.75 at cycle=199 (257 rows)
+PASS residual_tt hp12t__adxor2_1: residual_V max 0.743058 <= 0.75 at cycle=10 (17 rows)
+PASS residual_tt hp12t__adbuf_sec_1: residual_V max -0.00124405 <= 0.75 at cycle=3 (17 rows)
+PASS residual_tt hp12t__adand2_sec_1: residual_V max -0.000168995 <= 0.75 at cycle=2 (17 rows)
+PASS residual_tt hp12t__ador2_sec_1: residual_V max -0.000221172 <= 0.75 at cycle=6 (17 rows)
+PASS residual_tt hp12t__adbuf_lvt_sec_1: residual_V max -0.00126166 <= 0.75 at cycle=3 (17 rows)
+PASS residual_tt hp12t__adand2_lvt_sec_1: residual_V max -0.000157455 <= 0.75 at cycle=2 (17 rows)
+PASS residual_tt hp12t__adbuf_sec_2: residual_V max -0.000960756 <= 0.75 at cycle=2 (17 rows)
+PASS residual_tt hp12t__s2d_1: residual_V max 0.667792 <= 0.75 at cycle=1 (17 rows)
+PASS trise_tt hp12t__adbuf_1: mismatch max 0.0397 <= 0.05 at cycles=17 t_x_ns=0.884 t_xn_ns=0.849 (1 row)
+PASS trise_tt hp12t__adbuf_lvt_1: mismatch max 0.0231 <= 0.05 at cycles=17 t_x_ns=0.227 t_xn_ns=0.222 (1 row)
+PASS trise_tt hp12t__adbuf_2: mismatch max 0.0341 <= 0.05 at cycles=17 t_x_ns=0.807 t_xn_ns=0.779 (1 row)
+PASS trise_tt hp12t__adbuf_4: mismatch max 0.0059 <= 0.05 at cycles=17 t_x_ns=0.696 t_xn_ns=0.700 (1 row)
+UNMET trise_tt hp12t__adand2_1: mismatch 0.2611 > 0.05 at cycles=17 t_x_ns=1.045 t_xn_ns=0.772;
+UNMET trise_tt hp12t__adand2_lvt_1: mismatch 0.1634 > 0.05 at cycles=17 t_x_ns=0.274 t_xn_ns=0.229;
+UNMET trise_tt hp12t__ador2_1: mismatch 0.2404 > 0.05 at cycles=17 t_x_ns=0.811 t_xn_ns=1.068;
+UNMET trise_tt hp12t__adand3_1: mismatch 0.3652 > 0.05 at cycles=65 t_x_ns=1.173 t_xn_ns=0.745;
+UNMET trise_tt hp12t__ador3_1: mismatch 0.3137 > 0.05 at cycles=65 t_x_ns=0.771 t_xn_ns=1.123;
+UNMET trise_tt hp12t__ada21o_1: mismatch 0.0890 > 0.05 at cycles=65 t_x_ns=0.882 t_xn_ns=0.968;
+UNMET trise_tt hp12t__ado21a_1: mismatch 0.1208 > 0.05 at cycles=65 t_x_ns=1.007 t_xn_ns=0.885;
+UNMET trise_tt hp12t__ada22o_1: mismatch 0.0876 > 0.05 at cycles=257 t_x_ns=0.989 t_xn_ns=0.903;
+UNMET trise_tt hp12t__ado22a_1: mismatch 0.0697 > 0.05 at cycles=257 t_x_ns=0.930 t_xn_ns=0.999;
+UNMET trise_tt hp12t__ada211o_1: mismatch 0.2717 > 0.05 at cycles=257 t_x_ns=0.799 t_xn_ns=1.097;
+PASS trise_tt hp12t__adxor2_1: mismatch max 0.0436 <= 0.05 at cycles=17 t_x_ns=0.975 t_xn_ns=1.020 (1 row)
+PASS trise_tt hp12t__adbuf_sec_1: mismatch max 0.0060 <= 0.05 at cycles=17 t_x_ns=1.124 t_xn_ns=1.131 (1 row)
+PASS trise_tt hp12t__adand2_sec_1: mismatch max 0.0082 <= 0.05 at cycles=17 t_x_ns=1.282 t_xn_ns=1.271 (1 row)
+PASS trise_tt hp12t__ador2_sec_1: mismatch max 0.0234 <= 0.05 at cycles=17 t_x_ns=1.252 t_xn_ns=1.282 (1 row)
+PASS trise_tt hp12t__adbuf_lvt_sec_1: mismatch max 0.0142 <= 0.05 at cycles=17 t_x_ns=0.270 t_xn_ns=0.274 (1 row)
+PASS trise_tt hp12t__adand2_lvt_sec_1: mismatch max 0.0124 <= 0.05 at cycles=17 t_x_ns=0.395 t_xn_ns=0.390 (1 row)
+PASS trise_tt hp12t__adbuf_sec_2: mismatch max 0.0035 <= 0.05 at cycles=17 t_x_ns=1.009 t_xn_ns=1.006 (1 row)
+PASS phase_ss hp12t__adbuf_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0236455 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ss hp12t__adbuf_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0233539 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ss hp12t__adbuf_2: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0123959 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ss hp12t__adbuf_4: logic_mismatch == 0; model_unreset == 0; swing min 0.99999 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00619853 <= 0.10 at cycle=4 model=01 got=01 (17 rows)
+PASS phase_ss hp12t__adand2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999948 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.0238958 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__adand2_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999931 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.0235998 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__ador2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.99994 >= 0.95 at cycle=5 model=10 got=10; low_rail max 0.0238858 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ss hp12t__adand3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999937 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0239899 <= 0.10 at cycle=15 model=10 got=10 (65 rows)
+PASS phase_ss hp12t__ador3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999926 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0239905 <= 0.10 at cycle=1 model=01 got=01 (65 rows)
+PASS phase_ss hp12t__ada21o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999869 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0239787 <= 0.10 at cycle=7 model=10 got=10 (65 rows)
+PASS phase_ss hp12t__ado21a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999875 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0239794 <= 0.10 at cycle=9 model=01 got=01 (65 rows)
+PASS phase_ss hp12t__ada22o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.99987 >= 0.95 at cycle=25 model=10 got=10; low_rail max 0.0239931 <= 0.10 at cycle=19 model=01 got=01 (257 rows)
+PASS phase_ss hp12t__ado22a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999875 >= 0.95 at cycle=21 model=10 got=10; low_rail max 0.0239926 <= 0.10 at cycle=25 model=01 got=01 (257 rows)
+PASS phase_ss hp12t__ada211o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999854 >= 0.95 at cycle=17 model=10 got=10; low_rail max 0.0239993 <= 0.10 at cycle=3 model=01 got=01 (257 rows)
+PASS phase_ss hp12t__adxor2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999585 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0238987 <= 0.10 at cycle=5 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__adbuf_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0235501 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__adand2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.9998 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.023911 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__ador2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999853 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0239161 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ss hp12t__adbuf_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0232613 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__adand2_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999727 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.0236138 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__adbuf_sec_2: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0123174 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ss hp12t__s2d_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.012101 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ss hp12t__d2s_1: off_rail max 1.35938e-06 <= 0.10 at cycle=8 point=0 model=1 (68 rows)
+PASS residual_ss hp12t__adbuf_1: residual_V max 0.566613 <= 0.75 at cycle=15 (17 rows)
+PASS residual_ss hp12t__adbuf_lvt_1: residual_V max 0.345221 <= 0.75 at cycle=15 (17 rows)
+PASS residual_ss hp12t__adbuf_2: residual_V max 0.543719 <= 0.75 at cycle=1 (17 rows)
+PASS residual_ss hp12t__adbuf_4: residual_V max 0.530453 <= 0.75 at cycle=1 (17 rows)
+PASS residual_ss hp12t__adand2_1: residual_V max 0.582476 <= 0.75 at cycle=15 (17 rows)
+PASS residual_ss hp12t__adand2_lvt_1: residual_V max 0.406009 <= 0.75 at cycle=8 (17 rows)
+PASS residual_ss hp12t__ador2_1: residual_V max 0.54546 <= 0.75 at cycle=1 (17 rows)
+PASS residual_ss hp12t__adand3_1: residual_V max 0.573657 <= 0.75 at cycle=22 (65 rows)
+PASS residual_ss hp12t__ador3_1: residual_V max 0.562846 <= 0.75 at cycle=1 (65 rows)
+PASS residual_ss hp12t__ada21o_1: residual_V max 0.587964 <= 0.75 at cycle=51 (65 rows)
+PASS residual_ss hp12t__ado21a_1: residual_V max 0.608707 <= 0.75 at cycle=6 (65 rows)
+PASS residual_ss hp12t__ada22o_1: residual_V max 0.582373 <= 0.75 at cycle=39 (257 rows)
+PASS residual_ss hp12t__ado22a_1: residual_V max 0.589231 <= 0.75 at cycle=6 (257 rows)
+PASS residual_ss hp12t__ada211o_1: residual_V max 0.610383 <= 0.75 at cycle=199 (257 rows)
+PASS residual_ss hp12t__adxor2_1: residual_V max 0.646177 <= 0.75 at cycle=10 (17 rows)
+PASS residual_ss hp12t__adbuf_sec_1: residual_V max -0.00224612 <= 0.75 at cycle=3 (17 rows)
+PASS residual_ss hp12t__adand2_sec_1: residual_V max -0.000139978 <= 0.75 at cycle=2 (17 rows)
+PASS residual_ss hp12t__ador2_sec_1: residual_V max -0.000314673 <= 0.75 at cycle=6 (17 rows)
+PASS residual_ss hp12t__adbuf_lvt_sec_1: residual_V max -0.00232497 <= 0.75 at cycle=3 (17 rows)
+PASS residual_ss hp12t__adand2_lvt_sec_1: residual_V max -0.000101262 <= 0.75 at cycle=2 (17 rows)
+PASS residual_ss hp12t__adbuf_sec_2: residual_V max -0.00153935 <= 0.75 at cycle=2 (17 rows)
+PASS residual_ss hp12t__s2d_1: residual_V max 0.571036 <= 0.75 at cycle=1 (17 rows)
+PASS phase_fs hp12t__adbuf_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.014373 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__adbuf_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0144158 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__adbuf_2: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00756572 <= 0.10 at cycle=4 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__adbuf_4: logic_mismatch == 0; model_unreset == 0; swing min 0.999991 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00378322 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__adand2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999954 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.0143793 <= 0.10 at cycle=3 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__adand2_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999946 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.0144223 <= 0.10 at cycle=3 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__ador2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999947 >= 0.95 at cycle=5 model=10 got=10; low_rail max 0.0143809 <= 0.10 at cycle=5 model=10 got=10 (17 rows)
+PASS phase_fs hp12t__adand3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999946 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0143799 <= 0.10 at cycle=7 model=01 got=01 (65 rows)
+PASS phase_fs hp12t__ador3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999936 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0143811 <= 0.10 at cycle=3 model=10 got=10 (65 rows)
+PASS phase_fs hp12t__ada21o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999889 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0143815 <= 0.10 at cycle=9 model=10 got=10 (65 rows)
+PASS phase_fs hp12t__ado21a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999894 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0143807 <= 0.10 at cycle=7 model=01 got=01 (65 rows)
+PASS phase_fs hp12t__ada22o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999889 >= 0.95 at cycle=25 model=10 got=10; low_rail max 0.0143805 <= 0.10 at cycle=7 model=10 got=10 (257 rows)
+PASS phase_fs hp12t__ado22a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999894 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0143794 <= 0.10 at cycle=7 model=01 got=01 (257 rows)
+PASS phase_fs hp12t__ada211o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999877 >= 0.95 at cycle=17 model=10 got=10; low_rail max 0.0143814 <= 0.10 at cycle=9 model=10 got=10 (257 rows)
+PASS phase_fs hp12t__adxor2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999648 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0143698 <= 0.10 at cycle=5 model=10 got=10 (17 rows)
+PASS phase_fs hp12t__adbuf_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0143665 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_fs hp12t__adand2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999827 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.0143614 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_fs hp12t__ador2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999873 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0143663 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__adbuf_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0144094 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_fs hp12t__adand2_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999792 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.0144045 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_fs hp12t__adbuf_sec_2: logic_mismatch == 0; model_unreset == 0; swing min 0.999999 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00755829 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_fs hp12t__s2d_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00720774 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_fs hp12t__d2s_1: off_rail max 8.83333e-07 <= 0.10 at cycle=3 point=0 model=1 (68 rows)
+PASS residual_fs hp12t__adbuf_1: residual_V max 0.529793 <= 0.75 at cycle=15 (17 rows)
+PASS residual_fs hp12t__adbuf_lvt_1: residual_V max 0.16652 <= 0.75 at cycle=17 (17 rows)
+PASS residual_fs hp12t__adbuf_2: residual_V max 0.552685 <= 0.75 at cycle=1 (17 rows)
+PASS residual_fs hp12t__adbuf_4: residual_V max 0.534732 <= 0.75 at cycle=1 (17 rows)
+PASS residual_fs hp12t__adand2_1: residual_V max 0.55634 <= 0.75 at cycle=8 (17 rows)
+PASS residual_fs hp12t__adand2_lvt_1: residual_V max 0.307208 <= 0.75 at cycle=8 (17 rows)
+PASS residual_fs hp12t__ador2_1: residual_V max 0.541167 <= 0.75 at cycle=13 (17 rows)
+PASS residual_fs hp12t__adand3_1: residual_V max 0.568215 <= 0.75 at cycle=22 (65 rows)
+PASS residual_fs hp12t__ador3_1: residual_V max 0.561708 <= 0.75 at cycle=51 (65 rows)
+PASS residual_fs hp12t__ada21o_1: residual_V max 0.580093 <= 0.75 at cycle=51 (65 rows)
+PASS residual_fs hp12t__ado21a_1: residual_V max 0.597838 <= 0.75 at cycle=6 (65 rows)
+PASS residual_fs hp12t__ada22o_1: residual_V max 0.583054 <= 0.75 at cycle=243 (257 rows)
+PASS residual_fs hp12t__ado22a_1: residual_V max 0.587771 <= 0.75 at cycle=6 (257 rows)
+PASS residual_fs hp12t__ada211o_1: residual_V max 0.600574 <= 0.75 at cycle=199 (257 rows)
+PASS residual_fs hp12t__adxor2_1: residual_V max 0.615115 <= 0.75 at cycle=10 (17 rows)
+PASS residual_fs hp12t__adbuf_sec_1: residual_V max -0.00162722 <= 0.75 at cycle=3 (17 rows)
+PASS residual_fs hp12t__adand2_sec_1: residual_V max -0.000767837 <= 0.75 at cycle=3 (17 rows)
+PASS residual_fs hp12t__ador2_sec_1: residual_V max -0.00053054 <= 0.75 at cycle=14 (17 rows)
+PASS residual_fs hp12t__adbuf_lvt_sec_1: residual_V max -0.00166287 <= 0.75 at cycle=3 (17 rows)
+PASS residual_fs hp12t__adand2_lvt_sec_1: residual_V max -0.000764844 <= 0.75 at cycle=3 (17 rows)
+PASS residual_fs hp12t__adbuf_sec_2: residual_V max -0.00120285 <= 0.75 at cycle=2 (17 rows)
+PASS residual_fs hp12t__s2d_1: residual_V max 0.57412 <= 0.75 at cycle=1 (17 rows)
+PASS phase_ff hp12t__adbuf_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00713127 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_ff hp12t__adbuf_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00712477 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_ff hp12t__adbuf_2: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00388832 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_ff hp12t__adbuf_4: logic_mismatch == 0; model_unreset == 0; swing min 0.999994 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00193934 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_ff hp12t__adand2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999965 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.0075446 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__adand2_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999962 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.00753806 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__ador2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.99996 >= 0.95 at cycle=5 model=10 got=10; low_rail max 0.00754145 <= 0.10 at cycle=4 model=01 got=01 (17 rows)
+PASS phase_ff hp12t__adand3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999959 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.00772308 <= 0.10 at cycle=15 model=10 got=10 (65 rows)
+PASS phase_ff hp12t__ador3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999951 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.00772841 <= 0.10 at cycle=1 model=01 got=01 (65 rows)
+PASS phase_ff hp12t__ada21o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999914 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.00764923 <= 0.10 at cycle=7 model=10 got=10 (65 rows)
+PASS phase_ff hp12t__ado21a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999918 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.00765676 <= 0.10 at cycle=9 model=01 got=01 (65 rows)
+PASS phase_ff hp12t__ada22o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999915 >= 0.95 at cycle=25 model=10 got=10; low_rail max 0.00768073 <= 0.10 at cycle=21 model=01 got=01 (257 rows)
+PASS phase_ff hp12t__ado22a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999918 >= 0.95 at cycle=21 model=10 got=10; low_rail max 0.00768031 <= 0.10 at cycle=25 model=01 got=01 (257 rows)
+PASS phase_ff hp12t__ada211o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999904 >= 0.95 at cycle=17 model=10 got=10; low_rail max 0.00774422 <= 0.10 at cycle=3 model=01 got=01 (257 rows)
+PASS phase_ff hp12t__adxor2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999741 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00755369 <= 0.10 at cycle=5 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__adbuf_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00708022 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__adand2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999872 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.00757804 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__ador2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999905 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00757627 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ff hp12t__adbuf_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00707418 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__adand2_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999857 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.00757067 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__adbuf_sec_2: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00386346 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_ff hp12t__s2d_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00397513 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_ff hp12t__d2s_1: off_rail max 7.84615e-07 <= 0.10 at cycle=3 point=0 model=1 (68 rows)
+PASS residual_ff hp12t__adbuf_1: residual_V max 0.73397 <= 0.75 at cycle=11 (17 rows)
+PASS residual_ff hp12t__adbuf_lvt_1: residual_V max 0.423761 <= 0.75 at cycle=15 (17 rows)
+PASS residual_ff hp12t__adbuf_2: residual_V max 0.718804 <= 0.75 at cycle=1 (17 rows)
+PASS residual_ff hp12t__adbuf_4: residual_V max 0.711215 <= 0.75 at cycle=4 (17 rows)
+PASS residual_ff hp12t__adand2_1: residual_V max 0.743608 <= 0.75 at cycle=15 (17 rows)
+PASS residual_ff hp12t__adand2_lvt_1: residual_V max 0.49948 <= 0.75 at cycle=8 (17 rows)
+PASS residual_ff hp12t__ador2_1: residual_V max 0.7426 <= 0.75 at cycle=13 (17 rows)
+UNMET residual_ff hp12t__adand3_1: residual_V 0.751794 > 0.75 at cycle=6; residual_V 0.750849 > 0.75 at cycle=10; residual_V 0.750134 > 0.75 at cycle=16; (5 misses in 65 rows)
+UNMET residual_ff hp12t__ador3_1: residual_V 0.756291 > 0.75 at cycle=31; residual_V 0.757777 > 0.75 at cycle=51; residual_V 0.755417 > 0.75 at cycle=53; (5 misses in 65 rows)
+UNMET residual_ff hp12t__ada21o_1: residual_V 0.764862 > 0.75 at cycle=49; residual_V 0.773836 > 0.75 at cycle=51; residual_V 0.773552 > 0.75 at cycle=53; (8 misses in 65 rows)
+UNMET residual_ff hp12t__ado21a_1: residual_V 0.762752 > 0.75 at cycle=4; residual_V 0.777741 > 0.75 at cycle=6; residual_V 0.756459 > 0.75 at cycle=16; (12 misses in 65 rows)
+UNMET residual_ff hp12t__ada22o_1: residual_V 0.753631 > 0.75 at cycle=12; residual_V 0.755654 > 0.75 at cycle=38; residual_V 0.770947 > 0.75 at cycle=39; (17 misses in 257 rows)
+UNMET residual_ff hp12t__ado22a_1: residual_V 0.756606 > 0.75 at cycle=4; residual_V 0.777725 > 0.75 at cycle=6; residual_V 0.756771 > 0.75 at cycle=33; (27 misses in 257 rows)
+UNMET residual_ff hp12t__ada211o_1: residual_V 0.75536 > 0.75 at cycle=32; residual_V 0.767688 > 0.75 at cycle=113; residual_V 0.755312 > 0.75 at cycle=114; (105 misses in 257 rows)
+UNMET residual_ff hp12t__adxor2_1: residual_V 0.7592 > 0.75 at cycle=1; residual_V 0.793646 > 0.75 at cycle=8; residual_V 0.792926 > 0.75 at cycle=10; (6 misses in 17 rows)
+PASS residual_ff hp12t__adbuf_sec_1: residual_V max -0.000823295 <= 0.75 at cycle=3 (17 rows)
+PASS residual_ff hp12t__adand2_sec_1: residual_V max -0.000407763 <= 0.75 at cycle=3 (17 rows)
+PASS residual_ff hp12t__ador2_sec_1: residual_V max -0.000286026 <= 0.75 at cycle=14 (17 rows)
+PASS residual_ff hp12t__adbuf_lvt_sec_1: residual_V max -0.000826539 <= 0.75 at cycle=3 (17 rows)
+PASS residual_ff hp12t__adand2_lvt_sec_1: residual_V max -0.000409371 <= 0.75 at cycle=3 (17 rows)
+PASS residual_ff hp12t__adbuf_sec_2: residual_V max -0.00066773 <= 0.75 at cycle=3 (17 rows)
+PASS residual_ff hp12t__s2d_1: residual_V max 0.732191 <= 0.75 at cycle=1 (17 rows)
+PASS phase_sf hp12t__adbuf_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00873139 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_sf hp12t__adbuf_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00870028 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_sf hp12t__adbuf_2: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.0052134 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_sf hp12t__adbuf_4: logic_mismatch == 0; model_unreset == 0; swing min 0.999995 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00260256 <= 0.10 at cycle=5 model=01 got=01 (17 rows)
+PASS phase_sf hp12t__adand2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999968 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.00993438 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__adand2_lvt_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999959 >= 0.95 at cycle=3 model=01 got=01; low_rail max 0.00989497 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__ador2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999963 >= 0.95 at cycle=5 model=10 got=10; low_rail max 0.00993196 <= 0.10 at cycle=4 model=01 got=01 (17 rows)
+PASS phase_sf hp12t__adand3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999962 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0104809 <= 0.10 at cycle=15 model=10 got=10 (65 rows)
+PASS phase_sf hp12t__ador3_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999955 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0104931 <= 0.10 at cycle=1 model=01 got=01 (65 rows)
+PASS phase_sf hp12t__ada21o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999921 >= 0.95 at cycle=9 model=10 got=10; low_rail max 0.0101245 <= 0.10 at cycle=7 model=10 got=10 (65 rows)
+PASS phase_sf hp12t__ado21a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999924 >= 0.95 at cycle=7 model=01 got=01; low_rail max 0.0101417 <= 0.10 at cycle=9 model=01 got=01 (65 rows)
+PASS phase_sf hp12t__ada22o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999922 >= 0.95 at cycle=25 model=10 got=10; low_rail max 0.0101925 <= 0.10 at cycle=21 model=01 got=01 (257 rows)
+PASS phase_sf hp12t__ado22a_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999925 >= 0.95 at cycle=21 model=10 got=10; low_rail max 0.0101915 <= 0.10 at cycle=25 model=01 got=01 (257 rows)
+PASS phase_sf hp12t__ada211o_1: logic_mismatch == 0; model_unreset == 0; swing min 0.99991 >= 0.95 at cycle=17 model=10 got=10; low_rail max 0.010527 <= 0.10 at cycle=3 model=01 got=01 (257 rows)
+PASS phase_sf hp12t__adxor2_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999754 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.00995196 <= 0.10 at cycle=5 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__adbuf_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00866476 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__adand2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999878 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.00999159 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__ador2_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999909 >= 0.95 at cycle=3 model=10 got=10; low_rail max 0.0099863 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_sf hp12t__adbuf_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00863448 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__adand2_lvt_sec_1: logic_mismatch == 0; model_unreset == 0; swing min 0.999839 >= 0.95 at cycle=7 model=10 got=10; low_rail max 0.00995071 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__adbuf_sec_2: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00517381 <= 0.10 at cycle=7 model=10 got=10 (17 rows)
+PASS phase_sf hp12t__s2d_1: logic_mismatch == 0; model_unreset == 0; swing min 1 >= 0.95 at cycle=1 model=01 got=01; low_rail max 0.00571115 <= 0.10 at cycle=1 model=01 got=01 (17 rows)
+PASS phase_sf hp12t__d2s_1: off_rail max 1.15e-06 <= 0.10 at cycle=3 point=0 model=1 (68 rows)
+UNMET residual_sf hp12t__adbuf_1: residual_V 0.764666 > 0.75 at cycle=7; residual_V 0.764658 > 0.75 at cycle=8; residual_V 0.764659 > 0.75 at cycle=11; (4 misses in 17 rows)
+PASS residual_sf hp12t__adbuf_lvt_1: residual_V max 0.565957 <= 0.75 at cycle=15 (17 rows)
+PASS residual_sf hp12t__adbuf_2: residual_V max 0.728814 <= 0.75 at cycle=4 (17 rows)
+PASS residual_sf hp12t__adbuf_4: residual_V max 0.718575 <= 0.75 at cycle=4 (17 rows)
+UNMET residual_sf hp12t__adand2_1: residual_V 0.755887 > 0.75 at cycle=8; residual_V 0.777015 > 0.75 at cycle=15;
+PASS residual_sf hp12t__adand2_lvt_1: residual_V max 0.628018 <= 0.75 at cycle=8 (17 rows)
+PASS residual_sf hp12t__ador2_1: residual_V max 0.746754 <= 0.75 at cycle=1 (17 rows)
+UNMET residual_sf hp12t__adand3_1: residual_V 0.753575 > 0.75 at cycle=1; residual_V 0.753603 > 0.75 at cycle=3; residual_V 0.752707 > 0.75 at cycle=4; (45 misses in 65 rows)
+UNMET residual_sf hp12t__ador3_1: residual_V 0.759871 > 0.75 at cycle=1; residual_V 0.759278 > 0.75 at cycle=29; residual_V 0.772667 > 0.75 at cycle=31; (16 misses in 65 rows)
+UNMET residual_sf hp12t__ada21o_1: residual_V 0.762612 > 0.75 at cycle=16; residual_V 0.754825 > 0.75 at cycle=39; residual_V 0.754605 > 0.75 at cycle=40; (19 misses in 65 rows)
+UNMET residual_sf hp12t__ado21a_1: residual_V 0.775903 > 0.75 at cycle=1; residual_V 0.775867 > 0.75 at cycle=3; residual_V 0.792267 > 0.75 at cycle=4; (29 misses in 65 rows)
+UNMET residual_sf hp12t__ada22o_1: residual_V 0.751479 > 0.75 at cycle=1; residual_V 0.751483 > 0.75 at cycle=3; residual_V 0.751516 > 0.75 at cycle=5; (55 misses in 257 rows)
+UNMET residual_sf hp12t__ado22a_1: residual_V 0.776213 > 0.75 at cycle=4; residual_V 0.797989 > 0.75 at cycle=6; residual_V 0.750826 > 0.75 at cycle=16; (76 misses in 257 rows)
+UNMET residual_sf hp12t__ada211o_1: residual_V 0.770576 > 0.75 at cycle=1; residual_V 0.75326 > 0.75 at cycle=2; residual_V 0.770633 > 0.75 at cycle=3; (171 misses in 257 rows)
+UNMET residual_sf hp12t__adxor2_1: residual_V 0.779189 > 0.75 at cycle=1; residual_V 0.818157 > 0.75 at cycle=8; residual_V 0.838779 > 0.75 at cycle=10; (7 misses in 17 rows)
+PASS residual_sf hp12t__adbuf_sec_1: residual_V max -0.000912192 <= 0.75 at cycle=9 (17 rows)
+PASS residual_sf hp12t__adand2_sec_1: residual_V max 0.000183461 <= 0.75 at cycle=2 (17 rows)
+PASS residual_sf hp12t__ador2_sec_1: residual_V max -3.51042e-05 <= 0.75 at cycle=6 (17 rows)
+PASS residual_sf hp12t__adbuf_lvt_sec_1: residual_V max -0.000920211 <= 0.75 at cycle=9 (17 rows)
+PASS residual_sf hp12t__adand2_lvt_sec_1: residual_V max 0.000210216 <= 0.75 at cycle=6 (17 rows)
+PASS residual_sf hp12t__adbuf_sec_2: residual_V max -0.000750907 <= 0.75 at cycle=2 (17 rows)
+UNMET residual_sf hp12t__s2d_1: residual_V 0.761812 > 0.75 at cycle=1; residual_V 0.761812 > 0.75 at cycle=4; residual_V 0.761812 > 0.75 at cycle=5; (5 misses in 17 rows)
+PASS fault drc_spacing_cut: copy_differs == 1; all_fail == 1; for_cause == 1 (2 rows)
+PASS fault only_contact_removed: copy_differs == 1; all_fail == 1; for_cause == 1 (1 row)
+PASS fault out_b_floats_in_hold: copy_differs == 1; all_fail == 1; for_cause == 1 (2 rows)
+PASS fault inputs_swapped_asymmetric: copy_differs == 1; all_fail == 1; for_cause == 1 (1 row)
+PASS fault ao21_A1_B1_swapped: copy_differs == 1; all_fail == 1; for_cause == 1 (2 rows)
+PASS fault discharge_disabled: copy_differs == 1; all_fail == 1; for_cause == 1 (1 row)
+PASS fault exit_latch_fights: copy_differs == 1; all_fail == 1; for_cause == 1 (2 rows)
+PASS fault lef_pin_moved: copy_differs == 1; all_fail == 1; for_cause == 1 (1 row)
+PASS fault liberty_delay_halved: copy_differs == 1; all_fail == 1; for_cause == 1 (2 rows)
+PASS fault kit_cell_copy: copy_differs == 1; all_fail == 1; for_cause == 1 (1 row)
+PASS fault lef_obs_over_input: copy_differs == 1; all_fail == 1; for_cause == 1 (1 row)
+PASS fault block_wire_cut: copy_differs == 1; all_fail == 1; for_cause == 1 (1 row)
+PASS fault block_met1_spacing: copy_differs == 1; all_fail == 1; for_cause == 1 (2 rows)
+PASS sbox_spice_tt present_sbox: wrong == 0; missing == 0 (2 rows)
+PASS sbox_spice_ss present_sbox: wrong == 0; missing == 0 (1 row)
+PASS energy_sec hp12t__adbuf_sec_1: bench_exit == 0; missing == 0; wrong == 0; ned_1MHz max 0.0366 <= 0.10 at load_fF=5 problems=none; ned_25MHz max 0.0391 <= 0.10 at load_fF=5 problems=none; trise_mismatch max 0.0062 <= 0.05 at load_fF=5 problems=none (2 rows)
+PASS energy_sec hp12t__adand2_sec_1: bench_exit == 0; missing == 0; wrong == 0; ned_1MHz max 0.0802 <= 0.10 at load_fF=5 problems=none; ned_25MHz max 0.0541 <= 0.10 at load_fF=5 problems=none; trise_mismatch max 0.0084 <= 0.05 at load_fF=10 problems=none (2 rows)
+PASS energy_sec hp12t__ador2_sec_1: bench_exit == 0; missing == 0; wrong == 0; ned_1MHz max 0.0922 <= 0.10 at load_fF=5 problems=none; ned_25MHz max 0.0801 <= 0.10 at load_fF=5 problems=none; trise_mismatch max 0.0240 <= 0.05 at load_fF=5 problems=none (2 rows)
+PASS energy_sec hp12t__adbuf_lvt_sec_1: bench_exit == 0; missing == 0; wrong == 0; ned_1MHz max 0.0360 <= 0.10 at load_fF=5 problems=none; ned_25MHz max 0.0495 <= 0.10 at load_fF=5 problems=none; trise_mismatch max 0.0138 <= 0.05 at load_fF=5 problems=none (2 rows)
+UNMET energy_sec hp12t__adand2_lvt_sec_1: ned_1MHz 0.1065 > 0.10 at load_fF=5 problems=none;
+PASS energy_sec hp12t__adbuf_sec_2: bench_exit == 0; missing == 0; wrong == 0; ned_1MHz max 0.0240 <= 0.10 at load_fF=5 problems=none; ned_25MHz max 0.0253 <= 0.10 at load_fF=5 problems=none; trise_mismatch max 0.0036 <= 0.05 at load_fF=5 problems=none (2 rows)
+PASS kit_sbox present_sbox: wrong == 0; missing == 0 (2 rows)
+PASS sbox_vs_kit present_sbox: total_fJ max 325.7 <= limit_fJ at pc_fJ=211.5 vpwr_fJ=114.2 kit_fJ=147.57 ratio=2.21; wrong == 0; kit_wrong == 0 (1 row)
+PASS sbox_levels present_sbox: level_errors == 0 (1 row)
+PASS sbox_model present_sbox: table_rows == 16; in_order_wrong == 0; stride7_wrong == 0; in_order_run min 16 >= 16 at problem=none; stride7_run min 16 >= 16 at problem=none (1 row)
+PASS sbox_routed_model present_sbox: table_rows == 16; in_order_wrong == 0; stride7_wrong == 0; in_order_run min 16 >= 16 at problem=none; stride7_run min 16 >= 16 at problem=none (1 row)
+PASS flip_energy hp12t__d2s_1: vpwr_fJ max 45.1 <= 50 at T_ns=1000 c=5 kind=rise; x_wrong == 0; others_wrong == 0; missing == 0 (10 rows)
+PASS cdl views/hp12t.cdl: diff_lines == 0 (1 row)
+PASS drc_magic mix: errors == 0 (1 row)
+PASS drc_klayout mix: items == 0; rules_run min 236 >= 1 at arrays=mix report=mix.lyrdb (1 row)
+PASS lef hp12t_site: diff_lines == 0 (1 row)
+PASS tap_continuity hp12t__tap_1: vpb_vpwr == 1; vnb_vgnd == 1; rails_apart == 1 (1 row)
+PASS static_tt logic: off_rail_V max 6.068060e-07 <= 0.18 at cell=buf_2 k=3 model=0 v_V=6.068060e-07 (48 rows)
+PASS static_tt_specify hp12t__inv_1: spec_ps within 0.10 of sim_ps, worst 0.00701 at arc=A->Y tpd_s=6.057537e-11 (1 row)
+PASS static_tt_specify hp12t__inv_2: spec_ps within 0.10 of sim_ps, worst 0.00406 at arc=A->Y tpd_s=4.880187e-11 (1 row)
+PASS static_tt_specify hp12t__inv_4: spec_ps within 0.10 of sim_ps, worst 0.0119 at arc=A->Y tpd_s=4.149515e-11 (1 row)
+PASS static_tt_specify hp12t__buf_1: spec_ps within 0.10 of sim_ps, worst 0.00315 at arc=A->X tpd_s=1.023226e-10 (1 row)
+PASS static_tt_specify hp12t__buf_2: spec_ps within 0.10 of sim_ps, worst 0.000953 at arc=A->X tpd_s=1.061011e-10 (1 row)
+PASS static_tt_specify hp12t__buf_4: spec_ps within 0.10 of sim_ps, worst 0.00023 at arc=A->X tpd_s=1.310302e-10 (1 row)
+PASS static_tt hp12t__conb_1: HI_V min 1.783665e+00 >= 1.71; LO_V max 4.136182e-03 <= 0.09; model_HI == 1; model_LO == 0 (1 row)
+PASS static_tt hp12t__decap_6: C_fF min 10.02 >= 3 at iramp_A=-1.251992e-07 ileak_A=-5.327618e-18 (1 row)
+PASS static_ss logic: off_rail_V max 5.412517e-06 <= 0.16 at cell=buf_4 k=3 model=0 v_V=5.412517e-06 (48 rows)
+PASS static_ss hp12t__conb_1: HI_V min 1.580514e+00 >= 1.52; LO_V max 6.227113e-03 <= 0.08; model_HI == 1; model_LO == 0 (1 row)
+PASS static_ss hp12t__decap_6: C_fF min 9.90 >= 3 at iramp_A=-1.237782e-07 ileak_A=-3.158864e-17 (1 row)
+PASS devcount hp12t__ada211o_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__ada21o_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__ada22o_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adand2_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adand2_lvt_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adand2_lvt_sec_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adand2_sec_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adand3_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adbuf_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adbuf_2: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adbuf_4: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adbuf_lvt_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adbuf_lvt_sec_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adbuf_sec_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adbuf_sec_2: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__ado21a_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__ado22a_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__ador2_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__ador2_sec_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__ador3_1: nfets == want_n; pfets == want_p (3 rows)
+PASS devcount hp12t__adxor2_1: nfets == want_n; pfets == want_p (3 rows)
+PASS balance hp12t__ada211o_1: mismatch_pct max 0.0543 <= 3 at c_x_fF=2.302 c_xn_fF=2.303 note=- (1 row)
+PASS balance hp12t__ada21o_1: mismatch_pct max 0.3206 <= 3 at c_x_fF=2.058 c_xn_fF=2.065 note=- (1 row)
+PASS balance hp12t__ada22o_1: mismatch_pct max 0.3544 <= 3 at c_x_fF=2.145 c_xn_fF=2.137 note=- (1 row)
+PASS balance hp12t__adand2_1: mismatch_pct max 0.0719 <= 3 at c_x_fF=2.058 c_xn_fF=2.060 note=- (1 row)
+PASS balance hp12t__adand2_lvt_1: mismatch_pct max 0.0681 <= 3 at c_x_fF=2.070 c_xn_fF=2.071 note=- (1 row)
+PASS balance hp12t__adand2_lvt_sec_1: mismatch_pct max 0.0778 <= 3 at c_x_fF=3.187 c_xn_fF=3.189 note=- (1 row)
+PASS balance hp12t__adand2_sec_1: mismatch_pct max 0.0780 <= 3 at c_x_fF=3.176 c_xn_fF=3.179 note=- (1 row)
+PASS balance hp12t__adand3_1: mismatch_pct max 0.3588 <= 3 at c_x_fF=2.536 c_xn_fF=2.545 note=- (1 row)
+PASS balance hp12t__adbuf_1: mismatch_pct max 0.0408 <= 3 at c_x_fF=1.741 c_xn_fF=1.741 note=- (1 row)
+PASS balance hp12t__adbuf_2: mismatch_pct max 0.0328 <= 3 at c_x_fF=1.769 c_xn_fF=1.768 note=- (1 row)
+PASS balance hp12t__adbuf_4: mismatch_pct max 0.1092 <= 3 at c_x_fF=4.174 c_xn_fF=4.170 note=- (1 row)
+PASS balance hp12t__adbuf_lvt_1: mismatch_pct max 0.0422 <= 3 at c_x_fF=1.753 c_xn_fF=1.752 note=- (1 row)
+PASS balance hp12t__adbuf_lvt_sec_1: mismatch_pct max 0.4473 <= 3 at c_x_fF=2.268 c_xn_fF=2.278 note=- (1 row)
+PASS balance hp12t__adbuf_sec_1: mismatch_pct max 0.0044 <= 3 at c_x_fF=2.268 c_xn_fF=2.268 note=- (1 row)
+PASS balance hp12t__adbuf_sec_2: mismatch_pct max 0.1036 <= 3 at c_x_fF=2.143 c_xn_fF=2.141 note=- (1 row)
+PASS balance hp12t__ado21a_1: mismatch_pct max 0.2572 <= 3 at c_x_fF=2.342 c_xn_fF=2.348 note=- (1 row)
+PASS balance hp12t__ado22a_1: mismatch_pct max 0.2964 <= 3 at c_x_fF=2.469 c_xn_fF=2.476 note=- (1 row)
+PASS balance hp12t__ador2_1: mismatch_pct max 0.1386 <= 3 at c_x_fF=2.241 c_xn_fF=2.244 note=- (1 row)
+PASS balance hp12t__ador2_sec_1: mismatch_pct max 2.5301 <= 3 at c_x_fF=3.226 c_xn_fF=3.310 note=- (1 row)
+PASS balance hp12t__ador3_1: mismatch_pct max 0.0566 <= 3 at c_x_fF=2.736 c_xn_fF=2.737 note=- (1 row)
+PASS balance hp12t__adxor2_1: mismatch_pct max 0.2995 <= 3 at c_x_fF=3.479 c_xn_fF=3.468 note=- (1 row)
+PASS pipeline tests/pipeline.v: wrong == 0; model_errors == 0; ended == 1 (1 row)
+PASS coverage inv_buf: has_cell == 1 (1 row)
+PASS coverage tie: has_cell == 1 (1 row)
+PASS coverage tap: has_cell == 1 (1 row)
+PASS coverage fill: has_cell == 1 (1 row)
+PASS coverage decap: has_cell == 1 (1 row)
+PASS coverage ad_buf: has_cell == 1 (1 row)
+PASS coverage ad_and2: has_cell == 1 (1 row)
+PASS coverage ad_or2: has_cell == 1 (1 row)
+PASS coverage entry: has_cell == 1 (1 row)
+PASS coverage exit: has_cell == 1 (1 row)
+PASS coverage ad_and3: has_cell == 1 (1 row)
+PASS coverage ad_or3: has_cell == 1 (1 row)
+PASS coverage ad_ao21: has_cell == 1 (1 row)
+PASS coverage ad_oa21: has_cell == 1 (1 row)
+PASS coverage ad_ao22: has_cell == 1 (1 row)
+PASS coverage ad_oa22: has_cell == 1 (1 row)
+PASS coverage ad_ao211: has_cell == 1 (1 row)
+PASS coverage ad_xor2: has_cell == 1 (1 row)
+UNMET coverage full_adder: has_cell 0 != 1 at cell=none of hp12t__adfa_1 hp12t__admaj3_1+hp12t__adxor3_1;
+PASS coverage hp12t__adbuf_1: has_cell == 1 (1 row)
+PASS coverage hp12t__adbuf_lvt_1: has_cell == 1 (1 row)
+PASS coverage hp12t__adbuf_2: has_cell == 1 (1 row)
+UNMET coverage hp12t__adbuf_4: has_cell 0 != 1 at cell=no hp12t__adbuf_sec_4;
+PASS coverage hp12t__adand2_1: has_cell == 1 (1 row)
+PASS coverage hp12t__adand2_lvt_1: has_cell == 1 (1 row)
+PASS coverage hp12t__ador2_1: has_cell == 1 (1 row)
+UNMET coverage hp12t__adand3_1: has_cell 0 != 1 at cell=no hp12t__adand3_sec_1;
+UNMET coverage hp12t__ador3_1: has_cell 0 != 1 at cell=no hp12t__ador3_sec_1;
+UNMET coverage hp12t__ada21o_1: has_cell 0 != 1 at cell=no hp12t__ada21o_sec_1;
+UNMET coverage hp12t__ado21a_1: has_cell 0 != 1 at cell=no hp12t__ado21a_sec_1;
+UNMET coverage hp12t__ada22o_1: has_cell 0 != 1 at cell=no hp12t__ada22o_sec_1;
+UNMET coverage hp12t__ado22a_1: has_cell 0 != 1 at cell=no hp12t__ado22a_sec_1;
+UNMET coverage hp12t__ada211o_1: has_cell 0 != 1 at cell=no hp12t__ada211o_sec_1;
+UNMET coverage hp12t__adxor2_1: has_cell 0 != 1 at cell=no hp12t__adxor2_sec_1;
+PASS coverage hp12t__adbuf_sec_1: has_cell == 1 (1 row)
+PASS coverage hp12t__adand2_sec_1: has_cell == 1 (1 row)
+PASS coverage hp12t__ador2_sec_1: has_cell == 1 (1 row)
+PASS coverage hp12t__adbuf_lvt_sec_1: has_cell == 1 (1 row)
+PASS coverage hp12t__adand2_lvt_sec_1: has_cell == 1 (1 row)
+PASS coverage hp12t__adbuf_sec_2: has_cell == 1 (1 row)
+PASS lib hp12t_tt_025C_1v80.lib: committed_tokens == regenerated_tokens; compared min 2617 >= 1 at note=-; numbers_off == 0; text_off == 0; nonfinite == 0 (1 row)
+PASS lib hp12t_ss_100C_1v60.lib: committed_tokens == regenerated_tokens; compared min 2617 >= 1 at note=-; numbers_off == 0; text_off == 0; nonfinite == 0 (1 row)
+PASS lib hp12t_ff_n40C_1v95.lib: committed_tokens == regenerated_tokens; compared min 2617 >= 1 at note=-; numbers_off == 0; text_off == 0; nonfinite == 0 (1 row)
+PASS sta hp12t_tt_025C_1v80.lib: setup_slack min 10.911 > 0 at period_ns=40; hold_slack min 8.902 > 0 at period_ns=40; setup_endpoints min 93 >= 1 at period_ns=40; hold_endpoints min 93 >= 1 at period_ns=40 (1 row)
+PASS sta hp12t_ss_100C_1v60.lib: setup_slack min 10.827 > 0 at period_ns=40; hold_slack min 8.960 > 0 at period_ns=40; setup_endpoints min 93 >= 1 at period_ns=40; hold_endpoints min 93 >= 1 at period_ns=40 (1 row)
+PASS sta hp12t_ff_n40C_1v95.lib: setup_slack min 12.238 > 0 at period_ns=40; hold_slack min 8.852 > 0 at period_ns=40; setup_endpoints min 93 >= 1 at period_ns=40; hold_endpoints min 93 >= 1 at period_ns=40 (1 row)
+PASS suite check_dies_silent: matched == 1 (1 row)
+PASS suite check_exits_nonzero: matched == 1 (1 row)
+PASS suite python_without_numpy: matched == 1 (1 row)
+PASS suite verdict_missing: matched == 1 (1 row)
+PASS suite unmet_rules: matched == 1 (1 row)
+PASS suite sta_no_clocks: matched == 1 (1 row)
+PASS suite block_drc_no_gds: matched == 1 (1 row)
+PASS suite block_drc_report_cut: matched == 1 (1 row)
+PASS suite block_lvs_stale_report: matched == 1 (1 row)
+PASS suite sbox_nothing_checked: matched == 1 (1 row)
+PASS suite drc_empty_output: matched == 1 (1 row)
+PASS suite kitxor_no_kit_cells: matched == 1 (1 row)
+PASS suite cdl_damaged: matched == 1 (1 row)
+PASS suite drc_count_missing: matched == 1 (1 row)
+PASS suite lyrdb_cut: matched == 1 (1 row)
+PASS suite lvs_no_result: matched == 1 (1 row)
+PASS suite contention_no_device: matched == 1 (1 row)
+PASS suite balance_negative_caps: matched == 1 (1 row)
+PASS suite lib_both_empty: matched == 1 (1 row)
+PASS suite lib_both_nan: matched == 1 (1 row)
+PASS suite libval_past_table: matched == 1 (1 row)
+PASS suite mi_known_nan: matched == 1 (1 row)
+PASS suite pipeline_vvp_silent: matched == 1 (1 row)
+PASS suite flip_limit_past: matched == 1 (1 row)
+PASS suite flip_limit_inside: matched == 1 (1 row)
+PASS suite flip_dash: matched == 1 (1 row)
+PASS suite sbox_kit_past: matched == 1 (1 row)
+PASS suite sbox_kit_inside: matched == 1 (1 row)
+PASS suite flip_minus_nan: matched == 1 (1 row)
+PASS suite sbox_kit_dash: matched == 1 (1 row)
+PASS suite sbox_kit_minus_nan: matched == 1 (1 row)
+PASS suite energy_sec_stale_table: matched == 1 (1 row)
+PASS suite kit_sbox_negative: matched == 1 (1 row)
+PASS suite sbox_spice_missing_energy: matched == 1 (1 row)
+PASS suite release_refused: matched == 1 (1 row)
+PASS suite release_packed: matched == 1 (1 row)
+PASS suite static_missing_zero: matched == 1 (1 row)
+PASS suite drive_missing_load: matched == 1 (1 row)
+PASS suite phase_loads_awk: matched == 1 (1 row)
+PASS suite phase_no_measurement: matched == 1 (1 row)
+PASS suite phase_load_missing: matched == 1 (1 row)
+PASS suite fault_copy_never_written: matched == 1 (1 row)
+PASS suite env_cleared: matched == 1 (1 row)
+PASS suite citation_missing: matched == 1 (1 row)
+PASS suite gate_not_listed: matched == 1 (1 row)
+PASS suite judge_table_missing: matched == 1 (1 row)
+PASS suite judge_table_empty: matched == 1 (1 row)
+PASS suite judge_header_only: matched == 1 (1 row)
+PASS suite judge_column_missing: matched == 1 (1 row)
+PASS suite judge_row_missing: matched == 1 (1 row)
+PASS suite judge_line_unparsed: matched == 1 (1 row)
+PASS suite judge_dash: matched == 1 (1 row)
+PASS suite judge_nan: matched == 1 (1 row)
+PASS suite judge_minus_nan: matched == 1 (1 row)
+PASS suite judge_inf: matched == 1 (1 row)
+PASS suite judge_empty_value: matched == 1 (1 row)
+PASS suite judge_limit_not_number: matched == 1 (1 row)
+PASS suite judge_rule_garbled: matched == 1 (1 row)
+PASS suite judge_le_past: matched == 1 (1 row)
+PASS suite judge_le_inside: matched == 1 (1 row)
+PASS suite judge_ge_past: matched == 1 (1 row)
+PASS suite judge_ge_inside: matched == 1 (1 row)
+PASS suite judge_lt_past: matched == 1 (1 row)
+PASS suite judge_gt_past: matched == 1 (1 row)
+PASS suite judge_gt_inside: matched == 1 (1 row)
+PASS suite judge_eq_past: matched == 1 (1 row)
+PASS suite judge_rel_past: matched == 1 (1 row)
+PASS suite judge_rel_inside: matched == 1 (1 row)
+PASS suite judge_one_row_of_many: matched == 1 (1 row)
+PASS suite judge_one_subject_of_many: matched == 1 (1 row)
+PASS suite judge_worst_max: matched == 1 (1 row)
+PASS suite judge_worst_min: matched == 1 (1 row)
+PASS citations README.md: missing == 0 (1 row)
+PASS citations reports/block.md: missing == 0 (1 row)
+PASS citations reports/cpa.md: missing == 0 (1 row)
+PASS citations reports/drive.md: missing == 0 (1 row)
+PASS citations reports/energy.md: missing == 0 (1 row)
+PASS citations reports/flip_energy.md: missing == 0 (1 row)
+PASS citations reports/kit_energy.md: missing == 0 (1 row)
+PASS citations reports/leakage.md: missing == 0 (1 row)
+PASS citations reports/phase_ff.md: missing == 0 (1 row)
+PASS citations reports/phase_fs.md: missing == 0 (1 row)
+PASS citations reports/phase_sf.md: missing == 0 (1 row)
+PASS citations reports/phase_ss.md: missing == 0 (1 row)
+PASS citations reports/phase_tt.md: missing == 0 (1 row)
+PASS citations reports/runtime.md: missing == 0 (1 row)
+PASS citations reports/sbox.md: missing == 0 (1 row)
+PASS citations reports/sta_ff_n40C_1v95.md: missing == 0 (1 row)
+PASS citations reports/sta_ss_100C_1v60.md: missing == 0 (1 row)
+PASS citations reports/sta_tt_025C_1v80.md: missing == 0 (1 row)
+PASS citations reports/sweep.md: missing == 0 (1 row)
+PASS citations tests/gates.md: missing == 0 (1 row)
+PASS citations views/hp12t.v: missing == 0 (1 row)
+PASS citations views/lib/hp12t_ff_n40C_1v95.lib: missing == 0 (1 row)
+PASS citations views/lib/hp12t_ss_100C_1v60.lib: missing == 0 (1 row)
+PASS citations views/lib/hp12t_tt_025C_1v80.lib: missing == 0 (1 row)
+PASS garbled drc_magic: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled drc_klayout: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled lvs: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (35 rows)
+PASS garbled lef: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (36 rows)
+PASS garbled cdl: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled pin_access: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled contention: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled kitxor: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled tap_continuity: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled devcount: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled balance: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled lib: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled mi_known: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled coverage: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled pipeline: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled badinput: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled block_route: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled block_sta: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled block_drc_magic: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (3 rows)
+PASS garbled block_drc_klayout: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (3 rows)
+PASS garbled block_lvs: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (3 rows)
+PASS garbled sta: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (3 rows)
+PASS garbled sbox_levels: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled sbox_model: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled sbox_routed_model: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled static_tt: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (3 rows)
+PASS garbled static_ss: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (3 rows)
+PASS garbled static_tt_specify: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled phase_tt: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (2 rows)
+PASS garbled phase_ss: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (2 rows)
+PASS garbled phase_ff: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (2 rows)
+PASS garbled phase_fs: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (2 rows)
+PASS garbled phase_sf: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (2 rows)
+PASS garbled residual_tt: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled residual_ss: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled residual_ff: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled residual_fs: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled residual_sf: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled trise_tt: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled arc_tt: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled arc_ss: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled arc_ff: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled flip_energy: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled energy_sec: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled sbox_spice_tt: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled sbox_spice_ss: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled kit_sbox: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled sbox_vs_kit: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled fault: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled suite: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled citations: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
+PASS garbled garbled: removed_fails == 1; emptied_fails == 1; garbled_fails == 1; replay_equal == 1 (1 row)
 40 figures not yet met (tests/unmet.txt):
   residual_ff | hp12t__adxor2_1 | <= 0.75 V after reset | 0.794 V | the former high rail keeps about the pfet threshold: a _sec variant (issue 27)
   residual_ff | hp12t__adand3_1 | <= 0.75 V after reset | 0.756 V | the former high rail keeps about the pfet threshold: a _sec variant (issue 27)
@@ -800,5 +933,5 @@ PASS suite release_packed: release hp12t-9.9: /work/main/build/suite/release/hp1
   coverage | hp12t__ada211o_1 | a _sec variant | none | the two-row layout scheme: the slot scheme leaves no room within LU.2 (issue 27)
   coverage | hp12t__adxor2_1 | a _sec variant | none | the two-row layout scheme: the slot scheme leaves no room within LU.2 (issue 27)
   energy_sec | hp12t__adand2_lvt_sec_1 | pair NED <= 0.10 (1 MHz, 5 fF) | 0.1065 | VPWR counted (issue 20): the gate's wells take +-0.4 fJ a cycle of coupling charge from the input rails' edges, and the one-period window holds the next input's rise: a window that depends on the pair alone (issue 21)
-715 passed, 0 failed
+848 passed, 0 failed
 ```

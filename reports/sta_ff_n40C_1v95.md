@@ -236,5 +236,6 @@ Path Type: min
                            8.85   slack (MET)
 
 
-PASS sta hp12t_ff_n40C_1v95.lib four-phase pipeline at T = 40 ns: worst setup slack 12.238 ns on 93 endpoints, worst hold slack 8.852 ns on 93
+sta worst setup slack 12.238 ns on 93 endpoints, worst hold slack 8.852 ns on 93 at T = 40 ns
+PASS sta hp12t_ff_n40C_1v95.lib: setup_slack min 12.238 > 0 at period_ns=40; hold_slack min 8.852 > 0 at period_ns=40; setup_endpoints min 93 >= 1 at period_ns=40; hold_endpoints min 93 >= 1 at period_ns=40 (1 row)
 ```

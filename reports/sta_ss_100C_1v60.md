@@ -236,5 +236,6 @@ Path Type: min
                            8.97   slack (MET)
 
 
-PASS sta hp12t_ss_100C_1v60.lib four-phase pipeline at T = 40 ns: worst setup slack 10.827 ns on 93 endpoints, worst hold slack 8.960 ns on 93
+sta worst setup slack 10.827 ns on 93 endpoints, worst hold slack 8.960 ns on 93 at T = 40 ns
+PASS sta hp12t_ss_100C_1v60.lib: setup_slack min 10.827 > 0 at period_ns=40; hold_slack min 8.960 > 0 at period_ns=40; setup_endpoints min 93 >= 1 at period_ns=40; hold_endpoints min 93 >= 1 at period_ns=40 (1 row)
 ```

@@ -236,5 +236,6 @@ Path Type: min
                            8.90   slack (MET)
 
 
-PASS sta hp12t_tt_025C_1v80.lib four-phase pipeline at T = 40 ns: worst setup slack 10.911 ns on 93 endpoints, worst hold slack 8.902 ns on 93
+sta worst setup slack 10.911 ns on 93 endpoints, worst hold slack 8.902 ns on 93 at T = 40 ns
+PASS sta hp12t_tt_025C_1v80.lib: setup_slack min 10.911 > 0 at period_ns=40; hold_slack min 8.902 > 0 at period_ns=40; setup_endpoints min 93 >= 1 at period_ns=40; hold_endpoints min 93 >= 1 at period_ns=40 (1 row)
 ```

@@ -186,7 +186,7 @@ the same in both S-boxes, now set the leak (the power clocks alone gave 1.2e-4 a
 | S-box netlist, truth table, its benches and report; the `_sec` S-box made from it | `block/sbox/present_sbox.v`, `tests/cases/present_sbox.txt`, `bench/sbox_spice.sh`, `bench/kit_sbox.sh`, `reports/sbox.md`; `block/sbox/sec.sed` |
 | block flow (OpenROAD, one Tcl file a step), merge, block DRC/LVS scripts | `block/run.tcl` → `floorplan`, `tapcell`, `pdn`, `place`, `route`, `sta`, `write`; `block/merge.py`, `block/drc_magic.tcl`, `block/extract.tcl`, `block/lvs.tcl` |
 | checks, planted faults | `tests/` (`tests/cases/` own inputs, e.g. the CI block `tests/cases/ci_block.v`) |
-| how the suite counts: the runner, the verdicts expected, the summary, the list of figures not yet met, the suite's own planted cases, bad input, the release rule | `tests/check.sh`, `tests/expected.sh`, `tests/summary.sh`, `tests/unmet.txt`, `tests/suite_faults.sh`, `tests/badinput.sh`, `tests/release.sh` |
+| how the suite counts: the one judge, the list of gates, the runner, the gates on garbage, the verdicts expected, the summary, the list of figures not yet met, the suite's own planted cases, bad input, cited files, the release rule | `tests/judge.sh`, `tests/gates.md`, `tests/check.sh`, `tests/garbled.sh`, `tests/expected.sh`, `tests/summary.sh`, `tests/unmet.txt`, `tests/suite_faults.sh`, `tests/badinput.sh`, `tests/citations.sh`, `tests/release.sh` |
 | the kit (`PDK`, default sky130A) and its files, for every script | `bench/kit.sh` |
 | reports: sign-off table, phase tables per corner, OpenSTA, CI block, run time | `reports/signoff.md`, `reports/phase_*.md`, `reports/sta_*.md`, `reports/block.md`, `reports/runtime.md` |
 

@@ -10,5 +10,7 @@ every 2 s, the peak of their sum and the largest single process (GB).
 
 | jobs | make (s) | .ci/run (s) | both (min) | of which CI block (s) | make: peak sum | make: largest process | check: peak sum | check: largest process | suite result |
 |---|---|---|---|---|---|---|---|---|---|
-| -j2 on 2 cores | 816 | 1365 | 36.3 | 99.1 | 3.0 | 1.5 (ngspice_-b_char.cir) | 1.1 | 0.5 (ngspice_-b_arc.cir) | 715 passed, 0 failed (exit 0) |
+| -j2 on 2 cores | 1642 | 2579 | 70.3 | 155.6 | 3.0 | 1.5 (ngspice_-b_char.cir) | 1.1 | 0.5 (ngspice_-b_arc.cir) | 848 passed, 0 failed (exit 0) |
 
+
+This run: `tests/runtime.sh 2` on a clean clone of 69384f9 (issue 31), pinned to cores 0-1; other jobs ran on cores 4-7 meanwhile (phase-proof work of issue 32, one to four ngspice sessions). Over the 45-minute budget for `make` plus `make check` at -j2: issue 46.

@@ -23,14 +23,14 @@ PASS block_lvs ci_block: top_read == 1; unique == 1; cells min 31 >= 1 at result
 
 | step | s |
 |---|---|
-| openroad floorplan | 0.0 |
+| openroad floorplan | 0.1 |
 | openroad tapcell | 0.0 |
 | openroad pdn | 0.0 |
 | openroad place | 0.0 |
-| openroad route | 135.5 |
+| openroad route | 130.1 |
 | openroad sta | 0.0 |
 | openroad write | 0.0 |
-| merge (KLayout) | 3.2 |
-| DRC, Magic and KLayout | 10.3 |
-| extraction and LVS | 17.6 |
-| total | 167.0 |
+| merge (KLayout) | 3.1 |
+| DRC, Magic and KLayout | 10.0 |
+| extraction and LVS | 16.3 |
+| total | 160.0 |

@@ -1,7 +1,7 @@
 # 2N-2N2P phase proof, corner fs (PC amplitude 1.8 V, 25 C, T = 40 ns)
 
 Made by `bench/phase.sh fs` (run by `make check`) on extracted netlists with parasitics;
-ngspice session 410 s. Loads: 0..10 fF per rail drawn once from a seed (tests/cases/phase_loads.tsv);
+ngspice session 373 s. Loads: 0..10 fF per rail drawn once from a seed (tests/cases/phase_loads.tsv);
 the figures of every cycle in build/bench/phase_fs/*.tsv. Swing = lowest high rail at mid-hold over all cycles;
 low = highest low rail at the end of hold under 10 uA; residual = highest rail voltage at the end
 of the wait phase; t_rise = PC1 50% to the rising rail's 50%, t_fall = PC1 falling 50% to

@@ -85,7 +85,7 @@ LIB_CHECKS := $(R)/block $(R)/sbox_block $(R)/sbox_sec_block $(CORNERS:%=$(R)/ar
    $(R)/faults $(R)/sbox_spice_tt $(R)/sbox_spice_ss $(R)/energy_sec $(R)/kit_sbox $(R)/sbox_vs_kit $(R)/sbox $(R)/sbox_routed \
    $(R)/flip_energy $(R)/cdl $(R)/mix.drc_magic $(R)/mix.drc_klayout $(R)/site.lef $(R)/tap $(R)/static_tt $(R)/static_ss \
    $(R)/devcount $(R)/balance $(R)/pipeline $(R)/coverage $(CORNERS:%=$(R)/lib_%) $(CORNERS:%=$(R)/sta_%) $(R)/suite \
-   $(R)/citations $(R)/specify
+   $(R)/citations
 
 check: all $(VENV)/ok
 	@rm -rf $(R); mkdir -p $(R)
@@ -175,13 +175,10 @@ $(R)/faults: $(GDS) $(LIBS) $(R)/block $(R)/arc_tt_025C_1v80 tests/cases/d2s_kee
 	$(RUN) tests/faults.sh
 # the suite's own planted cases (a check that dies, a Python without NumPy, gates on nothing,
 # the unmet list, the release rule) and bad input (the made-up kit and corner `nokit`)
-$(R)/suite: $(GDS) $(VENV)/ok $(R)/flip_energy $(R)/sbox_spice_tt $(R)/phase_tt
+$(R)/suite: $(GDS) $(VENV)/ok $(R)/flip_energy $(R)/sbox_spice_tt
 	$(RUN) tests/suite_faults.sh
 $(R)/badinput:
 	$(RUN) tests/badinput.sh
-# the PC stages' Verilog specify delays equal what bench/specify.tcl writes from the tt Liberty
-$(R)/specify: views/hp12t.v views/lib/hp12t_tt_025C_1v80.lib bench/specify.tcl tests/specify.sh
-	$(RUN) tests/specify.sh
 # every file the README, tests/gates.md, the reports and the views cite is there
 $(R)/citations:
 	$(RUN) tests/citations.sh

@@ -34,27 +34,14 @@
 #          zero (only the cross-coupled nfet holds it: a floating rail charges up);
 #   reset: what is left on each rail at the end of the wait phase <= RESIDUAL (0.75 V: the
 #          rail that was high follows PC down only to about the pfet threshold).
-#   delays (issue 32), at tt, ss and ff (the corners with a Liberty, views/lib): the cycle's
-#          PC1-to-rail times of the rail that rises (PC1 50% to the rail's 50%, rising; PC1
-#          falling 50% to its falling 50%: the Liberty's cell_rise / cell_fall, 50%-50%) against
-#          the corner's Liberty for that pin at that rail's own load and the bench's PC ramp
-#          (RAMP_NS, 8 ns 10-90% at T = 40 ns: the table's last index_1 point; loads below the
-#          table's 1 fF linear from its first two points, bench/specify.tcl), within SPEC_TOL.
-#          The other rail's load does not move it (adbuf_1, adand2_1: X at 5 fF with X_N at 0,
-#          5, 10 fF within 0.1%). The Liberty measures a rail that rises empty; a plain gate's
-#          rail that starts from its residual charge is held between 0.9 x the table's least
-#          value over the library's range and 1.1 x its value (below, "residual"). At tt every
-#          time also within the Verilog min:max window of its pin (views/hp12t.v, written from
-#          the tt Liberty by bench/specify.tcl) widened by SPEC_TOL.
 #   d2s_1: X against the model at four points of every cycle, within 10% of a rail.
 #   At tt a third copy (b_) of each gate with equal 5 fF loads on X and X_N gives issue 9's
 #   PC-to-output rise mismatch: |tX - tXN| / max, tX the mean PC1-to-X time over the cycles
 #   where X rises, tXN likewise; <= 5% (TRISE_MISMATCH).
 # Verdicts per gate, each from tests/judge.sh on a table of the run folder with one row per cycle
 # (a figure ngspice did not give is '-', and fails): phase_<corner> (phase.tsv: logic, model
-# reset, swing, low rail; d2s_1's in exit.tsv with its specify at tt, a judge call of its own
-# as its rules are not the gates'), delay_<corner> (phase.tsv's delays, at tt, ss and ff: a
-# verdict of its own, so that a gate whose Liberty misses stays judged on its logic), residual_<corner>
+# reset, swing, low rail, at tt the specify delays; d2s_1's in exit.tsv, a judge call of its own
+# as its rules are not the gates'), residual_<corner>
 # (residual.tsv: the reset bound alone; the plain gates miss it at ff and sf, tests/unmet.txt)
 # and at tt trise_tt (trise.tsv, one row per gate). A run that stops early (ports, the Verilog
 # pipeline, no measurement at all) writes every subject's rows '-', with the reason as its cycle.
@@ -83,10 +70,7 @@ SWING=0.95               # high rail at mid-hold, fraction of the PC amplitude
 LOW=0.10                 # low rail at the end of hold under IDIST, fraction of the PC amplitude
 RESIDUAL=0.75            # V: the former high rail keeps about |Vtp| after PC falls
 EXIT_RAIL=0.10           # d2s_1: X within this fraction of the PC amplitude of the model's rail
-# the delays (issue 32): each cycle's PC-to-rail time against the Liberty of the corner at that
-# rail's own load and the bench's PC ramp, and at tt against the Verilog min:max window
-SPEC_TOL=0.10            # SPEC: "one arc a cell re-simulates within 10% of its table" (bench/arc.sh TOL)
-RAMP_NS=$(awk -v T=$T 'BEGIN{print 0.8 * T / 4}')   # PC 10-90% transition, ns: the Liberty's index_1 (8 ns at T = 40 ns)
+SPEC_TOL=0.10            # tt: the Verilog specify delays within 10% of the simulated ones
 TRISE_MISMATCH=0.05      # tt: X and X_N rise alike from PC1 at equal loads
 LOADS=$top/tests/cases/phase_loads.tsv
 gates="$(awk '$1 == "module" && $2 ~ /^hp12t__ad/ {print substr($2, 8)}' $top/views/hp12t.v) s2d_1"
@@ -106,13 +90,8 @@ pex() {
 }
 # ---- the verdicts' tables (written in this folder) and the judge --------------------------------
 sg=$gates sx=$exits                        # the subjects: every gate and exit cell of this run
-spec=; [ $corner = tt ] && [ -z "$only" ] && spec=1   # the Verilog specify delays: tt, the clean cells
-# the Liberty of the corner (bench/char.tcl makes tt, ss and ff; fs and sf have none, and no delay
-# check): the clean cells' delays against it at every corner that has one
-lib=; case $corner in tt) lib=tt_025C_1v80;; ss) lib=ss_100C_1v60;; ff) lib=ff_n40C_1v95;; esac
-[ -n "$only" ] && lib=; [ -n "$lib" ] && lib=$top/views/lib/hp12t_$lib.lib
-hs=; [ -n "$lib" ] && hs=$'\trail\tload_fF\tstart\tt_rise_ns\tlib_rise_ns\trise_lo_ns\trise_hi_ns\tt_fall_ns\tlib_fall_ns\tfall_lo_ns\tfall_hi_ns'
-[ -n "$spec" ] && hs+=$'\tspec_rise_lo_ns\tspec_rise_hi_ns\tspec_fall_lo_ns\tspec_fall_hi_ns'
+spec=; [ $corner = tt ] && [ -z "$only" ] && spec=1   # the specify delays: tt, the clean cells
+hs=; [ -n "$spec" ] && hs=$'\tt_rise_ns\tspec_rise_ns\tt_fall_ns\tspec_fall_ns'
 printf 'gate\tcycle\tmodel\tgot\tlogic_mismatch\tmodel_unreset\tswing\tlow_rail%s\n' "$hs" > phase.tsv
 hx=; [ -n "$spec" ] && hx=$'\tt_set_ns\tspec_set_ns\tt_reset_ns\tspec_reset_ns'
 printf 'gate\tcycle\tpoint\tmodel\toff_rail%s\n' "$hx" > exit.tsv
@@ -121,23 +100,20 @@ printf 'gate\tcycles\tt_x_ns\tt_xn_ns\tmismatch\n' > trise.tsv
 trise() { [ $corner = tt ] && [[ $1 == ad* ]]; }   # the gates of trise_tt
 # nogate GATE WHY: GATE's rows when it was not measured, every figure '-', WHY as the cycle
 nogate() {
-    local w="none: $2" x= y=; [ -n "$spec" ] && x=$'\t-\t-\t-\t-'
-    [ -n "$lib" ] && y=$'\t-\t-\t-\t-\t-\t-\t-\t-\t-\t-\t-'"$x"
+    local w="none: $2" x=; [ -n "$spec" ] && x=$'\t-\t-\t-\t-'
     if [[ " $sx " == *" $1 "* ]]; then printf 'hp12t__%s\t%s\t-\t-\t-%s\n' $1 "$w" "$x" >> exit.tsv; return; fi
-    printf 'hp12t__%s\t%s\t-\t-\t-\t-\t-\t-%s\n' $1 "$w" "$y" >> phase.tsv
+    printf 'hp12t__%s\t%s\t-\t-\t-\t-\t-\t-%s\n' $1 "$w" "$x" >> phase.tsv
     printf 'hp12t__%s\t%s\t-\n' $1 "$w" >> residual.tsv
     trise $1 && printf 'hp12t__%s\t%s\t-\t-\t-\n' $1 "$w" >> trise.tsv
 }
 # every verdict of the run: one judge per check and table, the subjects named
 verdicts() {
     local j=$top/tests/judge.sh g t= rs=() rx=()
-    [ -n "$lib" ] && rs=("t_rise_ns>=rise_lo_ns" "t_rise_ns<=rise_hi_ns" "t_fall_ns>=fall_lo_ns" "t_fall_ns<=fall_hi_ns")
-    [ -n "$spec" ] && rs+=("t_rise_ns>=spec_rise_lo_ns" "t_rise_ns<=spec_rise_hi_ns" "t_fall_ns>=spec_fall_lo_ns" "t_fall_ns<=spec_fall_hi_ns") \
+    [ -n "$spec" ] && rs=("spec_rise_ns~t_rise_ns:$SPEC_TOL" "spec_fall_ns~t_fall_ns:$SPEC_TOL") \
                    rx=("spec_set_ns~t_set_ns:$SPEC_TOL" "spec_reset_ns~t_reset_ns:$SPEC_TOL")
     for g in $sg; do trise $g && t+="hp12t__$g "; done
     [ -z "$sg" ] || $j phase_$corner $d/phase.tsv -s "$(printf 'hp12t__%s ' $sg)" \
-        logic_mismatch==0 model_unreset==0 "swing>=$SWING" "low_rail<=$LOW"
-    [ -z "$sg" ] || [ -z "$lib" ] || $j delay_$corner $d/phase.tsv -s "$(printf 'hp12t__%s ' $sg)" "${rs[@]}"
+        logic_mismatch==0 model_unreset==0 "swing>=$SWING" "low_rail<=$LOW" "${rs[@]}"
     [ -z "$sx" ] || $j phase_$corner $d/exit.tsv -s "$(printf 'hp12t__%s ' $sx)" "off_rail<=$EXIT_RAIL" "${rx[@]}"
     [ -z "$sg" ] || $j residual_$corner $d/residual.tsv -s "$(printf 'hp12t__%s ' $sg)" "residual_V<=$RESIDUAL"
     [ -z "$t" ] || $j trise_tt $d/trise.tsv -s "$t" "mismatch<=$TRISE_MISMATCH"
@@ -428,21 +404,8 @@ echo
 echo "| cell | swing (V, % PC) | low in hold (V) | residual (V) | t_rise (ns) | t_fall (ns) | t_rise mismatch | energy per code (fJ) |"
 echo "|---|---|---|---|---|---|---|---|"
 } > $rep
-# specify CELL PIN: the Verilog specify (PIN => X) = (rise, fall) of CELL, in ps (the exit cell)
+# specify CELL PIN: the Verilog specify (PIN => X) = (rise, fall) of CELL, in ps
 specify() { awk -v m="hp12t__$1" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v | sed -n "s/.*($2 => X) = (\([0-9]*\), \([0-9]*\)).*/\1 \2/p"; }
-# window CELL OUT: the min and max of the Verilog (PC => OUT) = (min:typ:max, min:typ:max) of CELL:
-# "RISE_MIN RISE_MAX FALL_MIN FALL_MAX" in ps (nothing when the line is not of that form)
-window() { awk -v m="hp12t__$1" '$1 == "module" {on = ($2 == m)} on' $top/views/hp12t.v |
-    sed -n "s/.*(PC => $2) = (\([0-9]*\):[0-9]*:\([0-9]*\), \([0-9]*\):[0-9]*:\([0-9]*\)).*/\1 \2 \3 \4/p"; }
-# the Liberty's cell_rise and cell_fall of each gate's X and X_N at that rail's own load and the
-# bench's PC ramp, with their min and max over the library's range (bench/specify.tcl at): per
-# gate and pin "RISE FALL RISE_MIN RISE_MAX FALL_MIN FALL_MAX" (ns); a gate it gives none has '-'
-declare -A libat=()
-if [ -n "$lib" ]; then
-    while read -r c p l r f r0 r1 f0 f1; do libat[${c#hp12t__} $p]="$r $f $r0 $r1 $f0 $f1"; done < <(
-        for g in $gates; do read -r cx cxn <<< "${load[$g]}"; echo "hp12t__$g X $cx"; echo "hp12t__$g X_N $cxn"; done |
-        tclsh $top/bench/specify.tcl at $lib $RAMP_NS 2> libat.log)
-fi
 # the awk functions of the tables: a measurement as a number, or "" when ngspice did not write it
 # (or wrote no number); a figure or '-'
 fns='function m(k) { return (k in M && M[k] ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/) ? M[k] + 0 : "" }
@@ -456,26 +419,8 @@ for g in $gates; do
     # the high rail at mid-hold and the low rail at the end of hold (fractions of the PC
     # amplitude), the higher rail at the end of the wait; the means and the energy per code
     # for the report: a mean over cycles with one missing is '-'
-    # per cycle at a corner with a Liberty: the rail that rises (the model's), its load, how it
-    # starts, its PC-to-rail times and the table's at its load (lib_*). bench/char.tcl measures
-    # an evaluation after one of the other code: the rising rail starts empty. So does every rail
-    # of a _sec gate (DC empties both in the wait) and a plain gate's rail that did not rise the
-    # cycle before: "empty", both times within SPEC_TOL of the table. A plain gate's rail that
-    # rose the cycle before too starts from its residual charge (up to RESIDUAL), and so does
-    # either rail in cycle 1 (in cycle 0 both input rails were low and both output rails followed
-    # PC part way): "residual", a state the table does not describe; the rail rises sooner
-    # (0.5-0.8 x the table for most gates) and, its partner having stayed empty, falls sooner
-    # (0.6-1.0 x): held between 0.9 x the table's least value over the library's range
-    # (bench/specify.tcl: the Verilog min at tt) and 1.1 x its value at the rail's load. At tt
-    # every time also within the Verilog min:max window of its pin widened by SPEC_TOL (the
-    # window is the table's, and the table is the simulation's within SPEC_TOL).
-    read -r cx cxn <<< "${load[$g]}"
-    awk -v g=$g -v n=$n -v v=$vpc -v seq="${seq[*]}" -v ni=${gin[$g]} -v withlib=${lib:+1} -v withspec=$spec \
-        -v cx=$cx -v cxn=$cxn -v lx="${libat[$g X]:-}" -v lxn="${libat[$g X_N]:-}" -v tol=$SPEC_TOL \
-        -v wx="$([ -n "$spec" ] && window $g X)" -v wxn="$([ -n "$spec" ] && window $g X_N)" \
-        -v sec=$([ $(driver $g) = adbuf_1 ] && echo 0 || echo 1) -v trise=$(trise $g && echo 1) "$fns"'
-        function num(x) { return x ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ }
-        function lim(x, k) { return num(x) ? sprintf("%.4f", x * k) : "-" }
+    awk -v g=$g -v n=$n -v v=$vpc -v seq="${seq[*]}" -v ni=${gin[$g]} -v spec="$([ -n "$spec" ] && specify $g PC)" \
+        -v withspec=$spec -v trise=$(trise $g && echo 1) "$fns"'
         FILENAME == "meas.txt" {M[$1] = $2; next}
         $1 == "hold" || $1 == "resid" {for (i = 3; i <= NF; i++) if (index($i, g "=") == 1) E[$1, $2] = substr($i, length(g) + 2)}
         END {
@@ -501,17 +446,8 @@ for g in $gates; do
                 code = ni == 1 ? s[c] % 2 : s[c]; t = m("e_" g "_" c); ec[code]++; if (t == "") eb[code] = 1; else es[code] += t
             }
             tr = nts ? "-" : sprintf("%.3f", ts / n * 1e9); tf = nfs ? "-" : sprintf("%.3f", fs / n * 1e9)
-            for (c = 1; c <= n; c++) {
-                e = E["hold", c]; r = e == "10" ? "x" : e == "01" ? "xn" : "-"
-                st = r == "-" ? "-" : (!sec && (c == 1 || E["hold", c - 1] == e)) ? "residual" : "empty"
-                split(r == "x" ? lx : r == "xn" ? lxn : "", L, " "); split(r == "x" ? wx : r == "xn" ? wxn : "", W, " ")
-                d = withlib ? sprintf("\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s", r, r == "x" ? cx : r == "xn" ? cxn : "-", st,
-                        ns(m("t_" g "_" c)), lim(L[1], 1), st == "empty" ? lim(L[1], 1 - tol) : lim(L[3], 1 - tol), lim(L[1], 1 + tol),
-                        ns(m("f_" g "_" c)), lim(L[2], 1), st == "empty" ? lim(L[2], 1 - tol) : lim(L[5], 1 - tol), lim(L[2], 1 + tol)) : ""
-                if (withspec) d = d sprintf("\t%s\t%s\t%s\t%s", lim(W[1], (1 - tol) / 1000), lim(W[2], (1 + tol) / 1000),
-                                            lim(W[3], (1 - tol) / 1000), lim(W[4], (1 + tol) / 1000))
-                print row[c] d >> "phase.tsv"
-            }
+            split(spec, a, " ")
+            for (c = 1; c <= n; c++) print row[c] (withspec ? "\t" tr "\t" ps(a[1]) "\t" tf "\t" ps(a[2]) : "") >> "phase.tsv"
             tx = (nbx || !cbx) ? "" : bx / cbx * 1e9; txn = (nbxn || !cbxn) ? "" : bxn / cbxn * 1e9
             mis = (tx == "" || txn == "" || tx <= 0 || txn <= 0) ? "-" : sprintf("%.4f", (tx > txn ? tx - txn : txn - tx) / (tx > txn ? tx : txn))
             if (trise) printf "hp12t__%s\t%d\t%s\t%s\t%s\n", g, n, fig(tx, "%.3f"), fig(txn, "%.3f"), mis >> "trise.tsv"

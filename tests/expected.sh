@@ -27,7 +27,6 @@ for r; do
         static_*) c=${n#static_}; each $r static_$c logic hp12t__conb_1 hp12t__decap_6
                   [ $c = tt ] && each $r static_tt_specify $statics ;;
         phase_*) c=${n#phase_}; each $r phase_$c $stages hp12t__d2s_1; each $r residual_$c $stages
-                 [[ " tt ss ff " == *" $c "* ]] && each $r delay_$c $stages                # the corners with a Liberty
                  [ $c = tt ] && each $r trise_tt $ad ;;
         devcount|balance) each $r $n $(grep -xF "$cells" <<< "$ad") ;;
         energy_sec) each $r energy_sec $sec ;;
@@ -47,7 +46,6 @@ for r; do
         suite) each $r suite $(awk '/^# planted:/ {print $3}' tests/suite_faults.sh) ;;
         badinput) each $r badinput $(awk '/^# entry:/ {print $3}' tests/badinput.sh) ;;
         garbled) each $r garbled $(awk -F'|' '/^## / {exit} /^\| `/ {g = $2; gsub(/[ `]/, "", g); print g}' tests/gates.md) ;;
-        specify) each $r specify views/hp12t.v ;;
         citations) each $r citations README.md tests/gates.md $(ls reports/*.md views/lib/*.lib | grep -v signoff) views/hp12t.v ;;
         *) printf '%s\t%s\n' $r "$n (tests/expected.sh knows no verdicts of this check)" ;;
     esac

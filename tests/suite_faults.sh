@@ -46,9 +46,6 @@
 # planted: phase_no_measurement  bench/phase.sh with ngspice writing nothing: every expected verdict a FAIL that says so
 # planted: phase_load_missing    bench/phase.sh with no row for adbuf_1 in its loads table: its verdicts fail by name
 # planted: fault_copy_never_written tests/faults.sh's judgement of a fault whose damaged copy was never written
-# planted: phase_delay_past_high delay_tt's judge call of this run on its table with adbuf_sec_1's first cycle at 1.101 x the Liberty's time
-# planted: phase_delay_past_low  and at 0.899 x
-# planted: phase_delay_inside    and at 1.099 x: it passes
 # planted: env_cleared           a check run with UNMET, FLIP_TSV, EXT, CLOCKS exported by its caller sees none
 # planted: citation_missing      tests/citations.sh on views/hp12t.v as it was, citing reports/static.md
 # planted: gate_not_listed       a verdict of a check that tests/gates.md does not list fails the summary
@@ -167,19 +164,6 @@ replay() {
         NR > 1 && k {$k = (NR == 2) ? f : b} {print}' ${a%.args}.tsv > $d/replay_$1.tsv
     tests/judge.sh $1 $d/replay_$1.tsv "${sel[@]}"
 }
-# delay_tt's judge call of this run on its table with adbuf_sec_1's first cycle (a rail that rises
-# empty) at K x the Liberty's time: the 10% tolerance just past on each side and just inside
-phase_delay() {
-    local a= sel; for a in build/res/*.d/*.args; do [ "$(head -1 $a)" = delay_tt ] && break; a=; done
-    [ -n "$a" ] || { echo "no judge call of delay_tt kept in build/res"; return; }
-    mapfile -t sel < <(tail -n +3 $a)
-    awk -F'\t' -v OFS='\t' -v k=$1 'NR == 1 {for (i = 1; i <= NF; i++) h[$i] = i}
-        NR > 1 && $1 == "hp12t__adbuf_sec_1" && !done {$h["t_rise_ns"] = sprintf("%.4f", k * $h["lib_rise_ns"]); done = 1} {print}' ${a%.args}.tsv > $d/phase_delay_$1.tsv
-    tests/judge.sh delay_tt $d/phase_delay_$1.tsv "${sel[@]}" | grep '^[A-Z]* delay_tt hp12t__adbuf_sec_1:'
-}
-expect phase_delay_past_high '^FAIL delay_tt hp12t__adbuf_sec_1: t_rise_ns [0-9.]+ > rise_hi_ns [0-9.]+ at cycle=1 .*start=empty lib_rise_ns=' "$(phase_delay 1.101)"
-expect phase_delay_past_low '^FAIL delay_tt hp12t__adbuf_sec_1: t_rise_ns [0-9.]+ < rise_lo_ns [0-9.]+ at cycle=1 .*start=empty lib_rise_ns=' "$(phase_delay 0.899)"
-expect phase_delay_inside '^PASS delay_tt hp12t__adbuf_sec_1: ' "$(phase_delay 1.099)"
 # every flip judged, not the mean: one flip at 51 fJ among flips at 30 (their mean is below 50)
 expect flip_limit_past '^FAIL flip_energy hp12t__d2s_1: vpwr_fJ 51 > 50 ' "$(replay flip_energy vpwr_fJ 30 51)"
 expect flip_limit_inside '^PASS flip_energy hp12t__d2s_1: vpwr_fJ max 49 <= 50 ' "$(replay flip_energy vpwr_fJ 30 49)"

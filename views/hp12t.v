@@ -96,16 +96,9 @@ module hp12t__decap_6 (
 
 // ---- 2N-2N2P gates: one-phase registers on the power clock PC --------------------------
 // PC rise (evaluate): X takes the function of the true rails, X_N that of the complement
-// rails. PC fall (reset): both rails return to 0. Delays (PC => X) and (PC => X_N) =
-// (rise, fall), each min:typ:max in ps, written by bench/specify.tcl from the tt Liberty
-// (views/lib/hp12t_tt_025C_1v80.lib, bench/char.tcl) and nothing else: rise from the pin's
-// cell_rise, fall from its cell_fall (PC 50% to the rail's 50%, the rail rising after the other
-// code); min and max over the Liberty's PC ramps (10-90% 2..8 ns, T = 10..40 ns) and the loads
-// the library supports on each rail (0..10 fF; the table from 1 fF, below it linear in load
-// from its first two points, as a Liberty reader extrapolates), typ at the nominal T = 40 ns
-// (8 ns ramp) and 5 fF. tests/specify.sh holds this file equal to what bench/specify.tcl
-// writes; bench/phase.sh holds each cycle's simulated time to the table at that rail's load
-// and to this window (a plain gate's rail that rose the cycle before too rises sooner).
+// rails. PC fall (reset): both rails return to 0. Delays (PC => X) = (rise, fall) in ps are
+// the mean t_rise / t_fall at tt with 0..10 fF loads from bench/phase.sh
+// (reports/phase_tt.md), which fails when they differ by more than 10% from this file.
 
 module hp12t__adbuf_1 (input A, A_N, PC, output reg X, X_N
 `ifdef USE_POWER_PINS
@@ -115,7 +108,7 @@ module hp12t__adbuf_1 (input A, A_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (386:1099:1312, 185:467:708); (PC => X_N) = (381:1094:1308, 177:459:699); endspecify
+  specify (PC => X) = (795, 416); (PC => X_N) = (795, 416); endspecify
 endmodule
 
 module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N
@@ -126,7 +119,7 @@ module hp12t__adbuf_lvt_1 (input A, A_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (83:251:491, 81:174:256); (PC => X_N) = (81:249:489, 80:172:254); endspecify
+  specify (PC => X) = (210, 156); (PC => X_N) = (210, 156); endspecify
 endmodule
 
 module hp12t__adbuf_2 (input A, A_N, PC, output reg X, X_N
@@ -137,7 +130,7 @@ module hp12t__adbuf_2 (input A, A_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (361:981:1146, 201:428:617); (PC => X_N) = (358:977:1143, 194:422:610); endspecify
+  specify (PC => X) = (682, 329); (PC => X_N) = (682, 329); endspecify
 endmodule
 
 module hp12t__adbuf_4 (input A, A_N, PC, output reg X, X_N
@@ -148,7 +141,7 @@ module hp12t__adbuf_4 (input A, A_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A; X_N <= A_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (363:867:974, 192:329:423); (PC => X_N) = (369:875:982, 209:344:439); endspecify
+  specify (PC => X) = (618, 275); (PC => X_N) = (618, 275); endspecify
 endmodule
 
 module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
@@ -159,7 +152,7 @@ module hp12t__adand2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (433:1162:1371, 211:496:737); (PC => X_N) = (390:1110:1319, 184:468:707); endspecify
+  specify (PC => X) = (836, 465); (PC => X_N) = (836, 465); endspecify
 endmodule
 
 module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N
@@ -170,7 +163,7 @@ module hp12t__adand2_lvt_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B; X_N <= A_N | B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (97:290:538, 91:185:266); (PC => X_N) = (85:260:495, 83:176:258); endspecify
+  specify (PC => X) = (132, 109); (PC => X_N) = (132, 109); endspecify
 endmodule
 
 module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
@@ -181,7 +174,7 @@ module hp12t__ador2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A | B; X_N <= A_N & B_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (404:1130:1337, 206:490:731); (PC => X_N) = (434:1168:1375, 207:493:732); endspecify
+  specify (PC => X) = (681, 295); (PC => X_N) = (681, 295); endspecify
 endmodule
 
 module hp12t__adand3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
@@ -192,7 +185,7 @@ module hp12t__adand3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A & B & C; X_N <= A_N | B_N | C_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (496:1241:1444, 240:530:769); (PC => X_N) = (411:1143:1347, 204:490:729); endspecify
+  specify (PC => X) = (804, 488); (PC => X_N) = (804, 488); endspecify
 endmodule
 
 module hp12t__ador3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
@@ -203,7 +196,7 @@ module hp12t__ador3_1 (input A, A_N, B, B_N, C, C_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= A | B | C; X_N <= A_N & B_N & C_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (424:1162:1364, 226:513:753); (PC => X_N) = (492:1245:1447, 236:527:765); endspecify
+  specify (PC => X) = (697, 361); (PC => X_N) = (697, 361); endspecify
 endmodule
 
 module hp12t__ada21o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_N
@@ -214,7 +207,7 @@ module hp12t__ada21o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 & A2) | B1; X_N <= (A1_N | A2_N) & B1_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (405:1133:1340, 209:495:735); (PC => X_N) = (411:1139:1348, 196:483:721); endspecify
+  specify (PC => X) = (886, 449); (PC => X_N) = (886, 449); endspecify
 endmodule
 
 module hp12t__ado21a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_N
@@ -225,7 +218,7 @@ module hp12t__ado21a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, PC, output reg X, X_
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 | A2) & B1; X_N <= (A1_N & A2_N) | B1_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (429:1165:1370, 215:503:742); (PC => X_N) = (414:1148:1352, 213:500:739); endspecify
+  specify (PC => X) = (1054, 651); (PC => X_N) = (1054, 651); endspecify
 endmodule
 
 module hp12t__ada22o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output reg X, X_N
@@ -236,7 +229,7 @@ module hp12t__ada22o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 & A2) | (B1 & B2); X_N <= (A1_N | A2_N) & (B1_N | B2_N); end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (412:1142:1349, 209:496:735); (PC => X_N) = (408:1137:1344, 201:488:726); endspecify
+  specify (PC => X) = (836, 382); (PC => X_N) = (836, 382); endspecify
 endmodule
 
 module hp12t__ado22a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output reg X, X_N
@@ -247,7 +240,7 @@ module hp12t__ado22a_1 (input A1, A1_N, A2, A2_N, B1, B1_N, B2, B2_N, PC, output
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 | A2) & (B1 | B2); X_N <= (A1_N & A2_N) | (B1_N & B2_N); end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (426:1164:1368, 222:511:750); (PC => X_N) = (422:1159:1363, 214:503:741); endspecify
+  specify (PC => X) = (931, 465); (PC => X_N) = (931, 465); endspecify
 endmodule
 
 module hp12t__ada211o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, C1, C1_N, PC, output reg X, X_N
@@ -258,7 +251,7 @@ module hp12t__ada211o_1 (input A1, A1_N, A2, A2_N, B1, B1_N, C1, C1_N, PC, outpu
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A1 & A2) | B1 | C1; X_N <= (A1_N | A2_N) & B1_N & C1_N; end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (411:1144:1348, 221:507:747); (PC => X_N) = (442:1184:1390, 214:505:742); endspecify
+  specify (PC => X) = (995, 687); (PC => X_N) = (995, 687); endspecify
 endmodule
 
 module hp12t__adxor2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
@@ -269,7 +262,7 @@ module hp12t__adxor2_1 (input A, A_N, B, B_N, PC, output reg X, X_N
   initial begin X = 0; X_N = 0; end
   always @(posedge PC) begin X <= (A & !B) | (!A & B); X_N <= (A & B) | (A_N & B_N); end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (491:1280:1471, 232:526:761); (PC => X_N) = (484:1270:1461, 208:505:735); endspecify
+  specify (PC => X) = (1004, 482); (PC => X_N) = (1004, 482); endspecify
 endmodule
 
 // hp12t__adbuf_sec_1: leak-resistant variant of hp12t__adbuf_1, the same register on PC; DC is
@@ -287,7 +280,7 @@ module hp12t__adbuf_sec_1 (input A, A_N, PC, DC, output reg X, X_N
     X <= 1'bx; X_N <= 1'bx;
     $display("ERROR %m: DC rose at %0t ps while PC is not low (it discharges the rails in use)", $time);
   end else begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (396:1122:1330, 209:494:734); (PC => X_N) = (401:1130:1337, 211:497:736); endspecify
+  specify (PC => X) = (1235, 589); (PC => X_N) = (1235, 589); endspecify
 endmodule
 
 // hp12t__adand2_sec_1: leak-resistant variant of hp12t__adand2_1, the same register on PC; DC is
@@ -305,7 +298,7 @@ module hp12t__adand2_sec_1 (input A, A_N, B, B_N, PC, DC, output reg X, X_N
     X <= 1'bx; X_N <= 1'bx;
     $display("ERROR %m: DC rose at %0t ps while PC is not low (it discharges the rails in use)", $time);
   end else begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (507:1305:1492, 247:544:778); (PC => X_N) = (493:1291:1474, 265:559:797); endspecify
+  specify (PC => X) = (1278, 564); (PC => X_N) = (1278, 564); endspecify
 endmodule
 
 // hp12t__ador2_sec_1: leak-resistant variant of hp12t__ador2_1, the same register on PC; DC is
@@ -323,7 +316,7 @@ module hp12t__ador2_sec_1 (input A, A_N, B, B_N, PC, DC, output reg X, X_N
     X <= 1'bx; X_N <= 1'bx;
     $display("ERROR %m: DC rose at %0t ps while PC is not low (it discharges the rails in use)", $time);
   end else begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (476:1259:1447, 251:546:783); (PC => X_N) = (504:1300:1488, 274:569:807); endspecify
+  specify (PC => X) = (1232, 543); (PC => X_N) = (1232, 543); endspecify
 endmodule
 
 // hp12t__adbuf_lvt_sec_1: leak-resistant variant of hp12t__adbuf_lvt_1, the same register on PC; DC is
@@ -341,7 +334,7 @@ module hp12t__adbuf_lvt_sec_1 (input A, A_N, PC, DC, output reg X, X_N
     X <= 1'bx; X_N <= 1'bx;
     $display("ERROR %m: DC rose at %0t ps while PC is not low (it discharges the rails in use)", $time);
   end else begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (98:270:497, 92:185:266); (PC => X_N) = (98:273:503, 92:186:267); endspecify
+  specify (PC => X) = (210, 156); (PC => X_N) = (210, 156); endspecify
 endmodule
 
 // hp12t__adand2_lvt_sec_1: leak-resistant variant of hp12t__adand2_lvt_1, the same register on PC; DC is
@@ -359,7 +352,7 @@ module hp12t__adand2_lvt_sec_1 (input A, A_N, B, B_N, PC, DC, output reg X, X_N
     X <= 1'bx; X_N <= 1'bx;
     $display("ERROR %m: DC rose at %0t ps while PC is not low (it discharges the rails in use)", $time);
   end else begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (191:411:616, 110:206:287); (PC => X_N) = (190:404:595, 113:209:290); endspecify
+  specify (PC => X) = (517, 255); (PC => X_N) = (517, 255); endspecify
 endmodule
 
 // hp12t__adbuf_sec_2: leak-resistant variant of hp12t__adbuf_2, the same register on PC; DC is
@@ -377,7 +370,7 @@ module hp12t__adbuf_sec_2 (input A, A_N, PC, DC, output reg X, X_N
     X <= 1'bx; X_N <= 1'bx;
     $display("ERROR %m: DC rose at %0t ps while PC is not low (it discharges the rails in use)", $time);
   end else begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (373:1007:1168, 233:463:652); (PC => X_N) = (370:1003:1164, 226:456:644); endspecify
+  specify (PC => X) = (855, 344); (PC => X_N) = (855, 344); endspecify
 endmodule
 
 // Entry: static A sampled on PC rise into a dual-rail pair. A drives the function nfets
@@ -396,7 +389,7 @@ module hp12t__s2d_1 (input A, PC, output reg X, X_N
     $display("ERROR %m: A changed at %0t ps while PC is high (the cell is transparent then)", $time);
   end
   always @(negedge PC) begin X <= 0; X_N <= 0; end
-  specify (PC => X) = (381:1095:1312, 175:284:311); (PC => X_N) = (379:1081:1298, 191:469:713); endspecify
+  specify (PC => X) = (889, 492); (PC => X_N) = (889, 492); endspecify
 endmodule
 
 // Exit: A sets, A_N resets, neither (reset and wait phases) holds. Delays: A rise to X

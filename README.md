@@ -217,18 +217,7 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   `hp12t__ad*` gate of the Verilog models, real driver stages on the previous phase, seeded
   0..10 fF loads (drawn once from a seed with mawk, committed in `tests/cases/phase_loads.tsv`), every code and every pair of codes (de Bruijn B(2^n,2): 17 cycles for
   two inputs, 65 for three, 257 for four); logic against the Verilog model, swing >= 95% in hold, low rail <= 10% in hold under a
-  10 µA disturbance, residual <= 0.75 V after reset; the delays (issue 32): every cycle's
-  PC-to-rail time of the rail that rises (PC 50% to the rail's 50%, rising and falling) against
-  the Liberty of the corner (tt, ss, ff; fs and sf have none) interpolated at that rail's own
-  load and the bench's 8 ns PC ramp, within 10% (SPEC: one arc within 10% of its table), so that
-  the check holds for any draw of the loads. The table measures a rail that rises empty (after
-  an evaluation of the other code); a plain gate's rail that rose the cycle before too (or in
-  cycle 1) starts from its residual charge and mostly rises sooner (0.5-0.8 x) and falls sooner: such a
-  time is held between 0.9 x the table's least value over 2..8 ns and 0..10 fF and 1.1 x its
-  value. At tt every time also lies within the Verilog min:max window of its pin widened by 10%.
-  The table is one input code's per pin (`bench/char.tcl`): gates whose other codes switch more
-  than 10% away from it (up to 1.17 x on the rise and 0.77 x on the fall at tt, 1.30 x at ss),
-  and s2d_1, whose table falls with its input falling with PC, miss it: rows of `tests/unmet.txt`.
+  10 µA disturbance, residual <= 0.75 V after reset, t_rise/t_fall against the specify delays.
 - the same phase proof at the fs, ff (1.95 V, -40 C) and sf (1.8 V, 25 C) corners. The reset
   bound is a verdict of its own per gate and corner (`residual_<corner>`): at ff and sf the plain
   gates' rail that was high keeps about |Vtp|, more than 0.75 V (8 cells at ff, 11 at sf, up to
@@ -263,12 +252,7 @@ template as Magic mask hints; the tap cell alone holds well and substrate ties.
   the cost recomputed from the Verilog function (2 per literal + 2N, 2P; a drive-4 cell is it
   all twice in parallel; a `_sec` cell adds 2N discharge nfets, and 2N dummies when the
   function has more than one literal).
-- Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes. The
-  PC-clocked stages' specify delays are min:typ:max from the tt Liberty (`bench/specify.tcl`:
-  min and max over PC ramps 2..8 ns and 0..10 fF per rail, typ at 8 ns and 5 fF); `tests/specify.sh`
-  holds `views/hp12t.v` equal to what it writes. The static cells' (A => Y) delays stay those of
-  `bench/static.sh` at 5 fF, and the exit cell's (A => X) those of the phase bench (its input is
-  an adiabatic rail, far slower than its Liberty's input transitions).
+- Verilog models compile with `iverilog -gspecify`; a four-phase pipeline test passes.
 - Liberty (`bench/char.tcl`, one ngspice session per corner, tt_025C_1v80, ss_100C_1v60 and
   ff_n40C_1v95):
   committed files equal the regenerated ones within the printed precision; one arc per timing

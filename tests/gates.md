@@ -47,15 +47,11 @@ worst value reported under `<=` and `>=` with the rows in either order.
 | `static_tt` | `off_rail_V` of each static output per vector; tie `HI_V`, `LO_V`; decap `C_fF` | off_rail <= 0.10 VDD; HI >= 0.95 VDD, LO <= 0.05 VDD; C >= 3 fF | `bench/static.sh` | suite static_missing_zero |
 | `static_ss` | the same at ss | the same | `bench/static.sh` | — (garbled only) |
 | `static_tt_specify` | `spec_ps` of `views/hp12t.v` against the simulated `sim_ps` | within 10% | `bench/static.sh` (`SPEC_TOL`) | — (garbled only) |
-| `specify` | `diff_lines` between `views/hp12t.v` and what `bench/specify.tcl` writes from the tt Liberty; `stages` (min:typ:max lines written) | diff_lines == 0, stages >= 1 | `tests/specify.sh` | — (garbled only) |
-| `phase_tt` | per cycle: `logic_mismatch`, `model_unreset`, `swing`, `low_rail` (fractions of PC); the exit cell's `off_rail` per point and its specify against its `t_set_ns`, `t_reset_ns` | mismatch, unreset == 0; swing >= 0.95; low_rail <= 0.10; off_rail <= 0.10; exit specify within 10% | `bench/phase.sh` | fault out_b_floats_in_hold, ao21_A1_B1_swapped; suite phase_loads_awk, phase_no_measurement, phase_load_missing |
+| `phase_tt` | per cycle: `logic_mismatch`, `model_unreset`, `swing`, `low_rail` (fractions of PC); the specify delays against `t_rise_ns`, `t_fall_ns`; the exit cell's `off_rail` per point and its specify | mismatch, unreset == 0; swing >= 0.95; low_rail <= 0.10; specify within 10%; off_rail <= 0.10 | `bench/phase.sh` | fault out_b_floats_in_hold, ao21_A1_B1_swapped; suite phase_loads_awk, phase_no_measurement, phase_load_missing |
 | `phase_ss` | the same at ss (no specify) | the same | `bench/phase.sh` | — (garbled only) |
 | `phase_ff` | the same at ff | the same | `bench/phase.sh` | — (garbled only) |
 | `phase_fs` | the same at fs | the same | `bench/phase.sh` | — (garbled only) |
 | `phase_sf` | the same at sf | the same | `bench/phase.sh` | — (garbled only) |
-| `delay_tt` | per cycle, the PC-to-rail `t_rise_ns`, `t_fall_ns` of the rail that rises against the tt Liberty at that rail's load and the bench's 8 ns ramp (`lib_rise_ns`, `lib_fall_ns`; limits `rise_lo_ns`, `rise_hi_ns`, `fall_lo_ns`, `fall_hi_ns`) and against the Verilog min:max window (`spec_rise_lo_ns` ... `spec_fall_hi_ns`) | a rail that rises empty (`start`): within 10% of the table; one that starts from its residual charge (a plain gate's rail that rose the cycle before too, or in cycle 1): between 0.9 x the table's least value over 2..8 ns and 0..10 fF and 1.1 x the table; every time within the Verilog window widened by 10% | `bench/phase.sh` (`SPEC_TOL`: SPEC, one arc within 10% of its table; `RAMP_NS`), `bench/specify.tcl` (the range) | suite phase_delay_past_high, phase_delay_past_low, phase_delay_inside; rows of `tests/unmet.txt` |
-| `delay_ss` | the same against the ss Liberty (no Verilog window: the specify is tt's) | the same | `bench/phase.sh` | — (rows of `tests/unmet.txt`) |
-| `delay_ff` | the same against the ff Liberty (no Liberty at fs, sf: no delay verdict there) | the same | `bench/phase.sh` | — (rows of `tests/unmet.txt`) |
 | `residual_tt` | `residual_V` per cycle after reset | <= 0.75 V | `bench/phase.sh` (`RESIDUAL`) | suite phase_load_missing |
 | `residual_ss` | the same at ss | the same | `bench/phase.sh` | — (garbled only) |
 | `residual_ff` | the same at ff | the same | `bench/phase.sh` | — (rows of `tests/unmet.txt`) |

@@ -47,7 +47,9 @@
 # planted: phase_load_missing    bench/phase.sh with no row for adbuf_1 in its loads table: its verdicts fail by name
 # planted: fault_copy_never_written tests/faults.sh's judgement of a fault whose damaged copy was never written
 # planted: env_cleared           a check run with UNMET, FLIP_TSV, EXT, CLOCKS exported by its caller sees none
-# planted: citation_missing      tests/citations.sh on views/hp12t.v as it was, citing reports/static.md
+# planted: fault_one_line_passes and of a fault one of whose owning check's lines is a PASS
+# planted: citation_missing      tests/citations.sh on README.md and on views/hp12t.v as it was, citing reports/static.md: one of two fails
+# planted: garbled_gate_not_judged tests/garbled.sh on a run where one gate of two made no judge call
 # planted: gate_not_listed       a verdict of a check that tests/gates.md does not list fails the summary
 # The judge (tests/judge.sh) on made-up tables: each kind of input that is not a measurement
 # fails by name, each side of each kind of limit just past (fails) and just inside (passes), one
@@ -249,14 +251,26 @@ expect phase_load_missing '^FAIL phase_tt hp12t__adbuf_1: .*no load in tests/cas
 # fails on a missing netlist, which is no catch (it counted as one before)
 out=$(. tests/faults.sh; tab=$d/owned.tsv; printf 'fault\tcheck\tcopy_differs\tall_fail\tfor_cause\tfirst\n' > $tab
       owned never_written lvs "$LVS_CAUSE" build/mag/hp12t__inv_1.mag $d/none/hp12t__inv_1.mag "$(tests/lvs.sh hp12t__inv_1 $d/none/hp12t__inv_1.lvs.spice)"
+      owned one_check_passes drc_magic errors views/hp12t.v views/hp12t.cdl "FAIL drc_magic x: errors 3 != 0
+PASS drc_magic x: errors == 0"
       tests/judge.sh fault $tab 'copy_differs==1' 'all_fail==1' 'for_cause==1')
 expect fault_copy_never_written '^FAIL fault never_written: copy_differs 0 != 1 .*for_cause 0 != 1' "$out"
+# and of a fault one of whose owning check's lines is a PASS (all_fail alone misses)
+expect fault_one_line_passes '^FAIL fault one_check_passes: all_fail 0 != 1 at check=drc_magic first=FAIL drc_magic x: errors 3 != 0;$' "$out"
 
 # the environment: a check sees only what tests/check.sh keeps, whatever its caller exported
 UNMET=/x FLIP_TSV=/x EXT=/x CLOCKS=/x tests/check.sh $d/r/env bash -c 'for v in UNMET FLIP_TSV EXT CLOCKS; do [ -z "${!v+x}" ] || echo "FAIL env $v: set to ${!v}"; done; echo "PASS env none"'
 expect env_cleared '^PASS env none$' "$(grep -v '^#' $d/r/env)"
 sed '2s|(.*)|(reports/static.md)|' views/hp12t.v > $d/hp12t_cites_static.v
-expect citation_missing "^FAIL citations $d/hp12t_cites_static.v: missing 1 != 0" "$(tests/citations.sh $d/hp12t_cites_static.v)"
+expect citation_missing "PASS citations README.md: missing == 0 .* FAIL citations $d/hp12t_cites_static.v: missing 1 != 0" \
+    "$(flat "$(tests/citations.sh README.md $d/hp12t_cites_static.v)")"
+# garbled.sh on a run where one gate of two made no judge call (a tree whose gates.md lists two)
+mkdir -p $d/gr/tree/tests $d/gr/res; for e in judge.sh garbled.sh check.sh; do ln -s $top/tests/$e $d/gr/tree/tests/$e; done
+printf '| check |\n|---|\n| `cdl` |\n| `lef` |\n| `garbled` |\n' > $d/gr/tree/tests/gates.md
+printf 'cdl\tdiff_lines\nviews/hp12t.cdl\t0\n' > $d/gr/cdl.tsv
+(cd $d/gr/tree && tests/check.sh $d/gr/res/cdl tests/judge.sh cdl $d/gr/cdl.tsv -s views/hp12t.cdl 'diff_lines==0')
+expect garbled_gate_not_judged '^PASS garbled cdl: .* FAIL garbled lef: removed_fails is "-", not a number.* PASS garbled garbled: ' \
+    "$(flat "$(cd $d/gr/tree && tests/garbled.sh $d/gr/res)")"
 echo "FAIL notagate x: a verdict of a check no one listed" > $d/s/res/mix.drc_magic
 out=$(cd $d/s && tests/summary.sh res 0 0 none.txt full res/mix.drc_magic 2>&1; echo "exit $?")
 expect gate_not_listed 'FAIL notagate x: notagate is not a gate of tests/gates.md .* exit 1$' "$(flat "$out")"

@@ -67,10 +67,10 @@ worst value reported under `<=` and `>=` with the rows in either order.
 | `sbox_spice_ss` | the same at ss | the same | `bench/sbox_spice.sh` | — (garbled only) |
 | `kit_sbox` | `wrong` outputs of the kit S-box, `missing` measurements | == 0 | `bench/kit_sbox.sh` | suite kit_sbox_negative |
 | `sbox_vs_kit` | `total_fJ` per evaluation at 1 MHz against `limit_fJ` (3 x the kit's); `wrong`, `kit_wrong` | total_fJ <= limit_fJ, the others == 0 | `tests/sbox_kit.sh` (`LIMIT`) | suite sbox_kit_past, sbox_kit_inside, sbox_kit_dash, sbox_kit_minus_nan |
-| `fault` | per fault and owning check: `copy_differs`, `all_fail`, `for_cause` (0/1) | == 1 | `tests/faults.sh` | suite fault_copy_never_written |
+| `fault` | per fault and owning check: `copy_differs`, `all_fail`, `for_cause` (0/1) | == 1 | `tests/faults.sh` | suite fault_copy_never_written (copy_differs, for_cause), fault_one_line_passes (all_fail) |
 | `suite` | `matched` (0/1) per planted case | == 1 | `tests/suite_faults.sh` | suite check_dies_silent, check_exits_nonzero, verdict_missing, unmet_rules, gate_not_listed, env_cleared, release_refused, release_packed, and the judge's own: judge_table_missing, judge_table_empty, judge_header_only, judge_column_missing, judge_row_missing, judge_line_unparsed, judge_dash, judge_nan, judge_minus_nan, judge_inf, judge_empty_value, judge_limit_not_number, judge_rule_garbled, judge_le_past, judge_le_inside, judge_ge_past, judge_ge_inside, judge_lt_past, judge_gt_past, judge_gt_inside, judge_eq_past, judge_rel_past, judge_rel_inside, judge_one_row_of_many, judge_one_subject_of_many, judge_worst_max, judge_worst_min |
-| `citations` | `missing`: files a doc or view cites that are not there | == 0 | `tests/citations.sh` | suite citation_missing |
-| `garbled` | per gate: `removed_fails`, `emptied_fails`, `garbled_fails`, `replay_equal` (0/1) | == 1 | `tests/garbled.sh` | its own table goes through the same cases |
+| `citations` | `missing`: files a doc or view cites that are not there | == 0 | `tests/citations.sh` | suite citation_missing (one file of two past, the other inside) |
+| `garbled` | per gate: `removed_fails`, `emptied_fails`, `garbled_fails`, `replay_equal` (0/1) | == 1 | `tests/garbled.sh` | suite garbled_gate_not_judged (one gate of two with no judge call); its own table goes through the same cases |
 
 ## Gates of `make reports` (not run by `make check`)
 
